@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 SIGNOFF := signoff
 CONFIG  := signoff/thurlo.toml
 
-.PHONY: setup lane test channel plots clean
+.PHONY: setup lane model logic test channel plots clean
 
 setup: .venv/ready
 
@@ -17,10 +17,18 @@ setup: .venv/ready
 lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
-# the tests: unit tests of the scripts, then the whole sign-off; pending rows are printed last
+# the real-number model's bench at the typical corner (bring-up, trims, drift, jitter tolerance)
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# the logic's bench: lint, synthesis (no latch), the Verilator cases and the replay (tb/run.sh)
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# the tests: unit tests of the scripts, then the whole sign-off (it compares the locked limits
+# itself); pending rows are printed last
 test: setup
 	$(PY) -m pytest -q tests
-	$(SIGNOFF) lock
 	$(SIGNOFF) run $(CONFIG); rc=$$?; \
 	echo "---- signoff/pending (figures not yet met and parts not yet built) ----"; \
 	cat signoff/pending; exit $$rc

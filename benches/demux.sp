@@ -13,27 +13,39 @@ demux bench: 1:4 demultiplexer on ideal CMOS clocks with marked streams, order, 
 * (code - 8)/32 UI (code 8: CKQ lags CKI by 470.6 ps; code 0: 705.9 ps; code 16: 235.3 ps).
 * Launch: each stream changes tdl after its launching edge (pd_ff4 clock-to-Q plus the c2c delay,
 * 150..300 ps); the runs alternate tdl = 150 ps and 300 ps.
+* Periods: the four runs above at 531.25 MHz; one more at the longest CKI period that the band
+* search can select (band 0, integ 0 at slow: 327.1 MHz in the vco bench; CK133 81.8 MHz, so the
+* outputs hold for ~6 ns after each capture edge) and one at the shortest (band 31, integ 127 at
+* fast: 841.1 MHz), both at code 8. The streams' element times are multiples of tck, so one
+* parameter sets the period.
 * Divider start: four .ic states of the divide-by-2 and the toggle flip-flop (y1, xm1, xm2, y2,
 * and the toggle flip-flop's second slave y2n = not y2), one a run, which are the four word
 * alignments (code 0: state 0, code 8: states 1 and 2, code 16: state 3; the shift code acts only
 * on the E capture, ahead of the dividers' lines); every state must divide (R9) and every
 * alignment must give 8 consecutive bits in order with the right edge samples. starts_seen counts
 * the distinct word alignments found (4 expected).
-* Figures: order_ok_c<code> (1 = every run at that code matched), setup_ps_c<code> /
+* Figures: order_ok_c<code> (1 = every run at that code matched; order_ok_long, order_ok_short at
+* the two periods, and likewise for the other run figures), setup_ps_c<code> /
 * hold_ps_c<code> (worst time from the last DQ/EQ change to a CK133 rising edge / from the edge to
 * the next change, at the 0.5 vdd crossings, over the checked words), ecross_setup_ps_c<code> /
 * ecross_hold_ps_c<code> (inside the block: the worst margin of the edge samples' CKQ-to-CKI
 * crossing, the retiming step that could leave a stale edge sample), line_setup_ps_c<code> /
 * line_hold_ps_c<code> (inside the block: the worst margin of the aligned streams at the
 * quarter-rate phases that take them, the final rank's straight take included), ck133_mhz,
-* demux_ma (average supply current over the checked words, worst run), cin_<input>_ff (charge
-* drawn at a rising input edge / vdd: the c2c load).
+* demux_ma (average supply current over the checked words, worst 531.25 MHz run),
+* cin_<input>_ff (charge drawn at a rising input edge / vdd: the c2c load), droop_mv (the design
+* review, L1: the worst distance of a held DQ/EQ from its rail, from 200 ps before each checked
+* CK133 rising edge to the next CK133 falling edge, over the 531.25 MHz runs), droop_mv_long,
+* droop_mv_short (the same at the two periods).
 * Loads: each DQ/EQ 20 fF (a logic input and its wire); CK133 180 fF (20 fF of wire + ~10 fF for
-* each of the 16 capturing flip-flops).
-* Cost: four transient runs of 55 ns, about half a CPU minute each (~2 minutes a corner).
+* each of the 16 capturing flip-flops); 4 fF from CK133 into each DQ/EQ (ccpl, below).
+* Cost: six transient runs (the one at 327.1 MHz 1.6 times as long as the others), 5.3-6.9 CPU
+* minutes a corner.
 .param code=8 tdl=150p
 .param iy1=0 ix1=1 ix2=0 iy2=0
-.param ui=941.18p tck=1882.35p tr=60p tq0=1.5n
+.param tck=1882.35p ui={tck/2} tr=60p tq0=1.5n
+* coupling from CK133 into each DQ/EQ
+.param ccpl=4f
 .param tci={tq0 - ui/2 + (code - 8)/32*ui}
 
 VDD VDD 0 {vdd}
@@ -43,50 +55,61 @@ VCKQ CKQ 0 PULSE(0 {vdd} {tq0 - tr/2} {tr} {tr} {tck/2 - tr} {tck})
 * streams: element n changes at the n-th launching edge + tdl, 60 ps edges (64 elements each)
 * D0 = serial bits 0, 2, 4, .., launched on CKI rising
 VD0 D0 0 PWL(
-+ 0 0 5617.05p 0 5677.05p {vdd} 7499.40p {vdd} 7559.40p 0 9381.75p 0 9441.75p {vdd} 13146.45p
-+ {vdd} 13206.45p 0 16911.15p 0 16971.15p {vdd} 18793.50p {vdd} 18853.50p 0 22558.20p 0 22618.20p
-+ {vdd} 30087.60p {vdd} 30147.60p 0 31969.95p 0 32029.95p {vdd} 39499.35p {vdd} 39559.35p 0
-+ 47028.75p 0 47088.75p {vdd} 48911.10p {vdd} 48971.10p 0 52675.80p 0 52735.80p {vdd} 54558.15p
-+ {vdd} 54618.15p 0 58322.85p 0 58382.85p {vdd} 60205.20p {vdd} 60265.20p 0 62087.55p 0 62147.55p
-+ {vdd} 73381.65p {vdd} 73441.65p 0 75264.00p 0 75324.00p {vdd} 79028.70p {vdd} 79088.70p 0
-+ 80911.05p 0 80971.05p {vdd} 97852.20p {vdd} 97912.20p 0 99734.55p 0 99794.55p {vdd} 101616.90p
-+ {vdd} 101676.90p 0 103499.25p 0 103559.25p {vdd} 114793.35p {vdd} 114853.35p 0 116675.70p 0
-+ 116735.70p {vdd}) td={tci + tdl}
++ 0 0 {3*tck-tr/2} 0 {3*tck+tr/2} {vdd} {4*tck-tr/2} {vdd} {4*tck+tr/2} 0 {5*tck-tr/2} 0
++ {5*tck+tr/2} {vdd} {7*tck-tr/2} {vdd} {7*tck+tr/2} 0 {9*tck-tr/2} 0 {9*tck+tr/2} {vdd}
++ {10*tck-tr/2} {vdd} {10*tck+tr/2} 0 {12*tck-tr/2} 0 {12*tck+tr/2} {vdd} {16*tck-tr/2} {vdd}
++ {16*tck+tr/2} 0 {17*tck-tr/2} 0 {17*tck+tr/2} {vdd} {21*tck-tr/2} {vdd} {21*tck+tr/2} 0
++ {25*tck-tr/2} 0 {25*tck+tr/2} {vdd} {26*tck-tr/2} {vdd} {26*tck+tr/2} 0 {28*tck-tr/2} 0
++ {28*tck+tr/2} {vdd} {29*tck-tr/2} {vdd} {29*tck+tr/2} 0 {31*tck-tr/2} 0 {31*tck+tr/2} {vdd}
++ {32*tck-tr/2} {vdd} {32*tck+tr/2} 0 {33*tck-tr/2} 0 {33*tck+tr/2} {vdd} {39*tck-tr/2} {vdd}
++ {39*tck+tr/2} 0 {40*tck-tr/2} 0 {40*tck+tr/2} {vdd} {42*tck-tr/2} {vdd} {42*tck+tr/2} 0
++ {43*tck-tr/2} 0 {43*tck+tr/2} {vdd} {52*tck-tr/2} {vdd} {52*tck+tr/2} 0 {53*tck-tr/2} 0
++ {53*tck+tr/2} {vdd} {54*tck-tr/2} {vdd} {54*tck+tr/2} 0 {55*tck-tr/2} 0 {55*tck+tr/2} {vdd}
++ {61*tck-tr/2} {vdd} {61*tck+tr/2} 0 {62*tck-tr/2} 0 {62*tck+tr/2} {vdd}) td={tci + tdl}
 * D180 = serial bits 1, 3, 5, .., launched on CKI falling
 VD180 D180 0 PWL(
-+ 0 0 13146.45p 0 13206.45p {vdd} 15028.80p {vdd} 15088.80p 0 20675.85p 0 20735.85p {vdd}
-+ 22558.20p {vdd} 22618.20p 0 26322.90p 0 26382.90p {vdd} 28205.25p {vdd} 28265.25p 0 31969.95p 0
-+ 32029.95p {vdd} 37617.00p {vdd} 37677.00p 0 41381.70p 0 41441.70p {vdd} 43264.05p {vdd}
-+ 43324.05p 0 45146.40p 0 45206.40p {vdd} 50793.45p {vdd} 50853.45p 0 54558.15p 0 54618.15p {vdd}
-+ 58322.85p {vdd} 58382.85p 0 65852.25p 0 65912.25p {vdd} 67734.60p {vdd} 67794.60p 0 77146.35p 0
-+ 77206.35p {vdd} 79028.70p {vdd} 79088.70p 0 80911.05p 0 80971.05p {vdd} 86558.10p {vdd}
-+ 86618.10p 0 88440.45p 0 88500.45p {vdd} 92205.15p {vdd} 92265.15p 0 94087.50p 0 94147.50p {vdd}
-+ 97852.20p {vdd} 97912.20p 0 99734.55p 0 99794.55p {vdd} 101616.90p {vdd} 101676.90p 0
-+ 105381.60p 0 105441.60p {vdd} 107263.95p {vdd} 107323.95p 0 111028.65p 0 111088.65p {vdd}
-+ 112911.00p {vdd} 112971.00p 0 114793.35p 0 114853.35p {vdd}) td={tci + tck/2 + tdl}
++ 0 0 {7*tck-tr/2} 0 {7*tck+tr/2} {vdd} {8*tck-tr/2} {vdd} {8*tck+tr/2} 0 {11*tck-tr/2} 0
++ {11*tck+tr/2} {vdd} {12*tck-tr/2} {vdd} {12*tck+tr/2} 0 {14*tck-tr/2} 0 {14*tck+tr/2} {vdd}
++ {15*tck-tr/2} {vdd} {15*tck+tr/2} 0 {17*tck-tr/2} 0 {17*tck+tr/2} {vdd} {20*tck-tr/2} {vdd}
++ {20*tck+tr/2} 0 {22*tck-tr/2} 0 {22*tck+tr/2} {vdd} {23*tck-tr/2} {vdd} {23*tck+tr/2} 0
++ {24*tck-tr/2} 0 {24*tck+tr/2} {vdd} {27*tck-tr/2} {vdd} {27*tck+tr/2} 0 {29*tck-tr/2} 0
++ {29*tck+tr/2} {vdd} {31*tck-tr/2} {vdd} {31*tck+tr/2} 0 {35*tck-tr/2} 0 {35*tck+tr/2} {vdd}
++ {36*tck-tr/2} {vdd} {36*tck+tr/2} 0 {41*tck-tr/2} 0 {41*tck+tr/2} {vdd} {42*tck-tr/2} {vdd}
++ {42*tck+tr/2} 0 {43*tck-tr/2} 0 {43*tck+tr/2} {vdd} {46*tck-tr/2} {vdd} {46*tck+tr/2} 0
++ {47*tck-tr/2} 0 {47*tck+tr/2} {vdd} {49*tck-tr/2} {vdd} {49*tck+tr/2} 0 {50*tck-tr/2} 0
++ {50*tck+tr/2} {vdd} {52*tck-tr/2} {vdd} {52*tck+tr/2} 0 {53*tck-tr/2} 0 {53*tck+tr/2} {vdd}
++ {54*tck-tr/2} {vdd} {54*tck+tr/2} 0 {56*tck-tr/2} 0 {56*tck+tr/2} {vdd} {57*tck-tr/2} {vdd}
++ {57*tck+tr/2} 0 {59*tck-tr/2} 0 {59*tck+tr/2} {vdd} {60*tck-tr/2} {vdd} {60*tck+tr/2} 0
++ {61*tck-tr/2} 0 {61*tck+tr/2} {vdd}) td={tci + tck/2 + tdl}
 * E90 = edge samples 0, 2, 4, .. (sample 2n between bits 2n and 2n+1), launched on CKQ rising
 VE90 E90 0 PWL(
-+ 0 0 1852.35p 0 1912.35p {vdd} 7499.40p {vdd} 7559.40p 0 15028.80p 0 15088.80p {vdd} 16911.15p
-+ {vdd} 16971.15p 0 26322.90p 0 26382.90p {vdd} 28205.25p {vdd} 28265.25p 0 35734.65p 0 35794.65p
-+ {vdd} 37617.00p {vdd} 37677.00p 0 39499.35p 0 39559.35p {vdd} 41381.70p {vdd} 41441.70p 0
-+ 45146.40p 0 45206.40p {vdd} 47028.75p {vdd} 47088.75p 0 48911.10p 0 48971.10p {vdd} 52675.80p
-+ {vdd} 52735.80p 0 58322.85p 0 58382.85p {vdd} 62087.55p {vdd} 62147.55p 0 84675.75p 0 84735.75p
-+ {vdd} 92205.15p {vdd} 92265.15p 0 95969.85p 0 96029.85p {vdd} 99734.55p {vdd} 99794.55p 0
-+ 103499.25p 0 103559.25p {vdd} 105381.60p {vdd} 105441.60p 0 109146.30p 0 109206.30p {vdd}
-+ 112911.00p {vdd} 112971.00p 0 116675.70p 0 116735.70p {vdd}) td={tq0 + tdl}
++ 0 0 {1*tck-tr/2} 0 {1*tck+tr/2} {vdd} {4*tck-tr/2} {vdd} {4*tck+tr/2} 0 {8*tck-tr/2} 0
++ {8*tck+tr/2} {vdd} {9*tck-tr/2} {vdd} {9*tck+tr/2} 0 {14*tck-tr/2} 0 {14*tck+tr/2} {vdd}
++ {15*tck-tr/2} {vdd} {15*tck+tr/2} 0 {19*tck-tr/2} 0 {19*tck+tr/2} {vdd} {20*tck-tr/2} {vdd}
++ {20*tck+tr/2} 0 {21*tck-tr/2} 0 {21*tck+tr/2} {vdd} {22*tck-tr/2} {vdd} {22*tck+tr/2} 0
++ {24*tck-tr/2} 0 {24*tck+tr/2} {vdd} {25*tck-tr/2} {vdd} {25*tck+tr/2} 0 {26*tck-tr/2} 0
++ {26*tck+tr/2} {vdd} {28*tck-tr/2} {vdd} {28*tck+tr/2} 0 {31*tck-tr/2} 0 {31*tck+tr/2} {vdd}
++ {33*tck-tr/2} {vdd} {33*tck+tr/2} 0 {45*tck-tr/2} 0 {45*tck+tr/2} {vdd} {49*tck-tr/2} {vdd}
++ {49*tck+tr/2} 0 {51*tck-tr/2} 0 {51*tck+tr/2} {vdd} {53*tck-tr/2} {vdd} {53*tck+tr/2} 0
++ {55*tck-tr/2} 0 {55*tck+tr/2} {vdd} {56*tck-tr/2} {vdd} {56*tck+tr/2} 0 {58*tck-tr/2} 0
++ {58*tck+tr/2} {vdd} {60*tck-tr/2} {vdd} {60*tck+tr/2} 0 {62*tck-tr/2} 0
++ {62*tck+tr/2} {vdd}) td={tq0 + tdl}
 * E270 = edge samples 1, 3, 5, .., launched on CKQ falling
 VE270 E270 0 PWL(
-+ 0 0 1852.35p 0 1912.35p {vdd} 3734.70p {vdd} 3794.70p 0 5617.05p 0 5677.05p {vdd} 7499.40p
-+ {vdd} 7559.40p 0 11264.10p 0 11324.10p {vdd} 13146.45p {vdd} 13206.45p 0 15028.80p 0 15088.80p
-+ {vdd} 18793.50p {vdd} 18853.50p 0 20675.85p 0 20735.85p {vdd} 28205.25p {vdd} 28265.25p 0
-+ 30087.60p 0 30147.60p {vdd} 33852.30p {vdd} 33912.30p 0 35734.65p 0 35794.65p {vdd} 37617.00p
-+ {vdd} 37677.00p 0 39499.35p 0 39559.35p {vdd} 41381.70p {vdd} 41441.70p 0 43264.05p 0 43324.05p
-+ {vdd} 45146.40p {vdd} 45206.40p 0 48911.10p 0 48971.10p {vdd} 54558.15p {vdd} 54618.15p 0
-+ 56440.50p 0 56500.50p {vdd} 60205.20p {vdd} 60265.20p 0 62087.55p 0 62147.55p {vdd} 63969.90p
-+ {vdd} 64029.90p 0 69616.95p 0 69676.95p {vdd} 73381.65p {vdd} 73441.65p 0 79028.70p 0 79088.70p
-+ {vdd} 80911.05p {vdd} 80971.05p 0 82793.40p 0 82853.40p {vdd} 90322.80p {vdd} 90382.80p 0
-+ 92205.15p 0 92265.15p {vdd} 107263.95p {vdd} 107323.95p 0 111028.65p 0 111088.65p {vdd}
-+ 116675.70p {vdd} 116735.70p 0) td={tq0 + tck/2 + tdl}
++ 0 0 {1*tck-tr/2} 0 {1*tck+tr/2} {vdd} {2*tck-tr/2} {vdd} {2*tck+tr/2} 0 {3*tck-tr/2} 0
++ {3*tck+tr/2} {vdd} {4*tck-tr/2} {vdd} {4*tck+tr/2} 0 {6*tck-tr/2} 0 {6*tck+tr/2} {vdd}
++ {7*tck-tr/2} {vdd} {7*tck+tr/2} 0 {8*tck-tr/2} 0 {8*tck+tr/2} {vdd} {10*tck-tr/2} {vdd}
++ {10*tck+tr/2} 0 {11*tck-tr/2} 0 {11*tck+tr/2} {vdd} {15*tck-tr/2} {vdd} {15*tck+tr/2} 0
++ {16*tck-tr/2} 0 {16*tck+tr/2} {vdd} {18*tck-tr/2} {vdd} {18*tck+tr/2} 0 {19*tck-tr/2} 0
++ {19*tck+tr/2} {vdd} {20*tck-tr/2} {vdd} {20*tck+tr/2} 0 {21*tck-tr/2} 0 {21*tck+tr/2} {vdd}
++ {22*tck-tr/2} {vdd} {22*tck+tr/2} 0 {23*tck-tr/2} 0 {23*tck+tr/2} {vdd} {24*tck-tr/2} {vdd}
++ {24*tck+tr/2} 0 {26*tck-tr/2} 0 {26*tck+tr/2} {vdd} {29*tck-tr/2} {vdd} {29*tck+tr/2} 0
++ {30*tck-tr/2} 0 {30*tck+tr/2} {vdd} {32*tck-tr/2} {vdd} {32*tck+tr/2} 0 {33*tck-tr/2} 0
++ {33*tck+tr/2} {vdd} {34*tck-tr/2} {vdd} {34*tck+tr/2} 0 {37*tck-tr/2} 0 {37*tck+tr/2} {vdd}
++ {39*tck-tr/2} {vdd} {39*tck+tr/2} 0 {42*tck-tr/2} 0 {42*tck+tr/2} {vdd} {43*tck-tr/2} {vdd}
++ {43*tck+tr/2} 0 {44*tck-tr/2} 0 {44*tck+tr/2} {vdd} {48*tck-tr/2} {vdd} {48*tck+tr/2} 0
++ {49*tck-tr/2} 0 {49*tck+tr/2} {vdd} {57*tck-tr/2} {vdd} {57*tck+tr/2} 0 {59*tck-tr/2} 0
++ {59*tck+tr/2} {vdd} {62*tck-tr/2} {vdd} {62*tck+tr/2} 0) td={tq0 + tck/2 + tdl}
 
 XDUT D0 E90 D180 E270 CKI CKQ DQ7 DQ6 DQ5 DQ4 DQ3 DQ2 DQ1 DQ0 EQ7 EQ6 EQ5 EQ4 EQ3 EQ2 EQ1 EQ0
 + CK133 VDD 0 demux
@@ -108,6 +131,31 @@ CL13 EQ5 0 20f
 CL14 EQ6 0 20f
 CL15 EQ7 0 20f
 CLCK CK133 0 180f
+* estimated coupling of each output's wire to CK133's (the design review, L1): the 20 fF load is
+* ~100 um of wire and a gate input; half of that route beside CK133 at ~0.08 fF/um of
+* minimum-spaced coupling gives 4 fF, counted on top of the 20 fF
+CC0 DQ0 CK133 {ccpl}
+CC1 DQ1 CK133 {ccpl}
+CC2 DQ2 CK133 {ccpl}
+CC3 DQ3 CK133 {ccpl}
+CC4 DQ4 CK133 {ccpl}
+CC5 DQ5 CK133 {ccpl}
+CC6 DQ6 CK133 {ccpl}
+CC7 DQ7 CK133 {ccpl}
+CC8 EQ0 CK133 {ccpl}
+CC9 EQ1 CK133 {ccpl}
+CC10 EQ2 CK133 {ccpl}
+CC11 EQ3 CK133 {ccpl}
+CC12 EQ4 CK133 {ccpl}
+CC13 EQ5 CK133 {ccpl}
+CC14 EQ6 CK133 {ccpl}
+CC15 EQ7 CK133 {ccpl}
+
+* 1 Tohm from every node to ground: at t = 0 half of the clocked inverters are off, so their
+* outputs and the output stages' keeper loops are bound only by off devices; at ss, -40 C the
+* operating point failed without it (the old rank too). At most 1.2 pA: under 1 mV/ns on a 2 fF
+* node.
+.option rshunt=1e12
 
 * divider start state (held for the operating point, then released): y1 = divide-by-2 output,
 * xm1 its master (= not y1 while CKI is low at t = 0), xm2/y2 the toggle flip-flop's master/slave,
@@ -128,9 +176,9 @@ let nel = 64
 * stream and element offset of each output, order DQ0..DQ7, EQ0..EQ7 (the contract)
 compose ostr values 0 1 0 1 0 1 0 1 2 3 2 3 2 3 2 3
 compose ooff values 0 0 1 1 2 2 3 3 0 0 1 1 2 2 3 3
-* simulated time a run; CK133 rising edges w0 (0-based) .. the last are checked, the ones
-* before w0 fill the pipeline; at least nwmin checked words are required
-set tstop = 55n
+* CK133 rising edges w0 (0-based) .. the last are checked, the ones before w0 fill the pipeline;
+* at least nwmin checked words are required; each run simulates 29.25 CKI periods (55 ns at
+* 531.25 MHz), which gives w0 + nwmin rising edges or more
 let w0 = 2
 let nwmin = 5
 set ima = 0
@@ -145,7 +193,12 @@ set nal0 = 0
 set nal1 = 0
 set nal2 = 0
 set nal3 = 0
-foreach code 0 8 16
+set drn = 0
+* run groups: 0, 1, 2 = shift codes 0, 8, 16 at 531.25 MHz (all four divider start states);
+* 3 = the longest CKI period the band search can select (band 0, integ 0 at slow: 327.1 MHz,
+* the vco bench), 4 = the shortest (band 31, integ 127 at fast: 841.1 MHz), each at code 8 with
+* one start state (the launch delay tdl stays: it is the detector's and the converter's)
+foreach rg 0 1 2 3 4
   set okc = 1
   set suc = 1
   set hoc = 1
@@ -153,19 +206,45 @@ foreach code 0 8 16
   set ehoc = 1
   set lsuc = 1
   set lhoc = 1
-  let codev = $code
+  set drc = 0
+  let rgv = $rg
   * divider start states for this code (all four over the three codes, two at code 8)
-  if codev = 0
+  if rgv = 0
+    set code = 0
+    set lab = c0
     set sts = ( 0 )
+    set tckr = 1882.35e-12
   end
-  if codev = 8
+  if rgv = 1
+    set code = 8
+    set lab = c8
     set sts = ( 1 2 )
+    set tckr = 1882.35e-12
   end
-  if codev = 16
+  if rgv = 2
+    set code = 16
+    set lab = c16
     set sts = ( 3 )
+    set tckr = 1882.35e-12
   end
+  if rgv = 3
+    set code = 8
+    set lab = long
+    set sts = ( 1 )
+    set tckr = 3057.2e-12
+  end
+  if rgv = 4
+    set code = 8
+    set lab = short
+    set sts = ( 2 )
+    set tckr = 1188.9e-12
+  end
+  let tckv = $tckr
+  let tstv = 29.25*tckv
+  set tstop = "$&tstv"
   foreach ph $sts
     alterparam code = $code
+    alterparam tck = $tckr
     let phv = $ph
     if phv = 0
       alterparam iy1 = 0
@@ -298,18 +377,44 @@ foreach code 0 8 16
       end
       * setup / hold: last change before, first change after each checked CK133 rising edge;
       * an output that keeps its value over a period must not cross the threshold (no glitch)
+      * droop: from 200 ps before each checked CK133 rising edge (the capture edge, whose own
+      * edge couples into the outputs) to the next CK133 falling edge (the launch of the next
+      * word; no output changes before it), the worst distance of the held value from its rail
       let su = 1
       let ho = 1
+      let dr = 0
       let w = 1
       while w < nw
         let ia = w0 + w - 1
         let ib = w0 + w
         let ta = rt[ia]
         let tb = rt[ib]
+        let tf = -1
+        meas tran tf when v(ck133)=$&vh fall=1 td=$&ta > /dev/null
+        if tf < ta
+          let ok = 0
+          let dr = vsup
+          let tf = ta
+          echo "info: code $code start $ph: CK133 falling edge after $&ta not measured"
+        end
+        let td0 = ta - 200p
         let o = 0
         foreach on dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7
           let i1 = 16*(w-1) + o
           let i2 = 16*w + o
+          * sentinels: a measure that does not run reads as a droop of more than vdd
+          let hmn = -1
+          let hmx = 2*vsup
+          meas tran hmn min v($on) from=$&td0 to=$&tf > /dev/null
+          meas tran hmx max v($on) from=$&td0 to=$&tf > /dev/null
+          if smp[i1] = 1
+            let dro = vsup - hmn
+          else
+            let dro = hmx
+          end
+          if dro > dr
+            let dr = dro
+          end
           let tg = ta
           if smp[i1] <> smp[i2]
             let tc = -1
@@ -408,20 +513,19 @@ foreach code 0 8 16
         set ehoc = "$&eho"
       end
       * the quarter-rate samplings of the aligned streams (inside the block): P1 and P0 (the final
-      * rank, element k+3 taken straight from the stream) take xdut.sab/sb/scb/sd, P2 and P3 the
+      * rank, element k+3 taken straight from the stream) take xdut.sa/sbb/sc/sdb, P2 and P3 the
       * other polarity; at P rising edges 2..6. A stream changes at most once a CKI period, so
       * the last change before an edge is the first one after the edge minus one period, and the
       * next change the first one after the edge
       let lsu = 1
       let lho = 1
-      let tckv = 1882.35e-12
       foreach lgrp 0 1
         let lgv = $lgrp
         if lgv = 0
-          set lnodes = ( sab sb scb sd )
+          set lnodes = ( sa sbb sc sdb )
           set lphs = ( p1 p0 )
         else
-          set lnodes = ( sa sbb sc sdb )
+          set lnodes = ( sab sb scb sd )
           set lphs = ( p2 p3 )
         end
         foreach lph $lphs
@@ -481,12 +585,14 @@ foreach code 0 8 16
         echo "info: code $code start $ph: supply current not measured"
       end
       let ma = -1000*iavg
-      if ma > $ima
-        set ima = "$&ma"
-      end
       let fck = (nr - 1 - w0)/(tb - ta)/1e6
-      let codev = $code
-      if codev = 8
+      echo "info: code $code start $ph: CK133 $&fck MHz, supply $&ma mA"
+      if rgv < 3
+        if ma > $ima
+          set ima = "$&ma"
+        end
+      end
+      if rgv = 1
         if phv = 1
           set ckmhz = "$&fck"
           * input capacitance: charge drawn at a rising input edge / vdd (gate and Miller charge)
@@ -518,6 +624,9 @@ foreach code 0 8 16
         let kal = kfound - 4*floor(kfound/4)
       end
       echo "info: code $code start $ph tdl $tdlu ps: word alignment $&kal, first checked word from element $&kfound, $&nw words"
+      if rgv > 2
+        let kal = -1
+      end
       if kal = 0
         set nal0 = 1
       end
@@ -540,22 +649,42 @@ foreach code 0 8 16
     if ho < $hoc
       set hoc = "$&ho"
     end
-    echo "info: code $code start $ph: ok $&ok setup $&su hold $&ho"
+    * a run whose supply or words were not measured reads as a droop of 10 V
+    if nw < nwmin
+      let dr = 10
+    end
+    if vsup < 0
+      let dr = 10
+    end
+    if dr > $drc
+      set drc = "$&dr"
+    end
+    echo "info: code $code start $ph: ok $&ok setup $&su hold $&ho droop $&dr"
   end
   let sups = 1e12*$suc
   let hops = 1e12*$hoc
-  echo "order_ok_c$code = $okc"
-  echo "setup_ps_c$code = $&sups"
-  echo "hold_ps_c$code = $&hops"
+  echo "order_ok_$lab = $okc"
+  echo "setup_ps_$lab = $&sups"
+  echo "hold_ps_$lab = $&hops"
   let esups = 1e12*$esuc
   let ehops = 1e12*$ehoc
-  echo "ecross_setup_ps_c$code = $&esups"
-  echo "ecross_hold_ps_c$code = $&ehops"
+  echo "ecross_setup_ps_$lab = $&esups"
+  echo "ecross_hold_ps_$lab = $&ehops"
   let lsups = 1e12*$lsuc
   let lhops = 1e12*$lhoc
-  echo "line_setup_ps_c$code = $&lsups"
-  echo "line_hold_ps_c$code = $&lhops"
+  echo "line_setup_ps_$lab = $&lsups"
+  echo "line_hold_ps_$lab = $&lhops"
+  if rgv < 3
+    if $drc > $drn
+      set drn = "$drc"
+    end
+  else
+    let drmv = 1000*$drc
+    echo "droop_mv_$lab = $&drmv"
+  end
 end
+let drmv = 1000*$drn
+echo "droop_mv = $&drmv"
 let nal = $nal0 + $nal1 + $nal2 + $nal3
 echo "starts_seen = $&nal"
 echo "ck133_mhz = $ckmhz"

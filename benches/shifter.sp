@@ -5,6 +5,14 @@ shifter bench: I-path delay against the code, steps, quadrature at code 8, curre
 * blocks exist. The codes are static CMOS levels from ideal sources, stepped by alterparam.
 * Delays are taken at the differential zero crossings, rising, after the bench has settled (from
 * 3.5 ns; the delays settle within 0.1 ps by the second cycle).
+* Tails (the design review, L2): at code 8, over the last clock period (4.62-6.5 ns), each tail
+* of the I path (four delay stages, 0.5 mA mirrors; the output stage, 1 mA): tail_min_ratio is
+* the least mean current over the mirror's current (w / 4u x the 100 uA reference);
+* tail_min_margin_mv the least mean Vds - Vdsat (PSP's vdss, the la bench's check, judged at
+* 20 mV), tail_min_inst_margin_mv its worst instant (printed only). The mean is judged: the tail
+* node dips only while the input pair crosses over, and the stage needs the current over the
+* period, which the ratio gives. The Q path is the same circuit at the same code. The device
+* parameters need the schematic, which is what the shifter is simulated as (it has no layout).
 
 .param fclk=531.25e6
 .param c4=0 c3=1 c2=0 c1=0 c0=0
@@ -60,6 +68,12 @@ let iavg = vector(32)*0
 let dut = vector(32)*0
 let quad = 0
 let vhi8 = 0
+* tails of the I path at code 8: four delay stages (0.5 mA mirrors) and the output stage (1 mA)
+let tlr = vector(5)*0 + 1e99
+let tlm = vector(5)*0 + 1e99
+let tli = vector(5)*0 + 1e99
+let tnom = vector(5)*0 + 0.5e-3
+let tnom[4] = 1e-3
 let vlo8 = 0
 * code list: 8 first (the reference), then 0..16, then codes above 16 (saturation)
 let codes = vector(20)
@@ -85,6 +99,10 @@ while n < 20
   alterparam c1 = $&b1
   alterparam c0 = $&b0
   reset
+  if code = 8
+    save all @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[vdss]
+    save @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[vdss]
+  end
   tran 2p 6.5n 0 5p
   let tin = -1
   let tout = -1
@@ -116,6 +134,29 @@ while n < 20
     let const.quad = (tq - tout)
     let const.vhi8 = vmx
     let const.vlo8 = vmn
+    * tails of the I path in operation over the last clock period (the design review, L2)
+    let kt = 0
+    foreach dvn xs1 xs2 xs3 xs4 xs5
+      let itl = @n.xs.xpi.{$dvn}.xmt.nsg13_lv_nmos[ids]
+      let mgt = @n.xs.xpi.{$dvn}.xmt.nsg13_lv_nmos[vds] - @n.xs.xpi.{$dvn}.xmt.nsg13_lv_nmos[vdss]
+      let tia = -1
+      let tma = 1e99
+      let tmi = 1e99
+      meas tran tia avg itl from=4.617647n to=6.5n
+      meas tran tma avg mgt from=4.617647n to=6.5n
+      meas tran tmi min mgt from=4.617647n to=6.5n
+      if tia lt 0 or tma gt 1e98 or tmi gt 1e98
+        let const.nfail = const.nfail + 1
+        echo "shifter bench: a tail measure failed ($dvn)"
+      else
+        let const.tlr[kt] = tia/const.tnom[kt]
+        let const.tlm[kt] = tma
+        let const.tli[kt] = tmi
+        let x0 = tia/const.tnom[kt]
+        echo "note: tail $dvn: mean current $&tia A, ratio $&x0, Vds - vdss mean $&tma V, worst $&tmi V"
+      end
+      let kt = kt + 1
+    end
   end
   destroy all
   let n = n + 1
@@ -187,6 +228,14 @@ echo "swing_min_mv = $&swmv"
 echo "out_high_v = $&vhi8"
 echo "duty_err_max_pct = $&dutmax"
 echo "out_low_v = $&vlo8"
+if vecmax(tlr) lt 1e98
+  let x0 = vecmin(tlr)
+  let x1 = vecmin(tlm)*1e3
+  let x2 = vecmin(tli)*1e3
+  echo "tail_min_ratio = $&x0"
+  echo "tail_min_margin_mv = $&x1"
+  echo "tail_min_inst_margin_mv = $&x2"
+end
 
 * the highest band frequency a band search can select at tt (~750 MHz): code 8 and 16 still
 * toggle with a full swing?

@@ -275,6 +275,17 @@ let pp0 = 0
 let pn0 = 0
 let ii0 = 0
 let iimax = 0
+* tails of the clock path in operation (run 0, over the same 10 cycles; the design review, L2):
+* ring stage 1 and 2 input-pair tails (0.8 mA mirrors), cross-coupled tails (1.0 mA mirrors, the
+* device's own current: the control current enters TC beside it), I and Q buffer tails (1 mA)
+let tlr = vector(6)*0 + 1e99
+let tlm = vector(6)*0 + 1e99
+let tli = vector(6)*0 + 1e99
+let tnom = vector(6)*0 + 1e-3
+let tnom[0] = 0.8e-3
+let tnom[2] = 0.8e-3
+save all @n.xvco.xs1.xmt1.nsg13_lv_nmos[ids] @n.xvco.xs1.xmt1.nsg13_lv_nmos[vds] @n.xvco.xs1.xmt1.nsg13_lv_nmos[vdss] @n.xvco.xs1.xmt2.nsg13_lv_nmos[ids] @n.xvco.xs1.xmt2.nsg13_lv_nmos[vds] @n.xvco.xs1.xmt2.nsg13_lv_nmos[vdss] @n.xvco.xs2.xmt1.nsg13_lv_nmos[ids] @n.xvco.xs2.xmt1.nsg13_lv_nmos[vds] @n.xvco.xs2.xmt1.nsg13_lv_nmos[vdss]
+save @n.xvco.xs2.xmt2.nsg13_lv_nmos[ids] @n.xvco.xs2.xmt2.nsg13_lv_nmos[vds] @n.xvco.xs2.xmt2.nsg13_lv_nmos[vdss] @n.xvco.xbi.xmt.nsg13_lv_nmos[ids] @n.xvco.xbi.xmt.nsg13_lv_nmos[vds] @n.xvco.xbi.xmt.nsg13_lv_nmos[vdss] @n.xvco.xbq.xmt.nsg13_lv_nmos[ids] @n.xvco.xbq.xmt.nsg13_lv_nmos[vds] @n.xvco.xbq.xmt.nsg13_lv_nmos[vdss]
 while rn lt 3
   if rn eq 1
     alter ipp dc = 300u
@@ -320,6 +331,30 @@ while rn lt 3
     let nfail = nfail + 1
     echo "note: gain run $&rn: a measurement failed"
   end
+  if (rn eq 0) & ok
+    let kt = 0
+    foreach dvn xs1.xmt1 xs1.xmt2 xs2.xmt1 xs2.xmt2 xbi.xmt xbq.xmt
+      let itl = @n.xvco.{$dvn}.nsg13_lv_nmos[ids]
+      let mgt = @n.xvco.{$dvn}.nsg13_lv_nmos[vds] - @n.xvco.{$dvn}.nsg13_lv_nmos[vdss]
+      let tia = 1e99
+      let tma = 1e99
+      let tmi = 1e99
+      meas tran tia avg itl from=$&t1 to=$&t2
+      meas tran tma avg mgt from=$&t1 to=$&t2
+      meas tran tmi min mgt from=$&t1 to=$&t2
+      if (tia gt 1e98) | (tma gt 1e98) | (tmi gt 1e98)
+        let nfail = nfail + 1
+        echo "note: a tail measurement failed ($dvn)"
+      else
+        let const.tlr[kt] = tia/const.tnom[kt]
+        let const.tlm[kt] = tma
+        let const.tli[kt] = tmi
+        let x0 = tia/const.tnom[kt]
+        echo "note: tail $dvn: mean current $&tia A, ratio $&x0, Vds - vdss mean $&tma V, worst $&tmi V"
+      end
+      let kt = kt + 1
+    end
+  end
   if rn eq 0
     let fa = fr
     let qerr = (tq - t2)*fr*1e6*360 - 90
@@ -343,6 +378,20 @@ end
 let kvco = 100*(fb/fa - 1)
 let kii = 100*(fc/fa - 1)*100/(63*4)
 echo "kvco_pct_per_100ua = $&kvco"
+if (vecmax(tlr) lt 1e98) & (vecmax(tlm) lt 1e98)
+  let x0 = vecmin(tlr)
+  let x1 = vecmin(tlm)*1e3
+  let x2 = vecmin(tli)*1e3
+  echo "tail_min_ratio = $&x0"
+  echo "tail_min_margin_mv = $&x1"
+  echo "tail_min_inst_margin_mv = $&x2"
+  let x0 = vecmin(tlr[0,3])
+  let x1 = vecmin(tlr[4,5])
+  echo "tail_ratio_ring = $&x0"
+  echo "tail_ratio_buf = $&x1"
+else
+  echo "note: tail figures not printed: a measure they need failed"
+end
 echo "kii_pct_per_100ua = $&kii"
 echo "quad_err_deg = $&qerr"
 echo "swing_v = $&swa"

@@ -1,37 +1,48 @@
 #!/usr/bin/env python3
-"""Thurlo lane runner: the whole transistor lane at one corner (bench `lane`).
+"""Thurlo runner: the real-number model and the whole transistor lane at one corner.
 
-    model/run.py --lane        run by signoff as the command bench `lane`, once a corner
+    model/run.py --model     bench `model`: parameters measured on transistors, the model's
+                             bring-up, its trim, band-search, drift and stall cases, jitter tolerance
+    model/run.py --lane      bench `lane`: the same measurements and bring-up, then the whole
+                             transistor lane on the codes that the logic found on the model, the
+                             model's twin of it, and the lane's DQ/EQ through the compiled logic
+Options (what a user of the slice expects of a run):
+    --jtol FREQ              the jitter-tolerance frequency in Hz (default 10e6, the row's)
+    --ppm X                  the bench reference's offset, 66.40625 MHz x (1 + X 1e-6)
+    --pattern prbs7|prbs31   the source's pattern in the model (the transistor lane runs PRBS7)
+    --amp X                  the source's amplitude against the lane's 800 mVppd EMF (X > 0)
+    --trace                  a training-trace PNG (state, band, integ against time) of the bring-up
 
-It builds every deck from $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the listed
-leaf blocks), .includes the parents spice/la.sp and spice/thurlo_rx.sp and the fitted channel
-channel/channel.lib, runs ngspice (one thread) in $SIGNOFF_DIR and prints its figures as
-`name = number`. Steps (the architecture, Budgets "Loop" and "Simulation"; the design review R5,
-R8, R9):
+Both benches run through signoff: the corner's models come in $SIGNOFF_HEADER, the listed leaf
+blocks in $SIGNOFF_NETLIST, and every deck, model build and output goes into $SIGNOFF_DIR (no
+cache, nothing shared between benches). Steps (the architecture, Model, Budgets and Benches; the
+design review R2, R3, R5, R8-R12, L3-L7, L10-L12):
 
-1. Codes. Until the real-number model exists, band and integ come from a transistor sweep of the
-   oscillator with the lane's clock loads (the shifter, the detector's clock buffers, the clock
-   converters, thurlo_rx's wire loads) and the charge pump at rest, as on an idle input; os and
-   shift sit at their centre codes (0 and 8).
-2. Idle run: the whole lane; the oscillator starts from its DC point on the kick that
-   spice/vco.sp documents, and runs on an idle input (a steady 0 from a source at the
-   termination's common mode, no transitions); its free-running frequency is counted over
-   the last cycles before the data (freq_error_pct), and the clock phase found there places the
-   data's first transition 0.5 UI from lock (on the data clock's edge).
-3. Data run: the same start, then PRBS7 (seeded) for 64 settling bits with the proportional path
-   closed and 127 checked bits, plus the demultiplexer's latency. DQ/EQ are sampled on CK133
-   rising edges as the demux-to-logic contract says; errors count against the transmitted
-   sequence at the one latency that fits the second half of the settling bits best, with the
-   polarity fixed by the contract (1 means PADP > PADN), never against a self-synchronised
-   prediction. An edge sample EQ[k] that differs from DQ[k] where DQ[k] equals DQ[k+1] counts as
-   an error too (no transition lies between them).
+1. Parameters (model/measure.py): short transistor benches at the corner give the model's
+   parameter file: the pulse at the pad, the la's gain, bandwidth, swing, LSB, own offset and
+   noise, the detector's clock-to-Q and aperture, the vote's step and latency through the real cp
+   into the real vco with the shifter, the band table, the shifter's step and the quadrature at the
+   latches.
+2. The model (model/*.sv with the logic rtl/*.sv unchanged inside) is built with Verilator and
+   brought up from reset: the logic's sequencer finds band, integ and os.
+3. --model: the band-search sweep (R3), offset trims (R2), a junction ramp from -40 to 105 C from
+   the worst landing (R10, L7), a stalled oscillator (R9) and jitter tolerance (R12).
+4. --lane: the transistor lane on the found codes: an idle run (the oscillator from its DC point
+   on the kick that spice/vco.sp documents, a steady 0 at the termination's common mode) gives the
+   free-running frequency and the clock phase; the data run places PRBS7's first transition 0.5 UI
+   from lock, settles 64 bits with the proportional path closed and checks 127. DQ/EQ are sampled
+   on CK133 rising edges as the demux-to-logic contract says; errors count against the transmitted
+   sequence at the one latency that fits the second half of the settling bits best, polarity by
+   the contract, never against a self-synchronised prediction; an edge sample EQ[k] that differs
+   from DQ[k] where DQ[k] equals DQ[k+1] counts as an error too. The model's twin of the lane
+   (same codes, same start) gives the eye and pull-in ratios; the sampled DQ/EQ words run through
+   the compiled logic (L11).
 
-Any failed simulation, missing file or measure that cannot be made ends with a message naming it
-and a non-zero exit; no figure is printed from it.
+Any failed simulation, model build or run, missing file or measure that cannot be made ends with a
+message naming it and a non-zero exit; no figure is printed from it.
 """
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -41,54 +52,45 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from eye import crossings, eye  # noqa: E402
+from eye import eye  # noqa: E402
+from ngspice import (BITRATE, UI, F_TARGET, SimError, env, bits_of, code_sources, kick,  # noqa: E402,F401
+                     includes, control, run_deck, simulate, term_vcm, crossings, rising,
+                     clock_edges, frequency)
 from prbs import prbs  # noqa: E402
+import rnm  # noqa: E402
 
-BITRATE = 1.0625e9
-UI = 1.0 / BITRATE                # 941.18 ps
-F_TARGET = BITRATE / 2            # 531.25 MHz half-rate clock
+LaneError = SimError              # the lane's failures are simulation failures
 EDGE = 120e-12                    # source edge, 0 to 100 %
 EMF_PP = 0.8                      # 400 mVppd into 100 ohm from a 100 ohm source: 800 mVppd open
 T_IDLE = 24e-9                    # idle input after the kick (>= 20 ns, review R5)
 T_FREQ = 10e-9                    # free-running frequency counted over the last 10 ns of idle
-T_SWEEP = 20e-9                   # each sweep point: start-up, then T_FREQ counted
 N_SETTLE, N_CHECK, N_TAIL = 64, 127, 28
 SEED = 0x7F                       # PRBS7 start state
-OS_CODE, SHIFT_CODE = 0, 8        # centre codes until the logic finds them
+SHIFT_CODE = 8                    # the data clocks 90 degrees from the edge clocks
 PHASE_START_UI = 0.5              # data placed 0.5 UI from lock (review R5)
 PULLIN_AVG, PULLIN_TOL = 8, 0.1   # pull-in: 8-transition mean within 0.1 UI of the locked phase
+JTOL_BER = 1e-12                  # the jitter-tolerance row's error-rate estimate
+JTOL_ROW_UIPP = 0.3               # the row's limit, for the printed margin (R12)
+R3_SPAN_PCT, R3_STEP_PCT = 2.0, 0.25   # the oscillator's centre swept +-2 % (two band steps)
+TRIM_PLANT_MV = 15.0              # the architecture's untrimmed 3 sigma (the offset run comes later)
+TRIM_LOW_MVPPD = 40.0             # the sensitivity level at the pad, for the trim on a small eye
+RAMP_T0, RAMP_T1, RAMP_US = -40.0, 105.0, 40.0   # the junction ramp and back (R10, L7)
+STALL_US = (5.0, 1.0)             # the oscillator stopped 5 us after lock, for 1 us (R9)
+
+# the whole lane's probes: la output, the shifter's clocks, the data and edge clocks at the latches
+# (after FF0's and FF90's local buffers: CKI' and CKQ' where the latches see them, L3), the outputs
+PROBES = (["v(xrx.dp)", "v(xrx.dn)", "v(xrx.ckqp)", "v(xrx.ckqn)",
+           "v(xrx.xpd.xf0.cp)", "v(xrx.xpd.xf0.cn)", "v(xrx.xpd.xf90.cp)", "v(xrx.xpd.xf90.cn)",
+           "v(ck133)"] + [f"v(dq{k})" for k in range(8)] + [f"v(eq{k})" for k in range(8)]
+          + ["i(vdd)"])
+CKI_LATCH, CKQ_LATCH = "xrx.xpd.xf0.c", "xrx.xpd.xf90.c"
 
 
-class LaneError(Exception):
-    """A simulation or measure that failed: reported by name, never turned into a figure."""
+def log(msg):
+    print(f"# {msg}", flush=True)
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LaneError(f"${name} is not set: run this bench through signoff")
-    return value
-
-
-def bits_of(code, n):
-    return [(code >> k) & 1 for k in reversed(range(n))]
-
-
-def code_sources(vdd, band, integ, os_code=OS_CODE, shift=SHIFT_CODE):
-    """Static CMOS code levels, as the logic drives them (the architecture, Blocks and ports)."""
-    lines = []
-    sign, mag = (1 if os_code < 0 else 0), abs(os_code)
-    names = ["S"] + [f"M{k}" for k in range(5, -1, -1)]
-    for name, bit in zip(names, [sign] + bits_of(mag, 6)):
-        lines.append(f"V{name} {name} 0 {vdd * bit:g}")
-    for k, bit in zip(range(4, -1, -1), bits_of(band, 5)):
-        lines.append(f"VBD{k} BD{k} 0 {vdd * bit:g}")
-    for k, bit in zip(range(6, -1, -1), bits_of(integ, 7)):
-        lines.append(f"VB{k} B{k} 0 {vdd * bit:g}")
-    for k, bit in zip(range(4, -1, -1), bits_of(shift, 5)):
-        lines.append(f"VSH{k} SH{k} 0 {vdd * bit:g}")
-    return lines
-
+# ---- the transistor lane --------------------------------------------------------------------------
 
 def source_pwl(levels, t_first, t_stop):
     """PWL points of a differential NRZ source: levels[n] (0/1) from t_first + n UI, idle 0 before.
@@ -115,235 +117,31 @@ def pwl_line(name, node, pts, sign, vcm):
     return f"{name} {node} 0 PWL(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def kick(inst):
-    """The oscillator's start kick, as spice/vco.sp documents it: '.ic v(<instance>.NODE)=V ...'."""
-    path = ROOT / "spice" / "vco.sp"
-    found = re.search(r"(?m)^\*\s*(\.ic\s+v\(<instance>\..+)$", path.read_text())
-    if not found:
-        raise LaneError(f"{path} documents no kick line '* .ic v(<instance>.NODE)=V ...'")
-    return found[1].strip().replace("<instance>", inst)
-
-
-def includes():
-    """The corner's models, the listed leaf blocks, the parents la and thurlo_rx, the channel."""
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    channel = ROOT / "channel" / "channel.lib"
-    for path in (header, netlist, channel):
-        if not Path(path).is_file():
-            raise LaneError(f"missing file {path}")
-    parents = [ROOT / "spice" / "la.sp", ROOT / "spice" / "thurlo_rx.sp"]
-    return [f".include {p}" for p in (header, netlist, *parents, channel)]
-
-
-def control(runs):
-    """A .control block: each run is (alter lines, t_stop, output file, probes)."""
-    # rshunt: 10 Gohm from every node to ground (0.1 nA at 1 V) lets the operating point with the
-    # oscillator's kick converge where the charge pump and clock converters load the ring
-    lines = [".options rshunt=1e10", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames"]
-    for alters, t_stop, out, probes in runs:
-        lines += alters
-        lines.append(f"tran 10p {t_stop * 1e9:.4f}n 0 20p")
-        lines.append(f"wrdata {out} " + " ".join(probes))
-    return lines + [".endc", ".end"]
-
-
-PROBES = ["v(xrx.dp)", "v(xrx.dn)", "v(xrx.ckip)", "v(xrx.ckin)", "v(xrx.ckqp)", "v(xrx.ckqn)",
-          "v(ck133)"] + [f"v(dq{k})" for k in range(8)] + [f"v(eq{k})" for k in range(8)] + ["i(vdd)"]
-SWEEP_PROBES = ["v(ckip)", "v(ckin)"]
-
-
-def lane_deck(title, vdd, vcm, band, integ, pts, t_stop):
+def lane_deck(title, vdd, vcm, codes, pts, t_stop):
     """The whole lane: source at the termination's common mode, channel, thurlo_rx, the logic's
     input loads. The board AC-couples the link; its coupling capacitors are left out and the
     source sits at the termination's common mode instead, so an idle input is a steady level."""
+    band, integ, os_code = codes
     outs = " ".join(f"DQ{k}" for k in range(7, -1, -1)) + " " + " ".join(f"EQ{k}" for k in range(7, -1, -1))
-    codes = " ".join(["S"] + [f"M{k}" for k in range(5, -1, -1)] + [f"BD{k}" for k in range(4, -1, -1)]
+    names = " ".join(["S"] + [f"M{k}" for k in range(5, -1, -1)] + [f"BD{k}" for k in range(4, -1, -1)]
                      + [f"B{k}" for k in range(6, -1, -1)] + [f"SH{k}" for k in range(4, -1, -1)])
     lines = [f"* {title}", *includes(),
              f"VDD VDD 0 {vdd}",
              "* the bench's 100 uA reference, drawn from the same supply",
              "IREF VDD IREF 100u",
-             *code_sources(vdd, band, integ),
+             *code_sources(vdd, band, integ, os_code, SHIFT_CODE),
              "* bench source: 100 ohm differential at the termination's common mode, PRBS7 as a",
              "* seeded PWL, 120 ps edges",
              pwl_line("VSP", "SP", pts, +1, vcm), pwl_line("VSN", "SN", pts, -1, vcm),
              "RSP SP CHIP 50", "RSN SN CHIN 50",
              "XCH CHIP CHIN PADP PADN channel",
-             f"XRX PADP PADN IREF {codes} {outs} CK133 VDD 0 thurlo_rx",
-             "* the logic's inputs: ~10 fF a data pin, ~50 fF of clock tree on CK133 (estimates)",
-             *[f"CL{n} {n} 0 10f" for n in outs.split()], "CLCK CK133 0 50f",
+             f"XRX PADP PADN IREF {names} {outs} CK133 VDD 0 thurlo_rx",
+             "* the logic's inputs, as the demux bench loads them (L10): 20 fF a data pin (a flip-flop",
+             "* input and its wire), 180 fF on CK133 (wire plus the 16 capturing flip-flops)",
+             *[f"CL{n} {n} 0 20f" for n in outs.split()], "CLCK CK133 0 180f",
              kick("xrx.xvco"),
              *control([([], t_stop, "@OUT@.dat", PROBES)])]
     return "\n".join(lines) + "\n"
-
-
-def sweep_deck(vdd, points, t_stop):
-    """The oscillator with the lane's clock loads, at several (band, integ) codes in one session.
-
-    The loads are thurlo_rx's: the shifter, the detector's four local clock buffers, the two clock
-    converters (the demux's clock inputs as estimated capacitors), the same wire loads, and the
-    charge pump at rest (an idle input: no transitions, so PP and PN carry their rest currents)."""
-    runs = []
-    for k, (band, integ) in enumerate(points):
-        alters = [f"alter VBD{b} dc = {vdd * bit:g}" for b, bit in zip(range(4, -1, -1), bits_of(band, 5))]
-        alters += [f"alter VB{b} dc = {vdd * bit:g}" for b, bit in zip(range(6, -1, -1), bits_of(integ, 7))]
-        runs.append((alters, t_stop, f"@OUT@_{k}.dat", SWEEP_PROBES))
-    lines = ["* oscillator sweep with the lane's clock loads", *includes(),
-             f"VDD VDD 0 {vdd}", "IREF VDD IREF 100u",
-             *code_sources(vdd, *points[0]),
-             "* the detector's data input held at an idle 0 at the amplifier's output levels",
-             f"VDP DP 0 {vdd - 0.55:g}", f"VDN DN 0 {vdd:g}",
-             "Xbias IREF VBN VDD 0 bias",
-             "Xidac B6 B5 B4 B3 B2 B1 B0 II VBN VDD 0 idac",
-             "Xvco PP PN II BD4 BD3 BD2 BD1 BD0 CIP CIN CQP CQN VBN VDD 0 vco",
-             "Xsh CIP CIN CQP CQN SH4 SH3 SH2 SH1 SH0 CKIP CKIN CKQP CKQN VBN VDD 0 shifter",
-             "Xpd DP DN CKIP CKIN CKQP CKQN D0P D0N E90P E90N D180P D180N E270P E270N VBN VDD 0 pd_ff4",
-             "Xcp D0P D0N E90P E90N D180P D180N E270P E270N PP PN VBN VDD 0 cp",
-             "Xc2c_cki CKIP CKIN CKIC VBN VDD 0 c2c",
-             "Xc2c_ckq CKQP CKQN CKQC VBN VDD 0 c2c",
-             "* the demux's clock inputs and their wiring (estimated capacitors)",
-             "CDKI CKIC 0 30f", "CDKQ CKQC 0 30f"]
-    rx = (ROOT / "spice" / "thurlo_rx.sp").read_text()
-    keep = {"CIP", "CIN", "CQP", "CQN", "CKIP", "CKIN", "CKQP", "CKQN", "PP", "PN", "II",
-            "D0P", "D0N", "E90P", "E90N", "D180P", "D180N", "E270P", "E270N"}
-    for m in re.finditer(r"(?m)^(CW\S+)\s+(\S+)\s+VSS\s+(\S+)\s*$", rx):
-        if m[2] in keep:
-            lines.append(f"{m[1]} {m[2]} 0 {m[3]}")
-    lines += [kick("xvco"), *control(runs)]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(name, text, outputs):
-    """Run one deck in $SIGNOFF_DIR; outputs lists (file suffix, t_stop, probes) of its wrdata.
-
-    Returns a dict of columns for each output. A failed run, an error in the log, a missing or
-    short output file ends the bench with a LaneError naming the deck and its log."""
-    work = Path(env("SIGNOFF_DIR"))
-    deck_path, log = work / f"{name}.sp", work / f"{name}.log"
-    base = str(work / name)
-    deck_path.write_text(text.replace("@OUT@", base))
-    files = [Path(base + suffix) for suffix, _, _ in outputs]
-    for f in files:
-        if f.exists():
-            f.unlink()
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=work).returncode
-    logtext = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", logtext)
-    if rc != 0 or bad:
-        why = bad[0].strip() if bad else f"exit code {rc}"
-        raise LaneError(f"ngspice run {deck_path.name} failed: {why} (log {log})")
-    result = []
-    for f, (_, t_stop, probes) in zip(files, outputs):
-        if not f.is_file():
-            raise LaneError(f"ngspice run {deck_path.name} wrote no {f.name} (log {log})")
-        data = np.loadtxt(f, skiprows=1)
-        if data.ndim != 2 or data.shape[1] != len(probes) + 1 or data[-1, 0] < 0.999 * t_stop:
-            raise LaneError(f"ngspice run {deck_path.name} ended early or wrote a malformed {f.name}")
-        cols = {"time": data[:, 0]}
-        for k, probe in enumerate(probes):
-            cols[probe] = data[:, k + 1]
-        result.append(cols)
-    return result
-
-
-def term_vcm(vdd):
-    """The termination's common mode at this corner: the open pads' voltage at the operating point."""
-    work = Path(env("SIGNOFF_DIR"))
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    text = "\n".join([f"* termination common mode", f".include {header}", f".include {netlist}",
-                      f"VDD VDD 0 {vdd}", "XT PADP PADN VDD 0 term", ".control", "op",
-                      "echo vcm_found = $&v(padp)", ".endc", ".end"]) + "\n"
-    deck_path, log = work / "vcm.sp", work / "vcm.log"
-    deck_path.write_text(text)
-    out = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=work)
-    log.write_text(out.stdout + out.stderr)
-    found = re.search(r"(?m)^vcm_found = ([-+0-9.eE]+)\s*$", out.stdout)
-    if out.returncode != 0 or not found:
-        raise LaneError(f"the termination's operating point failed (log {log})")
-    return float(found[1])
-
-
-def rising(t, v, level):
-    """Times at which v rises through level, by linear interpolation between samples."""
-    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
-def clock_edges(cols, t_from, t_to, probe):
-    """Zero crossings (both directions) of a differential clock between t_from and t_to."""
-    t = cols["time"]
-    v = cols[f"v({probe}p)"] - cols[f"v({probe}n)"]
-    tc = crossings(t, v)
-    return tc[(tc >= t_from) & (tc <= t_to)]
-
-
-def frequency(cols, t_from, t_to, probe):
-    """Half-rate clock frequency from the crossings of a differential clock in [t_from, t_to]."""
-    tc = clock_edges(cols, t_from, t_to, probe)
-    if len(tc) < 8:
-        raise LaneError(f"the oscillator gave {len(tc)} clock crossings between {t_from * 1e9:.0f} "
-                        f"and {t_to * 1e9:.0f} ns: it did not start")
-    half = np.diff(tc)
-    if half.max() > 1.3 * half.mean() or half.min() < 0.7 * half.mean():
-        raise LaneError("the oscillator's period is not steady in the measuring window")
-    return (len(tc) - 1) / (2 * (tc[-1] - tc[0]))
-
-
-def sweep(vdd, points, tag):
-    """Free-running frequency at each (band, integ) of points, from one ngspice session."""
-    outs = [(f"_{k}.dat", T_SWEEP, SWEEP_PROBES) for k in range(len(points))]
-    runs = simulate(f"sweep_{tag}", sweep_deck(vdd, points, T_SWEEP), outs)
-    return [frequency(cols, T_SWEEP - T_FREQ, T_SWEEP, "cki") for cols in runs]
-
-
-def find_codes(vdd, log):
-    """Band and integ for 531.25 MHz from transistor sweeps of the oscillator with its loads.
-
-    Three bands at mid integ give the bands' ratio step; the predicted band is then measured at
-    integ 0 and 127 (the band stepped while 531.25 MHz lies outside), integ is interpolated,
-    checked, and refined once on the secant."""
-    seen = {}
-
-    def measure(points, tag):
-        todo = [p for p in points if p not in seen]
-        if todo:
-            for p, f in zip(todo, sweep(vdd, todo, tag)):
-                seen[p] = f
-                log(f"sweep: band {p[0]} integ {p[1]}: {f / 1e6:.2f} MHz")
-
-    coarse = [8, 16, 24]
-    measure([(b, 64) for b in coarse], "coarse")
-    slope, icpt = np.polyfit(coarse, np.log([seen[(b, 64)] for b in coarse]), 1)
-    if slope <= 0:
-        raise LaneError("the oscillator's frequency does not rise with the band code")
-    band = int(min(31, max(0, round((math.log(F_TARGET) - icpt) / slope))))
-    for k in range(4):
-        measure([(band, 0), (band, 127)], f"band{k}")
-        f0, f1 = seen[(band, 0)], seen[(band, 127)]
-        if f1 <= f0:
-            raise LaneError(f"band {band}: the frequency does not rise with integ")
-        if F_TARGET < f0 and band > 0:
-            band -= 1
-        elif F_TARGET > f1 and band < 31:
-            band += 1
-        else:
-            break
-    f0, f1 = seen[(band, 0)], seen[(band, 127)]
-    integ = int(min(127, max(0, round(127 * (F_TARGET - f0) / (f1 - f0)))))
-    measure([(band, integ)], "check")
-    f = seen[(band, integ)]
-    lo, hi = ((0, f0), (integ, f)) if f > F_TARGET else ((integ, f), (127, f1))
-    if hi[0] > lo[0] and abs(f / F_TARGET - 1) > 0.0005:
-        frac = (F_TARGET - lo[1]) / (hi[1] - lo[1])
-        integ2 = int(min(127, max(0, round(lo[0] + (hi[0] - lo[0]) * frac))))
-        if integ2 != integ:
-            measure([(band, integ2)], "refine")
-            if abs(seen[(band, integ2)] - F_TARGET) < abs(f - F_TARGET):
-                integ = integ2
-    return band, integ
 
 
 def sample_words(cols, vdd, t_from):
@@ -352,7 +150,7 @@ def sample_words(cols, vdd, t_from):
     edges = rising(t, cols["v(ck133)"], vdd / 2)
     edges = edges[edges > t_from]
     if len(edges) < 2:
-        raise LaneError("CK133 has no rising edges in the data: the demultiplexer's divider stalled")
+        raise SimError("CK133 has no rising edges in the data: the demultiplexer's divider stalled")
     dq, eq = [], []
     for te in edges:
         dq += [int(np.interp(te, t, cols[f"v(dq{k})"]) > vdd / 2) for k in range(8)]
@@ -375,7 +173,7 @@ def compare(tx, dq, eq):
         if best is None or miss < best[0]:
             best = (miss, lat)
     if best is None:
-        raise LaneError("too few received bits to fix the latency in the settling bits")
+        raise SimError("too few received bits to fix the latency in the settling bits")
     lat = best[1]
     checked = np.arange(N_SETTLE, N_SETTLE + N_CHECK)
     ms = checked + lat
@@ -388,15 +186,12 @@ def compare(tx, dq, eq):
     return errors, edge_errors, int(have.sum()), lat
 
 
-def phase_errors(cols, t_first, t_to):
-    """Each data crossing at the amplifier output against the nearest edge-clock crossing (UI)."""
-    t = cols["time"]
-    vd = cols["v(xrx.dp)"] - cols["v(xrx.dn)"]
+def phase_errors(t, vd, tq, t_first, t_to):
+    """Each data crossing of vd in [t_first, t_to] against the nearest edge-clock crossing tq (UI)."""
     tc = crossings(t, vd)
     tc = tc[(tc >= t_first) & (tc <= t_to)]
-    tq = clock_edges(cols, t_first - 3 * UI, t_to + 3 * UI, "xrx.ckq")
     if len(tc) == 0 or len(tq) < 2:
-        raise LaneError("no data or edge-clock crossings to measure the phase")
+        raise SimError("no data or edge-clock crossings to measure the phase")
     idx = np.clip(np.searchsorted(tq, tc), 1, len(tq) - 1)
     near = np.where(np.abs(tq[idx] - tc) < np.abs(tq[idx - 1] - tc), tq[idx], tq[idx - 1])
     return tc, (tc - near) / UI
@@ -405,7 +200,7 @@ def phase_errors(cols, t_first, t_to):
 def pullin(tc, err, t_data, locked_ref):
     """First transmitted bit after which the 8-transition mean phase stays within 0.1 UI of lock."""
     if len(err) < PULLIN_AVG:
-        raise LaneError("too few transitions to measure pull-in")
+        raise SimError("too few transitions to measure pull-in")
     avg = np.convolve(err, np.ones(PULLIN_AVG) / PULLIN_AVG, mode="valid")
     off = np.abs(avg - locked_ref) > PULLIN_TOL
     last_bad = np.nonzero(off)[0]
@@ -414,6 +209,45 @@ def pullin(tc, err, t_data, locked_ref):
         return float("inf")
     t_in = tc[k + PULLIN_AVG - 1]
     return int(math.ceil((t_in - t_data) / UI))
+
+
+def lane_view(t, vd, tq, t_data, delay):
+    """Eye (width, height) over the checked bits and pull-in of a lane run, transistor or model.
+
+    t_data is the source's bit 0 start, delay the pad-to-la-output delay; tq the edge clock's
+    crossings at the latches. One eye function (model/eye.py) for both."""
+    t_a = t_data + N_SETTLE * UI + delay
+    t_b = t_a + N_CHECK * UI
+    width, height, _, _ = eye(t, vd, t_data + delay, UI, t_a, t_b)
+    tc, perr = phase_errors(t, vd, tq, t_data + delay, t_b)
+    locked_ref = float(np.median(perr[tc >= t_a]))
+    return width, height, pullin(tc, perr, t_data + delay, locked_ref), perr[0], locked_ref
+
+
+def quadrature(cols, t_a, t_b):
+    """CKQ' lag behind CKI' at the latches (rising crossings), minus 0.5 UI, mean over [t_a, t_b]."""
+    ti = clock_edges(cols, t_a, t_b, CKI_LATCH, "rise")
+    tq = clock_edges(cols, t_a, t_b + UI, CKQ_LATCH, "rise")
+    if len(ti) < 4 or len(tq) < 4:
+        raise SimError("too few latch clock edges to measure the quadrature")
+    k = np.searchsorted(tq, ti)
+    ok = k < len(tq)
+    return float(np.mean(tq[k[ok]] - ti[ok]) / UI - 0.5)
+
+
+def dither(cols, t_a, t_b):
+    """The recovered clock's dither: CKI' rising crossings at the latches against their own
+    straight-line fit over [t_a, t_b], peak to peak in UI."""
+    return dither_of(clock_edges(cols, t_a, t_b, CKI_LATCH, "rise"))
+
+
+def dither_of(times):
+    """Peak-to-peak residual of a clock's crossing times against their straight-line fit (UI)."""
+    if len(times) < 8:
+        raise SimError("too few clock edges to measure the dither")
+    n = np.arange(len(times))
+    res = times - np.polyval(np.polyfit(n, times, 1), n)
+    return float((res.max() - res.min()) / UI)
 
 
 def eye_plot(t, v, t0, t_a, t_b, path, title):
@@ -433,31 +267,24 @@ def eye_plot(t, v, t0, t_a, t_b, path, title):
     plt.close(fig)
 
 
-def lane():
-    corner = env("SIGNOFF_CORNER")
-    vdd = float(env("SIGNOFF_VDD"))
-    work = Path(env("SIGNOFF_DIR"))
-
-    def log(msg):
-        print(f"# {msg}", flush=True)
-
+def transistor_lane(corner, vdd, codes, work):
+    """The whole transistor lane on codes (band, integ, os): returns its figures and samples."""
     vcm = term_vcm(vdd)
-    band, integ = find_codes(vdd, log)
-    log(f"codes: band {band} integ {integ} os {OS_CODE} shift {SHIFT_CODE}; source common mode {vcm:.3f} V")
+    log(f"lane codes: band {codes[0]} integ {codes[1]} os {codes[2]} shift {SHIFT_CODE}; "
+        f"source common mode {vcm:.3f} V")
 
-    # idle run (a steady 0), ending in one step at T_IDLE: the free-running frequency before the data, the
-    # clock's phase, and the input's delay to the amplifier output
+    # idle run (a steady 0), ending in one step at T_IDLE: the free-running frequency before the
+    # data, the clock's phase, and the input's delay to the amplifier output
     t_stop = T_IDLE + 4e-9
     pts = source_pwl([1] * 8, T_IDLE, t_stop)
-    cols, = simulate("idle", lane_deck(f"lane idle at {corner}", vdd, vcm, band, integ, pts, t_stop),
+    cols, = simulate("idle", lane_deck(f"lane idle at {corner}", vdd, vcm, codes, pts, t_stop),
                      [(".dat", t_stop, PROBES)])
-    f_free = frequency(cols, T_IDLE - T_FREQ, T_IDLE, "xrx.cki")
-    freq_error_pct = 100.0 * (f_free / F_TARGET - 1.0)
+    f_free = frequency(cols, T_IDLE - T_FREQ, T_IDLE, "xrx.ckq")
     t = cols["time"]
     tcd = crossings(t, cols["v(xrx.dp)"] - cols["v(xrx.dn)"])
     tcd = tcd[tcd > T_IDLE]
     if len(tcd) == 0:
-        raise LaneError("the idle run's step never crossed at the amplifier output")
+        raise SimError("the idle run's step never crossed at the amplifier output")
     delay = tcd[0] - (T_IDLE + EDGE / 2)
     tq = clock_edges(cols, T_IDLE - T_FREQ, T_IDLE, "xrx.ckq")
     half = 0.5 / f_free
@@ -471,58 +298,304 @@ def lane():
     t_data = t_arrive - delay - first * UI - EDGE / 2
     t_stop = t_data + len(tx_bits) * UI
     pts = source_pwl(tx_bits, t_data, t_stop)
-    cols, = simulate("lane", lane_deck(f"lane PRBS7 at {corner}", vdd, vcm, band, integ, pts, t_stop),
+    cols, = simulate("lane", lane_deck(f"lane PRBS7 at {corner}", vdd, vcm, codes, pts, t_stop),
                      [(".dat", t_stop, PROBES)])
     t = cols["time"]
     dq, eq, _ = sample_words(cols, vdd, t_data)
     errors, edge_errors, nbits, lat = compare(np.array(tx_bits), dq, eq)
 
-    # eye at the amplifier output over the checked bits (their arrival there)
+    vd = cols["v(xrx.dp)"] - cols["v(xrx.dn)"]
+    tq_all = clock_edges(cols, 0.0, t_stop, "xrx.ckq")
+    width, height, pull, start_ph, locked_ref = lane_view(t, vd, tq_all, t_data, delay)
     t_a = t_data + N_SETTLE * UI + delay
     t_b = t_a + N_CHECK * UI
-    vd = cols["v(xrx.dp)"] - cols["v(xrx.dn)"]
-    width, height, _, _ = eye(t, vd, t_data + delay, UI, t_a, t_b)
-
-    # pull-in against the locked phase of the checked bits
-    tc, perr = phase_errors(cols, t_data + delay, t_b)
-    locked_ref = float(np.median(perr[tc >= t_a]))
-    pullin_bit = pullin(tc, perr, t_data + delay, locked_ref)
 
     # energy per bit over the checked bits, from the one supply (reference current included)
     sel = (t >= t_a) & (t <= t_b)
     p_mw = -np.trapezoid(cols["i(vdd)"][sel], t[sel]) / (t_b - t_a) * vdd * 1e3
-    energy = p_mw * 1e-3 / BITRATE * 1e12
-
     eye_plot(t, vd, t_data + delay, t_a, t_b, work / f"eye_la_{corner}.png",
              f"Thurlo lane, la output, {corner}: 127 checked bits of PRBS7 "
              f"(model/run.py --lane)\nwidth {width:.3f} UI, height {height * 1e3:.0f} mV")
-
     log(f"latency {lat} bits, data errors {errors}, edge errors {edge_errors}, "
-        f"start phase {perr[0]:+.3f} UI, locked phase {locked_ref:+.3f} UI, power {p_mw:.2f} mW")
-    print(f"band = {band}")
-    print(f"integ = {integ}")
-    print(f"freq_error_pct = {freq_error_pct:.4f}")
-    print(f"errors = {errors + edge_errors}")
-    print(f"data_errors = {errors}")
-    print(f"edge_errors = {edge_errors}")
-    print(f"bits = {nbits}")
-    print(f"eye_width_ui = {width:.4f}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"energy_pj_per_bit = {energy:.3f}")
-    print(f"power_mw = {p_mw:.3f}")
-    print(f"pullin_bit = {pullin_bit}")
+        f"start phase {start_ph:+.3f} UI, locked phase {locked_ref:+.3f} UI, power {p_mw:.2f} mW")
+    figures = {
+        "freq_error_pct": 100.0 * (f_free / F_TARGET - 1.0),
+        "errors": errors + edge_errors, "data_errors": errors, "edge_errors": edge_errors,
+        "bits": nbits, "eye_width_ui": width, "eye_height_mv": height * 1e3,
+        "energy_pj_per_bit": p_mw * 1e-3 / BITRATE * 1e12, "power_mw": p_mw,
+        "pullin_bit": pull, "start_phase_ui": start_ph,
+        "quad_err_ui": quadrature(cols, t_a, t_b), "dither_uipp": dither(cols, t_a, t_b),
+    }
+    return figures, dq, eq
+
+
+# ---- the real-number model -------------------------------------------------------------------------
+
+def prepare(args):
+    """Parameters measured at the corner, written into the run folder, and the model built."""
+    import measure
+    work = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    params = measure.measure_all(vdd)
+    path = work / "params.txt"
+    measure.write_params(params, path)
+    exe = rnm.build(work)
+    base = {"params": path, "seed": 1, "pattern": 31 if args.pattern == "prbs31" else 7,
+            "ppm": args.ppm, "amp": args.amp}
+    return work, vdd, params, exe, base
+
+
+def bringup(exe, work, base, tag, **extra):
+    figs, lines, fails = rnm.run(exe, work, tag, **{**base, "mode": "bringup", **extra})
+    locked, lock_us, band, integ, os_code = rnm.need(
+        figs, ["locked", "lock_us", "band", "integ", "os"], tag)
+    return figs, (int(band), int(integ), int(os_code)), fails
+
+
+def model_lane(exe, work, base, codes, start_ui):
+    """The model's twin of the transistor lane: same codes, the same start phase (the transistor
+    lane's, measured); eye and pull-in."""
+    dump = work / "model_lane.dump"
+    figs, _, fails = rnm.run(exe, work, "lane", **{**base, "pattern": 7, "amp": 1.0, "mode": "lane",
+                                                   "band": codes[0], "integ": codes[1],
+                                                   "os": codes[2], "dump": dump,
+                                                   "start_ui": f"{start_ui:.4f}"})
+    if not dump.is_file():
+        raise rnm.ModelError(f"the model's lane run wrote no {dump.name}")
+    head, t, vd, tq = read_dump(dump)
+    width, height, pull, start_ph, _ = lane_view(t, vd, tq, head["t_data"], head["la_delay"])
+    # the edge clock's crossings of one direction (every other one) over the checked bits
+    t_a = head["t_data"] + N_SETTLE * UI + head["la_delay"]
+    one_way = tq[::2]
+    dith = dither_of(one_way[(one_way >= t_a) & (one_way <= t_a + N_CHECK * UI)])
+    log(f"model lane: width {width:.3f} UI, height {height * 1e3:.0f} mV, pull-in bit {pull}, "
+        f"start phase {start_ph:+.3f} UI, dither {dith:.3f} UIpp")
+    return width, height, pull, dith, fails
+
+
+def read_dump(path):
+    """The model's lane dump: '# t_data S' and '# la_delay S' header lines, 'v T V' samples of the
+    la's differential output, 'q T' edge-clock crossings at the latches (seconds, volts)."""
+    head, t, v, tq = {}, [], [], []
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "#" and len(w) == 3:
+            head[w[1]] = float(w[2])
+        elif w[0] == "v" and len(w) == 3:
+            t.append(float(w[1]))
+            v.append(float(w[2]))
+        elif w[0] == "q" and len(w) == 2:
+            tq.append(float(w[1]))
+        elif w[0] != "#":
+            raise rnm.ModelError(f"{path.name}: unparsed line '{line[:60]}'")
+    for key in ("t_data", "la_delay"):
+        if key not in head:
+            raise rnm.ModelError(f"{path.name} gives no {key}")
+    if len(t) < 100 or len(tq) < 10:
+        raise rnm.ModelError(f"{path.name} holds too few samples")
+    return head, np.array(t), np.array(v), np.array(tq)
+
+
+def jtol(exe, work, base, freq, steps=40, step_uipp=0.05, periods=10):
+    """Largest SJ amplitude at freq whose error-rate estimate stays <= 1e-12 (the architecture,
+    Model): every amplitude up to it passes too. The sweep must reach a failing amplitude."""
+    tag = f"jtol_{freq / 1e6:g}mhz"
+    figs, lines, fails = rnm.run(exe, work, tag, **{**base, "mode": "jtol", "sj_hz": freq,
+                                                    "sj_step_uipp": step_uipp, "sj_steps": steps,
+                                                    "sj_periods": periods})
+    points = []
+    for line in lines:
+        if line.startswith("jtol_point"):
+            kv = dict(w.split("=") for w in line.split()[1:])
+            points.append((float(kv["uipp"]), float(kv["ber"]), float(kv["margin_ui"])))
+    if len(points) != steps:
+        raise rnm.ModelError(f"model run {tag} printed {len(points)} jtol points, not {steps}")
+    best, margin = 0.0, None
+    for uipp, ber, m in sorted(points):
+        if ber > JTOL_BER:
+            break
+        best, margin = uipp, m
+    if best >= steps * step_uipp - 1e-9:
+        raise rnm.ModelError(f"model run {tag}: no amplitude up to {best} UIpp failed; widen the sweep")
+    return best, margin, fails
+
+
+def trace_plot(path, png, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = np.loadtxt(path, comments="#", ndmin=2)
+    if rows.shape[0] < 2:
+        raise rnm.ModelError(f"{path} holds no training trace")
+    fig, axs = plt.subplots(3, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    for ax, col, name in zip(axs, (1, 2, 3), ("state", "band", "integ")):
+        ax.step(rows[:, 0], rows[:, col], where="post")
+        ax.set_ylabel(name)
+        ax.grid(alpha=0.3)
+    axs[-1].set_xlabel("time from reset (us)")
+    axs[0].set_title(f"Thurlo bring-up in the model, {corner} (model/run.py --model --trace)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def model_bench(args):
+    import measure
+    corner = env("SIGNOFF_CORNER")
+    work, vdd, params, exe, base = prepare(args)
+    fails = []
+    extra = {"trace": work / "trace.txt"} if args.trace else {}
+    figs, codes, f = bringup(exe, work, base, "bringup", **extra)
+    fails += f
+    if args.trace:
+        trace_plot(work / "trace.txt", work / f"training_{corner}.png", corner)
+
+    # R3: the oscillator's centre across two band steps
+    r3 = []
+    for k, shift in enumerate(np.arange(-R3_SPAN_PCT, R3_SPAN_PCT + 1e-9, R3_STEP_PCT)):
+        fg, cd, f = bringup(exe, work, base, f"r3_{k}", fshift_pct=f"{shift:.3f}")
+        fails += f
+        r3.append((shift, fg["locked"], fg["lock_us"], cd[1]))
+    worst = max(r3, key=lambda r: abs(r[3] - 64))
+    log("band-search sweep (fshift %, locked, lock us, integ): "
+        + "; ".join(f"{s:+.2f} {int(lk)} {lu:.1f} {ig}" for s, lk, lu, ig in r3))
+
+    # R2: planted offsets of both signs, at the full eye and at 40 mVppd at the pad
+    pad_pp = float(np.ravel(params["pad_step_v"])[-1])     # the settled step: the pad's swing
+    trims = []
+    for amp in (args.amp, TRIM_LOW_MVPPD * 1e-3 / pad_pp):
+        for sign in (+1, -1):
+            tag = f"trim_{'lo' if amp < args.amp else 'full'}_{'p' if sign > 0 else 'n'}"
+            fg, cd, f = bringup(exe, work, {**base, "amp": f"{amp:.5f}"}, tag,
+                                offset_mv=sign * TRIM_PLANT_MV)
+            fails += f
+            resid = params["la_os0_mv"] + sign * TRIM_PLANT_MV + cd[2] * params["la_lsb_mv"]
+            trims.append((tag, fg["locked"], cd[2], resid))
+    log("offset trims (case, locked, os, residual mV): "
+        + "; ".join(f"{t} {int(lk)} {o} {r:+.2f}" for t, lk, o, r in trims))
+
+    # R10, L7: dF/dT around the worst landing's codes, then a ramp from -40 to 105 C
+    fg_w, cd_w, f = bringup(exe, work, base, "worst", fshift_pct=f"{worst[0]:.3f}")
+    fails += f
+    dfdt = measure.dfdt(vdd, cd_w[0], cd_w[1], [RAMP_T0, RAMP_T1])
+    fg, _, f = rnm.run(exe, work, "ramp", **{**base, "mode": "ramp", "fshift_pct": f"{worst[0]:.3f}",
+                                             "t0_c": RAMP_T0, "t1_c": RAMP_T1, "ramp_us": RAMP_US,
+                                             "ramp_back": 1, "dfdt_ppm_k": f"{dfdt:.3f}"})
+    fails += f
+    ramp_locked, ramp_errors, imin, imax = rnm.need(fg, ["ramp_locked", "ramp_errors", "integ_min",
+                                                          "integ_max"], "ramp")
+
+    # R9: the oscillator stopped after lock; the watchdog restarts bring-up
+    t_stall = figs["lock_us"] + STALL_US[0]
+    fg, _, f = bringup(exe, work, base, "stall", stall_us=f"{t_stall:.2f},{t_stall + STALL_US[1]:.2f}",
+                       tmax_us=f"{t_stall + STALL_US[1] + 80:.1f}")
+    fails += f
+    stall_ok = fg["locked"]
+
+    # R12: jitter tolerance with the measured loop constants
+    jt, jt_margin, f = jtol(exe, work, base, args.jtol)
+    fails += f
+    for line in fails:
+        log(line)
+
+    name = "jtol_10mhz_uipp" if abs(args.jtol - 10e6) < 1 else f"jtol_{args.jtol / 1e6:g}mhz_uipp"
+    out = {
+        "locked": figs["locked"], "lock_us": figs["lock_us"],
+        "band": codes[0], "integ": codes[1], "os": codes[2],
+        name: jt, "jtol_margin_pct": 100.0 * (jt / JTOL_ROW_UIPP - 1.0),
+        "jtol_least_margin_ui": jt_margin if jt_margin is not None else float("nan"),
+        "r3_locked_min": min(r[1] for r in r3), "r3_lock_us_max": max(r[2] for r in r3),
+        "r3_integ_min": min(r[3] for r in r3), "r3_integ_max": max(r[3] for r in r3),
+        "trim_locked_min": min(t[1] for t in trims),
+        "trim_residual_mv": max(abs(t[3]) for t in trims),
+        "dfdt_ppm_per_k": dfdt, "ramp_locked": ramp_locked, "ramp_errors": ramp_errors,
+        "ramp_integ_min": imin, "ramp_integ_max": imax, "stall_recovered": stall_ok,
+        "assert_failures": len(fails),
+    }
+    for key in ("la_gain_db", "la_bw_mhz", "la_lsb_mv", "la_os0_mv", "la_noise_mv_rms", "ff_clkq_ps",
+                "ff_aperture_ps", "vote_df_pct", "vote_latency_ps", "shift_step_ps", "quad_err_ui"):
+        out[f"p_{key}"] = params[key]
+    for key, value in out.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def replay(work, dq, eq):
+    """The lane's DQ/EQ words through the compiled logic (L11): PRBS sync, errors and votes."""
+    words = work / "lane_words.txt"
+    with open(words, "w") as fh:
+        for k in range(len(dq) // 8):
+            d = sum(int(b) << i for i, b in enumerate(dq[8 * k:8 * k + 8]))
+            e = sum(int(b) << i for i, b in enumerate(eq[8 * k:8 * k + 8]))
+            fh.write(f"{d:02x} {e:02x}\n")
+    exe = rnm.build(work, [ROOT / "tb" / "replay.sv", *sorted((ROOT / "rtl").glob("*.sv"))], "replay")
+    proc = subprocess.run([str(exe), f"+words={words}"], capture_output=True, text=True, cwd=work)
+    (work / "replay.out").write_text(proc.stdout + proc.stderr)
+    figs = {m[1]: float(m[2]) for m in
+            re.finditer(r"(?m)^(replay_\w+) = ([-+0-9.eE]+)\s*$", proc.stdout)}
+    if proc.returncode != 0:
+        raise rnm.ModelError(f"the replay exited {proc.returncode} (output replay.out)")
+    return rnm.need(figs, ["replay_sync", "replay_errors", "replay_bits", "replay_late",
+                           "replay_early"], "replay")
+
+
+def lane_bench(args):
+    corner = env("SIGNOFF_CORNER")
+    work, vdd, params, exe, base = prepare(args)
+    figs, codes, fails = bringup(exe, work, base, "bringup")
+    if figs["locked"] != 1:
+        raise rnm.ModelError("the model did not lock at this corner: the lane has no codes")
+    lane, dq, eq = transistor_lane(corner, vdd, codes, work)
+    m_width, m_height, m_pull, m_dither, f = model_lane(exe, work, base, codes, lane["start_phase_ui"])
+    fails += f
+    sync, r_err, r_bits, late, early = replay(work, dq, eq)
+    for line in fails:
+        log(line)
+    out = {"band": codes[0], "integ": codes[1], "os": codes[2], **lane,
+           "width_ratio": m_width / lane["eye_width_ui"],
+           "height_ratio": m_height * 1e3 / lane["eye_height_mv"],
+           "pullin_ratio": m_pull / lane["pullin_bit"] if lane["pullin_bit"] > 0 else float("nan"),
+           "model_pullin_bit": m_pull, "model_dither_uipp": m_dither, "replay_sync": sync, "replay_errors": r_err,
+           "replay_bits": r_bits, "replay_late": late, "replay_early": early,
+           "assert_failures": len(fails)}
+    for key, value in out.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def positive(text):
+    value = float(text)
+    if not value > 0 or not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be a positive number, not {text}")
+    return value
+
+
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be a finite number, not {text}")
+    return value
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--lane", action="store_true", help="run the whole transistor lane")
+    mode = ap.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--model", action="store_true", help="the model bench")
+    mode.add_argument("--lane", action="store_true", help="the lane bench")
+    ap.add_argument("--jtol", type=positive, default=10e6, metavar="FREQ",
+                    help="jitter-tolerance frequency in Hz (default 10e6)")
+    ap.add_argument("--ppm", type=finite, default=0.0, help="the bench reference's offset in ppm")
+    ap.add_argument("--pattern", choices=["prbs7", "prbs31"], default="prbs7")
+    ap.add_argument("--amp", type=positive, default=1.0,
+                    help="source amplitude against the lane's 800 mVppd EMF")
+    ap.add_argument("--trace", action="store_true", help="write a training-trace PNG")
     args = ap.parse_args()
-    if not args.lane:
-        print("model/run.py: the real-number model is not built yet; only --lane runs", file=sys.stderr)
-        return 2
     try:
-        lane()
-    except (LaneError, ValueError, OSError) as exc:
+        if args.model:
+            model_bench(args)
+        else:
+            lane_bench(args)
+    except (SimError, rnm.ModelError, ValueError, KeyError, OSError) as exc:
         print(f"model/run.py: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -1,14 +1,18 @@
 * demux: 1:4 demultiplexer of the four detector streams into the 16-bit CK133 word.
-* Dynamic clocked-CMOS (C2MOS) latches (sg13_lv_nmos / sg13_lv_pmos, l = 0.13u), 296 transistors.
+* Clocked-CMOS (C2MOS) latches (sg13_lv_nmos / sg13_lv_pmos, l = 0.13u), dynamic inside the block,
+* a static output rank; 360 transistors.
 *
 * Inputs (rail-to-rail CMOS from the c2c converters, 531.25 Mb/s each, one bit per 2 UI):
 *   D0   data sample launched at the CKI rising edge     E90  edge sample launched at the CKQ rising edge
 *   D180 data sample launched at the CKI falling edge    E270 edge sample launched at the CKQ falling edge
 *   CKI, CKQ 531.25 MHz; CKQ lags CKI by 0.25 .. 0.75 UI over the shift codes 0..16.
-* Storage: every latch is one clocked inverter whose output node holds the bit as charge while
-* the clock is off (no keepers). The longest hold is two CKI periods (3.8 ns, the quarter-rate
-* latches and the outputs); the stage-1 latches hold half a CKI period, the dividers at most
-* one. At slow (105 C) a held node drifts by less than 20 mV in 8 ns. A clocked inverter
+* Storage: every latch inside the block is one clocked inverter whose output node holds the bit
+* as charge while the clock is off (no keepers). The longest such hold is two CKI periods (3.8 ns,
+* the quarter-rate latches); the stage-1 latches hold half a CKI period, the dividers at most
+* one. At slow (105 C) a held node drifts by less than 20 mV in 8 ns. The 16 outputs are static
+* (the design review, L1): each output stage's clocked inverter sets an inner node that a weak
+* keeper holds, and a static inverter drives DQ/EQ at every moment, so a held output neither
+* leaks away nor keeps a step coupled from CK133 or the logic's wiring. A clocked inverter
 * inverts: each path below has an even number of inversions (an inverter completes the count
 * where one is short).
 * Clocked inverters in series on complementary clocks cannot race a value through two stages
@@ -37,7 +41,9 @@
 *   4. one final rank on the rising edge of P0 (the falling edge of CK133) launches DQ7..DQ0 and
 *      EQ7..EQ0: flip-flops on P0 for the P1 line, the P3 line and the stream, and for the P2 line
 *      a latch open while P0 is high (the P2 flip-flop is steady from P2 rising to the next P2
-*      rising, so the latch's output changes only at P0 rising, as a flip-flop's would);
+*      rising, so the latch's output changes only at P0 rising, as a flip-flop's would); both end
+*      in the static output stage (demux_ost). The output flip-flop inverts, the output latch does
+*      not, so the lines take the stream polarity that makes every output non-inverting;
 *      CK133 = not P0, so the logic captures on CK133 rising, two CKI periods later.
 * Mapping (the architecture, the demux-to-logic contract): DQ[2j] = D0 element k+j, DQ[2j+1] =
 * D180 element k+j, EQ[2j] = E90 element k+j, EQ[2j+1] = E270 element k+j, so DQ0 is the earliest
@@ -86,12 +92,34 @@ XIS x CK CKB Q VDD VSS demux_cinv wn=0.5u wp=1u
 CW1 x VSS 0.5f
 .ends demux_ff
 
-* output flip-flop: as demux_ff, the slave sized to drive the logic's input and wire (10-20 fF)
+* static output stage (the design review, L1): Q = A taken while EN = 1 (ENB = 0), held while
+* EN = 0. The clocked inverter sets the inner node y = not A while EN = 1; the output inverter
+* drives Q = not y at every moment; a weak inverter from Q back to y (the keeper) holds y while
+* the clocked inverter is off. Q is never a floating node: a step coupled into it decays through
+* the output inverter, and y, local and unloaded, keeps its level against leakage.
+.subckt demux_ost A EN ENB Q VDD VSS
+* clocked inverter: 0.5u/1u stack drives only y (the output inverter's gates ~3 fF, the keeper's
+* drains); each stack is W/L ~1.9 (nmos) and ~3.8 (pmos) against the keeper's 0.3, so it
+* overwrites the keeper
+XC A EN ENB y VDD VSS demux_cinv wn=0.5u wp=1u
+* output inverter: the logic's input and wire (20 fF) and a few fF of coupling to CK133; 1u/2u,
+* the drive of the 2u/4u clocked stack: with 4 fF from CK133 a held output stays within ~31 mV
+* of its rail at every corner (bench demux, droop_mv)
+XO y Q VDD VSS demux_inv wn=1u wp=2u
+* keeper: 0.15u (the narrowest device) x 0.5u, W/L 0.3 each side: weak against the clocked
+* stack above, strong against the off stack's leakage
+XK Q y VDD VSS demux_inv wn=0.15u wp=0.15u len=0.5u
+* estimated wire load: inner node, local
+CWY y VSS 0.5f
+.ends demux_ost
+
+* output flip-flop: Q = not D taken at the rising edge of CK (inverting; the callers feed the
+* other polarity): a master clocked inverter and the static output stage as its slave
 .subckt demux_ffo D CK CKB Q VDD VSS
 * master: transparent while CK = 0; 0.5u/1u drives only the slave's data gates (~3 fF)
 XIM D CKB CK x VDD VSS demux_cinv wn=0.5u wp=1u
-* slave: transparent while CK = 1, drives the output; 1u/2u stack gives ~100 ps edges into 20 fF
-XIS x CK CKB Q VDD VSS demux_cinv wn=1u wp=2u
+* slave: transparent while CK = 1, Q = x = not D, static
+XIS x CK CKB Q VDD VSS demux_ost
 * estimated wire load: master storage node, local
 CW1 x VSS 0.5f
 .ends demux_ffo
@@ -193,11 +221,12 @@ XDS2 xm2 y1 y1b y2 VDD VSS demux_cinv wn=1.5u wp=3u
 * pre-driver (~22 fF)
 XDN2 xm2b y1 y1b y2n VDD VSS demux_cinv wn=1.5u wp=3u
 * phase drivers (P2 = not P0, P3 = not P1, so each pair is its own clock complement)
-* P0: the final rank (16 clock gates, the output slaves' 1u nmos) and the P2 line flip-flops'
-* complement (8 gates), ~60 fF + wire: 2u/4u
+* P0: the final rank (16 clock gates, the output stages' 0.5u nmos, and 12 masters' 1u pmos) and
+* the P2 line flip-flops' complement (8 gates), ~40 fF + wire: 2u/4u
 XP0 y2n p0 VDD VSS demux_inv wn=2u wp=4u ng=2
-* P2: the final rank (16 gates, the output slaves' 2u pmos) and the P2 line flip-flops (8 gates),
-* ~90 fF + wire: 3u/6u, so that P2 falls with P0 rising (the output slaves' two clock edges)
+* P2: the final rank (16 gates, the output stages' 1u pmos, and 12 masters' 0.5u nmos) and the
+* P2 line flip-flops (8 gates), ~45 fF + wire: 3u/6u, so that P2 falls with P0 rising (the output
+* stages' two clock edges)
 XP2 y2 p2 VDD VSS demux_inv wn=3u wp=6u ng=3
 * P1: 8 line flip-flop clock gates + 4 P3-latch gates, ~20 fF + wire: 1u/2u
 XP1 xm2n p1 VDD VSS demux_inv wn=1u wp=2u
@@ -210,46 +239,47 @@ XCK1 y2n nck1 VDD VSS demux_inv wn=2u wp=4u ng=2
 * flip-flops, ~180 fF; 6u/12u gives ~80 ps edges into it at tt
 XCK2 nck1 CK133 VDD VSS demux_inv wn=6u wp=12u ng=4
 
-* ---- 3. lines (0.5u/1u: one latch input each) and 4. the final rank (1u/2u output stages) -----
+* ---- 3. lines (0.5u/1u: one latch input each) and 4. the final rank (static output stages) ----
 * stream a = D0 (sab = D0, sa = not D0)
-* line P1: element k, flip-flop on P1
-XL1A sab p1 p3 l1a VDD VSS demux_ff
-* line P2: element k+1 (inverted), flip-flop on P2
-XL2A sa p2 p0 l2a VDD VSS demux_ff
-* line P3: element k+2, latch open while P1 is high, closed at P3 rising (l3a = not sa = D0)
-XL3A sa p1 p3 l3a VDD VSS demux_cinv wn=0.5u wp=1u
-* DQ0 = D0 element k
+* line P1: element k (inverted), flip-flop on P1
+XL1A sa p1 p3 l1a VDD VSS demux_ff
+* line P2: element k+1, flip-flop on P2
+XL2A sab p2 p0 l2a VDD VSS demux_ff
+* line P3: element k+2 (inverted), latch open while P1 is high, closed at P3 rising
+* (l3a = not sab = not D0)
+XL3A sab p1 p3 l3a VDD VSS demux_cinv wn=0.5u wp=1u
+* DQ0 = D0 element k (the output flip-flop inverts l1a)
 XODQ0 l1a p0 p2 DQ0 VDD VSS demux_ffo
-* DQ2 = D0 element k+1: latch open while P0 is high (l2a steady then); 1u/2u drives the output
-XODQ2 l2a p0 p2 DQ2 VDD VSS demux_cinv wn=1u wp=2u
+* DQ2 = D0 element k+1: output stage open while P0 is high (l2a steady then), non-inverting
+XODQ2 l2a p0 p2 DQ2 VDD VSS demux_ost
 * DQ4 = D0 element k+2
 XODQ4 l3a p0 p2 DQ4 VDD VSS demux_ffo
-* DQ6 = D0 element k+3, straight from the aligned stream
-XODQ6 sab p0 p2 DQ6 VDD VSS demux_ffo
-* stream b = D180 (sb = D180, sbb = not D180)
-XL1B sb p1 p3 l1b VDD VSS demux_ff
-XL2B sbb p2 p0 l2b VDD VSS demux_ff
-XL3B sbb p1 p3 l3b VDD VSS demux_cinv wn=0.5u wp=1u
+* DQ6 = D0 element k+3, straight from the aligned stream (sa, inverted by the flip-flop)
+XODQ6 sa p0 p2 DQ6 VDD VSS demux_ffo
+* stream b = D180 (sb = D180, sbb = not D180), the same structure
+XL1B sbb p1 p3 l1b VDD VSS demux_ff
+XL2B sb p2 p0 l2b VDD VSS demux_ff
+XL3B sb p1 p3 l3b VDD VSS demux_cinv wn=0.5u wp=1u
 XODQ1 l1b p0 p2 DQ1 VDD VSS demux_ffo
-XODQ3 l2b p0 p2 DQ3 VDD VSS demux_cinv wn=1u wp=2u
+XODQ3 l2b p0 p2 DQ3 VDD VSS demux_ost
 XODQ5 l3b p0 p2 DQ5 VDD VSS demux_ffo
-XODQ7 sb p0 p2 DQ7 VDD VSS demux_ffo
+XODQ7 sbb p0 p2 DQ7 VDD VSS demux_ffo
 * stream c = E90 (scb = E90, sc = not E90)
-XL1C scb p1 p3 l1c VDD VSS demux_ff
-XL2C sc p2 p0 l2c VDD VSS demux_ff
-XL3C sc p1 p3 l3c VDD VSS demux_cinv wn=0.5u wp=1u
+XL1C sc p1 p3 l1c VDD VSS demux_ff
+XL2C scb p2 p0 l2c VDD VSS demux_ff
+XL3C scb p1 p3 l3c VDD VSS demux_cinv wn=0.5u wp=1u
 XOEQ0 l1c p0 p2 EQ0 VDD VSS demux_ffo
-XOEQ2 l2c p0 p2 EQ2 VDD VSS demux_cinv wn=1u wp=2u
+XOEQ2 l2c p0 p2 EQ2 VDD VSS demux_ost
 XOEQ4 l3c p0 p2 EQ4 VDD VSS demux_ffo
-XOEQ6 scb p0 p2 EQ6 VDD VSS demux_ffo
+XOEQ6 sc p0 p2 EQ6 VDD VSS demux_ffo
 * stream d = E270 (sd = E270, sdb = not E270)
-XL1D sd p1 p3 l1d VDD VSS demux_ff
-XL2D sdb p2 p0 l2d VDD VSS demux_ff
-XL3D sdb p1 p3 l3d VDD VSS demux_cinv wn=0.5u wp=1u
+XL1D sdb p1 p3 l1d VDD VSS demux_ff
+XL2D sd p2 p0 l2d VDD VSS demux_ff
+XL3D sd p1 p3 l3d VDD VSS demux_cinv wn=0.5u wp=1u
 XOEQ1 l1d p0 p2 EQ1 VDD VSS demux_ffo
-XOEQ3 l2d p0 p2 EQ3 VDD VSS demux_cinv wn=1u wp=2u
+XOEQ3 l2d p0 p2 EQ3 VDD VSS demux_ost
 XOEQ5 l3d p0 p2 EQ5 VDD VSS demux_ffo
-XOEQ7 sd p0 p2 EQ7 VDD VSS demux_ffo
+XOEQ7 sdb p0 p2 EQ7 VDD VSS demux_ffo
 
 * ---- estimated wire loads (top-level nets; ~0.2 fF/um of routing) --------------------------
 * estimated wire load: kib spans the 8 stage-1 CKI latches and the divide-by-2

@@ -251,9 +251,14 @@ XS5 A4P A4N OUTP OUTN VBN VDD VSS shifter_ostage
 * outputs (about 0.7 x R x C at small loads).
 * Ports: INP INN OUTP OUTN GB1..GB16 VBN VDD VSS
 .subckt shifter_dstage INP INN OUTP OUTN GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VBN VDD VSS
-* input pair 5u/0.13u: Vov ~0.2 V at 0.25 mA, switches fully on the 0.55 V CML swing
-XM1 OUTN INP T VSS sg13_lv_nmos w=5u l=0.13u ng=2
-XM2 OUTP INN T VSS sg13_lv_nmos w=5u l=0.13u ng=2
+* input pair 15u/0.13u (6 fingers), wide for a low Vgs: the on side's source, the tail's drain,
+* sits a Vgs below the CML high, and at slow the tail mirror needs ~0.33 V there to give 90 % of
+* its 0.5 mA (the design review, L2). A 5u pair left the tail at ~0.22 V in operation at slow,
+* 0.81 of its current, -86 mV from saturation; 10u gave 0.89, 15u 0.91 (shifter bench, slow).
+* The wider pair adds ~12 fF to each stage's output (the next pair's gate), which the cell bank
+* below absorbs
+XM1 OUTN INP T VSS sg13_lv_nmos w=15u l=0.13u ng=6
+XM2 OUTP INN T VSS sg13_lv_nmos w=15u l=0.13u ng=6
 * tail 0.5 mA: the slice's mirror rule, 4u per 100 uA at l=0.5u
 XMT T VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
 * loads: rppd 2u x 8.2u ~1.1 kohm, 0.55 V swing at 0.5 mA (2u wide keeps 0.25 mA/um)
@@ -269,56 +274,59 @@ CW3 OUTN VSS 8f
 .ends shifter_dstage
 
 * Bank of 16 switched loads in thermometer order: cell j is cap_cmim 2.0u wide, its length
-* chosen so that code j adds 1/32 UI at tt (the cells grow as the stage's delay flattens).
+* chosen so that code j adds 1/32 UI at tt (the cells grow as the stage's delay flattens). The
+* lengths were tuned with 5u stage pairs; the 15u pairs (the design review, L2) add fixed
+* capacitance that flattens the delay, so every length was scaled by 1.2 (1.3 gave a 0.528 UI
+* range at tt, 1.0 gave 0.445 UI; 1.2 keeps the former ~0.50 UI), keeping the cells' grading.
 * Ports: A GB1..GB16 VDD VSS
 .subckt shifter_bank A GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VDD VSS
-* cell 1: cap_cmim 2.0u x 2.33u (~7.3 fF)
-XC1 X1 VSS cap_cmim w=2.0u l=2.33u
+* cell 1: cap_cmim 2.0u x 2.80u (~8.4 fF)
+XC1 X1 VSS cap_cmim w=2.0u l=2.80u
 XS1 A GB1 X1 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 2: cap_cmim 2.0u x 2.30u (~7.2 fF)
-XC2 X2 VSS cap_cmim w=2.0u l=2.30u
+* cell 2: cap_cmim 2.0u x 2.76u (~8.3 fF)
+XC2 X2 VSS cap_cmim w=2.0u l=2.76u
 XS2 A GB2 X2 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 3: cap_cmim 2.0u x 2.29u (~7.2 fF)
-XC3 X3 VSS cap_cmim w=2.0u l=2.29u
+* cell 3: cap_cmim 2.0u x 2.75u (~8.2 fF)
+XC3 X3 VSS cap_cmim w=2.0u l=2.75u
 XS3 A GB3 X3 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 4: cap_cmim 2.0u x 2.28u (~7.2 fF)
-XC4 X4 VSS cap_cmim w=2.0u l=2.28u
+* cell 4: cap_cmim 2.0u x 2.74u (~8.2 fF)
+XC4 X4 VSS cap_cmim w=2.0u l=2.74u
 XS4 A GB4 X4 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 5: cap_cmim 2.0u x 2.28u (~7.2 fF)
-XC5 X5 VSS cap_cmim w=2.0u l=2.28u
+* cell 5: cap_cmim 2.0u x 2.74u (~8.2 fF)
+XC5 X5 VSS cap_cmim w=2.0u l=2.74u
 XS5 A GB5 X5 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 6: cap_cmim 2.0u x 2.28u (~7.2 fF)
-XC6 X6 VSS cap_cmim w=2.0u l=2.28u
+* cell 6: cap_cmim 2.0u x 2.74u (~8.2 fF)
+XC6 X6 VSS cap_cmim w=2.0u l=2.74u
 XS6 A GB6 X6 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 7: cap_cmim 2.0u x 2.30u (~7.2 fF)
-XC7 X7 VSS cap_cmim w=2.0u l=2.30u
+* cell 7: cap_cmim 2.0u x 2.76u (~8.3 fF)
+XC7 X7 VSS cap_cmim w=2.0u l=2.76u
 XS7 A GB7 X7 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 8: cap_cmim 2.0u x 2.31u (~7.3 fF)
-XC8 X8 VSS cap_cmim w=2.0u l=2.31u
+* cell 8: cap_cmim 2.0u x 2.77u (~8.3 fF)
+XC8 X8 VSS cap_cmim w=2.0u l=2.77u
 XS8 A GB8 X8 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 9: cap_cmim 2.0u x 2.34u (~7.4 fF)
-XC9 X9 VSS cap_cmim w=2.0u l=2.34u
+* cell 9: cap_cmim 2.0u x 2.81u (~8.4 fF)
+XC9 X9 VSS cap_cmim w=2.0u l=2.81u
 XS9 A GB9 X9 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 10: cap_cmim 2.0u x 2.36u (~7.4 fF)
-XC10 X10 VSS cap_cmim w=2.0u l=2.36u
+* cell 10: cap_cmim 2.0u x 2.83u (~8.5 fF)
+XC10 X10 VSS cap_cmim w=2.0u l=2.83u
 XS10 A GB10 X10 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 11: cap_cmim 2.0u x 2.40u (~7.6 fF)
-XC11 X11 VSS cap_cmim w=2.0u l=2.40u
+* cell 11: cap_cmim 2.0u x 2.88u (~8.6 fF)
+XC11 X11 VSS cap_cmim w=2.0u l=2.88u
 XS11 A GB11 X11 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 12: cap_cmim 2.0u x 2.44u (~7.7 fF)
-XC12 X12 VSS cap_cmim w=2.0u l=2.44u
+* cell 12: cap_cmim 2.0u x 2.93u (~8.8 fF)
+XC12 X12 VSS cap_cmim w=2.0u l=2.93u
 XS12 A GB12 X12 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 13: cap_cmim 2.0u x 2.48u (~7.8 fF)
-XC13 X13 VSS cap_cmim w=2.0u l=2.48u
+* cell 13: cap_cmim 2.0u x 2.98u (~8.9 fF)
+XC13 X13 VSS cap_cmim w=2.0u l=2.98u
 XS13 A GB13 X13 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 14: cap_cmim 2.0u x 2.53u (~8.0 fF)
-XC14 X14 VSS cap_cmim w=2.0u l=2.53u
+* cell 14: cap_cmim 2.0u x 3.04u (~9.1 fF)
+XC14 X14 VSS cap_cmim w=2.0u l=3.04u
 XS14 A GB14 X14 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 15: cap_cmim 2.0u x 2.59u (~8.1 fF)
-XC15 X15 VSS cap_cmim w=2.0u l=2.59u
+* cell 15: cap_cmim 2.0u x 3.11u (~9.3 fF)
+XC15 X15 VSS cap_cmim w=2.0u l=3.11u
 XS15 A GB15 X15 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 16: cap_cmim 2.0u x 2.66u (~8.4 fF)
-XC16 X16 VSS cap_cmim w=2.0u l=2.66u
+* cell 16: cap_cmim 2.0u x 3.19u (~9.6 fF)
+XC16 X16 VSS cap_cmim w=2.0u l=3.19u
 XS16 A GB16 X16 VDD sg13_lv_pmos w=1u l=0.13u
 * switches: PMOS 1u/0.13u, on with |Vgs| >= 0.6 V on the CML level; ~2 kohm x <= 10 fF is a
 * corner far above 531 MHz. Off, the plate rests at the CML level and the switch never turns on,
@@ -345,9 +353,10 @@ CW16 X16 VSS 0.2f
 * Fixed CML output stage, 1 mA: ~0.55 V swing into the clock loads (~60 fF a side).
 * Ports: INP INN OUTP OUTN VBN VDD VSS
 .subckt shifter_ostage INP INN OUTP OUTN VBN VDD VSS
-* input pair 10u/0.13u: Vov ~0.2 V at 0.5 mA each side
-XM1 OUTN INP T VSS sg13_lv_nmos w=10u l=0.13u ng=4
-XM2 OUTP INN T VSS sg13_lv_nmos w=10u l=0.13u ng=4
+* input pair 30u/0.13u (12 fingers): the delay stages' current density at twice the current, so
+* its tail keeps the same drain voltage (the design review, L2; 10u gave 0.83 of 1 mA at slow)
+XM1 OUTN INP T VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XM2 OUTP INN T VSS sg13_lv_nmos w=30u l=0.13u ng=12
 * tail 1 mA: 4u per 100 uA at l=0.5u
 XMT T VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
 * loads: rppd 4u x 8.2u ~0.55 kohm, 0.55 V swing at 1 mA

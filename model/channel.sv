@@ -1,0 +1,112 @@
+// channel: the bench source's transitions through the channel to the pads, as a step response.
+//
+//   v_pad(t) = sum_n (b_n - b_{n-1}) x amp x h(t - t_n)  -  amp x h_inf / 2
+//   t_n      = t_data + n UI + tj(n)
+//   tj(n)    = (sj_uipp / 2) UI sin(2 pi f_sj (t_data + n UI - t_sj)) + rj_ui UI g(n)   (t_data + n UI >= t_sj)
+//
+// h is pad_step_v: the differential pad voltage answering the lane's source (800 mVppd EMF behind
+// 100 ohm, 120 ps edges) stepping from its 0 level to its 1 level at t = 0 (the middle of its edge),
+// through the channel into the termination, minus its value before the step; sampled every
+// pad_dt_ps and interpolated linearly; h(t < 0) = 0 and h(t) = h_inf (its last sample) beyond the
+// table. An idle 0 input is -amp x h_inf / 2. amp scales the source (1 = the lane's EMF). g(n) is a
+// seeded Gaussian (xorshift64 and Box-Muller). The SJ term applies from t_sj on: the top moves t_sj
+// and the amplitude together to a zero of the old sine, a few UI ahead; the bits of the last UI
+// before it then lose the old sine's remainder there (under 0.06 x its amplitude at 10 MHz).
+//
+// The top offers bit n (tx_n, tx_bit) a few UI before t_data + n UI; a transition is kept in a
+// list until it is older than the table, then its share joins a settled sum (settled x h_inf).
+// v_pad at tick k is the pad voltage at t_k + lookahead exactly: the source is known ahead, and
+// the look-ahead lets la meet a la_delay_ps shorter than its own poles' delay (la.sv).
+//
+// Assertions: the table is longer than 12 UI and sampled at UI/32 or finer; no bit is offered
+// after its transition time less the look-ahead.
+`timescale 1ps/1fs
+module channel #(parameter int NSTEP = 4096) (
+  input  logic tick,
+  input  real  dt_ps,            // model time step
+  input  real  lookahead_ps,     // v_pad is computed this far ahead of the tick
+  input  real  ui_ps,
+  input  real  h_dt_ps,          // pad_dt_ps
+  input  int   h_n,              // samples in pad_step_v
+  input  real  h_v [NSTEP],      // pad_step_v
+  input  real  amp,              // source amplitude scale
+  input  real  t_data_ps,        // middle of bit 0's leading edge
+  input  int   tx_n,             // index of the bit offered
+  input  logic tx_bit,
+  input  real  sj_hz,
+  input  real  sj_uipp,
+  input  real  t_sj_ps,
+  input  real  rj_ui,            // random jitter, rms
+  input  int   seed,
+  output real  v_pad,
+  output int   n_fail
+);
+  typedef struct { real t; real dv; } edge_t;
+  edge_t edges[$];
+  real   settled = 0.0;          // sum of amp x (b_n - b_{n-1}) of transitions beyond the table
+  logic  prev_bit = 1'b0;        // the idle level is 0
+  int    last_n = -1;
+  longint unsigned rng;
+  bit    have_spare = 0;
+  real   spare;
+  longint k = 0;
+  int    fails = 0;
+
+  function automatic real uniform();
+    rng ^= rng << 13; rng ^= rng >> 7; rng ^= rng << 17;
+    return (real'(rng >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss();
+    real u1, u2, r;
+    if (have_spare) begin have_spare = 0; return spare; end
+    u1 = uniform(); u2 = uniform();
+    r = $sqrt(-2.0 * $ln(u1));
+    spare = r * $sin(6.283185307179586 * u2); have_spare = 1;
+    return r * $cos(6.283185307179586 * u2);
+  endfunction
+
+  function automatic real h(real tau);
+    real x; int i;
+    if (tau <= 0.0) return 0.0;
+    x = tau / h_dt_ps; i = int'($floor(x));
+    if (i >= h_n - 1) return h_v[h_n - 1];
+    return h_v[i] + (x - i) * (h_v[i + 1] - h_v[i]);
+  endfunction
+
+  task automatic fail(string what);
+    fails++;
+    $display("ASSERT FAIL channel.sv: %s", what);
+  endtask
+
+  always @(posedge tick) begin
+    real t, tn, tnom, v, span;
+    k++;
+    t = k * dt_ps + lookahead_ps;
+    if (k == 1) begin
+      rng = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+      if (h_n * h_dt_ps < 12.0 * ui_ps) fail($sformatf("pad_step_v covers %0.2f UI, under 12", h_n * h_dt_ps / ui_ps));
+      if (h_dt_ps > ui_ps / 32.0 * 1.0001) fail("pad_dt_ps is coarser than UI/32");
+    end
+    if (tx_n != last_n) begin
+      last_n = tx_n;
+      tnom = t_data_ps + tx_n * ui_ps;
+      tn = tnom;
+      if (sj_uipp != 0.0 && tnom >= t_sj_ps)
+        tn += 0.5 * sj_uipp * ui_ps * $sin(6.283185307179586 * sj_hz * (tnom - t_sj_ps) * 1e-12);
+      if (rj_ui != 0.0) tn += rj_ui * ui_ps * gauss();
+      if (tn < t) fail($sformatf("bit %0d offered at %0.1f ps after its transition at %0.1f ps", tx_n, t, tn));
+      if (tx_bit != prev_bit) edges.push_back('{t: tn, dv: (tx_bit ? amp : -amp)});
+      prev_bit = tx_bit;
+    end
+    span = (h_n - 1) * h_dt_ps;
+    while (edges.size() > 0 && t - edges[0].t >= span) begin
+      settled += edges[0].dv;
+      void'(edges.pop_front());
+    end
+    v = -amp * h_v[h_n - 1] / 2.0 + settled * h_v[h_n - 1];
+    foreach (edges[i]) v += edges[i].dv * h(t - edges[i].t);
+    v_pad  <= v;
+    n_fail <= fails;
+  end
+endmodule

@@ -1,0 +1,818 @@
+#!/usr/bin/env python3
+"""Thurlo model parameters measured on transistors at one corner (the interfaces' parameter file).
+
+    model/measure.py           run by signoff as a command bench, once a corner: prints every
+                               parameter as `name = number` and writes params.txt into $SIGNOFF_DIR
+
+Each parameter group is one function that writes short ngspice decks through $SIGNOFF_HEADER (the
+corner's models) and $SIGNOFF_NETLIST (the listed leaf blocks) into $SIGNOFF_DIR and runs them
+with one thread; nothing is cached or shared between runs (the architecture, Model; the design
+review R5, R11, L3-L7, L12). Groups:
+
+- pad_step_v: the lane's source (800 mVppd EMF behind 100 ohm differential, 120 ps edge, at the
+  termination's common mode) through the channel into term; one 0 -> 1 step, the differential
+  pad voltage at UI/32 over 16 UI, minus its value before the step.
+- la: la with its loads as in the lane (pd_ff4 with its clocks held, the 20 fF wire): gain and
+  bandwidth (.ac), input noise 1 MHz-1.5 GHz (.noise), limited swing, offset-DAC step and the
+  offset at code 0 (DC sweeps at codes -63, 0, +63 as the la bench does), large-signal delay of a
+  400 mVppd step with 120 ps edges.
+- detector: pd_ff4 on ideal CML quadrature clocks (100 ps edges) loaded by cp and the wire:
+  clock-to-Q from each pin clock crossing to the output crossing; the aperture as the equivalent
+  rectangular width (area / peak) of FF0's master sampling function, from 5 mV x 20 ps pulses at
+  15 ps steps (the pdcp bench's method, there at 10 ps steps), one flip-flop copy a pulse
+  position, all in one transient.
+- band table (L6): vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks on PP and PN; every
+  band at integ 0 and at integ 127, each code a run from the kick, counted over a fixed number of
+  cycles; integ 64 on the band nearest 531.25 MHz and two bands either side, the same way.
+- vote (L4, L5) and quad_err_ui (L3): bias, idac at 64, the vco on the band nearest 531.25 MHz,
+  the shifter at code 8 with the lane's loads (pd_ff4, two c2c, the wire), the real cp on PP/PN
+  driven by ideal sources at pd_ff4's output levels: at rest, then forced late, then early.
+  A static forced state always holds an even number of cells on (the four XORs around the ring
+  D0 E90 D180 E270 have even parity), so the forced states are two votes (late: D0 = E270 = 1,
+  PP sinks 400 uA; early: D0 = E90 = 1, PP sinks 0); vote_df_pct is a quarter of the step between
+  them. Latency and time constant come from the oscillator's phase (its own outputs, before the
+  shifter) against the unforced run, fitted with a delayed first-order step; quad_err_ui from
+  FF90's local clock buffer output against FF0's and FF270's against FF180's.
+- shift_step_ps: the shifter on ideal quadrature clocks, codes 0, 8, 16, 60 fF a side (the shifter
+  bench's method).
+
+dfdt(vdd, band, integ, temps) measures dF/dT at one code at other junction temperatures (L7);
+`model/measure.py --dfdt BAND INTEG T1 [T2 ...]` prints it with each F(T).
+
+Any failed simulation or measure ends with a message naming its deck and a non-zero exit; no
+figure is printed from it. The CPU time of each group is printed as a `#` line.
+"""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+from run import (EDGE, UI, LaneError, bits_of, crossings, env, includes, kick,  # noqa: E402
+                 pwl_line, simulate, source_pwl, term_vcm)
+
+F_TARGET = 531.25e6
+DT_PAD = UI / 32                  # pad_step_v sample step
+N_PAD = 16 * 32                   # 16 UI of samples
+C_SHIFTER_IN = "8f"               # the shifter's input as the vco bench loads it (L6)
+# band table cycle counts: rising crossings of CKI from the kick, cycles N0 .. N0 + M counted (the
+# first crossing is cycle 0); the integ 64 runs and the vote's rest run count the same cycles
+TAB_N0, TAB_M = 2, 2
+# the settling check: band b*'s integ 64 run also counted over cycles SETTLE_N0 .. SETTLE_N0 + TAB_M
+SETTLE_N0 = 20
+# dF/dT runs: cycles skipped and counted from the kick
+DFDT_N0, DFDT_M = 8, 6
+# vote runs: the cp inputs switch VOTE_SW cycles (at 0.9 x the table's frequency) after 1.5 ns and
+# the runs go on VOTE_AFTER cycles more; the rest run's frequency is counted over the table's
+# cycles
+VOTE_SW, VOTE_AFTER = 2.0, 3.0
+
+
+class MeasureError(Exception):
+    """A simulation or measure that failed, named; never turned into a figure."""
+
+
+# ---- running decks ------------------------------------------------------------------------------
+def run_echo(name, text, keys):
+    """Run one deck whose control block echoes `key = value` lines; returns {key: float}.
+
+    A non-zero exit, an error or failed measure in the log, or a key missing or not finite ends
+    the bench with an error naming the deck."""
+    work = Path(env("SIGNOFF_DIR"))
+    deck, log = work / f"{name}.sp", work / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", str(deck)], stdout=fh, stderr=subprocess.STDOUT,
+                            cwd=work).returncode
+    out = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|failed!).*$", out)
+    if rc != 0 or bad:
+        why = bad[0].strip() if bad else f"exit code {rc}"
+        raise MeasureError(f"ngspice run {deck.name} failed: {why} (log {log})")
+    vals = {}
+    for key in keys:
+        found = re.findall(rf"(?m)^{re.escape(key)} = ([-+0-9.eE]+|nan|inf)\s*$", out)
+        if not found or not math.isfinite(float(found[-1])):
+            raise MeasureError(f"ngspice run {deck.name} gave no finite {key} (log {log})")
+        vals[key] = float(found[-1])
+    return vals
+
+
+def run_tran(name, text, outputs):
+    """simulate() of the lane runner, its errors renamed."""
+    try:
+        return simulate(name, text, outputs)
+    except LaneError as exc:
+        raise MeasureError(str(exc)) from None
+
+
+def rising(t, v):
+    """Times at which v rises through 0 V, by linear interpolation between samples."""
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def code_bits(code, n):
+    """Bits of code, most significant first (the order of the ports B6..B0, BD4..BD0)."""
+    return bits_of(code, n)
+
+
+def cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def control_head():
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+# ---- pad step -----------------------------------------------------------------------------------
+def pad_step(vdd, vcm):
+    """Differential pad voltage after one 0 -> 1 step of the lane's source (middle of its edge at
+    T0), at DT_PAD over N_PAD samples, minus its value before the step."""
+    t0 = 2e-9
+    t_stop = t0 + (N_PAD + 2) * DT_PAD
+    pts = source_pwl([1], t0 - EDGE / 2, t_stop)
+    text = "\n".join([
+        "* pad step: the lane's source through the channel into term", *includes(),
+        f"VDD VDD 0 {vdd}",
+        pwl_line("VSP", "SP", pts, +1, vcm), pwl_line("VSN", "SN", pts, -1, vcm),
+        "RSP SP CHIP 50", "RSN SN CHIN 50",
+        "XCH CHIP CHIN PADP PADN channel",
+        "XT PADP PADN VDD 0 term",
+        *control_head(),
+        f"tran 1p {t_stop * 1e9:.4f}n 0 5p",
+        "wrdata @OUT@.dat v(padp) v(padn)", ".endc", ".end"]) + "\n"
+    cols, = run_tran("pad_step", text, [(".dat", t_stop, ["v(padp)", "v(padn)"])])
+    t, vd = cols["time"], cols["v(padp)"] - cols["v(padn)"]
+    before = float(np.interp(t0 - 0.1e-9, t, vd))
+    ts = t0 + DT_PAD * np.arange(N_PAD)
+    step = np.interp(ts, t, vd) - before
+    final = step[-32:].mean()
+    if not 0.2 < final < 0.8 or np.ptp(step[-64:]) > 0.02 * final:
+        raise MeasureError(f"pad_step: the step has not settled in {N_PAD} samples "
+                           f"(final {final:.4f} V, last 2 UI spread {np.ptp(step[-64:]):.4f} V)")
+    return step
+
+
+# ---- la ------------------------------------------------------------------------------------------
+def la(vdd, vcm):
+    """la with its loads in the lane: .op, .ac, .noise, DC sweeps, one large-signal step."""
+    hi, lo = vdd, vdd - 0.55
+    sweep_codes = []
+    for k, code in ((1, -63), (2, 0), (3, 63)):
+        lines = [f"if $k = {k}"]
+        sign, mag = (1 if code < 0 else 0), abs(code)
+        lines.append(f"  alter vs dc = {vdd * sign:g}")
+        for b, bit in zip(range(5, -1, -1), code_bits(mag, 6)):
+            lines.append(f"  alter vm{b} dc = {vdd * bit:g}")
+        lines.append("end")
+        sweep_codes += lines
+    # the step: 400 mVppd differential, 120 ps edges (0-100 %), rising at 1 ns, falling at 2.6 ns;
+    # the operating point for .ac, .noise and the sweeps is set to zero input first
+    text = "\n".join([
+        "* la with its lane loads", *includes(),
+        f"VDD VDD 0 {vdd}",
+        f"VDDI VDDI 0 {vdd}",
+        "I1 VDDI IREF 100u",
+        "XB IREF VBN VDDI 0 bias",
+        f"VCM CM 0 {vcm}",
+        "VD D 0 dc -0.2 ac 1 pwl(0 -0.2 0.94n -0.2 1.06n 0.2 2.54n 0.2 2.66n -0.2)",
+        "EP INP CM D 0 0.5", "EN INN CM D 0 -0.5",
+        "XLA INP INN DP DN S M5 M4 M3 M2 M1 M0 VBN VDD 0 la",
+        "VS S 0 0", *[f"VM{b} M{b} 0 0" for b in range(6)],
+        "* the lane's loads: the detector's four data inputs (its clocks held at CML levels, two",
+        "* masters tracking) and the amplifier-to-detector wire of thurlo_rx",
+        f"VCKIP CKIP 0 {hi}", f"VCKIN CKIN 0 {lo}", f"VCKQP CKQP 0 {hi}", f"VCKQN CKQN 0 {lo}",
+        "XPD DP DN CKIP CKIN CKQP CKQN D0P D0N E90P E90N D180P D180N E270P E270N VBN VDD 0 pd_ff4",
+        "CWDP DP 0 20f", "CWDN DN 0 20f",
+        *control_head(),
+        "alter vd dc = 0",
+        "ac dec 20 1meg 10g",
+        "let gtot = db(v(dp) - v(dn))",
+        "let gdc = gtot[0]",
+        "let lim = gdc - 3",
+        "meas ac bw_hz when gtot=lim fall=1",
+        "let bwm = bw_hz / 1e6",
+        'echo "la_gain_db = $&gdc"',
+        'echo "la_bw_mhz = $&bwm"',
+        "noise v(dp,dn) vd dec 20 1meg 1.5g",
+        "setplot noise2",
+        "let nmv = inoise_total * 1e3",
+        'echo "la_noise_mv_rms = $&nmv"',
+        "foreach k 1 2 3",
+        *sweep_codes,
+        "  dc vd -0.07 0.07 0.002",
+        "  let vod = v(dp) - v(dn)",
+        "  meas dc cross_v when vod=0 cross=1",
+        '  set trip_$k = "$&cross_v"',
+        "end",
+        "* limited swing: half the differential output at -150 and +150 mV in, code 0",
+        "alter vs dc = 0", *[f"alter vm{b} dc = 0" for b in range(6)],
+        "dc vd -0.15 0.15 0.3",
+        "let vod = v(dp) - v(dn)",
+        "let swing = (vod[1] - vod[0]) / 2",
+        'echo "la_swing_v = $&swing"',
+        "let os0 = $trip_2 * 1000",
+        "let lsb = ($trip_1 - $trip_3) / 126 * 1000",
+        'echo "la_os0_mv = $&os0"',
+        'echo "la_lsb_mv = $&lsb"',
+        "alter vd dc = -0.2",
+        "tran 2p 3.6n 0 10p",
+        "let vod = v(dp) - v(dn)",
+        "meas tran tin_r when v(d)=0 rise=1",
+        "meas tran tout_r when vod=0 rise=1 td=0.5n",
+        "meas tran tin_f when v(d)=0 fall=1",
+        "meas tran tout_f when vod=0 fall=1 td=2.1n",
+        "let dr = (tout_r - tin_r) * 1e12",
+        "let df = (tout_f - tin_f) * 1e12",
+        'echo "la_delay_rise_ps = $&dr"',
+        'echo "la_delay_fall_ps = $&df"',
+        ".endc", ".end"]) + "\n"
+    keys = ["la_gain_db", "la_bw_mhz", "la_noise_mv_rms", "la_swing_v", "la_os0_mv", "la_lsb_mv",
+            "la_delay_rise_ps", "la_delay_fall_ps"]
+    v = run_echo("la", text, keys)
+    if not (0 < v["la_delay_rise_ps"] < 1000 and 0 < v["la_delay_fall_ps"] < 1000):
+        raise MeasureError(f"la: the step's delays {v['la_delay_rise_ps']:.1f} / "
+                           f"{v['la_delay_fall_ps']:.1f} ps are not a delay (log la.log)")
+    v["la_delay_ps"] = 0.5 * (v.pop("la_delay_rise_ps") + v.pop("la_delay_fall_ps"))
+    return v
+
+
+# ---- detector ------------------------------------------------------------------------------------
+def ideal_clocks(vdd, tck, edge, t_e):
+    """CML quadrature clocks: CKI rises at t_e + m tck, CKQ a quarter period later (pulses)."""
+    hi, lo = vdd, vdd - 0.55
+    out = []
+    for name, node, a, b, td in (("VCIP", "CKIP", lo, hi, 0.0), ("VCIN", "CKIN", hi, lo, 0.0),
+                                 ("VCQP", "CKQP", lo, hi, tck / 4),
+                                 ("VCQN", "CKQN", hi, lo, tck / 4)):
+        out.append(f"{name} {node} 0 pulse({a:g} {b:g} {(t_e + td - edge / 2) * 1e12:.3f}p "
+                   f"{edge * 1e12:.1f}p {edge * 1e12:.1f}p {(tck / 2 - edge) * 1e12:.3f}p "
+                   f"{tck * 1e12:.3f}p)")
+    return out
+
+
+def detector(vdd):
+    """pd_ff4's clock-to-Q, its output levels, and FF0's aperture (equivalent width)."""
+    tck = 2 * UI
+    hi, lo = vdd, vdd - 0.55
+    edge = 100e-12
+    # ---- clock-to-Q: data 1100 repeating, transitions at (n + 1/4) UI after the first CKI rise
+    # at tck, so every sample lies UI/4 from a transition and every output toggles each period
+    t_e = 0.4e-9
+    t_first = t_e + UI / 4
+    n_bits = 10
+    pts = [(0.0, lo)]
+    prev = 0
+    for n in range(n_bits):
+        bit = 1 if (n % 4) < 2 else 0
+        if bit != prev:
+            t = t_first + n * UI
+            pts.append((t - edge / 2, hi if prev else lo))
+            pts.append((t + edge / 2, hi if bit else lo))
+            prev = bit
+    body = " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in pts)
+    bodyn = " ".join(f"{t * 1e12:.2f}p {hi + lo - v:.4f}" for t, v in pts)
+    t_stop = t_first + n_bits * UI
+    outs = ["d0", "e90", "d180", "e270"]
+    probes = (["v(ckip)", "v(ckin)", "v(ckqp)", "v(ckqn)"]
+              + [f"v({o}{s})" for o in outs for s in "pn"])
+    probes = [p.lower() for p in probes]
+    text = "\n".join([
+        "* pd_ff4 clock-to-Q on ideal CML clocks, loaded by cp and the lane's wire", *includes(),
+        f"VDD VDD 0 {vdd}", "I1 VDD IREF 100u", "XB IREF VBN VDD 0 bias",
+        *ideal_clocks(vdd, tck, edge, t_e),
+        f"VDP DP 0 PWL({body})", f"VDN DN 0 PWL({bodyn})",
+        "XPD DP DN CKIP CKIN CKQP CKQN D0P D0N E90P E90N D180P D180N E270P E270N VBN VDD 0 pd_ff4",
+        "XCP D0P D0N E90P E90N D180P D180N E270P E270N PP PN VBN VDD 0 cp",
+        "* PP and PN near the oscillator's input level; the c2c inputs and wire as an estimate",
+        f"VPP PP 0 {vdd - 0.26:g}", f"VPN PN 0 {vdd - 0.26:g}",
+        *[f"CL{o}{s} {o}{s} 0 20f" for o in outs for s in "pn"],
+        *control_head(),
+        f"tran 1p {t_stop * 1e9:.4f}n 0 10p",
+        "wrdata @OUT@.dat " + " ".join(probes), ".endc", ".end"]) + "\n"
+    cols, = run_tran("clk_to_q", text, [(".dat", t_stop, probes)])
+    t = cols["time"]
+    cki = rising(t, cols["v(ckip)"] - cols["v(ckin)"])
+    ckq = rising(t, cols["v(ckqp)"] - cols["v(ckqn)"])
+    ckib = rising(t, cols["v(ckin)"] - cols["v(ckip)"])
+    ckqb = rising(t, cols["v(ckqn)"] - cols["v(ckqp)"])
+    clk_of = {"d0": cki, "e90": ckq, "d180": ckib, "e270": ckqb}
+    ctq, levels_hi, levels_lo = [], [], []
+    for o in outs:
+        vo = cols[f"v({o}p)"] - cols[f"v({o}n)"]
+        tc = crossings(t, vo)
+        tc = tc[tc > t_first + tck]
+        for x in tc:
+            edges = clk_of[o][clk_of[o] < x]
+            if len(edges):
+                ctq.append(x - edges[-1])
+        for s in "pn":
+            v = cols[f"v({o}{s})"][t > t_first + tck]
+            levels_hi.append(v.max())
+            levels_lo.append(v.min())
+    if len(ctq) < 16 or max(ctq) > tck / 2:
+        raise MeasureError(f"clk_to_q: {len(ctq)} output changes found, the latest "
+                           f"{max(ctq, default=0) * 1e12:.0f} ps after its clock")
+    # ---- aperture: copies of one flip-flop (pd_ff4's own subcircuit) on one clock edge at t_a;
+    # copy k has a 5 mV x 20 ps differential pulse centred at t_a + tp_k on balanced data, copy R
+    # none; the master's output 100 ps after the edge, less copy R's, samples the function
+    grid = 15e-12
+    tps = [-90e-12 + grid * k for k in range(16)]
+    t_a = 0.4e-9
+    vcmd = vdd - 0.275
+    lines = ["* FF0 sampling function: one flip-flop copy a pulse position", *includes(),
+             f"VDD VDD 0 {vdd}", "I1 VDD IREF 100u", "XB IREF VBN VDD 0 bias",
+             *ideal_clocks(vdd, tck, edge, t_a)[:2],
+             f"VDN DN 0 {vcmd:g}", f"VDR DR 0 {vcmd:g}",
+             "XFR DR DN CKIP CKIN QRP QRN VBN VDD 0 pd_ff4_ff",
+             "CQRP QRP 0 80f", "CQRN QRN 0 80f"]
+    for k, tp in enumerate(tps):
+        tc = t_a + tp
+        lines += [f"VP{k} DP{k} 0 pwl(0 {vcmd:g} {(tc - 10.5e-12) * 1e12:.2f}p {vcmd:g} "
+                  f"{(tc - 9.5e-12) * 1e12:.2f}p {vcmd + 0.005:g} {(tc + 9.5e-12) * 1e12:.2f}p "
+                  f"{vcmd + 0.005:g} {(tc + 10.5e-12) * 1e12:.2f}p {vcmd:g})",
+                  f"XF{k} DP{k} DN CKIP CKIN Q{k}P Q{k}N VBN VDD 0 pd_ff4_ff",
+                  f"CQ{k}P Q{k}P 0 80f", f"CQ{k}N Q{k}N 0 80f"]
+    t_at = t_a + 100e-12
+    lines += [*control_head(), f"tran 1p {(t_at + 20e-12) * 1e9:.4f}n 0 2p",
+              "let qr = v(xfr.mp) - v(xfr.mn)",
+              f"meas tran vr find qr at={t_at * 1e9:.5f}n"]
+    for k in range(len(tps)):
+        lines += [f"let q{k} = v(xf{k}.mp) - v(xf{k}.mn)",
+                  f"meas tran v{k} find q{k} at={t_at * 1e9:.5f}n",
+                  f"let a{k} = v{k} - vr", f'echo "isf_{k} = $&a{k}"']
+    lines += [".endc", ".end"]
+    v = run_echo("aperture", "\n".join(lines) + "\n", [f"isf_{k}" for k in range(len(tps))])
+    isf = np.array([v[f"isf_{k}"] for k in range(len(tps))])
+    isf = np.clip(isf, 0, None)
+    peak = isf.max()
+    if peak <= 0 or isf[0] > 0.5 * peak or isf[-1] > 0.5 * peak:
+        raise MeasureError("aperture: the sampling function has no peak inside the pulse grid "
+                           "(log aperture.log)")
+    width = isf.sum() * grid / peak
+    centre = float(np.sum(isf * np.array(tps)) / isf.sum())
+    above = np.nonzero(isf >= peak / 2)[0]
+    fwhm = (above[-1] - above[0] + 1) * grid
+    return {"ff_clkq_ps": float(np.mean(ctq)) * 1e12, "ff_clkq_max_ps": max(ctq) * 1e12,
+            "ff_aperture_ps": width * 1e12, "aperture_fwhm_grid_ps": fwhm * 1e12,
+            "aperture_centre_ps": centre * 1e12,
+            "pd_hi_v": float(np.median(levels_hi)), "pd_lo_v": float(np.median(levels_lo))}
+
+
+# ---- oscillator decks ----------------------------------------------------------------------------
+def vco_core(vdd, with_sinks=True):
+    """bias + idac + vco, band and integ bits as parameters bd<k>, ia<k> (before tsw) and ib<k>."""
+    lines = [f"VDD VDD 0 {vdd}", "IREF VDD IREF 100u", "Xbias IREF VBN VDD 0 bias",
+             ".param tsw=1"]
+    lines.append(".param " + " ".join(f"bd{k}=0" for k in range(5)))
+    lines.append(".param " + " ".join(f"ia{k}=0 ib{k}=0" for k in range(7)))
+    for k in range(5):
+        lines.append(f"VBD{k} BD{k} 0 {{{vdd}*bd{k}}}")
+    for k in range(7):
+        lines.append(f"VB{k} B{k} 0 pwl(0 {{{vdd}*ia{k}}} {{tsw}} {{{vdd}*ia{k}}} "
+                     f"{{tsw+50p}} {{{vdd}*ib{k}}})")
+    lines += ["Xidac B6 B5 B4 B3 B2 B1 B0 II VBN VDD 0 idac",
+              "Xvco PP PN II BD4 BD3 BD2 BD1 BD0 CIP CIN CQP CQN VBN VDD 0 vco"]
+    if with_sinks:
+        lines += ["* the cp's rest currents as ideal sinks", "IPP PP 0 200u", "IPN PN 0 200u"]
+    return lines
+
+
+def code_params(band, ia, ib):
+    """alterparam lines for band and the integ codes before and after the switch."""
+    out = [f"alterparam bd{k}={bit}" for k, bit in zip(range(4, -1, -1), code_bits(band, 5))]
+    out += [f"alterparam ia{k}={bit}" for k, bit in zip(range(6, -1, -1), code_bits(ia, 7))]
+    out += [f"alterparam ib{k}={bit}" for k, bit in zip(range(6, -1, -1), code_bits(ib, 7))]
+    return out
+
+
+def count(t, v, n0, m, t_from=None, t_to=None, what=""):
+    """Frequency over m cycles of v's rising crossings, after skipping n0 from t_from (or from the
+    first crossing); every counted crossing must lie before t_to."""
+    tc = rising(t, v)
+    if t_from is not None:
+        tc = tc[tc > t_from]
+    if len(tc) < n0 + m + 1 or (t_to is not None and tc[n0 + m] > t_to):
+        raise MeasureError(f"{what}: fewer than {n0 + m + 1} clock cycles in its window")
+    per = np.diff(tc[n0:n0 + m + 1])
+    if per.max() > 1.02 * per.min():
+        raise MeasureError(f"{what}: the period is not steady over the counted cycles")
+    return m / (tc[n0 + m] - tc[n0])
+
+
+def band_table(vdd):
+    """F(band, 0) and F(band, 127) for the 32 bands in one session, each code from the kick (an
+    integ step settles over tens of ns in the idac, so it is never switched inside a run). Bands
+    run from 31 down, each band's run length from the band above it (a lower bound at 1/1.04 of
+    its frequency at integ 0)."""
+    text = ["* band table: vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks", *includes(),
+            *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
+            kick("xvco"), *control_head(), "let flb = 480e6"]
+    outs = []
+    for band in range(31, -1, -1):
+        for integ in (0, 127):
+            # integ 127 runs at least 7.5 % above integ 0 (the vco's integral span at every
+            # corner): its lower bound is this band's integ 0 frequency / 1.04 x 1.05
+            text += [f"* band {band} integ {integ}", *code_params(band, integ, integ), "reset",
+                     f"let tstv = 1.5e-9 + {TAB_N0 + TAB_M + 0.5}"
+                     f"/(flb * {1.0 if integ == 0 else 1.05})",
+                     "tran 10p $&tstv 0 20p",
+                     "let vi = v(cip) - v(cin)",
+                     f"wrdata @OUT@_{band}_{integ}.dat vi",
+                     'echo "band_run = $&tstv"']
+            if integ == 0:
+                text += [f"meas tran ta when vi=0 rise={TAB_N0 + 1}",
+                         f"meas tran tb when vi=0 rise={TAB_N0 + TAB_M + 1}",
+                         f"let flb = {TAB_M}/(tb - ta)/1.04"]
+            outs.append((f"_{band}_{integ}.dat", 0.0, ["vi"]))
+    text += [".endc", ".end"]
+    runs = run_tran("band_table", "\n".join(text) + "\n", outs)
+    log = (Path(env("SIGNOFF_DIR")) / "band_table.log").read_text(errors="replace")
+    stops = [float(x) for x in re.findall(r"(?m)^band_run = (\S+)\s*$", log)]
+    if len(stops) != 64:
+        raise MeasureError("band_table: the log does not hold every run's length")
+    f = {0: [0.0] * 32, 127: [0.0] * 32}
+    k = 0
+    for band in range(31, -1, -1):
+        for integ in (0, 127):
+            t, v = runs[k]["time"], runs[k]["vi"]
+            if t[-1] < 0.999 * stops[k]:
+                raise MeasureError(f"band_table: band {band} integ {integ} ended early")
+            f[integ][band] = count(t, v, TAB_N0, TAB_M, what=f"band {band} integ {integ}")
+            k += 1
+    return f[0], f[127]
+
+
+def integ64(vdd, bands, bstar, f_lb):
+    """F(band, 64) from the kick, one session, over the table's cycles. Band bstar's run goes on
+    to cycle SETTLE_N0 + TAB_M: how far the table's early count reads above a settled one."""
+    text = ["* integ 64: vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks", *includes(),
+            *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
+            kick("xvco"), *control_head()]
+    outs = []
+    for k, band in enumerate(bands):
+        n = (SETTLE_N0 if band == bstar else TAB_N0) + TAB_M + 1
+        t_stop = 1.5e-9 + n / (0.95 * f_lb)
+        text += [*code_params(band, 64, 64), "reset", f"tran 10p {t_stop * 1e9:.4f}n 0 20p",
+                 "let vci = v(cip) - v(cin)", f"wrdata @OUT@_{k}.dat vci"]
+        outs.append((f"_{k}.dat", t_stop, ["vci"]))
+    text += [".endc", ".end"]
+    runs = run_tran("integ64", "\n".join(text) + "\n", outs)
+    f = [count(c["time"], c["vci"], TAB_N0, TAB_M, what=f"band {b} integ 64")
+         for b, c in zip(bands, runs)]
+    c = runs[bands.index(bstar)]
+    f_settled = count(c["time"], c["vci"], SETTLE_N0, TAB_M,
+                      what=f"band {bstar} integ 64, settled")
+    return f, f_settled
+
+
+def dfdt_points(vdd, band, integ, temps):
+    """F in Hz at one code at the corner's temperature and at each of temps, {temp: F}: `option
+    temp` in the control block overrides the header's .temp for each run."""
+    t_corner = float(env("SIGNOFF_TEMP"))
+    all_t = [t_corner] + [float(x) for x in temps]
+    t_stop = 1.5e-9 + (DFDT_N0 + DFDT_M + 1.5) / 300e6
+    text = ["* dF/dT: vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks", *includes(),
+            *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
+            kick("xvco"), *control_head(), *code_params(band, integ, integ), "reset"]
+    outs = []
+    for k, temp in enumerate(all_t):
+        text += [f"option temp={temp:g}", f"tran 10p {t_stop * 1e9:.4f}n 0 20p",
+                 "let vci = v(cip) - v(cin)", f"wrdata @OUT@_{k}.dat vci"]
+        outs.append((f"_{k}.dat", t_stop, ["vci"]))
+    text += [".endc", ".end"]
+    runs = run_tran("dfdt", "\n".join(text) + "\n", outs)
+    f = [count(c["time"], c["vci"], DFDT_N0, DFDT_M, what=f"dfdt at {tt:g} C")
+         for tt, c in zip(all_t, runs)]
+    if len(set(f)) < 2:
+        raise MeasureError("dfdt: the frequency did not move with temperature "
+                           "(the temperature was not applied)")
+    return dict(zip(all_t, f))
+
+
+def dfdt(vdd, band, integ, temps):
+    """dF/dT in ppm/K at one code: the slope of a line fitted through F at the corner's temperature
+    and at each of temps, over F at the corner's temperature. With one other temperature it is
+    the secant to it; F(T) is not a line over -40..105 C (dfdt_points gives each value)."""
+    pts = dfdt_points(vdd, band, integ, temps)
+    t_corner = float(env("SIGNOFF_TEMP"))
+    slope = np.polyfit(list(pts), list(pts.values()), 1)[0]
+    return float(slope / pts[t_corner] * 1e6)
+
+
+# ---- vote and quadrature -------------------------------------------------------------------------
+def vote(vdd, band, f_table64, levels):
+    """Forced votes through the real cp into the vco with the shifter and the lane's loads."""
+    hi, lo = levels
+    f_lb = 0.9 * f_table64
+    t_sw = 1.5e-9 + VOTE_SW / f_lb
+    t_stop = t_sw + VOTE_AFTER / f_lb
+    edge = 60e-12
+    rx = (ROOT / "spice" / "thurlo_rx.sp").read_text()
+    keep = {"CIP", "CIN", "CQP", "CQN", "CKIP", "CKIN", "CKQP", "CKQN", "PP", "PN", "II"}
+    wires = [f"{m[1]} {m[2]} 0 {m[3]}" for m in
+             re.finditer(r"(?m)^(CW\S+)\s+(\S+)\s+VSS\s+(\S+)\s*$", rx) if m[2] in keep]
+    if len(wires) != len(keep):
+        raise MeasureError("vote: spice/thurlo_rx.sp does not give a wire capacitor on every clock "
+                           "and control net")
+
+    def forced(name, node, param, pos):
+        a, b = (lo, hi) if pos else (hi, lo)
+        return (f"{name} {node} 0 pwl(0 {a:g} {(t_sw - edge / 2) * 1e12:.2f}p {a:g} "
+                f"{(t_sw + edge / 2) * 1e12:.2f}p {{{a:g}+({b - a:g})*{param}}})")
+
+    shift = " ".join(f"SH{k}" for k in range(4, -1, -1))
+    text = ["* forced votes: the real cp on the vco's PP/PN, shifter at 8 with the lane's loads",
+            *includes(), *vco_core(vdd, with_sinks=False),
+            *[f"VSH{k} SH{k} 0 {vdd * bit:g}" for k, bit in zip(range(4, -1, -1), code_bits(8, 5))],
+            f"Xsh CIP CIN CQP CQN {shift} CKIP CKIN CKQP CKQN VBN VDD 0 shifter",
+            "* the detector as the shifter's load, its data input an idle 0 at la's output levels",
+            f"VDP DP 0 {vdd - 0.55:g}", f"VDN DN 0 {vdd:g}",
+            "Xpd DP DN CKIP CKIN CKQP CKQN Q0P Q0N Q90P Q90N Q180P Q180N Q270P Q270N VBN VDD 0 "
+            "pd_ff4",
+            "Xc2c_cki CKIP CKIN CKIC VBN VDD 0 c2c", "Xc2c_ckq CKQP CKQN CKQC VBN VDD 0 c2c",
+            "CDKI CKIC 0 30f", "CDKQ CKQC 0 30f",
+            *wires,
+            "* cp inputs forced at pd_ff4's output levels: rest D0 = E90 = D180 = E270 = 0; late",
+            "* D0 = E270 = 1 (PP sinks 400 uA); early D0 = E90 = 1 (PP sinks 0)",
+            ".param pd0=0 pe90=0 pe270=0",
+            forced("VD0P", "D0P", "pd0", True), forced("VD0N", "D0N", "pd0", False),
+            forced("VE90P", "E90P", "pe90", True), forced("VE90N", "E90N", "pe90", False),
+            f"VD180P D180P 0 {lo:g}", f"VD180N D180N 0 {hi:g}",
+            forced("VE270P", "E270P", "pe270", True), forced("VE270N", "E270N", "pe270", False),
+            "Xcp D0P D0N E90P E90N D180P D180N E270P E270N PPC PN VBN VDD 0 cp",
+            "* the cp's PP current, measured on its way to the vco (a zero-volt source)",
+            "VMPP PPC PP 0",
+            "* rshunt: 10 Gohm from every node to ground (0.1 nA at 1 V) lets the operating point",
+            "* converge at once where the shifter's decoder stacks leave nodes floating",
+            ".options rshunt=1e10",
+            kick("xvco"), *control_head(), *code_params(band, 64, 64)]
+    views = {"vci": "v(cip) - v(cin)", "vcq": "v(cqp) - v(cqn)", "ipp": "i(vmpp)",
+             **{f"vb{ff}": f"v(xpd.x{ff}.cp) - v(xpd.x{ff}.cn)"
+                for ff in ("f0", "f90", "f180", "f270")}}
+    probes = list(views)
+    outs = []
+    for k, (p0, p90, p270) in enumerate(((0, 0, 0), (1, 0, 1), (1, 1, 0))):
+        text += [f"alterparam pd0={p0}", f"alterparam pe90={p90}", f"alterparam pe270={p270}",
+                 "reset", f"tran 10p {t_stop * 1e9:.4f}n 0 20p",
+                 *[f"let {n} = {e}" for n, e in views.items()],
+                 f"wrdata @OUT@_{k}.dat " + " ".join(probes)]
+        outs.append((f"_{k}.dat", t_stop, probes))
+    text += [".endc", ".end"]
+    rest, late, early = run_tran("vote", "\n".join(text) + "\n", outs)
+
+    t = rest["time"]
+    f_rest = count(t, rest["vci"], TAB_N0, TAB_M, what="vote rest")
+    # quadrature at the latches: FF90's buffered clock against FF0's, FF270's against FF180's,
+    # over the rest run's last three cycles
+    lags = []
+    for a, b in (("f0", "f90"), ("f180", "f270")):
+        ta = rising(t, rest[f"vb{a}"])
+        tb = rising(t, rest[f"vb{b}"])
+        ta = ta[(ta > t[-1] - 3.5 / f_rest) & (ta < t[-1] - 0.5 / f_rest)]
+        for x in ta:
+            nxt = tb[tb > x]
+            if len(nxt):
+                lags.append(nxt[0] - x)
+    if len(lags) < 2:
+        raise MeasureError("vote: too few buffered clock edges for the quadrature")
+    quad_err = float(np.mean(lags)) * 2 * f_rest - 0.5
+
+    # phase against the unforced run: every zero crossing of the oscillator's own outputs (CKI and
+    # CKQ before the shifter) after the switch; advance in ps against time after the switch in ns
+    def advance(forced_cols):
+        out_t, out_d = [], []
+        for probe in ("vci", "vcq"):
+            tr = crossings(rest["time"], rest[probe])
+            tf = crossings(forced_cols["time"], forced_cols[probe])
+            n = min(len(tr), len(tf))
+            tr, tf = tr[:n], tf[:n]
+            sel = tr > t_sw - 1.0 / f_rest
+            if np.any(np.abs(tr[~sel] - tf[~sel]) > 0.2e-12):
+                raise MeasureError("vote: the forced run differs from the rest run before "
+                                   "the switch")
+            out_t += list(tr[sel])
+            out_d += list(tr[sel] - tf[sel])
+        order = np.argsort(out_t)
+        return (np.array(out_t)[order] - t_sw) * 1e9, np.array(out_d)[order] * 1e12
+
+    def step_model(x, eps, t0, tau):
+        y = np.clip(x - t0, 0, None)
+        return 1e3 * eps * (y - tau * (1 - np.exp(-y / tau)))
+
+    fits = {}
+    for name, cols in (("late", late), ("early", early)):
+        x, d = advance(cols)
+        if len(x) < 12:
+            raise MeasureError(f"vote: too few crossings after the switch ({name})")
+        tail = x > x.max() / 2
+        slope, icpt = np.polyfit(x[tail], d[tail], 1)
+        eps_r, t_int = slope / 1e3, -icpt / slope
+        try:
+            p, _ = curve_fit(step_model, x, d, p0=[eps_r, max(t_int - 0.1, 0.0), 0.1],
+                             bounds=([-0.5, -1.0, 0.005], [0.5, 3.0, 3.0]))
+        except (RuntimeError, ValueError) as exc:
+            raise MeasureError(f"vote: the step fit failed ({name}): {exc}") from None
+        resid = float(np.max(np.abs(step_model(x, *p) - d)))
+        if resid > 0.05 * np.max(np.abs(d)):
+            raise MeasureError(f"vote: the delayed first-order step does not fit the {name} phase "
+                               f"(worst residual {resid:.2f} ps)")
+        # the cp's PP current: its step's 50 % point after the switch
+        ipp = -cols["ipp"]
+        tt = cols["time"]
+        i0 = float(np.interp(t_sw - 0.1e-9, tt, ipp))
+        i1 = float(np.mean(ipp[tt > t_stop - 1.0 / f_rest]))
+        half = np.nonzero((np.sign(ipp - 0.5 * (i0 + i1)) == np.sign(i1 - i0)) & (tt > t_sw))[0]
+        t_cp = (tt[half[0]] - t_sw) * 1e12 if len(half) else float("nan")
+        fits[name] = dict(eps=p[0], t0=p[1] * 1e-9, tau=p[2] * 1e-9, eps_ramp=eps_r,
+                          t_int=t_int * 1e-9, resid=resid * 1e-12, i0=i0, i1=i1, t_cp=t_cp)
+    fl, fe = fits["late"], fits["early"]
+    if not (fl["eps"] > 0 > fe["eps"]):
+        raise MeasureError(f"vote: the late step ({fl['eps']:+.4f}) is not positive or the early "
+                           f"step ({fe['eps']:+.4f}) not negative")
+    lat = [f["t0"] + f["tau"] * math.log(2) for f in (fl, fe)]
+    return {"vote_df_pct": 100 * (fl["eps"] - fe["eps"]) / 4,
+            "vote_latency_ps": float(np.mean(lat)) * 1e12,
+            "vote_tau_ps": 0.5 * (fl["tau"] + fe["tau"]) * 1e12,
+            "f_rest_mhz": f_rest / 1e6, "f_rest_ratio": f_rest / f_table64,
+            "quad_err_ui": quad_err, "fits": fits}
+
+
+# ---- shifter -------------------------------------------------------------------------------------
+def shift_step(vdd):
+    """Delay of CKI' against CI at codes 0, 8, 16; step = (d16 - d0) / 16."""
+    fclk = F_TARGET
+    text = ["* shifter on ideal quadrature CML clocks, 60 fF a side", *includes(),
+            f"VDD VDD 0 {vdd}", "I1 VDD IREF 100u", "XB IREF VBN VDD 0 bias",
+            ".param c4=0 c3=1 c2=0 c1=0 c0=0",
+            *[f"VSH{k} SH{k} 0 {{c{k}*{vdd}}}" for k in range(5)],
+            f"VCIP CIP 0 sin({vdd - 0.275:g} 0.275 {fclk:g} 0 0 0)",
+            f"VCIN CIN 0 sin({vdd - 0.275:g} -0.275 {fclk:g} 0 0 0)",
+            f"VCQP CQP 0 sin({vdd - 0.275:g} 0.275 {fclk:g} 0 0 -90)",
+            f"VCQN CQN 0 sin({vdd - 0.275:g} -0.275 {fclk:g} 0 0 -90)",
+            "XS CIP CIN CQP CQN SH4 SH3 SH2 SH1 SH0 CKIP CKIN CKQP CKQN VBN VDD 0 shifter",
+            "* rshunt: 10 Gohm from every node to ground (0.1 nA at 1 V) lets the operating point",
+            "* converge at once where the decoder's stacks leave nodes floating",
+            ".options rshunt=1e10",
+            *[f"CL{n} {n} 0 60f" for n in ("CKIP", "CKIN", "CKQP", "CKQN")],
+            *control_head()]
+    keys = []
+    for code in (0, 8, 16):
+        text += [f"alterparam c{k}={bit}" for k, bit in zip(range(4, -1, -1), code_bits(code, 5))]
+        text += ["reset", "tran 2p 2.7n 0 10p",
+                 "let vci = v(cip) - v(cin)", "let vki = v(ckip) - v(ckin)",
+                 "meas tran tin when vci=0 rise=1 td=1.5n",
+                 "meas tran tout when vki=0 rise=1 td=$&tin",
+                 f"let d{code} = (tout - tin) * 1e12", f'echo "delay_c{code}_ps = $&d{code}"']
+        keys.append(f"delay_c{code}_ps")
+    text += [".endc", ".end"]
+    v = run_echo("shifter", "\n".join(text) + "\n", keys)
+    return (v["delay_c16_ps"] - v["delay_c0_ps"]) / 16, v
+
+
+# ---- all ---------------------------------------------------------------------------------------
+def measure_all(vdd, log=lambda msg: print(f"# {msg}", flush=True)):
+    """Every parameter of the interfaces' parameter file at this corner."""
+    d = {"temp_c": float(env("SIGNOFF_TEMP")), "vdd": vdd, "ui_ps": UI * 1e12}
+    cpu_times = {}
+
+    def timed(group, fn, *args):
+        c0 = cpu()
+        out = fn(*args)
+        cpu_times[group] = cpu() - c0
+        log(f"cpu {group}: {cpu_times[group]:.1f} s")
+        return out
+
+    vcm = timed("vcm", term_vcm, vdd)
+    step = timed("pad_step", pad_step, vdd, vcm)
+    d["pad_dt_ps"] = DT_PAD * 1e12
+    d["pad_step_v"] = list(step)
+    rise = np.maximum.accumulate(step)
+    t10, t90 = (np.interp(x * step[-1], rise, np.arange(len(step))) * DT_PAD * 1e12
+                for x in (0.1, 0.9))
+    log(f"pad step: final {step[-1]:.4f} V, 10-90 % from {t10:.0f} to {t90:.0f} ps"
+        f"; source common mode {vcm:.4f} V")
+
+    v = timed("la", la, vdd, vcm)
+    for k in ("la_gain_db", "la_bw_mhz", "la_swing_v", "la_delay_ps", "la_lsb_mv", "la_os0_mv",
+              "la_noise_mv_rms"):
+        d[k] = v[k]
+
+    det = timed("detector", detector, vdd)
+    d["ff_clkq_ps"] = det["ff_clkq_ps"]
+    d["ff_aperture_ps"] = det["ff_aperture_ps"]
+    log(f"detector: clock-to-Q max {det['ff_clkq_max_ps']:.1f} ps; aperture half-maximum width "
+        f"(15 ps grid) {det['aperture_fwhm_grid_ps']:.0f} ps, centre "
+        f"{det['aperture_centre_ps']:+.1f} ps "
+        f"from the pin clock crossing; outputs {det['pd_hi_v']:.3f} / {det['pd_lo_v']:.3f} V")
+
+    f0, f127 = timed("band_table", band_table, vdd)
+    d["band_f_i0_mhz"] = [x / 1e6 for x in f0]
+    d["band_f_i127_mhz"] = [x / 1e6 for x in f127]
+    mids = [abs(math.log(math.sqrt(a * b) / F_TARGET)) for a, b in zip(f0, f127)]
+    bstar = int(np.argmin(mids))
+    bands64 = [b for b in range(bstar - 2, bstar + 3) if 0 <= b <= 31]
+    f64, f_settled = timed("integ64", integ64, vdd, bands64, bstar, min(f0[b] for b in bands64))
+    d["band_f_i64_mhz"] = [0.0] * 32
+    for b, f in zip(bands64, f64):
+        d["band_f_i64_mhz"][b] = f / 1e6
+    steps = [100 * (f0[b + 1] / f0[b] - 1) for b in range(31)]
+    f_b64 = f64[bands64.index(bstar)]
+    log(f"settling: band {bstar} integ 64 counted over cycles {TAB_N0}-{TAB_N0 + TAB_M} after the "
+        f"kick (the table's count) {f_b64 / 1e6:.3f} MHz, over cycles "
+        f"{SETTLE_N0}-{SETTLE_N0 + TAB_M} {f_settled / 1e6:.3f} MHz "
+        f"({100 * (f_b64 / f_settled - 1):+.3f} %)")
+    log(f"bands: {f0[0] / 1e6:.1f}-{f127[31] / 1e6:.1f} MHz; steps at integ 0 {min(steps):.2f}-"
+        f"{max(steps):.2f} %; band {bstar} nearest 531.25 MHz at integ 64: "
+        f"{d['band_f_i64_mhz'][bstar]:.2f} MHz")
+
+    vt = timed("vote", vote, vdd, bstar, f64[bands64.index(bstar)],
+               (det["pd_hi_v"], det["pd_lo_v"]))
+    for k in ("vote_df_pct", "vote_latency_ps", "vote_tau_ps", "f_rest_ratio", "quad_err_ui"):
+        d[k] = vt[k]
+    for name, f in vt["fits"].items():
+        log(f"vote {name}: step {100 * f['eps']:+.3f} % (ramp {100 * f['eps_ramp']:+.3f} %), delay "
+            f"{f['t0'] * 1e12:.0f} ps, tau {f['tau'] * 1e12:.0f} ps, ramp intercept "
+            f"{f['t_int'] * 1e12:.0f} ps, worst residual {f['resid'] * 1e12:.2f} ps; cp PP current "
+            f"{f['i0'] * 1e6:.1f} -> {f['i1'] * 1e6:.1f} uA, 50 % at {f['t_cp']:.0f} ps")
+    log(f"vote: rest {vt['f_rest_mhz']:.3f} MHz with the real cp and the lane's loads at band "
+        f"{bstar}, integ 64, against the table's {d['band_f_i64_mhz'][bstar]:.3f} MHz")
+
+    s, delays = timed("shifter", shift_step, vdd)
+    d["shift_step_ps"] = s
+    log("shifter: delay at codes 0, 8, 16 (ps): "
+        + ", ".join(f"{delays[f'delay_c{c}_ps']:.1f}" for c in (0, 8, 16)))
+    log(f"cpu total: {sum(cpu_times.values()):.1f} s")
+    return d
+
+
+ORDER = ["temp_c", "vdd", "ui_ps", "pad_dt_ps", "pad_step_v", "la_gain_db", "la_bw_mhz",
+         "la_swing_v", "la_delay_ps", "la_lsb_mv", "la_os0_mv", "la_noise_mv_rms", "ff_clkq_ps",
+         "ff_aperture_ps", "vote_df_pct", "vote_latency_ps", "vote_tau_ps", "f_rest_ratio",
+         "band_f_i0_mhz", "band_f_i64_mhz", "band_f_i127_mhz", "shift_step_ps", "quad_err_ui"]
+
+
+def write_params(d, path):
+    """The parameter file: `name count v1 ... vcount`, one line a parameter."""
+    missing = [k for k in ORDER if k not in d]
+    if missing:
+        raise MeasureError(f"parameters missing: {', '.join(missing)}")
+    lines = [f"# Thurlo model parameters, written by model/measure.py at corner "
+             f"{os.environ.get('SIGNOFF_CORNER', '?')}"]
+    for k in ORDER:
+        vals = d[k] if isinstance(d[k], list) else [d[k]]
+        if not all(math.isfinite(x) for x in vals):
+            raise MeasureError(f"parameter {k} is not finite")
+        lines.append(f"{k} {len(vals)} " + " ".join(f"{x:.6g}" for x in vals))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "--dfdt":
+        # model/measure.py --dfdt BAND INTEG T1 [T2 ...]: F at the corner's temperature and at each
+        # Tk, and the fitted dF/dT (for the lead's temperature ramp, L7)
+        try:
+            vdd = float(env("SIGNOFF_VDD"))
+            band, integ, temps = int(sys.argv[2]), int(sys.argv[3]), sys.argv[4:]
+            pts = dfdt_points(vdd, band, integ, temps)
+        except (MeasureError, LaneError, ValueError, OSError, IndexError) as exc:
+            print(f"model/measure.py: {exc}", file=sys.stderr)
+            return 1
+        t_corner = float(env("SIGNOFF_TEMP"))
+        for temp, f in pts.items():
+            print(f"# band {band} integ {integ} at {temp:g} C: {f / 1e6:.4f} MHz")
+        slope = np.polyfit(list(pts), list(pts.values()), 1)[0]
+        print(f"dfdt_ppm_k = {slope / pts[t_corner] * 1e6:.3f}")
+        return 0
+    try:
+        vdd = float(env("SIGNOFF_VDD"))
+        d = measure_all(vdd)
+        write_params(d, Path(env("SIGNOFF_DIR")) / "params.txt")
+    except (MeasureError, LaneError, ValueError, OSError) as exc:
+        print(f"model/measure.py: {exc}", file=sys.stderr)
+        return 1
+    for k in ORDER:
+        if k == "pad_step_v":
+            step = d[k]
+            print(f"pad_step_final_v = {step[-1]:.5f}")
+            print(f"pad_step_n = {len(step)}")
+        elif k.startswith("band_f_"):
+            for b, x in enumerate(d[k]):
+                if x > 0:
+                    print(f"{k}_{b} = {x:.4f}")
+        else:
+            print(f"{k} = {d[k]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+"""ngspice helpers shared by the lane runner (model/run.py) and the model's parameter benches
+(model/measure.py): decks built from $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST
+(the listed leaf blocks), run one thread a run in the run folder $SIGNOFF_DIR, their written
+waveforms read back and checked.
+
+Any failed simulation, missing file or measure that cannot be made raises SimError naming the deck
+and its log; no figure is made from it.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+BITRATE = 1.0625e9
+UI = 1.0 / BITRATE                # 941.18 ps
+F_TARGET = BITRATE / 2            # 531.25 MHz half-rate clock
+
+
+class SimError(Exception):
+    """A simulation or measure that failed: reported by name, never turned into a figure."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+def bits_of(code, n):
+    return [(code >> k) & 1 for k in reversed(range(n))]
+
+
+def code_sources(vdd, band, integ, os_code=0, shift=8):
+    """Static CMOS code levels, as the logic drives them (the architecture, Blocks and ports)."""
+    lines = []
+    sign, mag = (1 if os_code < 0 else 0), abs(os_code)
+    names = ["S"] + [f"M{k}" for k in range(5, -1, -1)]
+    for name, bit in zip(names, [sign] + bits_of(mag, 6)):
+        lines.append(f"V{name} {name} 0 {vdd * bit:g}")
+    for k, bit in zip(range(4, -1, -1), bits_of(band, 5)):
+        lines.append(f"VBD{k} BD{k} 0 {vdd * bit:g}")
+    for k, bit in zip(range(6, -1, -1), bits_of(integ, 7)):
+        lines.append(f"VB{k} B{k} 0 {vdd * bit:g}")
+    for k, bit in zip(range(4, -1, -1), bits_of(shift, 5)):
+        lines.append(f"VSH{k} SH{k} 0 {vdd * bit:g}")
+    return lines
+
+
+def kick(inst):
+    """The oscillator's start kick, as spice/vco.sp documents it: '.ic v(<instance>.NODE)=V ...'."""
+    path = ROOT / "spice" / "vco.sp"
+    found = re.search(r"(?m)^\*\s*(\.ic\s+v\(<instance>\..+)$", path.read_text())
+    if not found:
+        raise SimError(f"{path} documents no kick line '* .ic v(<instance>.NODE)=V ...'")
+    return found[1].strip().replace("<instance>", inst)
+
+
+def includes(parents=True, channel=True):
+    """The corner's models, the listed leaf blocks, the parents la and thurlo_rx, the channel."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    paths = [header, netlist]
+    if parents:
+        paths += [ROOT / "spice" / "la.sp", ROOT / "spice" / "thurlo_rx.sp"]
+    if channel:
+        paths.append(ROOT / "channel" / "channel.lib")
+    for path in paths:
+        if not Path(path).is_file():
+            raise SimError(f"missing file {path}")
+    return [f".include {p}" for p in paths]
+
+
+def control(runs, step="10p", tmax="20p"):
+    """A .control block: each run is (alter lines, t_stop, output file, probes)."""
+    # rshunt: 10 Gohm from every node to ground (0.1 nA at 1 V) lets the operating point with the
+    # oscillator's kick converge where the charge pump and clock converters load the ring
+    lines = [".options rshunt=1e10", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames"]
+    for alters, t_stop, out, probes in runs:
+        lines += alters
+        lines.append(f"tran {step} {t_stop * 1e9:.4f}n 0 {tmax}")
+        lines.append(f"wrdata {out} " + " ".join(probes))
+    return lines + [".endc", ".end"]
+
+
+def run_deck(name, text):
+    """Run one deck in $SIGNOFF_DIR; return its log text. A failed run or an error line raises."""
+    work = Path(env("SIGNOFF_DIR"))
+    deck_path, log = work / f"{name}.sp", work / f"{name}.log"
+    deck_path.write_text(text)
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=fh, stderr=subprocess.STDOUT,
+                            cwd=work).returncode
+    logtext = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", logtext)
+    if rc != 0 or bad:
+        why = bad[0].strip() if bad else f"exit code {rc}"
+        raise SimError(f"ngspice run {deck_path.name} failed: {why} (log {log})")
+    return logtext
+
+
+def simulate(name, text, outputs):
+    """Run one deck in $SIGNOFF_DIR; outputs lists (file suffix, t_stop, probes) of its wrdata.
+
+    Returns a dict of columns for each output. A failed run, an error in the log, a missing or
+    short output file raises SimError naming the deck and its log."""
+    work = Path(env("SIGNOFF_DIR"))
+    base = str(work / name)
+    files = [Path(base + suffix) for suffix, _, _ in outputs]
+    for f in files:
+        if f.exists():
+            f.unlink()
+    run_deck(name, text.replace("@OUT@", base))
+    log = work / f"{name}.log"
+    result = []
+    for f, (_, t_stop, probes) in zip(files, outputs):
+        if not f.is_file():
+            raise SimError(f"ngspice run {name}.sp wrote no {f.name} (log {log})")
+        data = np.loadtxt(f, skiprows=1)
+        if data.ndim != 2 or data.shape[1] != len(probes) + 1 or data[-1, 0] < 0.999 * t_stop:
+            raise SimError(f"ngspice run {name}.sp ended early or wrote a malformed {f.name}")
+        cols = {"time": data[:, 0]}
+        for k, probe in enumerate(probes):
+            cols[probe] = data[:, k + 1]
+        result.append(cols)
+    return result
+
+
+def term_vcm(vdd):
+    """The termination's common mode at this corner: the open pads' voltage at the operating point."""
+    text = "\n".join(["* termination common mode", *includes(parents=False, channel=False),
+                      f"VDD VDD 0 {vdd}", "XT PADP PADN VDD 0 term", ".control", "op",
+                      "echo vcm_found = $&v(padp)", ".endc", ".end"]) + "\n"
+    logtext = run_deck("vcm", text)
+    found = re.search(r"(?m)^vcm_found = ([-+0-9.eE]+)\s*$", logtext)
+    if not found:
+        raise SimError("the termination's operating point printed no common mode (log vcm.log)")
+    return float(found[1])
+
+
+def crossings(t, v):
+    """Times at which v crosses 0 V, by linear interpolation between samples."""
+    s = np.signbit(v)
+    k = np.nonzero(s[1:] != s[:-1])[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def rising(t, v, level):
+    """Times at which v rises through level, by linear interpolation between samples."""
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def clock_edges(cols, t_from, t_to, probe, sense="both"):
+    """Zero crossings of a differential clock v(<probe>p) - v(<probe>n) between t_from and t_to;
+    sense 'rise' keeps the rising ones only."""
+    t = cols["time"]
+    v = cols[f"v({probe}p)"] - cols[f"v({probe}n)"]
+    tc = rising(t, v, 0.0) if sense == "rise" else crossings(t, v)
+    return tc[(tc >= t_from) & (tc <= t_to)]
+
+
+def frequency(cols, t_from, t_to, probe):
+    """Half-rate clock frequency from the crossings of a differential clock in [t_from, t_to]."""
+    tc = clock_edges(cols, t_from, t_to, probe)
+    if len(tc) < 8:
+        raise SimError(f"the oscillator gave {len(tc)} clock crossings between {t_from * 1e9:.0f} "
+                       f"and {t_to * 1e9:.0f} ns: it did not start")
+    half = np.diff(tc)
+    if half.max() > 1.3 * half.mean() or half.min() < 0.7 * half.mean():
+        raise SimError("the oscillator's period is not steady in the measuring window")
+    return (len(tc) - 1) / (2 * (tc[-1] - tc[0]))

@@ -1,0 +1,82 @@
+"""Build and run the real-number model (model/*.sv around the logic rtl/*.sv) under Verilator.
+
+The model is built afresh in the run folder (no cache) and run once for each case with plusargs
+(the run options that model/thurlo_model.sv documents in its header). Each run's standard output
+is kept in the run folder; its `name = value` lines are the run's figures, its
+`ASSERT FAIL ...` lines the assertion failures. A build that fails, a run that exits non-zero or
+prints no `assert_failures` line raises ModelError: no figure is made from it.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "thurlo_model"
+
+
+class ModelError(Exception):
+    """A model build or run that failed."""
+
+
+def sources():
+    """The model's SystemVerilog files and the logic's, the logic unchanged inside the model."""
+    model = sorted((ROOT / "model").glob("*.sv"))
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(p.stem == TOP for p in model):
+        raise ModelError(f"model/{TOP}.sv is missing")
+    if not any(p.stem == "thurlo_logic" for p in rtl):
+        raise ModelError("rtl/thurlo_logic.sv is missing")
+    return model + rtl
+
+
+def build(work, srcs=None, top=TOP):
+    """Verilate and compile the model (or srcs with their top) into work/obj_<top>; return the
+    executable's path."""
+    if shutil.which("verilator") is None:
+        raise ModelError("verilator is not on PATH")
+    srcs = sources() if srcs is None else [Path(p) for p in srcs]
+    for path in srcs:
+        if not path.is_file():
+            raise ModelError(f"missing file {path}")
+    obj = Path(work) / f"obj_{top}"
+    if obj.exists():
+        shutil.rmtree(obj)
+    cmd = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal",
+           "--top-module", top, "-Mdir", str(obj), *map(str, srcs)]
+    log = Path(work) / f"verilator_{top}.log"
+    with open(log, "w") as fh:
+        rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=work,
+                            env={**os.environ, "MAKEFLAGS": "-j2"}).returncode
+    exe = obj / f"V{top}"
+    if rc != 0 or not exe.is_file():
+        raise ModelError(f"the Verilator build of {top} failed (log {log})")
+    return exe
+
+
+def run(exe, work, tag, **plusargs):
+    """One model run; returns (figures, lines, assert_failures). tag names its output file."""
+    args = [str(exe)]
+    for key, value in plusargs.items():
+        args.append(f"+{key}" if value is True else f"+{key}={value}")
+    out = Path(work) / f"model_{tag}.out"
+    proc = subprocess.run(args, capture_output=True, text=True, cwd=work)
+    out.write_text(" ".join(args) + "\n" + proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise ModelError(f"model run {tag} exited {proc.returncode} (output {out})")
+    figures = {}
+    for m in re.finditer(r"(?m)^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eEinfa]+)\s*$", proc.stdout):
+        figures[m[1]] = float(m[2])
+    if "assert_failures" not in figures:
+        raise ModelError(f"model run {tag} printed no assert_failures line (output {out})")
+    fails = [ln for ln in proc.stdout.splitlines() if ln.startswith("ASSERT FAIL")]
+    return figures, proc.stdout.splitlines(), fails
+
+
+def need(figures, names, tag):
+    """The figures a run must have printed, as numbers; a missing one raises ModelError."""
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise ModelError(f"model run {tag} printed no {', '.join(missing)}")
+    return [figures[n] for n in names]

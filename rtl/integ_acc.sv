@@ -1,0 +1,90 @@
+// Integral accumulator (the architecture, Logic and Budgets "Loop"; the design review, R10).
+//
+// Votes, per word, over the 16 pairs of neighbouring data bits that end in this word (the first
+// pair is the last word's bit 15 and this word's bit 0), with e the edge sample between them:
+//   transition   t = d[k] ^ d[k+1]
+//   late         t & (e[k] ^ d[k])     the edge sample already shows the new bit: the clock is late
+//   early        t & (e[k] ^ d[k+1])   the edge sample still shows the old bit: the clock is early
+// A late vote must raise the frequency (the interfaces: higher integ, higher frequency), so
+//   acc <= sat(acc + (late - early) x 2^gain)
+// acc holds integ in its top 7 bits above FRAC fractional bits, and saturates at both ends (no
+// wrap, R10). A load puts acc in the middle of code load_val. With en low acc only holds or loads.
+// The register block's default gain 11 moves integ by 2^-5 codes (~0.002 % of frequency) a vote,
+// far below the proportional step of ~1.65 % (the architecture, Budgets "Loop": the integral
+// path is slow beside the proportional path).
+// late_total and early_total count votes (saturating 32 bits) for the register block and the
+// replay of a transistor run (the design review, L11).
+module integ_acc #(
+  parameter int FRAC = 16
+) (
+  input  logic        wck,
+  input  logic        rst_n,
+  input  logic [15:0] rx_data,
+  input  logic [15:0] rx_edge,
+  input  logic        en,          // integral loop on
+  input  logic [3:0]  gain,        // acc step per vote = 2^gain (of 2^FRAC a code)
+  input  logic        load,        // preload acc with load_val
+  input  logic [6:0]  load_val,
+  input  logic        cnt_clear,   // clear the vote counters
+  output logic [6:0]  integ,
+  output logic [31:0] late_total,
+  output logic [31:0] early_total
+);
+  localparam int W = 7 + FRAC;
+
+  logic [W-1:0] acc;
+  logic         d_last, e_last;   // bit 15 of the last word
+
+  // ---- votes of this word ----
+  logic [16:0] d_ext;              // d_ext[0] = last word's bit 15, d_ext[k+1] = rx_data[k]
+  logic [15:0] e_ext;              // e_ext[0] = last word's edge 15, e_ext[k+1] = rx_edge[k]
+  logic [4:0]  n_late, n_early;
+  always_comb begin
+    d_ext = {rx_data, d_last};
+    e_ext = {rx_edge[14:0], e_last};
+    n_late  = '0;
+    n_early = '0;
+    for (int k = 0; k < 16; k++) begin
+      if (d_ext[k] != d_ext[k+1]) begin
+        if (e_ext[k] != d_ext[k]) n_late  = n_late  + 5'd1;
+        else                      n_early = n_early + 5'd1;
+      end
+    end
+  end
+
+  // ---- accumulator ----
+  logic signed [W+1:0] step, sum;
+  always_comb begin
+    step = ($signed({{(W-3){1'b0}}, n_late}) - $signed({{(W-3){1'b0}}, n_early})) <<< gain;
+    sum  = $signed({2'b00, acc}) + step;
+  end
+
+  always_ff @(posedge wck or negedge rst_n) begin
+    if (!rst_n) begin
+      acc         <= {7'd64, 1'b1, {(FRAC-1){1'b0}}};
+      d_last      <= 1'b0;
+      e_last      <= 1'b0;
+      late_total  <= '0;
+      early_total <= '0;
+    end else begin
+      d_last  <= rx_data[15];
+      e_last  <= rx_edge[15];
+      if (load) begin
+        acc <= {load_val, 1'b1, {(FRAC-1){1'b0}}};
+      end else if (en) begin
+        if (sum < 0)                              acc <= '0;
+        else if (sum > $signed({2'b00, {W{1'b1}}})) acc <= '1;
+        else                                      acc <= sum[W-1:0];
+      end
+      if (cnt_clear) begin
+        late_total  <= '0;
+        early_total <= '0;
+      end else begin
+        late_total  <= (late_total  + 32'(n_late)  < late_total)  ? '1 : late_total  + 32'(n_late);
+        early_total <= (early_total + 32'(n_early) < early_total) ? '1 : early_total + 32'(n_early);
+      end
+    end
+  end
+
+  assign integ = acc[W-1:FRAC];
+endmodule

@@ -1,0 +1,131 @@
+// Thurlo logic, top (the specification, section 2; the architecture, Logic).
+//
+// Clock domains:
+//   ck133   the gearbox alone (rtl/gearbox.sv), which makes wck = ck133 / 2;
+//   refclk  the fwd's window counter and the watchdog (rtl/fwd.sv, rtl/watchdog.sv);
+//   wck     everything else: sequencer, integral accumulator, PRBS checker, registers.
+// Resets: rst_n is the asynchronous power-on reset. The word domain is also held in reset by the
+// watchdog while the word clock is stopped (the design review, R9); both release through a
+// synchroniser on wck. Codes on reset and in that hold: band 0, integ 64, os 0, shift 8.
+// The register map is in rtl/regs.sv, the sequencer's states and fault codes in
+// rtl/sequencer.sv.
+module thurlo_logic (
+  input  logic        rst_n,
+  input  logic        refclk,
+  input  logic        ck133,
+  input  logic [7:0]  dq,
+  input  logic [7:0]  eq,
+  input  logic        reg_wr,
+  input  logic [5:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic        os_s,
+  output logic [5:0]  os_m,
+  output logic [4:0]  band,
+  output logic [6:0]  integ,
+  output logic [4:0]  shift,
+  output logic        wck,
+  output logic [15:0] rx_data,
+  output logic [15:0] rx_edge,
+  output logic        ready,
+  output logic        fault,
+  output logic [3:0]  fault_code,
+  output logic [3:0]  state
+);
+  // ---- resets ----
+  logic rst_r_n, rst_w_n, hold, held;
+  rst_sync u_rst_r (.clk(refclk), .arst_n(rst_n), .rst_n(rst_r_n));
+  rst_sync u_rst_w (.clk(wck), .arst_n(rst_n & ~hold), .rst_n(rst_w_n));
+
+  // ---- CK133 ----
+  logic [3:0] slip;
+  gearbox u_gearbox (.ck133(ck133), .rst_n(rst_n), .dq(dq), .eq(eq), .slip(slip), .wck(wck),
+                     .rx_data(rx_data), .rx_edge(rx_edge));
+
+  // ---- refclk ----
+  watchdog u_watchdog (.refclk(refclk), .rst_r_n(rst_r_n), .wck(wck), .rst_n(rst_n),
+                       .hold(hold), .held(held));
+
+  logic        fwd_req, fwd_busy, fwd_done;
+  logic [1:0]  fwd_sel;
+  logic [10:0] fwd_count;
+  fwd u_fwd (.refclk(refclk), .rst_r_n(rst_r_n), .hold(hold), .wck(wck), .rst_w_n(rst_w_n),
+             .req(fwd_req), .sel(fwd_sel), .busy(fwd_busy), .done(fwd_done), .count(fwd_count));
+
+  // ---- word clock ----
+  logic held_s1, held_s2;           // the watchdog's sticky flag, synchronised for the status
+  always_ff @(posedge wck or negedge rst_w_n) begin
+    if (!rst_w_n) begin
+      held_s1 <= 1'b0;
+      held_s2 <= 1'b0;
+    end else begin
+      held_s1 <= held;
+      held_s2 <= held_s1;
+    end
+  end
+
+  logic        restart, pattern, force_on, force_loop, force_load, cnt_clear;
+  logic [4:0]  f_band, f_shift;
+  logic [6:0]  f_integ;
+  logic signed [6:0] f_os;
+  logic [3:0]  gain;
+  logic        r_fwd_req;
+  logic [1:0]  r_fwd_sel;
+
+  logic        s_fwd_req, s_acc_load, s_loop_en, prbs_restart, prbs_clear, trim_idle;
+  logic [1:0]  s_fwd_sel;
+  logic [6:0]  s_acc_val;
+  logic [4:0]  s_band;
+  logic signed [6:0] s_os;
+  logic [7:0]  reacq, band_step;
+  logic [11:0] retries;
+
+  logic        prbs_sync;
+  logic [6:0]  acc_integ;            // the accumulator's code (integ outside reset)
+  logic [31:0] errors, bits, late_total, early_total;
+
+  sequencer u_seq (
+    .wck(wck), .rst_n(rst_w_n), .restart(restart), .force_hold(force_on),
+    .fwd_busy(fwd_busy), .fwd_done(fwd_done), .fwd_count(fwd_count),
+    .fwd_req(s_fwd_req), .fwd_sel(s_fwd_sel),
+    .integ(acc_integ), .rx_data(rx_data), .rx_edge(rx_edge), .prbs_sync(prbs_sync),
+    .acc_load(s_acc_load), .acc_val(s_acc_val), .loop_en(s_loop_en),
+    .prbs_restart(prbs_restart), .prbs_clear(prbs_clear),
+    .band(s_band), .os(s_os), .state(state), .ready(ready), .fault(fault),
+    .fault_code(fault_code), .reacq(reacq), .trim_idle(trim_idle), .band_step(band_step),
+    .retries(retries));
+
+  integ_acc u_acc (
+    .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .rx_edge(rx_edge),
+    .en(force_on ? force_loop : s_loop_en), .gain(gain),
+    .load(force_on ? force_load : s_acc_load), .load_val(force_on ? f_integ : s_acc_val),
+    .cnt_clear(cnt_clear), .integ(acc_integ),
+    .late_total(late_total), .early_total(early_total));
+
+  prbs_chk u_prbs (
+    .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .pattern(pattern), .restart(prbs_restart),
+    .cnt_clear(cnt_clear | prbs_clear), .sync(prbs_sync), .errors(errors), .bits(bits));
+
+  // Codes to the slice. While the word domain is in reset (power-on, or the watchdog's hold) they
+  // are the start values by level, not only once a word-clock edge has passed (R9).
+  logic signed [6:0] os_code;
+  assign os_code = !rst_w_n ? 7'sd0 : force_on ? f_os : s_os;
+  assign os_s    = os_code[6];
+  assign os_m    = os_code[6] ? 6'(-os_code) : os_code[5:0];
+  assign band    = !rst_w_n ? 5'd0 : force_on ? f_band : s_band;
+  assign shift   = (!rst_w_n || !force_on) ? 5'd8 : f_shift;
+  assign integ   = !rst_w_n ? 7'd64 : acc_integ;
+  assign fwd_req = force_on ? r_fwd_req : s_fwd_req;
+  assign fwd_sel = force_on ? r_fwd_sel : s_fwd_sel;
+
+  regs u_regs (
+    .wck(wck), .rst_n(rst_w_n), .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata), .restart(restart), .pattern(pattern), .force_on(force_on),
+    .force_loop(force_loop), .force_load(force_load), .cnt_clear(cnt_clear), .slip(slip),
+    .f_band(f_band), .f_integ(f_integ), .f_os(f_os), .f_shift(f_shift), .gain(gain),
+    .fwd_req(r_fwd_req), .fwd_sel(r_fwd_sel), .fwd_busy(fwd_busy), .fwd_done(fwd_done),
+    .fwd_count(fwd_count), .state(state), .fault_code(fault_code), .ready(ready), .fault(fault),
+    .prbs_sync(prbs_sync), .trim_idle(trim_idle), .wd_seen(held_s2), .band(band), .integ(integ),
+    .os(os_code), .shift(shift), .reacq(reacq), .band_step(band_step), .retries(retries), .errors(errors),
+    .bits(bits), .late_total(late_total), .early_total(early_total));
+endmodule

@@ -187,3 +187,109 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
 - **Lean demux: E crossing off-centre** (486 ps hold against 758 ps setup at tt). Fix: the delay
   inverters lengthened from l = 0.3u to 0.4u (~200 ps): worst margins 532/702 ps tt, 599/634 ps
   slow, 489/748 ps fast (bench demux).
+- **Outputs to the logic held as charge (the design review, L1).** Each DQ/EQ was a clocked
+  inverter, off from CK133 rising to the next CK133 falling (3.8 ns at 531.25 MHz, 6.1 ns at the
+  slowest band). With 4 fF from CK133 into each output the capture edge's own step stayed on the
+  floating node: a held level 163-196 mV from its rail at tt and 182 mV at 327.1 MHz (bench demux,
+  the old rank). Fix: a static output stage (demux_ost): the clocked inverter sets an inner node
+  held by a weak keeper (0.15u x 0.5u) and a 1u/2u inverter drives the output at every moment;
+  the lines take the other stream polarity so that every output stays non-inverting. 296 -> 360
+  transistors; droop 26-31 mV at tt, slow, fast and fast at 105 C, at 531.25, 327.1 and
+  841.1 MHz; output setup 3.63-3.70 ns and hold >= 3.80 ns at 531.25 MHz (setup ~60 ps shorter,
+  hold ~40 ps longer: one more stage before the output).
+
+## Logic
+Runs of the logic's bench (`signoff sim signoff/thurlo.toml logic`, no corner: the RTL on the
+stand-in of tb/standin.sv) unless another run is named.
+- **fwd counts near the target are pulled onto it.** The proportional path acts whenever data
+  arrives, so an oscillator within ~1.5 % of the data rate locks to it: at band 17, integ 64
+  (+0.45 %) the 256-cycle count read 256, and band 16 (-1.5 %) read 254-255 instead of 251. The
+  bracket's count difference gave a band step of 1 count (S = 6 codes) and a needless band move
+  and return in REBAND (2.9 us); with the target near integ 127 the count there read 256, FINE set
+  integ 127 and LOCK failed at the rail. Fix: FINE uses only the counts at integ 0 and 127 (~4 %
+  from the target, not pulled); S is the bands' 2 % design ratio over that slope, then the
+  difference of the settled codes after a move; a count at integ 0 or 127 that reads 256 +- 1
+  starts integ 16 codes inside that end and the integral loop finds the code.
+- **A retry counter wrapped at the fault.** The failure that raised fault also counted a fourth
+  retry, so the status read 0 retries. Fix: only retries taken are counted.
+- **LOCK settled on a drifting oscillator.** With integ's movement as the only test, a drift of
+  0.3 %/us passed: the slow integral loop moved < 2 codes a block while the proportional path
+  carried the error. Fix: settled also needs |late - early| <= 64 over the 64-word block (< ~0.15 %
+  carried by the proportional path); the integral gain's default is 2^-5 codes a vote (was 2^-6)
+  so that LOCK settles sooner.
+- **A register count was dropped while the sequencer's count ran**, and the register showed the
+  sequencer's count: the fwd_window cases read counts one setting late. Fix: the request waits for
+  the fwd to be free, and its done flag marks only its own count.
+- **A lost PRBS sync in READY with the oscillator unlocked ended in a SYNC fault** (an 8 % step of
+  the oscillator) instead of a re-acquisition. Fix: SYNC keeps READY's fwd and rail watch.
+- **The band search failed at band 31** where integ could still reach the target (2.9 % below at
+  integ 64). Fix: at band 31 a 64-cycle count within 3 of 64 goes on to the bracket.
+- **Offset trim on a small eye** (the Model section's open note, on the logic): TRIM now lets the
+  data samples' ones decide first where they depart from half by more than 48 of a block's 512
+  bits, the edge statistics only within that. Model runs (thurlo_model built with rtl/, parameters
+  tests/cases/model_params_tt.txt): +amp=0.11 with +15 / -15 mV planted trims to os -21 / +21,
+  locked at 35.2 / 34.1 us; +30 / -30 mV at full amplitude to -41 / +43.
+- **Codes before the first word clock.** In simulation the word domain's flip-flops take their
+  asynchronous reset only on an edge, and the reset synchroniser starts low: the model's trace
+  showed integ 0 until the first word clock. Fix: band, integ, os and shift are held at their
+  start values by level while the word domain is in reset (R9).
+- **An incomplete always_comb reaches read_slang as a combinational loop**, not as a latch (a test
+  module outside the project): the bench counts Yosys's "found logic loop" with the latches.
+- **Bring-up takes 31-40 us, not the architecture's ~25 us** (bench logic: 31-36 us in the
+  bring-up cases; the sweep of the oscillator over two band steps reached 39.95 us where the
+  bracket kept the farther band on pulled counts and REBAND moved it back; the model at tt,
+  tests/cases/model_params_tt.txt, fshift_pct -2..2 in 0.25 % steps: 34.1-36.1 us, integ
+  54-78). The windows asked for take 23.8 us alone (bracket 2 x 256, fine 2 x 256, check 512
+  reference cycles of 15.06 ns); the coarse search (~4.4 us, four 64-cycle counts), LOCK (1.9 us)
+  and TRIM (3.3 us) come on top: the budget's "fine frequency 7.7 us" holds either the two counts
+  or the check.
+  Open: the margin to the 40 us stretch row is thin; a bracket walk or a REBAND move costs 2-4 us
+  each.
+- **Trim residual up to 3 LSB** on the stand-in over planted offsets of -60..60 LSB (decisions on
+  blocks of 32 words under the bang-bang dither): 2.2 mV at the tt step, inside the 8 mV row;
+  longer blocks would lengthen the bring-up.
+
+## Model
+Runs of the real-number model (model/*.sv with the logic, Verilator) on the tt parameter file
+tests/cases/model_params_tt.txt, whose loop constants and la delay are estimates until model/run.py
+measures them.
+- **A header line read as a Verilator directive.** The build command in thurlo_model.sv's header,
+  a comment line beginning `// verilator`, stopped the build ("Unknown verilator comment"): such a
+  comment is a Verilator directive. Fix: the line starts `// $ verilator`. Names `table` and `cross`
+  are SystemVerilog keywords and were renamed.
+- **The la's poles are slower than a short la_delay_ps.** Two poles at 903 MHz / 0.644 with tanh
+  limiting give 217 ps from the pad's crossing to the output's on the pad step (the la's own fit
+  at its first step); a measured la_delay_ps below that could not be met by a causal delay line.
+  Fix: the channel computes the pad voltage 8 steps (235 ps) ahead of the tick, so the la meets
+  any la_delay_ps down to its own delay less 235 ps; below that is an assertion failure.
+- **A vote queued after its time at start-up.** Before the logic's reset acted, shift read 0, so
+  the vco announced a latch edge at -234 ps and its vote came too late (an assertion failure at
+  t = 0). Fix: edges before the run's first step are not reported, and the bench drives rst_n
+  high, then low at 1 ps, so that the asynchronous reset acts at once.
+- **The lane dump's la output was one step late.** The top wrote the la output that it read at a
+  tick with that tick's time, while it is the output of the step before (29 ps): the pull-in
+  analysis saw the loop locked 0.032 UI off. Fix: the sample is written with its own time; the
+  locked phase now reads +0.001 UI (lane mode, band 18, integ 76).
+- **The band-table check fired on a cold start.** Locking at -40 C with a +130 ppm/K coefficient
+  put band 0 at integ 0 (the search's start) at 380.95 MHz, below the table measured at 27 C: an
+  assertion failure on a correct bring-up (ramp mode, -40 to 105 C). Fix: at start vco checks that
+  each band's curve stays within its measured ends; the top checks the frequency against the whole
+  table only while ready.
+- **The lane twin started on the unstable point.** Placed from the model's exact clock phase and
+  delay, the twin's first transition arrived at -0.499 UI, where the bang-bang votes cancel: the
+  phase dithered at +-0.47 UI for ~8 transitions and pull-in took 61 bits, against 37 on
+  transistors, which started at +0.488 UI. Fix: lane mode takes +start_ui, so the twin starts from
+  the transistor lane's measured phase: 47 bits from +0.488 UI with the estimated loop constants
+  (lane mode, band 18, integ 76; eye and pull-in by model/run.py's read_dump and lane_view).
+- **Offset trim on a small eye moves the wrong way (open).** At 40 mVppd at the pad (+amp=0.11)
+  with +15 mV planted (+offset_mv=15), the trim's first decision raised os to +32, then settled
+  near +1, and bring-up ended in PRBS sync without lock (locked = 0 at 60 us); -15 mV fails the same
+  way mirrored. At the full eye (+amp=1) the same offsets trim to -21/+21 (residual 0.1 mV), and
+  +-30 mV at 40 mVppd trims to -41/+41 (the idle-input fallback: the output never crosses). Cause,
+  from the lane mode with os 0 (band 18, integ 76): the offset removes the isolated zeros (32
+  errors of 127, ones density 0.75 in the data samples), and at the transitions that the data
+  samples still see, only 3 of 30 edge samples read 1 (the dump's la output read at the edge
+  clock's crossings), where a positive offset should give more than half: as if the loop had
+  settled with its edge samples in the narrowed zeros. Not fixed here: the trim needs a decision that holds
+  when the offset closes part of the eye, e.g. the data ones density whenever it departs from 1/2
+  by more than the pattern's own spread (the logic, rtl/sequencer.sv, TRIM).
