@@ -39,7 +39,7 @@ demux bench: 1:4 demultiplexer on ideal CMOS clocks with marked streams, order, 
 * droop_mv_short (the same at the two periods).
 * Loads: each DQ/EQ 20 fF (a logic input and its wire); CK133 180 fF (20 fF of wire + ~10 fF for
 * each of the 16 capturing flip-flops); 4 fF from CK133 into each DQ/EQ (ccpl, below).
-* Cost: six transient runs (the one at 327.1 MHz 1.6 times as long as the others), 5.3-6.9 CPU
+* Cost: six transient runs (the one at 327.1 MHz 1.6 times as long as the others), 5.2-6.5 CPU
 * minutes a corner.
 .param code=8 tdl=150p
 .param iy1=0 ix1=1 ix2=0 iy2=0

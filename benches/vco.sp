@@ -2,7 +2,7 @@ Thurlo vco bench: f(band, integ) with the clock loads, coverage around 531.25 MH
 * The vco with the idac and the bias cell. The cp is replaced by its mean sink currents (200 uA on
 * PP and on PN, ideal sinks); band and integ codes come from ideal sources at 0 or VDD. Each
 * transient starts from the DC point with the documented kick on the stage 1 ring outputs.
-* Clock loads: the shifter's input (an 8 fF equivalent per side by default, or the shifter cell
+* Clock loads: the shifter's input (a 20 fF equivalent per side by default, or the shifter cell
 * itself with use_shifter=1; see the loads below).
 * Figures:
 *   f_b<b>_i0_mhz, f_b<b>_i127_mhz  frequency of band b (0..31) at integ 0 and 127 (10 cycles
@@ -23,6 +23,20 @@ Thurlo vco bench: f(band, integ) with the clock loads, coverage around 531.25 MH
 *                                    leave through PP, PN and II
 *   pp_v, pn_v, ii_v                 input levels at rest (same run); ii_v_max at integ 127 and
 *                                    PP 300 uA
+*   tail_min_ratio, tail_ratio_ring, tail_ratio_buf
+*                                    the design review, L2: in the gain band's rest run, over its
+*                                    10 cycles, the mean current of each clock-path tail (ring
+*                                    stages' input-pair and cross-coupled tails, the I and Q output
+*                                    buffers' tails) over its mirror's current (w / 4u x the
+*                                    100 uA reference); the least of all, of the ring, of the buffers
+*   tail_min_margin_mv               the least mean Vds - Vdsat (PSP's vdss, the la bench's check,
+*                                    judged at 20 mV) of those tails over the same cycles; the mean
+*                                    is judged because a tail node dips only while its pair crosses
+*                                    over, and the stage needs the current over the period, which
+*                                    the ratio gives
+*   tail_min_inst_margin_mv          the worst instant of that margin (printed only). The device
+*                                    parameters need the schematic, which is what the vco is
+*                                    simulated as (it has no layout)
 *   meas_failures                    measurements that failed (must be 0)
 * Extra start-up runs (R9): bands 0 and 31 at (integ 0, PP 100 / PN 300 uA) and
 * (integ 127, PP 300 / PN 100 uA), the proportional extremes.
@@ -51,12 +65,14 @@ VIN3 B3 0 0
 VIN4 B4 0 0
 VIN5 B5 0 0
 VIN6 B6 0 0
-* clock loads. use_shifter=0 (default): 8 fF per side, the shifter's input capacitance as the
-* shifter bench prints it (cin_ff ~7.6 fF); 40 fF would read f 0.1 % high. use_shifter=1 (run
-* with --at use_shifter=1): the shifter itself at code 8, its outputs loaded by 60 fF per side
-* (two pd_ff4 clock buffers and one c2c); about six times slower (one to three hours a corner).
-* Cross-check at integ 64 near 531 MHz: the shifter instance against 8 fF moves f by -0.006 %
-* (tt, band 17), +0.009 % (slow, band 24), -0.010 % (fast, band 7).
+* clock loads. use_shifter=0 (default): 20 fF per side, the shifter's input capacitance as the
+* shifter bench prints it (cin_ff 20.4 fF at tt since its stage pairs grew from 5u to 15u for
+* their tails, the design review, L2; it was 7.6 fF); 40 fF would read f 0.1 % high. use_shifter=1
+* (run with --at use_shifter=1): the shifter itself at code 8, its outputs loaded by 60 fF per
+* side (two pd_ff4 clock buffers and one c2c); about six times slower (one to three hours a
+* corner). Cross-check at integ 64 near 531 MHz, made with the former shifter (5u pairs) against
+* the former 8 fF: f moved by -0.006 % (tt, band 17), +0.009 % (slow, band 24), -0.010 % (fast,
+* band 7); not yet repeated with the 15u pairs.
 .param use_shifter=0
 .if (use_shifter == 1)
 XSH CKIP CKIN CKQP CKQN SH4 SH3 SH2 SH1 SH0 OIP OIN OQP OQN VBN VDD 0 shifter
@@ -70,10 +86,10 @@ CO2 OIN 0 60f
 CO3 OQP 0 60f
 CO4 OQN 0 60f
 .else
-CL1 CKIP 0 8f
-CL2 CKIN 0 8f
-CL3 CKQP 0 8f
-CL4 CKQN 0 8f
+CL1 CKIP 0 20f
+CL2 CKIN 0 20f
+CL3 CKQP 0 20f
+CL4 CKQN 0 20f
 .endif
 * the start-up kick (documented in the vco cell's header): stage 1 outputs at 1.0 V / 0.8 V in
 * the transient's initial operating point

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Thurlo model parameters measured on transistors at one corner (the interfaces' parameter file).
+"""Thurlo model parameters measured on transistors at one corner: the model's parameter file,
+whose names model/thurlo_model.sv's header lists. model/run.py calls measure_all and write_params
+(benches model and lane).
 
-    model/measure.py           run by signoff as a command bench, once a corner: prints every
-                               parameter as `name = number` and writes params.txt into $SIGNOFF_DIR
+    model/measure.py           inside a signoff command environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+                               $SIGNOFF_DIR): prints every parameter as `name = number` and writes
+                               params.txt into $SIGNOFF_DIR
 
 Each parameter group is one function that writes short ngspice decks through $SIGNOFF_HEADER (the
 corner's models) and $SIGNOFF_NETLIST (the listed leaf blocks) into $SIGNOFF_DIR and runs them
@@ -14,8 +17,8 @@ review R5, R11, L3-L7, L12). Groups:
   pad voltage at UI/32 over 16 UI, minus its value before the step.
 - la: la with its loads as in the lane (pd_ff4 with its clocks held, the 20 fF wire): gain and
   bandwidth (.ac), input noise 1 MHz-1.5 GHz (.noise), limited swing, offset-DAC step and the
-  offset at code 0 (DC sweeps at codes -63, 0, +63 as the la bench does), large-signal delay of a
-  400 mVppd step with 120 ps edges.
+  offset at code 0 (DC sweeps at codes -63, 0, +63 as the la bench does), large-signal delay: the
+  pad step above as la's input, from its 0 V crossing to the output's.
 - detector: pd_ff4 on ideal CML quadrature clocks (100 ps edges) loaded by cp and the wire:
   clock-to-Q from each pin clock crossing to the output crossing; the aperture as the equivalent
   rectangular width (area / peak) of FF0's master sampling function, from 5 mV x 20 ps pulses at
@@ -33,6 +36,9 @@ review R5, R11, L3-L7, L12). Groups:
   them. Latency and time constant come from the oscillator's phase (its own outputs, before the
   shifter) against the unforced run, fitted with a delayed first-order step; quad_err_ui from
   FF90's local clock buffer output against FF0's and FF270's against FF180's.
+  f_rest_ratio: the rest run's frequency over the table's at the same codes, times the settling
+  of the early count (cycles 20-22 against 2-4 after the kick at that band, integ 64), so that the
+  model runs at the settled oscillator's frequency.
 - shift_step_ps: the shifter on ideal quadrature clocks, codes 0, 8, 16, 60 fF a side (the shifter
   bench's method).
 
@@ -163,8 +169,9 @@ def pad_step(vdd, vcm):
 
 
 # ---- la ------------------------------------------------------------------------------------------
-def la(vdd, vcm):
-    """la with its loads in the lane: .op, .ac, .noise, DC sweeps, one large-signal step."""
+def la(vdd, vcm, step):
+    """la with its loads in the lane: .op, .ac, .noise, DC sweeps, and the delay of the pad step
+    (step, as pad_step gives it) from its 0 V crossing to the output's."""
     hi, lo = vdd, vdd - 0.55
     sweep_codes = []
     for k, code in ((1, -63), (2, 0), (3, 63)):
@@ -175,8 +182,16 @@ def la(vdd, vcm):
             lines.append(f"  alter vm{b} dc = {vdd * bit:g}")
         lines.append("end")
         sweep_codes += lines
-    # the step: 400 mVppd differential, 120 ps edges (0-100 %), rising at 1 ns, falling at 2.6 ns;
-    # the operating point for .ac, .noise and the sweeps is set to zero input first
+    # the large-signal input: the pad's own step (an idle 0 at -v_final/2 rising to +v_final/2,
+    # as the model builds the pad voltage), from 0.3 ns; .ac, .noise and the sweeps at zero input
+    half = step[-1] / 2
+    t1 = 0.3e-9
+    rise = np.maximum.accumulate(step)
+    t_cross = t1 + float(np.interp(half, rise, np.arange(len(step)))) * DT_PAD
+    t_end = t_cross + 1.0e-9
+    n_use = min(len(step), int((t_end - t1) / DT_PAD) + 2)
+    words = [f"{(t1 + k * DT_PAD) * 1e12:.2f}p {step[k] - half:.6f}" for k in range(n_use)]
+    pwl = "\n+ ".join(" ".join(words[i:i + 6]) for i in range(0, len(words), 6))
     text = "\n".join([
         "* la with its lane loads", *includes(),
         f"VDD VDD 0 {vdd}",
@@ -184,7 +199,7 @@ def la(vdd, vcm):
         "I1 VDDI IREF 100u",
         "XB IREF VBN VDDI 0 bias",
         f"VCM CM 0 {vcm}",
-        "VD D 0 dc -0.2 ac 1 pwl(0 -0.2 0.94n -0.2 1.06n 0.2 2.54n 0.2 2.66n -0.2)",
+        f"VD D 0 dc {-half:.6f} ac 1 pwl(0 {-half:.6f}\n+ {pwl})",
         "EP INP CM D 0 0.5", "EN INN CM D 0 -0.5",
         "XLA INP INN DP DN S M5 M4 M3 M2 M1 M0 VBN VDD 0 la",
         "VS S 0 0", *[f"VM{b} M{b} 0 0" for b in range(6)],
@@ -224,25 +239,20 @@ def la(vdd, vcm):
         "let lsb = ($trip_1 - $trip_3) / 126 * 1000",
         'echo "la_os0_mv = $&os0"',
         'echo "la_lsb_mv = $&lsb"',
-        "alter vd dc = -0.2",
-        "tran 2p 3.6n 0 10p",
+        f"alter vd dc = {-half:.6f}",
+        f"tran 2p {t_end * 1e9:.4f}n 0 10p",
         "let vod = v(dp) - v(dn)",
-        "meas tran tin_r when v(d)=0 rise=1",
-        "meas tran tout_r when vod=0 rise=1 td=0.5n",
-        "meas tran tin_f when v(d)=0 fall=1",
-        "meas tran tout_f when vod=0 fall=1 td=2.1n",
-        "let dr = (tout_r - tin_r) * 1e12",
-        "let df = (tout_f - tin_f) * 1e12",
-        'echo "la_delay_rise_ps = $&dr"',
-        'echo "la_delay_fall_ps = $&df"',
+        "meas tran tin when v(d)=0 rise=1",
+        "meas tran tout when vod=0 rise=1",
+        "let dr = (tout - tin) * 1e12",
+        'echo "la_delay_ps = $&dr"',
         ".endc", ".end"]) + "\n"
     keys = ["la_gain_db", "la_bw_mhz", "la_noise_mv_rms", "la_swing_v", "la_os0_mv", "la_lsb_mv",
-            "la_delay_rise_ps", "la_delay_fall_ps"]
+            "la_delay_ps"]
     v = run_echo("la", text, keys)
-    if not (0 < v["la_delay_rise_ps"] < 1000 and 0 < v["la_delay_fall_ps"] < 1000):
-        raise MeasureError(f"la: the step's delays {v['la_delay_rise_ps']:.1f} / "
-                           f"{v['la_delay_fall_ps']:.1f} ps are not a delay (log la.log)")
-    v["la_delay_ps"] = 0.5 * (v.pop("la_delay_rise_ps") + v.pop("la_delay_fall_ps"))
+    if not 0 < v["la_delay_ps"] < 1000:
+        raise MeasureError(f"la: the pad step's delay {v['la_delay_ps']:.1f} ps is not a delay "
+                           "(log la.log)")
     return v
 
 
@@ -266,7 +276,7 @@ def detector(vdd):
     hi, lo = vdd, vdd - 0.55
     edge = 100e-12
     # ---- clock-to-Q: data 1100 repeating, transitions at (n + 1/4) UI after the first CKI rise
-    # at tck, so every sample lies UI/4 from a transition and every output toggles each period
+    # at t_e, so every sample lies UI/4 from a transition and every output toggles each period
     t_e = 0.4e-9
     t_first = t_e + UI / 4
     n_bits = 10
@@ -285,7 +295,6 @@ def detector(vdd):
     outs = ["d0", "e90", "d180", "e270"]
     probes = (["v(ckip)", "v(ckin)", "v(ckqp)", "v(ckqn)"]
               + [f"v({o}{s})" for o in outs for s in "pn"])
-    probes = [p.lower() for p in probes]
     text = "\n".join([
         "* pd_ff4 clock-to-Q on ideal CML clocks, loaded by cp and the lane's wire", *includes(),
         f"VDD VDD 0 {vdd}", "I1 VDD IREF 100u", "XB IREF VBN VDD 0 bias",
@@ -540,10 +549,12 @@ def vote(vdd, band, f_table64, levels):
             "Xpd DP DN CKIP CKIN CKQP CKQN Q0P Q0N Q90P Q90N Q180P Q180N Q270P Q270N VBN VDD 0 "
             "pd_ff4",
             "Xc2c_cki CKIP CKIN CKIC VBN VDD 0 c2c", "Xc2c_ckq CKQP CKQN CKQC VBN VDD 0 c2c",
+            "* the demux's clock inputs and their wiring (estimated capacitors, as in the lane",
+            "* runner's oscillator sweep)",
             "CDKI CKIC 0 30f", "CDKQ CKQC 0 30f",
             *wires,
             "* cp inputs forced at pd_ff4's output levels: rest D0 = E90 = D180 = E270 = 0; late",
-            "* D0 = E270 = 1 (PP sinks 400 uA); early D0 = E90 = 1 (PP sinks 0)",
+            "* D0 = E270 = 1 (PP sinks nominally 400 uA); early D0 = E90 = 1 (nominally 0)",
             ".param pd0=0 pe90=0 pe270=0",
             forced("VD0P", "D0P", "pd0", True), forced("VD0N", "D0N", "pd0", False),
             forced("VE90P", "E90P", "pe90", True), forced("VE90N", "E90N", "pe90", False),
@@ -681,7 +692,7 @@ def shift_step(vdd):
 
 # ---- all ---------------------------------------------------------------------------------------
 def measure_all(vdd, log=lambda msg: print(f"# {msg}", flush=True)):
-    """Every parameter of the interfaces' parameter file at this corner."""
+    """Every parameter of the model's parameter file at this corner."""
     d = {"temp_c": float(env("SIGNOFF_TEMP")), "vdd": vdd, "ui_ps": UI * 1e12}
     cpu_times = {}
 
@@ -702,7 +713,7 @@ def measure_all(vdd, log=lambda msg: print(f"# {msg}", flush=True)):
     log(f"pad step: final {step[-1]:.4f} V, 10-90 % from {t10:.0f} to {t90:.0f} ps"
         f"; source common mode {vcm:.4f} V")
 
-    v = timed("la", la, vdd, vcm)
+    v = timed("la", la, vdd, vcm, step)
     for k in ("la_gain_db", "la_bw_mhz", "la_swing_v", "la_delay_ps", "la_lsb_mv", "la_os0_mv",
               "la_noise_mv_rms"):
         d[k] = v[k]
@@ -737,15 +748,20 @@ def measure_all(vdd, log=lambda msg: print(f"# {msg}", flush=True)):
 
     vt = timed("vote", vote, vdd, bstar, f64[bands64.index(bstar)],
                (det["pd_hi_v"], det["pd_lo_v"]))
-    for k in ("vote_df_pct", "vote_latency_ps", "vote_tau_ps", "f_rest_ratio", "quad_err_ui"):
+    for k in ("vote_df_pct", "vote_latency_ps", "vote_tau_ps", "quad_err_ui"):
         d[k] = vt[k]
+    # the table and the vote deck count early cycles after the kick, which read fast while the
+    # bias settles: the settled count at the same codes brings the model's frequency to the
+    # oscillator's settled one (the lane's idle run measures it settled, after 14 ns and more)
+    d["f_rest_ratio"] = vt["f_rest_ratio"] * f_settled / f_b64
     for name, f in vt["fits"].items():
         log(f"vote {name}: step {100 * f['eps']:+.3f} % (ramp {100 * f['eps_ramp']:+.3f} %), delay "
             f"{f['t0'] * 1e12:.0f} ps, tau {f['tau'] * 1e12:.0f} ps, ramp intercept "
             f"{f['t_int'] * 1e12:.0f} ps, worst residual {f['resid'] * 1e12:.2f} ps; cp PP current "
             f"{f['i0'] * 1e6:.1f} -> {f['i1'] * 1e6:.1f} uA, 50 % at {f['t_cp']:.0f} ps")
     log(f"vote: rest {vt['f_rest_mhz']:.3f} MHz with the real cp and the lane's loads at band "
-        f"{bstar}, integ 64, against the table's {d['band_f_i64_mhz'][bstar]:.3f} MHz")
+        f"{bstar}, integ 64, against the table's {d['band_f_i64_mhz'][bstar]:.3f} MHz; "
+        f"f_rest_ratio {d['f_rest_ratio']:.5f} with the settling")
 
     s, delays = timed("shifter", shift_step, vdd)
     d["shift_step_ps"] = s

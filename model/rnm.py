@@ -31,7 +31,7 @@ def sources():
     return model + rtl
 
 
-def build(work, srcs=None, top=TOP):
+def build(work, srcs=None, top=TOP, flags=()):
     """Verilate and compile the model (or srcs with their top) into work/obj_<top>; return the
     executable's path."""
     if shutil.which("verilator") is None:
@@ -43,7 +43,7 @@ def build(work, srcs=None, top=TOP):
     obj = Path(work) / f"obj_{top}"
     if obj.exists():
         shutil.rmtree(obj)
-    cmd = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal",
+    cmd = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", *flags,
            "--top-module", top, "-Mdir", str(obj), *map(str, srcs)]
     log = Path(work) / f"verilator_{top}.log"
     with open(log, "w") as fh:

@@ -476,13 +476,20 @@ def model_bench(args):
     log("offset trims (case, locked, os, residual mV): "
         + "; ".join(f"{t} {int(lk)} {o} {r:+.2f}" for t, lk, o, r in trims))
 
-    # R10, L7: dF/dT around the worst landing's codes, then a ramp from -40 to 105 C
+    # R10, L7: F(T) at the worst landing's codes at both ends of the junction range, then a ramp
+    # from -40 to 105 C and back, F linear between the measured temperatures
     fg_w, cd_w, f = bringup(exe, work, base, "worst", fshift_pct=f"{worst[0]:.3f}")
     fails += f
-    dfdt = measure.dfdt(vdd, cd_w[0], cd_w[1], [RAMP_T0, RAMP_T1])
+    f_t = measure.dfdt_points(vdd, cd_w[0], cd_w[1], [t for t in (RAMP_T0, RAMP_T1)
+                                                      if t != float(env("SIGNOFF_TEMP"))])
+    f_c = f_t[float(env("SIGNOFF_TEMP"))]
+    ft = ",".join(f"{t:g}:{f / f_c:.6f}" for t, f in sorted(f_t.items()))
+    dfdt = (f_t[RAMP_T1] - f_t[RAMP_T0]) / f_c / (RAMP_T1 - RAMP_T0) * 1e6
+    log(f"F(T) at band {cd_w[0]}, integ {cd_w[1]}: " + ", ".join(
+        f"{t:g} C {f / 1e6:.3f} MHz" for t, f in sorted(f_t.items())))
     fg, _, f = rnm.run(exe, work, "ramp", **{**base, "mode": "ramp", "fshift_pct": f"{worst[0]:.3f}",
                                              "t0_c": RAMP_T0, "t1_c": RAMP_T1, "ramp_us": RAMP_US,
-                                             "ramp_back": 1, "dfdt_ppm_k": f"{dfdt:.3f}"})
+                                             "ramp_back": 1, "ft": ft})
     fails += f
     ramp_locked, ramp_errors, imin, imax = rnm.need(fg, ["ramp_locked", "ramp_errors", "integ_min",
                                                           "integ_max"], "ramp")
@@ -529,7 +536,8 @@ def replay(work, dq, eq):
             d = sum(int(b) << i for i, b in enumerate(dq[8 * k:8 * k + 8]))
             e = sum(int(b) << i for i, b in enumerate(eq[8 * k:8 * k + 8]))
             fh.write(f"{d:02x} {e:02x}\n")
-    exe = rnm.build(work, [ROOT / "tb" / "replay.sv", *sorted((ROOT / "rtl").glob("*.sv"))], "replay")
+    exe = rnm.build(work, [ROOT / "tb" / "replay.sv", *sorted((ROOT / "rtl").glob("*.sv"))], "replay",
+                    ["--sched-zero-delay"])
     proc = subprocess.run([str(exe), f"+words={words}"], capture_output=True, text=True, cwd=work)
     (work / "replay.out").write_text(proc.stdout + proc.stderr)
     figs = {m[1]: float(m[2]) for m in
@@ -590,12 +598,13 @@ def main():
                     help="source amplitude against the lane's 800 mVppd EMF")
     ap.add_argument("--trace", action="store_true", help="write a training-trace PNG")
     args = ap.parse_args()
+    import measure      # here, not at the top: measure.py takes the lane's helpers from this file
     try:
         if args.model:
             model_bench(args)
         else:
             lane_bench(args)
-    except (SimError, rnm.ModelError, ValueError, KeyError, OSError) as exc:
+    except (SimError, measure.MeasureError, rnm.ModelError, ValueError, KeyError, OSError) as exc:
         print(f"model/run.py: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -16,7 +16,7 @@
 //   DIR/Vthurlo_model +params=FILE [options]
 //
 // Options (plusargs):
-//   +params=FILE      the parameter file (the interfaces' list); fatal if missing, unreadable, or a
+//   +params=FILE      the parameter file (names under 'Parameter file' below); fatal if missing, unreadable, or a
 //                     name is missing or has the wrong count
 //   +mode=M           bringup (default) | jtol | lane | ramp
 //   +pattern=7|31     source pattern (default 7); 31 also sets CTRL bit 1 through the register port
@@ -36,6 +36,8 @@
 //   +sj_hz=X +sj_uipp=X +rj_ui=X   source jitter outside the jtol sweep (defaults 10e6, 0, 0)
 //   +tj_c=X           junction temperature (default the parameter file's temp_c; needs dfdt_ppm_k)
 //   +dfdt_ppm_k=X     the oscillator's temperature coefficient around the found band (default 0)
+//   +ft=T:R,T:R,...   in place of dfdt_ppm_k: F(T) / F(temp_c) measured at a few junction
+//                     temperatures (ascending T), linear between them and held beyond the ends
 //   jtol: +sj_hz (default 10e6) +sj_step_uipp (0.05) +sj_steps (12) +sj_periods (10)
 //         +settle_us (2): settle after ready, then each amplitude k x step, k = 1..steps, runs one
 //         settling SJ period, sj_periods measured periods and one more; prints per amplitude
@@ -44,8 +46,33 @@
 //   lane: +band=N +integ=N +os=N, +shift=N (default 8, the lane's), +dump=FILE, +start_ui=X
 //         (default 0.5: the data's first transition X half-periods after an edge-clock crossing;
 //         the transistor lane's measured start phase gives the twin the same start)
-//   ramp: +t0_c=X (lock temperature) +t1_c=X +ramp_us=X +dfdt_ppm_k=X (required) +settle_us (2)
+//   ramp: +t0_c=X (lock temperature) +t1_c=X +ramp_us=X +dfdt_ppm_k=X or +ft (required) +settle_us (2)
 //         +ramp_back=1 (ramp back to t0_c over another ramp_us)
+//
+// Parameter file (+params; model/measure.py writes it at the corner): one line a parameter,
+// `name count v1 .. vcount`, numbers only, lines starting with # ignored; every name is required.
+//   temp_c, vdd, ui_ps           the corner's junction temperature and supply, the UI
+//   pad_dt_ps, pad_step_v (N)    the differential pad voltage answering the bench source stepping
+//                                from its 0 to its 1 level at t = 0 (middle of its 120 ps edge),
+//                                less its value before the step, every pad_dt_ps (the lane's source,
+//                                channel and termination); an idle 0 is -v_final / 2
+//   la_gain_db, la_bw_mhz        small-signal gain and -3 dB bandwidth of la
+//   la_swing_v                   limited single-ended swing: the differential output limits at +-it
+//   la_delay_ps                  pad crossing to la output crossing, on the pad step
+//   la_lsb_mv, la_os0_mv         offset-DAC step (code c acts as + c x LSB at the input) and la's
+//                                own offset at code 0 (no mismatch)
+//   la_noise_mv_rms              input-referred noise, integrated
+//   ff_clkq_ps, ff_aperture_ps   the detector flip-flops' clock-to-Q and sampling-window width
+//   vote_df_pct, vote_latency_ps, vote_tau_ps
+//                                the oscillator's frequency step while one late vote is on (early:
+//                                minus), its delay to 50 % and first-order time constant, through
+//                                the real cp into the real vco with the shifter
+//   f_rest_ratio                 settled frequency with the real cp at rest over the table's
+//   band_f_i0_mhz, band_f_i64_mhz, band_f_i127_mhz (32 each)
+//                                free-running frequency of each band at integ 0, 64 (0: not
+//                                measured) and 127, at temp_c
+//   shift_step_ps                data-clock delay per shift code (code 8 = centre)
+//   quad_err_ui                  CKQ' lag behind CKI' at the latches minus 0.5 UI
 //
 // Modes:
 //   The source's PRBS starts at 5 ns (lane: as below); rst_n is low from 1 ps to 0.1 us.
@@ -129,7 +156,8 @@ module thurlo_model;
   int    tx_n = -1;
   logic  tx_bit = 0;
   real   sj_uipp = 0.0, t_sj_ps = 0.0;
-  real   temp_now;
+  real   temp_now, temp_ratio;
+  real   ft_t [$], ft_r [$];           // +ft: the measured F(T) / F(temp_c)
   logic  stall = 0;
   real   v_pad, la_out, t_cross, d_extra_ps, dfv, f_mhz, fs_mhz, t_i, t_q, t_d, t_e;
   int    n_cross, n_i, cyc_i, n_q, cyc_q, n_d, cyc_d, n_e, cyc_e, n_groups;
@@ -184,8 +212,7 @@ module thurlo_model;
 
   vco u_vco (
     .tick(tick), .dt_ps(dt_ps), .ui_ps(ui_ps), .f_i0(f_i0), .f_i64(f_i64), .f_i127(f_i127),
-    .rest_ratio(f_rest_ratio), .fshift_pct(fshift_pct), .dfdt_ppm_k(dfdt_ppm_k), .temp_c(temp_c),
-    .temp_now(temp_now), .shift_step_ps(shift_step_ps), .quad_err_ui(quad_err_ui), .band(band),
+    .rest_ratio(f_rest_ratio), .fshift_pct(fshift_pct), .temp_ratio(temp_ratio), .shift_step_ps(shift_step_ps), .quad_err_ui(quad_err_ui), .band(band),
     .integ(integ), .shift(shift), .stall(stall), .dfv(dfv), .f_mhz(f_mhz), .fs_mhz(fs_mhz), .n_i(n_i), .t_i(t_i),
     .rise_i(rise_i), .cyc_i(cyc_i), .n_q(n_q), .t_q(t_q), .rise_q(rise_q), .cyc_q(cyc_q),
     .phi_int(phi_int), .n_fail(fail_vco));
@@ -215,6 +242,34 @@ module thurlo_model;
   endtask
 
   // ---------------- the parameter file ---------------------------------------------------------
+  // +ft=T:R,T:R,...: the measured temperature points
+  function automatic void parse_ft(string s);
+    int a = 0;
+    real tc, r;
+    for (int k = 0; k <= s.len(); k++) begin
+      if (k == s.len() || s[k] == ",") begin
+        if ($sscanf(s.substr(a, k - 1), "%f:%f", tc, r) != 2 || r <= 0.0)
+          $fatal(1, "thurlo_model: +ft item '%s' is not T:R", s.substr(a, k - 1));
+        if (ft_t.size() > 0 && tc <= ft_t[ft_t.size() - 1])
+          $fatal(1, "thurlo_model: +ft temperatures must ascend");
+        ft_t.push_back(tc);
+        ft_r.push_back(r);
+        a = k + 1;
+      end
+    end
+  endfunction
+
+  // k_T = F(T) / F(temp_c): the measured points, linear between them, held beyond the ends; else
+  // the straight line of dfdt_ppm_k
+  function automatic real temp_k(real tc);
+    if (ft_t.size() == 0) return 1.0 + dfdt_ppm_k * 1e-6 * (tc - temp_c);
+    if (tc <= ft_t[0]) return ft_r[0];
+    for (int k = 1; k < ft_t.size(); k++)
+      if (tc <= ft_t[k])
+        return ft_r[k - 1] + (ft_r[k] - ft_r[k - 1]) * (tc - ft_t[k - 1]) / (ft_t[k] - ft_t[k - 1]);
+    return ft_r[ft_t.size() - 1];
+  endfunction
+
   function automatic real p1(string name);
     return pv[name][0];
   endfunction
@@ -397,12 +452,14 @@ module thurlo_model;
     tj_c = temp_c;
     if ($value$plusargs("tj_c=%f", x)) tj_c = x;
     if ($value$plusargs("dfdt_ppm_k=%f", x)) dfdt_ppm_k = x;
+    if ($value$plusargs("ft=%s", s)) parse_ft(s);
     if ($value$plusargs("t0_c=%f", x)) t0_c = x;
     if ($value$plusargs("t1_c=%f", x)) t1_c = x;
     if ($value$plusargs("ramp_us=%f", x)) ramp_us = x;
     if ($value$plusargs("ramp_back=%d", n)) ramp_back = n;
     if (mode == "ramp") begin
-      if (!$value$plusargs("dfdt_ppm_k=%f", x)) $fatal(1, "thurlo_model: ramp needs +dfdt_ppm_k");
+      if (!$value$plusargs("dfdt_ppm_k=%f", x) && ft_t.size() == 0)
+        $fatal(1, "thurlo_model: ramp needs +dfdt_ppm_k or +ft");
       if (ramp_us <= 0.0) $fatal(1, "thurlo_model: ramp needs +ramp_us > 0");
       tj_c = t0_c;
     end
@@ -412,6 +469,7 @@ module thurlo_model;
     if (tmax_us < 0.0) tmax_us = (mode == "bringup") ? 60.0 : 400.0;
     if (mode == "bringup") lock_tmax_us = tmax_us;
     temp_now = tj_c;
+    temp_ratio = temp_k(temp_now);
     tab_lo = tab_lo * f_rest_ratio * (1.0 + fshift_pct / 100.0);
     tab_hi = tab_hi * f_rest_ratio * (1.0 + fshift_pct / 100.0);
     sj_uipp = (mode == "jtol") ? 0.0 : sj_uipp_opt;
@@ -700,6 +758,7 @@ module thurlo_model;
            if (ramp_back != 0) frac = (frac <= 1.0) ? frac : 2.0 - frac;
            if (frac < 0.0) frac = 0.0;
            temp_now = t0_c + (t1_c - t0_c) * (frac > 1.0 ? 1.0 : frac);
+           temp_ratio = temp_k(temp_now);
            if (int'(integ) < ramp_integ_min) ramp_integ_min = int'(integ);
            if (int'(integ) > ramp_integ_max) ramp_integ_max = int'(integ);
            if (!ready) ramp_ready_lost = 1;

@@ -2,7 +2,9 @@
 //
 //   F(b, i)  = table: through (0, F0[b]), (64, F64[b]), (127, F127[b]) as a quadratic in i where
 //              F64[b] was measured (> 0), else the line from F0[b] to F127[b]
-//   F_s      = F(b, i) x r_rest x (1 + fshift_pct / 100) x (1 + dfdt_ppm_k 1e-6 (T - temp_c))
+//   F_s      = F(b, i) x r_rest x (1 + fshift_pct / 100) x k_T
+//              k_T = F(T) / F(temp of the table) at the found codes, from the top (measured
+//              points, or 1 + dfdt_ppm_k 1e-6 (T - temp_c))
 //   f(t)     = F_s x (1 + dfv(t))            dfv: the votes' fractional step (pd_cp); 0 while stalled
 //   phi(t)   = integral of f dt              in half-rate clock cycles (one cycle = 2 UI in lock)
 //   CKI' edges at the latches: phi = k (rising), k + 1/2 (falling), moved by (shift - 8) x shift_step
@@ -31,9 +33,7 @@ module vco (
   input  real        f_i127 [32],
   input  real        rest_ratio,
   input  real        fshift_pct,
-  input  real        dfdt_ppm_k,
-  input  real        temp_c,       // temperature of the table
-  input  real        temp_now,     // junction temperature applied
+  input  real        temp_ratio,   // k_T: F at the junction temperature over F at the table's
   input  real        shift_step_ps,
   input  real        quad_err_ui,
   input  logic [4:0] band,
@@ -99,7 +99,7 @@ module vco (
       end
     end
     fs = table_f(int'(band), int'(integ));
-    fs = fs * rest_ratio * (1.0 + fshift_pct / 100.0) * (1.0 + dfdt_ppm_k * 1e-6 * (temp_now - temp_c));
+    fs = fs * rest_ratio * (1.0 + fshift_pct / 100.0) * temp_ratio;
     fs_mhz <= fs;
     f  = stall ? 0.0 : fs * (1.0 + dfv);
     phi0 = phi;

@@ -5,7 +5,7 @@
 //   transition   t = d[k] ^ d[k+1]
 //   late         t & (e[k] ^ d[k])     the edge sample already shows the new bit: the clock is late
 //   early        t & (e[k] ^ d[k+1])   the edge sample still shows the old bit: the clock is early
-// A late vote must raise the frequency (the interfaces: higher integ, higher frequency), so
+// A late vote must raise the frequency (spice/idac.sp: higher code, higher frequency), so
 //   acc <= sat(acc + (late - early) x 2^gain)
 // acc holds integ in its top 7 bits above FRAC fractional bits, and saturates at both ends (no
 // wrap, R10). A load puts acc in the middle of code load_val. With en low acc only holds or loads.

@@ -10,7 +10,8 @@
 * the cells grow along the bank, each sized so that its step is 1/32 UI at tt; thermometer order
 * keeps the steps monotonic whatever the sizes.
 * Codes above 16: SH4 = 1 turns every cell on, so codes 16..31 all give code 16 (saturation).
-* Levels: inputs and outputs at the CML level (high ~VDD, low ~VDD - 0.55 V); ~5.5 mA in total.
+* Levels: inputs and outputs at the CML level (high ~VDD, low ~VDD - 0.55 V); ~5.8 mA in total
+* at tt (shifter bench).
 * Ports: CIP CIN CQP CQN SH4 SH3 SH2 SH1 SH0 CKIP CKIN CKQP CKQN VBN VDD VSS
 .subckt shifter CIP CIN CQP CQN SH4 SH3 SH2 SH1 SH0 CKIP CKIN CKQP CKQN VBN VDD VSS
 * ---- thermometer decode (static CMOS; active-low cell enables GB1..GB16, low = cell on) ----
@@ -254,8 +255,9 @@ XS5 A4P A4N OUTP OUTN VBN VDD VSS shifter_ostage
 * input pair 15u/0.13u (6 fingers), wide for a low Vgs: the on side's source, the tail's drain,
 * sits a Vgs below the CML high, and at slow the tail mirror needs ~0.33 V there to give 90 % of
 * its 0.5 mA (the design review, L2). A 5u pair left the tail at ~0.22 V in operation at slow,
-* 0.81 of its current, -86 mV from saturation; 10u gave 0.89, 15u 0.91 (shifter bench, slow).
-* The wider pair adds ~12 fF to each stage's output (the next pair's gate), which the cell bank
+* 0.81 of its current, -86 mV from saturation; 10u gave 0.89; 15u gives 0.91 and +26 mV (shifter
+* bench, slow; 0.96 and +156 mV at tt). The wider pair adds ~12 fF to each stage's output (the
+* next pair's gate; the shifter's input reads 20.4 fF at tt instead of 7.5), which the cell bank
 * below absorbs
 XM1 OUTN INP T VSS sg13_lv_nmos w=15u l=0.13u ng=6
 XM2 OUTP INN T VSS sg13_lv_nmos w=15u l=0.13u ng=6
@@ -276,8 +278,9 @@ CW3 OUTN VSS 8f
 * Bank of 16 switched loads in thermometer order: cell j is cap_cmim 2.0u wide, its length
 * chosen so that code j adds 1/32 UI at tt (the cells grow as the stage's delay flattens). The
 * lengths were tuned with 5u stage pairs; the 15u pairs (the design review, L2) add fixed
-* capacitance that flattens the delay, so every length was scaled by 1.2 (1.3 gave a 0.528 UI
-* range at tt, 1.0 gave 0.445 UI; 1.2 keeps the former ~0.50 UI), keeping the cells' grading.
+* capacitance that flattens the delay, so every length was scaled by 1.2, keeping the cells'
+* grading (1.0 gave a 0.445 UI range at tt, 1.3 gave 0.528 UI): steps 28.3-30.3 ps and range
+* 0.502 UI at tt, 29.2-34.1 ps and 0.545 UI at slow (shifter bench).
 * Ports: A GB1..GB16 VDD VSS
 .subckt shifter_bank A GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VDD VSS
 * cell 1: cap_cmim 2.0u x 2.80u (~8.4 fF)

@@ -175,7 +175,10 @@ XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- output buffer: CML pair to the clock loads ---------------------------------------------
 .subckt vco_buf INP INN OUTP OUTN VBN VDD VSS
-* loads: rppd 1u x 2.3u (~540 ohm) x 1 mA = ~0.55 V single-ended swing below VDD (CML level)
+* loads: rppd 1u x 2.3u, ~670 ohm at tt (2.3 squares plus the two heads' ~70 ohm; ~730 ohm at
+* wcs), for a swing of about the CML level's 0.55 V below VDD: with the 0.72 mA that the tail
+* carries in operation at slow it swings 0.52 V, 0.60-1.12 V (bench vco, slow). The tail is short
+* of its 1 mA there (the design review, L2; open, see the design notes)
 XRB1 VDD OUTN VSS rppd w=1u l=2.3u
 XRB2 VDD OUTP VSS rppd w=1u l=2.3u
 * pair: 10u/0.13u, switched fully by the ring's ~0.75 Vppd differential swing

@@ -14,7 +14,7 @@
 //   v(x)     NRZ of +-amp (os LSB units), a bit after a transition reaching (1 - isi) amp, with
 //            straight edges 0.4 UI wide, or 0 for an idle input
 //   sample   v + planted offset + os code + seeded Gaussian noise > 0
-//            (a positive os code acts as a positive input voltage: the interfaces, section 1)
+//            (a positive os code acts as a positive input voltage: spice/os_dac.sp's sign convention)
 //   CK133    = 8 half periods; DQ/EQ change on its falling edge and the logic captures them
 //            on its rising edge (the demux-to-logic contract), DQ0 earliest.
 // mode 1, direct: CK133 at 132.8125 MHz, DQ from the source in order, EQ[k] by ekind:

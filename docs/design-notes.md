@@ -87,6 +87,15 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   timing budget holds at tt only. Remedies not taken yet: an I/Q phase interpolator, whose step is
   a fixed fraction of the period, or the step measured per corner and used by the model and the
   margin map.
+- **Stage tails short of current at slow (the design review, L2).** Measured in operation (code 8,
+  over a clock period), every tail of the I path carried 0.81-0.83 of its mirror's current at
+  slow, its drain ~0.22 V, 73-86 mV below PSP's Vdsat (bench shifter, slow): a 5u pair at 0.5 mA
+  needs ~0.9 V of Vgs there, so its source, the tail's drain, sits low under a CML high of VDD.
+  Fix: delay-stage pairs 15u (6 fingers), output-stage pair 30u, and the bank's cell lengths
+  scaled by 1.2 for the pairs' added ~12 fF a node: tail ratio >= 0.910 and mean margin +26 mV at
+  slow, 0.957 and +156 mV at tt; steps 28.3-30.3 ps, range 0.502 UI at tt (was 29.0-29.4 ps,
+  ~0.50 UI); 29.2-34.1 ps, 0.545 UI at slow (was 30.0-35.0 ps, 0.565 UI). The shifter's input now
+  reads 20.4 fF (was 7.5), so the vco bench loads each clock output with 20 fF instead of 8.
 - **Clock converter, first cut.** A 2u input pair and mirror left the tail node at 0.2 V: the tail
   gave 168 uA instead of 200, the balanced mirror output sat at 0.445 V, below the inverter's
   threshold, and the rise/fall delay difference was -19 to -31 ps. Cause: devices too small for
@@ -124,6 +133,20 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
 - **ngspice control language.** `>` and `<` are output redirects (use `gt`/`lt`); vectors that must
   outlive a `tran` are made under `setplot const`; an index like `vec[b+1]` fails (compute it
   first). Two `signoff sim` runs of one bench share a folder: the second takes `--out`.
+- **Clock-path tails at slow (open, the design review, L2).** In operation (band 28, integ 64,
+  535 MHz, over 10 cycles) the output buffers' tails carry 0.718 of their 1 mA, their drains
+  ~0.17 V, 137 mV below PSP's Vdsat; the ring's input-pair tails 0.853 of 0.8 mA (-49 mV) and its
+  cross-coupled tails 0.838 of 1 mA (-65 mV) (bench vco, slow; cover 327.1-588.2 MHz there). The
+  cause is the ring's high level, ~1.0 V at slow, not VDD: every pair it drives has its source a
+  Vgs below that. Trials at slow (one band): buffer pairs 30u and 40u (from 10u) give 0.86 and
+  0.88, and the extra gate capacitance on the ring lowers f 5-8 %; ring pairs 30u (from 20u) give
+  0.88 and 0.87 at -13 % f; 40u ring pairs stopped the ring. Not fixed: it needs a ring whose
+  levels reach nearer VDD or pairs at a much lower current density, with the bands re-tuned at
+  every corner. Rows vco_tail_ratio and vco_tail_margin are on the pending list.
+- **The shifter's input grew from 7.5 to 20.4 fF** (its wider stage pairs, Shifter and clock
+  converters): the vco bench loads each clock output with 20 fF instead of 8; cover at slow
+  327.1-588.2 MHz (was 327.1-587.9). The cross-check against the shifter instance is from the
+  former shifter and has not been repeated.
 
 ## Detector and charge pump
 - **Follower level shift in the charge pump (the design review's R6 fix) failed.** At slow the
@@ -154,6 +177,25 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
 - **Aperture (open, on the edge).** The half-maximum width is 0.080-0.087 UI, inside the 0.1 UI
   budget; the width holding 80 % of the area is 0.11-0.12 UI, because the master remembers its
   input for ~40 ps. A 1 mA master gave 0.104 UI at tt for 1.6 mA more and was not taken.
+- **A designer could not read the bench (the design review, L13).** The pdcp bench was a
+  2,451-line deck written by a 742-line generator. Fix: a plain deck by hand, ~1,000 lines, with
+  control-language loops over the 16 static cases, the phase sweep, the bisection, the PRBS7 runs
+  and the aperture; the PRBS7 stays a PWL written once from model/prbs.py. It prints every figure
+  of the generated deck under the same name, equal to the 6th digit at tt, in 22.8 CPU minutes
+  against 24.8 (bench pdcp, tt). ngspice traps met on the way: `vector(n)` holds 0..n-1, not
+  zeros; `$&v[k]` does not substitute an element (copy it to a scalar first); a value that must
+  outlive an analysis must be created in the const plot before the first one; `reset` drops the
+  `save` of device parameters, so each run that needs them saves them again.
+- **Detector tails at slow (open, the design review, L2).** In operation (PRBS7 at lock, 127
+  bits) the twelve tails carry 0.913-0.935 of their mirrors' current at tt, +51 mV or more above
+  Vdsat, but at slow 0.825 (slaves), 0.854 (masters) and 0.870 (clock buffers), 36-78 mV below
+  (bench pdcp, slow). Trials on one flip-flop at slow (alternating data): buffer pair 24u gives
+  0.93 (+37 mV) but adds ~25 fF to each clock pin the shifter drives; clock pairs twice as wide
+  give the master 0.88 and the slave 0.86; with tracking pairs 1.5 times wider as well, 0.90 and
+  0.87, at ~1.5 times the load on the amplifier's output. Not fixed: the latch needs a lower
+  current density in both stacked pairs (or a lower-swing clock arrangement), which moves clock-to-Q,
+  aperture and the loads of la and shifter, and belongs with the drawn detector. Rows pd_tail_ratio
+  and pd_tail_margin are on the pending list.
 
 ## Demultiplexer
 - **Clock inputs shorted to their own buffers.** The CKI input showed 67-86 fF: internal nets named
@@ -189,14 +231,30 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   slow, 489/748 ps fast (bench demux).
 - **Outputs to the logic held as charge (the design review, L1).** Each DQ/EQ was a clocked
   inverter, off from CK133 rising to the next CK133 falling (3.8 ns at 531.25 MHz, 6.1 ns at the
-  slowest band). With 4 fF from CK133 into each output the capture edge's own step stayed on the
-  floating node: a held level 163-196 mV from its rail at tt and 182 mV at 327.1 MHz (bench demux,
-  the old rank). Fix: a static output stage (demux_ost): the clocked inverter sets an inner node
-  held by a weak keeper (0.15u x 0.5u) and a 1u/2u inverter drives the output at every moment;
-  the lines take the other stream polarity so that every output stays non-inverting. 296 -> 360
-  transistors; droop 26-31 mV at tt, slow, fast and fast at 105 C, at 531.25, 327.1 and
-  841.1 MHz; output setup 3.63-3.70 ns and hold >= 3.80 ns at 531.25 MHz (setup ~60 ps shorter,
-  hold ~40 ps longer: one more stage before the output).
+  slowest band). With 4 fF from CK133 into each output, the capture edge's own step stayed on the
+  floating node: a held level 163-196 mV from its rail at tt and 177-262 mV at fast, 105 C
+  (179 mV at 327.1 MHz, 195 mV at 841.1 MHz) (bench demux on the old rank). Fix: a static output
+  stage (demux_ost): the clocked inverter sets an inner node held by a weak keeper (0.15u x 0.5u),
+  and a 1u/2u inverter drives the output at every moment; the lines take the other stream
+  polarity so that every output stays non-inverting. 296 -> 360 transistors. Bench demux, worst
+  droop at 531.25 / 327.1 / 841.1 MHz: 30.1 / 29.5 / 28.2 mV tt, 27.7 / 27.0 / 26.4 slow,
+  31.5 / 30.7 / 30.4 fast, 30.7 / 30.7 / 30.2 fast at 105 C; order and all four starts at every
+  code and period. Output setup >= 3.63 ns and hold >= 3.79 ns at 531.25 MHz (~60 ps less setup,
+  ~40 ps more hold than the old rank: one more stage before the output); at 841.1 MHz >= 2.24 /
+  2.41 ns, the quarter-rate line hold >= 271 ps (slow). The bench now costs 5.2-6.5 CPU minutes
+  a corner (six runs; 3.5 before).
+- **Operating point failed at ss, 1.14 V, -40 C.** `signoff sim signoff/thurlo.toml demux --corner
+  slow --at temp=-40` stopped at code 16 (transient op failed, timestep too small): at t = 0 half
+  of the clocked inverters are off and their nodes are bound only by off devices; the old rank
+  failed there as well (an operating-point test at code 16). Fix: 1 Tohm from every node to
+  ground in the bench (`.option rshunt`, at most 1.2 pA); the case stays as a row
+  (demux_starts_slow_cold).
+- **Crossed corners (outside CI, bench demux, after the fixes above).** `--corner slow --at
+  temp=-40` (ss, 1.14 V, -40 C) and `--corner fast --at vdd=1.14 --at temp=105` (ff, 1.14 V,
+  105 C): order 1 at every code and period, 4 starts, droop <= 26.6 / 27.4 mV, output setup
+  >= 3.62 / 3.69 ns and hold >= 3.82 / 3.81 ns at 531.25 MHz. Passives against transistors (ss
+  with res/cap bcs, ff with res/cap wcs) were not run: the demux and its bench hold no kit
+  resistor, capacitor or HBT, so those crossings are the slow and fast corners themselves.
 
 ## Logic
 Runs of the logic's bench (`signoff sim signoff/thurlo.toml logic`, no corner: the RTL on the
@@ -293,3 +351,36 @@ measures them.
   settled with its edge samples in the narrowed zeros. Not fixed here: the trim needs a decision that holds
   when the offset closes part of the eye, e.g. the data ones density whenever it departs from 1/2
   by more than the pattern's own spread (the logic, rtl/sequencer.sv, TRIM).
+
+## Model parameters
+Transistor measurements of the model's parameter file (model/measure.py, bench `measure`; figures
+from `signoff sim signoff/thurlo.toml measure --corner C`).
+- **Loop latency above the architecture's 1 UI (open).** With pd_ff4's outputs forced late, then
+  early, into the real cp on the vco's PP (shifter at 8 and the lane's clock loads), the
+  oscillator's frequency step reaches its 50 % point 0.89 ns (tt), 0.97 ns (slow) and 0.87 ns
+  (fast) after the cp inputs switch (fitted delay plus 0.69 of a first-order time constant of
+  0.40-0.71 ns); the cp's PP current alone reaches 50 % 0.32-0.38 ns (early) to 0.58-0.68 ns
+  (late) after them. With the shifter's 0.43-0.52 ns at code 8 (ideal clocks, 60 fF) and
+  0.10-0.12 ns of clock-to-Q, a clock edge changes the frequency ~1.5-1.7 UI later, against the
+  Budgets' <= 1 UI (review R12).
+  Cause: each cp input reaches one cell's lower pair through its divider; in both forced states
+  the two fast upper-quad paths cancel, so the step waits for the divided inputs (late: PP's
+  current stays within 10 uA of rest for 0.5 ns, then rises), and the frequency follows the
+  current with the vco's input loaded by the cp's drains (review L4). A static forced state
+  switches two cp inputs at once, while the detector's outputs change one at a time, a quarter
+  period apart, so the figure is not yet the loop's own. Fix: open; the model takes the measured
+  latency and time constant (vote_latency_ps, vote_tau_ps), so its pull-in and jitter tolerance
+  see them.
+- **An integ step kicks the idac's unit gate line (open).** integ 0 -> 127 inside one transient
+  (band 0, tt) lifted the idac's unit gate VBI from 0.638 V to 0.798 V at once, still 0.759 V
+  24 ns later, and the frequency read ~+7 % above the same code's from a run started there: the
+  switches' drains couple into VBI, which recovers only through its 20 uA diode. The table
+  therefore runs every code from the kick. The loop steps integ by one code at a time; how far a
+  carry (63 -> 64: six bits off, one on) kicks VBI is not measured.
+- **The table counts read high (accuracy, traded for CPU time).** After the kick the frequency
+  falls for ~30 ns while the bias settles. Within measure_all's 5 CPU minutes the table counts
+  cycles 2-4 after the kick (64 runs); at the band nearest 531.25 MHz at integ 64 that reads
+  +0.29 % (tt), +0.18 % (slow) and +0.11 % (fast) above cycles 20-22 of the same run (the bench
+  logs it). f_rest_ratio compares the same cycles, so the model runs that much faster than a
+  settled transistor oscillator at the same codes; the lane's freq_error row (+-0.2 %) counts
+  ~14-24 ns after its kick. Fix: open (each later cycle costs ~30 CPU s over the 64 runs).
