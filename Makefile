@@ -39,10 +39,12 @@ channel: setup
 	$(PY) channel/fit.py
 	$(PY) channel/plot_loss.py
 
-# the lane's eye plots at tt and slow, copied from the last `make test` (signoff run)
+# the lane's eye plots at tt and slow and the model's training trace at tt, copied from the last
+# `make test` (signoff run)
 plots:
 	cp build/signoff/thurlo/spec/lane/tt/eye_la_tt.png docs/plots/eye_la_tt.png
 	cp build/signoff/thurlo/spec/lane/slow/eye_la_slow.png docs/plots/eye_la_slow.png
+	cp build/signoff/thurlo/spec/model/tt/training_tt.png docs/plots/training_tt.png
 
 clean:
 	rm -rf build

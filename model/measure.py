@@ -24,7 +24,7 @@ review R5, R11, L3-L7, L12). Groups:
   rectangular width (area / peak) of FF0's master sampling function, from 5 mV x 20 ps pulses at
   15 ps steps (the pdcp bench's method, there at 10 ps steps), one flip-flop copy a pulse
   position, all in one transient.
-- band table (L6): vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks on PP and PN; every
+- band table (L6): vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks on PP and PN; every
   band at integ 0 and at integ 127, each code a run from the kick, counted over a fixed number of
   cycles; integ 64 on the band nearest 531.25 MHz and two bands either side, the same way.
 - vote (L4, L5) and quad_err_ui (L3): bias, idac at 64, the vco on the band nearest 531.25 MHz,
@@ -67,7 +67,7 @@ from run import (EDGE, UI, LaneError, bits_of, crossings, env, includes, kick,  
 F_TARGET = 531.25e6
 DT_PAD = UI / 32                  # pad_step_v sample step
 N_PAD = 16 * 32                   # 16 UI of samples
-C_SHIFTER_IN = "8f"               # the shifter's input as the vco bench loads it (L6)
+C_SHIFTER_IN = "20f"              # the shifter's input as the vco bench loads it (L6): 20.4 fF measured
 # band table cycle counts: rising crossings of CKI from the kick, cycles N0 .. N0 + M counted (the
 # first crossing is cycle 0); the integ 64 runs and the vote's rest run count the same cycles
 TAB_N0, TAB_M = 2, 2
@@ -423,7 +423,7 @@ def band_table(vdd):
     integ step settles over tens of ns in the idac, so it is never switched inside a run). Bands
     run from 31 down, each band's run length from the band above it (a lower bound at 1/1.04 of
     its frequency at integ 0)."""
-    text = ["* band table: vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks", *includes(),
+    text = ["* band table: vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks", *includes(),
             *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
             kick("xvco"), *control_head(), "let flb = 480e6"]
     outs = []
@@ -464,7 +464,7 @@ def band_table(vdd):
 def integ64(vdd, bands, bstar, f_lb):
     """F(band, 64) from the kick, one session, over the table's cycles. Band bstar's run goes on
     to cycle SETTLE_N0 + TAB_M: how far the table's early count reads above a settled one."""
-    text = ["* integ 64: vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks", *includes(),
+    text = ["* integ 64: vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks", *includes(),
             *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
             kick("xvco"), *control_head()]
     outs = []
@@ -490,7 +490,7 @@ def dfdt_points(vdd, band, integ, temps):
     t_corner = float(env("SIGNOFF_TEMP"))
     all_t = [t_corner] + [float(x) for x in temps]
     t_stop = 1.5e-9 + (DFDT_N0 + DFDT_M + 1.5) / 300e6
-    text = ["* dF/dT: vco + idac + bias, 8 fF a clock side, ideal 200 uA sinks", *includes(),
+    text = ["* dF/dT: vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks", *includes(),
             *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
             kick("xvco"), *control_head(), *code_params(band, integ, integ), "reset"]
     outs = []

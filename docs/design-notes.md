@@ -68,7 +68,26 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   a leaner demux (296 transistors, below), a 20 ps step limit instead of 10 ps, and the code
   sweep on the oscillator with its clock loads, without the amplifier and the demux: the lane at
   tt in 14 CPU minutes instead of 23.
-
+- **The lane's frequency on the model's codes would have read -0.29 % (fixed before it ran).** The
+  model's band table counts cycles 2-4 after the kick (the measure's CPU budget), which read
+  +0.29 % (tt), +0.18 % (slow), +0.11 % (fast) above the settled cycles 20-22 (Model parameters,
+  below), and the lane counts its free-running frequency settled, 14-24 ns after its kick. Fix:
+  f_rest_ratio carries the settled count at the chosen band (model/measure.py): freq_error_pct
+  +0.074 (tt) and +0.073 (slow) on the codes that the logic found on the model
+  (`signoff sim signoff/thurlo.toml lane --corner tt` and `--corner slow`, on the work tree of
+  commit "Model: measured F(T) points ...").
+- **The recovered clock's dither is above the architecture's 0.08 UIpp (open).** CKI' at the
+  latches against its own straight-line fit over the checked bits: 0.156 UIpp (tt) and 0.147
+  (slow) on the sweep's codes with the demux bench's loads (L10), then 0.140 (tt) and 0.109 (slow)
+  on the logic's codes (the runs above). Period-to-period steps reach 0.067 UI: with two cells of
+  the cp on in one period (a late vote of each flip-flop pair) the step is 2 x 1.65 % of f. The
+  model with the measured loop constants gives 0.123 (tt) and 0.092 (slow). Cause: the
+  proportional step (0.025 UI a vote) that pulls the lane in within its 64 settling bits (R5) and
+  a loop latency of 1.5-1.7 UI (Model parameters). On the tt parameter file the model's pull-in
+  from the lane's start went from 47 to 81 bits with half the vote step, past the 64 settling bits
+  (a run of model/thurlo_model.sv in lane mode with vote_df_pct halved, outside CI). Not fixed:
+  row lane_dither stays on the pending list; a shorter cp latency is the lever that keeps the
+  step.
 
 ## Shifter and clock converters
 - **Binary load banks gave uneven steps.** One binary bank (1/2/4/8/16 units) on every stage gave
@@ -142,7 +161,9 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   0.88, and the extra gate capacitance on the ring lowers f 5-8 %; ring pairs 30u (from 20u) give
   0.88 and 0.87 at -13 % f; 40u ring pairs stopped the ring. Not fixed: it needs a ring whose
   levels reach nearer VDD or pairs at a much lower current density, with the bands re-tuned at
-  every corner. Rows vco_tail_ratio and vco_tail_margin are on the pending list.
+  every corner. At tt the buffers' tails carry 0.868 (-17 mV) and the ring's 0.918-0.925
+  (+64 mV) (bench vco, tt; cover 384.3-695.1 MHz). Rows vco_tail_ratio and vco_tail_margin are on
+  the pending list.
 - **The shifter's input grew from 7.5 to 20.4 fF** (its wider stage pairs, Shifter and clock
   converters): the vco bench loads each clock output with 20 fF instead of 8; cover at slow
   327.1-588.2 MHz (was 327.1-587.9). The cross-check against the shifter instance is from the
@@ -339,7 +360,7 @@ measures them.
   transistors, which started at +0.488 UI. Fix: lane mode takes +start_ui, so the twin starts from
   the transistor lane's measured phase: 47 bits from +0.488 UI with the estimated loop constants
   (lane mode, band 18, integ 76; eye and pull-in by model/run.py's read_dump and lane_view).
-- **Offset trim on a small eye moves the wrong way (open).** At 40 mVppd at the pad (+amp=0.11)
+- **Offset trim on a small eye moved the wrong way (fixed in the logic).** At 40 mVppd at the pad (+amp=0.11)
   with +15 mV planted (+offset_mv=15), the trim's first decision raised os to +32, then settled
   near +1, and bring-up ended in PRBS sync without lock (locked = 0 at 60 us); -15 mV fails the same
   way mirrored. At the full eye (+amp=1) the same offsets trim to -21/+21 (residual 0.1 mV), and
@@ -348,9 +369,24 @@ measures them.
   errors of 127, ones density 0.75 in the data samples), and at the transitions that the data
   samples still see, only 3 of 30 edge samples read 1 (the dump's la output read at the edge
   clock's crossings), where a positive offset should give more than half: as if the loop had
-  settled with its edge samples in the narrowed zeros. Not fixed here: the trim needs a decision that holds
-  when the offset closes part of the eye, e.g. the data ones density whenever it departs from 1/2
-  by more than the pattern's own spread (the logic, rtl/sequencer.sv, TRIM).
+  settled with its edge samples in the narrowed zeros. Fix (Logic, "Offset trim on a small eye"):
+  TRIM lets the data ones density decide first where it departs from 1/2; the model bench's trim
+  cases (+-15 mV at the full eye and at 40 mVppd) lock with residuals up to 1.26 (tt), 1.56
+  (slow) and 1.40 mV (fast) (`signoff sim signoff/thurlo.toml model` at each corner).
+- **The model pulls in slower than the lane (open).** From the transistor lane's own start phase
+  (+0.49 UI, the loop's unstable point) the model took 46 bits against 37 at tt (ratio 1.24) and
+  55 against 41 at slow (1.34), row lane_pullin_ratio 0.8-1.2 (bench lane at tt and slow, the runs
+  named under Lane). On the tt lane's measured parameter file the model's pull-in moved by 1 bit
+  for vote_latency_ps 400-891 and vote_tau_ps 300-528 and by 2 bits for a 15 % larger vote
+  (lane mode, outside CI): the latency and time constant do not explain it. Both lanes pull in
+  steadily from +0.49 UI, the transistors by 0.029 UI a transition over the first 13 transitions
+  and the model by 0.025 (phase of each data crossing at the la output against the nearest edge-
+  clock crossing, the tt runs). Cause, by analysis: in the cp each cell's first-arriving input
+  goes through the divider to the lower pair (~0.29 ns lag) and the later one straight to the
+  upper quad, so a vote starts fast and ends ~0.3 UI late: each vote lasts ~1.8 UI, not the
+  model's 1.5 (the XOR of the flip-flops' outputs through one latency). The forced states switch
+  both inputs at once and cannot show it. Open: the lower inputs' lag as a measured parameter of
+  pd_cp.sv, and the latency measured from the upper input alone.
 
 ## Model parameters
 Transistor measurements of the model's parameter file (model/measure.py, bench `measure`; figures
@@ -383,4 +419,53 @@ from `signoff sim signoff/thurlo.toml measure --corner C`).
   +0.29 % (tt), +0.18 % (slow) and +0.11 % (fast) above cycles 20-22 of the same run (the bench
   logs it). f_rest_ratio compares the same cycles, so the model runs that much faster than a
   settled transistor oscillator at the same codes; the lane's freq_error row (+-0.2 %) counts
-  ~14-24 ns after its kick. Fix: open (each later cycle costs ~30 CPU s over the 64 runs).
+  ~14-24 ns after its kick. Each later cycle costs ~30 CPU s over the 64 runs. Fix: f_rest_ratio
+  takes the settled count at the chosen band (cycles 20-22 over 2-4 at integ 64), so the model
+  runs at the settled frequency; the lane's freq_error row checks the result (Lane, above).
+- **dF/dT is not a straight line over the junction range.** At tt, band 19, integ 64: 538.27 MHz
+  at -40 C, 534.98 at 27 C, 541.46 at 105 C (`model/measure.py --dfdt 19 64 -40 105`): a fitted
+  line (44 ppm/K) would ramp the model's oscillator the wrong way from -40 to 27 C. Fix: the model
+  takes F(T)/F(corner) at the measured temperatures (+ft, linear between them) for its ramp;
+  model/run.py measures them at the worst landing's codes at both ends of the junction range.
+
+## Crossed corners
+The locked corners pair slow MOS with hot junctions and high supply with fast MOS. Each block's
+short bench was run once, outside CI, at crossings the specification's ranges allow:
+`signoff sim signoff/thurlo.toml BENCH --corner slow --at temp=-40` (ss, 1.14 V, -40 C, resistors
+and capacitors wcs) and `... --corner fast --at vdd=1.14 --at temp=105` (ff, 1.14 V, 105 C,
+resistors and capacitors bcs). Passives against transistors (ss MOS with bcs resistors, ff with
+wcs) cannot be run: `--at res=bcs` sets a deck parameter `res` (signoff refuses a deck that does
+not use it), -D sets only [vars], and the resistor and capacitor libraries follow the locked
+corners alone.
+- term: return loss 25.2 dB (slow, -40 C) and 24.9 dB (fast, 1.14 V, 105 C), row >= 14 dB met;
+  with the la on the pads (printed only) 16.0 and 19.9 dB.
+- c2c: duty 48.5 / 48.3 % (531.25 / 900 MHz) slow and cold, 50.3 / 50.9 % fast and hot; rows met.
+- la, slow and cold: gain 36.5 dB, 999 MHz, every device saturated (+93 mV); the offset DAC's
+  step falls to 0.48 mV and its reach to +-30.5 mV, still twice the untrimmed 3 sigma of ~15 mV.
+- **la, fast and hot at 1.14 V: gain 26.3 dB, under the 27 dB row** (839 MHz, saturated, +47 mV).
+  Cause: hot MOS (lower gm) with bcs load resistors (lower R) together; the locked fast corner is
+  cold and the slow one has wcs resistors. Not mended here (the la is another part's): kept as the
+  row la_gain_fast_hot (`at`, 12 CPU s) on the pending list.
+- shifter, slow and cold: the tails carry 0.892-0.900 of their mirrors' current while sitting
+  80-95 mV above Vdsat: cold, the l = 0.5u mirror's own output conductance between the bias
+  diode's drain (~0.75 V) and the tail's (~0.4 V) costs ~10 %, not saturation. Steps 26.9-33.3 ps,
+  range 0.534 UI. Open (a row there would add ~13 CPU minutes to CI).
+- shifter, fast and hot at 1.14 V: tails 0.976 (+122 mV); steps 25.5-26.3 ps, range 0.444 UI.
+- vco, slow and cold: cover 321.2-592.3 MHz, start 2.41 ns, least swing 0.57 V, integral span
+  8.33 %; rows met but for the tails (buffers 0.748, ring 0.843-0.852, margin -70 mV), as at slow.
+- vco, fast and hot at 1.14 V: cover 494.2-851.5 MHz, start 1.69 ns, integral span 7.71 %, least
+  overlap 5.8 %; the ring's tails carry 0.937-0.944 but the output buffers' only 0.879 (-50 mV):
+  the buffer tail misses its row at this crossing too. The least single-ended swing over all the
+  bench's runs falls to 0.374 V here (0.50 V at slow, 0.57 V slow and cold), printed only.
+- pdcp, fast and hot at 1.14 V: steering error 0.12 %, cp saturated at PP/PN 0.9 V by only
+  +8.5 mV and 31 mV short at 0.8 V (the open fast-corner note above, worse here); pd_ff4's tails
+  carry >= 0.921 but the slaves sit only +3.7 mV above Vdsat (the 20 mV row missed, as at slow);
+  clock-to-Q 100 ps, aperture 0.095 UI (the budget is 0.10), output swing 0.486 V; 21 CPU minutes.
+- pdcp, slow and cold: pd_ff4's tails carry 0.839-0.869 of their mirrors' current (the slaves
+  -2 to -7 mV from Vdsat): both tail rows miss, as at slow. **The charge pump's steering error is
+  8.95 %**, near its 10 % row (5.7 % at slow): the error is judged against 100 uA a cell, and
+  cold the cells give 91.1 uA (cp_icell_ua), the l = 0.5u mirrors' deficit met in the shifter
+  above. Its saturation rows are met (+62 mV); clock-to-Q 116 ps, aperture 0.080 UI. 18 CPU minutes.
+- Not run: every bench with passives crossed against transistors (not possible with `signoff
+  sim`, above). The shifter's rows at the locked corners:
+  tails 0.957 tt, 0.910 slow, 0.996 fast (bench shifter), all met.
