@@ -52,7 +52,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -61,8 +60,9 @@ from scipy.optimize import curve_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from run import (EDGE, UI, LaneError, bits_of, crossings, env, includes, kick,  # noqa: E402
-                 pwl_line, simulate, source_pwl, term_vcm)
+from ngspice import (UI, SimError, bits_of, crossings, env, includes, kick, run_deck,  # noqa: E402
+                     simulate, term_vcm, rising as ngspice_rising)
+from run import EDGE, pwl_line, source_pwl  # noqa: E402
 
 F_TARGET = 531.25e6
 DT_PAD = UI / 32                  # pad_step_v sample step
@@ -81,8 +81,9 @@ DFDT_N0, DFDT_M = 8, 6
 VOTE_SW, VOTE_AFTER = 2.0, 3.0
 
 
-class MeasureError(Exception):
-    """A simulation or measure that failed, named; never turned into a figure."""
+class MeasureError(SimError):
+    """A measure that failed, named; never turned into a figure (a failed simulation raises
+    SimError)."""
 
 
 # ---- running decks ------------------------------------------------------------------------------
@@ -91,38 +92,19 @@ def run_echo(name, text, keys):
 
     A non-zero exit, an error or failed measure in the log, or a key missing or not finite ends
     the bench with an error naming the deck."""
-    work = Path(env("SIGNOFF_DIR"))
-    deck, log = work / f"{name}.sp", work / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", str(deck)], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=work).returncode
-    out = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|failed!).*$", out)
-    if rc != 0 or bad:
-        why = bad[0].strip() if bad else f"exit code {rc}"
-        raise MeasureError(f"ngspice run {deck.name} failed: {why} (log {log})")
+    out = run_deck(name, text)
     vals = {}
     for key in keys:
         found = re.findall(rf"(?m)^{re.escape(key)} = ([-+0-9.eE]+|nan|inf)\s*$", out)
         if not found or not math.isfinite(float(found[-1])):
-            raise MeasureError(f"ngspice run {deck.name} gave no finite {key} (log {log})")
+            raise MeasureError(f"ngspice run {name}.sp gave no finite {key} (log {name}.log)")
         vals[key] = float(found[-1])
     return vals
 
 
-def run_tran(name, text, outputs):
-    """simulate() of the lane runner, its errors renamed."""
-    try:
-        return simulate(name, text, outputs)
-    except LaneError as exc:
-        raise MeasureError(str(exc)) from None
-
-
 def rising(t, v):
     """Times at which v rises through 0 V, by linear interpolation between samples."""
-    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return ngspice_rising(t, v, 0.0)
 
 
 def code_bits(code, n):
@@ -156,7 +138,7 @@ def pad_step(vdd, vcm):
         *control_head(),
         f"tran 1p {t_stop * 1e9:.4f}n 0 5p",
         "wrdata @OUT@.dat v(padp) v(padn)", ".endc", ".end"]) + "\n"
-    cols, = run_tran("pad_step", text, [(".dat", t_stop, ["v(padp)", "v(padn)"])])
+    cols, = simulate("pad_step", text, [(".dat", t_stop, ["v(padp)", "v(padn)"])])
     t, vd = cols["time"], cols["v(padp)"] - cols["v(padn)"]
     before = float(np.interp(t0 - 0.1e-9, t, vd))
     ts = t0 + DT_PAD * np.arange(N_PAD)
@@ -308,7 +290,7 @@ def detector(vdd):
         *control_head(),
         f"tran 1p {t_stop * 1e9:.4f}n 0 10p",
         "wrdata @OUT@.dat " + " ".join(probes), ".endc", ".end"]) + "\n"
-    cols, = run_tran("clk_to_q", text, [(".dat", t_stop, probes)])
+    cols, = simulate("clk_to_q", text, [(".dat", t_stop, probes)])
     t = cols["time"]
     cki = rising(t, cols["v(ckip)"] - cols["v(ckin)"])
     ckq = rising(t, cols["v(ckqp)"] - cols["v(ckqn)"])
@@ -444,7 +426,7 @@ def band_table(vdd):
                          f"let flb = {TAB_M}/(tb - ta)/1.04"]
             outs.append((f"_{band}_{integ}.dat", 0.0, ["vi"]))
     text += [".endc", ".end"]
-    runs = run_tran("band_table", "\n".join(text) + "\n", outs)
+    runs = simulate("band_table", "\n".join(text) + "\n", outs)
     log = (Path(env("SIGNOFF_DIR")) / "band_table.log").read_text(errors="replace")
     stops = [float(x) for x in re.findall(r"(?m)^band_run = (\S+)\s*$", log)]
     if len(stops) != 64:
@@ -475,7 +457,7 @@ def integ64(vdd, bands, bstar, f_lb):
                  "let vci = v(cip) - v(cin)", f"wrdata @OUT@_{k}.dat vci"]
         outs.append((f"_{k}.dat", t_stop, ["vci"]))
     text += [".endc", ".end"]
-    runs = run_tran("integ64", "\n".join(text) + "\n", outs)
+    runs = simulate("integ64", "\n".join(text) + "\n", outs)
     f = [count(c["time"], c["vci"], TAB_N0, TAB_M, what=f"band {b} integ 64")
          for b, c in zip(bands, runs)]
     c = runs[bands.index(bstar)]
@@ -499,7 +481,7 @@ def dfdt_points(vdd, band, integ, temps):
                  "let vci = v(cip) - v(cin)", f"wrdata @OUT@_{k}.dat vci"]
         outs.append((f"_{k}.dat", t_stop, ["vci"]))
     text += [".endc", ".end"]
-    runs = run_tran("dfdt", "\n".join(text) + "\n", outs)
+    runs = simulate("dfdt", "\n".join(text) + "\n", outs)
     f = [count(c["time"], c["vci"], DFDT_N0, DFDT_M, what=f"dfdt at {tt:g} C")
          for tt, c in zip(all_t, runs)]
     if len(set(f)) < 2:
@@ -579,7 +561,7 @@ def vote(vdd, band, f_table64, levels):
                  f"wrdata @OUT@_{k}.dat " + " ".join(probes)]
         outs.append((f"_{k}.dat", t_stop, probes))
     text += [".endc", ".end"]
-    rest, late, early = run_tran("vote", "\n".join(text) + "\n", outs)
+    rest, late, early = simulate("vote", "\n".join(text) + "\n", outs)
 
     t = rest["time"]
     f_rest = count(t, rest["vci"], TAB_N0, TAB_M, what="vote rest")
@@ -800,7 +782,7 @@ def main():
             vdd = float(env("SIGNOFF_VDD"))
             band, integ, temps = int(sys.argv[2]), int(sys.argv[3]), sys.argv[4:]
             pts = dfdt_points(vdd, band, integ, temps)
-        except (MeasureError, LaneError, ValueError, OSError, IndexError) as exc:
+        except (SimError, ValueError, OSError, IndexError) as exc:
             print(f"model/measure.py: {exc}", file=sys.stderr)
             return 1
         t_corner = float(env("SIGNOFF_TEMP"))
@@ -813,7 +795,7 @@ def main():
         vdd = float(env("SIGNOFF_VDD"))
         d = measure_all(vdd)
         write_params(d, Path(env("SIGNOFF_DIR")) / "params.txt")
-    except (MeasureError, LaneError, ValueError, OSError) as exc:
+    except (SimError, ValueError, OSError) as exc:
         print(f"model/measure.py: {exc}", file=sys.stderr)
         return 1
     for k in ORDER:

@@ -88,7 +88,8 @@ def control(runs, step="10p", tmax="20p"):
 
 
 def run_deck(name, text):
-    """Run one deck in $SIGNOFF_DIR; return its log text. A failed run or an error line raises."""
+    """Run one deck in $SIGNOFF_DIR; return its log text. A failed run, an error line or a failed
+    measure raises."""
     work = Path(env("SIGNOFF_DIR"))
     deck_path, log = work / f"{name}.sp", work / f"{name}.log"
     deck_path.write_text(text)
@@ -96,7 +97,8 @@ def run_deck(name, text):
         rc = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=fh, stderr=subprocess.STDOUT,
                             cwd=work).returncode
     logtext = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", logtext)
+    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|failed!).*$",
+                    logtext)
     if rc != 0 or bad:
         why = bad[0].strip() if bad else f"exit code {rc}"
         raise SimError(f"ngspice run {deck_path.name} failed: {why} (log {log})")

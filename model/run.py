@@ -53,13 +53,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from eye import eye  # noqa: E402
-from ngspice import (BITRATE, UI, F_TARGET, SimError, env, bits_of, code_sources, kick,  # noqa: E402,F401
-                     includes, control, run_deck, simulate, term_vcm, crossings, rising,
-                     clock_edges, frequency)
+from ngspice import (BITRATE, UI, F_TARGET, SimError, env, code_sources, kick,  # noqa: E402
+                     includes, control, simulate, term_vcm, crossings, rising, clock_edges,
+                     frequency)
 from prbs import prbs  # noqa: E402
 import rnm  # noqa: E402
 
-LaneError = SimError              # the lane's failures are simulation failures
 EDGE = 120e-12                    # source edge, 0 to 100 %
 EMF_PP = 0.8                      # 400 mVppd into 100 ohm from a 100 ohm source: 800 mVppd open
 T_IDLE = 24e-9                    # idle input after the kick (>= 20 ns, review R5)
