@@ -6,7 +6,8 @@ pdcp: pd_ff4 and cp on ideal quadrature half-rate clocks and a CML data stream
 * clock crossing, in UI; phi < 0 is data early = clock late, a late vote (current to PP). The
 * clocks carry the shift (tsh = -phi UI). PP and PN are held at 0.9 V by ideal sources whose
 * currents are measured; each pd_ff4 output also carries 20 fF for its c2c input and routing.
-* Figures:
+* Figures (the flip-flops' aperture is measured for the model by model/measure.py, benches model
+* and lane, at every corner; this bench no longer sweeps it):
 *  ip_phi_*_ua: mean I_PP - I_PN with alternating data over a sweep of phi against the pin clocks
 *    (names: m/p for the sign, then |phi| x 1000, e.g. ip_phi_m0250_ua at phi = -0.25 UI)
 *  pd_offset_ui: phi0, where that mean crosses zero (lock), by bisection to 0.0004 UI
@@ -23,9 +24,6 @@ pdcp: pd_ff4 and cp on ideal quadrature half-rate clocks and a CML data stream
 *  pd_out_hi_v, pd_out_lo_v, pd_swing_v: settled output levels (worst pin), *_hi_v/*_lo_v per FF
 *  pd_ma: pd_ff4's VDD current (includes the ~0.2 mA that its outputs feed into cp's dividers);
 *  cp_ma: everything cp sinks to VSS (cells from PP/PN plus its dividers); cin_*_ff: pin loads
-*  aperture_fwhm_ps, aperture_80_ps: FF0's master sampling function (ISF): its response, 100 ps
-*    after a CKI edge, to a 5 mV x 20 ps data pulse swept from -150 to +100 ps around that edge on
-*    balanced data; full width at half maximum, and the width holding the central 80 % of its area
 *  cp_sat_margin_{tail,lower,upper}_mv: the margin of each kind of device; *_08: the same with
 *    PP/PN at 0.8 V, the vco's lowest (information: the bench's own condition is 0.9 V)
 *  pd_tail_min_ratio, pd_tail_min_margin_mv, pd_tail_min_inst_margin_mv (the design review, L2):
@@ -100,12 +98,8 @@ VDPP dpp 0 PWL(
 + 131344.61p {vh} )
 BDP dpb 0 v = {wa}*v(dpa) + {wp}*v(dpp) + {wc}
 BDN dnb 0 v = {vh+vl} - v(dpb)
-VADP dpx dpb dc 0 ac 0
-VADN dnx dnb dc 0 ac 0
-* a short differential pulse (amplitude apamp, width 20 ps, centred at aptc) for the aperture
-.param apamp=0 aptc=10n
-VAPP dp dpx pulse(0 {apamp/2} {aptc-10p} 1p 1p 19p 1u)
-VAPN dn dnx pulse(0 {-apamp/2} {aptc-10p} 1p 1p 19p 1u)
+VADP dp dpb dc 0 ac 0
+VADN dn dnb dc 0 ac 0
 
 XPD dp dn ckip ckin ckqp ckqn d0p d0n e90p e90n d180p d180n e270p e270n vbn vddpd 0 pd_ff4
 XCP d0p d0n e90p e90n d180p d180n e270p e270n pp pn vbn vddcp vsscp cp
@@ -196,7 +190,6 @@ let phh = 0
 let phiok = 1
 let phi0 = 0
 let tshv = 0
-let apv0 = 0
 let vpx = 0
 let phit = 0
 let vts = vector(5)*0
@@ -243,18 +236,11 @@ let ffo = vector(4)*0
 let ffo[1] = 0.5
 let ffo[2] = 1
 let ffo[3] = 1.5
-let isf = vector(26)*0
-let tobs = tckv + 100e-12
 let steer = vector(2)*0
 let icsum = vector(2)*0
 * least cp margin per pass and kind: [3 x pass + kind], kind 0 tail, 1 lower, 2 upper
 let smg = vector(6)*0 + 1
 let cpok = 1
-* aperture results
-let apw = 1e99
-let ap80 = 1e99
-let t10 = 1e99
-let t90 = 1e99
 let cdv = vector(4)*0
 let civ = vector(4)*0
 let cqv = vector(4)*0
@@ -638,83 +624,6 @@ while r lt 3
   let r = r + 1
 end
 
-* ---- 5b. aperture: FF0's master response 100 ps after the CKI edge at tck to a 5 mV x 20 ps
-* pulse at tck + tp, tp = -150 .. +100 ps in 10 ps steps, data balanced at the CML common mode,
-* clocks unshifted; the first run (apamp = 0) is the reference
-alterparam tsh=0
-alterparam wa=0
-alterparam wp=0
-alterparam wc=$&vcmv
-let k = -1
-while k lt 26
-  if k lt 0
-    alterparam apamp=0
-  else
-    let tcv = tckv - 150e-12 + k*10e-12
-    alterparam aptc=$&tcv
-    alterparam apamp=5m
-  end
-  reset
-  tran 1p 2.1n
-  let vmd = v(xpd.xf0.mp) - v(xpd.xf0.mn)
-  let apv = 1e99
-  meas tran apv find vmd at=$&tobs > /dev/null
-  if apv gt 1e98
-    echo "measure of the aperture response failed"
-    let nfail = nfail + 1
-  end
-  if k lt 0
-    let apv0 = apv
-  else
-    let isf[k] = apv - apv0
-  end
-  let k = k + 1
-end
-alterparam apamp=0
-let isf = isf*(isf gt 0)
-let pk = vecmax(isf)
-let half = pk/2
-* full width at half maximum, linear interpolation on the 10 ps grid
-let tlo = 1e99
-let thi = -1e99
-let k = 1
-while k lt 26
-  let km = k - 1
-  if (isf[km] lt half) & (isf[k] ge half) & (tlo gt 1e98)
-    let tlo = -150 + 10*km + 10*(half - isf[km])/(isf[k] - isf[km])
-  end
-  if (isf[km] ge half) & (isf[k] lt half)
-    let thi = -150 + 10*km + 10*(isf[km] - half)/(isf[km] - isf[k])
-  end
-  let k = k + 1
-end
-* the central 80 % of the area: where the running sum passes 10 % and 90 %
-let tot = mean(isf)*26
-let acc = 0
-let t10 = 1e99
-let t90 = 1e99
-let k = 0
-while k lt 26
-  let prev = acc
-  let acc = acc + isf[k]
-  if (acc ge 0.1*tot) & (t10 gt 1e98)
-    let t10 = -150 + 10*(k - 1) + 10*(0.1*tot - prev)/isf[k] + 5
-  end
-  if (acc ge 0.9*tot) & (t90 gt 1e98)
-    let t90 = -150 + 10*(k - 1) + 10*(0.9*tot - prev)/isf[k] + 5
-  end
-  let k = k + 1
-end
-if (tlo lt 1e98) & (thi gt -1e98)
-  let apw = thi - tlo
-else
-  echo "aperture: no half-maximum crossing on the grid"
-  let nfail = nfail + 1
-  let apw = 1e99
-end
-let ap80 = t90 - t10
-echo "aperture ISF peak $&pk V, half-max crossings $&tlo .. $&thi ps, 10/90 % area at $&t10 .. $&t90 ps"
-
 * ---- 6. the 16 static cases of the second cp, inputs at pd_ff4's measured levels, PP/PN at 0.9 V
 * (pass 0) and 0.8 V (pass 1). Case c: D0 = bit 3, E90 = bit 2, D180 = bit 1, E270 = bit 0.
 * Saturation from node voltages for the three devices of each cell that carry its current (the
@@ -962,15 +871,6 @@ end
 let hmin = vecmin(lvh)
 let lmax = vecmax(lvl)
 let swmin = vecmin(lvh - lvl)
-if (apw lt 1e98) & (t90 lt 1e98) & (t10 lt 1e98)
-  let apu = apw/941.18
-  echo "aperture_fwhm_ps = $&apw"
-  echo "aperture_80_ps = $&ap80"
-  echo "aperture_fwhm_ui = $&apu"
-else
-  echo "aperture figures not printed: a measure they need failed"
-  let nfail = nfail + 1
-end
 if lmax lt 1e98
   echo "pd_out_hi_v = $&hmin"
   echo "pd_out_lo_v = $&lmax"

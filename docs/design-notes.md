@@ -73,15 +73,15 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   +0.29 % (tt), +0.18 % (slow), +0.11 % (fast) above the settled cycles 20-22 (Model parameters,
   below), and the lane counts its free-running frequency settled, 14-24 ns after its kick. Fix:
   f_rest_ratio carries the settled count at the chosen band (model/measure.py): freq_error_pct
-  +0.074 (tt) and +0.073 (slow) on the codes that the logic found on the model
-  (`signoff sim signoff/thurlo.toml lane --corner tt` and `--corner slow`, on the work tree of
-  commit "Model: measured F(T) points ...").
+  +0.074 (tt), +0.073 (slow) and -0.101 (fast) on the codes that the logic found on the model (the
+  CI run named in the README).
 - **The recovered clock's dither is above the architecture's 0.08 UIpp (open).** CKI' at the
   latches against its own straight-line fit over the checked bits: 0.156 UIpp (tt) and 0.147
-  (slow) on the sweep's codes with the demux bench's loads (L10), then 0.140 (tt) and 0.109 (slow)
-  on the logic's codes (the runs above). Period-to-period steps reach 0.067 UI: with two cells of
-  the cp on in one period (a late vote of each flip-flop pair) the step is 2 x 1.65 % of f. The
-  model with the measured loop constants gives 0.123 (tt) and 0.092 (slow). Cause: the
+  (slow) on the sweep's codes with the demux bench's loads (L10; `signoff sim` of the lane runner's
+  transistor part alone), then 0.140 (tt), 0.109 (slow) and 0.148 (fast) on the logic's codes (CI).
+  Period-to-period steps reach 0.067 UI: with two cells of the cp on in one period (a late vote of
+  each flip-flop pair) the step is 2 x 1.65 % of f. The model with the measured loop constants
+  gives 0.124, 0.097 and 0.113 (CI). Cause: the
   proportional step (0.025 UI a vote) that pulls the lane in within its 64 settling bits (R5) and
   a loop latency of 1.5-1.7 UI (Model parameters). On the tt parameter file the model's pull-in
   from the lane's start went from 47 to 81 bits with half the vote step, past the 64 settling bits
@@ -198,6 +198,14 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
 - **Aperture (open, on the edge).** The half-maximum width is 0.080-0.087 UI, inside the 0.1 UI
   budget; the width holding 80 % of the area is 0.11-0.12 UI, because the master remembers its
   input for ~40 ps. A 1 mA master gave 0.104 UI at tt for 1.6 mA more and was not taken.
+- **The detector bench was the longest of CI's benches.** The CI run on
+  commit d03f4a9 counted ~340 CPU minutes on 8 cores with the benches side by side (README), the
+  pdcp bench ~30 minutes a corner of it; its aperture sweep alone was 27 transients at a 1 ps step.
+  Fix: the pdcp bench no longer sweeps the aperture; model/measure.py measures it for the model
+  at every corner (ff_aperture_ps, the equivalent rectangular width: 88.3 / 93.4 / 87.2 ps at tt /
+  slow / fast, bench model). The bench at tt took 18.6 minutes alone against 23.0 with the sweep
+  (`signoff sim signoff/thurlo.toml pdcp --corner tt`, wall time of a run on its own), with the
+  same rows met. The figures above (0.080-0.087 UI half-maximum) came from the sweep.
 - **A designer could not read the bench (the design review, L13).** The pdcp bench was a
   2,451-line deck written by a 742-line generator. Fix: a plain deck by hand, ~1,000 lines, with
   control-language loops over the 16 static cases, the phase sweep, the bisection, the PRBS7 runs
@@ -374,9 +382,8 @@ measures them.
   cases (+-15 mV at the full eye and at 40 mVppd) lock with residuals up to 1.26 (tt), 1.56
   (slow) and 1.40 mV (fast) (`signoff sim signoff/thurlo.toml model` at each corner).
 - **The model pulls in slower than the lane (open).** From the transistor lane's own start phase
-  (+0.49 UI, the loop's unstable point) the model took 46 bits against 37 at tt (ratio 1.24) and
-  55 against 41 at slow (1.34), row lane_pullin_ratio 0.8-1.2 (bench lane at tt and slow, the runs
-  named under Lane). On the tt lane's measured parameter file the model's pull-in moved by 1 bit
+  (+0.49 UI, the loop's unstable point) the model took 46 bits against 37 at tt (ratio 1.24), 55
+  against 41 at slow (1.34) and 46 against 37 at fast (1.24), row lane_pullin_ratio 0.8-1.2 (CI). On the tt lane's measured parameter file the model's pull-in moved by 1 bit
   for vote_latency_ps 400-891 and vote_tau_ps 300-528 and by 2 bits for a 15 % larger vote
   (lane mode, outside CI): the latency and time constant do not explain it. Both lanes pull in
   steadily from +0.49 UI, the transistors by 0.029 UI a transition over the first 13 transitions
