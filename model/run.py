@@ -523,8 +523,7 @@ def model_bench(args):
     for key in ("la_gain_db", "la_bw_mhz", "la_lsb_mv", "la_os0_mv", "la_noise_mv_rms", "ff_clkq_ps",
                 "ff_aperture_ps", "vote_df_pct", "vote_latency_ps", "shift_step_ps", "quad_err_ui"):
         out[f"p_{key}"] = params[key]
-    for key, value in out.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print_figures(out)
 
 
 def replay(work, dq, eq):
@@ -566,6 +565,11 @@ def lane_bench(args):
            "model_pullin_bit": m_pull, "model_dither_uipp": m_dither, "replay_sync": sync, "replay_errors": r_err,
            "replay_bits": r_bits, "replay_late": late, "replay_early": early,
            "assert_failures": len(fails)}
+    print_figures(out)
+
+
+def print_figures(out):
+    """The bench's figures, `name = number` a line, as signoff reads them."""
     for key, value in out.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
@@ -597,13 +601,12 @@ def main():
                     help="source amplitude against the lane's 800 mVppd EMF")
     ap.add_argument("--trace", action="store_true", help="write a training-trace PNG")
     args = ap.parse_args()
-    import measure      # here, not at the top: measure.py takes the lane's helpers from this file
     try:
         if args.model:
             model_bench(args)
         else:
             lane_bench(args)
-    except (SimError, measure.MeasureError, rnm.ModelError, ValueError, KeyError, OSError) as exc:
+    except (SimError, rnm.ModelError, ValueError, KeyError, OSError) as exc:    # MeasureError is a SimError
         print(f"model/run.py: {exc}", file=sys.stderr)
         return 1
     return 0
