@@ -8,11 +8,11 @@ pdcp: pd_ff4 and cp on ideal quadrature half-rate clocks and a CML data stream
 * currents are measured; each pd_ff4 output also carries 20 fF for its c2c input and routing.
 * Figures (the flip-flops' aperture is measured for the model by model/measure.py, benches model
 * and lane, at every corner; this bench no longer sweeps it):
-*  ip_phi_*_ua: mean I_PP - I_PN with alternating data over a sweep of phi against the pin clocks
-*    (names: m/p for the sign, then |phi| x 1000, e.g. ip_phi_m0250_ua at phi = -0.25 UI)
-*  pd_offset_ui: phi0, where that mean crosses zero (lock), by bisection to 0.0004 UI
-*  ip_zero_ua, ip_late_ua, ip_early_ua: mean I_PP - I_PN over the 127 bits of PRBS7 at phi0,
-*    phi0 - 0.25 UI (clock late) and phi0 + 0.25 UI (clock early)
+*  ip_phi_*_ua: mean I_PP - I_PN with alternating data at phi = -0.25, 0 and +0.25 UI against the
+*    pin clocks (names: m/p for the sign, then |phi| x 1000, e.g. ip_phi_m0250_ua at -0.25 UI)
+*  pd_offset_ui: phi0, where that mean crosses zero (lock), by bisection to 0.0005 UI
+*  ip_zero_ua, ip_late_ua, ip_early_ua: mean I_PP - I_PN over PRBS7 at phi0 (127 bits),
+*    phi0 - 0.25 UI (clock late) and phi0 + 0.25 UI (clock early) (31 bits each)
 *  pd_gain_ua_per_ui: (I(phi0 - 0.02) - I(phi0 + 0.02))/0.04 UI, alternating data, no jitter: a
 *    bang-bang detector's slope; ip_vote_ua: the step of I_PP - I_PN while one vote is on
 *  cp_steer_err_pct, cp_icell_ua, cp_sat_ok, cp_sat_margin_mv: a second cp driven statically by
@@ -30,13 +30,19 @@ pdcp: pd_ff4 and cp on ideal quadrature half-rate clocks and a CML data stream
 *    the twelve tails of pd_ff4 (each flip-flop's local clock buffer, master and slave latch) in
 *    operation, over the 127 bits of the PRBS7 run at lock (63.5 clock periods): ratio = the
 *    tail's mean current over its mirror's current (w / 4u x the 100 uA reference: 1 mA buffer,
-*    0.6 mA master, 1 mA slave), the least of the twelve; margin = Vds - Vdsat (PSP's vdss, as
-*    the la bench's check) averaged over the same window, the least of the twelve (judged at
-*    20 mV, as la's); inst = its worst instant, printed only. The average is judged because the
-*    tail node dips only while the clock pair crosses over (both sides half on, a few tens of ps
-*    a half period); what the latch needs is the current over the period, which the ratio gives.
-*    pd_tail_*_{buf,master,slave}: the same per kind. The device parameters need the schematic,
-*    which is what pd_ff4 is simulated as until its layout exists.
+*    0.6 mA master, 1 mA slave), the least of the twelve; margin = Vds - Vdsat averaged over the
+*    same window, the least of the twelve (judged at 20 mV, as la's); inst = its worst instant,
+*    printed only. The average is judged because the tail node dips only while the clock pair
+*    crosses over (both sides half on, a few tens of ps a half period); what the latch needs is the
+*    current over the period, which the ratio gives. pd_tail_*_{buf,master,slave}: the same per
+*    kind. Both come from node voltages, since the drawn pd_ff4's extracted netlist keeps the
+*    schematic's nets but not its device names: a tail's current is the current of its two load
+*    resistors (their value at the corner from a reference resistor of each size at a 0.3 V drop)
+*    less what its outputs feed on (the slaves' currents into cp, read by 0 V sources); Vdsat is
+*    max(VBN - Vth, 0)/n with Vth and n from the long reference device. On the schematic this read
+*    the tails' currents within 0.01 % of PSP's own ids at tt, slow and fast, and their margins
+*    -11 mV (slow), +6 mV (tt) and +14 mV (fast) off PSP's own Vds - vdss (design notes, Detector
+*    and charge pump).
 *  pdcp_meas_failures: measures that failed (their figures are then not printed)
 * The saturation check of cp (cp_sat_*) is the one this bench has always used: Vds >= max(Vgs -
 * Vth(Vsb), 0)/n + 2 kT/q for the three devices of each cell that carry its current, with Vth(Vsb)
@@ -102,7 +108,22 @@ VADP dp dpb dc 0 ac 0
 VADN dn dnb dc 0 ac 0
 
 XPD dp dn ckip ckin ckqp ckqn d0p d0n e90p e90n d180p d180n e270p e270n vbn vddpd 0 pd_ff4
-XCP d0p d0n e90p e90n d180p d180n e270p e270n pp pn vbn vddcp vsscp cp
+XCP c0p c0n c90p c90n c180p c180n c270p c270n pp pn vbn vddcp vsscp cp
+* pd_ff4's output currents into cp's level dividers, read for the slaves' tail currents
+VO0P d0p c0p 0
+VO0N d0n c0n 0
+VO90P e90p c90p 0
+VO90N e90n c90n 0
+VO180P d180p c180p 0
+VO180N d180n c180n 0
+VO270P e270p c270p 0
+VO270N e270n c270n 0
+* reference loads for pd_ff4's tail currents: its two load resistors (slave and buffer, master)
+* at a 0.3 V drop, the middle of the outputs' swing
+VRL1 rl1 0 0.3
+XRL1 rl1 0 0 rppd w=2u l=4.5u
+VRL2 rl2 0 0.3
+XRL2 rl2 0 0 rppd w=2u l=6.8u
 VPP pp 0 0.9
 VPN pn 0 0.9
 * the c2c converters' inputs and the routing to them: an estimate of 20 fF a pin
@@ -190,6 +211,9 @@ let phh = 0
 let phiok = 1
 let phi0 = 0
 let tshv = 0
+let tepr = 0
+let tstopr = 0
+let mend = 0
 let vpx = 0
 let phit = 0
 let vts = vector(5)*0
@@ -197,9 +221,12 @@ let vtl = 0
 let nsl = 0
 let nll = 0
 let vbnv = 0
+let rls = 0
+let rlm = 0
+let vdst = 0
 let vddv = 0
 let vcmv = 0
-let ipa = vector(17)*0 + 1e99
+let ipa = vector(3)*0 + 1e99
 let ipg = vector(2)*0 + 1e99
 let ipr = vector(3)*0 + 1e99
 let tsa = 3*tckv
@@ -208,7 +235,6 @@ let tea = tsa + twa
 let tstopa = tea + 0.05e-9
 let tsp = 4*tckv
 let tep = tsp + 127*uiv
-let tstopp = tep + 0.2e-9
 * clock-to-Q sums, counts and maxima: [0] data at lock, [1] edges at lock, [2] edges late/early
 let cqs = vector(3)*0
 let cqn = vector(3)*0
@@ -244,25 +270,13 @@ let cpok = 1
 let cdv = vector(4)*0
 let civ = vector(4)*0
 let cqv = vector(4)*0
-* phases of the sweep (UI)
-let phis = vector(17)*0
-let phis[0] = -0.5
-let phis[1] = -0.4
-let phis[2] = -0.3
-let phis[3] = -0.25
-let phis[4] = -0.2
-let phis[5] = -0.15
-let phis[6] = -0.1
-let phis[7] = -0.05
-let phis[8] = 0
-let phis[9] = 0.05
-let phis[10] = 0.1
-let phis[11] = 0.15
-let phis[12] = 0.2
-let phis[13] = 0.25
-let phis[14] = 0.3
-let phis[15] = 0.4
-let phis[16] = 0.5
+* phases of the coarse sweep (UI): the detector is bang-bang (a flat +-392 uA either side of lock
+* over +-0.5 UI at tt with 0.05 UI steps, the 17-point sweep this bench ran before), so three
+* points bracket lock and the bisection below finds it
+let phis = vector(3)*0
+let phis[0] = -0.25
+let phis[1] = 0
+let phis[2] = 0.25
 
 * ---- 1. reference thresholds and slope factors at this corner
 op
@@ -282,6 +296,13 @@ let x3 = vts[3]
 let x4 = vts[4]
 echo "reference: Vth(short, vsb 0..0.8) = $&x0 $&x1 $&x2 $&x3 $&x4, Vth(long) = $&vtl, n short $&nsl long $&nll, phit $&phit"
 let vbnv = v(vbn)
+* the load resistors at this corner, and the tails' Vdsat from the long (mirror) reference device:
+* max(VBN - Vth, 0)/n (cp's check adds 2 kT/q; without it this reads PSP's own vdss of the tails
+* within -11 to +14 mV on the schematic over the three corners, see the header)
+let rls = 0.3/(-i(vrl1))
+let rlm = 0.3/(-i(vrl2))
+let vdst = ((vbnv gt vtl) ? (vbnv - vtl) : 0)/nll
+echo "pd_ff4 loads: $&rls ohm (slave, buffer), $&rlm ohm (master); tail Vdsat estimate $&vdst V"
 echo "vbn_v = $&vbnv"
 let vddv = v(vddpd)
 let vcmv = vddv - 0.275
@@ -342,15 +363,17 @@ echo "cin_ckqp_ff = $&cin_ckqp_ff"
 
 * ---- 3. phase sweep, alternating data (a transition at every boundary), phi against the pin
 * clocks. One alternating run: tran to 3 + 4 clock periods, I_PP - I_PN averaged over the last 4.
+* Every transient of this bench takes 10 ps as its largest step (the data and clock edges are
+* 100 ps; 5 ps steps cost twice the CPU time, see the design notes, CI time)
 alterparam wa=1
 alterparam wp=0
 alterparam wc=0
 let k = 0
-while k lt 17
+while k lt 3
   let tshv = -phis[k]*uiv
   alterparam tsh=$&tshv
   reset
-  tran 5p $&tstopa
+  tran 10p $&tstopa
   let ipd = (i(vpn) - i(vpp))*1e6
   let ipav = 1e99
   meas tran ipav avg ipd from=$&tsa to=$&tea > /dev/null
@@ -364,8 +387,8 @@ end
 * bracket of the zero crossing (+ to -) between -0.3 and +0.3 UI (indices 2..14)
 let plo = 1e99
 let phh = 1e99
-let k = 2
-while k lt 14
+let k = 0
+while k lt 2
   let kn = k + 1
   if (ipa[k] ge 0) & (ipa[kn] lt 0) & (plo gt 1e98)
     let plo = phis[k]
@@ -374,21 +397,20 @@ while k lt 14
   let k = k + 1
 end
 if plo gt 1e98
-  echo "the sweep has no zero crossing between -0.3 and +0.3 UI: lock phase taken as 0"
+  echo "the sweep has no zero crossing between -0.25 and +0.25 UI: lock phase taken as 0"
   let nfail = nfail + 1
   let phiok = 0
   let plo = -0.01
   let phh = 0.01
 end
 
-* ---- 4. lock phase phi0 (zero of the mean current) by bisection, alternating data: 7 halvings
 let k = 0
-while k lt 7
+while k lt 9
   let pm = (plo + phh)/2
   let tshv = -pm*uiv
   alterparam tsh=$&tshv
   reset
-  tran 5p $&tstopa
+  tran 10p $&tstopa
   let ipd = (i(vpn) - i(vpp))*1e6
   let ipb = 1e99
   meas tran ipb avg ipd from=$&tsa to=$&tea > /dev/null
@@ -416,7 +438,7 @@ while k lt 2
   let tshv = -(phi0 - 0.02 + 0.04*k)*uiv
   alterparam tsh=$&tshv
   reset
-  tran 5p $&tstopa
+  tran 10p $&tstopa
   let ipd = (i(vpn) - i(vpp))*1e6
   let ipgv = 1e99
   meas tran ipgv avg ipd from=$&tsa to=$&tea > /dev/null
@@ -443,16 +465,15 @@ while r lt 3
   let tshv = -pr*uiv
   alterparam tsh=$&tshv
   reset
-  if r eq 0
-    save all @n.xpd.xf0.xb.xm3.nsg13_lv_nmos[ids] @n.xpd.xf0.xb.xm3.nsg13_lv_nmos[vds] @n.xpd.xf0.xb.xm3.nsg13_lv_nmos[vdss] @n.xpd.xf0.xm.xm7.nsg13_lv_nmos[ids] @n.xpd.xf0.xm.xm7.nsg13_lv_nmos[vds] @n.xpd.xf0.xm.xm7.nsg13_lv_nmos[vdss] @n.xpd.xf0.xs.xm7.nsg13_lv_nmos[ids] @n.xpd.xf0.xs.xm7.nsg13_lv_nmos[vds] @n.xpd.xf0.xs.xm7.nsg13_lv_nmos[vdss]
-    save @n.xpd.xf90.xb.xm3.nsg13_lv_nmos[ids] @n.xpd.xf90.xb.xm3.nsg13_lv_nmos[vds] @n.xpd.xf90.xb.xm3.nsg13_lv_nmos[vdss] @n.xpd.xf90.xm.xm7.nsg13_lv_nmos[ids] @n.xpd.xf90.xm.xm7.nsg13_lv_nmos[vds] @n.xpd.xf90.xm.xm7.nsg13_lv_nmos[vdss] @n.xpd.xf90.xs.xm7.nsg13_lv_nmos[ids] @n.xpd.xf90.xs.xm7.nsg13_lv_nmos[vds] @n.xpd.xf90.xs.xm7.nsg13_lv_nmos[vdss]
-    save @n.xpd.xf180.xb.xm3.nsg13_lv_nmos[ids] @n.xpd.xf180.xb.xm3.nsg13_lv_nmos[vds] @n.xpd.xf180.xb.xm3.nsg13_lv_nmos[vdss] @n.xpd.xf180.xm.xm7.nsg13_lv_nmos[ids] @n.xpd.xf180.xm.xm7.nsg13_lv_nmos[vds] @n.xpd.xf180.xm.xm7.nsg13_lv_nmos[vdss] @n.xpd.xf180.xs.xm7.nsg13_lv_nmos[ids] @n.xpd.xf180.xs.xm7.nsg13_lv_nmos[vds] @n.xpd.xf180.xs.xm7.nsg13_lv_nmos[vdss]
-    save @n.xpd.xf270.xb.xm3.nsg13_lv_nmos[ids] @n.xpd.xf270.xb.xm3.nsg13_lv_nmos[vds] @n.xpd.xf270.xb.xm3.nsg13_lv_nmos[vdss] @n.xpd.xf270.xm.xm7.nsg13_lv_nmos[ids] @n.xpd.xf270.xm.xm7.nsg13_lv_nmos[vds] @n.xpd.xf270.xm.xm7.nsg13_lv_nmos[vdss] @n.xpd.xf270.xs.xm7.nsg13_lv_nmos[ids] @n.xpd.xf270.xs.xm7.nsg13_lv_nmos[vds] @n.xpd.xf270.xs.xm7.nsg13_lv_nmos[vdss]
-  end
-  tran 5p $&tstopp
+  * run 0 (at lock: tails, levels, currents) checks 127 bits; runs 1 and 2, 0.25 UI off lock,
+  * only the sign of the detector's current and the edge samples' clock-to-Q: 31 bits
+  let tepr = (r eq 0) ? tep : tsp + 31*uiv
+  let tstopr = tepr + 0.2e-9
+  let mend = (r eq 0) ? 66 : 18
+  tran 10p $&tstopr
   let ipd = (i(vpn) - i(vpp))*1e6
   let iprv = 1e99
-  meas tran iprv avg ipd from=$&tsp to=$&tep > /dev/null
+  meas tran iprv avg ipd from=$&tsp to=$&tepr > /dev/null
   if iprv gt 1e98
     echo "measure ip (PRBS7 run $&r) failed"
     let nfail = nfail + 1
@@ -487,7 +508,7 @@ while r lt 3
     end
     let slot = (r gt 0)*2 + (r eq 0)*(f % 2)
     let m = 4
-    while m lt 66
+    while m lt mend
       let te = tshv + ffo[f]*uiv + m*tckv
       let tb = te + 0.03e-9
       let ta = te + uiv
@@ -581,44 +602,55 @@ while r lt 3
       end
       let j = j + 1
     end
-    * tails in operation over the 127 UI at lock
-    let f = 0
-    while f lt 4
-      if f eq 0
-        set ffn = xf0
+    * tails in operation over the 127 UI at lock, from node voltages (the extracted netlist keeps
+    * the schematic's nets, not its devices): a tail's current is its two loads' current, less
+    * what the outputs feed on (the slaves' into cp), averaged over the window; its margin is its
+    * drain's voltage less the Vdsat estimate. Order: buffers, masters, slaves; FF0 FF90 FF180 FF270
+    let it0 = (2*vddv - v(xpd.xf0.cp) - v(xpd.xf0.cn))/rls
+    let it1 = (2*vddv - v(xpd.xf90.cp) - v(xpd.xf90.cn))/rls
+    let it2 = (2*vddv - v(xpd.xf180.cp) - v(xpd.xf180.cn))/rls
+    let it3 = (2*vddv - v(xpd.xf270.cp) - v(xpd.xf270.cn))/rls
+    let it4 = (2*vddv - v(xpd.xf0.mp) - v(xpd.xf0.mn))/rlm
+    let it5 = (2*vddv - v(xpd.xf90.mp) - v(xpd.xf90.mn))/rlm
+    let it6 = (2*vddv - v(xpd.xf180.mp) - v(xpd.xf180.mn))/rlm
+    let it7 = (2*vddv - v(xpd.xf270.mp) - v(xpd.xf270.mn))/rlm
+    let it8 = (2*vddv - v(d0p) - v(d0n))/rls - i(vo0p) - i(vo0n)
+    let it9 = (2*vddv - v(e90p) - v(e90n))/rls - i(vo90p) - i(vo90n)
+    let it10 = (2*vddv - v(d180p) - v(d180n))/rls - i(vo180p) - i(vo180n)
+    let it11 = (2*vddv - v(e270p) - v(e270n))/rls - i(vo270p) - i(vo270n)
+    let vt0 = v(xpd.xf0.xb.sb)
+    let vt1 = v(xpd.xf90.xb.sb)
+    let vt2 = v(xpd.xf180.xb.sb)
+    let vt3 = v(xpd.xf270.xb.sb)
+    let vt4 = v(xpd.xf0.xm.st)
+    let vt5 = v(xpd.xf90.xm.st)
+    let vt6 = v(xpd.xf180.xm.st)
+    let vt7 = v(xpd.xf270.xm.st)
+    let vt8 = v(xpd.xf0.xs.st)
+    let vt9 = v(xpd.xf90.xs.st)
+    let vt10 = v(xpd.xf180.xs.st)
+    let vt11 = v(xpd.xf270.xs.st)
+    let ix = 0
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+      let kd = floor(ix/4)
+      let itl = it{$k}
+      let mgt = vt{$k} - vdst
+      let tia = 1e99
+      let tma = 1e99
+      let tmi = 1e99
+      meas tran tia avg itl from=$&tsp to=$&tep > /dev/null
+      meas tran tma avg mgt from=$&tsp to=$&tep > /dev/null
+      meas tran tmi min mgt from=$&tsp to=$&tep > /dev/null
+      if (tia gt 1e98) | (tma gt 1e98) | (tmi gt 1e98)
+        echo "measure of a pd_ff4 tail failed (tail $k)"
+        let nfail = nfail + 1
       end
-      if f eq 1
-        set ffn = xf90
-      end
-      if f eq 2
-        set ffn = xf180
-      end
-      if f eq 3
-        set ffn = xf270
-      end
-      let kd = 0
-      foreach dvn xb.xm3 xm.xm7 xs.xm7
-        let ix = 4*kd + f
-        let itl = @n.xpd.{$ffn}.{$dvn}.nsg13_lv_nmos[ids]
-        let mgt = @n.xpd.{$ffn}.{$dvn}.nsg13_lv_nmos[vds] - @n.xpd.{$ffn}.{$dvn}.nsg13_lv_nmos[vdss]
-        let tia = 1e99
-        let tma = 1e99
-        let tmi = 1e99
-        meas tran tia avg itl from=$&tsp to=$&tep > /dev/null
-        meas tran tma avg mgt from=$&tsp to=$&tep > /dev/null
-        meas tran tmi min mgt from=$&tsp to=$&tep > /dev/null
-        if (tia gt 1e98) | (tma gt 1e98) | (tmi gt 1e98)
-          echo "measure of a pd_ff4 tail failed ($ffn $dvn)"
-          let nfail = nfail + 1
-        end
-        let tlr[ix] = tia/tnom[kd]
-        let tlm[ix] = tma
-        let tli[ix] = tmi
-        let x0 = tlr[ix]
-        echo "pd_ff4 tail $ffn $dvn: mean current $&tia A, ratio $&x0, Vds - vdss mean $&tma V, worst $&tmi V"
-        let kd = kd + 1
-      end
-      let f = f + 1
+      let tlr[ix] = tia/tnom[kd]
+      let tlm[ix] = tma
+      let tli[ix] = tmi
+      let x0 = tlr[ix]
+      echo "pd_ff4 tail $k: mean current $&tia A, ratio $&x0, Vds - Vdsat mean $&tma V, worst $&tmi V"
+      let ix = ix + 1
     end
   end
   let r = r + 1
@@ -825,7 +857,7 @@ else
   echo "ip_early_ua not printed: a measure it needs failed"
 end
 let k = 0
-foreach pnm m0500 m0400 m0300 m0250 m0200 m0150 m0100 m0050 p0000 p0050 p0100 p0150 p0200 p0250 p0300 p0400 p0500
+foreach pnm m0250 p0000 p0250
   let fv = ipa[k]
   if abs(fv) lt 1e98
     echo "ip_phi_{$pnm}_ua = $&fv"

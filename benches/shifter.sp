@@ -50,6 +50,11 @@ EDCI DCI 0 CIP CIN 1
 EDOI DOI 0 CKIP CKIN 1
 EDOQ DOQ 0 CKQP CKQN 1
 
+* 10 Gohm from every node to ground (0.1 nA at 1 V): the operating point of each code then
+* converges by gmin stepping (~170 iterations) where it otherwise failed every stepping and fell
+* back on a transient operating point (~2,200 iterations, a third of each run's CPU time)
+.options rshunt=1e10
+
 .control
 set num_threads=1
 let tper = 1/531.25e6
@@ -103,7 +108,8 @@ while n < 20
     save all @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[vdss]
     save @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[vdss]
   end
-  tran 2p 6.5n 0 5p
+  * a 10 ps largest step: the code-8 delay moves 0.14 ps against a 5 ps step (the steps are ~30 ps)
+  tran 5p 6.5n 0 10p
   let tin = -1
   let tout = -1
   let tq = -1
@@ -253,7 +259,7 @@ while k < 2
   alterparam c1 = 0
   alterparam c0 = 0
   reset
-  tran 2p 6n 0 5p
+  tran 5p 6n 0 10p
   let vmx = -1
   let vmn = -1
   meas tran vmx max v(ckip) from=3n to=6n

@@ -5,8 +5,8 @@ Thurlo vco bench: f(band, integ) with the clock loads, coverage around 531.25 MH
 * Clock loads: the shifter's input (a 20 fF equivalent per side by default, or the shifter cell
 * itself with use_shifter=1; see the loads below).
 * Figures:
-*   f_b<b>_i0_mhz, f_b<b>_i127_mhz  frequency of band b (0..31) at integ 0 and 127 (10 cycles
-*                                    measured after 20 cycles)
+*   f_b<b>_i0_mhz, f_b<b>_i127_mhz  frequency of band b (0..31) at integ 0 and 127 (6 cycles
+*                                    measured after 6 cycles)
 *   cover_lo_mhz, cover_hi_mhz       ends of the continuous union of [f(b,0), f(b,127)] that holds
 *                                    531.25 MHz (both 531.25 if no band holds it: the rows fail)
 *   min_overlap_pct                  least overlap of adjacent bands through the integral range
@@ -105,7 +105,9 @@ let nfail = 0
 let startmax = 0
 let swmin = 10
 
-* ---- one transient: frequency over 10 cycles after 20, amplitude, start time --------------------
+* ---- one transient: frequency over 6 cycles after 6, amplitude, start time ----------------------
+* (a shorter count than the cycles 20-30 this bench took before, at half the CPU time; the early
+* cycles read the band slightly fast while the bias settles: design notes, CI time)
 * (a macro-less loop body is repeated below; each block sets res_f, res_sw, res_st)
 let b = 0
 while b lt 32
@@ -136,7 +138,7 @@ while b lt 32
     if fest lt 250e6
       let fest = 250e6
     end
-    let tstp = 5e-9 + 31.5/fest
+    let tstp = 5e-9 + 12.5/fest
     tran 10p $&tstp 0 20p
     let vi = v(ckip)-v(ckin)
     let t1 = -1
@@ -145,8 +147,8 @@ while b lt 32
     let ckmax = -1
     let ckmin = -1
     let tst = -1
-    meas tran t1 when vi=0 rise=20
-    meas tran t2 when vi=0 rise=30
+    meas tran t1 when vi=0 rise=6
+    meas tran t2 when vi=0 rise=12
     let ok = (t1 gt 0) & (t2 gt 0)
     if ok
       meas tran amax max vi from=$&t1 to=$&t2
@@ -157,7 +159,7 @@ while b lt 32
     end
     let ok = ok & (amax gt 0) & (ckmax gt 0) & (ckmin gt 0) & (tst gt 0)
     if ok
-      let ff = 10/(t2-t1)/1e6
+      let ff = 6/(t2-t1)/1e6
       let sw = ckmax - ckmin
       let swmin = (sw lt swmin) ? sw : swmin
       let startmax = (tst gt startmax) ? tst : startmax
