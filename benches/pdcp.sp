@@ -10,11 +10,11 @@ pdcp: pd_ff4 and cp on ideal quadrature half-rate clocks and a CML data stream
 * and lane, at every corner; this bench no longer sweeps it):
 *  ip_phi_*_ua: mean I_PP - I_PN with alternating data at phi = -0.25, 0 and +0.25 UI against the
 *    pin clocks (names: m/p for the sign, then |phi| x 1000, e.g. ip_phi_m0250_ua at -0.25 UI)
-*  pd_offset_ui: phi0, where that mean crosses zero (lock), by bisection to 0.0005 UI
+*  pd_offset_ui: phi0, where that mean crosses zero (lock), by bisection to 0.004 UI
 *  ip_zero_ua, ip_late_ua, ip_early_ua: mean I_PP - I_PN over PRBS7 at phi0 (127 bits),
 *    phi0 - 0.25 UI (clock late) and phi0 + 0.25 UI (clock early) (31 bits each)
-*  pd_gain_ua_per_ui: (I(phi0 - 0.02) - I(phi0 + 0.02))/0.04 UI, alternating data, no jitter: a
-*    bang-bang detector's slope; ip_vote_ua: the step of I_PP - I_PN while one vote is on
+*  ip_vote_ua: the step of I_PP - I_PN while one vote is on (the detector is bang-bang: its
+*    slope over +-0.02 UI, which this bench printed before, only says that lock lies inside)
 *  cp_steer_err_pct, cp_icell_ua, cp_sat_ok, cp_sat_margin_mv: a second cp driven statically by
 *    the 16 cases of D0 E90 D180 E270 at the output levels that pd_ff4 gave in this bench;
 *    steering error per cell = |I_side - n_side x 100 uA| / n_side, in % of 100 uA, worst case
@@ -227,7 +227,6 @@ let vdst = 0
 let vddv = 0
 let vcmv = 0
 let ipa = vector(3)*0 + 1e99
-let ipg = vector(2)*0 + 1e99
 let ipr = vector(3)*0 + 1e99
 let tsa = 3*tckv
 let twa = 4*tckv
@@ -405,7 +404,7 @@ if plo gt 1e98
 end
 
 let k = 0
-while k lt 9
+while k lt 6
   let pm = (plo + phh)/2
   let tshv = -pm*uiv
   alterparam tsh=$&tshv
@@ -431,23 +430,6 @@ if phiok gt 0
   echo "pd_offset_ui = $&phi0"
 else
   echo "pd_offset_ui not printed: no zero crossing or a failed measure"
-end
-* gain runs at phi0 - 0.02 (ipg[0]) and phi0 + 0.02 (ipg[1])
-let k = 0
-while k lt 2
-  let tshv = -(phi0 - 0.02 + 0.04*k)*uiv
-  alterparam tsh=$&tshv
-  reset
-  tran 10p $&tstopa
-  let ipd = (i(vpn) - i(vpp))*1e6
-  let ipgv = 1e99
-  meas tran ipgv avg ipd from=$&tsa to=$&tea > /dev/null
-  if ipgv gt 1e98
-    echo "measure ipg failed"
-    let nfail = nfail + 1
-  end
-  let ipg[k] = ipgv
-  let k = k + 1
 end
 
 * ---- 5. PRBS7 runs: r = 0 at phi0 (lock), r = 1 at phi0 - 0.25 UI (late), r = 2 at phi0 + 0.25 UI
@@ -865,12 +847,6 @@ foreach pnm m0250 p0000 p0250
     echo "ip_phi_{$pnm}_ua not printed: a measure it needs failed"
   end
   let k = k + 1
-end
-if (abs(ipg[0]) lt 1e98) & (abs(ipg[1]) lt 1e98)
-  let g = (ipg[0] - ipg[1])/0.04
-  echo "pd_gain_ua_per_ui = $&g"
-else
-  echo "pd_gain_ua_per_ui not printed: a measure it needs failed"
 end
 let nq = cqn[0] + cqn[2]
 if nq lt 20
