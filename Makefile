@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 SIGNOFF := signoff
 CONFIG  := signoff/thurlo.toml
 
-.PHONY: setup lane model logic test channel plots clean
+.PHONY: setup lane model logic test channel plots layout clean
 
 setup: .venv/ready
 
@@ -14,24 +14,26 @@ setup: .venv/ready
 	touch $@
 
 # the main job: the transistor lane at tt (PRBS7 through the channel)
-lane: setup
+lane: setup layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
 # the real-number model's bench at the typical corner (bring-up, trims, drift, jitter tolerance)
-model: setup
+model: setup layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # the logic's bench: lint, synthesis (no latch), the Verilator cases and the replay (tb/run.sh)
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
-# the tests: unit tests of the scripts, then the whole sign-off (it compares the locked limits
-# itself); pending rows are printed last
-test: setup
+# the tests: unit tests of the scripts, the drawn detector's sign-off (DRC, LVS, extraction, its
+# clock-to-Q row), then the whole sign-off (it compares the locked limits itself); pending rows are
+# printed last
+test: setup layout
 	$(PY) -m pytest -q tests
+	$(SIGNOFF) run signoff/pd_ff4.toml; rc1=$$?; \
 	$(SIGNOFF) run $(CONFIG); rc=$$?; \
 	echo "---- signoff/pending (figures not yet met and parts not yet built) ----"; \
-	cat signoff/pending; exit $$rc
+	cat signoff/pending; [ $$rc1 -eq 0 ] && exit $$rc || exit $$rc1
 
 # generated channel files, in order (each says which script wrote it)
 channel: setup
@@ -45,6 +47,16 @@ plots:
 	cp build/signoff/thurlo/spec/lane/tt/eye_la_tt.png docs/plots/eye_la_tt.png
 	cp build/signoff/thurlo/spec/lane/slow/eye_la_slow.png docs/plots/eye_la_slow.png
 	cp build/signoff/thurlo/spec/model/tt/training_tt.png docs/plots/training_tt.png
+
+# the drawn detector: build/pd_ff4.gds and docs/plots/pd_ff4_layout.png from layout/pd_ff4.py, on
+# klayout's Python module ($PYTHON_EXE where it is set, else python3); signoff/pd_ff4.toml judges it
+# and build/pd_ff4_sim.spice, the netlist that the benches simulate: Magic's extraction (signoff
+# extract, build/magic/pd_ff4.spice) with each device's fingers joined (layout/fingers.py)
+KLPY    := $(or $(PYTHON_EXE),python3)
+layout: setup
+	$(KLPY) layout/pd_ff4.py
+	$(SIGNOFF) extract -D simnet= signoff/pd_ff4.toml pd_ff4 --to build/magic
+	$(PY) layout/fingers.py build/magic/pd_ff4.spice build/pd_ff4_sim.spice
 
 clean:
 	rm -rf build

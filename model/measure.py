@@ -313,32 +313,35 @@ def detector(vdd):
     if len(ctq) < 16 or max(ctq) > tck / 2:
         raise MeasureError(f"clk_to_q: {len(ctq)} output changes found, the latest "
                            f"{max(ctq, default=0) * 1e12:.0f} ps after its clock")
-    # ---- aperture: copies of one flip-flop (pd_ff4's own subcircuit) on one clock edge at t_a;
-    # copy k has a 5 mV x 20 ps differential pulse centred at t_a + tp_k on balanced data, copy R
-    # none; the master's output 100 ps after the edge, less copy R's, samples the function
+    # ---- aperture: copies of pd_ff4 (the drawn block is one cell) on one CKI edge at t_a; copy k
+    # has a 5 mV x 20 ps differential pulse centred at t_a + tp_k on balanced data, copy R none;
+    # FF0's master output 100 ps after the edge, less copy R's, samples FF0's function
     grid = 15e-12
     tps = [-90e-12 + grid * k for k in range(16)]
     t_a = 0.4e-9
     vcmd = vdd - 0.275
-    lines = ["* FF0 sampling function: one flip-flop copy a pulse position", *includes(),
+    outs = "D0P D0N E90P E90N D180P D180N E270P E270N".split()
+
+    def copy(name, dp):
+        return [f"X{name} {dp} DN CKIP CKIN CKQP CKQN {' '.join(o + name for o in outs)} VBN VDD 0 "
+                "pd_ff4", *[f"C{o}{name} {o}{name} 0 20f" for o in outs]]
+
+    lines = ["* FF0 sampling function: one pd_ff4 copy a pulse position", *includes(),
              f"VDD VDD 0 {vdd}", "I1 VDD IREF 100u", "XB IREF VBN VDD 0 bias",
-             *ideal_clocks(vdd, tck, edge, t_a)[:2],
-             f"VDN DN 0 {vcmd:g}", f"VDR DR 0 {vcmd:g}",
-             "XFR DR DN CKIP CKIN QRP QRN VBN VDD 0 pd_ff4_ff",
-             "CQRP QRP 0 80f", "CQRN QRN 0 80f"]
+             *ideal_clocks(vdd, tck, edge, t_a),
+             f"VDN DN 0 {vcmd:g}", f"VDR DR 0 {vcmd:g}", *copy("pdr", "DR")]
     for k, tp in enumerate(tps):
         tc = t_a + tp
         lines += [f"VP{k} DP{k} 0 pwl(0 {vcmd:g} {(tc - 10.5e-12) * 1e12:.2f}p {vcmd:g} "
                   f"{(tc - 9.5e-12) * 1e12:.2f}p {vcmd + 0.005:g} {(tc + 9.5e-12) * 1e12:.2f}p "
                   f"{vcmd + 0.005:g} {(tc + 10.5e-12) * 1e12:.2f}p {vcmd:g})",
-                  f"XF{k} DP{k} DN CKIP CKIN Q{k}P Q{k}N VBN VDD 0 pd_ff4_ff",
-                  f"CQ{k}P Q{k}P 0 80f", f"CQ{k}N Q{k}N 0 80f"]
+                  *copy(f"pd{k}", f"DP{k}")]
     t_at = t_a + 100e-12
     lines += [*control_head(), f"tran 1p {(t_at + 20e-12) * 1e9:.4f}n 0 2p",
-              "let qr = v(xfr.mp) - v(xfr.mn)",
+              "let qr = v(xpdr.xf0.mp) - v(xpdr.xf0.mn)",
               f"meas tran vr find qr at={t_at * 1e9:.5f}n"]
     for k in range(len(tps)):
-        lines += [f"let q{k} = v(xf{k}.mp) - v(xf{k}.mn)",
+        lines += [f"let q{k} = v(xpd{k}.xf0.mp) - v(xpd{k}.xf0.mn)",
                   f"meas tran v{k} find q{k} at={t_at * 1e9:.5f}n",
                   f"let a{k} = v{k} - vr", f'echo "isf_{k} = $&a{k}"']
     lines += [".endc", ".end"]

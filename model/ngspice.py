@@ -90,14 +90,15 @@ def control(runs, step="10p", tmax="20p"):
 def drawn_nets(text):
     """The drawn pd_ff4 is simulated from its extracted netlist, which is flat: Magic names the
     schematic's inner net xf0/xm/st as xf0_xm_st. Where $SIGNOFF_NETLIST holds pd_ff4 so (no
-    pd_ff4_ff subcircuit), a deck's inner nets of pd_ff4 (instance xpd, as in thurlo_rx and the
-    model's decks), v(...xpd.xf0.cp), become v(...xpd.xf0_cp), as signoff does in its own decks."""
+    pd_ff4_ff subcircuit), a deck's inner nets of pd_ff4 (instances xpd, xpd<k>, xpdr, as in
+    thurlo_rx and the model's decks), v(...xpd.xf0.cp), become v(...xpd.xf0_cp), as signoff does in
+    its own decks."""
     netlist = Path(env("SIGNOFF_NETLIST")).read_text()
     if not re.search(r"(?mi)^\.subckt\s+pd_ff4\s", netlist):
         raise SimError("$SIGNOFF_NETLIST holds no pd_ff4")
     if re.search(r"(?mi)^\.subckt\s+pd_ff4_ff\s", netlist):
         return text
-    return re.sub(r"\b(xpd)\.(xf\w+(?:\.\w+)+)",
+    return re.sub(r"\b(xpd\w*)\.(xf\w+(?:\.\w+)+)",
                   lambda m: m[1] + "." + m[2].replace(".", "_"), text)
 
 

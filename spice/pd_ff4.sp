@@ -15,8 +15,16 @@
 * Shifting both clock levels further down (a shared load resistor, ~0.19 V) was tried: at slow it
 * lowered the tail node by 0.02-0.05 V and added up to ~12 ps of clock-to-Q; a clock of only 0.4 V
 * swing left the off clock device conducting, and the latch then failed at some sizes.
-* Layout: every pair is drawn as 2u fingers, every mirror as 4u fingers (the slice's mirror
-* convention, 4u per 100 uA): one master, one slave and one buffer cell, each repeated four times.
+* Layout: drawn by layout/pd_ff4.py (kit PCells, wiring written out), and simulated from the
+* extracted netlist (Magic's, capacitance only, each device's fingers joined by layout/fingers.py),
+* which carries the wiring's capacitance. Every pair is drawn as 2u fingers,
+* every mirror as 4u fingers (the slice's mirror convention, 4u per 100 uA). One flip-flop cell
+* (slave latch, local clock buffer, master latch side by side) is placed four times, mirrored about
+* the block's two centre lines: FF0 and FF180 share the top half and the CKI lines along the top
+* edge, FF90 and FF270 the bottom half and the CKQ lines; VSS and VBN run along the horizontal centre
+* line, VDD along the top and bottom edges. DP and DN come down the vertical centre line and branch
+* to the four masters, which sit beside it, with equal wire; the outputs leave at the left and right
+* edges.
 * Ports: DP DN CKIP CKIN CKQP CKQN D0P D0N E90P E90N D180P D180N E270P E270N VBN VDD VSS
 
 * ---------------------------------------------------------------------------------------------
@@ -46,16 +54,6 @@ XM5 S1 CKT ST VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XM6 S2 CKH ST VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * tail: VBN mirror, 0.6 mA = 6 x 4u fingers at l=0.5u (the slice's mirror convention)
 XM7 ST VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6
-* estimated wire load
-CW1 S1 VSS 3f
-* estimated wire load
-CW2 S2 VSS 3f
-* estimated wire load
-CW3 ST VSS 4f
-* estimated wire load (master output to the slave's tracking pair and its own cross pair)
-CW4 QP VSS 6f
-* estimated wire load
-CW5 QN VSS 6f
 .ends pd_ff4_mlatch
 
 * Ports: DP DN CKT CKH QP QN VBN VDD VSS
@@ -76,16 +74,6 @@ XM5 S1 CKT ST VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XM6 S2 CKH ST VSS sg13_lv_nmos w=24u l=0.13u ng=12
 * tail: VBN mirror, 1 mA = 10 x 4u fingers at l=0.5u (the slice's mirror convention)
 XM7 ST VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
-* estimated wire load
-CW1 S1 VSS 3f
-* estimated wire load
-CW2 S2 VSS 3f
-* estimated wire load
-CW3 ST VSS 5f
-* estimated wire load (slave output, local routing to its cross pair)
-CW4 QP VSS 6f
-* estimated wire load
-CW5 QN VSS 6f
 .ends pd_ff4_slatch
 
 * ---------------------------------------------------------------------------------------------
@@ -105,12 +93,6 @@ XM1 CON CIP SB VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XM2 COP CIN SB VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * tail: VBN mirror, 1 mA = 10 x 4u fingers at l=0.5u
 XM3 SB VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
-* estimated wire load
-CW2 SB VSS 3f
-* estimated wire load (buffer output to the two latches' clock pairs)
-CW3 COP VSS 10f
-* estimated wire load
-CW4 CON VSS 10f
 .ends pd_ff4_ckbuf
 
 * ---------------------------------------------------------------------------------------------
@@ -133,18 +115,4 @@ XF90 DP DN CKQP CKQN E90P E90N VBN VDD VSS pd_ff4_ff
 XF180 DP DN CKIN CKIP D180P D180N VBN VDD VSS pd_ff4_ff
 * FF270: edge sample on falling CKQ (clock pins swapped)
 XF270 DP DN CKQN CKQP E270P E270N VBN VDD VSS pd_ff4_ff
-* estimated wire load (D distribution to the four masters, both sides)
-CW1 DP VSS 15f
-* estimated wire load
-CW2 DN VSS 15f
-* estimated wire load (each clock pin to its two local buffers)
-CW3 CKIP VSS 8f
-* estimated wire load
-CW4 CKIN VSS 8f
-* estimated wire load
-CW5 CKQP VSS 8f
-* estimated wire load
-CW6 CKQN VSS 8f
-* estimated wire load (VBN distribution to twelve mirrors)
-CW7 VBN VSS 20f
 .ends pd_ff4

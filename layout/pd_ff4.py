@@ -1,0 +1,297 @@
+# pd_ff4 layout: the four CML master-slave flip-flops of spice/pd_ff4.sp drawn with the kit's PCells
+# (library SG13_dev: nmos, rppd, ptap1; technology sg13g2) and the wiring written out below.
+# Run from the project's root: $PYTHON_EXE layout/pd_ff4.py (the klayout Python module; the kit's
+# PCell library is loaded from $PDK_ROOT). Writes build/pd_ff4.gds and docs/plots/pd_ff4_layout.png.
+#
+# Floor plan. One flip-flop cell (pd_ff4_ff) is drawn once and placed four times, mirrored about the
+# block's two centre lines: FF0 top left, FF180 top right, FF90 bottom left, FF270 bottom right. In
+# the cell, from the outer edge inwards: slave latch, local clock buffer, master latch; every block
+# stacks, from VSS upwards, tail, clock pair, cross pair, tracking pair, load resistors, VDD. VSS
+# (with the substrate ties) runs along the horizontal centre line, VDD along the top and bottom
+# edges, the clocks CKI (top) and CKQ (bottom) outside VDD. DP (Metal4) and DN (Metal5) run down the
+# vertical centre line, one over the other, and branch at the masters' gate rows to the four masters
+# with equal wire. Outputs leave on Metal4 at the outer edges.
+# Layers: Metal1 and Metal2 inside a device (finger straps, gate bars), Metal3 vertical wiring,
+# Metal4 horizontal wiring between the blocks of a flip-flop, Metal5 VDD straps and DN.
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KL = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+sys.path += [os.path.join(KL, 'python'), os.path.join(KL, 'python', 'pycell4klayout-api', 'source', 'python')]
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+ly = db.Layout()
+ly.technology_name = 'sg13g2'
+LAY = {'act': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0),
+       'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0)}
+TEXT = {'m2': (10, 25), 'm3': (30, 25), 'm4': (50, 25), 'm5': (67, 25)}
+PIN = {'m2': (10, 2), 'm3': (30, 2), 'm4': (50, 2), 'm5': (67, 2)}
+L = {k: ly.layer(*v) for k, v in LAY.items()}
+METALS = ['m1', 'm2', 'm3', 'm4', 'm5']
+
+
+def rect(c, lay, x1, y1, x2, y2):
+    c.shapes(L[lay]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hline(c, lay, y, x1, x2, w=0.3):
+    rect(c, lay, min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
+
+
+def vline(c, lay, x, y1, y2, w=0.3):
+    rect(c, lay, x - w / 2, min(y1, y2) - w / 2, x + w / 2, max(y1, y2) + w / 2)
+
+
+def stack(c, x, y, lo, hi):
+    # vias from metal lo to metal hi at (x, y), 0.19 um cuts, 0.4 um pads on the layers between
+    a, b = METALS.index(lo), METALS.index(hi)
+    for i in range(a, b):
+        rect(c, 'v%d' % (i + 1), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if a < i:
+            rect(c, METALS[i], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def place(c, name, x, y, **par):
+    pc = ly.create_cell(name, 'SG13_dev', {k: str(v) for k, v in par.items()})
+    c.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def mos(c, x, y, w, l, ng, gate):
+    # sg13_lv_nmos of ng fingers, Activ from (x, y); sources on the even finger straps, drains on
+    # the odd ones. Metal2 bars: source at the Activ's bottom edge, drain at its top edge, gate
+    # above (gate='top') or below ('bot') the Activ over a poly bar that joins the fingers.
+    # Returns the centre y of the three bars and the gate bar's x span.
+    place(c, 'nmos', x, y, w='%gu' % w, l='%gu' % l, ng=ng)
+    wf, p = w / ng, l + 0.38
+    cs = [x + 0.15 + k * p for k in range(ng + 1)]          # finger strap centres
+    gs = [x + 0.34 + i * p for i in range(ng)]              # gate left edges
+    for k, cx in enumerate(cs):
+        yv = y + 0.15 if k % 2 == 0 else y + wf - 0.15
+        rect(c, 'm1', cx - 0.105, yv - 0.145, cx + 0.105, yv + 0.145)
+        rect(c, 'v1', cx - 0.095, yv - 0.095, cx + 0.095, yv + 0.095)
+    rect(c, 'm2', cs[0] - 0.15, y, cs[-1] + 0.15, y + 0.3)
+    rect(c, 'm2', cs[1] - 0.15, y + wf - 0.3, cs[-2] + 0.15, y + wf)
+    s, y0 = (1, y + wf) if gate == 'top' else (-1, y)
+    gx1, gx2 = gs[0] - 0.1, gs[-1] + l + 0.1
+    for g in gs:
+        rect(c, 'poly', g, y0, g + l, y0 + s * 0.5)
+        rect(c, 'cont', g + l / 2 - 0.08, y0 + s * 0.27, g + l / 2 + 0.08, y0 + s * 0.43)
+    rect(c, 'poly', gx1, y0 + s * 0.2, gx2, y0 + s * 0.5)
+    rect(c, 'm1', gx1, y0 + s * 0.22, gx2, y0 + s * 0.48)
+    for g in gs[::2]:
+        rect(c, 'v1', g + l / 2 - 0.095, y0 + s * 0.255, g + l / 2 + 0.095, y0 + s * 0.445)
+    rect(c, 'm2', gx1, y0 + s * 0.25, gx2, y0 + s * 0.45)
+    return {'s': y + 0.15, 'd': y + wf - 0.15, 'g': y0 + s * 0.35, 'gx': (gx1, gx2)}
+
+
+def res(c, x, y, l):
+    # rppd w=2u, body from (x, y) upwards; both heads get Via1 and a Metal2 pad
+    place(c, 'rppd', x, y, w='2u', l='%gu' % l)
+    for yh in (y - 0.28, y + l + 0.28):
+        rect(c, 'm2', x + 0.02, yh - 0.15, x + 1.98, yh + 0.15)
+        for i in range(4):
+            xv = x + 0.3 + i * 0.45
+            rect(c, 'v1', xv - 0.095, yh - 0.095, xv + 0.095, yh + 0.095)
+    return y - 0.28, y + l + 0.28
+
+
+# ---- rows of a flip-flop cell (y of each row's Activ; the cell's bottom edge is y = 0) -----------
+Y_D, Y_C, Y_B, Y_A, Y_R = 1.5, 7.2, 10.8, 14.4, 18.0    # tail, clock pair, cross pair, tracking pair, loads
+H = 25.7                                              # VDD rail at [24.9, 25.7], VSS rail at [0, 1.8]
+# Metal4 lines across the cell (centre y): bias, buffer outputs, master outputs, slave outputs
+Y_VBN, Y_CP, Y_CN = Y_D + 4.35, Y_C - 0.35, Y_C + 2.35
+Y_MN, Y_MP = Y_A - 0.35, Y_A + 2.35
+Y_QN, Y_QP = 12.0, 13.5
+XQ, XS, XT = 1.45, 2.2, 1.0      # Metal3 columns from a block's axis: outputs, pair sources, tail node
+XCK, XG = 3.5, 3.4               # clock-pair and (slave) tracking-pair gate via stacks
+
+
+def pair(c, xa, y, w, ng, gl, gr, l=0.13):
+    # two equal devices either side of the axis xa, 0.6 um apart; source bars joined
+    wd = 0.3 + ng * (l + 0.38)
+    a = mos(c, xa - 0.3 - wd, y, w, l, ng, gl)
+    b = mos(c, xa + 0.3, y, w, l, ng, gr)
+    rect(c, 'm2', xa - 0.3 - wd, y, xa + 0.3 + wd, y + 0.3)
+    return a, b
+
+
+def latch(c, xa, rl, wa, na, wb, nb, wc, nc, wt, nt, master):
+    # CML latch around axis xa: loads rppd 2u x rl, tracking pair wa/na fingers (M1 left: D=QN,
+    # G=DP; M2 right: D=QP, G=DN), cross pair (M3 left: D=QN, G=QP; M4 right: D=QP, G=QN), clock
+    # pair (M5 left: D=S1, G=CKT; M6 right: D=S2, G=CKH), tail M7 (D=ST, G=VBN), l = 0.5u
+    m1, m2 = pair(c, xa, Y_A, wa, na, 'top', 'bot')
+    m3, m4 = pair(c, xa, Y_B, wb, nb, 'top', 'bot')
+    # the master's CKT is CN and the slave's CKT is CP: CN's gate bar is on top in both
+    m5, m6 = pair(c, xa, Y_C, wc, nc, 'top' if master else 'bot', 'bot' if master else 'top')
+    wd = 0.3 + nt * 0.88
+    m7 = mos(c, xa - wd / 2, Y_D, wt, 0.5, nt, 'top')
+    yb, _ = res(c, xa - XQ - 1, Y_R, rl)
+    res(c, xa + XQ - 1, Y_R, rl)
+    # cross coupling: M3's gate bar to QP, M4's to QN
+    rect(c, 'm2', m3['gx'][1], m3['g'] - 0.1, xa + XQ + 0.15, m3['g'] + 0.1)
+    rect(c, 'm2', xa - XQ - 0.15, m4['g'] - 0.1, m4['gx'][0], m4['g'] + 0.1)
+    # QN and QP columns: load head, tracking drain, cross drain, cross gate
+    for sx, vias in ((-1, (m1['d'], m3['d'], m4['g'])), (1, (m2['d'], m4['d'], m3['g']))):
+        x = xa + sx * XQ
+        vline(c, 'm3', x, min(vias), yb)
+        for yv in vias + (yb,):
+            stack(c, x, yv, 'm2', 'm3')
+    # S1: tracking sources to M5's drain; S2: cross sources to M6's drain; ST: clock sources to tail
+    vline(c, 'm3', xa - XS, m5['d'], m1['s'])
+    vline(c, 'm3', xa + XS, m6['d'], m3['s'])
+    for x, ys in ((xa - XS, (m5['d'], m1['s'])), (xa + XS, (m6['d'], m3['s']))):
+        for yv in ys:
+            stack(c, x, yv, 'm2', 'm3')
+    for x in (xa - XT, xa + XT):
+        vline(c, 'm3', x, m7['d'], m5['s'])
+        stack(c, x, m7['d'], 'm2', 'm3')
+        stack(c, x, m5['s'], 'm2', 'm3')
+    # gates to the Metal4 lines: bias, and the clock pair
+    stack(c, xa, Y_VBN, 'm2', 'm4')
+    stack(c, xa - XCK, m5['g'], 'm2', 'm4')
+    stack(c, xa + XCK, m6['g'], 'm2', 'm4')
+    return m1, m2
+
+
+def ckbuf(c, xa):
+    # clock buffer around axis xa: input pair at the cross-pair row (M1 left: D=CON, G=CIP; M2 right:
+    # D=COP, G=CIN), tail 40u/0.5u, loads rppd 2u x 4.5u
+    m1, m2 = pair(c, xa, Y_B, 12, 6, 'top', 'top')
+    wd = 0.3 + 10 * 0.88
+    m3 = mos(c, xa - wd / 2, Y_D, 40, 0.5, 10, 'top')
+    yb, _ = res(c, xa - XQ - 1, Y_R, 4.5)
+    res(c, xa + XQ - 1, Y_R, 4.5)
+    # CON from its load to M1's drain and down to the CN line; COP to the CP line
+    for x, yl, yd in ((xa - XQ, Y_CN, m1['d']), (xa + XQ, Y_CP, m2['d'])):
+        vline(c, 'm3', x, yl, yb)
+        stack(c, x, yb, 'm2', 'm3')
+        stack(c, x, yd, 'm2', 'm3')
+        stack(c, x, yl, 'm3', 'm4')
+    # SB: pair sources to the tail's drain
+    for x in (xa - 0.5, xa + 0.5):
+        vline(c, 'm3', x, m3['d'], m1['s'])
+        stack(c, x, m3['d'], 'm2', 'm3')
+        stack(c, x, m1['s'], 'm2', 'm3')
+    stack(c, xa - 3.0, Y_VBN, 'm2', 'm4')
+    # input gates: Metal3 up to the cell's top edge, where the clock lines are joined
+    for x, m in ((xa - 2.6, m1), (xa + 2.6, m2)):
+        vline(c, 'm3', x, m['g'], H)
+        stack(c, x, m['g'], 'm2', 'm3')
+
+
+# ---- the flip-flop cell ------------------------------------------------------------------------
+XS_A, XB_A, XM_A = 7.32, 19.89, 30.42       # axes of slave, clock buffer, master
+W = 35.3                                    # cell width; the master's inner edge is at x = W
+XE = XM_A + 4.3                             # the master's data gates reach the inner edge here
+ff = ly.create_cell('pd_ff4_ff')
+latch(ff, XS_A, 4.5, 16, 8, 12, 6, 24, 12, 40, 10, master=False)
+mm1, mm2 = latch(ff, XM_A, 6.8, 12, 6, 8, 4, 16, 8, 24, 6, master=True)
+ckbuf(ff, XB_A)
+# supplies: VSS rail with substrate ties under it, VDD rail over the load heads
+rect(ff, 'm2', 0, 0, W, 1.8)
+place(ff, 'ptap1', 0.3, 0.2, w='%gu' % (W - 0.6), l='0.6u')
+for i in range(int((W - 1.0) / 1.5)):
+    x = 0.7 + i * 1.5
+    rect(ff, 'v1', x - 0.095, 0.405, x + 0.095, 0.595)
+rect(ff, 'm2', 0, 24.9, W, H)
+for xa in (XS_A, XB_A):
+    for sx in (-1, 1):
+        rect(ff, 'm2', xa + sx * XQ - 0.98, Y_R + 4.5 + 0.13, xa + sx * XQ + 0.98, 24.9)
+# Metal4 lines: bias; buffer outputs to both latches' clock pairs; master outputs to the slave's
+# tracking pair; slave outputs to the outer edge
+hline(ff, 'm4', Y_VBN, XS_A, XM_A)
+vline(ff, 'm3', XS_A + 7.37, 0, Y_VBN)                 # bias down to the centre line
+stack(ff, XS_A + 7.37, Y_VBN, 'm3', 'm4')
+hline(ff, 'm4', Y_CP, XS_A - XCK, XM_A + XCK)
+hline(ff, 'm4', Y_CN, XS_A + XCK, XM_A - XCK)
+hline(ff, 'm4', Y_MN, XS_A + XG, XM_A - XQ)
+hline(ff, 'm4', Y_MP, XS_A - XG, XM_A + XQ)
+stack(ff, XS_A + XG, Y_MN, 'm2', 'm4')
+stack(ff, XS_A - XG, Y_MP, 'm2', 'm4')
+stack(ff, XM_A - XQ, Y_MN, 'm3', 'm4')
+stack(ff, XM_A + XQ, Y_MP, 'm3', 'm4')
+hline(ff, 'm4', Y_QN, 0, XS_A - XQ)
+hline(ff, 'm4', Y_QP, 0, XS_A + XQ)
+stack(ff, XS_A - XQ, Y_QN, 'm3', 'm4')
+stack(ff, XS_A + XQ, Y_QP, 'm3', 'm4')
+# the master's data gates: the gate bars of its M1 (DP, on top) and M2 (DN, below) out to the inner edge
+rect(ff, 'm2', mm1['gx'][1], mm1['g'] - 0.1, XE + 0.2, mm1['g'] + 0.1)
+rect(ff, 'm2', mm2['gx'][1], mm2['g'] - 0.1, XE + 0.2, mm2['g'] + 0.1)
+stack(ff, XE, mm1['g'], 'm2', 'm4')
+stack(ff, XE, mm2['g'], 'm2', 'm5')
+
+# ---- the block: four flip-flops about the centre lines -------------------------------------------
+top = ly.create_cell('pd_ff4')
+C = 0.6                                      # half the width of the vertical centre channel
+X0 = W + C                                   # outer edge at x = -X0 and +X0
+YT = H + 1.5                                 # outer edge at y = -YT and +YT
+TRANS = {'FF0': db.DTrans(db.DVector(-X0, 0)), 'FF180': db.DTrans(db.DTrans.M90, db.DVector(X0, 0)),
+         'FF90': db.DTrans(db.DTrans.M0, db.DVector(-X0, 0)), 'FF270': db.DTrans(db.DTrans.R180, db.DVector(X0, 0))}
+for t in TRANS.values():
+    top.insert(db.DCellInstArray(ff.cell_index(), t))
+# supplies: VSS and VDD rails joined across the centre channel; VDD straps on Metal5 at both sides
+rect(top, 'm2', -C, -1.8, C, 1.8)
+for sy in (1, -1):
+    rect(top, 'm2', -C, sy * 24.9, C, sy * H)
+for sx in (1, -1):
+    vline(top, 'm5', sx * (X0 - 0.3), -(H - 0.4), H - 0.4, w=0.6)
+    for sy in (1, -1):
+        stack(top, sx * (X0 - 0.3), sy * (H - 0.4), 'm2', 'm5')
+# bias along the horizontal centre line, joined to the four flip-flops' bias columns
+hline(top, 'm3', 0, -X0, X0)
+# data: DP on Metal4 and DN on Metal5 down the vertical centre line, branches to the four masters
+vline(top, 'm4', 0, -YT + 0.15, YT - 0.15)
+vline(top, 'm5', 0, -YT + 0.15, YT - 0.15)
+for sy in (1, -1):
+    hline(top, 'm4', sy * Y_MP, -(X0 - XE), X0 - XE)
+    hline(top, 'm5', sy * Y_MN, -(X0 - XE), X0 - XE)
+# clocks: CKIP (Metal3) and CKIN (Metal2) along the top edge, CKQP and CKQN along the bottom; each
+# buffer input's Metal3 column goes on to its line
+Y2, Y3 = H + 0.6, H + 1.2
+for sy in (1, -1):
+    hline(top, 'm2', sy * Y2, -X0, X0)
+    hline(top, 'm3', sy * Y3, -X0, X0)
+for name, t in TRANS.items():
+    swap = name in ('FF180', 'FF270')          # pins swapped: CIP on the N clock
+    for xl, cip in ((XB_A - 2.6, True), (XB_A + 2.6, False)):
+        p = t * db.DPoint(xl, H)
+        sy = 1 if p.y > 0 else -1
+        if cip != swap:                        # the P clock: on to the Metal3 line
+            vline(top, 'm3', p.x, p.y, sy * Y3)
+        else:
+            vline(top, 'm3', p.x, p.y, sy * Y2)
+            stack(top, p.x, sy * Y2, 'm2', 'm3')
+
+
+def label(name, lay, x, y):
+    top.shapes(ly.layer(*TEXT[lay])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    top.shapes(ly.layer(*PIN[lay])).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+label('VSS', 'm2', -X0 + 0.3, 1.2)
+label('VDD', 'm2', -X0 + 1.0, H - 0.4)
+label('VBN', 'm3', -X0 + 1.0, 0)
+label('DP', 'm4', 0, YT - 0.3)
+label('DN', 'm5', 0, YT - 0.3)
+label('CKIP', 'm3', -X0 + 0.3, Y3)
+label('CKIN', 'm2', -X0 + 0.3, Y2)
+label('CKQP', 'm3', -X0 + 0.3, -Y3)
+label('CKQN', 'm2', -X0 + 0.3, -Y2)
+for name, sx, sy in (('D0', -1, 1), ('D180', 1, 1), ('E90', -1, -1), ('E270', 1, -1)):
+    label(name + 'P', 'm4', sx * (X0 - 0.2), sy * Y_QP)
+    label(name + 'N', 'm4', sx * (X0 - 0.2), sy * Y_QN)
+
+os.makedirs(os.path.join(ROOT, 'build'), exist_ok=True)
+ly.write(os.path.join(ROOT, 'build', 'pd_ff4.gds'))
+bb = top.dbbox()
+print('pd_ff4: %.2f x %.2f um' % (bb.width(), bb.height()))
+
+import klayout.lay as lay  # noqa: E402  the picture
+view = lay.LayoutView()
+view.show_layout(ly, False)
+view.load_layer_props(os.path.join(KL, 'tech', 'sg13g2.lyp'))
+view.max_hier()
+view.zoom_fit()
+view.save_image(os.path.join(ROOT, 'docs', 'plots', 'pd_ff4_layout.png'), 900, 700)

@@ -27,11 +27,33 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   0.72 mV against a 0.70 mV mean (bench la, tt).
 - **Offset DAC range below the architecture's +-63 mV.** The first pair's gm is ~17 mS (what 30 dB
   needs), not the 11.5 mS that the 1 mV step assumed, so 0.75 mA gives 0.72 mV steps and +-46 mV.
-  Open: ~1.05 mA would restore 1 mV steps; the trim row (offset_trimmed) is judged once the offset
-  bench exists, against an untrimmed 3-sigma of ~15 mV.
+  Not changed: the offset bench's worst untrimmed offset over 30 mismatch samples at each of tt,
+  slow and fast is 8.60 mV (slow, sample 22), so +-46 mV holds it five times over, and the
+  trimmed worst is 0.81 mV against 8 (`signoff sim signoff/thurlo.toml offset --corner
+  tt,slow,fast --samples 30`).
 - **ngspice control-language names.** `gt` and `eq` are operators in ngspice expressions, and
   vectors vanish when the next analysis starts. Fix: other vector names, numeric loop indices, and
   values kept across analyses with `set`.
+
+## Offset and sensitivity benches
+- **A DC sweep after a transient solved wrong.** In the sens bench the -20 mV case's residual read
+  6.68 mV although the operating point at the same code was balanced: after any transient, a `dc`
+  sweep pulled the termination's centre tap to 0.50-0.56 V with 15 mA to 1.1 A from VDD. It
+  reproduces with the kit's ESD diodes and two resistors alone (ngspice 45); `op` after the same
+  transient is right. Fix: every trim and DC sweep of the bench runs before its first transient.
+- **ngspice's .noise in a deck with a save list.** A `save` list made .noise stop with "no data
+  saved for Noise analysis", the integrated-noise plot was noise3 after two operating points, not
+  noise2, and .noise needs an AC value on its input source. Fix: .noise first, read
+  inoise_total from the current plot, the planted-offset source carries `ac 1`.
+- **The pads' level was over 40 mVppd.** An EMF set from the termination's DC share put 42.8
+  mVppd on the pads: the la's neutralised first pair makes the pads' edges overshoot. Fix: a
+  32-bit pilot run measures the pads' level and corrects the EMF; the checked bits still peak up
+  to 0.5 % above the pilot, so the target is 39.6 mVppd, and the figure is the pads' measured
+  peak-to-peak over the checked bits (39.79 mVppd at slow, schematic pd_ff4).
+- **CPU time.** 5 ps steps in the sens bench cost an estimated 27 CPU minutes, and 1,201-point DC
+  sweeps 15.8 s a sample in the offset bench. Fix: 20 ps largest steps as the lane takes (10.7
+  CPU minutes at slow), and a 1 mV sweep to bracket the crossing followed by 10 uV steps over
+  +-0.5 mV (7.3 s a sample, the same figures; 10.9 CPU minutes for the 90 samples).
 
 ## Lane
 - **Behavioural stand-in lane stalled.** The issue's order was to close the lane on behavioural
@@ -225,6 +247,56 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   current density in both stacked pairs (or a lower-swing clock arrangement), which moves clock-to-Q,
   aperture and the loads of la and shifter, and belongs with the drawn detector. Rows pd_tail_ratio
   and pd_tail_margin are on the pending list.
+
+## Drawn detector
+The four flip-flops are drawn by layout/pd_ff4.py (`make layout`): one flip-flop cell placed four
+times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and extraction by
+`signoff run signoff/pd_ff4.toml` (SIGNOFF PASS; 523 fF of wiring).
+- **A shared data pattern biased the clock-to-Q spread.** One pattern for all four flip-flops gave
+  them setups from 0.25 to 1.75 UI, and E90 (0.25 UI) read 1.6 ps faster than the others on the
+  schematic, most of the 2 ps budget. Fix: one run a flip-flop, its data changing 0.5 UI after
+  its own sampling edge (schematic spread 0.008 ps; extracted 0.0015 / 0.001 / 0.0005 ps at tt /
+  slow / fast).
+- **A measure past the end of the run** ("out of interval") voided the run. Fix: the run goes to
+  t0 + 9 clock periods.
+- **A device drawn turned by 90 degrees (prototype).** klayout.db reads `DTrans(x, y)` with whole
+  numbers as a rotation code and a mirror flag. Fix: `DTrans(DVector(x, y))` everywhere.
+- **LVS found a tail's source unconnected (prototype).** Its source bar stopped 0.4 um short of
+  the VSS strap. Fix: the VSS rail overlaps the tails' source bars. The whole block then passed
+  DRC and LVS at its first run.
+- **The drawn wiring is heavier than the estimates it replaces (no check failed).** Extracted
+  nets of a flip-flop carry 6-14 fF (its buffered clock 13.6 and 11.0 fF, the master's outputs
+  10.3-10.8 fF, D0N 9.9 fF, D0P 7.9 fF) against the schematic's estimates of 6-10 fF: the PCells'
+  Metal1 finger straps couple to the 25-30 um Metal4 lines between master, buffer and slave.
+  Clock-to-Q on the bench of the block alone: 90.9 ps extracted, 84.7 ps with the estimates,
+  77.9 ps with no wiring (tt).
+- **Pin loads differ between the two sides of a pair** (DP 16.5 fF, DN 13.1 fF; CKIN and CKQN
+  17.6 fF, CKIP and CKQP 12.4 fF): the two sides run on different metal layers. Common to the
+  four flip-flops, so no skew between them; the shifter and la see the unequal loads, which the
+  lane and the model's parameters include. Rising and falling outputs differ by 0.43 ps (D0N
+  carries ~2 fF more than D0P). The pairs are side by side, not common-centroid; their
+  layout-dependent offset is not assessed (mismatch is not simulated on the drawn block).
+- **The extracted netlist holds nets, not devices.** It is flat (x1/n becomes x1_n) and its 504
+  finger devices are renumbered, so the detector bench's PSP device probes (ids, vds, vdss of
+  the twelve tails) cannot run on it. Fix: the tails are judged from node voltages: the current
+  of a tail is its two loads' current (the load resistors measured at the corner by a reference
+  resistor of each size) less its outputs' currents into cp, and its margin is its drain voltage
+  less max(VBN - Vth, 0)/n from the long reference device. On the schematic this read the
+  currents within 0.01 % of PSP's ids at tt, slow and fast and the margins -11 / +6 / +14 mV off
+  PSP's Vds - vdss at slow / tt / fast (a copy of the pdcp bench with both, tt, slow, fast); with
+  cp's 2 kT/q added, the estimate read 46 mV under PSP and was not taken. The model's own decks
+  (model/ngspice.py) name pd_ff4's inner nets as the extraction does, as signoff does in its decks.
+- **The model's aperture deck held one flip-flop alone** (17 copies of pd_ff4_ff), which the drawn
+  block does not have. Fix: 17 copies of pd_ff4, FF0's master read in each.
+- **Magic's extraction tripled the CPU time of the benches that hold pd_ff4.** It writes each of
+  the 504 fingers as a device of its own: the model's la deck (la with pd_ff4 as its load) took
+  48.9 CPU s against 15 on the schematic (tt), and the 17-copy aperture deck would have taken
+  minutes. The kit's sg13_lv_nmos takes a multi-finger device as one, its diffusion areas given as
+  totals by the extractor. Fix: layout/fingers.py joins the fingers of each device (w and ng
+  summed, each side's area and perimeter summed; 68 devices, Magic's 690 capacitors and its nets
+  kept) and both configurations simulate that netlist (`extracted`, which signoff matches against
+  the schematic and Magic's capacitance). The la deck then took 16.6 s; the la's bandwidth read
+  871.7 MHz against 870.0 on Magic's fingers and its delay 381.1 ps against 382.3 (tt).
 
 ## Demultiplexer
 - **Clock inputs shorted to their own buffers.** The CKI input showed 67-86 fF: internal nets named
@@ -476,3 +548,26 @@ corners alone.
 - Not run: every bench with passives crossed against transistors (not possible with `signoff
   sim`, above). The shifter's rows at the locked corners:
   tails 0.957 tt, 0.910 slow, 0.996 fast (bench shifter), all met.
+
+## CI time
+- **CI took ~340 CPU minutes (the run of d03f4a9) against the architecture's 220.** A 2-core
+  machine would then need more than CI's 120 minutes. The benches' own costs at tt (CPU seconds of
+  `signoff sim signoff/thurlo.toml BENCH --corner tt`, schematic pd_ff4, other runs beside them):
+  lane 1,467, pdcp 1,221, vco 1,102, shifter 765, model 550, demux ~380 (its crossed-corner rows
+  run it again), term + la + c2c + channel + logic 167. Causes and fixes:
+  - shifter: every code's operating point failed gmin and source stepping and fell back on a
+    transient operating point (~2,200 iterations, a third of each run), and a 5 ps largest step.
+    Fix: `.options rshunt=1e10` (the operating point then converges in ~170 iterations) and a 10 ps
+    step, which moves the code-8 delay by 0.14 ps against 5 ps: 303 s, every delay within 0.1 ps.
+  - vco: each of the 64 band runs counted cycles 20-30 after the kick. Fix: cycles 6-12: 559 s;
+    the early cycles read the bands up to 0.13 % fast while the bias settles (cover 384.5-696.0
+    against 384.3-695.1 MHz at tt), far inside the rows' 515-550 MHz.
+  - pdcp: a 17-point phase sweep of a bang-bang characteristic (a flat +-392 uA either side of
+    lock at tt), a 7-step bisection, two gain runs and three 127-bit PRBS7 runs, all at a 5 ps
+    step. Fix: three sweep points, a 6-step bisection (to 0.004 UI), no gain runs, the two PRBS7
+    runs 0.25 UI off lock shortened to 31 bits, and 10 ps steps: 416 s with the gain runs still
+    in; the rows' figures moved by less than 0.1 % (the tails' ratios) and 1 mV, with pd_ff4's
+    estimated wire loads removed in the same run.
+  - The lane's 20 ps largest step binds (1,415 time points over its 28 ns idle run); 40 ps cut the
+    run's CPU by 37 % but moved the free-running frequency by -0.07 % and the clock's phase by
+    20 ps at 26 ns, so the lane keeps 20 ps.
