@@ -21,9 +21,8 @@ review R5, R11, L3-L7, L12). Groups:
   pad step above as la's input, from its 0 V crossing to the output's.
 - detector: pd_ff4 on ideal CML quadrature clocks (100 ps edges) loaded by cp and the wire:
   clock-to-Q from each pin clock crossing to the output crossing; the aperture as the equivalent
-  rectangular width (area / peak) of FF0's master sampling function, from 5 mV x 20 ps pulses at
-  15 ps steps (the pdcp bench's method, there at 10 ps steps), one flip-flop copy a pulse
-  position, all in one transient.
+  rectangular width (area / peak) of FF0's master sampling function, from 5 mV x 20 ps pulses
+  (5 ps ramps) at 15 ps steps, one copy of pd_ff4 a pulse position, all in one transient.
 - band table (L6): vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks on PP and PN; every
   band at integ 0 and at integ 127, each code a run from the kick, counted over a fixed number of
   cycles; integ 64 on the band nearest 531.25 MHz and two bands either side, the same way.
@@ -316,8 +315,10 @@ def detector(vdd):
     # ---- aperture: copies of pd_ff4 (the drawn block is one cell) on one CKI edge at t_a; copy k
     # has a 5 mV x 20 ps differential pulse centred at t_a + tp_k on balanced data, copy R none;
     # FF0's master output 100 ps after the edge, less copy R's, samples FF0's function
+    # (pulses at +120 ps and later come after the read and add nothing: 14 positions; 5 ps ramps
+    # and 10 ps steps, since the 18 copies of the drawn block cost ~30 CPU s a copy-ns)
     grid = 15e-12
-    tps = [-90e-12 + grid * k for k in range(16)]
+    tps = [-90e-12 + grid * k for k in range(14)]
     t_a = 0.4e-9
     vcmd = vdd - 0.275
     outs = "D0P D0N E90P E90N D180P D180N E270P E270N".split()
@@ -332,12 +333,12 @@ def detector(vdd):
              f"VDN DN 0 {vcmd:g}", f"VDR DR 0 {vcmd:g}", *copy("pdr", "DR")]
     for k, tp in enumerate(tps):
         tc = t_a + tp
-        lines += [f"VP{k} DP{k} 0 pwl(0 {vcmd:g} {(tc - 10.5e-12) * 1e12:.2f}p {vcmd:g} "
-                  f"{(tc - 9.5e-12) * 1e12:.2f}p {vcmd + 0.005:g} {(tc + 9.5e-12) * 1e12:.2f}p "
-                  f"{vcmd + 0.005:g} {(tc + 10.5e-12) * 1e12:.2f}p {vcmd:g})",
+        lines += [f"VP{k} DP{k} 0 pwl(0 {vcmd:g} {(tc - 12.5e-12) * 1e12:.2f}p {vcmd:g} "
+                  f"{(tc - 7.5e-12) * 1e12:.2f}p {vcmd + 0.005:g} {(tc + 7.5e-12) * 1e12:.2f}p "
+                  f"{vcmd + 0.005:g} {(tc + 12.5e-12) * 1e12:.2f}p {vcmd:g})",
                   *copy(f"pd{k}", f"DP{k}")]
     t_at = t_a + 100e-12
-    lines += [*control_head(), f"tran 1p {(t_at + 20e-12) * 1e9:.4f}n 0 2p",
+    lines += [*control_head(), f"tran 5p {(t_at + 20e-12) * 1e9:.4f}n 0 10p",
               "let qr = v(xpdr.xf0.mp) - v(xpdr.xf0.mn)",
               f"meas tran vr find qr at={t_at * 1e9:.5f}n"]
     for k in range(len(tps)):
