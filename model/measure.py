@@ -338,7 +338,9 @@ def detector(vdd):
                   f"{vcmd + 0.005:g} {(tc + 12.5e-12) * 1e12:.2f}p {vcmd:g})",
                   *copy(f"pd{k}", f"DP{k}")]
     t_at = t_a + 100e-12
-    lines += [*control_head(), f"tran 5p {(t_at + 20e-12) * 1e9:.4f}n 0 10p",
+    # KLU: with 15 copies of the drawn block's wiring, Sparse 1.3's ordering filled in at fast and
+    # spent 368 of 400 CPU s factoring; KLU gives the same function in 13 s (this deck has no .noise)
+    lines += [".options klu", *control_head(), f"tran 5p {(t_at + 20e-12) * 1e9:.4f}n 0 10p",
               "let qr = v(xpdr.xf0.mp) - v(xpdr.xf0.mn)",
               f"meas tran vr find qr at={t_at * 1e9:.5f}n"]
     for k in range(len(tps)):
