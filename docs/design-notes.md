@@ -286,6 +286,11 @@ times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and ext
   PSP's Vds - vdss at slow / tt / fast (a copy of the pdcp bench with both, tt, slow, fast); with
   cp's 2 kT/q added, the estimate read 46 mV under PSP and was not taken. The model's own decks
   (model/ngspice.py) name pd_ff4's inner nets as the extraction does, as signoff does in its decks.
+- **The drawn wiring widened the aperture to the budget's edge (open).** The equivalent width of
+  FF0's sampling function (area over peak, the model's parameter) is 94.4 / 96.4 / 91.8 ps at tt /
+  slow / fast (0.100 / 0.102 / 0.098 UI) against 88.3 / 93.4 / 87.2 ps on the schematic with its
+  estimated wiring, and the architecture's budget is 0.10 UI (row pd_aperture, pending at tt and
+  slow). The master's outputs carry 10.3-10.8 fF against the 6 fF estimated. Not mended yet.
 - **The model's aperture deck held one flip-flop alone** (17 copies of pd_ff4_ff), which the drawn
   block does not have. Fix: 17 copies of pd_ff4, FF0's master read in each.
 - **Magic's extraction tripled the CPU time of the benches that hold pd_ff4.** It writes each of
@@ -571,3 +576,10 @@ corners alone.
   - The lane's 20 ps largest step binds (1,415 time points over its 28 ns idle run); 40 ps cut the
     run's CPU by 37 % but moved the free-running frequency by -0.07 % and the clock's phase by
     20 ps at 26 ns, so the lane keeps 20 ps.
+- **The drawn detector's extraction costs (CI run of commit b2fe02f, 8 cores: 1,979 s, 228 CPU
+  minutes).** The model's aperture deck (15 copies of the drawn block) took 75-112 CPU s at tt and
+  slow and 562 at fast, where ngspice's Sparse 1.3 spent 368 of 400 s factoring (its ordering
+  filled in on the 15 copies' coupling capacitors). Fix: `.options klu` in that deck alone (it has
+  no .noise, which KLU breaks): 17 s at fast with the same sampling function to the last digit.
+  KLU in the lane decks saved 12 % but warned of a singular matrix at the operating point, which
+  the lane's runner treats as a failure, so the lane keeps Sparse.
