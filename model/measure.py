@@ -315,8 +315,8 @@ def detector(vdd):
     # ---- aperture: copies of pd_ff4 (the drawn block is one cell) on one CKI edge at t_a; copy k
     # has a 5 mV x 20 ps differential pulse centred at t_a + tp_k on balanced data, copy R none;
     # FF0's master output 100 ps after the edge, less copy R's, samples FF0's function
-    # (pulses at +120 ps and later come after the read and add nothing: 14 positions; 5 ps ramps
-    # and 10 ps steps, since the 18 copies of the drawn block cost ~30 CPU s a copy-ns)
+    # (pulses at +120 ps and later come after the read and add nothing: 14 positions, 15 copies;
+    # 5 ps ramps and 10 ps steps)
     grid = 15e-12
     tps = [-90e-12 + grid * k for k in range(14)]
     t_a = 0.4e-9
