@@ -32,11 +32,12 @@ that holds them.
 
 ## Results
 
-All figures below come from one run: `make test` (`.ci/run`) on a clean clone of commit a2a6b44,
+All figures below come from one run: `make test` (`.ci/run`) on a clean clone of commit 2184ee0,
 with an empty HOME, on this project's 8-core machine, 2026-12-20: `signoff run
 signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction and its
 clock-to-Q row) and `signoff run signoff/thurlo.toml` ended **SIGNOFF OPEN** (every failure on
-the pending list; the slice is not signed off yet), @CI_S@ s for the whole of CI. The detector
+the pending list; the slice is not signed off yet), 1,984 s for the whole of CI. One commit follows it:
+356e4eb mends a comment in model/measure.py (comment only). The detector
 pd_ff4 is drawn (layout/pd_ff4.py, 72.1 x 54.4 um) and every bench that holds it (lane, model,
 sens, pdcp) simulates its extracted netlist (capacitance only, Magic's extraction with each
 device's fingers joined, layout/fingers.py); the other blocks are simulated from their
@@ -91,7 +92,8 @@ The project's own rows (unlocked), the lane, the model and the drawn detector:
 | ramp -40 -> 105 -> -40 C from the worst landing (R10, L7): locked, errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
 | oscillator stopped 1 us after lock (R9): locked again | 1 | 1 | 1 | 1 | model |
 | offset search in range, every sample / the sens bench's plant over the worst untrimmed offset | 1 / <= 20 mV | 1 / 7.38 | 1 / 8.60 | 1 / 6.53 | offset |
-| pd_ff4: the four flip-flops' clock-to-Q spread (extracted) | <= 2 ps | 0.0018 | 0.0028 | 0.0013 | pd_ff4_ckq |
+| pd_ff4: the four flip-flops' clock-to-Q spread (extracted) | <= 2 ps | 0.0013 | 0.0028 | 0.0018 | pd_ff4_ckq |
+| pd_ff4: FF0's sampling function, equivalent width (the model's aperture) | <= 94.12 ps (0.10 UI) | **94.4** | **96.4** | 91.8 | model (pending) |
 | logic lint warnings / latches | 0 / 0 | 0 / 0 | | | logic |
 
 The drawn detector's four flip-flops have 90.5 / 98.4 / 85.3 ps of clock-to-Q at tt / slow /
@@ -101,8 +103,9 @@ rows (amplifier gain and bandwidth, offset DAC headroom, charge-pump steering an
 detector's tails, demux order, starts, droop at three periods and at fast and 105 C, clock
 converter duty, shifter and oscillator tails, oscillator start, channel loss and pulse) are in
 signoff/thurlo.toml with their reasons; those not met stand in signoff/pending: the charge pump at
-0.8 V at fast, the oscillator's and detector's tails at slow (review L2), the amplifier's gain at
-ff, 1.14 V, 105 C (a crossed corner), the dither and the pull-in ratio. Plots:
+0.8 V at fast, the oscillator's and detector's tails at slow (review L2), the drawn detector's
+aperture at tt and slow, the amplifier's gain at ff, 1.14 V, 105 C (a crossed corner), the dither
+and the pull-in ratio. Plots:
 `docs/plots/eye_la_tt.png` and `docs/plots/eye_la_slow.png` (the lane), `docs/plots/training_tt.png`
 (the bring-up in the model at tt), `docs/plots/channel_loss.png` (channel/plot_loss.py),
 `docs/plots/pd_ff4_layout.png` (layout/pd_ff4.py); the eyes and the training trace from the run
@@ -127,13 +130,16 @@ alone (`signoff sim`). model/run.py takes what a run of the slice needs: `--jtol
 `--pattern prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG), inside a signoff
 command bench. `.ci/run` installs what it uses and calls `make test`.
 
-CI's time: @CI_S@ s (@CI_MIN@ minutes) on 8 cores (the run above), @CI_CPU@ CPU minutes in all (user
-and system time of `.ci/run` and everything it ran, /usr/bin/time), against the architecture's
-60 minutes and 220 CPU minutes; a 2-core machine needs about half the CPU minutes plus the
-longest bench (estimated, not run). The longest benches a corner: the lane (~24-31 minutes), the
-model (~10), the sens bench at slow (~12), the oscillator bench (~8), the demux (~6, twice more at
-the crossed corners), the detector bench (~6), the shifter (~5); the offset bench's 90 samples
-~11 minutes in all (docs/design-notes.md, CI time).
+CI's time: 1,984 s (33 minutes) on 8 cores (the run above), 233 CPU minutes in all (user and
+system time of `.ci/run` and everything it ran, by /usr/bin/time); the run before it (commit
+b2fe02f, the same figures but the aperture row's) took 1,979 s and 228 CPU minutes, its benches
+that did not change between the two running ~10 % faster. **That is 4-6 % over the architecture's
+220 CPU minutes** (the 60 minutes on 8 cores are met), and a 2-core machine would need about
+117-120 minutes, at the edge of CI's 120 (estimated, not run; signoff/pending, ci_cpu). The
+benches' time a corner in the run above (from their run folders): the lane 25-26 minutes, the
+model 9-10, the oscillator bench 8-10, the demux 6-8 (and twice more at the crossed corners), the
+detector bench 7-8, the shifter 5, the sens bench at slow 14, the offset bench's 90 samples 9.5 in
+all (docs/design-notes.md, CI time).
 
 The project needs these tools on the machine: ngspice 45, Verilator 5, Yosys with read_slang,
 KLayout's Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2 kit under `$PDK_ROOT`,
