@@ -36,8 +36,9 @@ All figures below come from one run: `make test` (`.ci/run`) on a clean clone of
 with an empty HOME, on this project's 8-core machine, 2026-12-20: `signoff run
 signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction and its
 clock-to-Q row) and `signoff run signoff/thurlo.toml` ended **SIGNOFF OPEN** (every failure on
-the pending list; the slice is not signed off yet), 1,984 s for the whole of CI. One commit follows it:
-356e4eb mends a comment in model/measure.py (comment only). The detector
+the pending list; the slice is not signed off yet), 1,984 s for the whole of CI. A clean clone of 029fb37 (a
+comment in model/measure.py, these docs, the pending list) gave the same verdicts and every figure
+the same. The detector
 pd_ff4 is drawn (layout/pd_ff4.py, 72.1 x 54.4 um) and every bench that holds it (lane, model,
 sens, pdcp) simulates its extracted netlist (capacitance only, Magic's extraction with each
 device's fingers joined, layout/fingers.py); the other blocks are simulated from their
@@ -131,15 +132,15 @@ alone (`signoff sim`). model/run.py takes what a run of the slice needs: `--jtol
 command bench. `.ci/run` installs what it uses and calls `make test`.
 
 CI's time: 1,984 s (33 minutes) on 8 cores (the run above), 233 CPU minutes in all (user and
-system time of `.ci/run` and everything it ran, by /usr/bin/time); the run before it (commit
-b2fe02f, the same figures but the aperture row's) took 1,979 s and 228 CPU minutes, its benches
-that did not change between the two running ~10 % faster. **That is 4-6 % over the architecture's
-220 CPU minutes** (the 60 minutes on 8 cores are met), and a 2-core machine would need about
-117-120 minutes, at the edge of CI's 120 (estimated, not run; signoff/pending, ci_cpu). The
-benches' time a corner in the run above (from their run folders): the lane 25-26 minutes, the
-model 9-10, the oscillator bench 8-10, the demux 6-8 (and twice more at the crossed corners), the
-detector bench 7-8, the shifter 5, the sens bench at slow 14, the offset bench's 90 samples 9.5 in
-all (docs/design-notes.md, CI time).
+system time of `.ci/run` and everything it ran, by /usr/bin/time). The same work measured 228 CPU
+minutes in 1,979 s on commit b2fe02f (the same figures but the aperture row's) and 250 in 2,146 s
+on commit 029fb37 (these docs and the pending list; the same figures), the machine's speed varying
+by ~10 % between runs. **That is 4-14 % over the architecture's 220 CPU minutes** (the 60 minutes
+on 8 cores are met), and a 2-core machine would need about 115-125 minutes against CI's 120
+(estimated, not run; signoff/pending, ci_cpu). The benches' time a corner in the run above (from
+their run folders): the lane 25-26 minutes, the model 9-10, the oscillator bench 8-10, the demux
+6-8 (and twice more at the crossed corners), the detector bench 7-8, the shifter 5, the sens bench
+at slow 14, the offset bench's 90 samples 9.5 in all (docs/design-notes.md, CI time).
 
 The project needs these tools on the machine: ngspice 45, Verilator 5, Yosys with read_slang,
 KLayout's Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2 kit under `$PDK_ROOT`,

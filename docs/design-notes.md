@@ -585,7 +585,7 @@ corners alone.
   the lane's runner treats as a failure, so the lane keeps Sparse.
 - **CI still over its CPU budget (open).** The run of commit 2184ee0: 1,984 s on 8 cores and 233
   CPU minutes (/usr/bin/time over .ci/run; its unchanged benches ran ~10 % slower than in the run
-  of b2fe02f, 228 CPU minutes), against 220. By bench (minutes, all corners, from the run
+  of b2fe02f, 228 CPU minutes; the run of 029fb37, the same work, took 250), against 220. By bench (minutes, all corners, from the run
   folders): lane 76, demux 35 (5 runs with the crossed corners), model 29, oscillator 26,
   detector 23, shifter 16, sens 14, offset 9.5, the rest ~3. The lane's 20 ps step binds (above);
   each of the model and lane benches measures the model's parameters (5-7 minutes a corner),
