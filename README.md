@@ -42,7 +42,9 @@ the same. The detector
 pd_ff4 is drawn (layout/pd_ff4.py, 72.1 x 54.4 um) and every bench that holds it (lane, model,
 sens, pdcp) simulates its extracted netlist (capacitance only, Magic's extraction with each
 device's fingers joined, layout/fingers.py); the other blocks are simulated from their
-schematics (signoff's table marks a row "on the schematic" when any block of its bench is one).
+schematics. signoff's table labels these rows "on the schematic"; its notes name every block but
+pd_ff4 as simulated from its SPICE netlist, and each bench's cell netlist in the run folders holds
+pd_ff4's extraction.
 "lane" is `model/run.py --lane`: the model's parameters measured on the transistors, the logic's
 bring-up on the model, then the whole transistor lane on the codes found; "model" is
 `model/run.py --model`.
