@@ -44,43 +44,22 @@ CL2 OUTN 0 60f
 setplot const
 let untr = 1e99
 let trm = 1e99
-let xlo = 0
-let xhi = 0
+set xsrc = vd
+let xa = -0.06
+let xb = 0.06
 * ---- untrimmed: code 0. A sweep over +-60 mV in 1 mV steps brackets the crossing, a second over
-* +-0.5 mV around it in 10 uV steps gives it (interpolated between points)
-dc vd -0.06 0.06 0.001
-let vod = v(outp) - v(outn)
-let xc = 1e99
-meas dc xc when vod=0 cross=1 > /dev/null
-if xc lt 1e90
-  let xlo = xc - 0.0005
-  let xhi = xc + 0.0005
-  dc vd $&xlo $&xhi 0.00001
-  let vod = v(outp) - v(outn)
-  let xf = 1e99
-  meas dc xf when vod=0 cross=1 > /dev/null
-  if xf lt 1e90
-    let untr = abs(xf)*1000
-  end
+* +-0.5 mV around it in 10 uV steps gives it (interpolated between points; benches/os_cross.inc)
+.include $ROOT/benches/os_cross.inc
+if xf lt 1e90
+  let untr = abs(xf)*1000
 end
 * ---- the logic's trim search, input idle at VCM (VD = 0)
 alter vd dc = 0
 .include $ROOT/benches/os_trim.inc
 * ---- trimmed: the code found, the same two sweeps
-dc vd -0.06 0.06 0.001
-let vod = v(outp) - v(outn)
-let xc = 1e99
-meas dc xc when vod=0 cross=1 > /dev/null
-if xc lt 1e90
-  let xlo = xc - 0.0005
-  let xhi = xc + 0.0005
-  dc vd $&xlo $&xhi 0.00001
-  let vod = v(outp) - v(outn)
-  let xf = 1e99
-  meas dc xf when vod=0 cross=1 > /dev/null
-  if xf lt 1e90
-    let trm = abs(xf)*1000
-  end
+.include $ROOT/benches/os_cross.inc
+if xf lt 1e90
+  let trm = abs(xf)*1000
 end
 echo "os_code = $&os_code"
 echo "trim_ok = $&os_range_ok"

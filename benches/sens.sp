@@ -138,6 +138,9 @@ let j = 0
 let n = 0
 let x = 0
 let y = 0
+set xsrc = vos
+let xa = 0
+let xb = 0
 let z = 0
 let m = 0
 let sg = 0
@@ -231,22 +234,11 @@ while sg lt 2
   let codes[sg] = os_code
   let rok[sg] = os_range_ok
   * residual: the VOS at which the la output balances at this code
-  let x = pv - 0.06
-  let y = pv + 0.06
-  dc vos $&x $&y 0.001
-  let vod = v(outp) - v(outn)
-  let xc = 1e99
-  meas dc xc when vod=0 cross=1 > /dev/null
-  if xc lt 1e90
-    let x = xc - 0.0005
-    let y = xc + 0.0005
-    dc vos $&x $&y 0.00001
-    let vod = v(outp) - v(outn)
-    let xf = 1e99
-    meas dc xf when vod=0 cross=1 > /dev/null
-    if xf lt 1e90
-      let resid[sg] = (pv - xf)*1000
-    end
+  let xa = pv - 0.06
+  let xb = pv + 0.06
+.include $ROOT/benches/os_cross.inc
+  if xf lt 1e90
+    let resid[sg] = (pv - xf)*1000
   end
   let sg = sg + 1
 end
