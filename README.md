@@ -38,7 +38,10 @@ signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn detector: DRC, LVS, extra
 clock-to-Q row) and `signoff run signoff/thurlo.toml` ended **SIGNOFF OPEN** (every failure on
 the pending list; the slice is not signed off yet), 1,984 s for the whole of CI. A clean clone of 029fb37 (a
 comment in model/measure.py, these docs, the pending list) gave the same verdicts and every figure
-the same. The detector
+the same. After it, e11b063 writes the offset and sens benches' DC crossing search once
+(benches/os_cross.inc): those two benches were run again alone (`signoff sim ... offset --corner
+tt,slow,fast --samples 30`, `... sens --corner slow`) with every figure the same, not through the
+whole of CI. The detector
 pd_ff4 is drawn (layout/pd_ff4.py, 72.1 x 54.4 um) and every bench that holds it (lane, model,
 sens, pdcp) simulates its extracted netlist (capacitance only, Magic's extraction with each
 device's fingers joined, layout/fingers.py); the other blocks are simulated from their
