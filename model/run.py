@@ -6,6 +6,9 @@
     model/run.py --lane      bench `lane`: the same measurements and bring-up, then the whole
                              transistor lane on the codes that the logic found on the model, the
                              model's twin of it, and the lane's DQ/EQ through the compiled logic
+    model/run.py --jtol-curve  bench `jtol_curve` (the datasheet's curve, outside CI: no row uses
+                             it): the same measurements and bring-up, then jitter tolerance from
+                             100 kHz to 50 MHz (JTOL_CURVE_HZ) and its PNG
 Options (what a user of the slice expects of a run):
     --jtol FREQ              the jitter-tolerance frequency in Hz (default 10e6, the row's)
     --ppm X                  the bench reference's offset, 66.40625 MHz x (1 + X 1e-6)
@@ -75,6 +78,16 @@ TRIM_PLANT_MV = 15.0              # the architecture's untrimmed 3 sigma (the of
 TRIM_LOW_MVPPD = 40.0             # the sensitivity level at the pad, for the trim on a small eye
 RAMP_T0, RAMP_T1, RAMP_US = -40.0, 105.0, 40.0   # the junction ramp and back (R10, L7)
 STALL_US = (5.0, 1.0)             # the oscillator stopped 5 us after lock, for 1 us (R9)
+# the margin map's stress (L9): the pad eye at the sensitivity level puts the threshold scan's outer
+# points outside the eye; sinusoidal jitter far above the loop's tracking (the loop follows 10 MHz
+# at ~0.6 UIpp) puts the decision instant's outer points on the eye's edges
+SCAN_PAD_MVPPD = 40.0             # the pad's settled peak-to-peak level
+SCAN_SJ_HZ, SCAN_SJ_UIPP = 151e6, 0.4
+SCAN_STEP = 15                    # os codes between thresholds (~11 mV at the la input at tt)
+SCAN_J = (-2, 2)                  # thresholds os0 + j x SCAN_STEP, j = -2..2
+SCAN_SH = (0, 16)                 # every shift code
+SCAN_S, SCAN_D = 1, 2             # a point: 1 settle word, then 2 counted words (32 bits)
+JTOL_CURVE_HZ = (100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)   # the datasheet's curve
 
 # the whole lane's probes: la output, the shifter's clocks, the data and edge clocks at the latches
 # (after FF0's and FF90's local buffers: CKI' and CKQ' where the latches see them, L3), the outputs
@@ -421,6 +434,77 @@ def jtol(exe, work, base, freq, steps=40, step_uipp=0.05, periods=10):
     return best, margin, fails
 
 
+def scan_amp(params):
+    """The source scale that puts SCAN_PAD_MVPPD on the pads (pad_step_v's settled swing)."""
+    return SCAN_PAD_MVPPD * 1e-3 / float(np.ravel(params["pad_step_v"])[-1])
+
+
+def scan_options(params):
+    """The margin scan's stress and configuration, as the model's scan mode takes them."""
+    return {"amp": f"{scan_amp(params):.5f}", "sj_hz": SCAN_SJ_HZ, "sj_uipp": SCAN_SJ_UIPP,
+            "scan_s": SCAN_S, "scan_d": SCAN_D, "scan_j": f"{SCAN_J[0]},{SCAN_J[1]}",
+            "scan_step": SCAN_STEP, "scan_sh": f"{SCAN_SH[0]},{SCAN_SH[1]}"}
+
+
+def scan_points(lines, tag):
+    """`scan_point idx=N shift=S j=J os=O errors=E flagged=F` lines, in index order."""
+    pts = []
+    for line in lines:
+        if line.startswith("scan_point "):
+            pts.append({k: int(v) for k, v in (w.split("=") for w in line.split()[1:])})
+    if not pts:
+        raise rnm.ModelError(f"model run {tag} printed no scan_point line")
+    return sorted(pts, key=lambda p: p["idx"])
+
+
+def scan_map(pts):
+    """The points as a threshold x shift array of stored counts (rows j ascending)."""
+    js = sorted({p["j"] for p in pts})
+    shs = sorted({p["shift"] for p in pts})
+    z = np.full((len(js), len(shs)), -1, dtype=int)
+    for p in pts:
+        z[js.index(p["j"]), shs.index(p["shift"])] = p["errors"]
+    if (z < 0).any():
+        raise rnm.ModelError("the margin map misses points")
+    return z, js, shs
+
+
+def map_axes(ax, z, os_codes, shs, full, title):
+    im = ax.imshow(np.asarray(z, dtype=float) / full, origin="lower", aspect="auto", cmap="viridis",
+                   vmin=0, vmax=1, extent=(shs[0] - 0.5, shs[-1] + 0.5, -0.5, len(os_codes) - 0.5))
+    ax.set_yticks(range(len(os_codes)))
+    ax.set_yticklabels([str(o) for o in os_codes])
+    ax.set_xlabel("shift code (8: the data clocks' centre)")
+    ax.set_ylabel("os code (threshold)")
+    ax.set_title(title, fontsize=8)
+    return im
+
+
+def margin_map(exe, work, base, params, corner):
+    """The logic's margin scan in the model under the map's stress (L9): the map, its PNG and its
+    figures. A map with no error-free point or no full-scale point fails its check (its row)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figs, lines, fails = rnm.run(exe, work, "scan", **{**base, "mode": "scan", **scan_options(params)})
+    pts = scan_points(lines, "scan")
+    z, js, shs = scan_map(pts)
+    full = 16 * SCAN_D
+    os_codes = [next(p["os"] for p in pts if p["j"] == j) for j in js]
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    im = map_axes(ax, z, os_codes, shs, full,
+                  f"Thurlo margin map in the model, {corner}: {SCAN_PAD_MVPPD:g} mVppd at the pads, "
+                  f"{SCAN_SJ_UIPP:g} UIpp SJ at {SCAN_SJ_HZ / 1e6:g} MHz\n(model/run.py --model)")
+    fig.colorbar(im, ax=ax, label=f"errors / {full} bits (1: full scale)")
+    fig.tight_layout()
+    fig.savefig(work / f"scan_model_{corner}.png")
+    plt.close(fig)
+    log("margin map (rows os " + ", ".join(map(str, os_codes)) + "; shifts "
+        f"{shs[0]}..{shs[-1]}):\n" + "\n".join("#   " + " ".join(f"{e:2d}" for e in row) for row in z))
+    return {"scan_points": int(z.size), "scan_error_free_points": int(np.sum(z == 0)),
+            "scan_full_points": int(np.sum(z == full))}, fails
+
+
 def trace_plot(path, png, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -503,6 +587,10 @@ def model_bench(args):
     # R12: jitter tolerance with the measured loop constants
     jt, jt_margin, f = jtol(exe, work, base, args.jtol)
     fails += f
+
+    # L9: the margin map under stress
+    scan, f = margin_map(exe, work, base, params, corner)
+    fails += f
     for line in fails:
         log(line)
 
@@ -518,11 +606,52 @@ def model_bench(args):
         "trim_residual_mv": max(abs(t[3]) for t in trims),
         "dfdt_ppm_per_k": dfdt, "ramp_locked": ramp_locked, "ramp_errors": ramp_errors,
         "ramp_integ_min": imin, "ramp_integ_max": imax, "stall_recovered": stall_ok,
-        "assert_failures": len(fails),
+        **scan, "assert_failures": len(fails),
     }
     for key in ("la_gain_db", "la_bw_mhz", "la_lsb_mv", "la_os0_mv", "la_noise_mv_rms", "ff_clkq_ps",
                 "ff_aperture_ps", "vote_df_pct", "vote_latency_ps", "shift_step_ps", "quad_err_ui"):
         out[f"p_{key}"] = params[key]
+    print_figures(out)
+
+
+def jtol_curve_bench(args):
+    """Jitter tolerance against SJ frequency (the design review R12: the datasheet's curve). Below
+    10 MHz the loop tracks, so the sweep's step grows as 1/f (0.05 UIpp at 10 MHz and above) and
+    each amplitude runs 3 SJ periods below 1 MHz (10 above); every sweep must reach a failing
+    amplitude."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    corner = env("SIGNOFF_CORNER")
+    work, vdd, params, exe, base = prepare(args)
+    figs, codes, fails = bringup(exe, work, base, "bringup")
+    curve = []
+    for freq in JTOL_CURVE_HZ:
+        step = 0.05 * max(1.0, round(10e6 / freq))
+        jt, _, f = jtol(exe, work, base, freq, steps=40, step_uipp=step,
+                        periods=3 if freq < 1e6 else 10)
+        fails += f
+        curve.append((freq, jt, step))
+        log(f"jtol at {freq / 1e6:g} MHz: {jt:.3f} UIpp (sweep step {step:g} UIpp)")
+    for line in fails:
+        log(line)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    ax.loglog([c[0] / 1e6 for c in curve], [c[1] for c in curve], "o-", label=f"model, {corner}")
+    ax.loglog([10], [JTOL_ROW_UIPP], "rv", label="row: 0.3 UIpp at 10 MHz")
+    ax.set_xlabel("sinusoidal jitter frequency (MHz)")
+    ax.set_ylabel("tolerance (UIpp), error-rate estimate 1e-12")
+    ax.set_title(f"Thurlo jitter tolerance, {corner}, 0.01 UI rms random jitter "
+                 "(model/run.py --jtol-curve)", fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(work / f"jtol_curve_{corner}.png")
+    plt.close(fig)
+    out = {"locked": figs["locked"], "band": codes[0], "integ": codes[1], "os": codes[2]}
+    for freq, jt, step in curve:
+        out[f"jtol_{freq / 1e3:g}khz_uipp"] = jt
+        out[f"jtol_{freq / 1e3:g}khz_step_uipp"] = step
+    out["assert_failures"] = len(fails)
     print_figures(out)
 
 
@@ -593,6 +722,7 @@ def main():
     mode = ap.add_mutually_exclusive_group(required=True)
     mode.add_argument("--model", action="store_true", help="the model bench")
     mode.add_argument("--lane", action="store_true", help="the lane bench")
+    mode.add_argument("--jtol-curve", action="store_true", help="the jitter-tolerance curve bench")
     ap.add_argument("--jtol", type=positive, default=10e6, metavar="FREQ",
                     help="jitter-tolerance frequency in Hz (default 10e6)")
     ap.add_argument("--ppm", type=finite, default=0.0, help="the bench reference's offset in ppm")
@@ -604,6 +734,8 @@ def main():
     try:
         if args.model:
             model_bench(args)
+        elif args.jtol_curve:
+            jtol_curve_bench(args)
         else:
             lane_bench(args)
     except (SimError, rnm.ModelError, ValueError, KeyError, OSError) as exc:    # MeasureError is a SimError

@@ -18,7 +18,7 @@
 // Options (plusargs):
 //   +params=FILE      the parameter file (names under 'Parameter file' below); fatal if missing, unreadable, or a
 //                     name is missing or has the wrong count
-//   +mode=M           bringup (default) | jtol | lane | ramp
+//   +mode=M           bringup (default) | jtol | lane | ramp | scan
 //   +pattern=7|31     source pattern (default 7); 31 also sets CTRL bit 1 through the register port
 //   +ppm=X            reference offset in ppm (default 0)
 //   +amp=X            source amplitude scale, 1 = the lane's 800 mVppd EMF (default 1; <= 0 fatal)
@@ -48,6 +48,9 @@
 //         the transistor lane's measured start phase gives the twin the same start)
 //   ramp: +t0_c=X (lock temperature) +t1_c=X +ramp_us=X +dfdt_ppm_k=X or +ft (required) +settle_us (2)
 //         +ramp_back=1 (ramp back to t0_c over another ramp_us)
+//   scan: +settle_us (2), the margin scan's settle and dwell words +scan_s=N (1) +scan_d=N (2),
+//         threshold steps +scan_j=FIRST,LAST (-4,4) of +scan_step=N os codes (15), shifts
+//         +scan_sh=FIRST,LAST (0,16); the stress options +amp, +sj_hz, +sj_uipp, +rj_ui as in bringup
 //
 // Parameter file (+params; model/measure.py writes it at the corner): one line a parameter,
 // `name count v1 .. vcount`, numbers only, lines starting with # ignored; every name is required.
@@ -105,6 +108,22 @@
 //   ramp:    bring-up at t0_c, settle, ramp the junction to t1_c over ramp_us (and back with
 //            +ramp_back=1), counting errors against the transmitted bits; prints ramp_locked
 //            (ready stayed 1 throughout), ramp_errors, integ_min, integ_max.
+//   scan:    bring-up as bringup (printing locked, lock_us and the codes at ready), settle_us,
+//            then the logic's margin scan (rtl/margin_scan.sv) through the register port: SCAN_OS,
+//            SCAN_SH and SCAN_CTRL written from the options, started, waited for (a time-out of
+//            S + D + 18 words a point plus 256 fails: every point's words and a whole re-sync),
+//            and every point read through SCAN_ADDR and SCAN_DATA; prints one line a point
+//              scan_point idx=N shift=S j=J os=O errors=E flagged=F lost=L
+//            (os = clamp(os0 + j x step, -63..63), errors the stored count: full scale 16 x D
+//            when flagged; lost: the check word at the centre codes after the point showed the
+//            recovered clock slipped, and the checker was re-synced), then scan_points, scan_os0
+//            (the trimmed code the scan started from), scan_error_free (points with 0 errors, not
+//            flagged), scan_full_scale (points at 16 x D, flagged or not), scan_lost (SCAN_LOST),
+//            and scan_slip_bits: the change of the recovered clock's latency to the transmitted
+//            bits (align over 100 bits) from before the scan to 32 words after it. Assertions:
+//            the scan ends (done, not aborted), the PRBS sync was held at its start, the os and
+//            shift codes after it are those before, no point was lost, and the recovered clock
+//            did not slip during it.
 // Every mode prints `assert_failures = N` last; each failure printed one line `ASSERT FAIL <file>: <what>`.
 //
 // Assertions here: lock (ready) within its time-out; integ within 2..125 while ready; while
@@ -139,6 +158,7 @@ module thurlo_model;
   real   start_ui = 0.5;
   real   t0_c = 27.0, t1_c = 27.0, ramp_us = 0.0, dfdt_ppm_k = 0.0, tj_c;
   int    ramp_back = 0;
+  int    scan_s = 1, scan_d = 2, scan_jf = -4, scan_jl = 4, scan_step = 15, scan_shf = 0, scan_shl = 16;
 
   real   ui_ps, dt_ps, h_dt_ps, temp_c;
   int    h_n;
@@ -413,8 +433,8 @@ module thurlo_model;
     if (!$value$plusargs("params=%s", s)) $fatal(1, "thurlo_model: +params=FILE is required");
     read_params(s);
     if ($value$plusargs("mode=%s", s)) mode = s;
-    if (mode != "bringup" && mode != "jtol" && mode != "lane" && mode != "ramp")
-      $fatal(1, "thurlo_model: unknown +mode=%s (bringup, jtol, lane, ramp)", mode);
+    if (mode != "bringup" && mode != "jtol" && mode != "lane" && mode != "ramp" && mode != "scan")
+      $fatal(1, "thurlo_model: unknown +mode=%s (bringup, jtol, lane, ramp, scan)", mode);
     if ($value$plusargs("pattern=%d", n)) pattern = n;
     if (pattern != 7 && pattern != 31) $fatal(1, "thurlo_model: +pattern must be 7 or 31");
     if ($value$plusargs("ppm=%f", x)) ppm = x;
@@ -466,6 +486,17 @@ module thurlo_model;
     if (mode == "jtol" && (sj_steps < 1 || sj_periods < 1 || sj_step <= 0.0 || sj_hz <= 0.0))
       $fatal(1, "thurlo_model: jtol needs sj_steps, sj_periods, sj_step_uipp and sj_hz positive");
     if (mode == "lane" && dump_fn == "") $fatal(1, "thurlo_model: lane needs +dump=FILE");
+    if ($value$plusargs("scan_s=%d", n)) scan_s = n;
+    if ($value$plusargs("scan_d=%d", n)) scan_d = n;
+    if ($value$plusargs("scan_step=%d", n)) scan_step = n;
+    if ($value$plusargs("scan_j=%s", s) && $sscanf(s, "%d,%d", scan_jf, scan_jl) != 2)
+      $fatal(1, "thurlo_model: +scan_j=FIRST,LAST");
+    if ($value$plusargs("scan_sh=%s", s) && $sscanf(s, "%d,%d", scan_shf, scan_shl) != 2)
+      $fatal(1, "thurlo_model: +scan_sh=FIRST,LAST");
+    if (scan_s < 0 || scan_s > 7 || scan_d < 0 || scan_d > 15 || scan_step < 0 || scan_step > 63 ||
+        scan_jf < -8 || scan_jf > 7 || scan_jl < -8 || scan_jl > 7 || scan_shf < 0 || scan_shf > 31 ||
+        scan_shl < 0 || scan_shl > 31)
+      $fatal(1, "thurlo_model: scan options out of their register fields (S 0..7, D 0..15, j -8..7, step 0..63, shift 0..31)");
     if (tmax_us < 0.0) tmax_us = (mode == "bringup") ? 60.0 : 400.0;
     if (mode == "bringup") lock_tmax_us = tmax_us;
     temp_now = tj_c;
@@ -508,13 +539,17 @@ module thurlo_model;
   end
 
   // register host: with PRBS31, keep CTRL bit 1 set (read, then write back with bit 1), checked
-  // every 64 word clocks so that a reset of the logic (the watchdog) is followed
+  // every 64 word clocks so that a reset of the logic (the watchdog) is followed; it leaves the
+  // port alone while the scan mode holds it (host_lock), and the scan waits while it is busy
+  bit host_lock = 0, keeper_busy = 0;
   initial begin
     logic [15:0] ctrl;
     wait (params_ok);
     if (pattern == 31 && mode != "lane") begin
       forever begin
         repeat (64) @(negedge wck);
+        if (host_lock) continue;
+        keeper_busy = 1;
         reg_addr = 6'd0;
         @(negedge wck);
         ctrl = reg_rdata;
@@ -523,9 +558,25 @@ module thurlo_model;
           @(negedge wck);
           reg_wr = 0;
         end
+        keeper_busy = 0;
       end
     end
   end
+
+  // register port: a write is taken on the next word edge; a read returns the register at the
+  // address (reg_rdata is combinational from flip-flops)
+  task automatic reg_write(input logic [5:0] a, input logic [15:0] d);
+    @(negedge wck);
+    reg_wr = 1; reg_addr = a; reg_wdata = d;
+    @(negedge wck);
+    reg_wr = 0;
+  endtask
+  task automatic reg_read(input logic [5:0] a, output logic [15:0] d);
+    @(negedge wck);
+    reg_addr = a;
+    #10;
+    d = reg_rdata;
+  endtask
 
   // ---------------- the run --------------------------------------------------------------------
   int   phase = 0;                // mode's progress
@@ -683,9 +734,95 @@ module thurlo_model;
       end
       "jtol": jtol_step();
       "ramp": ramp_step();
+      "scan": begin
+        // phase 0: bring-up; 1: settle; 2: the scan (the process after this block)
+        if (phase == 0 && ready) begin
+          phase = 1; t_mark = t_now + settle_us * 1e6;
+          $display("locked = 1");
+          $display("lock_us = %0.3f", ready_t * 1e-6);
+          print_codes();
+        end else if (phase == 1 && t_now >= t_mark) phase = 2;
+      end
       "lane": lane_step();
       default: ;
     endcase
+  end
+
+  // scan mode: the margin scan through the register port, once the tick loop reaches phase 2
+  initial begin
+    logic [15:0] st, c_before, c_after, r;
+    int jf, jl, shf, shl, dw, npts, limit, os0, nfree, nfull, words, lat0;
+    bit lat_ok0;
+    wait (params_ok);
+    if (mode == "scan") begin
+      wait (phase == 2);
+      @(negedge wck);
+      while (keeper_busy) @(negedge wck);
+      host_lock = 1;
+      // the range as rtl/margin_scan.sv takes it
+      jf = (scan_jf < -4) ? -4 : (scan_jf > 4) ? 4 : scan_jf;
+      jl = (scan_jl < -4) ? -4 : (scan_jl > 4) ? 4 : scan_jl;
+      if (jl < jf) jl = jf;
+      shf = (scan_shf > 16) ? 16 : scan_shf;
+      shl = (scan_shl > 16) ? 16 : scan_shl;
+      if (shl < shf) shl = shf;
+      dw = (scan_d == 0) ? 1 : scan_d;
+      npts = (jl - jf + 1) * (shl - shf + 1);
+      reg_write(6'h21, {2'd0, 6'(scan_step), 4'(scan_jl), 4'(scan_jf)});
+      reg_write(6'h22, {3'd0, 5'(scan_shl), 3'd0, 5'(scan_shf)});
+      reg_read(6'h0A, c_before);
+      os0 = int'($signed(c_before[7:0]));
+      // the recovered clock's latency to the transmitted bits before the scan (and after it, below)
+      lat_ok0 = align(100);
+      lat0 = lat;
+      reg_write(6'h20, {8'd0, 4'(scan_d), 3'(scan_s), 1'b1});
+      limit = npts * (scan_s + dw + 18) + 256;
+      words = 0;
+      reg_read(6'h20, st);
+      while (st[0] && words < limit) begin
+        reg_read(6'h20, st);
+        words++;
+      end
+      if (st[0]) fail($sformatf("scan: not ended within %0d words", limit));
+      else if (st[13] || !st[14]) fail($sformatf("scan: aborted (SCAN_CTRL %04h)", st));
+      if (!st[15]) fail("scan: the PRBS checker was not in sync at the scan's start");
+      reg_read(6'h0A, c_after);
+      // 32 words on the restored codes, then the latency again: a change is a slip of the
+      // recovered clock during the scan, after which the held reference is misaligned and every
+      // later point counts about half its bits
+      repeat (32) @(negedge wck);
+      if (!lat_ok0 || !align(100)) fail("scan: no latency found before or after the scan");
+      else if (lat != lat0)
+        fail($sformatf("scan: the recovered clock slipped %0d bits during the scan (latency %0d before, %0d after)",
+                       (lat > lat0) ? lat - lat0 : lat0 - lat, lat0, lat));
+      $display("scan_slip_bits = %0d", (lat > lat0) ? lat - lat0 : lat0 - lat);
+      if (c_after[12:0] != c_before[12:0])
+        fail($sformatf("scan: codes after the scan os %0d shift %0d, before os %0d shift %0d",
+                       $signed(c_after[7:0]), c_after[12:8], $signed(c_before[7:0]), c_before[12:8]));
+      nfree = 0; nfull = 0;
+      for (int p = 0; p < npts; p++) begin
+        int j, o;
+        reg_write(6'h23, 16'(p));
+        reg_read(6'h24, r);
+        if (!r[9]) fail($sformatf("scan: point %0d not scanned", p));
+        j = jf + p % (jl - jf + 1);
+        o = os0 + j * scan_step;
+        o = (o > 63) ? 63 : (o < -63) ? -63 : o;
+        $display("scan_point idx=%0d shift=%0d j=%0d os=%0d errors=%0d flagged=%0d lost=%0d", p,
+                 shf + p / (jl - jf + 1), j, o, r[7:0], r[8], r[10]);
+        if (r[7:0] == 0 && !r[8]) nfree++;
+        if (int'(r[7:0]) == 16 * dw) nfull++;
+      end
+      reg_read(6'h25, r);
+      if (r[7:0] != 0) fail($sformatf("scan: %0d points lost (the recovered clock slipped)", r[7:0]));
+      host_lock = 0;
+      $display("scan_points = %0d", npts);
+      $display("scan_os0 = %0d", os0);
+      $display("scan_error_free = %0d", nfree);
+      $display("scan_full_scale = %0d", nfull);
+      $display("scan_lost = %0d", r[7:0]);
+      finish_run();
+    end
   end
 
   task automatic jtol_step();

@@ -15,6 +15,12 @@
 // wrong received bit counts exactly one error. LOSS_ERR or more errors in a block of 8 words
 // drop sync and hunting starts again.
 // bits counts the bits compared in sync, errors the wrong ones (both saturate at 2^32 - 1).
+// hold (the margin scan, rtl/margin_scan.sv, while it drives the codes, but not while it re-syncs
+// the checker after a lost point, through restart): sync, once declared, is not dropped by
+// errors; the reference keeps running by the recurrence. Per word, for the margin scan:
+// word_err, the wrong bits (against the reference in sync, the prediction while hunting), and
+// word_ref_tr, the transitions in the reference over the word's 16 pairs (the first pair joins
+// the last word's bit 15).
 module prbs_chk #(
   parameter int RUN_MIN   = 48,
   parameter int TRANS_MIN = 16,
@@ -26,7 +32,10 @@ module prbs_chk #(
   input  logic        pattern,     // 0 = PRBS7, 1 = PRBS31
   input  logic        restart,     // drop sync and hunt again
   input  logic        cnt_clear,   // clear errors and bits
+  input  logic        hold,        // keep sync (margin scan)
   output logic        sync,
+  output logic [4:0]  word_err,
+  output logic [4:0]  word_ref_tr,
   output logic [31:0] errors,
   output logic [31:0] bits
 );
@@ -58,6 +67,8 @@ module prbs_chk #(
     end
     n_err = '0;
     for (int k = 0; k < 16; k++) n_err = n_err + 5'(err[k]);
+    word_ref_tr = '0;
+    for (int k = 0; k < 16; k++) word_ref_tr = word_ref_tr + 5'(g[31 + k] ^ g[30 + k]);
     // run and transitions since the last wrong bit (hunt)
     run_n   = run;
     trans_n = trans;
@@ -101,6 +112,9 @@ module prbs_chk #(
           blk     <= '0;
           blk_err <= '0;
         end
+      end else if (hold) begin
+        blk     <= '0;
+        blk_err <= '0;
       end else begin
         blk <= blk + 3'd1;
         if (blk == 3'd7) begin
@@ -129,4 +143,6 @@ module prbs_chk #(
       end
     end
   end
+
+  assign word_err = n_err;
 endmodule

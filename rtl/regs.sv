@@ -36,7 +36,33 @@
 //   0x15 LATE_HI   ro  [31:16]
 //   0x16 EARLY_LO  ro  early votes [15:0]
 //   0x17 EARLY_HI  ro  [31:16]
-//   0x20..0x2F     reserved for the margin scan
+//   0x20 SCAN_CTRL rw  the margin scan (rtl/margin_scan.sv). Write: [0] start (write 1; the scan
+//                      starts one word later if ready or CTRL force is on, else aborted is set),
+//                      [3:1] settle words S, 0..7 (reset 1), [7:4] dwell words D, 1..15, 0 acts
+//                      as 1 (reset 2). A point takes S + D + 2 words: S settle and D counted
+//                      words at its codes, then a settle word and a check word at the centre
+//                      codes (the os and shift codes driven at the start); the integral loop is
+//                      frozen while the scan drives the codes. Read: [0] busy (from the write on,
+//                      to the last point stored), [3:1] S, [7:4] D, [12] cut: the range scanned
+//                      is not the one written (clamped, or a last below its first), [13] aborted
+//                      (also: the PRBS sync not back within 16 words after a lost point), [14]
+//                      done, [15] PRBS sync held at the start
+//   0x21 SCAN_OS   rw  [3:0] j_first, [7:4] j_last, two's complement, -4..4 (larger magnitudes
+//                      clamp); [13:8] os step 0..63; os = clamp(os0 + j x step, -63..63), os0 the
+//                      os code driven at the start (reset j -2..2, step 16)
+//   0x22 SCAN_SH   rw  [4:0] first shift, [12:8] last shift, 0..16 (larger acts as 16) (reset 0,
+//                      16)
+//   0x23 SCAN_ADDR rw  [7:0] point index: (shift - first) x (j_last - j_first + 1) + (j - j_first)
+//   0x24 SCAN_DATA ro  the point at SCAN_ADDR: [7:0] its count, min(errors, 255), or full scale
+//                      16 x D when flagged; [8] flagged (stored full scale: out of PRBS sync, or
+//                      received transitions fewer than half the reference's, or lost); [9] stored
+//                      since the last start (scanned, or stored full scale when the sync did not
+//                      return after a lost point; a point not stored reads 0); [10] lost: the
+//                      check word after the point had more than 4 errors of 16 (the recovered
+//                      clock slipped, lock or alignment lost at this point)
+//   0x25 SCAN_LOST ro  [7:0] lost points since the last start
+//                      While the scan runs, writes to 0x20..0x22 are ignored (a start too).
+//   0x26..0x2F     reserved for the margin scan
 module regs (
   input  logic        wck,
   input  logic        rst_n,
@@ -59,6 +85,15 @@ module regs (
   output logic [3:0]  gain,
   output logic        fwd_req,       // one word (force only)
   output logic [1:0]  fwd_sel,
+  output logic        scan_start,    // one word
+  output logic [2:0]  scan_s,
+  output logic [3:0]  scan_d,
+  output logic signed [3:0] scan_jf,
+  output logic signed [3:0] scan_jl,
+  output logic [5:0]  scan_step,
+  output logic [4:0]  scan_shf,
+  output logic [4:0]  scan_shl,
+  output logic [7:0]  scan_addr,
   // status in
   input  logic        fwd_busy,
   input  logic        fwd_done,
@@ -80,18 +115,26 @@ module regs (
   input  logic [31:0] errors,
   input  logic [31:0] bits,
   input  logic [31:0] late_total,
-  input  logic [31:0] early_total
+  input  logic [31:0] early_total,
+  input  logic        scan_busy,
+  input  logic        scan_done,
+  input  logic        scan_aborted,
+  input  logic        scan_cut,
+  input  logic        scan_sync0,
+  input  logic [7:0]  scan_lost,
+  input  logic [10:0] scan_rdata
 );
   logic        fwd_new, fwd_pend, fwd_mine;
   logic [10:0] fwd_last;
   logic [31:0] s_err, s_bits, s_late, s_early;
 
-  logic wr_ctrl, wr_fcode, wr_fos, wr_gain, wr_fwd;
+  logic wr_ctrl, wr_fcode, wr_fos, wr_gain, wr_fwd, scan_free;
   assign wr_ctrl  = reg_wr && reg_addr == 6'h00;
   assign wr_fcode = reg_wr && reg_addr == 6'h01;
   assign wr_fos   = reg_wr && reg_addr == 6'h02;
   assign wr_gain  = reg_wr && reg_addr == 6'h03;
   assign wr_fwd   = reg_wr && reg_addr == 6'h04;
+  assign scan_free = !scan_busy && !scan_start;
 
   always_ff @(posedge wck or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,7 +144,27 @@ module regs (
       fwd_req <= 1'b0; fwd_sel <= '0; fwd_new <= 1'b0; fwd_last <= '0;
       fwd_pend <= 1'b0; fwd_mine <= 1'b0;
       s_err <= '0; s_bits <= '0; s_late <= '0; s_early <= '0;
+      scan_start <= 1'b0; scan_s <= 3'd1; scan_d <= 4'd2; scan_jf <= -4'sd2; scan_jl <= 4'sd2;
+      scan_step <= 6'd16; scan_shf <= 5'd0; scan_shl <= 5'd16; scan_addr <= '0;
     end else begin
+      scan_start <= 1'b0;
+      if (reg_wr && scan_free) begin
+        if (reg_addr == 6'h20) begin
+          scan_start <= reg_wdata[0];
+          scan_s     <= reg_wdata[3:1];
+          scan_d     <= reg_wdata[7:4];
+        end
+        if (reg_addr == 6'h21) begin
+          scan_jf   <= reg_wdata[3:0];
+          scan_jl   <= reg_wdata[7:4];
+          scan_step <= reg_wdata[13:8];
+        end
+        if (reg_addr == 6'h22) begin
+          scan_shf <= reg_wdata[4:0];
+          scan_shl <= reg_wdata[12:8];
+        end
+      end
+      if (reg_wr && reg_addr == 6'h23) scan_addr <= reg_wdata[7:0];
       restart    <= wr_ctrl && reg_wdata[0];
       cnt_clear  <= wr_ctrl && reg_wdata[4];
       fwd_req    <= 1'b0;
@@ -170,6 +233,13 @@ module regs (
       6'h15: reg_rdata = s_late[31:16];
       6'h16: reg_rdata = s_early[15:0];
       6'h17: reg_rdata = s_early[31:16];
+      6'h20: reg_rdata = {scan_sync0, scan_done & ~scan_start, scan_aborted & ~scan_start, scan_cut,
+                          4'd0, scan_d, scan_s, scan_busy | scan_start};
+      6'h21: reg_rdata = {2'd0, scan_step, scan_jl, scan_jf};
+      6'h22: reg_rdata = {3'd0, scan_shl, 3'd0, scan_shf};
+      6'h23: reg_rdata = {8'd0, scan_addr};
+      6'h24: reg_rdata = {5'd0, scan_rdata};
+      6'h25: reg_rdata = {8'd0, scan_lost};
       default: reg_rdata = 16'd0;
     endcase
   end

@@ -7,6 +7,12 @@
 // Resets: rst_n is the asynchronous power-on reset. The word domain is also held in reset by the
 // watchdog while the word clock is stopped (the design review, R9); both release through a
 // synchroniser on wck. Codes on reset and in that hold: band 0, integ 64, os 0, shift 8.
+// os and shift come from the margin scan while it runs (rtl/margin_scan.sv), else from FOS under
+// force, else from the sequencer (os) and 8 (shift). While the scan drives them, the integral
+// loop is frozen (its accumulator holds). While the scan re-syncs the PRBS checker after a lost
+// point (it restarts the checker and waits for its sync, at most 16 words), the sequencer sees the
+// checker in sync, so that READY holds; a sync that does not return ends the scan (aborted), and
+// the sequencer then sees the checker as it is.
 // The register map is in rtl/regs.sv, the sequencer's states and fault codes in
 // rtl/sequencer.sv.
 module thurlo_logic (
@@ -81,14 +87,27 @@ module thurlo_logic (
   logic [11:0] retries;
 
   logic        prbs_sync;
+  logic [4:0]  word_err, word_ref_tr;
   logic [6:0]  acc_integ;            // the accumulator's code (integ outside reset)
   logic [31:0] errors, bits, late_total, early_total;
+
+  logic        scan_start, scan_busy, scan_running, scan_hold, scan_resync, scan_rehunt, scan_done;
+  logic        scan_aborted, scan_cut, scan_sync0;
+  logic [7:0]  scan_lost;
+  logic [2:0]  scan_s;
+  logic [3:0]  scan_d;
+  logic signed [3:0] scan_jf, scan_jl;
+  logic [5:0]  scan_step;
+  logic [4:0]  scan_shf, scan_shl, scan_shift;
+  logic [7:0]  scan_addr;
+  logic [10:0] scan_rdata;
+  logic signed [6:0] scan_os;
 
   sequencer u_seq (
     .wck(wck), .rst_n(rst_w_n), .restart(restart), .force_hold(force_on),
     .fwd_busy(fwd_busy), .fwd_done(fwd_done), .fwd_count(fwd_count),
     .fwd_req(s_fwd_req), .fwd_sel(s_fwd_sel),
-    .integ(acc_integ), .rx_data(rx_data), .rx_edge(rx_edge), .prbs_sync(prbs_sync),
+    .integ(acc_integ), .rx_data(rx_data), .rx_edge(rx_edge), .prbs_sync(prbs_sync | scan_resync),
     .acc_load(s_acc_load), .acc_val(s_acc_val), .loop_en(s_loop_en),
     .prbs_restart(prbs_restart), .prbs_clear(prbs_clear),
     .band(s_band), .os(s_os), .state(state), .ready(ready), .fault(fault),
@@ -97,23 +116,35 @@ module thurlo_logic (
 
   integ_acc u_acc (
     .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .rx_edge(rx_edge),
-    .en(force_on ? force_loop : s_loop_en), .gain(gain),
+    .en((force_on ? force_loop : s_loop_en) && !scan_busy), .gain(gain),
     .load(force_on ? force_load : s_acc_load), .load_val(force_on ? f_integ : s_acc_val),
     .cnt_clear(cnt_clear), .integ(acc_integ),
     .late_total(late_total), .early_total(early_total));
 
   prbs_chk u_prbs (
-    .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .pattern(pattern), .restart(prbs_restart),
-    .cnt_clear(cnt_clear | prbs_clear), .sync(prbs_sync), .errors(errors), .bits(bits));
+    .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .pattern(pattern), .restart(prbs_restart | scan_rehunt),
+    .cnt_clear(cnt_clear | prbs_clear), .hold(scan_hold), .sync(prbs_sync),
+    .word_err(word_err), .word_ref_tr(word_ref_tr), .errors(errors), .bits(bits));
+
+  margin_scan u_scan (
+    .wck(wck), .rst_n(rst_w_n), .start(scan_start), .abort(restart), .force_on(force_on),
+    .ready(ready), .cfg_s(scan_s), .cfg_d(scan_d), .cfg_jf(scan_jf), .cfg_jl(scan_jl),
+    .cfg_step(scan_step), .cfg_shf(scan_shf), .cfg_shl(scan_shl), .addr(scan_addr),
+    .os_base(force_on ? f_os : s_os), .sh_base(force_on ? f_shift : 5'd8),
+    .rx_data(rx_data), .prbs_sync(prbs_sync), .word_err(word_err), .word_ref_tr(word_ref_tr),
+    .busy(scan_busy), .running(scan_running), .hold(scan_hold), .resync(scan_resync),
+    .rehunt(scan_rehunt),
+    .done(scan_done), .aborted(scan_aborted), .cut(scan_cut), .sync0(scan_sync0),
+    .lost(scan_lost), .os(scan_os), .shift(scan_shift), .rdata(scan_rdata));
 
   // Codes to the slice. While the word domain is in reset (power-on, or the watchdog's hold) they
   // are the start values by level, not only once a word-clock edge has passed (R9).
   logic signed [6:0] os_code;
-  assign os_code = !rst_w_n ? 7'sd0 : force_on ? f_os : s_os;
+  assign os_code = !rst_w_n ? 7'sd0 : scan_busy ? scan_os : force_on ? f_os : s_os;
   assign os_s    = os_code[6];
   assign os_m    = os_code[6] ? 6'(-os_code) : os_code[5:0];
   assign band    = !rst_w_n ? 5'd0 : force_on ? f_band : s_band;
-  assign shift   = (!rst_w_n || !force_on) ? 5'd8 : f_shift;
+  assign shift   = !rst_w_n ? 5'd8 : scan_busy ? scan_shift : force_on ? f_shift : 5'd8;
   assign integ   = !rst_w_n ? 7'd64 : acc_integ;
   assign fwd_req = force_on ? r_fwd_req : s_fwd_req;
   assign fwd_sel = force_on ? r_fwd_sel : s_fwd_sel;
@@ -123,9 +154,14 @@ module thurlo_logic (
     .reg_rdata(reg_rdata), .restart(restart), .pattern(pattern), .force_on(force_on),
     .force_loop(force_loop), .force_load(force_load), .cnt_clear(cnt_clear), .slip(slip),
     .f_band(f_band), .f_integ(f_integ), .f_os(f_os), .f_shift(f_shift), .gain(gain),
-    .fwd_req(r_fwd_req), .fwd_sel(r_fwd_sel), .fwd_busy(fwd_busy), .fwd_done(fwd_done),
+    .fwd_req(r_fwd_req), .fwd_sel(r_fwd_sel), .scan_start(scan_start), .scan_s(scan_s),
+    .scan_d(scan_d), .scan_jf(scan_jf), .scan_jl(scan_jl), .scan_step(scan_step),
+    .scan_shf(scan_shf), .scan_shl(scan_shl), .scan_addr(scan_addr),
+    .fwd_busy(fwd_busy), .fwd_done(fwd_done),
     .fwd_count(fwd_count), .state(state), .fault_code(fault_code), .ready(ready), .fault(fault),
     .prbs_sync(prbs_sync), .trim_idle(trim_idle), .wd_seen(held_s2), .band(band), .integ(integ),
     .os(os_code), .shift(shift), .reacq(reacq), .band_step(band_step), .retries(retries), .errors(errors),
-    .bits(bits), .late_total(late_total), .early_total(early_total));
+    .bits(bits), .late_total(late_total), .early_total(early_total), .scan_busy(scan_running),
+    .scan_done(scan_done), .scan_aborted(scan_aborted), .scan_cut(scan_cut),
+    .scan_sync0(scan_sync0), .scan_lost(scan_lost), .scan_rdata(scan_rdata));
 endmodule

@@ -22,10 +22,33 @@
 // A missing or unreadable file, or a line that does not parse, ends with $fatal (exit non-zero)
 // and prints no figure.
 //
+// +slip=N (0..15): the gearbox's bit slip, written with CTRL before the file. Word W is the W-th
+// word the logic takes from the file: at slip s it holds the file's bits 16 W - s .. 16 W + 15 - s
+// (bit 0 the first line's DQ0; at s > 0 word 0 starts with s bits from before the file).
+// The margin scan over the file (rtl/margin_scan.sv; the transistor deck applies each point's
+// codes itself, from sources, on the same schedule), with +scan_first_word=W: the logic runs forced
+// with FOS os +os0=N (default 0) and shift 8; SCAN_CTRL's start is written on the word edge that
+// takes file word W - 2 (W >= 1), the fixed latency of rtl/margin_scan.sv, so that the scan's
+// first settle word is file word W; the harness checks that from margin_scan's state (busy, the
+// word within the point and the point, at words W - 1 and W). The scan's configuration:
+// +scan_s (default 1), +scan_d (2), +scan_j=FIRST,LAST (-4,4), +scan_step (15),
+// +scan_sh=FIRST,LAST (0,16). A point takes S + D + 2 words (its codes for S + D, the centre codes,
+// os0 and shift 8, for a settle word and a check word), more after a lost point (the re-sync).
+// The scan must end within the file. After the figures above it prints
+//   scan_point idx=N shift=S j=J os=O errors=E flagged=F lost=L    one line a point, read
+//                         through SCAN_ADDR and SCAN_DATA (errors: full scale 16 x D when
+//                         flagged; lost: the check word after the point showed a slip)
+//   scan_codes word=W os=O shift=S   one line a file word: the codes the logic drives while word W
+//                         is in rx_data (they change on the word edge before it gets there)
+//   scan_points = N, scan_os0 = N, scan_sync_at_start = 0|1, scan_lost = N (SCAN_LOST),
+//   scan_aborted = 0|1 (1: no sync within 16 words after a lost point; the later points full scale)
+// Scan options without +scan_first_word, a scan that would not end within the file, or a start
+// latency other than the RTL's end with $fatal and no figure.
+//
 // Build and run (from the project's root; DIR a fresh folder of the run, never the source tree):
 //   build:  verilator --binary --timing --sched-zero-delay -j 2 --top-module replay
 //             -Mdir DIR/obj -o replay tb/replay.sv rtl/*.sv
-//   run:    DIR/obj/replay +words=FILE [+pattern=31]
+//   run:    DIR/obj/replay +words=FILE [+pattern=31] [+slip=N] [+scan_first_word=W +os0=N +scan_...]
 // tb/run.sh (bench logic) does both on tests/cases/replay_prbs7*.txt (tb/replay_words.py).
 `timescale 1ps / 1fs
 module replay;
@@ -81,6 +104,72 @@ module replay;
 
   logic [7:0] ld[$], le[$];
 
+
+  // the scan's configuration and the clamps of rtl/margin_scan.sv
+  bit scan_on = 0;
+  int slip = 0, os0 = 0, sc_w = 0, sc_s = 1, sc_d = 2, sc_jf = -4, sc_jl = 4, sc_step = 15;
+  int sc_shf = 0, sc_shl = 16;
+  function automatic int clampi(int v, int lo, int hi);
+    return (v < lo) ? lo : (v > hi) ? hi : v;
+  endfunction
+
+  // per file word (counted from the word edge that takes word 0): codes, and margin_scan's state
+  int widx = -1000;
+  int w_os[$], w_sh[$];
+  bit w_busy[$];
+  int w_wc[$], w_pt[$];
+  always @(posedge wck) begin
+    if (widx > -1000) begin
+      widx++;
+      if (widx >= 0) begin
+        w_os.push_back(os_s ? -int'(os_m) : int'(os_m));
+        w_sh.push_back(int'(shift));
+        w_busy.push_back(dut.u_scan.busy);
+        w_wc.push_back(int'(dut.u_scan.wc));
+        w_pt.push_back(int'(dut.u_scan.n_done));
+      end
+    end
+  end
+
+  // the scan's map and the codes a word (after the file; the scan has ended within it)
+  task automatic scan_report(int nw);
+    int n, nj, p;
+    logic [15:0] st, r, nl;
+    if (w_os.size() < nw) $fatal(1, "replay: %0d words recorded of %0d", w_os.size(), nw);
+    // the start latency, from margin_scan's state: idle while word sc_w - 1 is taken, the first
+    // word of point 0 while word sc_w is
+    if (w_busy[sc_w - 1] || !w_busy[sc_w] || w_wc[sc_w] != 0 || w_pt[sc_w] != 0)
+      $fatal(1, "replay: the scan's first settle word is not file word %0d (busy %0d/%0d, word in point %0d, point %0d)",
+             sc_w, w_busy[sc_w - 1], w_busy[sc_w], w_wc[sc_w], w_pt[sc_w]);
+    @(negedge wck);
+    reg_addr = 6'h20;
+    #(10.0);
+    st = reg_rdata;
+    if (st[0] || (!st[14] && !st[13])) $fatal(1, "replay: the scan has not ended (SCAN_CTRL %04h)", st);
+    nj = sc_jl - sc_jf + 1;
+    n  = nj * (sc_shl - sc_shf + 1);
+    for (p = 0; p < n; p++) begin
+      int j;
+      wr(6'h23, 16'(p));
+      reg_addr = 6'h24;
+      #(10.0);
+      r = reg_rdata;
+      if (!r[9]) $fatal(1, "replay: point %0d not scanned", p);
+      j = sc_jf + p % nj;
+      $display("scan_point idx=%0d shift=%0d j=%0d os=%0d errors=%0d flagged=%0d lost=%0d", p,
+               sc_shf + p / nj, j, clampi(os0 + j * sc_step, -63, 63), r[7:0], r[8], r[10]);
+    end
+    reg_addr = 6'h25;
+    #(10.0);
+    nl = reg_rdata;
+    for (int w = 0; w < nw; w++) $display("scan_codes word=%0d os=%0d shift=%0d", w, w_os[w], w_sh[w]);
+    $display("scan_points = %0d", n);
+    $display("scan_os0 = %0d", os0);
+    $display("scan_sync_at_start = %0d", st[15]);
+    $display("scan_lost = %0d", nl[7:0]);
+    $display("scan_aborted = %0d", st[13]);
+  endtask
+
   initial begin
     string fn, line;
     int    fd, n, pat, nw;
@@ -91,6 +180,37 @@ module replay;
     if (!$value$plusargs("words=%s", fn)) $fatal(1, "replay: no +words=FILE given");
     if (!$value$plusargs("pattern=%d", pat)) pat = 7;
     if (pat != 7 && pat != 31) $fatal(1, "replay: +pattern must be 7 or 31");
+    if ($value$plusargs("slip=%d", slip) && (slip < 0 || slip > 15)) $fatal(1, "replay: +slip must be 0..15");
+    scan_on = $value$plusargs("scan_first_word=%d", sc_w);
+    begin
+      string v;
+      bit any;
+      any = 0;
+      if ($value$plusargs("os0=%d", os0)) any = 1;
+      if ($value$plusargs("scan_s=%d", sc_s)) any = 1;
+      if ($value$plusargs("scan_d=%d", sc_d)) any = 1;
+      if ($value$plusargs("scan_step=%d", sc_step)) any = 1;
+      if ($value$plusargs("scan_j=%s", v)) begin
+        any = 1;
+        if ($sscanf(v, "%d,%d", sc_jf, sc_jl) != 2) $fatal(1, "replay: +scan_j=FIRST,LAST");
+      end
+      if ($value$plusargs("scan_sh=%s", v)) begin
+        any = 1;
+        if ($sscanf(v, "%d,%d", sc_shf, sc_shl) != 2) $fatal(1, "replay: +scan_sh=FIRST,LAST");
+      end
+      if (any && !scan_on) $fatal(1, "replay: scan options need +scan_first_word=W");
+    end
+    if (scan_on) begin
+      if (sc_s < 0 || sc_s > 7 || sc_d < 0 || sc_d > 15 || sc_step < 0 || sc_step > 63 ||
+          sc_jf < -8 || sc_jf > 7 || sc_jl < -8 || sc_jl > 7 || sc_shf < 0 || sc_shf > 31 ||
+          sc_shl < 0 || sc_shl > 31 || os0 < -63 || os0 > 63)
+        $fatal(1, "replay: scan options out of their fields (S 0..7, D 0..15, j -8..7, step 0..63, shift 0..31, os0 -63..63)");
+      if (sc_w < 1) $fatal(1, "replay: +scan_first_word must be at least 1");
+      // the range as margin_scan takes it
+      sc_jf = clampi(sc_jf, -4, 4); sc_jl = clampi(sc_jl, -4, 4); if (sc_jl < sc_jf) sc_jl = sc_jf;
+      sc_shf = clampi(sc_shf, 0, 16); sc_shl = clampi(sc_shl, 0, 16); if (sc_shl < sc_shf) sc_shl = sc_shf;
+      if (sc_d == 0) sc_d = 1;
+    end
     fd = $fopen(fn, "r");
     if (fd == 0) $fatal(1, "replay: cannot open %s", fn);
     while ($fgets(line, fd) > 0) begin
@@ -106,6 +226,9 @@ module replay;
     $fclose(fd);
     if (ld.size() < 2) $fatal(1, "replay: %s holds fewer than two lines", fn);
     nw = ld.size() / 2;
+    if (scan_on && sc_w + (sc_jl - sc_jf + 1) * (sc_shl - sc_shf + 1) * (sc_s + sc_d + 2) > nw)
+      $fatal(1, "replay: the scan from word %0d (%0d points of %0d words) does not end within the file's %0d words",
+             sc_w, (sc_jl - sc_jf + 1) * (sc_shl - sc_shf + 1), sc_s + sc_d + 2, nw);
 
     // steady bytes before the file: the file's first DQ0 everywhere
     dq = {8{ld[0][0]}};
@@ -113,12 +236,32 @@ module replay;
     #(200000.0);
     rst_n = 1'b1;
     repeat (8) @(posedge wck);
-    ctrl = 16'h0004 | ((pat == 31) ? 16'h0002 : 16'h0000);     // force, loop off, pattern
+    ctrl = 16'h0004 | ((pat == 31) ? 16'h0002 : 16'h0000) | (16'(slip) << 8);   // force, loop off, pattern, slip
+    if (scan_on) begin
+      wr(6'h02, {8'h08, 8'(os0)});                              // FOS: os0, shift 8
+      wr(6'h21, {2'd0, 6'(sc_step), 4'(sc_jl), 4'(sc_jf)});
+      wr(6'h22, {3'd0, 5'(sc_shl), 3'd0, 5'(sc_shf)});
+    end
     wr(6'h00, ctrl);
     repeat (40) @(posedge wck);
     // clear the counters; the clear acts on the word edge after the write's, so the file's first
     // word must be consumed on the word edge after that
     wr(6'h00, ctrl | 16'h0010);
+    // the word edges from here: the next takes word -1, the one after word 0
+    widx = -2;
+    // the scan's start: written for the word edge that takes word sc_w - 2 (this write's edge took
+    // the clear; the next edge takes word -1), so that the scan starts on that edge and its first
+    // settle word is sc_w
+    if (scan_on) begin
+      fork
+        begin
+          repeat (sc_w - 1) @(negedge wck);
+          reg_wr = 1'b1; reg_addr = 6'h20; reg_wdata = {8'd0, 4'(sc_d), 3'(sc_s), 1'b1};
+          @(negedge wck);
+          reg_wr = 1'b0;
+        end
+      join_none
+    end
     // now just after a wck falling edge (the write's second negedge): drive line 0 at the next
     // CK133 falling edge, where wck is low, so that it is captured as a word's low byte
     for (int i = 0; i < 2 * nw; i++) begin
@@ -148,6 +291,7 @@ module replay;
     $display("replay_late = %0d", l_n);
     $display("replay_early = %0d", x_n);
     $display("replay_words = %0d", nw);
+    if (scan_on) scan_report(nw);
     $finish;
   end
 endmodule

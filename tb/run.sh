@@ -2,8 +2,8 @@
 # Bench `logic`: lints the logic (rtl/), synthesises it with Yosys (read_slang) and looks for
 # latches, builds the Verilator bench (tb/tb_thurlo.sv on the stand-in tb/standin.sv) afresh and
 # runs its named cases, then builds the replay harness (tb/replay.sv, the design review L11) and
-# runs it on tests/cases/replay_prbs7*.txt against the figures in their headers. Prints PASS/FAIL
-# a case, then the figures
+# runs it on tests/cases/replay_prbs7*.txt against the figures in their headers, and once with the
+# margin scan over the replayed words. Prints PASS/FAIL a case, then the figures
 #   lint_warnings = N   Verilator --lint-only -Wall warnings on rtl/ (case rtl_lint_clean)
 #   latches = N         latch cells in the synthesised netlist, or combinational loops (case
 #                       synth_no_latch)
@@ -102,6 +102,33 @@ for name in replay_prbs7 replay_prbs7_err3; do
     fail=$((fail + 1))
   fi
 done
+# the margin scan over replayed words (tb/replay.sv, +scan_first_word): 15 points (shifts 0..4 x
+# j -1..1, step 15, os0 0) of S 1 + D 2 words at the point's codes and 2 at the centre codes, 5
+# words a point, from word 24 of the _err3 file: its wrong bits 901 and 1333 sit in words 56 and
+# 83, a counted word of point 6 and the check word of point 11, and bit 700 in word 43, the check
+# word of point 3: point 6 counts 1 error, the others 0; a check word's 1 error is no slip, so
+# none is lost or flagged; the codes asked for change on word 24 (point 0: os -15, shift 0), are
+# point 14's on word 96 (os 15, shift 4), the centre codes (os 0, shift 8) on its words 97-98
+cases=$((cases + 1))
+"$DIR/robj/replay" +words=tests/cases/replay_prbs7_err3.txt +scan_first_word=24 +scan_s=1 +scan_d=2 \
+  +scan_j=-1,1 +scan_step=15 +scan_sh=0,4 >"$DIR/replay_scan.log" 2>&1 \
+  || die "the replay with the margin scan exited non-zero (see $DIR/replay_scan.log)"
+expect="replay_errors = 3"$'\n'
+for p in $(seq 0 14); do
+  j=$((p % 3 - 1)); e=0
+  [ "$p" -eq 6 ] && e=1
+  expect="${expect}scan_point idx=$p shift=$((p / 3)) j=$j os=$((15 * j)) errors=$e flagged=0 lost=0"$'\n'
+done
+expect="${expect}scan_codes word=23 os=0 shift=8"$'\n'"scan_codes word=24 os=-15 shift=0"$'\n'
+expect="${expect}scan_codes word=96 os=15 shift=4"$'\n'"scan_codes word=97 os=0 shift=8"$'\n'
+expect="${expect}scan_points = 15"$'\n'"scan_lost = 0"$'\n'"scan_aborted = 0"$'\n'
+got=$(grep -E '^(scan_point |scan_codes word=(23|24|96|97) |scan_points = |scan_lost = |scan_aborted = |replay_errors = )' "$DIR/replay_scan.log")
+if [ "$got"$'\n' = "$expect" ] && [ "$(grep -c '^scan_codes ' "$DIR/replay_scan.log")" -eq 100 ]; then
+  echo "PASS replay_scan_err3  15 points of 5 words: 1 error at point 6, 0 elsewhere, none lost; codes from word 24 to 98; 100 scan_codes lines"
+else
+  echo "FAIL replay_scan_err3  the scan's points or codes differ from the expected (see $DIR/replay_scan.log)"
+  fail=$((fail + 1))
+fi
 # a missing input must end the replay with an error, and print no figure
 cases=$((cases + 1))
 if "$DIR/robj/replay" +words="$DIR/no_such_file.txt" >"$DIR/replay_missing.log" 2>&1; then

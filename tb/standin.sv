@@ -12,13 +12,19 @@
 //   xe       position of an edge sample in unit intervals of the source; xe += Ts / UI a sample
 //   xd       = xe - Ts / (2 UI) + (shift - 8) / 32, the data sample before it
 //   v(x)     NRZ of +-amp (os LSB units), a bit after a transition reaching (1 - isi) amp, with
-//            straight edges 0.4 UI wide, or 0 for an idle input
+//            straight edges edge_w UI wide (0.4 by default; 1 gives a diamond eye, whose opening
+//            with noise narrows in time and threshold alike: the margin scan's cases), or 0 for
+//            an idle input
 //   sample   v + planted offset + os code + seeded Gaussian noise > 0
 //            (a positive os code acts as a positive input voltage: spice/os_dac.sp's sign convention)
 //   CK133    = 8 half periods; DQ/EQ change on its falling edge and the logic captures them
 //            on its rising edge (the demux-to-logic contract), DQ0 earliest.
 // mode 1, direct: CK133 at 132.8125 MHz, DQ from the source in order, EQ[k] by ekind:
-//   0 = d[k] (early at every transition), 1 = d[k+1] (late at every transition).
+//   0 = d[k] (early at every transition), 1 = d[k+1] (late at every transition). For the margin
+//   scan's cases the shift code s, read at each CK133 period, can act on the period's DQ:
+//   inv_sh[s] inverts them (errors, transitions kept), flat_sh[s] makes them 0 (no transitions).
+// drop = N (set by the bench, applied once at the next CK133 period and cleared): N source bits
+//   skipped, a slip of the recovered clock (mode 0: xe += N; mode 1: N bits left out of DQ).
 // mode 2, bytes: CK133 at 132.8125 MHz, DQ/EQ from byte_d/byte_e, one pair a period.
 // stop = 1 holds CK133 low (the watchdog's case).
 `timescale 1ps / 1fs
@@ -54,7 +60,10 @@ module standin (
   real    isi     = 0.0;                      // post-cursor, fraction of amp
   real    offset  = 0.0;                      // planted input offset, os LSB units
   real    noise   = 0.0;                      // rms, os LSB units
+  real    edge_w  = 0.4;                      // edge width, UI (0 < edge_w <= 1)
   longint err_at[$];                          // source bit numbers to invert (planted errors)
+  int     drop    = 0;                        // source bits to skip once (a slip)
+  logic [16:0] inv_sh = '0, flat_sh = '0;     // mode 1: shift codes that invert / flatten DQ
   logic [7:0] byte_d = '0, byte_e = '0;
   longint nbits   = 0;                        // source bits sent so far (direct mode)
   real    f_now   = 0.0;
@@ -128,7 +137,8 @@ module standin (
     return b ? amp : -amp;
   endfunction
 
-  // the signal at x (unit intervals), edges 0.4 UI wide centred on the bit boundaries
+  // the signal at x (unit intervals), straight edges edge_w UI wide (0.4 by default, at most 1)
+  // centred on the bit boundaries
   function automatic real v_at(real x);
     longint m;
     real    fr;
@@ -136,8 +146,8 @@ module standin (
     if (x < 1.0) x = 1.0;
     m  = longint'($floor(x));
     fr = x - real'(m);
-    if (fr < 0.2) return level(m - 1) + (level(m) - level(m - 1)) * (0.5 + fr / 0.4);
-    if (fr > 0.8) return level(m) + (level(m + 1) - level(m)) * (0.5 + (fr - 1.0) / 0.4);
+    if (fr < edge_w / 2.0) return level(m - 1) + (level(m) - level(m - 1)) * (0.5 + fr / edge_w);
+    if (fr > 1.0 - edge_w / 2.0) return level(m) + (level(m + 1) - level(m)) * (0.5 + (fr - 1.0) / edge_w);
     return level(m);
   endfunction
 
@@ -189,6 +199,10 @@ module standin (
         real f, xd;
         bit  d, e;
         int  vote;
+        if (drop != 0) begin
+          xe += real'(drop);
+          drop = 0;
+        end
         if (f_over > 0.0) f = f_over;
         else f = f0 * (ratio ** real'(band)) * (1.0 + span * (real'(integ) - 64.0) / 127.0)
                  * fscale * (1.0 + fdrift);
@@ -213,9 +227,21 @@ module standin (
         end
       end else if (mode == 1) begin
         per = 8.0 * UI;
+        if (drop != 0) begin
+          nbits += longint'(drop);
+          drop = 0;
+        end
         for (int k = 0; k < 8; k++) begin
           nd[k] = sent_bit(nbits + longint'(k));
           ne[k] = (ekind == 1) ? sent_bit(nbits + longint'(k) + 1) : nd[k];
+        end
+        if (shift <= 5'd16 && inv_sh[shift]) begin
+          nd = ~nd;
+          ne = ~ne;
+        end
+        if (shift <= 5'd16 && flat_sh[shift]) begin
+          nd = '0;
+          ne = '0;
         end
         nbits += 8;
       end else begin

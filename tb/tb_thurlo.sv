@@ -116,7 +116,8 @@ module tb_thurlo;
     si.mode = 0; si.stop = 0; si.order = 7; si.src = 0; si.invert = 0; si.byterev = 0;
     si.timerev = 0; si.ekind = 0; si.f0 = 384.3e6; si.ratio = 1.0195; si.span = 0.086;
     si.fscale = 1.0; si.fdrift = 0.0; si.f_over = 0.0; si.kp = 0.025; si.amp = 100.0;
-    si.offset = 0.0; si.noise = 1.0; si.isi = 0.0; si.err_at.delete();
+    si.offset = 0.0; si.noise = 1.0; si.isi = 0.0; si.edge_w = 0.4; si.err_at.delete();
+    si.drop = 0; si.inv_sh = '0; si.flat_sh = '0;
     si.reset_source(seed);
     ref_ppm = 0.0; ref_stop = 0; drift_in_lock = 0;
     #(200000.0);
@@ -567,6 +568,490 @@ module tb_thurlo;
     endcase
   endtask
 
+
+  // ---- margin scan (rtl/margin_scan.sv; registers 0x20..0x25) ----
+  // The scan's configuration as the bench expects it (j and shift clamped), and a check, word by
+  // word while the scan drives the codes, of the codes, the point and the word within it: point
+  // p = (shift - first) x nj + (j - first), S + D + 2 words a point: S + D at the point's codes,
+  // os = clamp(os0 + j x step), then 2 at the centre codes (os0, sh0: the codes at the start);
+  // while the scan re-syncs after a lost point (margin_scan's rsy), the centre codes (sc_rsy
+  // counts those words).
+  int sc_s, sc_d, sc_jf, sc_jl, sc_step, sc_shf, sc_shl, sc_os0, sc_sh0;
+  bit sc_check = 0;
+  int sc_words, sc_bad, sc_wc, sc_pt, sc_lat, sc_rsy, sc_edge = 0, sc_wr_edge = 0;
+  string sc_first_bad;
+  string nil = "";                            // an empty string operand (a bare "" is a byte)
+  function automatic int clamp_os(int v);
+    return (v > 63) ? 63 : (v < -63) ? -63 : v;
+  endfunction
+  function automatic int sc_nj();
+    return sc_jl - sc_jf + 1;
+  endfunction
+  function automatic int sc_npts();
+    return sc_nj() * (sc_shl - sc_shf + 1);
+  endfunction
+  always @(posedge wck) begin
+    sc_edge++;
+    if (reg_wr && reg_addr == 6'h20 && reg_wdata[0]) sc_wr_edge = sc_edge;
+    if (sc_check && dut.scan_busy) begin
+      int j, sh, o, dd;
+      bit centre, rsy;
+      if (sc_words == 0) sc_lat = sc_edge - sc_wr_edge;
+      dd = (sc_d == 0) ? 1 : sc_d;
+      rsy = dut.u_scan.rsy;
+      centre = rsy || sc_wc >= sc_s + dd;
+      j  = sc_jf + sc_pt % sc_nj();
+      sh = centre ? sc_sh0 : sc_shf + sc_pt / sc_nj();
+      o  = centre ? sc_os0 : clamp_os(sc_os0 + j * sc_step);
+      if (os_code() != o || int'(shift) != sh || int'(dut.u_scan.n_done) != sc_pt ||
+          (!rsy && int'(dut.u_scan.wc) != sc_wc)) begin
+        if (sc_bad == 0)
+          sc_first_bad = $sformatf("word %0d: os=%0d shift=%0d point=%0d wc=%0d, expected os=%0d shift=%0d point=%0d wc=%0d",
+                                   sc_words, os_code(), shift, dut.u_scan.n_done, dut.u_scan.wc, o, sh, sc_pt, sc_wc);
+        sc_bad++;
+      end
+      sc_words++;
+      if (rsy) sc_rsy++;
+      else begin
+        sc_wc++;
+        if (sc_wc == sc_s + dd + 2) begin sc_wc = 0; sc_pt++; end
+      end
+    end
+  end
+
+  // write SCAN_OS, SCAN_SH and SCAN_CTRL (start 0), and note the range as the scan takes it
+  task automatic scan_config(int s, int d, int jf, int jl, int step, int shf, int shl);
+    wr(6'h21, {2'd0, 6'(step), 4'(jl), 4'(jf)});
+    wr(6'h22, {3'd0, 5'(shl), 3'd0, 5'(shf)});
+    wr(6'h20, {8'd0, 4'(d), 3'(s), 1'b0});
+    sc_s = s; sc_d = d; sc_step = step;
+    sc_jf = (jf > 4) ? 4 : (jf < -4) ? -4 : jf;
+    sc_jl = (jl > 4) ? 4 : (jl < -4) ? -4 : jl;
+    if (sc_jl < sc_jf) sc_jl = sc_jf;
+    sc_shf = (shf > 16) ? 16 : shf;
+    sc_shl = (shl > 16) ? 16 : shl;
+    if (sc_shl < sc_shf) sc_shl = sc_shf;
+  endtask
+
+  // start (the os code driven now is os0) and wait for the end (busy low), at most `limit` words;
+  // returns SCAN_CTRL as read at the end
+  task automatic scan_run(int limit, output logic [15:0] st);
+    sc_os0 = os_code();
+    sc_sh0 = int'(shift);
+    sc_words = 0; sc_bad = 0; sc_wc = 0; sc_pt = 0; sc_lat = -1; sc_rsy = 0; sc_first_bad = "";
+    sc_check = 1;
+    wr(6'h20, {8'd0, 4'(sc_d), 3'(sc_s), 1'b1});
+    rd(6'h20, st);
+    for (int i = 0; i < limit && st[0]; i++) rd(6'h20, st);
+    sc_check = 0;
+  endtask
+
+  // read points 0..n-1 of the map (SCAN_DATA [7:0] count, [8] flagged, [9] stored, [10] lost)
+  // and SCAN_LOST (sc_nlost)
+  int sc_cnt[153], sc_nlost;
+  bit sc_flg[153], sc_scn[153], sc_lst[153];
+  task automatic scan_read(int n);
+    logic [15:0] r;
+    for (int i = 0; i < n; i++) begin
+      wr(6'h23, 16'(i));
+      rd(6'h24, r);
+      sc_cnt[i] = int'(r[7:0]); sc_flg[i] = r[8]; sc_scn[i] = r[9]; sc_lst[i] = r[10];
+    end
+    rd(6'h25, r);
+    sc_nlost = int'(r);
+  endtask
+
+  // the map as rows of threshold steps (j), columns of shift; F = flagged (full scale), L = lost
+  task automatic scan_print();
+    for (int jj = sc_jf; jj <= sc_jl; jj++) begin
+      string row;
+      row = $sformatf("  j %2d, os %3d |", jj, clamp_os(sc_os0 + jj * sc_step));
+      for (int sh = sc_shf; sh <= sc_shl; sh++) begin
+        int p;
+        p = (sh - sc_shf) * sc_nj() + (jj - sc_jf);
+        row = {row, sc_lst[p] ? "   L" : sc_flg[p] ? "   F" : $sformatf(" %3d", sc_cnt[p])};
+      end
+      $display("%s", row);
+    end
+  endtask
+
+  // Registers 0x20..0x25: reset values, read back as written, ignored while the scan runs
+  task automatic case_scan_regs();
+    logic [15:0] r0, r1, r2, r3, r4, r5, b0, b1, b2, st;
+    bit ok_reset, ok_back, ok_busy;
+    start(501);
+    si.mode = 1;
+    rd(6'h20, r0); rd(6'h21, r1); rd(6'h22, r2); rd(6'h23, r3); rd(6'h24, r4); rd(6'h25, r5);
+    ok_reset = r0 == 16'h0022 && r1 == 16'h102E && r2 == 16'h1000 && r3 == 16'h0000 && r4 == 16'h0000 &&
+               r5 == 16'h0000;
+    wr(6'h21, 16'hFF7C);                      // j -4..7 (7 clamps at the start), step 63
+    wr(6'h22, 16'hFF1F);                      // shifts 31..31 as written (16 at the start)
+    wr(6'h23, 16'hABCD);
+    wr(6'h20, 16'hFFFE);                      // S 7, D 15, start 0
+    wr(6'h24, 16'hFFFF);                      // read only
+    wr(6'h25, 16'hFFFF);                      // read only
+    rd(6'h20, r0); rd(6'h21, r1); rd(6'h22, r2); rd(6'h23, r3); rd(6'h24, r4); rd(6'h25, r5);
+    ok_back = r0 == 16'h00FE && r1 == 16'h3F7C && r2 == 16'h1F1F && r3 == 16'h00CD && r4 == 16'h0000 &&
+              r5 == 16'h0000;
+    // while busy (forced, a long scan) writes to 0x20..0x22 are ignored
+    wr(6'h00, 16'h0004);
+    wr(6'h21, 16'h004C);                      // j -4..4, step 0
+    wr(6'h22, 16'h1000);                      // shifts 0..16
+    wr(6'h20, 16'h00FF);                      // S 7, D 15, start: 153 x 24 words
+    rd(6'h20, st);
+    wr(6'h20, 16'h0023);                      // ignored: a start and S 1, D 2
+    wr(6'h21, 16'h1234);
+    wr(6'h22, 16'h0305);
+    rd(6'h20, b0); rd(6'h21, b1); rd(6'h22, b2);
+    ok_busy = st[0] && b0[7:0] == 8'hFF && b1 == 16'h004C && b2 == 16'h1000;
+    result("scan_registers_read_back", ok_reset && ok_back && ok_busy,
+           $sformatf("reset %0s; written %0s; ignored while busy %0s (0x20=%04h 0x21=%04h 0x22=%04h)",
+                     ok_reset ? "ok" : "BAD", ok_back ? "ok" : "BAD", ok_busy ? "ok" : "BAD", b0, b1, b2));
+  endtask
+
+  // The codes word by word, clamps, the cut flag and the latency from the start's write, under
+  // force (direct stream: the codes act on nothing): FOS os 50, shift 5 (the centre codes); j -7
+  // (clamps to -4)..3, step 10 (os 10..63, clamped at 63), shifts 14..20 (16); S 2, D 3: 7 words
+  // a point, 5 at the point's codes, 2 at the centre codes
+  task automatic case_scan_schedule();
+    logic [15:0] st, c2;
+    int n, nscan, okpts;
+    start(502);
+    si.mode = 1;
+    wr(6'h02, 16'h0532);                      // FOS: os 50, shift 5
+    wr(6'h00, 16'h0004);                      // force
+    repeat (40) @(posedge wck);
+    scan_config(2, 3, -7, 3, 10, 14, 20);
+    n = sc_npts();
+    scan_run(2000, st);
+    rd(6'h0A, c2);
+    scan_read(n + 1);
+    nscan = 0; okpts = 0;
+    for (int i = 0; i <= n; i++) nscan += sc_scn[i];
+    for (int i = 0; i < n; i++) if (!sc_flg[i] && sc_cnt[i] == 0) okpts++;
+    result("scan_codes_schedule", st[14] && !st[13] && st[12] && sc_bad == 0 && sc_lat == 2 &&
+           sc_words == n * 7 && sc_rsy == 0 && nscan == n && sc_scn[n] == 0 && okpts == n &&
+           sc_nlost == 0 && c2[7:0] == 8'd50 && c2[12:8] == 5'd5,
+           $sformatf("points=%0d words=%0d (%0d a point, expected 7) code mismatches=%0d%s; start write to first settle word %0d edges (expected 2); done=%0d aborted=%0d cut=%0d; scanned %0d; error-free %0d; lost %0d; codes after: os=%0d shift=%0d (FOS 50, 5)",
+                     n, sc_words, n > 0 ? sc_words / n : 0, sc_bad, sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil, sc_lat,
+                     st[14], st[13], st[12], nscan, okpts, sc_nlost, $signed(c2[7:0]), c2[12:8]));
+  endtask
+
+  // No sync (all-zeros or all-ones input, forced): every point full scale and flagged
+  task automatic case_scan_no_sync(int level);
+    logic [15:0] st;
+    int n, bad;
+    start(503 + level);
+    si.mode = 1; si.src = 1 + level;
+    si.reset_source(503 + level);
+    wr(6'h00, 16'h0004);
+    repeat (40) @(posedge wck);
+    scan_config(1, 2, -2, 2, 16, 0, 16);
+    n = sc_npts();
+    scan_run(2000, st);
+    scan_read(n);
+    bad = 0;
+    for (int i = 0; i < n; i++) if (!sc_flg[i] || sc_cnt[i] != 32 || !sc_scn[i]) bad++;
+    result(level == 0 ? "scan_no_sync_all_zeros" : "scan_no_sync_all_ones",
+           st[14] && !st[15] && bad == 0 && n == 85,
+           $sformatf("done=%0d sync at start=%0d; %0d points, %0d not flagged at full scale 32 (D 2)",
+                     st[14], st[15], n, bad));
+  endtask
+
+  // Too few transitions (PRBS7 and PRBS31, forced, direct stream in sync; S 1, D 4, j -1..1,
+  // shifts 0..4, centre shift 8): the stand-in acts on the shift code as the eye's edges would,
+  // inverting DQ at shift 1 (points 3-5: every bit wrong, transitions intact: 64 errors, not
+  // flagged) and making it 0 at shifts 3 and 4 (points 9-14: no transitions: full scale); the
+  // centre codes after each point give clean data, so no point is lost; the checker's sync is held
+  // through the scan (without the hold, 64 errors a point would drop it) and stays after it
+  task automatic case_scan_transitions(int ord);
+    logic [15:0] st, ctl;
+    int n, bad_clean, bad_inv, bad_flat, syncs_lost, nl;
+    bit after;
+    start(505 + ord);
+    si.mode = 1; si.order = ord; si.noise = 0.0;
+    si.reset_source(505 + ord);
+    si.inv_sh = 17'h00002; si.flat_sh = 17'h00018;
+    ctl = 16'h0004 | ((ord == 31) ? 16'h0002 : 16'h0000);
+    wr(6'h00, ctl);
+    repeat (60) @(posedge wck);
+    scan_config(1, 4, -1, 1, 16, 0, 4);
+    n = sc_npts();
+    syncs_lost = 0;
+    fork
+      scan_run(200, st);
+      begin
+        while (!dut.scan_busy) @(posedge wck);
+        while (dut.scan_busy) begin
+          @(posedge wck);
+          if (!dut.prbs_sync) syncs_lost++;
+        end
+      end
+    join
+    repeat (20) @(posedge wck);
+    after = dut.prbs_sync;
+    scan_read(n);
+    bad_clean = 0; bad_inv = 0; bad_flat = 0; nl = 0;
+    for (int i = 0; i < n; i++) nl += int'(sc_lst[i]);
+    for (int i = 0; i <= 8; i++)
+      if (i < 3 || i > 5) begin if (sc_flg[i] || sc_cnt[i] != 0) bad_clean++; end
+      else if (sc_flg[i] || sc_cnt[i] != 64) bad_inv++;
+    for (int i = 9; i < n; i++) if (!sc_flg[i] || sc_cnt[i] != 64) bad_flat++;
+    result($sformatf("scan_too_few_transitions_prbs%0d", ord),
+           st[14] && !st[13] && st[15] && n == 15 && bad_clean == 0 && bad_inv == 0 &&
+           bad_flat == 0 && nl == 0 && sc_nlost == 0 && syncs_lost == 0 && after && sc_bad == 0,
+           $sformatf("points 0-2, 6-8 error-free %0s, 3-5 inverted: 64 errors unflagged %0s, 9-14 flat: flagged full scale %0s; lost %0d (SCAN_LOST %0d); sync lost in the scan %0d words, after it %0s; counts %0d %0d / %0d %0d / %0d%s %0d%s; code mismatches %0d",
+                     bad_clean == 0 ? "yes" : "NO", bad_inv == 0 ? "yes" : "NO",
+                     bad_flat == 0 ? "yes" : "NO", nl, sc_nlost, syncs_lost, after ? "held" : "lost (BAD)",
+                     sc_cnt[0], sc_cnt[8], sc_cnt[3], sc_cnt[5], sc_cnt[9],
+                     sc_flg[9] ? "F" : nil, sc_cnt[14], sc_flg[14] ? "F" : nil, sc_bad));
+  endtask
+
+  // Aborts: a start refused when neither ready nor forced; the CTRL restart under force
+  task automatic case_scan_abort();
+    logic [15:0] st0, st1, st2, c2;
+    bit ok0, ok1;
+    start(507);
+    si.mode = 1;
+    scan_config(1, 2, -2, 2, 16, 0, 16);
+    wr(6'h20, 16'h0023);                      // not ready, not forced
+    repeat (3) @(posedge wck);
+    rd(6'h20, st0);
+    ok0 = !st0[0] && st0[13] && !st0[14] && !dut.scan_busy;
+    wr(6'h02, 16'h0A14);                      // FOS: os 20, shift 10
+    wr(6'h00, 16'h0004);                      // force
+    repeat (10) @(posedge wck);
+    wr(6'h20, 16'h0023);
+    repeat (30) @(posedge wck);
+    rd(6'h20, st1);
+    wr(6'h00, 16'h0005);                      // restart (force kept)
+    repeat (3) @(posedge wck);
+    rd(6'h20, st2);
+    rd(6'h0A, c2);
+    ok1 = st1[0] && !st2[0] && st2[13] && !st2[14] && c2[7:0] == 8'd20 && c2[12:8] == 5'd10;
+    result("scan_aborted_on_restart", ok0 && ok1,
+           $sformatf("start neither ready nor forced: busy=%0d aborted=%0d; forced scan busy=%0d, after the CTRL restart busy=%0d aborted=%0d done=%0d, codes os=%0d shift=%0d (FOS 20, 10)",
+                     st0[0], st0[13], st1[0], st2[0], st2[13], st2[14], $signed(c2[7:0]), c2[12:8]));
+  endtask
+
+  // Maps on the stand-in's eye after bring-up (PRBS7), one for each axis. The scan moves the
+  // samplers that the phase detector uses too (os at the la input, shift on the data clock): a
+  // point whose data samples err by timing makes votes that push the clock further the same way,
+  // and points beyond the eye receive no transitions, so the clock coasts; a point with many
+  // errors can so slip the recovered clock by a bit (the design notes, Margin scan). The scan
+  // freezes the integral loop, and a slip is caught by the check word after the point (the point
+  // stored lost, the checker re-synced: cases scan_slip_*). These stresses keep the error rates
+  // at the map's edges low enough that no point is lost (10 seeds tried each, before the check
+  // word and the freeze):
+  //   time:      edges 1 UI wide (a diamond eye) of +-16 LSB with 3.5 LSB rms of noise: the
+  //              vertical opening narrows towards the bit edges; j 0, shifts 0..16, S 1, D 15;
+  //              expected error-free at shifts 7..9, errors at both ends of the shift range;
+  //   threshold: edges 0.4 UI wide, +-30 LSB with 2 LSB rms of noise; shift 8, j -4..4 x 9 LSB;
+  //              expected error-free at j -2..2, errors at j -3 and 3, full scale (too few
+  //              transitions) at j -4 and 4.
+  // The stand-in's offset cancels the trimmed code's residual (a few LSB), so j 0 lies on the
+  // eye's centre line. Over both scans: the trimmed os code untouched, the sequencer's loop on but
+  // the integral accumulator frozen by the scan (not one word moved), ready and sync held, no
+  // point lost, the codes restored after each and the integral loop running again. Then a third
+  // scan aborts when ready falls (a pattern change drops the checker's sync, and the sequencer
+  // leaves READY).
+  int ey_os_moves, ey_loop_off, ey_ready_low, ey_sync_low, ey_acc_moves, ey_words, ey_bad;
+  int ey_en_on, ey_en_after, ey_lost;
+  logic [15:0] ey_c2_before, ey_c2_after;
+  bit ey_restored;
+  task automatic scan_watched(output logic [15:0] st);
+    int s_os0;
+    logic [22:0] acc_q;
+    s_os0 = int'(dut.s_os);
+    rd(6'h0A, ey_c2_before);
+    fork
+      scan_run(3000, st);
+      begin
+        // between word edges, from the first word the scan drives to its last
+        while (!dut.scan_busy) @(negedge wck);
+        acc_q = dut.u_acc.acc;
+        while (dut.scan_busy) begin
+          if (int'(dut.s_os) != s_os0) ey_os_moves++;
+          if (!dut.s_loop_en) ey_loop_off++;
+          if (!ready) ey_ready_low++;
+          if (!dut.prbs_sync) ey_sync_low++;
+          if (dut.u_acc.acc != acc_q) ey_acc_moves++;
+          if (dut.u_acc.en) ey_en_on++;
+          acc_q = dut.u_acc.acc;
+          @(negedge wck);
+        end
+        // the edge that ends the scan: the accumulator took the frozen word's (no) step
+        if (dut.u_acc.acc != acc_q) ey_acc_moves++;
+      end
+    join
+    if (!dut.u_acc.en) ey_en_after++;
+    ey_words += sc_words;
+    ey_bad += sc_bad;
+    rd(6'h0A, ey_c2_after);
+    if (ey_c2_after != ey_c2_before || ey_c2_after[12:8] != 5'd8) ey_restored = 0;
+  endtask
+
+  task automatic case_scan_eye();
+    logic [15:0] st_t, st_v, st, sta, c2c;
+    bit ok_time, ok_thr, ok_mid;
+    int nt, nv, pc, edge_lo, edge_hi, nfree;
+    string row_t, row_v;
+    start(508);
+    si.noise = 1.0;
+    wait_ready_or_fault(80.0);
+    ey_os_moves = 0; ey_loop_off = 0; ey_ready_low = 0; ey_sync_low = 0; ey_acc_moves = 0;
+    ey_words = 0; ey_bad = 0; ey_restored = 1; ey_en_on = 0; ey_en_after = 0; ey_lost = 0;
+    si.offset = -real'(os_code());
+    // the time axis
+    si.amp = 16.0; si.edge_w = 1.0; si.noise = 3.5;
+    run_us(2.0);
+    scan_config(1, 15, 0, 0, 9, 0, 16);
+    nt = sc_npts();
+    scan_watched(st_t);
+    scan_read(nt);
+    ey_lost += sc_nlost;
+    for (int i = 0; i < nt; i++) ey_lost += int'(sc_lst[i]);
+    $display("  time axis (j 0; errors of 240 bits, F full scale, L lost), shift 0..16 across:");
+    scan_print();
+    pc = 0;
+    for (int i = 0; i < nt; i++) pc += int'(sc_scn[i]);
+    ok_mid = 1;
+    for (int sh = 7; sh <= 9; sh++) if (sc_flg[sh] || sc_cnt[sh] != 0) ok_mid = 0;
+    edge_lo = sc_cnt[0] + sc_cnt[1] + sc_cnt[2];
+    edge_hi = sc_cnt[14] + sc_cnt[15] + sc_cnt[16];
+    ok_time = st_t[14] && !st_t[13] && st_t[15] && pc == 17 && nt == 17 && ok_mid &&
+              edge_lo > 0 && edge_hi > 0;
+    row_t = $sformatf("time: shifts 7-9 error-free %0s, errors at shifts 0-2 %0d, 14-16 %0d",
+                      ok_mid ? "yes" : "NO", edge_lo, edge_hi);
+    // the threshold axis
+    si.amp = 30.0; si.edge_w = 0.4; si.noise = 2.0;
+    run_us(2.0);
+    scan_config(1, 15, -4, 4, 9, 8, 8);
+    nv = sc_npts();
+    scan_watched(st_v);
+    scan_read(nv);
+    ey_lost += sc_nlost;
+    for (int i = 0; i < nv; i++) ey_lost += int'(sc_lst[i]);
+    $display("  threshold axis (shift 8), j -4..4 down:");
+    scan_print();
+    pc = 0;
+    for (int i = 0; i < nv; i++) pc += int'(sc_scn[i]);
+    ok_thr = st_v[14] && !st_v[13] && st_v[15] && pc == 9 && nv == 9 &&
+             sc_flg[0] && sc_cnt[0] == 240 && sc_flg[8] && sc_cnt[8] == 240 &&
+             !sc_flg[1] && sc_cnt[1] > 0 && !sc_flg[7] && sc_cnt[7] > 0;
+    nfree = 0;
+    for (int i = 2; i <= 6; i++) if (!sc_flg[i] && sc_cnt[i] == 0) nfree++;
+    if (nfree != 5) ok_thr = 0;
+    row_v = $sformatf("threshold: j -2..2 error-free %0d of 5, j -3 %0d and 3 %0d errors, j -4 and 4 %0d%0s %0d%0s",
+                      nfree, sc_cnt[1], sc_cnt[7], sc_cnt[0], sc_flg[0] ? "F" : nil, sc_cnt[8], sc_flg[8] ? "F" : nil);
+    result("scan_eye_map", ok_time && ok_thr && ey_bad == 0 && ey_lost == 0,
+           $sformatf("%s; %s (%0s); done, sync at start: %0d %0d; code mismatches=%0d; lost (points and SCAN_LOST) %0d",
+                     row_t, row_v, ok_thr ? "as expected" : "NOT as expected", st_t[14] && st_t[15],
+                     st_v[14] && st_v[15], ey_bad, ey_lost));
+    result("scan_codes_restored", ey_restored,
+           $sformatf("CODES2 after the second scan %04h, before it %04h (os %0d shift %0d)",
+                     ey_c2_after, ey_c2_before, $signed(ey_c2_after[7:0]), ey_c2_after[12:8]));
+    result("scan_in_ready_trim_and_loop", ey_os_moves == 0 && ey_loop_off == 0 && ey_ready_low == 0 &&
+           ey_sync_low == 0 && ey_acc_moves == 0 && ey_en_on == 0 && ey_en_after == 0,
+           $sformatf("over the scans' %0d words: trimmed os moved %0d, sequencer's loop off %0d, ready low %0d, sync low %0d; integral accumulator enabled in %0d words, moved in %0d (frozen: 0, 0); not running again after %0d of 2 scans",
+                     ey_words, ey_os_moves, ey_loop_off, ey_ready_low, ey_sync_low, ey_en_on, ey_acc_moves, ey_en_after));
+    // the abort when ready falls
+    si.amp = 100.0; si.edge_w = 0.4; si.noise = 1.0; si.offset = 0.0;
+    run_us(1.0);
+    wr(6'h20, 16'h0081);                      // S 0, D 8, start
+    repeat (20) @(posedge wck);
+    rd(6'h20, sta);
+    wr(6'h00, 16'h0002);                      // PRBS31: sync drops, ready falls
+    repeat (6) @(posedge wck);
+    rd(6'h20, st);
+    rd(6'h0A, c2c);
+    result("scan_abort_ready_falls", sta[0] && !st[0] && st[13] && !st[14] && !ready &&
+           c2c[12:8] == 5'd8 && c2c[7:0] == ey_c2_before[7:0],
+           $sformatf("busy %0d -> %0d, aborted=%0d done=%0d, ready=%0d, codes os=%0d shift=%0d",
+                     sta[0], st[0], st[13], st[14], ready, $signed(c2c[7:0]), c2c[12:8]));
+  endtask
+
+  // A slip of the recovered clock during one point (after bring-up, PRBS7, not forced, a wide eye:
+  // amp 100, noise 1; S 1, D 2, j -1..1 x 4, shifts 6..10: 15 points, all error-free on this eye):
+  // one source bit dropped (the stand-in's drop) while point 7's settle word is taken, so the
+  // received stream shifts by a bit within point 7 and the held reference no longer matches.
+  // resync 1: the stream stays PRBS7: point 7 stored full scale, flagged and lost, the checker
+  // re-syncs at the centre codes within 16 words, the later points count 0 errors again, the scan
+  // ends done with SCAN_LOST 1, ready held throughout (the sequencer sees the scan's checker in
+  // sync), the codes word by word as the schedule with the re-sync words at the centre codes.
+  // resync 0: the stream becomes steady zeros with the drop: point 7 lost, no sync within the 16
+  // words, points 8-14 stored full scale and flagged, not lost, the scan ends aborted, not done,
+  // SCAN_LOST 1, the codes returned.
+  task automatic case_scan_slip(bit resync);
+    logic [15:0] st, c2a, c2b;
+    int n, bad_other, nl, ready_low, drop_word;
+    logic [22:0] acc0;
+    string name;
+    name = resync ? "scan_slip_lost_resync" : "scan_slip_no_sync_aborted";
+    start(resync ? 509 : 510);
+    wait_ready_or_fault(80.0);
+    if (!ready) begin
+      result(name, 0, $sformatf("no ready after bring-up (%s)", codes()));
+      return;
+    end
+    run_us(2.0);
+    rd(6'h0A, c2b);
+    scan_config(1, 2, -1, 1, 4, 6, 10);
+    n = sc_npts();
+    ready_low = 0; drop_word = -1;
+    acc0 = dut.u_acc.acc;
+    fork
+      scan_run(1000, st);
+      begin
+        while (!dut.scan_busy) @(negedge wck);
+        while (!(dut.u_scan.n_done == 8'd7 && dut.u_scan.wc == 5'd0 && !dut.u_scan.ctr))
+          @(negedge wck);
+        si.drop = 1;
+        if (!resync) si.src = 1;
+        drop_word = sc_words;
+      end
+      begin
+        while (!dut.scan_busy) @(posedge wck);
+        while (dut.u_scan.running) begin
+          @(posedge wck);
+          if (!ready && dut.scan_busy) ready_low++;
+        end
+      end
+    join
+    rd(6'h0A, c2a);
+    scan_read(n);
+    bad_other = 0; nl = 0;
+    for (int i = 0; i < n; i++) nl += int'(sc_lst[i]);
+    for (int i = 0; i < n; i++) begin
+      if (i < 7 || (resync && i > 7)) begin
+        if (sc_flg[i] || sc_lst[i] || sc_cnt[i] != 0 || !sc_scn[i]) bad_other++;
+      end else if (i > 7) begin
+        if (!sc_flg[i] || sc_lst[i] || sc_cnt[i] != 32 || !sc_scn[i]) bad_other++;
+      end
+    end
+    $display("  j -1..1 down, shifts 6..10 across (errors of 32 bits, F full scale, L lost):");
+    scan_print();
+    if (resync)
+      result(name, st[14] && !st[13] && st[15] && sc_lst[7] && sc_flg[7] && sc_cnt[7] == 32 &&
+             sc_scn[7] && nl == 1 && sc_nlost == 1 && bad_other == 0 && sc_rsy >= 2 &&
+             sc_rsy <= 16 && sc_bad == 0 && ready_low == 0 && dut.prbs_sync && ready &&
+             dut.u_acc.acc == acc0 && c2a == c2b && sc_words == n * 5 + sc_rsy,
+             $sformatf("drop at scan word %0d; point 7: %0d%0s%0s; other points not error-free or flagged %0d; lost %0d (SCAN_LOST %0d); re-sync %0d words; words %0d (15 x 5 + re-sync); code mismatches %0d%s; done=%0d aborted=%0d; ready low in the scan %0d; sync and ready after %0d %0d; integral accumulator unchanged %0d; codes restored %0d",
+                       drop_word, sc_cnt[7], sc_flg[7] ? " flagged" : nil, sc_lst[7] ? " lost" : nil,
+                       bad_other, nl, sc_nlost, sc_rsy, sc_words, sc_bad,
+                       sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil, st[14], st[13], ready_low,
+                       dut.prbs_sync, ready, dut.u_acc.acc == acc0, c2a == c2b));
+    else
+      result(name, !st[14] && st[13] && !st[0] && st[15] && sc_lst[7] && sc_flg[7] &&
+             sc_cnt[7] == 32 && nl == 1 && sc_nlost == 1 && bad_other == 0 && sc_rsy == 16 &&
+             sc_bad == 0 && ready_low == 0 && c2a[12:8] == 5'd8 && c2a[7:0] == c2b[7:0],
+             $sformatf("drop (and steady zeros) at scan word %0d; point 7: %0d%0s%0s; points 0-6 error-free and 8-14 full scale flagged, not lost: %0d bad; lost %0d (SCAN_LOST %0d); re-sync words %0d (16); code mismatches %0d%s; done=%0d aborted=%0d busy=%0d; ready low while the scan drove the codes %0d; codes after os=%0d shift=%0d",
+                       drop_word, sc_cnt[7], sc_flg[7] ? " flagged" : nil, sc_lst[7] ? " lost" : nil,
+                       bad_other, nl, sc_nlost, sc_rsy, sc_bad,
+                       sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil, st[14], st[13], st[0],
+                       ready_low, $signed(c2a[7:0]), c2a[12:8]));
+  endtask
+
   // =============================================================================================
   initial begin
     #(1000.0);
@@ -610,6 +1095,17 @@ module tb_thurlo;
     if (pick("case_fwd_window_ready")) case_fwd_window_ready();
     // time-outs and failures: each state's fault code after its retries
     for (int f = 1; f <= 7; f++) if (pick("case_fault") || pick(fault_name(f))) case_fault(f);
+    // the margin scan
+    if (pick("case_scan_regs")) case_scan_regs();
+    if (pick("case_scan_schedule")) case_scan_schedule();
+    if (pick("case_scan_no_sync")) case_scan_no_sync(0);
+    if (pick("case_scan_no_sync")) case_scan_no_sync(1);
+    if (pick("case_scan_transitions")) case_scan_transitions(7);
+    if (pick("case_scan_transitions")) case_scan_transitions(31);
+    if (pick("case_scan_abort")) case_scan_abort();
+    if (pick("case_scan_eye")) case_scan_eye();
+    if (pick("case_scan_slip")) case_scan_slip(1);
+    if (pick("case_scan_slip")) case_scan_slip(0);
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish;

@@ -554,6 +554,33 @@ corners alone.
   sim`, above). The shifter's rows at the locked corners:
   tails 0.957 tt, 0.910 slow, 0.996 fast (bench shifter), all met.
 
+## Budget
+- **The budget's amplifier transient cost 286 CPU s at tt.** The pad waveform went in as a PWL
+  source of ~5,200 points (286 CPU s against 137 with an XSPICE filesource), and the amplifier
+  alone costs ~0.7 CPU s per simulated ns at 10 ps steps, most of it in the offset DAC's ~130
+  static decoder devices. Fix: a filesource; 8 settling bits (the crossings match the steady state
+  to 0.2 ps from the 4th bit at tt); a 50 ps largest step (within 0.0006 UI of 10 ps at all three
+  corners): 35-52 CPU s (`signoff sim ... budget`, tt, slow, fast).
+- **The amplifier's noise integral had not converged at 20 GHz.** 1.3 % of the output noise power
+  lay in the last decade: the output stage's own noise falls with one pole beyond the amplifier's
+  band. Fix: integrate to 100 GHz (0.09-0.10 % in the last decade); the bench fails at 1 % or more.
+- **The budget bench costs 181-216 CPU s a corner (open against its own 150 s aim).** Its vote
+  (72-86 s), shifter (24-27 s) and detector (21-28 s) measurements, the model's own decks, take
+  124-140 s of it; the band for the vote deck is found by a bisection of 5 band points in one
+  session (13-19 s) instead of the model's 64-run table.
+- **Its noise is not the sens bench's.** The budget refers the la output's noise, integrated to
+  100 GHz, to the pad by the low-frequency gain, with noiseless source resistors (the
+  post-amplifier's noise is not the slice's): 72 / 81 / 61 uV rms at tt / slow / fast; the sens
+  bench sizes its seeded input noise from input-referred density to 1.5 GHz with the source
+  resistors' noise in (103 uV rms at slow). Either way 14 x the noise is ~1-1.5 mVppd against the
+  25 mVppd stretch row: sensitivity is set by offset, ISI and the latch, not by noise.
+- **The dither formula reads under the lane.** 2 theta (L + T_v/2) / UI with the measured step,
+  L = shifter delay + clock-to-Q + vote latency (1.58 / 1.71 / 1.49 UI) and every bit a
+  transition gives 0.116 / 0.108 / 0.113 UIpp against the lane's 0.139 / 0.132 / 0.148 and the
+  model's 0.106 / 0.092 / 0.123: the densest pattern's limit cycle leaves out random data's wander
+  between transitions (a scratch simulation of the discrete loop on random data gave 0.125 where
+  the formula gives 0.116).
+
 ## CI time
 - **CI took ~340 CPU minutes (the run of d03f4a9) against the architecture's 220.** A 2-core
   machine would then need more than CI's 120 minutes. The benches' own costs at tt (CPU seconds of
