@@ -414,9 +414,11 @@ def jtol(exe, work, base, freq, steps=40, step_uipp=0.05, periods=10):
     """Largest SJ amplitude at freq whose error-rate estimate stays <= 1e-12 (the architecture,
     Model): every amplitude up to it passes too. The sweep must reach a failing amplitude."""
     tag = f"jtol_{freq / 1e6:g}mhz"
+    # the run's end: bring-up (< 60 us), then each amplitude's settling, measured and last periods
+    tmax_us = max(400.0, 100.0 + steps * (periods + 2) / freq * 1e6)
     figs, lines, fails = rnm.run(exe, work, tag, **{**base, "mode": "jtol", "sj_hz": freq,
                                                     "sj_step_uipp": step_uipp, "sj_steps": steps,
-                                                    "sj_periods": periods})
+                                                    "sj_periods": periods, "tmax_us": f"{tmax_us:.0f}"})
     points = []
     for line in lines:
         if line.startswith("jtol_point"):
