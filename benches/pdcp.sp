@@ -123,7 +123,7 @@ VO270N e270n c270n 0
 VRL1 rl1 0 0.3
 XRL1 rl1 0 0 rppd w=2u l=4.5u
 VRL2 rl2 0 0.3
-XRL2 rl2 0 0 rppd w=2u l=6.8u
+XRL2 rl2 0 0 rppd w=2u l=6.1u
 VPP pp 0 0.9
 VPN pn 0 0.9
 * the c2c converters' inputs and the routing to them: an estimate of 20 fF a pin

@@ -187,7 +187,7 @@ W = 35.3                                    # cell width; the master's inner edg
 XE = XM_A + 4.3                             # the master's data gates reach the inner edge here
 ff = ly.create_cell('pd_ff4_ff')
 latch(ff, XS_A, 4.5, 16, 8, 12, 6, 24, 12, 40, 10, master=False)
-mm1, mm2 = latch(ff, XM_A, 6.8, 12, 6, 8, 4, 16, 8, 24, 6, master=True)
+mm1, mm2 = latch(ff, XM_A, 6.1, 12, 6, 8, 4, 16, 8, 24, 6, master=True)
 ckbuf(ff, XB_A)
 # supplies: VSS rail with substrate ties under it, VDD rail over the load heads
 rect(ff, 'm2', 0, 0, W, 1.8)
@@ -196,9 +196,9 @@ for i in range(int((W - 1.0) / 1.5)):
     x = 0.7 + i * 1.5
     rect(ff, 'v1', x - 0.095, 0.405, x + 0.095, 0.595)
 rect(ff, 'm2', 0, 24.9, W, H)
-for xa in (XS_A, XB_A):
+for xa, rl in ((XS_A, 4.5), (XB_A, 4.5), (XM_A, 6.1)):
     for sx in (-1, 1):
-        rect(ff, 'm2', xa + sx * XQ - 0.98, Y_R + 4.5 + 0.13, xa + sx * XQ + 0.98, 24.9)
+        rect(ff, 'm2', xa + sx * XQ - 0.98, Y_R + rl + 0.13, xa + sx * XQ + 0.98, 24.9)
 # Metal4 lines: bias; buffer outputs to both latches' clock pairs; master outputs to the slave's
 # tracking pair; slave outputs to the outer edge
 hline(ff, 'm4', Y_VBN, XS_A, XM_A)

@@ -339,8 +339,11 @@ def detector(vdd):
                   *copy(f"pd{k}", f"DP{k}")]
     t_at = t_a + 100e-12
     # KLU: with 15 copies of the drawn block's wiring, Sparse 1.3's ordering filled in at fast and
-    # spent 368 of 400 CPU s factoring; KLU gives the same function in 13 s (this deck has no .noise)
-    lines += [".options klu", *control_head(), f"tran 5p {(t_at + 20e-12) * 1e9:.4f}n 0 10p",
+    # spent 368 of 400 CPU s factoring; KLU gives the same function in 13 s (this deck has no .noise).
+    # rshunt (10 Gohm from every node to ground, as the vote and shifter decks have): with the
+    # masters' 6.1u loads KLU met a singular matrix at the operating point at tt and fast (a latch's
+    # tail source node); with it KLU gives Sparse's function to 0.02 ps
+    lines += [".options klu", ".options rshunt=1e10", *control_head(), f"tran 5p {(t_at + 20e-12) * 1e9:.4f}n 0 10p",
               "let qr = v(xpdr.xf0.mp) - v(xpdr.xf0.mn)",
               f"meas tran vr find qr at={t_at * 1e9:.5f}n"]
     for k in range(len(tps)):

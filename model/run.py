@@ -495,8 +495,9 @@ def margin_map(exe, work, base, params, corner):
     os_codes = [next(p["os"] for p in pts if p["j"] == j) for j in js]
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     im = map_axes(ax, z, os_codes, shs, full,
-                  f"Thurlo margin map in the model, {corner}: {SCAN_PAD_MVPPD:g} mVppd at the pads, "
-                  f"{SCAN_SJ_UIPP:g} UIpp SJ at {SCAN_SJ_HZ / 1e6:g} MHz\n(model/run.py --model)")
+                  f"Thurlo margin map, model, {corner} (model/run.py --model)\n"
+                  f"{SCAN_PAD_MVPPD:g} mVppd at the pads, {SCAN_SJ_UIPP:g} UIpp SJ at "
+                  f"{SCAN_SJ_HZ / 1e6:g} MHz")
     fig.colorbar(im, ax=ax, label=f"errors / {full} bits (1: full scale)")
     fig.tight_layout()
     fig.savefig(work / f"scan_model_{corner}.png")

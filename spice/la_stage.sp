@@ -4,13 +4,14 @@
 * A rising INP pulls OUTN down: OUTP - OUTN follows INP - INN (non-inverting).
 * The input pair's gate-drain overlap (~0.5 fF/um, ~145 fF a side) is neutralised by a cap_cmim from
 * each input to the output of the same sign, so the next stage sees no Miller multiplication of it.
-* Ports: INP INN OUTP OUTN VBN VDD VSS
-.subckt la_stage INP INN OUTP OUTN VBN VDD VSS
-* loads: rppd w=2u l=1.85u, 260 ohm/sq x 0.925 sq + 2 x 35 ohm um / 2u = ~275 ohm at tt;
+* Ports: INP INN OUTP OUTN VBN VDD VSS. Parameter lr: the loads' length, 1.85u (the CML level)
+* unless la sets it
+.subckt la_stage INP INN OUTP OUTN VBN VDD VSS lr=1.85u
+* loads: rppd w=2u l=lr; 1.85u: 260 ohm/sq x 0.925 sq + 2 x 35 ohm um / 2u = ~275 ohm at tt;
 * 275 ohm x the ~2 mA of the limited stage gives the 0.55 V single-ended CML swing (~0.58 V at
 * slow with rppd +10 %, ~0.53 V at fast)
-XRL1 VDD OUTN VSS rppd w=2u l=1.85u
-XRL2 VDD OUTP VSS rppd w=2u l=1.85u
+XRL1 VDD OUTN VSS rppd w=2u l={lr}
+XRL2 VDD OUTP VSS rppd w=2u l={lr}
 * input pair: w=280u l=0.13u (56 fingers of 5u); the shortest length has the most gm per ampere
 * (and, with its halo, the highest threshold, which limits the triode excursion when limited);
 * 280u puts ~1 mA in moderate inversion (gm ~17 mS), so gm x (275 ohm || ro) ~3.3 = ~10.5 dB;

@@ -16,8 +16,8 @@
 * OUTP and half b from OUTN (no difference); with Mk = 1 both sink from the side that S selects
 * (difference 2 x 2^k x 6 uA = 2^k x 12 uA). The current sources sit directly on OUTP/OUTN with
 * ~0.8 V across them, so no series switch eats headroom.
-* Common-mode supply: two matched PMOS sources put ~0.33 mA back into each of OUTP and OUTN, so
-* most of the DAC's constant current does not lower the first stage's output common mode. Without
+* Common-mode supply: two matched PMOS sources put ~0.37 mA back into each of OUTP and OUTN, so
+* the DAC's constant current does not lower the first stage's output common mode. Without
 * them the first stage sits ~0.11 V below the CML level and the second stage's tail (a 0.5u-long
 * mirror with ~0.3 V vdsat at slow) falls out of saturation at 1.14 V.
 * Ports: OUTP OUTN S M5 M4 M3 M2 M1 M0 VBN VDD VSS
@@ -34,11 +34,11 @@ XMR PB VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 * drop across the loads at tt, ~0.30 V at slow); 0.3u keeps their output resistance (~14 kohm)
 * far above the 275 ohm loads
 XPD PB PB VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2
-* PMOS sources: 7.5 x the diode, ~0.33 mA each at their ~0.28 V drop (the DAC sinks ~0.37 mA a
-* side); the ~40 uA left leaves the first stage ~13 mV below the others, which balances the PMOS's
-* own saturation margin against the second tail's at slow (both ~58 mV)
-XPP OUTP PB VDD VDD sg13_lv_pmos w=75u l=0.3u ng=15
-XPN OUTN PB VDD VDD sg13_lv_pmos w=75u l=0.3u ng=15
+* PMOS sources: 8.5 x the diode, ~0.37 mA each at tt, the ~0.37 mA a side that the DAC sinks, so
+* the first stage sits level with the second; with la's 2.05u loads on both, the second and third
+* tails bind at slow (46 and 43 mV above saturation, the PMOS 70 mV; bench la, slow)
+XPP OUTP PB VDD VDD sg13_lv_pmos w=85u l=0.3u ng=17
+XPN OUTN PB VDD VDD sg13_lv_pmos w=85u l=0.3u ng=17
 * estimated wire load: the PMOS gate line
 CWB PB VSS 5f
 

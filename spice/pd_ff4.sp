@@ -34,11 +34,14 @@
 * quad and divider, a c2c input, the routing) at 1 mA.
 * Ports: DP DN CKT CKH QP QN VBN VDD VSS
 .subckt pd_ff4_mlatch DP DN CKT CKH QP QN VBN VDD VSS
-* loads: rppd w=2u l=6.8u, ~915 ohm at tt; with the ~0.56 mA that the tail gives at its
-* ~0.33 V of Vds (0.52 mA, 0.26 V at slow) this makes a ~0.5 V single-ended swing, enough to
-* switch the slave's tracking pair
-XRLP VDD QP VSS rppd w=2u l=6.8u
-XRLN VDD QN VSS rppd w=2u l=6.8u
+* loads: rppd w=2u l=6.1u, ~823 ohm at tt (913 at slow); with the ~0.56 mA that the tail gives
+* at its ~0.33 V of Vds (0.51 mA, 0.26 V at slow) this makes a ~0.46 V single-ended swing, enough
+* to switch the slave's tracking pair. The load sets the master's output time constant and so the
+* aperture: at 6.8u (~915 ohm) FF0's sampling function on the drawn block was 94.4 / 96.4 ps wide
+* at tt / slow, over the architecture's 0.10 UI (Budgets); at 6.1u 91.4 / 92.4 / 88.7 ps at
+* tt / slow / fast
+XRLP VDD QP VSS rppd w=2u l=6.1u
+XRLN VDD QN VSS rppd w=2u l=6.1u
 * tracking pair: 12u/0.13u as 6 fingers of 2u, ~45 uA/um at full current, wide enough to keep the
 * tail's drain ~0.26 V up at slow, small enough that the four masters load the la's output by
 * ~55-70 fF with the wiring

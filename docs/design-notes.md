@@ -185,7 +185,24 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   levels reach nearer VDD or pairs at a much lower current density, with the bands re-tuned at
   every corner. At tt the buffers' tails carry 0.868 (-17 mV) and the ring's 0.918-0.925
   (+64 mV) (bench vco, tt; cover 384.3-695.1 MHz). Rows vco_tail_ratio and vco_tail_margin are on
-  the pending list.
+  the pending list. The trials above were the first attempt (wider pairs).
+  Two more attempts (a scratch copy of the vco; a deck of the gain band's rest run alone, then the
+  whole vco bench with the buffers' nominal current as changed; `signoff sim`, one process): every
+  tail shares VBN, whose Vdsat at slow is 0.306 V, and the ring's ~1.0 V high level leaves the
+  buffer tails' drains at 0.17 V.
+  2. A local low-density tail bias (100 uA into a diode at 8 times the convention's width per
+     current, its drain held ~0.1 V below its gate to match the tails; all six tails scaled x8):
+     Vdsat 0.175 V; the ring's tails 0.938-0.954 (+24 to +43 mV) but the buffers 0.824 (-56 mV),
+     f +4 % (slow, tail deck).
+  3. As 2, with the output buffers at 0.7 mA, 20u pairs and 2.8u loads: every vco row met, tails
+     0.938 / +23.6 mV at slow (1.043 tt, 1.172 fast), cover 327.1-595.5 / 393.1-713.9 /
+     478.0-855.6 MHz, start <= 2.31 ns; but the fine-control gain falls 17-28 % (1.18-1.28 % a
+     100 uA) and the integral span to 5.9-6.2 % against the architecture's >= 8 % (R3, R10), and
+     the soft l = 0.5u low-density tails spread 0.94-1.19 of their nominal across corners. Not
+     adopted: the span, which the band search and the drift (R10) lean on, matters more than the
+     tails' ratio; the lane runs at slow with the buffers as they are (0 errors, CI). A 16x
+     density variant read 0.962 / +29 mV at slow on the tail deck, at +8-10 % f (not carried on).
+  Left: attempt 3 with the idac's mirror ratio raised ~1.35x to restore the span (not run).
 - **The shifter's input grew from 7.5 to 20.4 fF** (its wider stage pairs, Shifter and clock
   converters): the vco bench loads each clock output with 20 fF instead of 8; cover at slow
   327.1-588.2 MHz (was 327.1-587.9). The cross-check against the shifter instance is from the
@@ -214,9 +231,31 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
 - **The bench's saturation check flagged a device that carries no current** (its source floats up
   to PP): a false -40 mV at fast. Fix: the check takes the three devices of each cell that carry
   its current.
-- **Charge pump saturation with PP/PN at 0.8 V, fast (open).** The upper quad is 19 mV short at
-  0.8 V (steering error still 0.46 %); the oscillator holds PP/PN at 1.016 V at fast, so the lane
-  is clear, but the contract's 0.8 V floor is not met at fast.
+- **Charge pump saturation with PP/PN at 0.8 V, fast (open; three attempts).** The upper quad is
+  19 mV short at 0.8 V (steering error still 0.46 %); the oscillator holds PP/PN at 1.016 V at
+  fast, so the lane is clear, but the contract's 0.8 V floor is not met at fast. Cause: the upper
+  quad's gate sits at pd_ff4's high output level, which follows VDD (1.12 V slow, 1.24 V fast)
+  while PP/PN stay at 0.8 V. At fast the bench's check needs the quad's Vgs >= ~0.63 V; at slow
+  the tail (0.383 V) and the lower pair (0.153 V) need its source >= 0.536 V, so Vgs <= ~0.586 V;
+  every width from 2u to 30u has a higher Vgs at slow than at fast at 100 uA (by 21-55 mV), so no
+  size meets both with the gate at the pin. Attempts (the bench's 16 static cases alone on a
+  scratch copy, pd_ff4's levels from the CI run of 029fb37, -18.97 mV at fast on the unchanged cp
+  against the whole bench's -19.17; the third also on the whole bench, `signoff sim` pdcp at
+  fast, tt, slow):
+  1. Upper quad 16u (was 30u), for more Vgs: -11.4 mV at fast; the lower pair 32 mV short at
+     0.8 V at slow and 23 mV at 0.9 V.
+  2. Each input's divider as a three-resistor chain, the upper gates from a 0.98 tap, the lower
+     pair at 0.80: -13.0 mV at fast as the bench reads it (its check takes the upper gate at cp's
+     input pin, so a lowered gate counts only ~0.3 of itself; +7.9 mV at the tapped gate); at slow
+     the tail 2.1 mV and the lower pair 7.3 mV.
+  3. A 0.97 tap and a 0.79 lower tap, the chain at 1.5 times the current, the lower pair 90u:
+     **-4.4 mV** at fast on the whole bench (tt +34.5, slow +3.1 mV), pd_ff4's high level 7.5 mV
+     lower under the chain's current, clock-to-Q 93.5 / 99.3 / 108.1 ps (was 108.3 / 114.2 /
+     123.4); but pd_ff4's slow tails 0.821 and -92 mV (were 0.824, -90) and, on a one-cell deck,
+     the vote starting ~80 ps later and ending ~200 ps later, on a loop latency already above its
+     budget (lane_dither). Not adopted.
+  Left untried: a frequency-compensated tap (a MIM across the top resistor, ~2.4 pF an input) with
+  the bench reading the quad's own gate, or a lower high level at pd_ff4's outputs.
 - **Aperture (open, on the edge).** The half-maximum width is 0.080-0.087 UI, inside the 0.1 UI
   budget; the width holding 80 % of the area is 0.11-0.12 UI, because the master remembers its
   input for ~40 ps. A 1 mA master gave 0.104 UI at tt for 1.6 mA more and was not taken.
@@ -286,11 +325,31 @@ times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and ext
   PSP's Vds - vdss at slow / tt / fast (a copy of the pdcp bench with both, tt, slow, fast); with
   cp's 2 kT/q added, the estimate read 46 mV under PSP and was not taken. The model's own decks
   (model/ngspice.py) name pd_ff4's inner nets as the extraction does, as signoff does in its decks.
-- **The drawn wiring widened the aperture to the budget's edge (open).** The equivalent width of
+- **The drawn wiring widened the aperture to the budget's edge (mended by the third attempt).** The equivalent width of
   FF0's sampling function (area over peak, the model's parameter) is 94.4 / 96.4 / 91.8 ps at tt /
   slow / fast (0.100 / 0.102 / 0.098 UI) against 88.3 / 93.4 / 87.2 ps on the schematic with its
   estimated wiring, and the architecture's budget is 0.10 UI (row pd_aperture, pending at tt and
-  slow). The master's outputs carry 10.3-10.8 fF against the 6 fF estimated. Not mended yet.
+  slow). The master's outputs carry 10.3-10.8 fF against the 6 fF estimated. Without any wiring
+  capacitance on the masters' outputs it is 86.0 ps at slow, ~1 ps per fF; most of those nets'
+  ~10 fF is in the devices' drawing (finger straps against the pair sources, ~2 fF each; gate bars
+  beside drain or source bars, 0.5-1.3 fF; ground, 2.1-2.5 fF), the lines between master and slave
+  a small part. Three attempts (a clone of the project, `make layout`, the model's detector
+  measurement under `signoff sim` at tt and slow):
+  1. The clock buffer at the cell's outer edge, the slave beside the master (the master's output
+     lines 18.3 / 28.0 um -> 7.9 / 17.6 um): 0.8 fF less a master output, 93.9 / 95.6 ps.
+  2. As 1, with the master-output lines on Metal5 at 0.2 um and the slave's Metal1 gate bar beside
+     its source bar: 93.8 / 95.7 ps (the gate-drain coupling that left came back as coupling to the
+     slave's pair source).
+  3. The masters' loads rppd 2u x 6.1u (was 6.8u; ~823 ohm at tt, 913 at slow), the layout's load
+     heads strapped to VDD on Metal2: the master's output time constant, which sets the window,
+     ~10 % shorter; master swing ~0.46 V (was ~0.5): **91.4 / 92.4 / 88.7 ps**; pd_ff4's sign-off
+     passes (clock-to-Q spread <= 0.004 ps, mean clock-to-Q 90.7 / 98.7 / 85.5 ps); the detector
+     bench's rows as before at every corner (tails at slow 0.824 / 0.856 / 0.869, still pending).
+     Adopted (the cell's order and lines as before); the lane and every bench holding pd_ff4 ran
+     again in CI (README). The model's aperture deck then met a singular matrix under KLU at the
+     operating point at tt and fast (a latch's tail source node); with rshunt (10 Gohm a node, as
+     the vote and shifter decks have) KLU gives Sparse's function within 0.02 ps (91.388 against
+     91.373 ps at tt, 88.723 against 88.712 at fast).
 - **The model's aperture deck held one flip-flop alone** (17 copies of pd_ff4_ff), which the drawn
   block does not have. Fix: 17 copies of pd_ff4, FF0's master read in each.
 - **Magic's extraction tripled the CPU time of the benches that hold pd_ff4.** It writes each of
@@ -413,6 +472,32 @@ stand-in of tb/standin.sv) unless another run is named.
   blocks of 32 words under the bang-bang dither): 2.2 mV at the tt step, inside the 8 mV row;
   longer blocks would lengthen the bring-up.
 
+### The margin scan
+- **The margin map lost the recovered clock.** The first scan held the checker's sync through
+  the whole map; under the map's stress (40 mVppd at the pads and 0.4 UIpp SJ at 151 MHz, j
+  -2..2 x 15 codes, every shift; model scan mode on the tt parameters of the CI run of 029fb37,
+  seeds 1-3) the clock slipped by 8, 7 and 4 bits and no point read error-free: every point after
+  a slip counted against a misaligned reference, about half its bits. Cause: the scan moves the
+  samplers that the detector's votes use (os at the la input, shift on the data clocks); at the
+  map's corners the votes are biased and pull the clock through the proportional path and the
+  integral loop. Either axis alone gave a good map. Fix: after each point 2 words at the centre
+  codes (a settle word and a check word); the integral loop frozen during the scan; a check word
+  with more than 4 errors of 16 marks the point lost (full scale), and the checker re-syncs (no
+  sync within 16 words: the remaining points full scale, the scan aborted). The same model runs at
+  tt, slow and fast, seeds 1-3: no slip, no lost point, 16-21 error-free points. The two centre
+  words alone stop the slip at this stress (a run without the freeze: no slip); the freeze adds
+  margin.
+- **The sequencer left READY while the scan re-synced the checker**, which aborted the scan: a
+  restarted checker reads as out of sync, and READY returns to SYNC. Fix: during the scan's
+  re-sync (at most 16 words) the sequencer sees the checker as in sync; masking it for the whole
+  scan broke the case in which ready falls (scan_abort_ready_falls).
+- **The map costs flip-flops.** 17 x 9 points of 8 bits are 1,224 flip-flops; the logic went from
+  7,489 cells and 831 flip-flops to 12,457 and 2,175 (Yosys read_slang + synth, the bench's
+  generic synthesis).
+- Open: on the stand-in the data reach the words one word after a code change, so the check word
+  holds only centre-code bits; a longer pipeline in the slice would put a few point-code bits at
+  the start of the check word (its 4-error limit leaves room; no false lost point in the model).
+
 ## Model
 Runs of the real-number model (model/*.sv with the logic, Verilator) on the tt parameter file
 tests/cases/model_params_tt.txt, whose loop constants and la delay are estimates until model/run.py
@@ -527,9 +612,23 @@ corners alone.
 - la, slow and cold: gain 36.5 dB, 999 MHz, every device saturated (+93 mV); the offset DAC's
   step falls to 0.48 mV and its reach to +-30.5 mV, still twice the untrimmed 3 sigma of ~15 mV.
 - **la, fast and hot at 1.14 V: gain 26.3 dB, under the 27 dB row** (839 MHz, saturated, +47 mV).
-  Cause: hot MOS (lower gm) with bcs load resistors (lower R) together; the locked fast corner is
-  cold and the slow one has wcs resistors. Not mended here (the la is another part's): kept as the
-  row la_gain_fast_hot (`at`, 12 CPU s) on the pending list.
+  Cause: the 0.13u pairs' output resistance falls to ~610 ohm hot (gm 15.5 mS, gm/Id 15.6) beside
+  the ~250 ohm bcs loads, so a stage gives 8.4-9.0 dB. Probes on the bench's own deck at that
+  corner (plain ngspice, op and ac; not counted as attempts): longer pairs (0.15u, 0.18u) 26.1 /
+  26.0 dB; wider pairs (336u, 392u) 27.2 / 27.9 dB but 682 / 572 MHz; the tail +-10 % with the
+  loads rescaled 26.4-26.7 dB: the load resistance is the lever that keeps the bandwidth.
+  Three attempts (bench la at tt / slow / fast and fast at 1.14 V, 105 C; gain dB, least
+  saturation margin mV):
+  1. 2.0u loads in all three stages: 32.62 / 32.02 / 33.29 / 27.47 dB, margin 40.7 mV at slow,
+     but the output swing 0.589 V at tt (0.620 V at slow), off the 0.55 V CML level pd_ff4 takes.
+  2. 2.05u loads in the first two stages only (la_stage takes the loads' length as a parameter):
+     27.37 dB at fast and hot, the output level unchanged, the second tail 35.0 mV above
+     saturation at slow.
+  3. As 2, with the os_dac's PMOS sources at 8.5 times their diode (the DAC's whole ~0.37 mA a
+     side, so the first stage sits level with the second): 32.47 / 31.88 / 33.12 / **27.33** dB,
+     876 / 917 / 800 / 805 MHz, least margin 92.4 / 43.3 / 114.2 / 59.1 mV (was 57.7 at slow),
+     noise 84.5 / 95.1 uV (tt / slow, 84.2 / 94.6 before), offset step 0.722 mV at tt. Fix:
+     attempt 3, adopted; every bench holding la ran again in CI (README). Margin on the row 0.33 dB.
 - shifter, slow and cold: the tails carry 0.892-0.900 of their mirrors' current while sitting
   80-95 mV above Vdsat: cold, the l = 0.5u mirror's own output conductance between the bias
   diode's drain (~0.75 V) and the tail's (~0.4 V) costs ~10 %, not saturation. Steps 26.9-33.3 ps,
