@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 SIGNOFF := signoff
 CONFIG  := signoff/thurlo.toml
 
-.PHONY: setup lane model logic test channel plots layout clean
+.PHONY: setup lane model logic test channel plots layout scan-map jtol-curve clean
 
 setup: .venv/ready
 
@@ -41,12 +41,26 @@ channel: setup
 	$(PY) channel/fit.py
 	$(PY) channel/plot_loss.py
 
-# the lane's eye plots at tt and slow and the model's training trace at tt, copied from the last
-# `make test` (signoff run)
+# the lane's eye plots at tt and slow, the model's training trace at tt, its margin maps at every
+# corner and the budget's bathtub at tt, copied from the last `make test` (signoff run)
 plots:
 	cp build/signoff/thurlo/spec/lane/tt/eye_la_tt.png docs/plots/eye_la_tt.png
 	cp build/signoff/thurlo/spec/lane/slow/eye_la_slow.png docs/plots/eye_la_slow.png
 	cp build/signoff/thurlo/spec/model/tt/training_tt.png docs/plots/training_tt.png
+	for c in tt slow fast; do \
+	  cp build/signoff/thurlo/spec/model/$$c/scan_model_$$c.png docs/plots/scan_model_$$c.png; done
+	cp build/signoff/thurlo/spec/budget/tt/budget_tt.png docs/plots/bathtub_tt.png
+
+# outside CI (no row uses them; each takes an hour or more): the transistor margin map at tt
+# (bench scan, five decks at once) and the jitter-tolerance curve (bench jtol_curve); their PNGs
+# are copied into docs/plots
+scan-map: setup layout
+	$(SIGNOFF) sim $(CONFIG) scan --corner tt
+	cp build/signoff/thurlo/spec/scan/tt/scan_tt.png docs/plots/scan_tt.png
+
+jtol-curve: setup layout
+	$(SIGNOFF) sim $(CONFIG) jtol_curve --corner tt
+	cp build/signoff/thurlo/spec/jtol_curve/tt/jtol_curve_tt.png docs/plots/jtol_curve_tt.png
 
 # the drawn detector: build/pd_ff4.gds and docs/plots/pd_ff4_layout.png from layout/pd_ff4.py, on
 # klayout's Python module ($PYTHON_EXE where it is set, else python3); signoff/pd_ff4.toml judges it

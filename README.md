@@ -163,10 +163,11 @@ reason; that list also names every part of the specification not built yet.
 | spice/ | one block a file (term, la_stage, os_dac, pd_ff4, cp, idac, vco, shifter, c2c, demux, bias), the parents la and thurlo_rx |
 | benches/ | plain ngspice decks, one per block (figures `BENCH.NAME`) |
 | channel/ | the line model (trace.py writes trace.s2p), its RLGC fit (fit.py writes channel.lib), the pulse check |
-| rtl/ | the logic, one module a file: thurlo_logic (top), gearbox, fwd, watchdog, sequencer, integ_acc, prbs_chk, regs, divider, rst_sync |
+| rtl/ | the logic, one module a file: thurlo_logic (top), gearbox, fwd, watchdog, sequencer, integ_acc, prbs_chk, margin_scan, regs, divider, rst_sync |
 | tb/ | the logic's bench (run.sh: lint, synthesis, the named cases on tb/standin.sv), replay.sv (a lane's DQ/EQ through the logic) |
-| model/ | the real-number models (channel, la, pd_cp, vco, demux, thurlo_model.sv around the logic), measure.py (their parameters on transistors), run.py (benches model and lane), rnm.py (the Verilator build), ngspice.py, eye.py, prbs.py |
+| model/ | the real-number models (channel, la, pd_cp, vco, demux, thurlo_model.sv around the logic), measure.py (their parameters on transistors), run.py (benches model, lane and jtol_curve), scan.py (bench scan: the transistor margin map), budget.py (bench budget: sensitivity and the timing budget), rnm.py (the Verilator build), ngspice.py, eye.py, prbs.py |
+| flow/ | the logic's OpenROAD flow (ORFS, ihp-sg13g2): config.mk, the SDC, its Tcl hooks, run.sh (bench flow) |
 | layout/ | pd_ff4.py (the drawn detector on klayout.db), fingers.py (its extracted netlist with each device's fingers joined) |
 | signoff/ | thurlo.toml (cells, benches, own rows), thurlo.limits.toml (the locked limits, an equal copy), pd_ff4.toml (the drawn detector's DRC, LVS, extraction and row), pending |
-| docs/ | design-notes.md (each design failure, its cause and fix), review.md (the reviews' findings, their tests and results), plots/ |
+| docs/ | datasheet.md, design-notes.md (each design failure, its cause and fix), review.md (the reviews' findings, their tests and results), plots/ |
 | tests/ | unit tests of the scripts and of the model's inputs; tests/cases/ (inputs the project writes: a hand-written tt parameter file, replay words), tests/fixtures/ (files taken from elsewhere) |
