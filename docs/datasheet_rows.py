@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Write the datasheet's table of every row at every corner from a sign-off run.
+
+    .venv/bin/python docs/datasheet_rows.py RUN_LABEL [VALUES_CSV]
+
+Reads the run's spec/values.csv (default build/signoff/thurlo/spec/values.csv, which `signoff run
+signoff/thurlo.toml` leaves), the rows of signoff/thurlo.toml and the locked limits it includes,
+and signoff/pending, and replaces what stands between the markers `<!-- rows: begin -->` and
+`<!-- rows: end -->` in docs/datasheet.md with one table: each row, its limit, its figure at each
+corner it was judged at (a crossed corner in its own column), and whether it stands on the pending
+list. A figure outside its limit is printed bold. A row the run left out that is not on the pending
+list, or a value that does not parse, stops the script with a message: nothing is written then.
+"""
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DOC = ROOT / "docs" / "datasheet.md"
+BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
+CORNERS = ("tt", "slow", "fast")
+
+
+def rows():
+    cfg = tomllib.loads((ROOT / "signoff" / "thurlo.toml").read_text())
+    lim = tomllib.loads((ROOT / cfg["include"]).read_text())
+    out = [(s, True) for s in lim["spec"]] + [(s, False) for s in cfg["spec"]]
+    return out
+
+
+def limit_text(spec):
+    lo, hi, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+    if lo is not None and hi is not None:
+        text = f"{lo:g} to {hi:g}"
+    elif lo is not None:
+        text = f">= {lo:g}"
+    elif hi is not None:
+        text = f"<= {hi:g}"
+    else:
+        return "printed"
+    return f"{text} {unit}".strip()
+
+
+def fmt(value, spec):
+    text = f"{value:.4g}"
+    lo, hi = spec.get("min"), spec.get("max")
+    miss = (lo is not None and value < lo) or (hi is not None and value > hi)
+    return f"**{text}**" if miss and not spec.get("stretch") else text
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: docs/datasheet_rows.py RUN_LABEL [VALUES_CSV]")
+    label = sys.argv[1]
+    path = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/signoff/thurlo/spec/values.csv"
+    values = {}
+    with open(path, newline="") as fh:
+        for rec in csv.DictReader(fh):
+            try:
+                v = float(rec["value"])
+            except ValueError:
+                sys.exit(f"{path}: row {rec['row']} at {rec['where']}: value '{rec['value']}' does not parse")
+            if not math.isfinite(v):
+                sys.exit(f"{path}: row {rec['row']} at {rec['where']} is not finite")
+            values.setdefault(rec["row"], {})[rec["where"]] = v
+    pending = {ln.split()[0].split(":")[-1] for ln in (ROOT / "signoff" / "pending").read_text().splitlines()
+               if ln.strip() and not ln.startswith("#") and ln.startswith("thurlo:spec:")}
+    lines = [f"Every row of signoff/thurlo.toml and its locked limits, as judged in {label} "
+             "(written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its "
+             "limit (each such row stands on the pending list). Stretch rows gate nothing.", "",
+             "| row | kind | limit | tt | slow | fast | crossed corners | pending |",
+             "|---|---|---|---|---|---|---|---|"]
+    for spec, locked in rows():
+        name = spec["name"]
+        got = values.get(name)
+        if got is None and name not in pending:
+            sys.exit(f"{path}: the run has no value of row {name}")
+        if got is None:
+            lines.append(f"| {name} | {'locked' if locked else 'own'} | {limit_text(spec)} | "
+                         "not measured | | | | yes |")
+            continue
+        kind = ("locked" if locked else "own") + (", stretch" if spec.get("stretch") else "")
+        cells = [fmt(got[c], spec) if c in got else "" for c in CORNERS]
+        other = "; ".join(f"{w}: {fmt(v, spec)}" for w, v in got.items() if w not in CORNERS)
+        about = spec.get("about", "")
+        head = f"{name}" + (f": {about}" if about else "")
+        lines.append(f"| {head} | {kind} | {limit_text(spec)} | " + " | ".join(cells)
+                     + f" | {other} | {'yes' if name in pending else ''} |")
+    text = DOC.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit(f"{DOC} has no {BEGIN} ... {END} markers")
+    a, b = text.index(BEGIN) + len(BEGIN), text.index(END)
+    DOC.write_text(text[:a] + "\n" + "\n".join(lines) + "\n" + text[b:])
+
+
+if __name__ == "__main__":
+    main()

@@ -112,3 +112,51 @@ fault, fault_code[3:0], state[3:0] out.
 | 0x25 | SCAN_LOST | lost points since the last start |
 
 @@ROWS@@
+## Rows at every corner
+
+<!-- rows: begin -->
+<!-- rows: end -->
+
+## Power
+
+@@POWER@@
+
+## Timing budget and bathtub
+
+@@BUDGET@@
+
+## Margin maps
+
+The built-in scan (Modes) under a stress that puts the eye's edges inside the scan (the design
+review, L9): 40 mVppd settled at the pads (the threshold axis) and 0.4 UIpp of sinusoidal jitter
+at 151 MHz, far above the loop's tracking (the time axis); 17 shifts x 5 thresholds (os0 + j x 15
+codes, j = -2..2), 32 counted bits a point, the integral loop frozen.
+
+@@MAPS@@
+
+## Jitter tolerance
+
+@@JTOL@@
+
+## Bring-up, eyes and channel
+
+@@PLOTS@@
+
+## Layout
+
+The detector pd_ff4 (four CML master-slave flip-flops with their local clock buffers) is drawn by
+layout/pd_ff4.py on klayout.db with the kit's SG13_dev PCells: one flip-flop cell placed four
+times, mirrored about the centre lines, the data input down the centre to the four masters with
+equal wire; 72.1 x 54.4 um (docs/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
+judges its DRC, LVS, capacitance extraction and the four flip-flops' clock-to-Q spread (<= 2 ps):
+@@PDFF4@@ Every bench that holds pd_ff4 simulates its extraction. The other blocks are
+schematics with estimated wire loads; the logic is synthesised (Yosys) but not placed and routed
+(below).
+
+## Logic implementation
+
+@@FLOW@@
+
+## Not met, and open
+
+@@OPEN@@

@@ -653,6 +653,47 @@ corners alone.
   sim`, above). The shifter's rows at the locked corners:
   tails 0.957 tt, 0.910 slow, 0.996 fast (bench shifter), all met.
 
+## Logic's flow
+Runs of flow/run.sh (ORFS on ihp-sg13g2 at its slow and fast corners, constraints
+flow/thurlo_logic.sdc) on rtl/ as committed in faf7e4b (unchanged since), by hand outside signoff,
+this session: r1 (16:44 UTC) and r2 (18:17 UTC, the final configuration).
+- **The flow is not closed (open).** r2: worst setup slack -5.08 ns at slow (+0.29 at fast), hold
+  +0.064 ns (slow +0.222, fast +0.064), 1 violation (max fanout: a net with 8 loads plus an
+  antenna diode; routing DRC 0, antenna 0 with 2 diodes, slew 0, capacitance 0), 18,556 cells in
+  288,227 um2 (2,173 flip-flops; fill aside), in 61 minutes and 112 CPU minutes against the issue's
+  15 minutes, detailed routing alone 43.6 minutes (4,594 faults after its first pass, clean after
+  four). Its final report step first stopped on a Tcl error (below) and was run again alone.
+  Causes (read from its paths, not mended: rtl/ was not changed):
+  - rtl/gearbox.sv loads rx_data/rx_edge on the CK133 edge where wck falls, so every word-domain
+    path fed by them (prbs_chk, integ_acc, sequencer, margin_scan) has half a word period,
+    4.749 ns at the SDC's 210.57 MHz CK133: this is the -5.1 ns. A word-domain register stage on a
+    scratch copy of rtl/ (run x2, figures at global routing) left -2.83 ns, then prbs_chk's serial
+    per-word update (~48 stages from its run counter to its block error count, 11.7 ns at slow).
+  - slip crosses from the word domain to the gearbox's word registers: -1.03 ns at slow in r1 (the
+    word clock's tree reaches slip 2.1 ns after the gearbox); a CK133 register on slip mends it.
+  - Size: the margin scan's 1,224 map flip-flops have no reset, and the platform's flip-flops
+    all do, so each takes a tie cell (1,227 tiehi); the 18.6k cells set the routing time.
+- **No clock tree for wck.** With the generated clock on the toggle flip-flop's output, CTS
+  skipped the net (CTS-0105: the port's output buffer counted as a clock buffer) and 2,043 clock
+  pins had no tree (setup -20 ns after CTS). Fix: a gate after the flip-flop (flow/wck_root.tcl,
+  after synthesis), the clock on its output.
+- **OpenROAD aborted in timing-driven placement** (an assertion in the rebuffering of a net that
+  carried both the generated clock's source and ~50 data loads). Fix: the data loads on their own
+  net (wck_data), that net and both buffers dont-touch.
+- **Two corners in one session mix on wck**: reg_rdata's hold read -0.54 ns at fast in the flow's
+  session (the slow divider delay on the fast capture clock), +0.06 ns with the fast corner alone.
+  Fix: the bench's figures come from one session a corner (flow/corner_sta.tcl).
+- **The register read had no budget**: half a word each side left reg_addr -> reg_rdata 0 ns and
+  it failed by 3.1 ns. Fix: 30 % of the word each side outside the logic, 40 % for the read.
+- **Pin access and routing were slow**: without cell padding pin access took 12 minutes and the
+  first routing pass left 5,624 faults. Fix: one site of padding (27 s, clean after four passes).
+- **`set_power_activity -activity 0` stops OpenSTA** with a Tcl domain error (what stopped r2's
+  final report). Fix: `-density 0`.
+- Open: the power figure (106 mW at fast) is not an estimate: OpenSTA gives the word clock's tree
+  no activity and times the word domain's logic at CK133's rate; a figure needs activity from the
+  logic bench. The bench `flow` is not in signoff/thurlo.toml until a run finishes inside its
+  budget; the flow rows stand on the pending list.
+
 ## Budget
 - **The budget's amplifier transient cost 286 CPU s at tt.** The pad waveform went in as a PWL
   source of ~5,200 points (286 CPU s against 137 with an XSPICE filesource), and the amplifier
