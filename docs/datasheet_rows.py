@@ -7,7 +7,7 @@ Reads the run's spec/values.csv (default build/signoff/thurlo/spec/values.csv, w
 signoff/thurlo.toml` leaves), the rows of signoff/thurlo.toml and the locked limits it includes,
 and signoff/pending, and replaces what stands between the markers `<!-- rows: begin -->` and
 `<!-- rows: end -->` in docs/datasheet.md with one table: each row, its limit, its figure at each
-corner it was judged at (a crossed corner in its own column), and whether it stands on the pending
+corner it was judged at (a crossed corner in its own column; over mismatch samples, the worst), and whether it stands on the pending
 list. A figure outside its limit is printed bold. A row the run left out that is not on the pending
 list, or a value that does not parse, stops the script with a message: nothing is written then.
 """
@@ -44,10 +44,29 @@ def limit_text(spec):
 
 
 def fmt(value, spec):
-    text = f"{value:.4g}"
+    n = None
+    if isinstance(value, tuple):
+        value, n = value
+    text = f"{value:.4g}" + (f" (worst of {n})" if n else "")
     lo, hi = spec.get("min"), spec.get("max")
     miss = (lo is not None and value < lo) or (hi is not None and value > hi)
     return f"**{text}**" if miss and not spec.get("stretch") else text
+
+
+def fold_samples(got, spec):
+    """Mismatch samples ('tt sample 7') as the corner's worst: the largest for a row bounded above
+    (or printed), the smallest for a row bounded below only; marked with the sample count."""
+    out, samples = {}, {}
+    for where, v in got.items():
+        w = where.split()
+        if len(w) == 3 and w[1] == "sample":
+            samples.setdefault(w[0], []).append(v)
+        else:
+            out[where] = v
+    for corner, vs in samples.items():
+        worst = min(vs) if spec.get("min") is not None and spec.get("max") is None else max(vs)
+        out[corner] = (worst, len(vs))
+    return out
 
 
 def main():
@@ -81,6 +100,7 @@ def main():
             lines.append(f"| {name} | {'locked' if locked else 'own'} | {limit_text(spec)} | "
                          "not measured | | | | yes |")
             continue
+        got = fold_samples(got, spec)
         kind = ("locked" if locked else "own") + (", stretch" if spec.get("stretch") else "")
         cells = [fmt(got[c], spec) if c in got else "" for c in CORNERS]
         other = "; ".join(f"{w}: {fmt(v, spec)}" for w, v in got.items() if w not in CORNERS)

@@ -32,92 +32,35 @@ that holds them.
 
 ## Results
 
-All figures below come from one run: `make test` (`.ci/run`) on a clean clone of commit 2184ee0,
-with an empty HOME, on this project's 8-core machine, 2026-12-20: `signoff run
-signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction and its
-clock-to-Q row) and `signoff run signoff/thurlo.toml` ended **SIGNOFF OPEN** (every failure on
-the pending list; the slice is not signed off yet), 1,984 s for the whole of CI. A clean clone of 029fb37 (a
-comment in model/measure.py, these docs, the pending list) gave the same verdicts and every figure
-the same. After it, e11b063 writes the offset and sens benches' DC crossing search once
-(benches/os_cross.inc): those two benches were run again alone (`signoff sim ... offset --corner
-tt,slow,fast --samples 30`, `... sens --corner slow`) with every figure the same, not through the
-whole of CI. The detector
-pd_ff4 is drawn (layout/pd_ff4.py, 72.1 x 54.4 um) and every bench that holds it (lane, model,
-sens, pdcp) simulates its extracted netlist (capacitance only, Magic's extraction with each
-device's fingers joined, layout/fingers.py); the other blocks are simulated from their
-schematics. signoff's table labels these rows "on the schematic"; its notes name every block but
-pd_ff4 as simulated from its SPICE netlist, and each bench's cell netlist in the run folders holds
-pd_ff4's extraction.
-"lane" is `model/run.py --lane`: the model's parameters measured on the transistors, the logic's
-bring-up on the model, then the whole transistor lane on the codes found; "model" is
-`model/run.py --model`.
+The datasheet (docs/datasheet.md) holds every row at every corner, the power, the timing budget,
+the margin maps, the jitter-tolerance curve and what is open. Its figures come from one run:
+`make test` (`.ci/run`) on a clean clone of commit 9564ba7 with an empty HOME, on this project's
+8-core machine, 2026-12-20: `signoff run signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn
+detector: DRC, LVS, extraction and its clock-to-Q row) and `signoff run signoff/thurlo.toml` ended
+**SIGNOFF OPEN** (69 of 79 row items met; the other 10 on the pending list; the slice is not
+signed off), exit 0, in 3,185 s. The commits after it change only docs/, signoff/pending and
+flow/ (not run by CI). In brief (tt / slow / fast):
 
-Rows of the specification (locked limits):
+- PRBS7 through the channel on transistors with the extracted detector: 0 errors in 127 bits at
+  every corner; eye width at the la output 0.920 / 0.910 / 0.934 UI (>= 0.55 at slow); 33.8
+  pJ/bit at tt (<= 60).
+- At 40 mVppd at the pads, slow, after trimming a planted 20 mV offset of either sign: 0 errors
+  (and at 25 mVppd); offset after trim within 8 mV over 30 mismatch samples a corner; return loss
+  >= 14 dB; the bands cover 515-550 MHz at every corner.
+- The model: bring-up at every corner (reset to lock 35.2 / 34.1 / 33.0 us), jitter tolerance at
+  10 MHz 0.55 / 0.60 / 0.60 UIpp (>= 0.3), the model's eye within 20 % of the transistors'; its
+  margin maps hold error-free and full-scale points at every corner; the budget leaves 0.55 /
+  0.55 / 0.57 UI of timing margin and estimates sensitivity at ~1 mVppd.
+- Not met (signoff/pending): the logic's OpenROAD flow is built (flow/) but not closed (setup
+  -5.08 ns at its slow corner, 61 minutes a run), the lane's dither and the model's pull-in ratio,
+  the charge pump at 0.8 V at fast, the oscillator's and the detector's tails at slow, CI's CPU
+  time; the transistor margin map at tt had not finished (scan_tt).
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| PRBS7 errors, 127 checked bits after 64 settling, through the channel, extracted detector | 0 | 0 | 0 | 0 | lane |
-| bits compared | >= 127 | 127 | 127 | 127 | lane |
-| PRBS7 errors at 40 mVppd at the pads, 127 bits, after offset trim (a 20 mV offset planted, both signs) | 0 | | 0 | | sens |
-| bits compared there / the pads' measured level | >= 127 / <= 40 mVppd | | 127 / 39.79 | | sens |
-| input-referred offset after trim, 30 mismatch samples a corner, worst | <= 8 mV | 0.71 | 0.70 | 0.81 | offset |
-| the same before trim (printed) | | 7.38 | 8.60 | 6.53 | offset |
-| eye width at the amplifier output | >= 0.55 UI (slow) | 0.918 | 0.916 | 0.938 | lane |
-| energy per bit, whole lane from 1.2 V | <= 60 pJ/bit (tt) | 33.8 | (29.6) | (37.4) | lane |
-| differential return loss, 50 MHz-1.1 GHz | >= 14 dB | 29.0 | 24.2 | 24.3 | term |
-| bands together cover, low end | <= 515 MHz | 384.5 | 327.2 | 471.8 | vco |
-| bands together cover, high end | >= 550 MHz | 696.0 | 588.7 | 842.3 | vco |
-| bring-up: reset, band search, lock, trim, PRBS sync in the model | 1 | 1 | 1 | 1 | model |
-| assertions of the models and the logic | 0 | 0 | 0 | 0 | model |
-| jitter tolerance at 10 MHz, 1e-12 with 0.01 UI rms RJ | >= 0.3 UIpp | 0.60 | 0.65 | 0.60 | model |
-| model eye width over transistor eye width | 0.8-1.2 | 1.021 | 1.026 | 1.007 | lane |
-| model eye height over transistor eye height | 0.8-1.2 | 0.979 | 1.006 | 0.965 | lane |
-| logic bench failures / cases | 0 / >= 12 | 0 / 49 | | | logic |
-| errors at 25 mVppd at the pads (stretch) | 0 | | 0 (24.86 mVppd) | | sens |
-| reset to lock in the model (stretch) | <= 40 us | 34.1 | 34.1 | 33.0 | model |
-| the flow, the margin scan, the budget | | not built yet | | | signoff/pending |
-
-The energy at slow and fast is the same run's power (31.4 and 39.7 mW) over 1.0625 Gb/s; the row
-judges tt only. The codes that the logic found on the model and the lane ran on: band 18, integ 76,
-os +3 (tt); 28, 53, +1 (slow); 5, 66, +1 (fast). The sens bench's trim found os +29 / -29 for the
-planted +20 / -20 mV, leaving -0.10 / +0.02 mV; its noise is 103 uV rms from its own .noise.
-
-The project's own rows (unlocked), the lane, the model and the drawn detector:
-
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| free-running clock against 531.25 MHz on the found codes (R5) | +-0.2 % | +0.015 | +0.070 | -0.090 | lane |
-| pull-in bit from a start 0.5 UI from lock (R5) | <= 55 | 37 | 41 | 37 | lane |
-| model's pull-in over the lane's (R11, L5) | 0.8-1.2 | **1.24** | **1.34** | **1.24** | lane (pending) |
-| CKQ' against CKI' at the latches (L3) | +-0.03 UI | +0.0004 | -0.0002 | +0.0007 | lane |
-| recovered clock's dither (architecture, Budgets) | <= 0.08 UIpp | **0.139** | **0.132** | **0.148** | lane (pending) |
-| lane DQ/EQ through the logic: sync, errors (L11) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | lane |
-| band search over +-2 % of the oscillator (R3): locked, slowest lock | 1, <= 40 us | 1, 37.1 | 1, 36.1 | 1, 36.0 | model |
-| the same: integ after the band is chosen again (R3, L7) | 32-95 | 55-77 | 51-81 | 59-79 | model |
-| +-15 mV trimmed at the full eye and at 40 mVppd (R2) | <= 8 mV | 2.71 | 1.27 | 0.17 | model |
-| ramp -40 -> 105 -> -40 C from the worst landing (R10, L7): locked, errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
-| oscillator stopped 1 us after lock (R9): locked again | 1 | 1 | 1 | 1 | model |
-| offset search in range, every sample / the sens bench's plant over the worst untrimmed offset | 1 / <= 20 mV | 1 / 7.38 | 1 / 8.60 | 1 / 6.53 | offset |
-| pd_ff4: the four flip-flops' clock-to-Q spread (extracted) | <= 2 ps | 0.0013 | 0.0028 | 0.0018 | pd_ff4_ckq |
-| pd_ff4: FF0's sampling function, equivalent width (the model's aperture) | <= 94.12 ps (0.10 UI) | **94.4** | **96.4** | 91.8 | model (pending) |
-| logic lint warnings / latches | 0 / 0 | 0 / 0 | | | logic |
-
-The drawn detector's four flip-flops have 90.5 / 98.4 / 85.3 ps of clock-to-Q at tt / slow /
-fast on the block's own bench; in the detector bench (cp and 20 fF on each output) 114.2 ps at tt
-against 108.8 with the schematic's estimated wiring (523 fF of wiring extracted). The blocks' own
-rows (amplifier gain and bandwidth, offset DAC headroom, charge-pump steering and saturation, the
-detector's tails, demux order, starts, droop at three periods and at fast and 105 C, clock
-converter duty, shifter and oscillator tails, oscillator start, channel loss and pulse) are in
-signoff/thurlo.toml with their reasons; those not met stand in signoff/pending: the charge pump at
-0.8 V at fast, the oscillator's and detector's tails at slow (review L2), the drawn detector's
-aperture at tt and slow, the amplifier's gain at ff, 1.14 V, 105 C (a crossed corner), the dither
-and the pull-in ratio. Plots:
-`docs/plots/eye_la_tt.png` and `docs/plots/eye_la_slow.png` (the lane), `docs/plots/training_tt.png`
-(the bring-up in the model at tt), `docs/plots/channel_loss.png` (channel/plot_loss.py),
-`docs/plots/pd_ff4_layout.png` (layout/pd_ff4.py); the eyes and the training trace from the run
-above (`make plots` copies them), the channel's and the layout's from their scripts.
-What is open stands in `signoff/pending` and `docs/design-notes.md`; the reviews' findings and
-their tests are in `docs/review.md`.
+Plots (docs/plots/): the lane's eyes at tt and slow, the model's training trace, its margin maps
+at every corner and the budget's bathtub at tt (`make plots` copies them from the run above), the
+jitter-tolerance curve at tt (`make jtol-curve`, commit 84bed01, outside CI), the channel's loss
+(channel/plot_loss.py) and the drawn detector (layout/pd_ff4.py). The reviews' findings and their
+tests are in docs/review.md, each design failure in docs/design-notes.md.
 
 ## Set up and run
 
@@ -136,16 +79,15 @@ alone (`signoff sim`). model/run.py takes what a run of the slice needs: `--jtol
 `--pattern prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG), inside a signoff
 command bench. `.ci/run` installs what it uses and calls `make test`.
 
-CI's time: 1,984 s (33 minutes) on 8 cores (the run above), 233 CPU minutes in all (user and
-system time of `.ci/run` and everything it ran, by /usr/bin/time). The same work measured 228 CPU
-minutes in 1,979 s on commit b2fe02f (the same figures but the aperture row's) and 250 in 2,146 s
-on commit 029fb37 (these docs and the pending list; the same figures), the machine's speed varying
-by ~10 % between runs. **That is 4-14 % over the architecture's 220 CPU minutes** (the 60 minutes
-on 8 cores are met), and a 2-core machine would need about 115-125 minutes against CI's 120
-(estimated, not run; signoff/pending, ci_cpu). The benches' time a corner in the run above (from
-their run folders): the lane 25-26 minutes, the model 9-10, the oscillator bench 8-10, the demux
-6-8 (and twice more at the crossed corners), the detector bench 7-8, the shifter 5, the sens bench
-at slow 14, the offset bench's 90 samples 9.5 in all (docs/design-notes.md, CI time).
+CI's time: 3,185 s (53 minutes) on 8 cores in the run above, 250 CPU minutes in all (user and
+system time of `.ci/run` and everything it ran, by /usr/bin/time), with five transistor decks of
+the outside-CI margin map running beside it at low priority; the three runs before this issue's
+benches took 1,979-2,146 s and 228-250 CPU minutes. **CI's CPU time is over the architecture's
+220 CPU minutes**, and a 2-core machine would need more than CI's 120 minutes (estimated, not run;
+signoff/pending, ci_cpu). Outside CI, by hand: `make scan-map` (the transistor margin map at tt,
+five decks of ~100 CPU minutes each, `--jobs 5`) and `make jtol-curve` (the jitter-tolerance
+curve at tt, ~15 CPU minutes); no row uses them, so `signoff run` leaves them out. The logic's
+flow (`bash flow/run.sh`, ~61 minutes on 2 threads) is not a bench yet (signoff/pending).
 
 The project needs these tools on the machine: ngspice 45, Verilator 5, Yosys with read_slang,
 KLayout's Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2 kit under `$PDK_ROOT`,
