@@ -104,21 +104,24 @@ def log(msg):
 
 # ---- the transistor lane --------------------------------------------------------------------------
 
-def source_pwl(levels, t_first, t_stop):
-    """PWL points of a differential NRZ source: levels[n] (0/1) from t_first + n UI, idle 0 before.
+def source_pwl(levels, t_first, t_stop, amp=1.0, sj_hz=0.0, sj_uipp=0.0):
+    """PWL points of a differential NRZ source: levels[n] (0/1) from t_first + n UI + tj(n), idle 0
+    before; amp scales the 800 mVppd differential EMF; tj(n) = (sj_uipp / 2) UI sin(2 pi sj_hz n UI)
+    (the model's channel.sv with t_sj = t_first; 0 for the lane).
 
     Returns the P side's offset from the common mode; the N side is its mirror. 0 is PADP < PADN
     (the contract)."""
-    amp = EMF_PP / 4.0            # each side swings +-amp around 0 (800 mVppd differential EMF)
-    pts = [(0.0, -amp)]
+    a = amp * EMF_PP / 4.0        # each side swings +-a around 0 (800 mVppd differential EMF at 1)
+    pts = [(0.0, -a)]
     prev = 0
     for n, bit in enumerate(levels):
         if bit != prev:
-            t = t_first + n * UI
-            pts.append((t, (2 * prev - 1) * amp))
-            pts.append((t + EDGE, (2 * bit - 1) * amp))
+            tj = 0.5 * sj_uipp * UI * math.sin(2 * math.pi * sj_hz * n * UI)
+            t = t_first + n * UI + tj
+            pts.append((t, (2 * prev - 1) * a))
+            pts.append((t + EDGE, (2 * bit - 1) * a))
             prev = bit
-    pts.append((t_stop, (2 * prev - 1) * amp))
+    pts.append((t_stop, (2 * prev - 1) * a))
     return pts
 
 

@@ -40,7 +40,6 @@ and writes scan_<corner>.png (the transistor map beside the model's).
 Any failed simulation, build or run exits non-zero with a message; no figure is made from it.
 """
 import argparse
-import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -74,24 +73,6 @@ def schedule(os0, step, j):
     codes for S + D words, then the centre codes for 2 (the scan's slip check, without a slip)."""
     os_j = max(-63, min(63, os0 + j * step))
     return [(PREFIX_BITS + k * 16 * POINT_WORDS, os_j, sh) for k, sh in enumerate(SHIFTS)]
-
-
-def source_pwl(levels, t_data, t_stop, amp, sj_hz, sj_uipp):
-    """The bench source's P side (offset from the common mode): levels[n] from t_data + n UI +
-    tj(n), tj(n) = (sj_uipp / 2) UI sin(2 pi sj_hz n UI) (the model's channel.sv, t_sj = t_data),
-    120 ps edges, an idle 0 before; amp scales the lane's 800 mVppd EMF."""
-    a = amp * lane.EMF_PP / 4.0
-    pts = [(0.0, -a)]
-    prev = 0
-    for n, bit in enumerate(levels):
-        if bit != prev:
-            tj = 0.5 * sj_uipp * UI * math.sin(2 * math.pi * sj_hz * n * UI)
-            t = t_data + n * UI + tj
-            pts.append((t, (2 * prev - 1) * a))
-            pts.append((t + EDGE, (2 * bit - 1) * a))
-            prev = bit
-    pts.append((t_stop, (2 * prev - 1) * a))
-    return pts
 
 
 def code_pwl(vdd, names, values, times, width):
@@ -180,7 +161,7 @@ def one_deck(corner, vdd, vcm, codes, params, amp, j):
     os_sched = [(0.0, os0, 8)]
     for b, o, s in sched:
         os_sched += [(t_of(b), o, s), (t_of(b + 16 * (SETTLE_WORDS + DWELL_WORDS)), os0, 8)]
-    pts = source_pwl(tx, t_data, t_stop, amp, lane.SCAN_SJ_HZ, lane.SCAN_SJ_UIPP)
+    pts = lane.source_pwl(tx, t_data, t_stop, amp, lane.SCAN_SJ_HZ, lane.SCAN_SJ_UIPP)
     name = f"scan_j{j:+d}".replace("+", "p").replace("-", "m")
     cols, = simulate(name, scan_deck(f"margin scan at {corner}, threshold step {j:+d}", vdd, vcm,
                                      codes, os_sched, pts, t_stop),

@@ -10,10 +10,11 @@ self-aligned bang-bang detector merged with the 1:2 demultiplexer, and hands the
 carries a PRBS7/PRBS31 checker and a built-in margin scan. Every figure below names the run that
 made it; "CI" is the sign-off run named in the README's Results.
 
-Status: **not signed off.** `signoff run signoff/thurlo.toml` ends SIGNOFF OPEN: every binding row
-of the specification is met at every corner where it applies, and the rows not yet met are the
-project's own (listed at the end, each with its recorded attempts). The drawn detector's own
-sign-off (`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
+Status: **not signed off.** `signoff run signoff/thurlo.toml` ends SIGNOFF OPEN: every locked row
+of the specification is met at every corner where it applies except the three rows of the logic's
+OpenROAD flow, which is built but not closed; the other rows not yet met are the project's own
+(listed at the end, each with its recorded attempts). The drawn detector's own sign-off
+(`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
 
 The run behind this datasheet: the CI run of commit 9564ba7, `make test` (`.ci/run`) on a clean clone with an empty
 HOME, 2026-12-20: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 69 of 79 row items met, the other 10 on
