@@ -54,11 +54,15 @@ flow/ (not run by CI). In brief (tt / slow / fast):
 - Not met (signoff/pending): the logic's OpenROAD flow is built (flow/) but not closed (setup
   -5.08 ns at its slow corner, 61 minutes a run), the lane's dither and the model's pull-in ratio,
   the charge pump at 0.8 V at fast, the oscillator's and the detector's tails at slow, CI's CPU
-  time; the transistor margin map at tt had not finished (scan_tt).
+  time.
+- Outside CI: the transistor margin map at tt (`make scan-map`, commit 84bed01): 20 error-free and
+  35 full-scale points of 85 under the map's stress, the logic's scan equal to the
+  transmitted-sequence count at every point (docs/plots/scan_tt.png).
 
 Plots (docs/plots/): the lane's eyes at tt and slow, the model's training trace, its margin maps
 at every corner and the budget's bathtub at tt (`make plots` copies them from the run above), the
-jitter-tolerance curve at tt (`make jtol-curve`, commit 84bed01, outside CI), the channel's loss
+jitter-tolerance curve and the transistor margin map at tt (`make jtol-curve`, `make scan-map`,
+commit 84bed01, outside CI), the channel's loss
 (channel/plot_loss.py) and the drawn detector (layout/pd_ff4.py). The reviews' findings and their
 tests are in docs/review.md, each design failure in docs/design-notes.md.
 

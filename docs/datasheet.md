@@ -272,11 +272,16 @@ the SJ), and the thresholds j = +-1 (~+-11 mV) read 0-9 errors of 32 (one point 
 slow: too few transitions). No point was lost (the clock never slipped). Plots:
 docs/plots/scan_model_tt.png, scan_model_slow.png, scan_model_fast.png.
 
-**On transistors at tt (bench scan, outside CI, the architecture's 17 shifts x 5 thresholds x 32
-bits, five decks at once under the same stress, the logic's scan replayed over the decks' words):**
-started on commit 84bed01 (the design of the CI run) and not finished when this datasheet was
-written (signoff/pending, scan_tt). `make scan-map` runs it and copies its PNG (the transistor map
-beside the model's) to docs/plots/scan_tt.png.
+**On transistors at tt (bench scan, outside CI: `signoff sim signoff/thurlo.toml scan --corner tt`
+on a clean clone of commit 84bed01, the design of the CI run; 2 h 16 min wall, 483 CPU minutes,
+five decks at once):** the architecture's 17 shifts x 5 thresholds x 32 bits under the same
+stress, the whole transistor lane on the codes that the logic found on the model under that stress
+(band 18, integ 78, os +1), each threshold a deck; the logic's scan replayed over the decks' words:
+**20 error-free points and 35 full-scale points of 85** (the model at tt: 18 and 34), no point
+lost; all 85 points equal to the count made against the transmitted sequence, and the logic asked
+for the deck's codes word by word (docs/plots/scan_tt.png, the transistor map beside the model's).
+The centre threshold is error-free from shift 0 to 14 (2 and 5 errors at 15 and 16); j = +-1 read
+0-8 errors (one point full scale: too few transitions); j = +-2 full scale everywhere.
 
 ## Jitter tolerance
 

@@ -17,7 +17,7 @@ test exists yet; such a part stands in signoff/pending.
 | R4 (design at tt) | band coverage | bench vco, every band at integ 0 and 127 with the clock load | cover 384-696 MHz tt, 327-589 slow, 472-842 fast (bench vco, CI); crossed corners 321-592 MHz (ss, 1.14 V, -40 C) and 494-852 MHz (ff, 1.14 V, 105 C) (design notes, Crossed corners) |
 | R5 | the lane's settling bits | the lane prints freq_error_pct and pullin_bit, with the data started 0.5 UI from lock | freq_error_pct +0.015 / +0.070 / -0.090 and pullin_bit 37 / 41 / 37 at tt / slow / fast, start phase +0.492 / +0.499 / +0.494 UI, on the codes that the logic found on the model, extracted detector (CI). |
 | R6 | charge-pump headroom | bench pdcp at tt, slow, fast: the 16 static input cases at pd_ff4's real output levels; steering and saturation | steering error within 10 % and saturated with PP/PN at 0.9 V at every corner; at 0.8 V the fast corner is short (pending, design notes). |
-| R7 | the transistor margin map against CI | one transistor map at tt, 17 shifts x 5 thresholds x 32 bits, under the model's map stress: bench scan (model/scan.py, `make scan-map`), five decks at once (one a threshold, ~1,600 bits each), outside CI since no row uses it; the same scan's map in the model at every corner runs in CI (bench model) | started on commit 84bed01 (the CI run's design); not finished when this table was written (signoff/pending, scan_tt). The model's maps: see L9. |
+| R7 | the transistor margin map against CI | one transistor map at tt, 17 shifts x 5 thresholds x 32 bits, under the model's map stress: bench scan (model/scan.py, `make scan-map`), five decks at once (one a threshold, ~1,600 bits each), outside CI since no row uses it; the same scan's map in the model at every corner runs in CI (bench model) | `signoff sim signoff/thurlo.toml scan --corner tt` on a clean clone of 84bed01 (the CI run's design): 2 h 16 min wall, 483 CPU minutes (outside CI, as R7 allows); 20 error-free and 35 full-scale points of 85, no point lost, the logic's counts equal to the transmitted-sequence count at all 85 points and its codes equal to the decks' (map_ok 1; docs/plots/scan_tt.png). The model's maps: see L9. |
 | R8 | a self-synchronised check passes a stuck stream | the lane counts errors against the transmitted sequence at one latency fixed in the settling bits, polarity by the contract (unit tests of the comparison); prbs_chk declares sync only after a run of 48 correct bits holding >= 16 transitions: bench logic cases | unit tests: forced-low DQ and inverted streams give errors (tests/test_lane_compare.py). Logic: no_sync_all_zeros, no_sync_all_ones over 3,000 words; no_ready_all_zeros_slice and no_ready_all_ones_slice: never ready, fault code 5 (bench logic). A transistor lane run with DQ tied low was not run. |
 | R9 | oscillator start-up and stall | the vco bench starts every run from the DC point on the documented kick; the logic's codes reset asynchronously (and held by level while the word domain is in reset) to band 0, integ 64, os 0, shift 8; the refclk-side watchdog: bench logic case watchdog_stopped_word_clock; bench model: the oscillator stopped for 1 us after lock | start_ns <= 2.41 at the locked corners (bench vco). Logic: start codes held while stopped, ready again (bench logic). Model: stall_recovered = 1 at tt, slow, fast (row model_stall, CI). |
 | R10 | temperature drift after lock | bench model: F(T) measured at the worst landing's codes at -40 and 105 C, the model locked at -40 C, the junction ramped to 105 C over 40 us and back; bench logic: integ_rail_reacquires, fwd_out_of_window_reacquires | model: ready throughout, 0 errors, integ 60-77 (tt), 80-82 (slow), 42-78 (fast) (rows model_ramp_*, CI); F(T) at slow is nearly flat between -40 and 105 C (the secant -0.04 ppm/K), at fast +183 ppm/K. Logic: one re-acquisition each, ready again (bench logic). |
@@ -45,7 +45,7 @@ test exists yet; such a part stands in signoff/pending.
 | L6 | the band table with the lane's loads costs too much | the table from the vco with the idac and the shifter's measured input (20 fF a side since the shifter's repair), counted over fixed cycles, settled at the chosen band; the lane checks only the found codes | measure_all 4.0-5.8 CPU minutes a corner (the # lines of benches model and lane; more with eight benches side by side in CI); the lane's freq_error_pct +0.015 / +0.070 / -0.090 % on the found codes (R5, CI). |
 | L7 | drift at slow and fast unmeasured; a band choice near a rail | F(T) at both ends of the junction range at the worst landing; the band chosen again from integ after lock | see R10 and R3 (integ after the re-band 49-80 over the sweep at every corner). |
 | L8 | the sensitivity row prints the level the bench set | bench sens at slow: the termination's differential resistance from an operating point (110.2 ohm at slow) sets the pilot run's EMF; the pilot's measured pad level corrects it to a 39.6 mVppd target; sens.input_mvppd is the pads' measured peak-to-peak over the checked bits of the main run | 39.79 mVppd at the pads (the larger of the two signs) against 40, with 0 errors; 25 mVppd: 24.86 mVppd, 0 errors (rows sens_level, sens_errors, sens25_errors, CI). |
-| L9 | margin maps would read error-free everywhere | maps under stress: 40 mVppd settled at the pads (the threshold axis) and 0.4 UIpp SJ at 151 MHz, far above the loop's tracking (the time axis); the model's map at every corner (bench model, 17 shifts x 5 thresholds os0 + j x 15, 32 bits a point) with rows model_scan_error_free (>= 1 error-free point) and model_scan_full_scale (>= 1 full-scale point); the transistor map at tt with the same stress (bench scan, which fails without both) | model, CI run of 9564ba7: error-free points 18 / 20 / 15 and full-scale points 34 / 35 / 34 of 85 at tt / slow / fast, no point lost (rows met); the outer thresholds full scale at every shift, the centre threshold error-free from shift ~2 to ~14 with errors at the ends (docs/plots/scan_model_*.png). Found on the way: the first scan lost the recovered clock at the map's corners (design notes, The margin scan); mended by the centre check and the frozen integral loop. Transistors: see R7. |
+| L9 | margin maps would read error-free everywhere | maps under stress: 40 mVppd settled at the pads (the threshold axis) and 0.4 UIpp SJ at 151 MHz, far above the loop's tracking (the time axis); the model's map at every corner (bench model, 17 shifts x 5 thresholds os0 + j x 15, 32 bits a point) with rows model_scan_error_free (>= 1 error-free point) and model_scan_full_scale (>= 1 full-scale point); the transistor map at tt with the same stress (bench scan, which fails without both) | model, CI run of 9564ba7: error-free points 18 / 20 / 15 and full-scale points 34 / 35 / 34 of 85 at tt / slow / fast, no point lost (rows met); the outer thresholds full scale at every shift, the centre threshold error-free from shift ~2 to ~14 with errors at the ends (docs/plots/scan_model_*.png). Found on the way: the first scan lost the recovered clock at the map's corners (design notes, The margin scan); mended by the centre check and the frozen integral loop. Transistors at tt: 20 error-free and 35 full-scale points (see R7). |
 | L10 | the lane under-loads the outputs | the lane loads each DQ/EQ with 20 fF and CK133 with 180 fF, as the demux bench does | lane errors 0 at every corner (CI). |
 | L11 | the contract is not joined to the logic | the lane's sampled DQ/EQ words through tb/replay.sv with rtl/ unchanged | replay_sync = 1, replay_errors = 0, 144 bits, late/early votes 52/52, 44/60, 54/50 at tt / slow / fast (rows lane_replay_*, CI). |
 | L12 | the model's offset feeds the transistor lane | the model's offset is the la's own at the corner (la_os0_mv, no mismatch); planted offsets only in the model's trim cases | la_os0_mv ~0 at every corner; the lane's os code +3 / +1 / +1 (the trim on live data, within its 8 mV; CI). |
