@@ -1,21 +1,16 @@
-"""The drawn pd_ff4's simulation netlist: Magic's extraction with each device's fingers joined.
-
-Magic (`signoff extract -D simnet= signoff/pd_ff4.toml pd_ff4 --to build/magic`, `make layout`) writes every
-finger of a multi-finger MOS as a device of its own: 504 for pd_ff4's 68, which costs the benches
-that hold pd_ff4 up to three times the CPU time of the schematic. The kit's sg13_lv_nmos takes a
-multi-finger device as one, with ng fingers and its diffusion areas and perimeters given as totals
-("if as is given externally ... must be done in the extractor", the kit's model file). This joins
-the fingers that share gate, bulk, length and their two diffusion nets (either way round) into one
-device: w and ng summed, each side's area and perimeter summed over the fingers that touch it.
-Resistors, capacitors and nets are kept as Magic wrote them.
-
-Usage: python layout/fingers.py build/magic/pd_ff4.spice build/pd_ff4_sim.spice
-The output is generated (build/, never committed) and says so in its first line.
-"""
+"""Joining the drawn pd_ff4's fingers"""
 import re
 import sys
 
 UNIT = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# Magic writes each finger as a device of its own; the kit's sg13_lv_nmos takes a multi-finger
+# device as one, with ng fingers and its diffusion areas and perimeters given as totals
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+# Magic's extraction writes pre_layout=0 on every finger. Without it the kit's default
+# pre_layout=1 adds the schematic's overlap allowance on top of the extracted wiring
+REQUIRED = {"pre_layout": "0"}
 
 
 def value(text):
@@ -25,42 +20,84 @@ def value(text):
     return float(m[1]) * UNIT[m[2]]
 
 
+def parameters(line, words):
+    """A finger's parameters as {key: text}; a word that is not key=value is an error."""
+    p = {}
+    for kv in words:
+        if "=" not in kv:
+            raise ValueError(f"a MOS parameter that is not key=value ({kv}): {line}")
+        key, text = kv.split("=", 1)
+        p[key.lower()] = text
+    missing = [k for k in SUMMED + ("l",) if k not in p]
+    if missing:
+        raise ValueError(f"a MOS finger without {', '.join(missing)}: {line}")
+    return p
+
+
+def joined(name, fingers, nets, g, b):
+    """One device line from its fingers [(name, drain, parameters)]; disagreeing keys are errors."""
+    d = fingers[0][1]
+    s = next(iter(nets - {d}), d)
+    label = (f"device {name} (gate {g}, drain {d}, source {s}; fingers "
+             f"{', '.join(f[0] for f in fingers)})")
+
+    # check the keys that are not summed
+    first = fingers[0][2]
+    keys = [k for k in first if k not in SUMMED and k != "ng"]
+    for fname, _, p in fingers[1:]:
+        keys += [k for k in p if k not in SUMMED and k != "ng" and k not in keys]
+    for key in keys:
+        seen = {(p.get(key, "<none>")) for _, _, p in fingers}
+        if len(seen) > 1:
+            each = ", ".join(f"{f}: {p.get(key, '<none>')}" for f, _, p in fingers)
+            raise ValueError(f"{label}: its fingers disagree on {key} ({each})")
+    for key, want in REQUIRED.items():
+        if first.get(key) != want:
+            raise ValueError(f"{label}: {key} is {first.get(key, '<none>')}, not {want} as "
+                             "Magic's extraction writes it")
+
+    # sum each side over the fingers that touch it
+    def side(net_is_d, key_d, key_s):
+        return sum(value(p[key_d] if (fd == d) == net_is_d else p[key_s]) for _, fd, p in fingers)
+
+    ad, as_ = side(True, "ad", "as"), side(False, "ad", "as")
+    pd, ps = side(True, "pd", "ps"), side(False, "pd", "ps")
+    w = sum(value(p["w"]) for _, _, p in fingers)
+    ng = sum(int(p.get("ng", "1")) for _, _, p in fingers)
+    rest = " ".join(f"{k}={first[k]}" for k in keys if k != "l")
+    return (f"{name} {d} {g} {s} {b} sg13_lv_nmos w={w * 1e6:.6g}u l={first['l']} ng={ng} "
+            f"ad={ad * 1e12:.6g}p as={as_ * 1e12:.6g}p pd={pd * 1e6:.6g}u ps={ps * 1e6:.6g}u "
+            f"{rest}").rstrip()
+
+
 def join(lines):
     """Lines of a netlist with the MOS fingers joined; returns (lines, fingers, devices)."""
     out, groups = [], {}
+
+    # group the fingers of each device
     for line in lines:
         t = line.split()
         if len(t) > 5 and t[0][0] in "Xx" and t[5] == "sg13_lv_nmos":
             d, g, s, b = t[1:5]
-            p = dict(kv.split("=", 1) for kv in t[6:])
+            p = parameters(line, t[6:])
             key = (frozenset((d, s)), g, b, p["l"])
             if key not in groups:
                 groups[key] = []
                 out.append(key)
-            groups[key].append((d, p))
+            groups[key].append((t[0], d, p))
         elif len(t) > 5 and t[0][0] in "Xx" and "mos" in t[5]:
             raise ValueError(f"a MOS this script does not join: {line}")
         else:
             out.append(line)
+
+    # write one line a device
     result, n = [], 0
     for item in out:
         if not isinstance(item, tuple):
             result.append(item)
             continue
-        fingers = groups[item]
-        nets, g, b, l = item
-        d = fingers[0][0]
-        s = next(iter(nets - {d}), d)
-
-        def side(net_is_d, key_d, key_s):
-            return sum(value(p[key_d] if (fd == d) == net_is_d else p[key_s]) for fd, p in fingers)
-
-        ad, as_ = side(True, "ad", "as"), side(False, "ad", "as")
-        pd, ps = side(True, "pd", "ps"), side(False, "pd", "ps")
-        w = sum(value(p["w"]) for _, p in fingers)
-        result.append(f"XM{n} {d} {g} {s} {b} sg13_lv_nmos w={w * 1e6:.6g}u l={l} ng={len(fingers)} "
-                      f"ad={ad * 1e12:.6g}p as={as_ * 1e12:.6g}p pd={pd * 1e6:.6g}u "
-                      f"ps={ps * 1e6:.6g}u")
+        nets, g, b, _ = item
+        result.append(joined(f"XM{n}", groups[item], nets, g, b))
         n += 1
     return result, sum(len(f) for f in groups.values()), n
 
@@ -69,10 +106,14 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: fingers.py MAGIC_NETLIST OUTPUT")
     src, dst = sys.argv[1:]
+    print(f"fingers.py: reading {src}", flush=True)
     lines = open(src).read().splitlines()
     if not any(re.match(r"(?i)\.subckt\s+pd_ff4\s", x) for x in lines):
         sys.exit(f"fingers.py: {src} holds no pd_ff4")
-    result, fingers, devices = join(lines)
+    try:
+        result, fingers, devices = join(lines)
+    except ValueError as exc:
+        sys.exit(f"fingers.py: {src}: {exc}")
     head = (f"* generated by layout/fingers.py from {src}: {fingers} MOS fingers joined into "
             f"{devices} devices")
     with open(dst, "w") as fh:

@@ -21,8 +21,10 @@ review R5, R11, L3-L7, L12). Groups:
   pad step above as la's input, from its 0 V crossing to the output's.
 - detector: pd_ff4 on ideal CML quadrature clocks (100 ps edges) loaded by cp and the wire:
   clock-to-Q from each pin clock crossing to the output crossing; the aperture as the equivalent
-  rectangular width (area / peak) of FF0's master sampling function, from 5 mV x 20 ps pulses
-  (5 ps ramps) at 15 ps steps, one copy of pd_ff4 a pulse position, all in one transient.
+  rectangular width (area / peak) of FF0's master sampling function, from 2 mV x 20 ps pulses
+  (5 ps ramps) at 15 ps steps, one copy of pd_ff4 a pulse position, all in one transient, the
+  master held at its balance and read 25 ps after the last pulse; the grid grows until both
+  end points are under 2 % of the peak (design review M2).
 - band table (L6): vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks on PP and PN; every
   band at integ 0 and at integ 127, each code a run from the kick, counted over a fixed number of
   cycles; integ 64 on the band nearest 531.25 MHz and two bands either side, the same way.
@@ -59,9 +61,8 @@ from scipy.optimize import curve_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from ngspice import (UI, SimError, bits_of, crossings, env, includes, kick, run_deck,  # noqa: E402
-                     simulate, term_vcm, rising as ngspice_rising)
-from run import EDGE, pwl_line, source_pwl  # noqa: E402
+from ngspice import (UI, EDGE, SimError, bits_of, crossings, env, includes, kick, pwl_line,  # noqa: E402
+                     run_deck, simulate, source_pwl, term_vcm, rising as ngspice_rising)
 
 F_TARGET = 531.25e6
 DT_PAD = UI / 32                  # pad_step_v sample step
@@ -312,60 +313,214 @@ def detector(vdd):
     if len(ctq) < 16 or max(ctq) > tck / 2:
         raise MeasureError(f"clk_to_q: {len(ctq)} output changes found, the latest "
                            f"{max(ctq, default=0) * 1e12:.0f} ps after its clock")
-    # ---- aperture: copies of pd_ff4 (the drawn block is one cell) on one CKI edge at t_a; copy k
-    # has a 5 mV x 20 ps differential pulse centred at t_a + tp_k on balanced data, copy R none;
-    # FF0's master output 100 ps after the edge, less copy R's, samples FF0's function
-    # (pulses at +120 ps and later come after the read and add nothing: 14 positions, 15 copies;
-    # 5 ps ramps and 10 ps steps)
-    grid = 15e-12
-    tps = [-90e-12 + grid * k for k in range(14)]
-    t_a = 0.4e-9
+    ap = aperture(vdd)
+    return {"ff_clkq_ps": float(np.mean(ctq)) * 1e12, "ff_clkq_max_ps": max(ctq) * 1e12,
+            "ff_aperture_ps": ap["width_ps"], "aperture_fwhm_grid_ps": ap["fwhm_ps"],
+            "aperture_centre_ps": ap["centre_ps"],
+            "aperture_grid_ps": (ap["first_ps"], ap["last_ps"]),
+            "aperture_tails": (ap["left_tail"], ap["right_tail"]),
+            "pd_hi_v": float(np.median(levels_hi)), "pd_lo_v": float(np.median(levels_lo))}
+
+
+# ---- aperture ------------------------------------------------------------------------------------
+# pulse grid: 15 ps steps from APERTURE_FIRST to APERTURE_LAST; the masters are read APERTURE_GAP
+# after the last pulse's centre, so that every pulse has ended before the read. A read at a fixed
+# +100 ps cut the function off at 13-19 % of its peak: its right side runs on into the master's
+# regeneration
+APERTURE_STEP = 15e-12
+APERTURE_FIRST = -150e-12
+APERTURE_LAST = 225e-12
+APERTURE_GAP = 25e-12
+APERTURE_PULSE = 2e-3
+# both end points under 2 % of the peak (the design review, M2); each further deck adds
+# APERTURE_MORE positions on a side that is not, up to APERTURE_MAX positions in all
+APERTURE_TAIL = 0.02
+APERTURE_MORE = 4
+APERTURE_MAX = 40
+# balance: the data offset that holds the reference copy's master at its balance, from two copies
+# APERTURE_TRIAL apart read at +100 ps, then up to three times two copies a twentieth of that
+# apart read at the read (each within APERTURE_BALANCE, where the master is not yet near its
+# rails); the reference must then read under APERTURE_SETTLED
+APERTURE_TRIAL = 10e-3
+APERTURE_BALANCE = 0.2
+APERTURE_SETTLED = 20e-3
+
+
+def sampling_width(tps, isf, tail=APERTURE_TAIL):
+    """Equivalent width (area over peak) of a sampling function on an even grid, in ps.
+
+    Raises MeasureError for a garbled function or one whose end points are not under tail x peak."""
+    tps, isf = np.asarray(tps, dtype=float), np.asarray(isf, dtype=float)
+
+    # check the input
+    if tps.ndim != 1 or isf.shape != tps.shape or len(tps) < 3:
+        raise MeasureError(f"aperture: {len(isf)} values on {len(tps)} pulse positions")
+    if not (np.all(np.isfinite(tps)) and np.all(np.isfinite(isf))):
+        raise MeasureError("aperture: the sampling function holds a value that is not finite")
+    step = tps[1] - tps[0]
+    if step <= 0 or np.ptp(np.diff(tps)) > 1e-3 * step:
+        raise MeasureError("aperture: the pulse positions are not an even rising grid")
+    peak = isf.max()
+    if peak <= 0:
+        raise MeasureError("aperture: the sampling function has no positive peak")
+
+    # check both tails
+    left, right = abs(isf[0]) / peak, abs(isf[-1]) / peak
+    if left >= tail or right >= tail:
+        raise MeasureError(f"aperture: the sampling function is cut off by its pulse grid "
+                           f"({tps[0] * 1e12:+.0f} to {tps[-1] * 1e12:+.0f} ps): its end points "
+                           f"are {100 * left:.1f} % and {100 * right:.1f} % of its peak, not under "
+                           f"{100 * tail:g} %")
+
+    # area over peak of the positive part
+    pos = np.clip(isf, 0, None)
+    above = np.nonzero(pos >= peak / 2)[0]
+    return {"width_ps": pos.sum() * step / peak * 1e12,
+            "centre_ps": float(np.sum(pos * tps) / pos.sum()) * 1e12,
+            "fwhm_ps": (above[-1] - above[0] + 1) * step * 1e12,
+            "first_ps": tps[0] * 1e12, "last_ps": tps[-1] * 1e12, "left_tail": left,
+            "right_tail": right}
+
+
+def ff0_deck(vdd, name, inputs, t_read, t_first=-200e-12):
+    """FF0's master output (V) at t_read after a CKI edge in one pd_ff4 copy an input.
+
+    inputs is {label: [(t, v) ...]}: DP's PWL with t from the edge; DN sits at the CML common
+    mode. Labels begin with pd (the extracted netlist's inner nets, model/ngspice.py). Returns
+    {label: value}."""
+    tck = 2 * UI
+    edge = 100e-12
+    t_a = 0.4e-9 - min(0.0, t_first + 200e-12)
     vcmd = vdd - 0.275
     outs = "D0P D0N E90P E90N D180P D180N E270P E270N".split()
-
-    def copy(name, dp):
-        return [f"X{name} {dp} DN CKIP CKIN CKQP CKQN {' '.join(o + name for o in outs)} VBN VDD 0 "
-                "pd_ff4", *[f"C{o}{name} {o}{name} 0 20f" for o in outs]]
-
-    lines = ["* FF0 sampling function: one pd_ff4 copy a pulse position", *includes(),
+    lines = ["* FF0 sampling function: one pd_ff4 copy an input", *includes(),
              f"VDD VDD 0 {vdd}", "I1 VDD IREF 100u", "XB IREF VBN VDD 0 bias",
-             *ideal_clocks(vdd, tck, edge, t_a),
-             f"VDN DN 0 {vcmd:g}", f"VDR DR 0 {vcmd:g}", *copy("pdr", "DR")]
-    for k, tp in enumerate(tps):
-        tc = t_a + tp
-        lines += [f"VP{k} DP{k} 0 pwl(0 {vcmd:g} {(tc - 12.5e-12) * 1e12:.2f}p {vcmd:g} "
-                  f"{(tc - 7.5e-12) * 1e12:.2f}p {vcmd + 0.005:g} {(tc + 7.5e-12) * 1e12:.2f}p "
-                  f"{vcmd + 0.005:g} {(tc + 12.5e-12) * 1e12:.2f}p {vcmd:g})",
-                  *copy(f"pd{k}", f"DP{k}")]
-    t_at = t_a + 100e-12
+             *ideal_clocks(vdd, tck, edge, t_a), f"VDN DN 0 {vcmd:g}"]
+
+    # one copy an input
+    for label, pts in inputs.items():
+        pwl = " ".join(f"{(t_a + t) * 1e12:.2f}p {vcmd + v:.6g}" for t, v in pts)
+        lines += [f"VP{label} DP{label} 0 pwl(0 {vcmd + pts[0][1]:.6g} {pwl})",
+                  f"X{label} DP{label} DN CKIP CKIN CKQP CKQN "
+                  f"{' '.join(o + label for o in outs)} VBN VDD 0 pd_ff4",
+                  *[f"C{o}{label} {o}{label} 0 20f" for o in outs]]
+
+    # Hold FF0's slave at a 1 in every copy. Left at its balanced operating point it tips with
+    # the pulse and kicks the master back, a negative lobe that grows the earlier the pulse
+    hi, lo = vdd, vdd - 0.55
+    lines.append(".ic " + " ".join(f"v(D0P{label})={hi:g} v(D0N{label})={lo:g}"
+                                   for label in inputs))
+
+    # read the masters
+    t_at = t_a + t_read
     # KLU: with 15 copies of the drawn block's wiring, Sparse 1.3's ordering filled in at fast and
-    # spent 368 of 400 CPU s factoring; KLU gives the same function in 13 s (this deck has no .noise).
+    # spent 368 of 400 CPU s factoring; KLU gave the same function in 13 s (no .noise here).
     # rshunt (10 Gohm from every node to ground, as the vote and shifter decks have): with the
     # masters' 6.1u loads KLU met a singular matrix at the operating point at tt and fast (a latch's
     # tail source node); with it KLU gives Sparse's function to 0.02 ps
-    lines += [".options klu", ".options rshunt=1e10", *control_head(), f"tran 5p {(t_at + 20e-12) * 1e9:.4f}n 0 10p",
-              "let qr = v(xpdr.xf0.mp) - v(xpdr.xf0.mn)",
-              f"meas tran vr find qr at={t_at * 1e9:.5f}n"]
-    for k in range(len(tps)):
-        lines += [f"let q{k} = v(xpd{k}.xf0.mp) - v(xpd{k}.xf0.mn)",
-                  f"meas tran v{k} find q{k} at={t_at * 1e9:.5f}n",
-                  f"let a{k} = v{k} - vr", f'echo "isf_{k} = $&a{k}"']
+    lines += [".options klu", ".options rshunt=1e10", *control_head(),
+              f"tran 5p {(t_at + 20e-12) * 1e9:.4f}n 0 10p"]
+    for label in inputs:
+        lines += [f"let q{label} = v(x{label}.xf0.mp) - v(x{label}.xf0.mn)",
+                  f"meas tran v{label} find q{label} at={t_at * 1e9:.5f}n",
+                  f'echo "ff0_{label} = $&v{label}"']
     lines += [".endc", ".end"]
-    v = run_echo("aperture", "\n".join(lines) + "\n", [f"isf_{k}" for k in range(len(tps))])
-    isf = np.array([v[f"isf_{k}"] for k in range(len(tps))])
-    isf = np.clip(isf, 0, None)
-    peak = isf.max()
-    if peak <= 0 or isf[0] > 0.5 * peak or isf[-1] > 0.5 * peak:
-        raise MeasureError("aperture: the sampling function has no peak inside the pulse grid "
-                           "(log aperture.log)")
-    width = isf.sum() * grid / peak
-    centre = float(np.sum(isf * np.array(tps)) / isf.sum())
-    above = np.nonzero(isf >= peak / 2)[0]
-    fwhm = (above[-1] - above[0] + 1) * grid
-    return {"ff_clkq_ps": float(np.mean(ctq)) * 1e12, "ff_clkq_max_ps": max(ctq) * 1e12,
-            "ff_aperture_ps": width * 1e12, "aperture_fwhm_grid_ps": fwhm * 1e12,
-            "aperture_centre_ps": centre * 1e12,
-            "pd_hi_v": float(np.median(levels_hi)), "pd_lo_v": float(np.median(levels_lo))}
+    v = run_echo(name, "\n".join(lines) + "\n", [f"ff0_{label}" for label in inputs])
+    return {label: v[f"ff0_{label}"] for label in inputs}
+
+
+def aperture_balance(vdd, t_read):
+    """The data offset (V) at which the reference copy's master reads zero at t_read."""
+    # estimate at +100 ps, where a 10 mV trial is still linear, then correct at t_read until
+    # the master reads under a quarter of APERTURE_SETTLED there
+    offset = 0.0
+    name = f"aperture_balance_{t_read * 1e12:.0f}"
+    steps = [(name, 100e-12, APERTURE_TRIAL)]
+    steps += [(f"{name}_{k}", t_read, APERTURE_TRIAL / 20) for k in (2, 3, 4)]
+    for name, t, trial in steps:
+        v = ff0_deck(vdd, name, {"pdb0": [(0.0, offset)], "pdb1": [(0.0, offset - trial)]}, t)
+        gain = (v["pdb0"] - v["pdb1"]) / trial
+        if not gain > 0 or abs(v["pdb0"]) > APERTURE_BALANCE:
+            raise MeasureError(f"{name}: no balance found (outputs {v['pdb0'] * 1e3:.2f} and "
+                               f"{v['pdb1'] * 1e3:.2f} mV at +{t * 1e12:.0f} ps, log {name}.log)")
+        offset -= v["pdb0"] / gain
+        if t == t_read and abs(v["pdb0"]) < APERTURE_SETTLED / 4:
+            break
+    return offset
+
+
+def aperture_deck(vdd, name, tps, t_read, offset):
+    """FF0's sampling function at the pulse positions tps (s), read at t_read, on the offset."""
+    # copy k has a differential pulse of APERTURE_PULSE x 20 ps (5 ps ramps) centred at tp_k,
+    # copy r none; the function is copy k's master output less copy r's
+    inputs = {"pdr": [(0.0, offset)]}
+    for k, tp in enumerate(tps):
+        inputs[f"pd{k}"] = [(tp - 12.5e-12, offset), (tp - 7.5e-12, offset + APERTURE_PULSE),
+                            (tp + 7.5e-12, offset + APERTURE_PULSE), (tp + 12.5e-12, offset)]
+    v = ff0_deck(vdd, name, inputs, t_read, t_first=min(tps))
+    if abs(v["pdr"]) > APERTURE_SETTLED:
+        raise MeasureError(f"{name}: the reference copy's master reads {v['pdr'] * 1e3:.1f} mV at "
+                           f"the read, not under {APERTURE_SETTLED * 1e3:g} mV: not at its "
+                           f"balance (log {name}.log)")
+    return np.array([v[f"pd{k}"] - v["pdr"] for k in range(len(tps))])
+
+
+def aperture(vdd, deck=None, log=lambda msg: print(f"# {msg}", flush=True)):
+    """FF0's sampling function on a grid that reaches under 2 % of its peak at both ends."""
+    # Hold the reference at its balance. Off balance, its master regenerates towards its rail
+    # during the read's delay, its gain falls, and the function's late tail stays at 2-4 %
+    if deck is None:
+        offsets = {}
+
+        def deck(name, tps, t_read):
+            if t_read not in offsets:
+                offsets[t_read] = aperture_balance(vdd, t_read)
+                log(f"aperture: data offset {offsets[t_read] * 1e3:+.4f} mV balances the master "
+                    f"at +{t_read * 1e12:.0f} ps")
+            return aperture_deck(vdd, name, tps, t_read, offsets[t_read])
+
+    n_first = round(APERTURE_FIRST / APERTURE_STEP)
+    n_last = round(APERTURE_LAST / APERTURE_STEP)
+
+    def at(ks):
+        return [k * APERTURE_STEP for k in ks]
+
+    def read_after(k):
+        return k * APERTURE_STEP + APERTURE_GAP
+
+    ks = list(range(n_first, n_last + 1))
+    values = dict(zip(ks, deck("aperture", at(ks), read_after(ks[-1]))))
+
+    # extend a side whose end point is not under the tail
+    runs = 1
+    while True:
+        ks = sorted(values)
+        isf = np.array([values[k] for k in ks])
+        peak = isf.max()
+        if peak <= 0:
+            break
+        left = abs(isf[0]) >= APERTURE_TAIL * peak
+        right = abs(isf[-1]) >= APERTURE_TAIL * peak
+        if not (left or right):
+            break
+        if len(ks) + APERTURE_MORE * (left + right) > APERTURE_MAX:
+            log(f"aperture: the grid would pass {APERTURE_MAX} positions")
+            break
+        runs += 1
+        log(f"aperture: end points {100 * abs(isf[0]) / peak:.1f} % and "
+            f"{100 * abs(isf[-1]) / peak:.1f} % of the peak; deck {runs} extends the grid")
+
+        # read a longer grid later, or add earlier positions at the same read
+        if right:
+            ks = list(range(ks[0] - APERTURE_MORE * left, ks[-1] + APERTURE_MORE + 1))
+            values = dict(zip(ks, deck(f"aperture_{runs}", at(ks), read_after(ks[-1]))))
+        else:
+            more = list(range(ks[0] - APERTURE_MORE, ks[0]))
+            values.update(zip(more, deck(f"aperture_{runs}", at(more), read_after(ks[-1]))))
+
+    # measure on the whole grid
+    ks = sorted(values)
+    return sampling_width(at(ks), [values[k] for k in ks])
 
 
 # ---- oscillator decks ----------------------------------------------------------------------------
@@ -715,7 +870,10 @@ def measure_all(vdd, log=lambda msg: print(f"# {msg}", flush=True)):
     log(f"detector: clock-to-Q max {det['ff_clkq_max_ps']:.1f} ps; aperture half-maximum width "
         f"(15 ps grid) {det['aperture_fwhm_grid_ps']:.0f} ps, centre "
         f"{det['aperture_centre_ps']:+.1f} ps "
-        f"from the pin clock crossing; outputs {det['pd_hi_v']:.3f} / {det['pd_lo_v']:.3f} V")
+        f"from the pin clock crossing, grid {det['aperture_grid_ps'][0]:+.0f} to "
+        f"{det['aperture_grid_ps'][1]:+.0f} ps, end points {100 * det['aperture_tails'][0]:.2f} / "
+        f"{100 * det['aperture_tails'][1]:.2f} % of the peak; outputs {det['pd_hi_v']:.3f} / "
+        f"{det['pd_lo_v']:.3f} V")
 
     f0, f127 = timed("band_table", band_table, vdd)
     d["band_f_i0_mhz"] = [x / 1e6 for x in f0]

@@ -1,7 +1,4 @@
-"""layout/fingers.py joins the drawn pd_ff4's MOS fingers as the kit's multi-finger device takes
-them (widths, finger counts, each side's diffusion summed, a finger written either way round), and
-keeps resistors, capacitors and nets; a MOS it does not know, or a netlist without pd_ff4, is
-refused. Runs on tests/cases/fingers_in.spice; no simulation."""
+"""Tests of the finger join"""
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +10,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 import fingers  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "fingers_in.spice"
+DISAGREE = ROOT / "tests" / "cases" / "fingers_disagree.spice"
+SCHEMATIC = ROOT / "tests" / "cases" / "fingers_schematic.spice"
 
 
 def devices(lines):
@@ -31,6 +30,63 @@ def test_fingers_join_with_each_side_summed():
     assert float(p["pd"][:-1]) == pytest.approx(7.14) and float(p["ps"][:-1]) == pytest.approx(11.74)
     assert any(x.startswith("X0 VDD QP VSS rppd") for x in out)
     assert "C0 QN VSS 1.5e-15" in out
+
+
+def test_pre_layout_goes_through_the_join():
+    print("joining fingers_in.spice (pre_layout=0 on every finger)")
+    out, _, _ = fingers.join(CASE.read_text().splitlines())
+    found = devices(out)
+    assert len(found) == 2
+    for t in found.values():
+        p = dict(kv.split("=") for kv in t[6:])
+        assert p["pre_layout"] == "0", t
+    tail = next(t for t in found.values() if t[2] == "VBN")
+    assert dict(kv.split("=") for kv in tail[6:])["ng"] == "1"
+
+
+def test_fingers_that_disagree_on_pre_layout_are_an_error():
+    print("joining fingers_disagree.spice (X2 at pre_layout=1)")
+    with pytest.raises(ValueError) as err:
+        fingers.join(DISAGREE.read_text().splitlines())
+    text = str(err.value)
+    assert "pre_layout" in text and "gate DP" in text and "X2: 1" in text and "X1: 0" in text
+
+
+def test_a_key_on_one_finger_only_is_an_error():
+    print("joining a tail whose second finger carries m=2")
+    lines = CASE.read_text().splitlines()
+    extra = ("X5 ST VBN VSS VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.5u "
+             "pre_layout=0 m=2")
+    lines.insert(-1, extra)
+    with pytest.raises(ValueError) as err:
+        fingers.join(lines)
+    assert "disagree on m" in str(err.value) and "gate VBN" in str(err.value)
+
+
+def test_fingers_without_pre_layout_are_refused():
+    print("joining fingers_schematic.spice (no pre_layout)")
+    with pytest.raises(ValueError) as err:
+        fingers.join(SCHEMATIC.read_text().splitlines())
+    assert "pre_layout is <none>" in str(err.value)
+
+
+def test_finger_without_width_is_refused():
+    lines = CASE.read_text().splitlines()
+    k = next(i for i, x in enumerate(lines) if x.startswith("X1 "))
+    lines[k] = lines[k].replace(" w=2u", "")
+    with pytest.raises(ValueError) as err:
+        fingers.join(lines)
+    assert "without w" in str(err.value)
+
+
+def test_disagreeing_netlist_ends_the_script(tmp_path):
+    print("running fingers.py on fingers_disagree.spice")
+    dst = tmp_path / "out.spice"
+    out = subprocess.run([sys.executable, str(ROOT / "layout" / "fingers.py"), str(DISAGREE),
+                          str(dst)], capture_output=True, text=True)
+    assert out.returncode != 0
+    assert "pre_layout" in out.stderr and "gate DP" in out.stderr
+    assert not dst.exists()
 
 
 def test_unknown_mos_is_refused():

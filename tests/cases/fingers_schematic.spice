@@ -1,0 +1,6 @@
+* a test input for layout/fingers.py, written for the test: the pair of fingers_in.spice without
+* pre_layout, as a schematic netlist writes it (the kit would then take its default of 1)
+.subckt pd_ff4 DP DN CKIP CKIN CKQP CKQN D0P D0N E90P E90N D180P D180N E270P E270N VBN VDD VSS
+X1 QN DP S1 VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u
+X2 S1 DP QN VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+.ends pd_ff4
