@@ -6,6 +6,7 @@ waveforms read back and checked.
 Any failed simulation, missing file or measure that cannot be made raises SimError naming the deck
 and its log; no figure is made from it.
 """
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BITRATE = 1.0625e9
 UI = 1.0 / BITRATE                # 941.18 ps
 F_TARGET = BITRATE / 2            # 531.25 MHz half-rate clock
+EDGE = 120e-12                    # source edge, 0 to 100 %
+EMF_PP = 0.8                      # 400 mVppd into 100 ohm from a 100 ohm source: 800 mVppd open
 
 
 class SimError(Exception):
@@ -191,3 +194,33 @@ def frequency(cols, t_from, t_to, probe):
     if half.max() > 1.3 * half.mean() or half.min() < 0.7 * half.mean():
         raise SimError("the oscillator's period is not steady in the measuring window")
     return (len(tc) - 1) / (2 * (tc[-1] - tc[0]))
+
+
+# ---- the bench source ----------------------------------------------------------------------------
+
+def source_pwl(levels, t_first, t_stop, amp=1.0, sj_hz=0.0, sj_uipp=0.0):
+    """PWL points of a differential NRZ source: levels[n] (0/1) from t_first + n UI + tj(n), idle 0
+    before; amp scales the 800 mVppd differential EMF; tj(n) = (sj_uipp / 2) UI sin(2 pi sj_hz n UI)
+    (the model's channel.sv with t_sj = t_first; 0 for the lane).
+
+    Returns the P side's offset from the common mode; the N side is its mirror. 0 is PADP < PADN
+    (the contract)."""
+    a = amp * EMF_PP / 4.0        # each side swings +-a around 0 (800 mVppd differential EMF at 1)
+    pts = [(0.0, -a)]
+    prev = 0
+    for n, bit in enumerate(levels):
+        if bit != prev:
+            tj = 0.5 * sj_uipp * UI * math.sin(2 * math.pi * sj_hz * n * UI)
+            t = t_first + n * UI + tj
+            pts.append((t, (2 * prev - 1) * a))
+            pts.append((t + EDGE, (2 * bit - 1) * a))
+            prev = bit
+    pts.append((t_stop, (2 * prev - 1) * a))
+    return pts
+
+
+def pwl_line(name, node, pts, sign, vcm):
+    body = " ".join(f"{t * 1e12:.3f}p {vcm + sign * v:.5f}" for t, v in pts)
+    words = body.split(" ")
+    rows = [" ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
+    return f"{name} {node} 0 PWL(\n+ " + "\n+ ".join(rows) + ")"

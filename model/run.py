@@ -56,14 +56,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from eye import eye  # noqa: E402
-from ngspice import (BITRATE, UI, F_TARGET, SimError, env, code_sources, kick,  # noqa: E402
+from ngspice import (BITRATE, UI, F_TARGET, EDGE, SimError, env, code_sources, kick,  # noqa: E402
                      includes, control, simulate, term_vcm, crossings, rising, clock_edges,
-                     frequency)
+                     frequency, source_pwl, pwl_line)
 from prbs import prbs  # noqa: E402
 import rnm  # noqa: E402
 
-EDGE = 120e-12                    # source edge, 0 to 100 %
-EMF_PP = 0.8                      # 400 mVppd into 100 ohm from a 100 ohm source: 800 mVppd open
 T_IDLE = 24e-9                    # idle input after the kick (>= 20 ns, review R5)
 T_FREQ = 10e-9                    # free-running frequency counted over the last 10 ns of idle
 N_SETTLE, N_CHECK, N_TAIL = 64, 127, 28
@@ -103,34 +101,6 @@ def log(msg):
 
 
 # ---- the transistor lane --------------------------------------------------------------------------
-
-def source_pwl(levels, t_first, t_stop, amp=1.0, sj_hz=0.0, sj_uipp=0.0):
-    """PWL points of a differential NRZ source: levels[n] (0/1) from t_first + n UI + tj(n), idle 0
-    before; amp scales the 800 mVppd differential EMF; tj(n) = (sj_uipp / 2) UI sin(2 pi sj_hz n UI)
-    (the model's channel.sv with t_sj = t_first; 0 for the lane).
-
-    Returns the P side's offset from the common mode; the N side is its mirror. 0 is PADP < PADN
-    (the contract)."""
-    a = amp * EMF_PP / 4.0        # each side swings +-a around 0 (800 mVppd differential EMF at 1)
-    pts = [(0.0, -a)]
-    prev = 0
-    for n, bit in enumerate(levels):
-        if bit != prev:
-            tj = 0.5 * sj_uipp * UI * math.sin(2 * math.pi * sj_hz * n * UI)
-            t = t_first + n * UI + tj
-            pts.append((t, (2 * prev - 1) * a))
-            pts.append((t + EDGE, (2 * bit - 1) * a))
-            prev = bit
-    pts.append((t_stop, (2 * prev - 1) * a))
-    return pts
-
-
-def pwl_line(name, node, pts, sign, vcm):
-    body = " ".join(f"{t * 1e12:.3f}p {vcm + sign * v:.5f}" for t, v in pts)
-    words = body.split(" ")
-    rows = [" ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
-    return f"{name} {node} 0 PWL(\n+ " + "\n+ ".join(rows) + ")"
-
 
 def lane_deck(title, vdd, vcm, codes, pts, t_stop):
     """The whole lane: source at the termination's common mode, channel, thurlo_rx, the logic's

@@ -49,13 +49,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from ngspice import UI, SimError, env, bits_of, includes, kick, simulate, term_vcm  # noqa: E402
+from ngspice import (UI, EDGE, SimError, env, bits_of, includes, kick, simulate, term_vcm,  # noqa: E402
+                     source_pwl)
 from prbs import prbs  # noqa: E402
 import rnm  # noqa: E402
 import run as lane  # noqa: E402
 
 SEED = 0x7F
-EDGE = lane.EDGE
 T_IDLE = lane.T_IDLE              # the oscillator's kick settles on an idle input first
 PREFIX_BITS = 160                 # at the trimmed codes: pull-in (<= 55 bits, row lane_pullin) and
                                   # the checker's sync (48 correct bits with 16 transitions)
@@ -161,7 +161,7 @@ def one_deck(corner, vdd, vcm, codes, params, amp, j):
     os_sched = [(0.0, os0, 8)]
     for b, o, s in sched:
         os_sched += [(t_of(b), o, s), (t_of(b + 16 * (SETTLE_WORDS + DWELL_WORDS)), os0, 8)]
-    pts = lane.source_pwl(tx, t_data, t_stop, amp, lane.SCAN_SJ_HZ, lane.SCAN_SJ_UIPP)
+    pts = source_pwl(tx, t_data, t_stop, amp, lane.SCAN_SJ_HZ, lane.SCAN_SJ_UIPP)
     name = f"scan_j{j:+d}".replace("+", "p").replace("-", "m")
     cols, = simulate(name, scan_deck(f"margin scan at {corner}, threshold step {j:+d}", vdd, vcm,
                                      codes, os_sched, pts, t_stop),
@@ -207,11 +207,12 @@ def replay_scan(work, deck, os0):
         if ln.startswith("scan_codes "):
             kv = dict(w.split("=") for w in ln.split()[1:])
             codes[int(kv["word"])] = (int(kv["os"]), int(kv["shift"]))
-    # the logic asks for point p's codes from its settle word on, for S + D words, then for the
+    # the logic asks for point p's codes from the word before its settle word on (its count lags
+    # its codes by the gearbox's staged word, rtl/margin_scan.sv), for S + D words, then for the
     # centre codes for 2
     ok = True
     for p, (_, o, s) in enumerate(deck["sched"]):
-        w0 = first_word + p * POINT_WORDS
+        w0 = first_word + p * POINT_WORDS - 1
         for w in range(w0, w0 + POINT_WORDS):
             want = (o, s) if w < w0 + SETTLE_WORDS + DWELL_WORDS else (os0, 8)
             if codes.get(w) != want:
