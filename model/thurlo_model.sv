@@ -112,18 +112,21 @@
 //            then the logic's margin scan (rtl/margin_scan.sv) through the register port: SCAN_OS,
 //            SCAN_SH and SCAN_CTRL written from the options, started, waited for (a time-out of
 //            S + D + 18 words a point plus 256 fails: every point's words and a whole re-sync),
-//            and every point read through SCAN_ADDR and SCAN_DATA; prints one line a point
+//            every point taken as the scan hands it over (SCAN_DATA read until a point is held,
+//            SCAN_POINT read, SCAN_DATA written to release it); prints one line a point
 //              scan_point idx=N shift=S j=J os=O errors=E flagged=F lost=L
-//            (os = clamp(os0 + j x step, -63..63), errors the stored count: full scale 16 x D
+//            (os = clamp(os0 + j x step, -63..63), errors the count handed over: full scale 16 x D
 //            when flagged; lost: the check word at the centre codes after the point showed the
 //            recovered clock slipped, and the checker was re-synced), then scan_points, scan_os0
 //            (the trimmed code the scan started from), scan_error_free (points with 0 errors, not
 //            flagged), scan_full_scale (points at 16 x D, flagged or not), scan_lost (SCAN_LOST),
-//            and scan_slip_bits: the change of the recovered clock's latency to the transmitted
-//            bits (align over 100 bits) from before the scan to 32 words after it. Assertions:
-//            the scan ends (done, not aborted), the PRBS sync was held at its start, the os and
-//            shift codes after it are those before, no point was lost, and the recovered clock
-//            did not slip during it.
+//            scan_slip_bits: the change of the recovered clock's latency to the transmitted
+//            bits (align over 100 bits) from before the scan to 32 words after it, and
+//            scan_wait_words: words in which the scan waited for the release (0 with this host,
+//            which keeps the points' schedule fixed). Assertions:
+//            the scan ends (done, not aborted), the PRBS sync was held at its start, every point is
+//            handed over once in order, the os and shift codes after it are those before, no point
+//            was lost, and the recovered clock did not slip during it.
 // Every mode prints `assert_failures = N` last; each failure printed one line `ASSERT FAIL <file>: <what>`.
 //
 // Assertions here: lock (ready) within its time-out; integ within 2..125 while ready; while
@@ -748,10 +751,14 @@ module thurlo_model;
     endcase
   end
 
+  // the words in which the margin scan waited for the host to release its held point (scan mode)
+  int scan_waits = 0;
+  always @(posedge wck) if (u_logic.u_scan.wt) scan_waits++;
+
   // scan mode: the margin scan through the register port, once the tick loop reaches phase 2
   initial begin
-    logic [15:0] st, c_before, c_after, r;
-    int jf, jl, shf, shl, dw, npts, limit, os0, nfree, nfull, words, lat0;
+    logic [15:0] st, c_before, c_after, r, ix;
+    int jf, jl, shf, shl, dw, npts, limit, os0, nfree, nfull, words, lat0, got;
     bit lat_ok0;
     wait (params_ok);
     if (mode == "scan") begin
@@ -776,16 +783,42 @@ module thurlo_model;
       lat_ok0 = align(100);
       lat0 = lat;
       reg_write(6'h20, {8'd0, 4'(scan_d), 3'(scan_s), 1'b1});
+      // take the points as the scan hands them over: SCAN_DATA read until a point is held, then
+      // SCAN_POINT read and SCAN_DATA written to release it (one access a word, so the release
+      // lands three or four words after the point is held, inside a point's S + D + 2 words: the
+      // scan never waits); the map is complete when SCAN_CTRL reads not busy and SCAN_DATA holds
+      // nothing after that read
       limit = npts * (scan_s + dw + 18) + 256;
-      words = 0;
-      reg_read(6'h20, st);
-      while (st[0] && words < limit) begin
-        reg_read(6'h20, st);
+      words = 0; got = 0; nfree = 0; nfull = 0;
+      st = 16'h0001;
+      while (words < limit) begin
+        reg_read(6'h24, r);
         words++;
+        if (r[9]) begin
+          int j, o;
+          reg_read(6'h23, ix);
+          reg_write(6'h24, 16'h0000);
+          words += 3;
+          if (int'(ix[7:0]) != got) fail($sformatf("scan: point %0d handed over as point %0d", ix[7:0], got));
+          j = jf + got % (jl - jf + 1);
+          o = os0 + j * scan_step;
+          o = (o > 63) ? 63 : (o < -63) ? -63 : o;
+          $display("scan_point idx=%0d shift=%0d j=%0d os=%0d errors=%0d flagged=%0d lost=%0d", ix[7:0],
+                   shf + got / (jl - jf + 1), j, o, r[7:0], r[8], r[10]);
+          if (r[7:0] == 0 && !r[8]) nfree++;
+          if (int'(r[7:0]) == 16 * dw) nfull++;
+          got++;
+        end else if (!st[0]) begin
+          break;
+        end else begin
+          reg_read(6'h20, st);
+          words++;
+        end
       end
       if (st[0]) fail($sformatf("scan: not ended within %0d words", limit));
       else if (st[13] || !st[14]) fail($sformatf("scan: aborted (SCAN_CTRL %04h)", st));
       if (!st[15]) fail("scan: the PRBS checker was not in sync at the scan's start");
+      if (got != npts) fail($sformatf("scan: %0d points handed over of %0d", got, npts));
       reg_read(6'h0A, c_after);
       // 32 words on the restored codes, then the latency again: a change is a slip of the
       // recovered clock during the scan, after which the held reference is misaligned and every
@@ -799,20 +832,7 @@ module thurlo_model;
       if (c_after[12:0] != c_before[12:0])
         fail($sformatf("scan: codes after the scan os %0d shift %0d, before os %0d shift %0d",
                        $signed(c_after[7:0]), c_after[12:8], $signed(c_before[7:0]), c_before[12:8]));
-      nfree = 0; nfull = 0;
-      for (int p = 0; p < npts; p++) begin
-        int j, o;
-        reg_write(6'h23, 16'(p));
-        reg_read(6'h24, r);
-        if (!r[9]) fail($sformatf("scan: point %0d not scanned", p));
-        j = jf + p % (jl - jf + 1);
-        o = os0 + j * scan_step;
-        o = (o > 63) ? 63 : (o < -63) ? -63 : o;
-        $display("scan_point idx=%0d shift=%0d j=%0d os=%0d errors=%0d flagged=%0d lost=%0d", p,
-                 shf + p / (jl - jf + 1), j, o, r[7:0], r[8], r[10]);
-        if (r[7:0] == 0 && !r[8]) nfree++;
-        if (int'(r[7:0]) == 16 * dw) nfull++;
-      end
+      $display("scan_wait_words = %0d", scan_waits);
       reg_read(6'h25, r);
       if (r[7:0] != 0) fail($sformatf("scan: %0d points lost (the recovered clock slipped)", r[7:0]));
       host_lock = 0;

@@ -12,8 +12,9 @@
 // The register block's default gain 11 moves integ by 2^-5 codes (~0.002 % of frequency) a vote,
 // far below the proportional step of ~1.65 % (the architecture, Budgets "Loop": the integral
 // path is slow beside the proportional path).
-// late_total and early_total count votes (saturating 32 bits) for the register block and the
-// replay of a transistor run (the design review, L11).
+// late_total and early_total count votes (32 bits, held while cnt_hold; a full flag when one
+// passes 2^32 - 1, read as 2^32 - 1 by the register block) for the register block and the replay
+// of a transistor run (the design review, L11).
 module integ_acc #(
   parameter int FRAC = 16
 ) (
@@ -26,9 +27,14 @@ module integ_acc #(
   input  logic        load,        // preload acc with load_val
   input  logic [6:0]  load_val,
   input  logic        cnt_clear,   // clear the vote counters
+  input  logic        cnt_hold,    // the vote counters hold
   output logic [6:0]  integ,
+  output logic [4:0]  word_late,   // this word's late votes
+  output logic [4:0]  word_trans,  // this word's transitions (late and early votes)
   output logic [31:0] late_total,
-  output logic [31:0] early_total
+  output logic [31:0] early_total,
+  output logic        late_full,   // late_total has passed 2^32 - 1 (it then wraps)
+  output logic        early_full   // early_total likewise
 );
   localparam int W = 7 + FRAC;
 
@@ -38,19 +44,30 @@ module integ_acc #(
   // ---- votes of this word ----
   logic [16:0] d_ext;              // d_ext[0] = last word's bit 15, d_ext[k+1] = rx_data[k]
   logic [15:0] e_ext;              // e_ext[0] = last word's edge 15, e_ext[k+1] = rx_edge[k]
+  logic [15:0] tr, late;
   logic [4:0]  n_late, n_early;
   always_comb begin
-    d_ext = {rx_data, d_last};
-    e_ext = {rx_edge[14:0], e_last};
-    n_late  = '0;
-    n_early = '0;
-    for (int k = 0; k < 16; k++) begin
-      if (d_ext[k] != d_ext[k+1]) begin
-        if (e_ext[k] != d_ext[k]) n_late  = n_late  + 5'd1;
-        else                      n_early = n_early + 5'd1;
-      end
-    end
+    d_ext   = {rx_data, d_last};
+    e_ext   = {rx_edge[14:0], e_last};
+    tr      = d_ext[16:1] ^ d_ext[15:0];
+    late    = tr & (e_ext ^ d_ext[15:0]);
+    n_late  = ones16(late);
+    n_early = ones16(tr & ~late);
   end
+
+  // the ones in a word, by an adder tree
+  function automatic logic [4:0] ones16(input logic [15:0] v);
+    logic [15:0] a;
+    logic [11:0] b;
+    logic [7:0]  c;
+    for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, v[2 * i]} + {1'b0, v[2 * i + 1]};
+    for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
+    for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
+    return {1'b0, c[3:0]} + {1'b0, c[7:4]};
+  endfunction
+
+  assign word_late  = n_late;
+  assign word_trans = n_late + n_early;
 
   // ---- accumulator ----
   logic signed [W+1:0] step, sum;
@@ -59,6 +76,11 @@ module integ_acc #(
     sum  = $signed({2'b00, acc}) + step;
   end
 
+  // the vote counters' sums, the carry out raising the full flags
+  logic [32:0] late_sum, early_sum;
+  assign late_sum  = {1'b0, late_total} + 33'(n_late);
+  assign early_sum = {1'b0, early_total} + 33'(n_early);
+
   always_ff @(posedge wck or negedge rst_n) begin
     if (!rst_n) begin
       acc         <= {7'd64, 1'b1, {(FRAC-1){1'b0}}};
@@ -66,6 +88,8 @@ module integ_acc #(
       e_last      <= 1'b0;
       late_total  <= '0;
       early_total <= '0;
+      late_full   <= 1'b0;
+      early_full  <= 1'b0;
     end else begin
       d_last  <= rx_data[15];
       e_last  <= rx_edge[15];
@@ -79,9 +103,13 @@ module integ_acc #(
       if (cnt_clear) begin
         late_total  <= '0;
         early_total <= '0;
-      end else begin
-        late_total  <= (late_total  + 32'(n_late)  < late_total)  ? '1 : late_total  + 32'(n_late);
-        early_total <= (early_total + 32'(n_early) < early_total) ? '1 : early_total + 32'(n_early);
+        late_full   <= 1'b0;
+        early_full  <= 1'b0;
+      end else if (!cnt_hold) begin
+        late_total  <= late_sum[31:0];
+        early_total <= early_sum[31:0];
+        late_full   <= late_full || late_sum[32];
+        early_full  <= early_full || early_sum[32];
       end
     end
   end

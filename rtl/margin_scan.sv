@@ -1,49 +1,55 @@
-// Margin scan (the architecture, Logic; the design review, L9; the second review, case 4). On the
-// word clock.
+// Margin scan (the architecture, Logic; the design review, L9 and M4; the second review, case 4).
+// On the word clock.
 //
 // A scan steps the data clock's shift and the offset DAC's os code over a grid of points and
-// stores one count a point in a map of 17 x 9 points (index < 153), read through SCAN_ADDR and
-// SCAN_DATA (registers 0x20..0x25, rtl/regs.sv).
+// counts each point's errors. It holds one point's result for the register port (SCAN_POINT,
+// SCAN_DATA, rtl/regs.sv) until the host releases it by writing SCAN_DATA; the map lives in the
+// host (the design review, M4).
 //
 // Start: a start pulse from the register block (one word after SCAN_CTRL is written with bit 0)
 // starts the scan on that word's edge if ready or CTRL force is on; else it sets aborted. That
 // edge latches os0 and sh0, the os and shift codes driven then (the trimmed code and 8, or FOS
-// under force: the centre codes), and drives the first point's codes; the first settle word is
-// the word consumed on the next edge. So the word edge that takes the SCAN_CTRL write is followed
-// two edges later by the consumption of the first settle word.
+// under force: the centre codes), discards a point still held, and drives the first point's codes.
 // Points: shift outer, ascending first..last; threshold inner, j ascending j_first..j_last, with
 //   os = clamp(os0 + j x step, -63..63). The range is clamped to j in -4..4 and shift 0..16, and a
 // last below its first acts as the first; then the grid is at most 9 x 17 and the point index,
 // (shift - first) x (j_last - j_first + 1) + (j - j_first), is the order of the points, < 153.
 // cut (status) says the range scanned is not the one written.
-// Schedule: S + D + 2 words a point (D = 0 acts as 1), each set of codes driven from the word edge
-// before its first word:
-//   the point's codes for S settle words, then D counted words;
-//   the centre codes (os0, sh0) for 1 settle word, then 1 check word.
-// The integral loop is frozen while the scan drives the codes (freeze: integ_acc holds its
-// accumulator and code; the proportional path, analog, stays), since the scan moves the samplers
-// that the detector's votes use and biased votes at the map's corners would pull the clock.
+// Codes: S + D + 2 words a point (D = 0 acts as 1), the point's codes for S + D words, then the
+// centre codes (os0, sh0) for 2. The integral loop is frozen while the scan drives the codes
+// (freeze: integ_acc holds its accumulator and code; the proportional path, analog, stays), since
+// the scan moves the samplers that the detector's votes use and biased votes at the map's corners
+// would pull the clock.
+// Count: the data of a code change reach rx_data three word edges after it (the slice's pipeline,
+// about a word, and the gearbox's stage, rtl/gearbox.sv). So the point's words as counted lag its
+// codes by a word: S settle words, D counted words, a settle word and the check word, the check
+// word being taken on the edge after the next point's codes have gone out.
 // In the counted words
 //   errors = bits where rx_data differs from the checker's reference (prbs_chk, in sync),
 //   tr     = 2 x (transitions in rx_data) - (transitions in the reference), over the same 16 pairs
 //            a word (the first pair joins the last word's bit 15).
-// The point is stored on the check word's edge: min(errors, 255); but full scale (16 x D,
-// flagged) if prbs_chk was out of sync in any word of the point, or tr < 0 (the received
-// transitions fewer than half the reference's: too few transitions for the pattern, for PRBS7 and
-// PRBS31 alike); and full scale, flagged and lost if the check word, in sync, has more than
-// CHECK_MAX = 4 errors of 16 (a slipped clock reads ~8, a centre point under stress 0-2: the
-// recovered clock slipped during the point, and the held reference no longer matches).
-// Lost: the checker's sync hold is released and the checker restarted (rehunt, the first word)
-// so that it hunts, at the centre codes, up to 16 words (the first included) until it is in sync
-// again; then the hold returns and the next point follows (or, after the last point, done). No
-// sync within 16 words: the remaining points are stored full scale and flagged (no sync), one a
-// word after the scan has returned the codes (running stays 1 until the last; neither the CTRL
-// restart nor ready falling stops these stores), and the scan ends aborted. lost counts the lost
-// points since the start.
-// Without a slip the schedule is fixed: S + D + 2 words a point; the scan ends (done) on the last
-// point's check word edge.
-// The map keeps 8 bits a point: errors <= 16 x 15 = 240; 255 is a flagged point, 254 a lost one;
-// a read gives 16 x D of the scan that stored it, with bit 8 set (and bit 10 when lost).
+// The point's result on the check word: min(errors, 255); but full scale (16 x D, flagged) if
+// prbs_chk was out of sync in any word of the point, or tr < 0 (the received transitions fewer
+// than half the reference's: too few transitions for the pattern, for PRBS7 and PRBS31 alike); and
+// full scale, flagged and lost if the check word, in sync, has more than CHECK_MAX = 4 errors of
+// 16 (a slipped clock reads ~8, a centre point under stress 0-2: the recovered clock slipped
+// during the point, and the held reference no longer matches).
+// Hand-over: the result goes to the held point on the check word if the host has released the
+// last one (or releases it on that edge); then the scan goes on without a pause. Else the scan
+// waits at the centre codes, the checker's sync held, until the release, then takes the next
+// point afresh from its first word. From the fourth word of a wait the integral loop runs, so that
+// a slow host cannot let the clock drift.
+// Lost: once the lost point is held, the checker's sync hold is released and the checker restarted
+// (rehunt, the first word) so that it hunts, at the centre codes, up to 16 words (the first
+// included) until it is in sync again; then the hold returns and the next point follows afresh
+// (or, after the last point, done). No sync within 16 words: the remaining points are handed over
+// full scale and flagged (no sync), one a word as the host releases them, after the scan has
+// returned the codes (running stays 1 until the last; ready falling does not stop them, the CTRL
+// restart does), and the scan ends aborted. lost counts the lost points since the start.
+// Without a slip or a wait the schedule is fixed: S + D + 2 words a point, and one more word at the
+// centre codes after the last point (the tail), on whose edge its check word ends the scan (done).
+// The held point keeps 8 bits: errors <= 16 x 15 = 240; 255 is a flagged point, 254 a lost one;
+// a read gives 16 x D of the scan for a flagged point, with bit 8 set (and bit 10 when lost).
 // While busy (the scan drives the codes), prbs_chk's sync, once declared, is held (hold): the
 // scan's errors never drop it. After the last point (done) or on an abort (aborted: ready falls
 // while force is off, or the CTRL restart), busy falls and the codes return to their sources.
@@ -61,15 +67,16 @@ module margin_scan (
   input  logic [5:0]  cfg_step,      // os codes a threshold step
   input  logic [4:0]  cfg_shf,       // first and last shift, 0..16 (beyond acts as 16)
   input  logic [4:0]  cfg_shl,
-  input  logic [7:0]  addr,          // point to read
+  input  logic        release_pt,    // one word: SCAN_DATA written, the held point read
   input  logic signed [6:0] os_base, // the os code driven when the scan is off
   input  logic [4:0]  sh_base,       // the shift code driven when the scan is off
-  input  logic [15:0] rx_data,
+  input  logic [4:0]  word_tr,       // transitions in rx_data over this word's 16 pairs
   input  logic        prbs_sync,
   input  logic [4:0]  word_err,      // prbs_chk: wrong bits in this word
   input  logic [4:0]  word_ref_tr,   // prbs_chk: transitions in this word's reference
-  output logic        busy,          // the scan drives os and shift; the integral loop frozen
-  output logic        running,       // busy, or storing the remaining points after a no-sync end
+  output logic        busy,          // the scan drives os and shift
+  output logic        freeze,        // the integral loop frozen
+  output logic        running,       // busy, or handing over the points left after a no-sync end
   output logic        hold,          // keep prbs_chk's sync
   output logic        resync,        // after a lost point: prbs_chk hunts at the centre codes
   output logic        rehunt,        // restart prbs_chk (the first re-sync word)
@@ -80,17 +87,16 @@ module margin_scan (
   output logic [7:0]  lost,          // lost points since the start
   output logic signed [6:0] os,
   output logic [4:0]  shift,
-  output logic [10:0] rdata          // [7:0] count, [8] flagged, [9] stored since the last start,
-                                     // [10] lost
+  output logic [7:0]  index,         // the held point's index
+  output logic [10:0] rdata          // held point: [7:0] count, [8] flagged, [9] held, [10] lost
 );
-  localparam int NPTS = 153;
   localparam logic [4:0] CHECK_MAX = 5'd4;
 
   // ---- the range, clamped ----
   logic signed [3:0] jf, jl, jl_c;
   logic [4:0] shf, shl, shl_c;
   logic [3:0] dw;
-  logic [4:0] n_pt;                  // S + D, the point's words
+  logic [4:0] n_pt;                  // S + D, the words at the point's codes
   assign jf      = clampj(cfg_jf);
   assign jl_c    = clampj(cfg_jl);
   assign jl      = (jl_c < jf) ? jf : jl_c;
@@ -106,125 +112,171 @@ module margin_scan (
     return v;
   endfunction
 
-  // ---- state ----
-  logic        rsy;                  // after a lost point: hunting for sync (busy)
-  logic        fill;                 // after a no-sync end: storing the remaining points
-  logic        ctr;                  // the centre codes are driven (busy)
-  logic [4:0]  wc;                   // word within the point, or within the re-sync
+  // ---- state: the codes ----
+  logic        rsy;                  // after a lost point: hunting for sync
+  logic        wt;                   // waiting for the host to release the held point
+  logic        tail;                 // the last point's codes are over, its check word to come
+  logic        fill;                 // after a no-sync end: handing over the remaining points
+  logic        ctr;                  // the centre codes are driven
+  logic [4:0]  wc;                   // word within the point's codes, the re-sync or the wait
   logic signed [3:0] j;
   logic [4:0]  sh_q;                 // the point's shift
   logic signed [6:0] os_q;           // the point's os code
-  logic [7:0]  n_done;               // points stored since the start (the next point's index)
   logic signed [6:0] os0;
   logic [4:0]  sh0;
-  logic [3:0]  d_run;                // D of the scan that stored the map
+  logic [3:0]  d_run;                // D of the scan that made the held point
+
+  // ---- state: the count, a word behind the codes ----
+  logic        a_in, a_cnt, a_chk;   // this word is the point's, a counted word, the check word
   logic [7:0]  err_acc;
   logic signed [9:0] tr_acc;
-  logic        flag;
-  logic        d_last;               // rx_data[15] of the last word
-  logic [7:0]  map_q [NPTS];
+  logic        flag;                 // out of sync in a word of the point
+  logic        lost_q;               // the result waiting in a wait is a lost point
+  logic [7:0]  n_done;               // points handed over since the start (the next one's index)
+
+  // ---- the held point ----
+  logic        h_v;
+  logic [7:0]  h_val;
 
   // ---- this word ----
-  logic [16:0] d_ext;
-  logic [4:0]  rx_tr;
-  logic        counted, chk_word, last_j, last_pt, stop, slipped, store;
+  logic        meas, c_cnt, c_chk, last_j, last_pt, stop, slipped, free, store_pt, store, r_lost;
   logic        flag_n;
   logic [7:0]  val;
   always_comb begin
-    d_ext = {rx_data, d_last};
-    rx_tr = '0;
-    for (int k = 0; k < 16; k++) rx_tr = rx_tr + 5'(d_ext[k] ^ d_ext[k+1]);
-    counted  = wc >= {2'b00, cfg_s} && wc < n_pt;
-    chk_word = wc == n_pt + 5'd1;
+    meas     = busy && !rsy && !wt && !tail;
+    c_cnt    = meas && wc >= {2'b00, cfg_s} && wc < n_pt;
+    c_chk    = meas && wc == n_pt + 5'd1;
     last_j   = j == jl;
     last_pt  = last_j && sh_q == shl;
     stop     = abort || (!force_on && !ready);
-    flag_n   = flag || !prbs_sync;    // out of sync in a word of the point
+    flag_n   = flag || !prbs_sync;
     slipped  = prbs_sync && word_err > CHECK_MAX;
-    store    = (busy && !rsy && chk_word && !stop) || fill;
-    val      = fill ? 8'hff : slipped ? 8'hfe : (flag_n || tr_acc < 0) ? 8'hff : err_acc;
+    free     = !h_v || release_pt;
+    store_pt = busy && !stop && (a_chk || wt) && free;
+    store    = store_pt || (fill && !abort && free);
+    r_lost   = wt ? lost_q : slipped;
+    val      = fill ? 8'hff : r_lost ? 8'hfe :
+               ((wt ? flag : flag_n) || tr_acc < 0) ? 8'hff : err_acc;
   end
 
   // ---- the next point's codes: clamp(os0 + j x step), os0 latched at the start ----
+  // j stays within -4..4, so j x step is a choice of step's multiples up to 4
   logic signed [3:0] j_nx;
   logic signed [6:0] base;
-  logic signed [10:0] os_sum;
+  logic [2:0]  j_mag;
+  logic [7:0]  prod;
+  logic signed [9:0] os_sum;
   always_comb begin
-    j_nx   = (!busy && !fill || last_j) ? jf : j + 4'sd1;
-    base   = busy ? os0 : os_base;
-    os_sum = 11'(base) + 11'(j_nx) * $signed({5'd0, cfg_step});
+    j_nx  = (!busy && !fill || last_j) ? jf : j + 4'sd1;
+    base  = busy ? os0 : os_base;
+    j_mag = j_nx[3] ? 3'(-j_nx) : j_nx[2:0];
+    unique case (j_mag)
+      3'd0:    prod = 8'd0;
+      3'd1:    prod = {2'd0, cfg_step};
+      3'd2:    prod = {1'b0, cfg_step, 1'b0};
+      3'd3:    prod = {2'd0, cfg_step} + {1'b0, cfg_step, 1'b0};
+      default: prod = {cfg_step, 2'b00};
+    endcase
+    os_sum = j_nx[3] ? 10'(base) - $signed({2'b00, prod}) : 10'(base) + $signed({2'b00, prod});
   end
   logic signed [6:0] os_nx;
-  assign os_nx = (os_sum > 11'sd63) ? 7'sd63 : (os_sum < -11'sd63) ? -7'sd63 : os_sum[6:0];
+  assign os_nx = (os_sum > 10'sd63) ? 7'sd63 : (os_sum < -10'sd63) ? -7'sd63 : os_sum[6:0];
 
   always_ff @(posedge wck or negedge rst_n) begin
     if (!rst_n) begin
-      busy <= 1'b0; rsy <= 1'b0; fill <= 1'b0; ctr <= 1'b0;
+      busy <= 1'b0; rsy <= 1'b0; wt <= 1'b0; tail <= 1'b0; fill <= 1'b0; ctr <= 1'b0;
       done <= 1'b0; aborted <= 1'b0; cut <= 1'b0; sync0 <= 1'b0; lost <= '0;
-      os_q <= '0; sh_q <= 5'd8; wc <= '0; j <= '0; n_done <= '0; os0 <= '0; sh0 <= 5'd8;
-      d_run <= 4'd1; err_acc <= '0; tr_acc <= '0; flag <= 1'b0; d_last <= 1'b0;
+      os_q <= '0; sh_q <= 5'd8; wc <= '0; j <= '0; os0 <= '0; sh0 <= 5'd8; d_run <= 4'd1;
+      a_in <= 1'b0; a_cnt <= 1'b0; a_chk <= 1'b0; err_acc <= '0; tr_acc <= '0; flag <= 1'b0;
+      lost_q <= 1'b0; n_done <= '0; h_v <= 1'b0; h_val <= '0; index <= '0;
     end else begin
-      d_last <= rx_data[15];
+      // the count follows the codes a word behind
+      a_in  <= meas;
+      a_cnt <= c_cnt;
+      a_chk <= c_chk;
+      if (a_in && !a_chk) flag <= flag_n;
+      if (a_cnt) begin
+        err_acc <= err_acc + {3'd0, word_err};
+        tr_acc  <= tr_acc + $signed({4'd0, word_tr, 1'b0}) - $signed({5'd0, word_ref_tr});
+      end
+
+      // hand a point over, release the held one
+      if (store) begin
+        h_v    <= 1'b1;
+        h_val  <= val;
+        index  <= n_done;
+        n_done <= n_done + 8'd1;
+        if (!fill && r_lost) lost <= lost + 8'd1;
+      end else if (release_pt) begin
+        h_v <= 1'b0;
+      end
+
       if (busy) begin
         if (stop) begin
-          busy <= 1'b0; rsy <= 1'b0; ctr <= 1'b0; aborted <= 1'b1;
+          busy <= 1'b0; rsy <= 1'b0; wt <= 1'b0; tail <= 1'b0; ctr <= 1'b0; aborted <= 1'b1;
+          a_in <= 1'b0; a_cnt <= 1'b0; a_chk <= 1'b0;
         end else if (rsy) begin
           // hunting at the centre codes (the first word restarts the checker)
           if (wc != 5'd0 && prbs_sync) begin
             rsy <= 1'b0;
-            if (last_pt) begin
-              busy <= 1'b0; ctr <= 1'b0; done <= 1'b1;
-            end else begin
-              next_point();
-            end
+            if (tail) finish();
+            else      restart_point();
           end else if (wc == 5'd15) begin
             busy <= 1'b0; rsy <= 1'b0; ctr <= 1'b0;
-            if (last_pt) aborted <= 1'b1;
-            else begin
-              fill <= 1'b1;
-              next_point();
+            if (tail) begin
+              tail <= 1'b0; aborted <= 1'b1;
+            end else begin
+              fill <= 1'b1;          // the next point's j and shift are set already
             end
           end else begin
             wc <= wc + 5'd1;
           end
-        end else if (chk_word) begin
-          n_done  <= n_done + 8'd1;
-          err_acc <= '0; tr_acc <= '0; flag <= 1'b0;
-          if (slipped) begin
-            rsy  <= 1'b1; wc <= '0;
-            lost <= lost + 8'd1;
-          end else if (last_pt) begin
-            busy <= 1'b0; ctr <= 1'b0; done <= 1'b1;
+        end else if (wt || a_chk) begin
+          // the check word's result: held now, or wait for the release
+          if (!free) begin
+            if (!wt) begin
+              wt <= 1'b1; wc <= '0; ctr <= 1'b1; lost_q <= slipped; flag <= flag_n;
+              a_in <= 1'b0; a_cnt <= 1'b0; a_chk <= 1'b0;
+            end else if (wc != 5'd3) begin
+              wc <= wc + 5'd1;
+            end
+          end else begin
+            wt <= 1'b0; flag <= 1'b0; err_acc <= '0; tr_acc <= '0;
+            if (r_lost) begin
+              rsy <= 1'b1; wc <= '0; ctr <= 1'b1;
+              a_in <= 1'b0; a_cnt <= 1'b0; a_chk <= 1'b0;
+            end else if (tail) begin
+              finish();
+            end else if (wt) begin
+              restart_point();
+            end else begin
+              code_step();           // the next point, under way since the last edge
+            end
+          end
+        end else begin
+          code_step();
+        end
+      end else if (fill) begin
+        // the remaining points after a no-sync end, full scale and flagged, one a release
+        if (abort) begin
+          fill <= 1'b0;
+        end else if (free) begin
+          if (last_pt) begin
+            fill <= 1'b0; aborted <= 1'b1;
           end else begin
             next_point();
           end
-        end else begin
-          wc     <= wc + 5'd1;
-          if (wc == n_pt - 5'd1) ctr <= 1'b1;
-          flag   <= flag_n;
-          if (counted) begin
-            err_acc <= err_acc + {3'd0, word_err};
-            tr_acc  <= tr_acc + $signed({4'd0, rx_tr, 1'b0}) - $signed({5'd0, word_ref_tr});
-          end
-        end
-      end else if (fill) begin
-        // the remaining points after a no-sync end, one a word, full scale and flagged
-        n_done <= n_done + 8'd1;
-        if (last_pt) begin
-          fill <= 1'b0; aborted <= 1'b1;
-        end else begin
-          next_point();
         end
       end else if (start) begin
         done <= 1'b0;
         if (ready || force_on) begin
-          busy    <= 1'b1; aborted <= 1'b0; ctr <= 1'b0;
+          busy    <= 1'b1; aborted <= 1'b0; ctr <= 1'b0; tail <= 1'b0;
           cut     <= jf != cfg_jf || jl != cfg_jl || shf != cfg_shf || shl != cfg_shl;
           sync0   <= prbs_sync;
           os0     <= os_base;
           sh0     <= sh_base;
           d_run   <= dw;
-          n_done  <= '0; wc <= '0; lost <= '0;
+          n_done  <= '0; wc <= '0; lost <= '0; h_v <= 1'b0;
           j       <= jf; sh_q <= shf; os_q <= os_nx;
           err_acc <= '0; tr_acc <= '0; flag <= 1'b0;
         end else begin
@@ -234,7 +286,21 @@ module margin_scan (
     end
   end
 
-  // the next point's j, shift and os code, its first word (busy or fill, not the last point)
+  // the codes' word: on to the point's centre codes, its check word, then the next point (or,
+  // after the last point's codes, the tail, which waits at the centre codes for the check word)
+  task automatic code_step();
+    if (meas) begin
+      if (c_chk) begin
+        if (last_pt) tail <= 1'b1;
+        else         next_point();
+      end else begin
+        wc <= wc + 5'd1;
+        if (wc == n_pt - 5'd1) ctr <= 1'b1;
+      end
+    end
+  endtask
+
+  // the next point's j, shift and os code, its first word
   task automatic next_point();
     wc   <= '0;
     ctr  <= 1'b0;
@@ -243,22 +309,25 @@ module margin_scan (
     if (last_j) sh_q <= sh_q + 5'd1;
   endtask
 
+  // the point whose codes a wait or a re-sync cut short, afresh from its first word
+  task automatic restart_point();
+    wc  <= '0;
+    ctr <= 1'b0;
+  endtask
+
+  task automatic finish();
+    busy <= 1'b0; tail <= 1'b0; ctr <= 1'b0; done <= 1'b1;
+  endtask
+
   assign running = busy || fill;
   assign hold    = busy && !rsy;
   assign resync  = rsy;
   assign rehunt  = rsy && wc == 5'd0;
+  assign freeze  = busy && !(wt && wc == 5'd3);
   assign os      = ctr ? os0 : os_q;
   assign shift   = ctr ? sh0 : sh_q;
 
-  // the map (no reset: a point not stored since the last start reads 0)
-  always_ff @(posedge wck) begin
-    if (store) map_q[n_done] <= val;
-  end
-
-  logic [7:0] m;
-  logic       scanned, full;
-  assign scanned = addr < n_done;
-  assign m       = scanned ? map_q[addr] : 8'd0;
-  assign full    = m[7:1] == 7'h7f;
-  assign rdata   = {m == 8'hfe, scanned, full, full ? {d_run, 4'd0} : m};
+  logic full;
+  assign full  = h_val[7:1] == 7'h7f;
+  assign rdata = {h_val == 8'hfe, h_v, full, full ? {d_run, 4'd0} : h_val};
 endmodule

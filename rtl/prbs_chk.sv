@@ -14,7 +14,9 @@
 // Sync: the reference continues from the last 31 received bits by the recurrence alone, so each
 // wrong received bit counts exactly one error. LOSS_ERR or more errors in a block of 8 words
 // drop sync and hunting starts again.
-// bits counts the bits compared in sync, errors the wrong ones (both saturate at 2^32 - 1).
+// bits counts the bits compared in sync, errors the wrong ones (both hold while cnt_hold, the
+// register block's CTRL[5]); each raises its full flag when it passes 2^32 - 1, and the register
+// block then reads it as 2^32 - 1 (saturated).
 // hold (the margin scan, rtl/margin_scan.sv, while it drives the codes, but not while it re-syncs
 // the checker after a lost point, through restart): sync, once declared, is not dropped by
 // errors; the reference keeps running by the recurrence. Per word, for the margin scan:
@@ -32,12 +34,15 @@ module prbs_chk #(
   input  logic        pattern,     // 0 = PRBS7, 1 = PRBS31
   input  logic        restart,     // drop sync and hunt again
   input  logic        cnt_clear,   // clear errors and bits
+  input  logic        cnt_hold,    // errors and bits hold
   input  logic        hold,        // keep sync (margin scan)
   output logic        sync,
   output logic [4:0]  word_err,
   output logic [4:0]  word_ref_tr,
   output logic [31:0] errors,
-  output logic [31:0] bits
+  output logic [31:0] bits,
+  output logic        errors_full, // errors has passed 2^32 - 1 (it then wraps)
+  output logic        bits_full    // bits likewise
 );
   logic [30:0] hist;               // hist[i]: the bit received (hunt) or expected (sync) i+1 bits ago
   logic        pat_q;
@@ -45,44 +50,97 @@ module prbs_chk #(
   logic [2:0]  blk;
   logic [5:0]  blk_err;
 
-  // s[p], p = 0..46: the bit at time p; s[30] is the last bit before this word, s[31 + k] is bit k
-  logic [46:0] s, g;
-  logic [15:0] err;
-  logic [4:0]  n_err;
+  // PRBS7's reference bit k of this word over the last 7 held bits (bit i: hist[6 - i]), found by
+  // unrolling the recurrence from the held history (PRBS31's 16 bits need no unrolling)
+  localparam logic [111:0] P7_REF = {
+    7'b0011110, 7'b0001111, 7'b1000110, 7'b0100011, 7'b1010000, 7'b0101000, 7'b0010100, 7'b0001010,
+    7'b0000101, 7'b1000011, 7'b1100000, 7'b0110000, 7'b0011000, 7'b0001100, 7'b0000110, 7'b0000011};
+
+  // s[p], p = 24..40: the bit at time p; s[30] is the last bit before this word, s[31 + k] is bit k
+  logic [40:24] s;
+  logic [6:0]  h7;
+  logic [15:0] p31, hunt, ref_w, err, tr_rx, tr_ref, counts;
+  logic [14:0] in_run;
+  logic [4:0]  n_err, n_add;
   logic [5:0]  run_n, trans_n;
+  logic [6:0]  run_sum, trans_sum;
   logic [30:0] hist_n;
   always_comb begin
-    for (int i = 0; i < 31; i++) s[30 - i] = hist[i];
-    s[46:31] = rx_data;
-    g = s;
+    for (int i = 0; i < 7; i++) s[30 - i] = hist[i];
+    s[40:31] = rx_data[9:0];
+    for (int i = 0; i < 7; i++) h7[i] = hist[6 - i];
+    // predict every bit at once: PRBS31's 16 from the held history alone (hunt and sync alike),
+    // PRBS7's from the received bits (hunt) or the held history (sync)
     for (int k = 0; k < 16; k++) begin
-      if (pattern) g[31 + k] = g[31 + k - 28] ^ g[31 + k - 31];
-      else         g[31 + k] = g[31 + k - 6]  ^ g[31 + k - 7];
+      p31[k]   = hist[27 - k] ^ hist[30 - k];
+      hunt[k]  = pattern ? p31[k] : s[k + 25] ^ s[k + 24];
+      ref_w[k] = pattern ? p31[k] : ^(P7_REF[7 * k +: 7] & h7);
     end
-    // hunt predicts from received bits (s), sync from the reference (g)
-    for (int k = 0; k < 16; k++) begin
-      if (sync) err[k] = rx_data[k] ^ g[31 + k];
-      else if (pattern) err[k] = rx_data[k] ^ s[31 + k - 28] ^ s[31 + k - 31];
-      else              err[k] = rx_data[k] ^ s[31 + k - 6]  ^ s[31 + k - 7];
+    err    = rx_data ^ (sync ? ref_w : hunt);
+    tr_rx  = rx_data ^ {rx_data[14:0], hist[0]};
+    tr_ref = ref_w ^ {ref_w[14:0], hist[0]};
+    n_err       = ones16(err);
+    word_ref_tr = ones16(tr_ref);
+    // the run after the last wrong bit: in_run[k] when no bit from k on is wrong
+    in_run = clear_from(err);
+    // count a transition when both its bits lie in the run (the first pair: the last word's bit
+    // in a run that continues)
+    counts  = {in_run[14:0], in_run[0] && run != 6'd0};
+    n_add   = ones16(tr_rx & counts);
+    run_sum   = {1'b0, run} + 7'd16;
+    trans_sum = {1'b0, trans} + {2'b00, n_add};
+    if (err != 16'd0) begin
+      run_n   = {2'b00, zeros_above(err)};
+      trans_n = {1'b0, n_add};
+    end else begin
+      run_n   = run_sum[6]   ? 6'd63 : run_sum[5:0];
+      trans_n = trans_sum[6] ? 6'd63 : trans_sum[5:0];
     end
-    n_err = '0;
-    for (int k = 0; k < 16; k++) n_err = n_err + 5'(err[k]);
-    word_ref_tr = '0;
-    for (int k = 0; k < 16; k++) word_ref_tr = word_ref_tr + 5'(g[31 + k] ^ g[30 + k]);
-    // run and transitions since the last wrong bit (hunt)
-    run_n   = run;
-    trans_n = trans;
-    for (int k = 0; k < 16; k++) begin
-      if (err[k]) begin
-        run_n   = '0;
-        trans_n = '0;
-      end else begin
-        if (run_n != 6'd63) run_n = run_n + 6'd1;
-        if (run_n > 6'd1 && s[31 + k] != s[30 + k] && trans_n != 6'd63) trans_n = trans_n + 6'd1;
-      end
-    end
-    for (int i = 0; i < 31; i++) hist_n[i] = sync ? g[46 - i] : s[46 - i];
+    hist_n = {hist[14:0], bit_rev(sync ? ref_w : rx_data)};
   end
+
+  // the bits in reversed order: bit 15 (the latest) first
+  function automatic logic [15:0] bit_rev(input logic [15:0] v);
+    for (int k = 0; k < 16; k++) bit_rev[k] = v[15 - k];
+  endfunction
+
+  // bit k set when no bit of v from k up is set (k = 0..14)
+  function automatic logic [14:0] clear_from(input logic [15:0] v);
+    logic c;
+    c = !v[15];
+    for (int k = 14; k >= 0; k--) begin
+      c = c && !v[k];
+      clear_from[k] = c;
+    end
+  endfunction
+
+  // the bits above the highest one (v not 0), a priority encoder in four halvings
+  function automatic logic [3:0] zeros_above(input logic [15:0] v);
+    logic [15:0] x;
+    x = v;
+    zeros_above = '0;
+    if (x[15:8] == 8'd0) begin zeros_above[3] = 1'b1; x = x << 8; end
+    if (x[15:12] == 4'd0) begin zeros_above[2] = 1'b1; x = x << 4; end
+    if (x[15:14] == 2'd0) begin zeros_above[1] = 1'b1; x = x << 2; end
+    if (!x[15]) zeros_above[0] = 1'b1;
+  endfunction
+
+  // the ones in a word, by an adder tree
+  function automatic logic [4:0] ones16(input logic [15:0] v);
+    logic [15:0] a;
+    logic [11:0] b;
+    logic [7:0]  c;
+    for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, v[2 * i]} + {1'b0, v[2 * i + 1]};
+    for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
+    for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
+    return {1'b0, c[3:0]} + {1'b0, c[7:4]};
+  endfunction
+
+  // the counters' sums, the carry out raising the full flags
+  logic [32:0] err_sum;
+  logic [28:0] bits_sum;
+  assign err_sum  = {1'b0, errors} + 33'(n_err);
+  assign bits_sum = {1'b0, bits[31:4]} + 29'd1;
 
   always_ff @(posedge wck or negedge rst_n) begin
     if (!rst_n) begin
@@ -95,6 +153,8 @@ module prbs_chk #(
       blk_err <= '0;
       errors  <= '0;
       bits    <= '0;
+      errors_full <= 1'b0;
+      bits_full   <= 1'b0;
     end else begin
       pat_q <= pattern;
       hist  <= hist_n;
@@ -135,11 +195,15 @@ module prbs_chk #(
         end
       end
       if (cnt_clear) begin
-        errors <= '0;
-        bits   <= '0;
-      end else if (sync) begin
-        errors <= (errors + 32'(n_err) < errors) ? '1 : errors + 32'(n_err);
-        bits   <= (bits + 32'd16 < bits) ? '1 : bits + 32'd16;
+        errors      <= '0;
+        bits        <= '0;
+        errors_full <= 1'b0;
+        bits_full   <= 1'b0;
+      end else if (sync && !cnt_hold) begin
+        errors      <= err_sum[31:0];
+        bits        <= {bits_sum[27:0], 4'd0};
+        errors_full <= errors_full || err_sum[32];
+        bits_full   <= bits_full || bits_sum[28];
       end
     end
   end

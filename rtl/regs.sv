@@ -10,7 +10,8 @@
 //                          loaded with FCODE's integ when force rises or FCODE is written
 //                      [4] cnt_clear: write 1 to clear the PRBS error and bit counters and the
 //                          vote counters (reads 0)
-//                      [5] snapshot: write 1 to copy those counters to 0x10..0x17 (reads 0)
+//                      [5] hold: while 1 those counters hold their counts, from the word edge
+//                          that takes the write on, so that 0x10..0x17 read one instant (reset 0)
 //                      [11:8] slip: the gearbox's bit slip, 0..15 (reset 0)
 //   0x01 FCODE     rw  [4:0] forced band, [14:8] forced integ (reset band 0, integ 64)
 //   0x02 FOS       rw  [7:0] forced os code, two's complement, -63..63 (beyond acts as +-63);
@@ -28,7 +29,7 @@
 //   0x0B SEQ       ro  [7:0] re-acquisitions from READY, [15:8] band step in integ codes (L7)
 //   0x0C RETRY     ro  retries used since the last READY (2 bits each): [1:0] BAND, [3:2] FINE,
 //                      [5:4] LOCK, [7:6] REBAND, [9:8] TRIM, [11:10] SYNC
-//   0x10 ERR_LO    ro  PRBS errors [15:0]   } snapshot (CTRL[5]); the counters saturate at
+//   0x10 ERR_LO    ro  PRBS errors [15:0]   } held by CTRL[5]; the counters saturate at
 //   0x11 ERR_HI    ro  PRBS errors [31:16]  } 2^32 - 1
 //   0x12 BITS_LO   ro  PRBS bits compared in sync [15:0]
 //   0x13 BITS_HI   ro  [31:16]
@@ -39,11 +40,12 @@
 //   0x20 SCAN_CTRL rw  the margin scan (rtl/margin_scan.sv). Write: [0] start (write 1; the scan
 //                      starts one word later if ready or CTRL force is on, else aborted is set),
 //                      [3:1] settle words S, 0..7 (reset 1), [7:4] dwell words D, 1..15, 0 acts
-//                      as 1 (reset 2). A point takes S + D + 2 words: S settle and D counted
-//                      words at its codes, then a settle word and a check word at the centre
-//                      codes (the os and shift codes driven at the start); the integral loop is
-//                      frozen while the scan drives the codes. Read: [0] busy (from the write on,
-//                      to the last point stored), [3:1] S, [7:4] D, [12] cut: the range scanned
+//                      as 1 (reset 2). A point takes S + D + 2 words: its codes for S + D words,
+//                      then the centre codes (the os and shift codes driven at the start) for 2;
+//                      its words are counted a word behind its codes (S settle, D counted, a
+//                      settle and a check word). The integral loop is frozen while the scan
+//                      drives the codes. Read: [0] busy (from the write on, to the last point
+//                      handed over to SCAN_DATA), [3:1] S, [7:4] D, [12] cut: the range scanned
 //                      is not the one written (clamped, or a last below its first), [13] aborted
 //                      (also: the PRBS sync not back within 16 words after a lost point), [14]
 //                      done, [15] PRBS sync held at the start
@@ -52,14 +54,21 @@
 //                      os code driven at the start (reset j -2..2, step 16)
 //   0x22 SCAN_SH   rw  [4:0] first shift, [12:8] last shift, 0..16 (larger acts as 16) (reset 0,
 //                      16)
-//   0x23 SCAN_ADDR rw  [7:0] point index: (shift - first) x (j_last - j_first + 1) + (j - j_first)
-//   0x24 SCAN_DATA ro  the point at SCAN_ADDR: [7:0] its count, min(errors, 255), or full scale
-//                      16 x D when flagged; [8] flagged (stored full scale: out of PRBS sync, or
-//                      received transitions fewer than half the reference's, or lost); [9] stored
-//                      since the last start (scanned, or stored full scale when the sync did not
-//                      return after a lost point; a point not stored reads 0); [10] lost: the
-//                      check word after the point had more than 4 errors of 16 (the recovered
-//                      clock slipped, lock or alignment lost at this point)
+//   0x23 SCAN_POINT ro [7:0] the held point's index: (shift - first) x (j_last - j_first + 1) +
+//                      (j - j_first); the scan hands the points over in this order
+//   0x24 SCAN_DATA rw  read: the held point: [7:0] its count, min(errors, 255), or full scale
+//                      16 x D when flagged; [8] flagged (full scale: out of PRBS sync, or
+//                      received transitions fewer than half the reference's, or lost); [9] held:
+//                      a point waits to be read; [10] lost: the check word after the point had
+//                      more than 4 errors of 16 (the recovered clock slipped, lock or alignment
+//                      lost at this point). Write (any value): release the held point, on the
+//                      edge that takes the write. The scan holds one point: when its next
+//                      point's check word comes before the release, it waits at the centre codes
+//                      (the PRBS sync held; from the wait's fourth word the integral loop runs)
+//                      and then takes that next point afresh. To read a map: read SCAN_DATA until
+//                      [9] is set, read SCAN_POINT, write SCAN_DATA; the map is complete when
+//                      SCAN_CTRL [0] reads 0 and SCAN_DATA [9] reads 0 after it. A start
+//                      discards a point still held.
 //   0x25 SCAN_LOST ro  [7:0] lost points since the last start
 //                      While the scan runs, writes to 0x20..0x22 are ignored (a start too).
 //   0x26..0x2F     reserved for the margin scan
@@ -77,6 +86,7 @@ module regs (
   output logic        force_loop,
   output logic        force_load,    // one word: load the accumulator with f_integ
   output logic        cnt_clear,     // one word
+  output logic        cnt_hold,      // the counters hold (CTRL[5], from the write's own edge)
   output logic [3:0]  slip,
   output logic [4:0]  f_band,
   output logic [6:0]  f_integ,
@@ -93,7 +103,7 @@ module regs (
   output logic [5:0]  scan_step,
   output logic [4:0]  scan_shf,
   output logic [4:0]  scan_shl,
-  output logic [7:0]  scan_addr,
+  output logic        scan_release,  // the held point read (SCAN_DATA written), this word
   // status in
   input  logic        fwd_busy,
   input  logic        fwd_done,
@@ -116,17 +126,19 @@ module regs (
   input  logic [31:0] bits,
   input  logic [31:0] late_total,
   input  logic [31:0] early_total,
+  input  logic [3:0]  counts_full,   // errors, bits, late, early: past 2^32 - 1, read saturated
   input  logic        scan_busy,
   input  logic        scan_done,
   input  logic        scan_aborted,
   input  logic        scan_cut,
   input  logic        scan_sync0,
   input  logic [7:0]  scan_lost,
+  input  logic [7:0]  scan_index,
   input  logic [10:0] scan_rdata
 );
   logic        fwd_new, fwd_pend, fwd_mine;
   logic [10:0] fwd_last;
-  logic [31:0] s_err, s_bits, s_late, s_early;
+  logic        hold_q;
 
   logic wr_ctrl, wr_fcode, wr_fos, wr_gain, wr_fwd, scan_free;
   assign wr_ctrl  = reg_wr && reg_addr == 6'h00;
@@ -135,6 +147,8 @@ module regs (
   assign wr_gain  = reg_wr && reg_addr == 6'h03;
   assign wr_fwd   = reg_wr && reg_addr == 6'h04;
   assign scan_free = !scan_busy && !scan_start;
+  assign scan_release = reg_wr && reg_addr == 6'h24;
+  assign cnt_hold     = wr_ctrl ? reg_wdata[5] : hold_q;
 
   always_ff @(posedge wck or negedge rst_n) begin
     if (!rst_n) begin
@@ -143,9 +157,9 @@ module regs (
       f_band <= '0; f_integ <= 7'd64; f_os <= '0; f_shift <= 5'd8; gain <= 4'd11;
       fwd_req <= 1'b0; fwd_sel <= '0; fwd_new <= 1'b0; fwd_last <= '0;
       fwd_pend <= 1'b0; fwd_mine <= 1'b0;
-      s_err <= '0; s_bits <= '0; s_late <= '0; s_early <= '0;
+      hold_q <= 1'b0;
       scan_start <= 1'b0; scan_s <= 3'd1; scan_d <= 4'd2; scan_jf <= -4'sd2; scan_jl <= 4'sd2;
-      scan_step <= 6'd16; scan_shf <= 5'd0; scan_shl <= 5'd16; scan_addr <= '0;
+      scan_step <= 6'd16; scan_shf <= 5'd0; scan_shl <= 5'd16;
     end else begin
       scan_start <= 1'b0;
       if (reg_wr && scan_free) begin
@@ -164,7 +178,6 @@ module regs (
           scan_shl <= reg_wdata[12:8];
         end
       end
-      if (reg_wr && reg_addr == 6'h23) scan_addr <= reg_wdata[7:0];
       restart    <= wr_ctrl && reg_wdata[0];
       cnt_clear  <= wr_ctrl && reg_wdata[4];
       fwd_req    <= 1'b0;
@@ -174,9 +187,7 @@ module regs (
         force_on   <= reg_wdata[2];
         force_loop <= reg_wdata[3];
         slip       <= reg_wdata[11:8];
-        if (reg_wdata[5]) begin
-          s_err <= errors; s_bits <= bits; s_late <= late_total; s_early <= early_total;
-        end
+        hold_q     <= reg_wdata[5];
       end
       if (wr_fcode) begin
         f_band  <= reg_wdata[4:0];
@@ -213,34 +224,41 @@ module regs (
     return v[6:0];
   endfunction
 
+  // the read: a register of each group of eight by the address's low bits, then the group
+  logic [15:0] r00, r01, r02, r03, r04, r08, r09, r0a, r0b, r0c, r20, r21, r22, r23, r24, r25;
+  logic [15:0] rd_g0, rd_g1, rd_g2, rd_g4;
   always_comb begin
-    unique case (reg_addr)
-      6'h00: reg_rdata = {4'd0, slip, 4'd0, force_loop, force_on, pattern, 1'b0};
-      6'h01: reg_rdata = {1'b0, f_integ, 3'd0, f_band};
-      6'h02: reg_rdata = {3'd0, f_shift, f_os[6], f_os};
-      6'h03: reg_rdata = {12'd0, gain};
-      6'h04: reg_rdata = {fwd_new, fwd_busy, 3'd0, fwd_last};
-      6'h08: reg_rdata = {2'd0, wd_seen, trim_idle, force_on, prbs_sync, fault, ready, fault_code, state};
-      6'h09: reg_rdata = {1'b0, integ, 3'd0, band};
-      6'h0A: reg_rdata = {3'd0, shift, os[6], os};
-      6'h0B: reg_rdata = {band_step, reacq};
-      6'h0C: reg_rdata = {4'd0, retries};
-      6'h10: reg_rdata = s_err[15:0];
-      6'h11: reg_rdata = s_err[31:16];
-      6'h12: reg_rdata = s_bits[15:0];
-      6'h13: reg_rdata = s_bits[31:16];
-      6'h14: reg_rdata = s_late[15:0];
-      6'h15: reg_rdata = s_late[31:16];
-      6'h16: reg_rdata = s_early[15:0];
-      6'h17: reg_rdata = s_early[31:16];
-      6'h20: reg_rdata = {scan_sync0, scan_done & ~scan_start, scan_aborted & ~scan_start, scan_cut,
-                          4'd0, scan_d, scan_s, scan_busy | scan_start};
-      6'h21: reg_rdata = {2'd0, scan_step, scan_jl, scan_jf};
-      6'h22: reg_rdata = {3'd0, scan_shl, 3'd0, scan_shf};
-      6'h23: reg_rdata = {8'd0, scan_addr};
-      6'h24: reg_rdata = {5'd0, scan_rdata};
-      6'h25: reg_rdata = {8'd0, scan_lost};
-      default: reg_rdata = 16'd0;
-    endcase
+    r00 = {4'd0, slip, 2'd0, hold_q, 1'b0, force_loop, force_on, pattern, 1'b0};
+    r01 = {1'b0, f_integ, 3'd0, f_band};
+    r02 = {3'd0, f_shift, f_os[6], f_os};
+    r03 = {12'd0, gain};
+    r04 = {fwd_new, fwd_busy, 3'd0, fwd_last};
+    r08 = {2'd0, wd_seen, trim_idle, force_on, prbs_sync, fault, ready, fault_code, state};
+    r09 = {1'b0, integ, 3'd0, band};
+    r0a = {3'd0, shift, os[6], os};
+    r0b = {band_step, reacq};
+    r0c = {4'd0, retries};
+    r20 = {scan_sync0, scan_done & ~scan_start, scan_aborted & ~scan_start, scan_cut,
+           4'd0, scan_d, scan_s, scan_busy | scan_start};
+    r21 = {2'd0, scan_step, scan_jl, scan_jf};
+    r22 = {3'd0, scan_shl, 3'd0, scan_shf};
+    r23 = {8'd0, scan_index};
+    r24 = {5'd0, scan_rdata};
+    r25 = {8'd0, scan_lost};
+    rd_g0 = reg_addr[2] ? (reg_addr[1:0] == 2'd0 ? r04 : 16'd0)
+          : reg_addr[1] ? (reg_addr[0] ? r03 : r02) : (reg_addr[0] ? r01 : r00);
+    rd_g1 = reg_addr[2] ? (reg_addr[1:0] == 2'd0 ? r0c : 16'd0)
+          : reg_addr[1] ? (reg_addr[0] ? r0b : r0a) : (reg_addr[0] ? r09 : r08);
+    // a counter past 2^32 - 1 reads 2^32 - 1
+    rd_g2 = reg_addr[2] ? (reg_addr[1] ? (reg_addr[0] ? early_total[31:16] : early_total[15:0])
+                                       : (reg_addr[0] ? late_total[31:16] : late_total[15:0]))
+                        : (reg_addr[1] ? (reg_addr[0] ? bits[31:16] : bits[15:0])
+                                       : (reg_addr[0] ? errors[31:16] : errors[15:0]));
+    rd_g2 = rd_g2 | {16{counts_full[reg_addr[2:1]]}};
+    rd_g4 = reg_addr[2] ? (reg_addr[1] ? 16'd0 : (reg_addr[0] ? r25 : r24))
+          : reg_addr[1] ? (reg_addr[0] ? r23 : r22) : (reg_addr[0] ? r21 : r20);
+    reg_rdata = reg_addr[5] ? ((reg_addr[4:3] == 2'd0) ? rd_g4 : 16'd0)
+              : reg_addr[4] ? ((reg_addr[3] == 1'b0) ? rd_g2 : 16'd0)
+              : reg_addr[3] ? rd_g1 : rd_g0;
   end
 endmodule

@@ -77,6 +77,8 @@ module sequencer #(
   input  logic [6:0]  integ,         // the accumulator's code
   input  logic [15:0] rx_data,
   input  logic [15:0] rx_edge,
+  input  logic [4:0]  w_late,        // this word's late votes (integ_acc)
+  input  logic [4:0]  w_trans,       // this word's transitions (integ_acc)
   input  logic        prbs_sync,
   output logic        acc_load,
   output logic [6:0]  acc_val,
@@ -124,48 +126,48 @@ module sequencer #(
   logic [10:0] tmr;                  // words since the state, measurement or move began
   logic [1:0]  r_band, r_fine, r_lock, r_reband, r_trim, r_sync;   // retries used
 
-  // measurements and arithmetic
-  logic [10:0] c_hi;                 // BRACKET: the upper band's count
-  logic [10:0] c_lo;                 // BRACKET: the count one band lower, once walked up from it
-  logic        have_lo;
+  // measurements and arithmetic; BRACKET's two counts share FINE's registers (each state writes
+  // them before it reads them)
   logic [10:0] c0, c127;             // FINE: counts at integ 0 and 127 (256 cycles)
+  logic [10:0] c_hi, c_lo;           // BRACKET: the upper band's count; the count one band lower,
+                                     // once walked up from it
+  logic        have_lo;
+  assign c_hi = c0;
+  assign c_lo = c127;
   logic [10:0] den;                  // c127 - c0
   logic [2:0]  moves;                // bracket walks, CHECK corrections, REBAND moves
   logic [6:0]  iref;                 // integ at the start of a LOCK block
   logic [1:0]  blocks;
-  logic        div_start;
-  logic [15:0] div_n, div_d, div_q;
+  logic        div_start, div_load;
+  logic [15:0] div_n, div_q;
+  logic [11:0] div_d;
   logic        div_done;
   logic        neg;                  // CHECK: the correction lowers integ
 
-  divider u_div (.wck(wck), .rst_n(rst_n), .start(div_start), .n(div_n), .d(div_d),
-                 .done(div_done), .q(div_q));
+  divider u_div (.wck(wck), .rst_n(rst_n), .load(div_load), .n(div_n), .d(div_d),
+                 .start(div_start), .done(div_done), .q(div_q));
 
-  // trim statistics of this word (the same 16 pairs as the integral accumulator)
+  // trim statistics of this word (the same 16 pairs as the integral accumulator, which gives the
+  // transitions and late votes)
   logic        d_last, e_last;
   logic [16:0] d_ext;
   logic [15:0] e_ext;
-  logic [4:0]  w_trans, w_eones, w_dones, w_late;
+  logic [4:0]  w_eones, w_dones;
   always_comb begin
     d_ext   = {rx_data, d_last};
     e_ext   = {rx_edge[14:0], e_last};
-    w_trans = '0;
     w_eones = '0;
     w_dones = '0;
-    w_late  = '0;
     for (int k = 0; k < 16; k++) begin
       w_dones = w_dones + 5'(rx_data[k]);
-      if (d_ext[k] != d_ext[k+1]) begin
-        w_trans = w_trans + 5'd1;
-        w_eones = w_eones + 5'(e_ext[k]);
-        w_late  = w_late + 5'(e_ext[k] != d_ext[k]);
-      end
+      if (d_ext[k] != d_ext[k+1]) w_eones = w_eones + 5'(e_ext[k]);
     end
   end
   logic signed [11:0] net;           // LOCK: late minus early votes over the block
   logic [5:0]  os_step;
   logic [9:0]  t_trans, t_eones, t_dones;
-  logic [5:0]  wcount;               // words into a trim block or a settling wait
+  logic [5:0]  wcount;               // words into a LOCK block, a trim block or a settling wait:
+  assign wcount = tmr[5:0];          // these states restart tmr with each block
 
   // helpers
   function automatic logic [6:0] clamp7(input logic signed [12:0] v);
@@ -181,16 +183,54 @@ module sequencer #(
     abs512 = err512 < 0 ? 11'(-err512) : 11'(err512);
   end
 
+  // The divider's operands, taken on the word that decides a division (the same conditions as
+  // the state machine's div_start below): FINE ph 4, integ = (256 - c0) x 127 / (c127 - c0),
+  // rounded (c0 < 255 there); FINE ph 6, S = STEP_X / (c127 - c0), rounded; CHECK ph 1, the
+  // correction (512 - c) x 127 / (2 (c127 - c0)), rounded, |512 - c| limited to 255
+  logic [8:0] m_in;
+  logic [6:0] adj;                   // clamp7(base +- op): FINE's quotient, CHECK's, REBAND's moves
+  logic signed [12:0] adj_base, adj_op;
+  always_comb begin
+    adj_base = (st == S_FINE) ? 13'sd0 : $signed({6'd0, integ});
+    adj_op   = (st == S_REBAND) ? $signed({5'd0, band_step}) : $signed({1'b0, div_q[11:0]});
+    adj      = clamp7(((st == S_CHECK) ? neg : (st == S_REBAND && integ > 7'd64))
+                      ? adj_base - adj_op : adj_base + adj_op);
+    m_in     = (st == S_CHECK) ? ((abs512 > 11'd255) ? 9'd255 : abs512[8:0]) : 9'(11'd256 - c0);
+    div_n    = (st == S_FINE && ph == 4'd6) ? STEP_X + {6'd0, den[10:1]}
+             : mul127(m_in) + ((st == S_CHECK) ? {5'd0, den} : {6'd0, den[10:1]});
+    div_d    = (st == S_CHECK) ? {den, 1'b0} : {1'b0, den};
+    div_load = !restart && !force_hold &&
+               ((st == S_FINE && ph == 4'd4 && !(c0 >= 11'd255 && c0 <= 11'd257) &&
+                 !(c127 >= 11'd255 && c127 <= 11'd257) && c0 <= 11'd256 && c127 >= 11'd256) ||
+                (st == S_FINE && ph == 4'd6) ||
+                (st == S_CHECK && ph == 4'd1 && fwd_done && abs512 > 11'd2 && moves != 3'd3));
+  end
+
+
+  // fail_class: the state whose retries a failure in state st uses
+  function automatic st_t fail_class(input st_t s);
+    unique case (s)
+      S_BAND, S_BRACKET: return S_BAND;
+      S_FINE, S_CHECK:   return S_FINE;
+      S_LOCK:            return S_LOCK;
+      S_REBAND:          return S_REBAND;
+      S_TRIM:            return S_TRIM;
+      default:           return S_SYNC;
+    endcase
+  endfunction
 
   always_ff @(posedge wck or negedge rst_n) begin
+    // a state's way out, taken once after its case: on to FINE, on to TRIM, a re-acquisition, a
+    // failure (each the last word of its branch; a failure overrides the others)
+    logic nf, tt, rq, fl;
     if (!rst_n) begin
       st <= S_RESET; ph <= '0; tmr <= '0;
       r_band <= '0; r_fine <= '0; r_lock <= '0; r_reband <= '0; r_trim <= '0; r_sync <= '0;
-      c_hi <= '0; c_lo <= '0; have_lo <= 1'b0; c0 <= '0; c127 <= '0; den <= '0;
+      have_lo <= 1'b0; c0 <= '0; c127 <= '0; den <= '0;
       moves <= '0; iref <= '0; blocks <= '0; neg <= 1'b0; net <= '0;
-      div_start <= 1'b0; div_n <= '0; div_d <= '0;
+      div_start <= 1'b0;
       d_last <= 1'b0; e_last <= 1'b0;
-      os_step <= '0; t_trans <= '0; t_eones <= '0; t_dones <= '0; wcount <= '0;
+      os_step <= '0; t_trans <= '0; t_eones <= '0; t_dones <= '0;
       fwd_req <= 1'b0; fwd_sel <= 2'd0;
       acc_load <= 1'b0; acc_val <= 7'd64; loop_en <= 1'b0;
       prbs_restart <= 1'b0; prbs_clear <= 1'b0;
@@ -199,6 +239,7 @@ module sequencer #(
     end else begin
       d_last       <= rx_data[15];
       e_last       <= rx_edge[15];
+      nf = 1'b0; tt = 1'b0; rq = 1'b0; fl = 1'b0;
       fwd_req      <= 1'b0;
       acc_load     <= 1'b0;
       div_start    <= 1'b0;
@@ -238,7 +279,7 @@ module sequencer #(
               end else if (band == 5'd31) begin
                 // the highest band: integ may still reach the target (+4.3 % at the most, ~2.8
                 // counts of 64); beyond that, fail
-                if (fwd_count + 11'd3 < 11'd64) fail(S_BAND);
+                if (fwd_count < 11'd61) fl = 1'b1;    // more than 3 below 64
                 else begin
                   st <= S_BRACKET; ph <= '0; moves <= '0; tmr <= '0; have_lo <= 1'b0;
                 end
@@ -247,7 +288,7 @@ module sequencer #(
                 ph   <= '0;
               end
             end
-            if (tmr == MEAS_TO) fail(S_BAND);
+            if (tmr == MEAS_TO) fl = 1'b1;
           end
           // ---------------------------------------------------------------------------------
           // ph 0/1: count at the current band (c_hi); ph 2/3: count one band lower (c_lo)
@@ -257,44 +298,46 @@ module sequencer #(
                 fwd_req <= 1'b1; fwd_sel <= 2'd1; ph <= ph + 4'd1; tmr <= '0;
               end
               4'd1: if (fwd_done) begin
-                c_hi <= fwd_count;
+                c0 <= fwd_count;
                 if (fwd_count < 11'd256) begin
-                  c_lo <= fwd_count; have_lo <= 1'b1;
+                  c127 <= fwd_count; have_lo <= 1'b1;
                   if (band == 5'd31) begin
-                    next_fine();   // no band above: keep 31
+                    nf = 1'b1;     // no band above: keep 31
                   end else if (moves == 3'd4) begin
-                    fail(S_BAND);
+                    fl = 1'b1;
                   end else begin
                     band <= band + 5'd1; moves <= moves + 3'd1; ph <= 4'd0;
                   end
                 end else if (band == 5'd0) begin
-                  next_fine();     // no band below: keep 0
+                  nf = 1'b1;       // no band below: keep 0
                 end else if (have_lo) begin
                   // walked up from a band below the target: its count is known
-                  if (11'd256 - c_lo <= fwd_count - 11'd256) band <= band - 5'd1;
-                  next_fine();
+                  // 256 - c_lo <= c - 256: the lower band is the nearer (or as near)
+                  if (12'(c_lo) + 12'(fwd_count) >= 12'd512) band <= band - 5'd1;
+                  nf = 1'b1;
                 end else begin
                   band <= band - 5'd1; ph <= 4'd2;
                 end
               end
               4'd3: if (fwd_done) begin
                 if (fwd_count >= 11'd256) begin               // this band is above the target too
-                  c_hi <= fwd_count;
+                  c0 <= fwd_count;
                   if (band == 5'd0) begin
-                    next_fine();
+                    nf = 1'b1;
                   end else if (moves == 3'd4) begin
-                    fail(S_BAND);
+                    fl = 1'b1;
                   end else begin
                     band <= band - 5'd1; moves <= moves + 3'd1; ph <= 4'd2;
                   end
                 end else begin
-                  if (11'd256 - fwd_count > c_hi - 11'd256) band <= band + 5'd1;
-                  next_fine();
+                  // 256 - c > c_hi - 256: the upper band is the nearer
+                  if (12'(c_hi) + 12'(fwd_count) < 12'd512) band <= band + 5'd1;
+                  nf = 1'b1;
                 end
               end
               default: ph <= '0;
             endcase
-            if (tmr == MEAS_TO) fail(S_BAND);
+            if (tmr == MEAS_TO) fl = 1'b1;
           end
           // ---------------------------------------------------------------------------------
           // ph 0/1: c0 at integ 0; ph 2/3: c127 at integ 127 (256 cycles each); ph 4/5: integ by
@@ -309,7 +352,7 @@ module sequencer #(
               end
               4'd3: if (fwd_done) begin
                 if (fwd_count <= c0 + 11'd2) begin
-                  fail(S_FINE);                   // integ does not move the frequency
+                  fl = 1'b1;                   // integ does not move the frequency
                 end else begin
                   den <= fwd_count - c0;
                   c127 <= fwd_count;
@@ -327,18 +370,14 @@ module sequencer #(
                   acc_load <= 1'b1; acc_val <= 7'd127; ph <= 4'd6;
                 end else begin
                   div_start <= 1'b1;
-                  div_n <= mul127(11'd256 - c0) + {6'd0, den[10:1]};
-                  div_d <= {5'd0, den};
                   ph <= 4'd5;
                 end
               end
               4'd5: if (div_done) begin
-                acc_load <= 1'b1; acc_val <= clamp7($signed({1'b0, div_q[11:0]})); ph <= 4'd6;
+                acc_load <= 1'b1; acc_val <= adj; ph <= 4'd6;
               end
               4'd6: begin
                 div_start <= 1'b1;
-                div_n <= STEP_X + {6'd0, den[10:1]};
-                div_d <= {5'd0, den};
                 ph <= 4'd7;
               end
               4'd7: if (div_done) begin
@@ -347,7 +386,7 @@ module sequencer #(
               end
               default: ph <= '0;
             endcase
-            if (tmr == MEAS_TO) fail(S_FINE);
+            if (tmr == MEAS_TO) fl = 1'b1;
           end
           // ---------------------------------------------------------------------------------
           // ph 0/1: count on 512; ph 2: correction by division
@@ -358,37 +397,33 @@ module sequencer #(
               end
               4'd1: if (fwd_done) begin
                 if (abs512 <= 11'd2) begin
-                  st <= S_LOCK; ph <= '0; tmr <= '0; blocks <= '0; wcount <= '0;
+                  st <= S_LOCK; ph <= '0; tmr <= '0; blocks <= '0;
                   loop_en <= 1'b1; iref <= integ; net <= '0;
                 end else if (moves == 3'd3) begin
-                  fail(S_FINE);
+                  fl = 1'b1;
                 end else begin
                   moves <= moves + 3'd1;
                   div_start <= 1'b1;
-                  div_n <= mul127(abs512 > 11'd255 ? 11'd255 : abs512) + {5'd0, den};
-                  div_d <= {4'd0, den, 1'b0};
                   neg   <= (err512 < 0);
                   ph <= 4'd2;
                 end
               end
               4'd2: if (div_done) begin
                 acc_load <= 1'b1;
-                acc_val  <= neg ? clamp7($signed({6'd0, integ}) - $signed({1'b0, div_q[11:0]}))
-                                : clamp7($signed({6'd0, integ}) + $signed({1'b0, div_q[11:0]}));
+                acc_val  <= adj;
                 ph <= 4'd0;
               end
               default: ph <= '0;
             endcase
-            if (tmr == MEAS_TO) fail(S_FINE);
+            if (tmr == MEAS_TO) fl = 1'b1;
           end
           // ---------------------------------------------------------------------------------
           S_LOCK: begin
-            wcount <= wcount + 6'd1;
             net    <= net + $signed({6'd0, w_late, 1'b0}) - $signed({7'd0, w_trans});
             if (integ <= 7'd1 || integ >= 7'd126) begin
-              fail(S_LOCK);
+              fl = 1'b1;
             end else if (tmr == LOCK_TO) begin
-              fail(S_LOCK);
+              fl = 1'b1;
             end else if (wcount == 6'd63) begin
               iref <= integ;
               net  <= '0;
@@ -406,30 +441,29 @@ module sequencer #(
           S_REBAND: begin
             if (ph == 4'd0) begin
               if (absdiff7(integ, 7'd64) <= band_step[7:1] || band_step == 8'd0) begin
-                to_trim();
+                tt = 1'b1;
               end else if (moves == 3'd2 || (integ > 7'd64 ? band == 5'd31 : band == 5'd0)) begin
-                fail(S_REBAND);                   // no band left, or still off centre
+                fl = 1'b1;                   // no band left, or still off centre
               end else begin
                 iref  <= integ;
                 moves <= moves + 3'd1;
                 acc_load <= 1'b1;
                 if (integ > 7'd64) begin
                   band <= band + 5'd1;
-                  acc_val <= clamp7($signed({6'd0, integ}) - $signed({5'd0, band_step}));
+                  acc_val <= adj;
                 end else begin
                   band <= band - 5'd1;
-                  acc_val <= clamp7($signed({6'd0, integ}) + $signed({5'd0, band_step}));
+                  acc_val <= adj;
                 end
-                ph <= 4'd1; wcount <= '0; blocks <= '0; tmr <= '0;
+                ph <= 4'd1; blocks <= '0; tmr <= '0;
               end
             end else begin
-              wcount <= wcount + 6'd1;
-              if (integ <= 7'd1 || integ >= 7'd126 || tmr == REBAND_TO) begin
-                fail(S_REBAND);
+                if (integ <= 7'd1 || integ >= 7'd126 || tmr == REBAND_TO) begin
+                fl = 1'b1;
               end else if (wcount == 6'd63) begin
                 blocks <= blocks + 2'd1;
                 if (ph == 4'd2) begin
-                  to_trim();                      // back at the code held before
+                  tt = 1'b1;                      // back at the code held before
                 end else if (blocks == 2'd1) begin
                   if (absdiff7(integ, 7'd64) <= absdiff7(iref, 7'd64)) begin
                     if (absdiff7(integ, iref) > 7'd2) band_step <= {1'b0, absdiff7(integ, iref)};
@@ -446,10 +480,9 @@ module sequencer #(
           // ---------------------------------------------------------------------------------
           // ph 0: settle 4 words after a code change; ph 1: a block of 32 words
           S_TRIM: begin
-            wcount <= wcount + 6'd1;
             if (ph == 4'd0) begin
               if (wcount == 6'd3) begin
-                ph <= 4'd1; wcount <= '0;
+                ph <= 4'd1; tmr <= '0;
                 t_trans <= '0; t_eones <= '0; t_dones <= '0;
               end
             end else begin
@@ -457,7 +490,7 @@ module sequencer #(
               t_eones <= t_eones + 10'(w_eones);
               t_dones <= t_dones + 10'(w_dones);
               if (wcount == 6'd31) begin
-                wcount <= '0; ph <= 4'd0;
+                tmr <= '0; ph <= 4'd0;
                 os <= trim_high(t_trans + 10'(w_trans), t_eones + 10'(w_eones),
                                 t_dones + 10'(w_dones)) ? os - 7'(os_step) : os + 7'(os_step);
                 if (t_trans + 10'(w_trans) < 10'd64) trim_idle <= 1'b1;
@@ -465,7 +498,7 @@ module sequencer #(
                 if (os_step == 6'd1) begin
                   if (trim_high(t_trans + 10'(w_trans), t_eones + 10'(w_eones),
                                 t_dones + 10'(w_dones)) ? (os == -7'sd62) : (os == 7'sd62)) begin
-                    fail(S_TRIM);                 // every decision one way: out of range
+                    fl = 1'b1;                 // every decision one way: out of range
                   end else begin
                     st <= S_SYNC; ph <= '0; tmr <= '0;
                     prbs_restart <= 1'b1; prbs_clear <= 1'b1;
@@ -478,9 +511,9 @@ module sequencer #(
           // SYNC and READY watch the fwd (256-cycle counts) and integ's rails
           S_SYNC, S_READY: begin
             if (integ <= 7'd3 || integ >= 7'd124) begin
-              reacquire();
+              rq = 1'b1;
             end else if (ph == 4'd1 && fwd_done && (fwd_count > 11'd260 || fwd_count < 11'd252)) begin
-              reacquire();
+              rq = 1'b1;
             end else begin
               if (ph == 4'd0) begin
                 if (!fwd_busy) begin
@@ -495,7 +528,7 @@ module sequencer #(
                   r_band <= '0; r_fine <= '0; r_lock <= '0; r_reband <= '0; r_trim <= '0;
                   r_sync <= '0;
                 end else if (tmr == SYNC_TO) begin
-                  fail(S_SYNC);
+                  fl = 1'b1;
                 end
               end else if (!prbs_sync) begin
                 st <= S_SYNC; ready <= 1'b0; tmr <= '0;
@@ -508,6 +541,10 @@ module sequencer #(
           end
           default: st <= S_RESET;
         endcase
+        if (nf) next_fine();
+        if (tt) to_trim();
+        if (rq) reacquire();
+        if (fl) fail(fail_class(st));
       end
     end
   end
@@ -522,8 +559,8 @@ module sequencer #(
     return b + s[4:0];
   endfunction
 
-  function automatic logic [15:0] mul127(input logic [10:0] v);   // v <= 255 here
-    return ({5'd0, v} << 7) - {5'd0, v};
+  function automatic logic [15:0] mul127(input logic [8:0] v);    // v <= 256 here
+    return ({7'd0, v} << 7) - {7'd0, v};
   endfunction
 
   function automatic logic [6:0] absdiff7(input logic [6:0] a, input logic [6:0] b);
@@ -557,7 +594,6 @@ module sequencer #(
     ph      <= '0;
     tmr     <= '0;
     moves   <= '0;
-    wcount  <= '0;
     if (used == 2'(RETRIES)) begin
       st    <= S_FAULT;
       fault <= 1'b1;
@@ -597,7 +633,7 @@ module sequencer #(
   endtask
 
   task automatic to_trim();
-    st <= S_TRIM; ph <= '0; os <= '0; os_step <= 6'd32; wcount <= '0;
+    st <= S_TRIM; ph <= '0; os <= '0; os_step <= 6'd32;
     trim_idle <= 1'b0; tmr <= '0;
   endtask
 

@@ -9,10 +9,11 @@
 // synchroniser on wck. Codes on reset and in that hold: band 0, integ 64, os 0, shift 8.
 // os and shift come from the margin scan while it runs (rtl/margin_scan.sv), else from FOS under
 // force, else from the sequencer (os) and 8 (shift). While the scan drives them, the integral
-// loop is frozen (its accumulator holds). While the scan re-syncs the PRBS checker after a lost
-// point (it restarts the checker and waits for its sync, at most 16 words), the sequencer sees the
-// checker in sync, so that READY holds; a sync that does not return ends the scan (aborted), and
-// the sequencer then sees the checker as it is.
+// loop is frozen (its accumulator holds), except from the fourth word of a wait for the host to
+// release the scan's held point. While the scan re-syncs the PRBS checker after a lost point (it
+// restarts the checker and waits for its sync, at most 16 words), the sequencer sees the checker
+// in sync, so that READY holds; a sync that does not return ends the scan (aborted), and the
+// sequencer then sees the checker as it is.
 // The register map is in rtl/regs.sv, the sequencer's states and fault codes in
 // rtl/sequencer.sv.
 module thurlo_logic (
@@ -70,7 +71,7 @@ module thurlo_logic (
     end
   end
 
-  logic        restart, pattern, force_on, force_loop, force_load, cnt_clear;
+  logic        restart, pattern, force_on, force_loop, force_load, cnt_clear, cnt_hold;
   logic [4:0]  f_band, f_shift;
   logic [6:0]  f_integ;
   logic signed [6:0] f_os;
@@ -90,24 +91,27 @@ module thurlo_logic (
   logic [4:0]  word_err, word_ref_tr;
   logic [6:0]  acc_integ;            // the accumulator's code (integ outside reset)
   logic [31:0] errors, bits, late_total, early_total;
+  logic        errors_full, bits_full, late_full, early_full;
 
-  logic        scan_start, scan_busy, scan_running, scan_hold, scan_resync, scan_rehunt, scan_done;
-  logic        scan_aborted, scan_cut, scan_sync0;
+  logic        scan_start, scan_busy, scan_freeze, scan_running, scan_hold, scan_resync;
+  logic        scan_rehunt, scan_done, scan_aborted, scan_cut, scan_sync0, scan_release;
   logic [7:0]  scan_lost;
   logic [2:0]  scan_s;
   logic [3:0]  scan_d;
   logic signed [3:0] scan_jf, scan_jl;
   logic [5:0]  scan_step;
   logic [4:0]  scan_shf, scan_shl, scan_shift;
-  logic [7:0]  scan_addr;
+  logic [7:0]  scan_index;
   logic [10:0] scan_rdata;
+  logic [4:0]  word_late, word_trans;
   logic signed [6:0] scan_os;
 
   sequencer u_seq (
     .wck(wck), .rst_n(rst_w_n), .restart(restart), .force_hold(force_on),
     .fwd_busy(fwd_busy), .fwd_done(fwd_done), .fwd_count(fwd_count),
     .fwd_req(s_fwd_req), .fwd_sel(s_fwd_sel),
-    .integ(acc_integ), .rx_data(rx_data), .rx_edge(rx_edge), .prbs_sync(prbs_sync | scan_resync),
+    .integ(acc_integ), .rx_data(rx_data), .rx_edge(rx_edge), .w_late(word_late),
+    .w_trans(word_trans), .prbs_sync(prbs_sync | scan_resync),
     .acc_load(s_acc_load), .acc_val(s_acc_val), .loop_en(s_loop_en),
     .prbs_restart(prbs_restart), .prbs_clear(prbs_clear),
     .band(s_band), .os(s_os), .state(state), .ready(ready), .fault(fault),
@@ -116,26 +120,28 @@ module thurlo_logic (
 
   integ_acc u_acc (
     .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .rx_edge(rx_edge),
-    .en((force_on ? force_loop : s_loop_en) && !scan_busy), .gain(gain),
+    .en((force_on ? force_loop : s_loop_en) && !scan_freeze), .gain(gain),
     .load(force_on ? force_load : s_acc_load), .load_val(force_on ? f_integ : s_acc_val),
-    .cnt_clear(cnt_clear), .integ(acc_integ),
-    .late_total(late_total), .early_total(early_total));
+    .cnt_clear(cnt_clear), .cnt_hold(cnt_hold), .integ(acc_integ), .word_late(word_late),
+    .word_trans(word_trans), .late_total(late_total), .early_total(early_total),
+    .late_full(late_full), .early_full(early_full));
 
   prbs_chk u_prbs (
-    .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .pattern(pattern), .restart(prbs_restart | scan_rehunt),
-    .cnt_clear(cnt_clear | prbs_clear), .hold(scan_hold), .sync(prbs_sync),
-    .word_err(word_err), .word_ref_tr(word_ref_tr), .errors(errors), .bits(bits));
+    .wck(wck), .rst_n(rst_w_n), .rx_data(rx_data), .pattern(pattern),
+    .restart(prbs_restart | scan_rehunt), .cnt_clear(cnt_clear | prbs_clear), .cnt_hold(cnt_hold),
+    .hold(scan_hold), .sync(prbs_sync), .word_err(word_err), .word_ref_tr(word_ref_tr),
+    .errors(errors), .bits(bits), .errors_full(errors_full), .bits_full(bits_full));
 
   margin_scan u_scan (
     .wck(wck), .rst_n(rst_w_n), .start(scan_start), .abort(restart), .force_on(force_on),
     .ready(ready), .cfg_s(scan_s), .cfg_d(scan_d), .cfg_jf(scan_jf), .cfg_jl(scan_jl),
-    .cfg_step(scan_step), .cfg_shf(scan_shf), .cfg_shl(scan_shl), .addr(scan_addr),
+    .cfg_step(scan_step), .cfg_shf(scan_shf), .cfg_shl(scan_shl), .release_pt(scan_release),
     .os_base(force_on ? f_os : s_os), .sh_base(force_on ? f_shift : 5'd8),
-    .rx_data(rx_data), .prbs_sync(prbs_sync), .word_err(word_err), .word_ref_tr(word_ref_tr),
-    .busy(scan_busy), .running(scan_running), .hold(scan_hold), .resync(scan_resync),
-    .rehunt(scan_rehunt),
+    .word_tr(word_trans), .prbs_sync(prbs_sync), .word_err(word_err), .word_ref_tr(word_ref_tr),
+    .busy(scan_busy), .freeze(scan_freeze), .running(scan_running), .hold(scan_hold),
+    .resync(scan_resync), .rehunt(scan_rehunt),
     .done(scan_done), .aborted(scan_aborted), .cut(scan_cut), .sync0(scan_sync0),
-    .lost(scan_lost), .os(scan_os), .shift(scan_shift), .rdata(scan_rdata));
+    .lost(scan_lost), .os(scan_os), .shift(scan_shift), .index(scan_index), .rdata(scan_rdata));
 
   // Codes to the slice. While the word domain is in reset (power-on, or the watchdog's hold) they
   // are the start values by level, not only once a word-clock edge has passed (R9).
@@ -152,16 +158,19 @@ module thurlo_logic (
   regs u_regs (
     .wck(wck), .rst_n(rst_w_n), .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .restart(restart), .pattern(pattern), .force_on(force_on),
-    .force_loop(force_loop), .force_load(force_load), .cnt_clear(cnt_clear), .slip(slip),
+    .force_loop(force_loop), .force_load(force_load), .cnt_clear(cnt_clear), .cnt_hold(cnt_hold),
+    .slip(slip),
     .f_band(f_band), .f_integ(f_integ), .f_os(f_os), .f_shift(f_shift), .gain(gain),
     .fwd_req(r_fwd_req), .fwd_sel(r_fwd_sel), .scan_start(scan_start), .scan_s(scan_s),
     .scan_d(scan_d), .scan_jf(scan_jf), .scan_jl(scan_jl), .scan_step(scan_step),
-    .scan_shf(scan_shf), .scan_shl(scan_shl), .scan_addr(scan_addr),
+    .scan_shf(scan_shf), .scan_shl(scan_shl), .scan_release(scan_release),
     .fwd_busy(fwd_busy), .fwd_done(fwd_done),
     .fwd_count(fwd_count), .state(state), .fault_code(fault_code), .ready(ready), .fault(fault),
     .prbs_sync(prbs_sync), .trim_idle(trim_idle), .wd_seen(held_s2), .band(band), .integ(integ),
-    .os(os_code), .shift(shift), .reacq(reacq), .band_step(band_step), .retries(retries), .errors(errors),
-    .bits(bits), .late_total(late_total), .early_total(early_total), .scan_busy(scan_running),
-    .scan_done(scan_done), .scan_aborted(scan_aborted), .scan_cut(scan_cut),
-    .scan_sync0(scan_sync0), .scan_lost(scan_lost), .scan_rdata(scan_rdata));
+    .os(os_code), .shift(shift), .reacq(reacq), .band_step(band_step), .retries(retries),
+    .errors(errors), .bits(bits), .late_total(late_total), .early_total(early_total),
+    .counts_full({early_full, late_full, bits_full, errors_full}),
+    .scan_busy(scan_running), .scan_done(scan_done), .scan_aborted(scan_aborted),
+    .scan_cut(scan_cut), .scan_sync0(scan_sync0), .scan_lost(scan_lost), .scan_index(scan_index),
+    .scan_rdata(scan_rdata));
 endmodule

@@ -12,7 +12,8 @@
 // the file's first DQ0 (no transitions, so no votes and no PRBS sync), the counters are cleared
 // on the word before the file's first, and the file's first line lands in the low byte of a word.
 // After the file the counters are read on the word after its last full word (an odd last line,
-// half a word, is not checked). Prints, then exits 0:
+// half a word, is not checked). The gearbox stages each word for a word before rx_data takes it
+// (rtl/gearbox.sv), so the word edges here count from that. Prints, then exits 0:
 //   replay_sync = 0|1     the checker in sync after the last word
 //   replay_errors = N     wrong bits while in sync
 //   replay_bits = N       bits compared in sync
@@ -28,22 +29,28 @@
 // The margin scan over the file (rtl/margin_scan.sv; the transistor deck applies each point's
 // codes itself, from sources, on the same schedule), with +scan_first_word=W: the logic runs forced
 // with FOS os +os0=N (default 0) and shift 8; SCAN_CTRL's start is written on the word edge that
-// takes file word W - 2 (W >= 1), the fixed latency of rtl/margin_scan.sv, so that the scan's
-// first settle word is file word W; the harness checks that from margin_scan's state (busy, the
-// word within the point and the point, at words W - 1 and W). The scan's configuration:
-// +scan_s (default 1), +scan_d (2), +scan_j=FIRST,LAST (-4,4), +scan_step (15),
-// +scan_sh=FIRST,LAST (0,16). A point takes S + D + 2 words (its codes for S + D, the centre codes,
-// os0 and shift 8, for a settle word and a check word), more after a lost point (the re-sync).
-// The scan must end within the file. After the figures above it prints
-//   scan_point idx=N shift=S j=J os=O errors=E flagged=F lost=L    one line a point, read
-//                         through SCAN_ADDR and SCAN_DATA (errors: full scale 16 x D when
+// takes file word W - 3 (W >= 2), the fixed latency of rtl/margin_scan.sv's count, so that the
+// scan's first settle word as counted is file word W; the harness checks that from margin_scan's
+// state (its count's first word of a point, low on word W - 1 and high on word W, no point handed
+// over yet). The scan's configuration: +scan_s (default 1), +scan_d (2), +scan_j=FIRST,LAST
+// (-4,4), +scan_step (15), +scan_sh=FIRST,LAST (0,16). A point takes S + D + 2 words as counted
+// (S settle and D counted words at its codes, then a settle word and a check word at the centre
+// codes, os0 and shift 8), more after a lost point (the re-sync). A host here takes each point as
+// the scan hands it over (SCAN_DATA and SCAN_POINT read, SCAN_DATA written to release it, on the
+// word after it is held), so the scan never waits for it; a wait would break the deck's schedule
+// and ends the replay with $fatal. The scan must end within the file. After the figures above it
+// prints
+//   scan_point idx=N shift=S j=J os=O errors=E flagged=F lost=L    one line a point, as handed
+//                         over through SCAN_POINT and SCAN_DATA (errors: full scale 16 x D when
 //                         flagged; lost: the check word after the point showed a slip)
 //   scan_codes word=W os=O shift=S   one line a file word: the codes the logic drives while word W
-//                         is in rx_data (they change on the word edge before it gets there)
+//                         is in rx_data (they change on the word edge before it gets there; the
+//                         logic drives a point's codes a word before its count takes its words, as
+//                         the slice and the gearbox need)
 //   scan_points = N, scan_os0 = N, scan_sync_at_start = 0|1, scan_lost = N (SCAN_LOST),
 //   scan_aborted = 0|1 (1: no sync within 16 words after a lost point; the later points full scale)
-// Scan options without +scan_first_word, a scan that would not end within the file, or a start
-// latency other than the RTL's end with $fatal and no figure.
+// Scan options without +scan_first_word, a scan that would not end within the file, a start
+// latency other than the RTL's, or points not handed over in order end with $fatal and no figure.
 //
 // Build and run (from the project's root; DIR a fresh folder of the run, never the source tree):
 //   build:  verilator --binary --timing --sched-zero-delay -j 2 --top-module replay
@@ -113,34 +120,73 @@ module replay;
     return (v < lo) ? lo : (v > hi) ? hi : v;
   endfunction
 
-  // per file word (counted from the word edge that takes word 0): codes, and margin_scan's state
+  // per file word (counted from the word edge that takes word 0): codes, and margin_scan's count
   int widx = -1000;
   int w_os[$], w_sh[$];
-  bit w_busy[$];
-  int w_wc[$], w_pt[$];
+  bit w_in[$];
+  int w_pt[$];
+  bit waited = 0;
   always @(posedge wck) begin
     if (widx > -1000) begin
       widx++;
       if (widx >= 0) begin
         w_os.push_back(os_s ? -int'(os_m) : int'(os_m));
         w_sh.push_back(int'(shift));
-        w_busy.push_back(dut.u_scan.busy);
-        w_wc.push_back(int'(dut.u_scan.wc));
+        w_in.push_back(dut.u_scan.a_in);
         w_pt.push_back(int'(dut.u_scan.n_done));
+      end
+    end
+    if (dut.u_scan.wt) waited = 1;
+  end
+
+  // the host: after the scan's start, take each point on the word after it is held (SCAN_DATA and
+  // SCAN_POINT read between word edges, then SCAN_DATA written to release it); the last point is
+  // read and not released, so that the host's last write lies well before the file's end. Its reads
+  // put reg_addr back as they found it, so that a write of the main process in the same word stands.
+  int np = 0, h_idx[$], h_cnt[$], h_flg[$], h_lst[$];
+  bit host_on = 0;
+  initial begin
+    logic [15:0] r, x;
+    logic [5:0]  a;
+    wait (host_on);
+    while (np < (sc_jl - sc_jf + 1) * (sc_shl - sc_shf + 1)) begin
+      @(negedge wck);
+      #(20.0);
+      a = reg_addr;
+      reg_addr = 6'h24;
+      #(1.0);
+      r = reg_rdata;
+      reg_addr = 6'h23;
+      #(1.0);
+      x = reg_rdata;
+      reg_addr = a;
+      if (r[9]) begin
+        if (int'(x[7:0]) != np) $fatal(1, "replay: the scan handed over point %0d as point %0d", x[7:0], np);
+        h_idx.push_back(int'(x[7:0]));
+        h_cnt.push_back(int'(r[7:0]));
+        h_flg.push_back(int'(r[8]));
+        h_lst.push_back(int'(r[10]));
+        np++;
+        if (np < (sc_jl - sc_jf + 1) * (sc_shl - sc_shf + 1)) begin
+          reg_wr = 1'b1; reg_addr = 6'h24; reg_wdata = 16'h0000;
+          @(negedge wck);
+          reg_wr = 1'b0;
+        end
       end
     end
   end
 
   // the scan's map and the codes a word (after the file; the scan has ended within it)
   task automatic scan_report(int nw);
-    int n, nj, p;
-    logic [15:0] st, r, nl;
+    int n, nj;
+    logic [15:0] st, nl;
     if (w_os.size() < nw) $fatal(1, "replay: %0d words recorded of %0d", w_os.size(), nw);
-    // the start latency, from margin_scan's state: idle while word sc_w - 1 is taken, the first
-    // word of point 0 while word sc_w is
-    if (w_busy[sc_w - 1] || !w_busy[sc_w] || w_wc[sc_w] != 0 || w_pt[sc_w] != 0)
-      $fatal(1, "replay: the scan's first settle word is not file word %0d (busy %0d/%0d, word in point %0d, point %0d)",
-             sc_w, w_busy[sc_w - 1], w_busy[sc_w], w_wc[sc_w], w_pt[sc_w]);
+    // the start latency, from margin_scan's count: no point's word while word sc_w - 1 is taken,
+    // the first word of point 0 while word sc_w is
+    if (w_in[sc_w - 1] || !w_in[sc_w] || w_pt[sc_w] != 0)
+      $fatal(1, "replay: the scan's first settle word is not file word %0d (point words %0d/%0d, points handed over %0d)",
+             sc_w, w_in[sc_w - 1], w_in[sc_w], w_pt[sc_w]);
+    if (waited) $fatal(1, "replay: the scan waited for the host to release a point");
     @(negedge wck);
     reg_addr = 6'h20;
     #(10.0);
@@ -148,16 +194,12 @@ module replay;
     if (st[0] || (!st[14] && !st[13])) $fatal(1, "replay: the scan has not ended (SCAN_CTRL %04h)", st);
     nj = sc_jl - sc_jf + 1;
     n  = nj * (sc_shl - sc_shf + 1);
-    for (p = 0; p < n; p++) begin
+    if (np != n) $fatal(1, "replay: %0d points handed over of %0d", np, n);
+    for (int p = 0; p < n; p++) begin
       int j;
-      wr(6'h23, 16'(p));
-      reg_addr = 6'h24;
-      #(10.0);
-      r = reg_rdata;
-      if (!r[9]) $fatal(1, "replay: point %0d not scanned", p);
       j = sc_jf + p % nj;
-      $display("scan_point idx=%0d shift=%0d j=%0d os=%0d errors=%0d flagged=%0d lost=%0d", p,
-               sc_shf + p / nj, j, clampi(os0 + j * sc_step, -63, 63), r[7:0], r[8], r[10]);
+      $display("scan_point idx=%0d shift=%0d j=%0d os=%0d errors=%0d flagged=%0d lost=%0d", h_idx[p],
+               sc_shf + p / nj, j, clampi(os0 + j * sc_step, -63, 63), h_cnt[p], h_flg[p], h_lst[p]);
     end
     reg_addr = 6'h25;
     #(10.0);
@@ -205,7 +247,7 @@ module replay;
           sc_jf < -8 || sc_jf > 7 || sc_jl < -8 || sc_jl > 7 || sc_shf < 0 || sc_shf > 31 ||
           sc_shl < 0 || sc_shl > 31 || os0 < -63 || os0 > 63)
         $fatal(1, "replay: scan options out of their fields (S 0..7, D 0..15, j -8..7, step 0..63, shift 0..31, os0 -63..63)");
-      if (sc_w < 1) $fatal(1, "replay: +scan_first_word must be at least 1");
+      if (sc_w < 2) $fatal(1, "replay: +scan_first_word must be at least 2");
       // the range as margin_scan takes it
       sc_jf = clampi(sc_jf, -4, 4); sc_jl = clampi(sc_jl, -4, 4); if (sc_jl < sc_jf) sc_jl = sc_jf;
       sc_shf = clampi(sc_shf, 0, 16); sc_shl = clampi(sc_shl, 0, 16); if (sc_shl < sc_shf) sc_shl = sc_shf;
@@ -244,14 +286,13 @@ module replay;
     end
     wr(6'h00, ctrl);
     repeat (40) @(posedge wck);
-    // clear the counters; the clear acts on the word edge after the write's, so the file's first
-    // word must be consumed on the word edge after that
+    // clear the counters; the clear acts on the word edge after the write's, and the file's first
+    // word is consumed two word edges after that (a steady word between, which counts nothing)
     wr(6'h00, ctrl | 16'h0010);
-    // the word edges from here: the next takes word -1, the one after word 0
-    widx = -2;
-    // the scan's start: written for the word edge that takes word sc_w - 2 (this write's edge took
-    // the clear; the next edge takes word -1), so that the scan starts on that edge and its first
-    // settle word is sc_w
+    // the word edges from here: the next takes word -2, the one after word -1, then word 0
+    widx = -3;
+    // the scan's start: written for the word edge that takes word sc_w - 3, so that the scan
+    // starts on the next edge and its count's first settle word is sc_w
     if (scan_on) begin
       fork
         begin
@@ -259,6 +300,7 @@ module replay;
           reg_wr = 1'b1; reg_addr = 6'h20; reg_wdata = {8'd0, 4'(sc_d), 3'(sc_s), 1'b1};
           @(negedge wck);
           reg_wr = 1'b0;
+          host_on = 1;
         end
       join_none
     end
@@ -269,13 +311,14 @@ module replay;
       dq = ld[i];
       eq = le[i];
     end
-    // after the file, steady bytes again (its last DQ7). The last full word is loaded on the
-    // CK133 edge that captures the last line and consumed on the next (wck rising); the snapshot
-    // is written for the wck edge after that, so it holds the counts up to the last word and
-    // none of the steady words
+    // after the file, steady bytes again (its last DQ7). The last full word is staged on the
+    // CK133 edge that captures the last line, launched on the next (wck rising) and consumed on
+    // the wck edge after that; the counters' hold (CTRL[5]) is written for the wck edge after
+    // that, so they keep the counts up to the last word and none of the steady words
     @(negedge ck133);
     dq = {8{ld[2 * nw - 1][7]}};
     eq = {8{ld[2 * nw - 1][7]}};
+    @(negedge wck);
     @(negedge wck);
     sync_end = dut.prbs_sync;
     reg_wr = 1'b1; reg_addr = 6'h00; reg_wdata = ctrl | 16'h0020;

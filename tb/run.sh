@@ -107,8 +107,10 @@ done
 # words a point, from word 24 of the _err3 file: its wrong bits 901 and 1333 sit in words 56 and
 # 83, a counted word of point 6 and the check word of point 11, and bit 700 in word 43, the check
 # word of point 3: point 6 counts 1 error, the others 0; a check word's 1 error is no slip, so
-# none is lost or flagged; the codes asked for change on word 24 (point 0: os -15, shift 0), are
-# point 14's on word 96 (os 15, shift 4), the centre codes (os 0, shift 8) on its words 97-98
+# none is lost or flagged. The logic asks for a point's codes a word before its count takes the
+# point's first word (rtl/margin_scan.sv): point 0's (os -15, shift 0) from word 23, point 14's
+# (os 15, shift 4) up to word 95, the centre codes (os 0, shift 8) from word 96; the host in
+# tb/replay.sv takes every point without a wait
 cases=$((cases + 1))
 "$DIR/robj/replay" +words=tests/cases/replay_prbs7_err3.txt +scan_first_word=24 +scan_s=1 +scan_d=2 \
   +scan_j=-1,1 +scan_step=15 +scan_sh=0,4 >"$DIR/replay_scan.log" 2>&1 \
@@ -119,12 +121,12 @@ for p in $(seq 0 14); do
   [ "$p" -eq 6 ] && e=1
   expect="${expect}scan_point idx=$p shift=$((p / 3)) j=$j os=$((15 * j)) errors=$e flagged=0 lost=0"$'\n'
 done
-expect="${expect}scan_codes word=23 os=0 shift=8"$'\n'"scan_codes word=24 os=-15 shift=0"$'\n'
-expect="${expect}scan_codes word=96 os=15 shift=4"$'\n'"scan_codes word=97 os=0 shift=8"$'\n'
+expect="${expect}scan_codes word=22 os=0 shift=8"$'\n'"scan_codes word=23 os=-15 shift=0"$'\n'
+expect="${expect}scan_codes word=95 os=15 shift=4"$'\n'"scan_codes word=96 os=0 shift=8"$'\n'
 expect="${expect}scan_points = 15"$'\n'"scan_lost = 0"$'\n'"scan_aborted = 0"$'\n'
-got=$(grep -E '^(scan_point |scan_codes word=(23|24|96|97) |scan_points = |scan_lost = |scan_aborted = |replay_errors = )' "$DIR/replay_scan.log")
+got=$(grep -E '^(scan_point |scan_codes word=(22|23|95|96) |scan_points = |scan_lost = |scan_aborted = |replay_errors = )' "$DIR/replay_scan.log")
 if [ "$got"$'\n' = "$expect" ] && [ "$(grep -c '^scan_codes ' "$DIR/replay_scan.log")" -eq 100 ]; then
-  echo "PASS replay_scan_err3  15 points of 5 words: 1 error at point 6, 0 elsewhere, none lost; codes from word 24 to 98; 100 scan_codes lines"
+  echo "PASS replay_scan_err3  15 points of 5 words: 1 error at point 6, 0 elsewhere, none lost; the points' codes on words 23 to 95; 100 scan_codes lines"
 else
   echo "FAIL replay_scan_err3  the scan's points or codes differ from the expected (see $DIR/replay_scan.log)"
   fail=$((fail + 1))

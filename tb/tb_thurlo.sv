@@ -335,7 +335,7 @@ module tb_thurlo;
     if (ready) begin
       wr(6'h00, {14'd0, ord == 31, 1'b0} | 16'h0010);    // clear counters
       repeat (400) @(posedge wck);
-      wr(6'h00, {14'd0, ord == 31, 1'b0} | 16'h0020);    // snapshot
+      wr(6'h00, {14'd0, ord == 31, 1'b0} | 16'h0020);    // hold the counters
       rd32(6'h10, e);
       rd32(6'h12, b);
       ok = ok && e == 0 && b >= 32'd6000 && ready;
@@ -411,7 +411,7 @@ module tb_thurlo;
     nplant = 9;
     for (int i = 0; i < nplant; i++) si.err_at.push_back(si.nbits + 2000 + 701 * longint'(i));
     repeat (600) @(posedge wck);
-    wr(6'h00, 16'h0024 | ((ord == 31) ? 16'h0002 : 16'h0));          // snapshot
+    wr(6'h00, 16'h0024 | ((ord == 31) ? 16'h0002 : 16'h0));          // hold the counters
     rd32(6'h10, e);
     rd32(6'h12, b);
     result($sformatf("prbs%0d_sync_and_planted_errors", ord),
@@ -442,7 +442,7 @@ module tb_thurlo;
     wr(6'h00, 16'h001C);                       // clear vote counters
     i0 = int'(integ);
     repeat (100) @(posedge wck);
-    wr(6'h00, 16'h002C);                       // snapshot
+    wr(6'h00, 16'h002C);                       // hold the counters
     rd32(6'h14, l);
     rd32(6'h16, e);
     result(kind == 1 ? "votes_late_only_raise_integ" : "votes_early_only_lower_integ",
@@ -571,14 +571,17 @@ module tb_thurlo;
 
   // ---- margin scan (rtl/margin_scan.sv; registers 0x20..0x25) ----
   // The scan's configuration as the bench expects it (j and shift clamped), and a check, word by
-  // word while the scan drives the codes, of the codes, the point and the word within it: point
+  // word while the scan drives the codes, of the codes and the word within the point: point
   // p = (shift - first) x nj + (j - first), S + D + 2 words a point: S + D at the point's codes,
-  // os = clamp(os0 + j x step), then 2 at the centre codes (os0, sh0: the codes at the start);
-  // while the scan re-syncs after a lost point (margin_scan's rsy), the centre codes (sc_rsy
-  // counts those words).
+  // os = clamp(os0 + j x step), then 2 at the centre codes (os0, sh0: the codes at the start).
+  // While the scan re-syncs after a lost point (margin_scan's rsy) or waits for the host to
+  // release the held point (wt), the centre codes (sc_rsy and sc_wait count those words); the
+  // next point then starts afresh, its first word repeated (the scan learns of the lost point or
+  // the full hold a word after that point's codes went out). After the last point's codes, the
+  // centre codes until its check word (the tail, one word).
   int sc_s, sc_d, sc_jf, sc_jl, sc_step, sc_shf, sc_shl, sc_os0, sc_sh0;
   bit sc_check = 0;
-  int sc_words, sc_bad, sc_wc, sc_pt, sc_lat, sc_rsy, sc_edge = 0, sc_wr_edge = 0;
+  int sc_words, sc_bad, sc_wc, sc_pt, sc_lat, sc_rsy, sc_wait, sc_edge = 0, sc_wr_edge = 0;
   string sc_first_bad;
   string nil = "";                            // an empty string operand (a bare "" is a byte)
   function automatic int clamp_os(int v);
@@ -595,24 +598,26 @@ module tb_thurlo;
     if (reg_wr && reg_addr == 6'h20 && reg_wdata[0]) sc_wr_edge = sc_edge;
     if (sc_check && dut.scan_busy) begin
       int j, sh, o, dd;
-      bit centre, rsy;
+      bit centre, cut;
       if (sc_words == 0) sc_lat = sc_edge - sc_wr_edge;
       dd = (sc_d == 0) ? 1 : sc_d;
-      rsy = dut.u_scan.rsy;
-      centre = rsy || sc_wc >= sc_s + dd;
+      cut = dut.u_scan.rsy || dut.u_scan.wt;
+      if (cut) sc_wc = 0;
+      centre = cut || sc_pt >= sc_npts() || sc_wc >= sc_s + dd;
       j  = sc_jf + sc_pt % sc_nj();
       sh = centre ? sc_sh0 : sc_shf + sc_pt / sc_nj();
       o  = centre ? sc_os0 : clamp_os(sc_os0 + j * sc_step);
-      if (os_code() != o || int'(shift) != sh || int'(dut.u_scan.n_done) != sc_pt ||
-          (!rsy && int'(dut.u_scan.wc) != sc_wc)) begin
+      if (os_code() != o || int'(shift) != sh ||
+          (!cut && sc_pt < sc_npts() && int'(dut.u_scan.wc) != sc_wc)) begin
         if (sc_bad == 0)
-          sc_first_bad = $sformatf("word %0d: os=%0d shift=%0d point=%0d wc=%0d, expected os=%0d shift=%0d point=%0d wc=%0d",
-                                   sc_words, os_code(), shift, dut.u_scan.n_done, dut.u_scan.wc, o, sh, sc_pt, sc_wc);
+          sc_first_bad = $sformatf("word %0d: os=%0d shift=%0d wc=%0d, expected os=%0d shift=%0d point=%0d wc=%0d",
+                                   sc_words, os_code(), shift, dut.u_scan.wc, o, sh, sc_pt, sc_wc);
         sc_bad++;
       end
       sc_words++;
-      if (rsy) sc_rsy++;
-      else begin
+      if (dut.u_scan.rsy) sc_rsy++;
+      else if (dut.u_scan.wt) sc_wait++;
+      else if (sc_pt < sc_npts()) begin
         sc_wc++;
         if (sc_wc == sc_s + dd + 2) begin sc_wc = 0; sc_pt++; end
       end
@@ -633,30 +638,67 @@ module tb_thurlo;
     if (sc_shl < sc_shf) sc_shl = sc_shf;
   endtask
 
-  // start (the os code driven now is os0) and wait for the end (busy low), at most `limit` words;
-  // returns SCAN_CTRL as read at the end
+  // The host's map, point by point as the scan hands them over (SCAN_DATA [7:0] count, [8]
+  // flagged, [9] held, [10] lost; SCAN_POINT the index): sc_got points taken, sc_order_bad those
+  // whose index was not the next one, sc_scn[i] point i taken
+  int sc_cnt[153], sc_nlost, sc_got, sc_order_bad, sc_hold_words = 0;
+  bit sc_flg[153], sc_scn[153], sc_lst[153];
+
+  // Take the held point if there is one: SCAN_DATA and SCAN_POINT read between word edges, then
+  // SCAN_DATA written, so that the release lands on the next edge (sc_hold_words > 0 instead: the
+  // release waits that many more words, a slow host). Returns 1 when a point was taken.
+  task automatic scan_take(output bit took);
+    logic [15:0] r, x;
+    @(negedge wck);
+    reg_addr = 6'h24;
+    #(10.0);
+    r = reg_rdata;
+    took = r[9];
+    if (!took) return;
+    reg_addr = 6'h23;
+    #(10.0);
+    x = reg_rdata;
+    if (int'(x[7:0]) != sc_got) sc_order_bad++;
+    if (x[7:0] < 8'd153) begin
+      sc_cnt[x[7:0]] = int'(r[7:0]); sc_flg[x[7:0]] = r[8]; sc_lst[x[7:0]] = r[10];
+      sc_scn[x[7:0]] = 1;
+    end
+    sc_got++;
+    repeat (sc_hold_words) @(negedge wck);
+    reg_wr = 1'b1; reg_addr = 6'h24; reg_wdata = 16'h0000;
+    @(negedge wck);
+    reg_wr = 1'b0;
+  endtask
+
+  // start (the os code driven now is os0), take the points as they come, and end when SCAN_CTRL
+  // reads not busy and no point is held after that read, at most `limit` words; returns SCAN_CTRL
+  // as read at the end
   task automatic scan_run(int limit, output logic [15:0] st);
+    bit took;
     sc_os0 = os_code();
     sc_sh0 = int'(shift);
-    sc_words = 0; sc_bad = 0; sc_wc = 0; sc_pt = 0; sc_lat = -1; sc_rsy = 0; sc_first_bad = "";
+    sc_words = 0; sc_bad = 0; sc_wc = 0; sc_pt = 0; sc_lat = -1; sc_rsy = 0; sc_wait = 0;
+    sc_first_bad = ""; sc_got = 0; sc_order_bad = 0;
+    foreach (sc_scn[i]) begin sc_scn[i] = 0; sc_flg[i] = 0; sc_lst[i] = 0; sc_cnt[i] = -1; end
     sc_check = 1;
     wr(6'h20, {8'd0, 4'(sc_d), 3'(sc_s), 1'b1});
-    rd(6'h20, st);
-    for (int i = 0; i < limit && st[0]; i++) rd(6'h20, st);
+    st = 16'h0001;
+    for (int i = 0; i < limit; i++) begin
+      scan_take(took);
+      if (!took) begin
+        if (!st[0]) break;
+        #(10.0);
+        reg_addr = 6'h20;
+        #(10.0);
+        st = reg_rdata;
+      end
+    end
     sc_check = 0;
   endtask
 
-  // read points 0..n-1 of the map (SCAN_DATA [7:0] count, [8] flagged, [9] stored, [10] lost)
-  // and SCAN_LOST (sc_nlost)
-  int sc_cnt[153], sc_nlost;
-  bit sc_flg[153], sc_scn[153], sc_lst[153];
-  task automatic scan_read(int n);
+  // SCAN_LOST (sc_nlost), after scan_run has taken the map's points
+  task automatic scan_read();
     logic [15:0] r;
-    for (int i = 0; i < n; i++) begin
-      wr(6'h23, 16'(i));
-      rd(6'h24, r);
-      sc_cnt[i] = int'(r[7:0]); sc_flg[i] = r[8]; sc_scn[i] = r[9]; sc_lst[i] = r[10];
-    end
     rd(6'h25, r);
     sc_nlost = int'(r);
   endtask
@@ -686,12 +728,12 @@ module tb_thurlo;
                r5 == 16'h0000;
     wr(6'h21, 16'hFF7C);                      // j -4..7 (7 clamps at the start), step 63
     wr(6'h22, 16'hFF1F);                      // shifts 31..31 as written (16 at the start)
-    wr(6'h23, 16'hABCD);
+    wr(6'h23, 16'hABCD);                      // read only
     wr(6'h20, 16'hFFFE);                      // S 7, D 15, start 0
-    wr(6'h24, 16'hFFFF);                      // read only
+    wr(6'h24, 16'hFFFF);                      // a release, no point held
     wr(6'h25, 16'hFFFF);                      // read only
     rd(6'h20, r0); rd(6'h21, r1); rd(6'h22, r2); rd(6'h23, r3); rd(6'h24, r4); rd(6'h25, r5);
-    ok_back = r0 == 16'h00FE && r1 == 16'h3F7C && r2 == 16'h1F1F && r3 == 16'h00CD && r4 == 16'h0000 &&
+    ok_back = r0 == 16'h00FE && r1 == 16'h3F7C && r2 == 16'h1F1F && r3 == 16'h0000 && r4 == 16'h0000 &&
               r5 == 16'h0000;
     // while busy (forced, a long scan) writes to 0x20..0x22 are ignored
     wr(6'h00, 16'h0004);
@@ -712,7 +754,9 @@ module tb_thurlo;
   // The codes word by word, clamps, the cut flag and the latency from the start's write, under
   // force (direct stream: the codes act on nothing): FOS os 50, shift 5 (the centre codes); j -7
   // (clamps to -4)..3, step 10 (os 10..63, clamped at 63), shifts 14..20 (16); S 2, D 3: 7 words
-  // a point, 5 at the point's codes, 2 at the centre codes
+  // a point, 5 at the point's codes, 2 at the centre codes, and after the last point one word at
+  // the centre codes for its check word; the host takes each point on the word after it is held,
+  // so the scan never waits
   task automatic case_scan_schedule();
     logic [15:0] st, c2;
     int n, nscan, okpts;
@@ -725,16 +769,17 @@ module tb_thurlo;
     n = sc_npts();
     scan_run(2000, st);
     rd(6'h0A, c2);
-    scan_read(n + 1);
+    scan_read();
     nscan = 0; okpts = 0;
     for (int i = 0; i <= n; i++) nscan += sc_scn[i];
     for (int i = 0; i < n; i++) if (!sc_flg[i] && sc_cnt[i] == 0) okpts++;
     result("scan_codes_schedule", st[14] && !st[13] && st[12] && sc_bad == 0 && sc_lat == 2 &&
-           sc_words == n * 7 && sc_rsy == 0 && nscan == n && sc_scn[n] == 0 && okpts == n &&
-           sc_nlost == 0 && c2[7:0] == 8'd50 && c2[12:8] == 5'd5,
-           $sformatf("points=%0d words=%0d (%0d a point, expected 7) code mismatches=%0d%s; start write to first settle word %0d edges (expected 2); done=%0d aborted=%0d cut=%0d; scanned %0d; error-free %0d; lost %0d; codes after: os=%0d shift=%0d (FOS 50, 5)",
-                     n, sc_words, n > 0 ? sc_words / n : 0, sc_bad, sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil, sc_lat,
-                     st[14], st[13], st[12], nscan, okpts, sc_nlost, $signed(c2[7:0]), c2[12:8]));
+           sc_words == n * 7 + 1 && sc_rsy == 0 && sc_wait == 0 && nscan == n && sc_scn[n] == 0 &&
+           sc_got == n && sc_order_bad == 0 && okpts == n && sc_nlost == 0 && c2[7:0] == 8'd50 &&
+           c2[12:8] == 5'd5,
+           $sformatf("points=%0d words=%0d (expected %0d: 7 a point and the last check word) waits=%0d code mismatches=%0d%s; start write to first code word %0d edges (expected 2); done=%0d aborted=%0d cut=%0d; points taken %0d, out of order %0d; error-free %0d; lost %0d; codes after: os=%0d shift=%0d (FOS 50, 5)",
+                     n, sc_words, n * 7 + 1, sc_wait, sc_bad, sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil, sc_lat,
+                     st[14], st[13], st[12], sc_got, sc_order_bad, okpts, sc_nlost, $signed(c2[7:0]), c2[12:8]));
   endtask
 
   // No sync (all-zeros or all-ones input, forced): every point full scale and flagged
@@ -749,9 +794,10 @@ module tb_thurlo;
     scan_config(1, 2, -2, 2, 16, 0, 16);
     n = sc_npts();
     scan_run(2000, st);
-    scan_read(n);
+    scan_read();
     bad = 0;
     for (int i = 0; i < n; i++) if (!sc_flg[i] || sc_cnt[i] != 32 || !sc_scn[i]) bad++;
+    bad += sc_order_bad + ((sc_got != n) ? 1 : 0);
     result(level == 0 ? "scan_no_sync_all_zeros" : "scan_no_sync_all_ones",
            st[14] && !st[15] && bad == 0 && n == 85,
            $sformatf("done=%0d sync at start=%0d; %0d points, %0d not flagged at full scale 32 (D 2)",
@@ -763,48 +809,65 @@ module tb_thurlo;
   // inverting DQ at shift 1 (points 3-5: every bit wrong, transitions intact: 64 errors, not
   // flagged) and making it 0 at shifts 3 and 4 (points 9-14: no transitions: full scale); the
   // centre codes after each point give clean data, so no point is lost; the checker's sync is held
-  // through the scan (without the hold, 64 errors a point would drop it) and stays after it
-  task automatic case_scan_transitions(int ord);
+  // through the scan (without the hold, 64 errors a point would drop it) and stays after it.
+  // slow: the host releases each point 10 words after it is held (7 words a point), so the scan
+  // waits for it before most points; the map must be the same, the codes at the centre while it
+  // waits, and the integral loop (CTRL force_loop on) runs only from a wait's fourth word
+  int tw_en_wait, tw_en_busy, tw_waits;
+  task automatic case_scan_transitions(int ord, bit slow);
     logic [15:0] st, ctl;
     int n, bad_clean, bad_inv, bad_flat, syncs_lost, nl;
     bit after;
+    string name;
+    name = $sformatf("scan_too_few_transitions_prbs%0d%0s", ord, slow ? "_slow_host" : "");
     start(505 + ord);
     si.mode = 1; si.order = ord; si.noise = 0.0;
     si.reset_source(505 + ord);
     si.inv_sh = 17'h00002; si.flat_sh = 17'h00018;
-    ctl = 16'h0004 | ((ord == 31) ? 16'h0002 : 16'h0000);
+    ctl = 16'h0004 | ((ord == 31) ? 16'h0002 : 16'h0000) | (slow ? 16'h0008 : 16'h0000);
     wr(6'h00, ctl);
     repeat (60) @(posedge wck);
     scan_config(1, 4, -1, 1, 16, 0, 4);
     n = sc_npts();
-    syncs_lost = 0;
+    syncs_lost = 0; tw_en_wait = 0; tw_en_busy = 0; tw_waits = 0;
+    sc_hold_words = slow ? 10 : 0;
     fork
-      scan_run(200, st);
+      scan_run(400, st);
       begin
         while (!dut.scan_busy) @(posedge wck);
         while (dut.scan_busy) begin
-          @(posedge wck);
+          @(negedge wck);
           if (!dut.prbs_sync) syncs_lost++;
+          if (dut.u_scan.wt && dut.u_scan.wc == 5'd0) tw_waits++;
+          if (dut.u_acc.en) begin
+            if (dut.u_scan.wt && dut.u_scan.wc == 5'd3) tw_en_wait++;
+            else if (dut.scan_busy) tw_en_busy++;
+          end
         end
       end
     join
+    sc_hold_words = 0;
     repeat (20) @(posedge wck);
     after = dut.prbs_sync;
-    scan_read(n);
+    scan_read();
     bad_clean = 0; bad_inv = 0; bad_flat = 0; nl = 0;
     for (int i = 0; i < n; i++) nl += int'(sc_lst[i]);
     for (int i = 0; i <= 8; i++)
       if (i < 3 || i > 5) begin if (sc_flg[i] || sc_cnt[i] != 0) bad_clean++; end
       else if (sc_flg[i] || sc_cnt[i] != 64) bad_inv++;
     for (int i = 9; i < n; i++) if (!sc_flg[i] || sc_cnt[i] != 64) bad_flat++;
-    result($sformatf("scan_too_few_transitions_prbs%0d", ord),
+    result(name,
            st[14] && !st[13] && st[15] && n == 15 && bad_clean == 0 && bad_inv == 0 &&
-           bad_flat == 0 && nl == 0 && sc_nlost == 0 && syncs_lost == 0 && after && sc_bad == 0,
-           $sformatf("points 0-2, 6-8 error-free %0s, 3-5 inverted: 64 errors unflagged %0s, 9-14 flat: flagged full scale %0s; lost %0d (SCAN_LOST %0d); sync lost in the scan %0d words, after it %0s; counts %0d %0d / %0d %0d / %0d%s %0d%s; code mismatches %0d",
+           bad_flat == 0 && nl == 0 && sc_nlost == 0 && syncs_lost == 0 && after && sc_bad == 0 &&
+           sc_got == n && sc_order_bad == 0 && tw_en_busy == 0 &&
+           (slow ? (sc_wait > 0 && tw_en_wait > 0) : (sc_wait == 0 && tw_en_wait == 0)),
+           $sformatf("points 0-2, 6-8 error-free %0s, 3-5 inverted: 64 errors unflagged %0s, 9-14 flat: flagged full scale %0s; lost %0d (SCAN_LOST %0d); sync lost in the scan %0d words, after it %0s; counts %0d %0d / %0d %0d / %0d%s %0d%s; points taken %0d in order %0s; waits %0d (%0d words), integral loop on in %0d wait words and %0d other scan words; code mismatches %0d%s",
                      bad_clean == 0 ? "yes" : "NO", bad_inv == 0 ? "yes" : "NO",
                      bad_flat == 0 ? "yes" : "NO", nl, sc_nlost, syncs_lost, after ? "held" : "lost (BAD)",
                      sc_cnt[0], sc_cnt[8], sc_cnt[3], sc_cnt[5], sc_cnt[9],
-                     sc_flg[9] ? "F" : nil, sc_cnt[14], sc_flg[14] ? "F" : nil, sc_bad));
+                     sc_flg[9] ? "F" : nil, sc_cnt[14], sc_flg[14] ? "F" : nil, sc_got,
+                     sc_order_bad == 0 ? "yes" : "NO", tw_waits, sc_wait, tw_en_wait, tw_en_busy, sc_bad,
+                     sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil));
   endtask
 
   // Aborts: a start refused when neither ready nor forced; the CTRL restart under force
@@ -908,7 +971,7 @@ module tb_thurlo;
     scan_config(1, 15, 0, 0, 9, 0, 16);
     nt = sc_npts();
     scan_watched(st_t);
-    scan_read(nt);
+    scan_read();
     ey_lost += sc_nlost;
     for (int i = 0; i < nt; i++) ey_lost += int'(sc_lst[i]);
     $display("  time axis (j 0; errors of 240 bits, F full scale, L lost), shift 0..16 across:");
@@ -929,7 +992,7 @@ module tb_thurlo;
     scan_config(1, 15, -4, 4, 9, 8, 8);
     nv = sc_npts();
     scan_watched(st_v);
-    scan_read(nv);
+    scan_read();
     ey_lost += sc_nlost;
     for (int i = 0; i < nv; i++) ey_lost += int'(sc_lst[i]);
     $display("  threshold axis (shift 8), j -4..4 down:");
@@ -978,14 +1041,15 @@ module tb_thurlo;
   // resync 1: the stream stays PRBS7: point 7 stored full scale, flagged and lost, the checker
   // re-syncs at the centre codes within 16 words, the later points count 0 errors again, the scan
   // ends done with SCAN_LOST 1, ready held throughout (the sequencer sees the scan's checker in
-  // sync), the codes word by word as the schedule with the re-sync words at the centre codes.
+  // sync), the codes word by word as the schedule with the re-sync words at the centre codes (point
+  // 8's codes went out for a word before the scan learnt of the loss; point 8 then starts afresh).
   // resync 0: the stream becomes steady zeros with the drop: point 7 lost, no sync within the 16
   // words, points 8-14 stored full scale and flagged, not lost, the scan ends aborted, not done,
   // SCAN_LOST 1, the codes returned.
   task automatic case_scan_slip(bit resync);
     logic [15:0] st, c2a, c2b;
     int n, bad_other, nl, ready_low, drop_word;
-    logic [22:0] acc0;
+    logic [22:0] acc0, acc_end;
     string name;
     name = resync ? "scan_slip_lost_resync" : "scan_slip_no_sync_aborted";
     start(resync ? 509 : 510);
@@ -1004,7 +1068,9 @@ module tb_thurlo;
       scan_run(1000, st);
       begin
         while (!dut.scan_busy) @(negedge wck);
-        while (!(dut.u_scan.n_done == 8'd7 && dut.u_scan.wc == 5'd0 && !dut.u_scan.ctr))
+        // point 7's codes, its first word (the codes' side of the scan)
+        while (!(dut.u_scan.meas && (int'(dut.u_scan.sh_q) - sc_shf) * sc_nj() +
+                 (int'(dut.u_scan.j) - sc_jf) == 7 && dut.u_scan.wc == 5'd0 && !dut.u_scan.ctr))
           @(negedge wck);
         si.drop = 1;
         if (!resync) si.src = 1;
@@ -1017,9 +1083,15 @@ module tb_thurlo;
           if (!ready && dut.scan_busy) ready_low++;
         end
       end
+      begin
+        // the accumulator as the scan ends (the loop runs again from the next word)
+        while (!dut.scan_busy) @(negedge wck);
+        while (dut.scan_busy) @(negedge wck);
+        acc_end = dut.u_acc.acc;
+      end
     join
     rd(6'h0A, c2a);
-    scan_read(n);
+    scan_read();
     bad_other = 0; nl = 0;
     for (int i = 0; i < n; i++) nl += int'(sc_lst[i]);
     for (int i = 0; i < n; i++) begin
@@ -1035,12 +1107,12 @@ module tb_thurlo;
       result(name, st[14] && !st[13] && st[15] && sc_lst[7] && sc_flg[7] && sc_cnt[7] == 32 &&
              sc_scn[7] && nl == 1 && sc_nlost == 1 && bad_other == 0 && sc_rsy >= 2 &&
              sc_rsy <= 16 && sc_bad == 0 && ready_low == 0 && dut.prbs_sync && ready &&
-             dut.u_acc.acc == acc0 && c2a == c2b && sc_words == n * 5 + sc_rsy,
-             $sformatf("drop at scan word %0d; point 7: %0d%0s%0s; other points not error-free or flagged %0d; lost %0d (SCAN_LOST %0d); re-sync %0d words; words %0d (15 x 5 + re-sync); code mismatches %0d%s; done=%0d aborted=%0d; ready low in the scan %0d; sync and ready after %0d %0d; integral accumulator unchanged %0d; codes restored %0d",
+             acc_end == acc0 && c2a == c2b && sc_words == n * 5 + sc_rsy + 2 && sc_wait == 0,
+             $sformatf("drop at scan word %0d; point 7: %0d%0s%0s; other points not error-free or flagged %0d; lost %0d (SCAN_LOST %0d); re-sync %0d words; words %0d (15 x 5 + re-sync + point 8's first word again + the last check word); code mismatches %0d%s; done=%0d aborted=%0d; ready low in the scan %0d; sync and ready after %0d %0d; integral accumulator unchanged %0d; codes restored %0d",
                        drop_word, sc_cnt[7], sc_flg[7] ? " flagged" : nil, sc_lst[7] ? " lost" : nil,
                        bad_other, nl, sc_nlost, sc_rsy, sc_words, sc_bad,
                        sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil, st[14], st[13], ready_low,
-                       dut.prbs_sync, ready, dut.u_acc.acc == acc0, c2a == c2b));
+                       dut.prbs_sync, ready, acc_end == acc0, c2a == c2b));
     else
       result(name, !st[14] && st[13] && !st[0] && st[15] && sc_lst[7] && sc_flg[7] &&
              sc_cnt[7] == 32 && nl == 1 && sc_nlost == 1 && bad_other == 0 && sc_rsy == 16 &&
@@ -1100,8 +1172,9 @@ module tb_thurlo;
     if (pick("case_scan_schedule")) case_scan_schedule();
     if (pick("case_scan_no_sync")) case_scan_no_sync(0);
     if (pick("case_scan_no_sync")) case_scan_no_sync(1);
-    if (pick("case_scan_transitions")) case_scan_transitions(7);
-    if (pick("case_scan_transitions")) case_scan_transitions(31);
+    if (pick("case_scan_transitions")) case_scan_transitions(7, 0);
+    if (pick("case_scan_transitions")) case_scan_transitions(31, 0);
+    if (pick("case_scan_transitions")) case_scan_transitions(7, 1);
     if (pick("case_scan_abort")) case_scan_abort();
     if (pick("case_scan_eye")) case_scan_eye();
     if (pick("case_scan_slip")) case_scan_slip(1);
