@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 SIGNOFF := signoff
 CONFIG  := signoff/thurlo.toml
 
-.PHONY: setup lane model logic test channel plots layout scan-map jtol-curve clean
+.PHONY: setup lane model logic flow test channel plots layout scan-map jtol-curve clean
 
 setup: .venv/ready
 
@@ -24,6 +24,10 @@ model: setup layout
 # the logic's bench: lint, synthesis (no latch), the Verilator cases and the replay (tb/run.sh)
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# the logic's OpenROAD flow, its timing at each corner and its power with the model's activity
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # the tests: unit tests of the scripts, the drawn detector's sign-off (DRC, LVS, extraction, its
 # clock-to-Q row), then the whole sign-off (it compares the locked limits itself); pending rows are

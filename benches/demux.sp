@@ -14,9 +14,9 @@ demux bench: 1:4 demultiplexer on ideal CMOS clocks with marked streams, order, 
 * Launch: each stream changes tdl after its launching edge (pd_ff4 clock-to-Q plus the c2c delay,
 * 150..300 ps); the runs alternate tdl = 150 ps and 300 ps.
 * Periods: the four runs above at 531.25 MHz; one more at the longest CKI period that the band
-* search can select (band 0, integ 0 at slow: 327.1 MHz in the vco bench; CK133 81.8 MHz, so the
+* search can select (band 0, integ 0 at ss, 1.26 V: 311.9 MHz in the vco bench; CK133 78.0 MHz, so the
 * outputs hold for ~6 ns after each capture edge) and one at the shortest (band 31, integ 127 at
-* fast: 841.1 MHz), both at code 8. The streams' element times are multiples of tck, so one
+* fast: 841.1 MHz, and 853.1 MHz at ff, 1.14 V, 105 C through tshort), both at code 8. The streams' element times are multiples of tck, so one
 * parameter sets the period.
 * Divider start: four .ic states of the divide-by-2 and the toggle flip-flop (y1, xm1, xm2, y2,
 * and the toggle flip-flop's second slave y2n = not y2), one a run, which are the four word
@@ -39,11 +39,15 @@ demux bench: 1:4 demultiplexer on ideal CMOS clocks with marked streams, order, 
 * droop_mv_short (the same at the two periods).
 * Loads: each DQ/EQ 20 fF (a logic input and its wire); CK133 180 fF (20 fF of wire + ~10 fF for
 * each of the 16 capturing flip-flops); 4 fF from CK133 into each DQ/EQ (ccpl, below).
-* Cost: six transient runs (the one at 327.1 MHz 1.6 times as long as the others), 5.2-6.5 CPU
+* Cost: six transient runs (the one at 311.9 MHz 1.7 times as long as the others), 5.2-6.5 CPU
 * minutes a corner.
 .param code=8 tdl=150p
 .param iy1=0 ix1=1 ix2=0 iy2=0
 .param tck=1882.35p ui={tck/2} tr=60p tq0=1.5n
+* the shortest CKI period's run: 841.1 MHz at every corner; a row at fast, 1.14 V, 105 C sets
+* tshort to that corner's own top, 853.1 MHz
+.param tshort=1188.9p
+.csparam tshort_c={tshort}
 * coupling from CK133 into each DQ/EQ
 .param ccpl=4f
 .param tci={tq0 - ui/2 + (code - 8)/32*ui}
@@ -195,8 +199,8 @@ set nal2 = 0
 set nal3 = 0
 set drn = 0
 * run groups: 0, 1, 2 = shift codes 0, 8, 16 at 531.25 MHz (all four divider start states);
-* 3 = the longest CKI period the band search can select (band 0, integ 0 at slow: 327.1 MHz,
-* the vco bench), 4 = the shortest (band 31, integ 127 at fast: 841.1 MHz), each at code 8 with
+* 3 = the longest CKI period the band search can select (band 0, integ 0 at ss, 1.26 V: 311.9 MHz,
+* the vco bench), 4 = the shortest (band 31, integ 127 at fast: 841.1 MHz, or tshort), each at code 8 with
 * one start state (the launch delay tdl stays: it is the detector's and the converter's)
 foreach rg 0 1 2 3 4
   set okc = 1
@@ -231,13 +235,14 @@ foreach rg 0 1 2 3 4
     set code = 8
     set lab = long
     set sts = ( 1 )
-    set tckr = 3057.2e-12
+    set tckr = 3206.5e-12
   end
   if rgv = 4
     set code = 8
     set lab = short
     set sts = ( 2 )
-    set tckr = 1188.9e-12
+    let tshv = tshort_c
+    set tckr = "$&tshv"
   end
   let tckv = $tckr
   let tstv = 29.25*tckv

@@ -11,10 +11,14 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(sort $(wildcard $(THURLO_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(THURLO_ROOT)/flow/thurlo_logic.sdc
-# ABC's target: ck133's period (flow/thurlo_logic.sdc), given here since the SDC sets it by name
-export ABC_CLOCK_PERIOD_IN_PS = 4749
+# ABC's target: ck133's period at the slow corner (flow/thurlo_logic.sdc: 4 / 593.0 MHz)
+export ABC_CLOCK_PERIOD_IN_PS = 6745
+# Map for area: the timing-driven mapping added ~1,200 buffers that the slow corner's period does
+# not need
+export ABC_AREA = 1
 
-# Timing at the slow and fast corners, both repaired (the flow's default repairs one)
+# Timing at the slow and fast corners, both repaired (the flow's default repairs one), at the slow
+# corner's period (the SDC without THURLO_CORNER)
 export CORNERS          = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
@@ -47,14 +51,12 @@ export TNS_END_PERCENT  = 10
 export MAKE_TRACKS      = $(THURLO_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL    = $(THURLO_ROOT)/flow/fastroute.tcl
 
-# Detailed routing stops after this many iterations; what it leaves counts as violations
-export DETAILED_ROUTE_END_ITERATION = 6
+# Detailed routing stops after this many iterations; what it leaves counts as violations. The
+# last few faults go in iterations of a second or so each, once the first passes are done.
+export DETAILED_ROUTE_END_ITERATION = 20
 
 # Fill without decap cells
 export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
-
-# The final report's power: activity set in flow/final_activity.tcl
-export PRE_FINAL_REPORT_TCL = $(THURLO_ROOT)/flow/final_activity.tcl
 
 # The word clock's gate after the gearbox's toggle flip-flop (flow/wck_root.tcl)
 export POST_SYNTH_TCL   = $(THURLO_ROOT)/flow/wck_root.tcl

@@ -1,24 +1,41 @@
-# One corner's final timing, in a session with that corner alone (run by flow/run.sh after the
-# flow): with both corners in one session OpenSTA gives the divided clock wck the other corner's
-# latency up to its divider ('signoff help closing'), so the flow's own final slack mixes the
-# corners. Reads the flow's final database, SDC and extracted parasitics; prints
-#   corner_setup_ns = X, corner_hold_ns = X   worst slack at this corner (ns)
-#   wck_activity = X                          transitions a second that OpenSTA gives the word
-#                                             clock's root (wck_root/X) with the activity of
-#                                             flow/final_activity.tcl, for the power figure
-# Environment: CORNER (slow or fast), LIB (its Liberty), RESULTS (the flow's results folder),
-# THURLO_ROOT (the project's root).
+# One corner's final timing
+# A corner has a session of its own: with two corners in one session OpenSTA gives the divided
+# clock wck the other corner's latency up to its divider. Environment: THURLO_CORNER (slow, fast
+# or typ), LIB (its Liberty), RESULTS (the flow's results folder), THURLO_ROOT, and for typ VCD
+# (the gate-level replay's dump).
 read_liberty $::env(LIB)
 read_db $::env(RESULTS)/6_final.odb
-read_sdc $::env(RESULTS)/6_final.sdc
 read_spef $::env(RESULTS)/6_final.spef
+
+# read the constraints at this corner's period, the tree built
+set ::clock_tree_built 1
+source $::env(THURLO_ROOT)/flow/thurlo_logic.sdc
 set_propagated_clock [all_clocks]
-puts "corner = $::env(CORNER)"
-puts "corner_setup_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
-puts "corner_hold_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
-source $::env(THURLO_ROOT)/flow/final_activity.tcl
-puts "wck_activity = [lindex [get_property [get_pins wck_root/X] activity] 0]"
-report_checks -path_delay max -group_path_count 3 -format end
-report_checks -path_delay min -group_path_count 3 -format end
-report_checks -path_delay max -format full_clock_expanded
-report_checks -path_delay min -format full_clock_expanded
+puts "corner = $::env(THURLO_CORNER)"
+puts "ck133_period_ns = [format %.4f [get_property [get_clocks ck133] period]]"
+
+# report slack at the corner
+if {$::env(THURLO_CORNER) ne "typ"} {
+  puts "corner_setup_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
+  puts "corner_hold_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+  puts "max_slew_violations = [sta::max_slew_violation_count]"
+  puts "max_cap_violations = [sta::max_capacitance_violation_count]"
+  report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+  # count fanout violators from the report (sta::max_fanout_violation_count crashes here)
+  sta::redirect_string_begin
+  report_check_types -max_fanout -violators
+  set fanout_report [sta::redirect_string_end]
+  puts "max_fanout_violations = [regexp -all {\(VIOLATED\)} $fanout_report]"
+  report_checks -path_delay max -group_path_count 3 -format end
+  report_checks -path_delay min -group_path_count 3 -format end
+  report_checks -path_delay max -format full_clock_expanded
+  report_checks -path_delay min -format full_clock_expanded
+  exit
+}
+
+# report power with the replay's activity
+read_vcd -scope activity_tb/dut $::env(VCD)
+report_activity_annotation
+report_power
+puts "total_power_w = [format %.6e [lindex [sta::design_power [sta::cmd_scene]] 3]]"

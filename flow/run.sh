@@ -1,22 +1,16 @@
 #!/usr/bin/env bash
-# Bench `flow`: the logic (every rtl/*.sv, top thurlo_logic) through the stock OpenROAD flow
-# (ORFS in $FLOW_HOME, platform ihp-sg13g2, settings flow/config.mk, constraints
-# flow/thurlo_logic.sdc), from synthesis to the final report, then its figures:
-#   setup_slack_ns = X   worst setup slack over the slow and fast corners (ns), each corner timed
-#                        in a session of its own on the flow's final database, SDC and extracted
-#                        parasitics (flow/corner_sta.tcl)
-#   hold_slack_ns = X    worst hold slack, the same way (ns)
-#   violations = N       detailed routing DRC + antenna (the route step's metrics) + max slew +
-#                        max capacitance + max fanout (the final report's metrics)
-#   power_mw = X         the logic's total power, the larger of the final report's two corners,
-#                        with the activity of flow/final_activity.tcl
-#   area_um2 = X         standard-cell area (fill cells aside)
-#   cells = N            standard cells (fill cells aside)
-# and, as '# ' lines, each figure by corner or kind, the flow's own two-corner slack, the activity
-# that OpenSTA gives the word clock, the wall and CPU seconds and the RTL it ran on. Works in
-# $SIGNOFF_DIR when signoff runs it, else in a new temporary folder; never in the source tree, no
-# cache. A failed step, a missing report or an unparsed figure exits non-zero with a message and
-# prints no figure. ORFS uses at most 2 threads (NUM_CORES).
+# Logic flow bench
+# Runs rtl/*.sv (top thurlo_logic) through the stock OpenROAD flow (ORFS in $FLOW_HOME, platform
+# ihp-sg13g2, flow/config.mk, flow/thurlo_logic.sdc) from synthesis to the final report, then
+# times each corner in a session of its own at its own CK133 period and estimates the power with
+# the activity of the model's locked run replayed on the routed netlist. Prints
+#   setup_slack_ns, hold_slack_ns   worst over the slow and fast sessions (ns)
+#   violations                      routing DRC + antenna, and the worst corner's max slew, max
+#                                   capacitance and max fanout
+#   power_mw                        the logic at typical, with the replay's activity
+#   cells, area_um2, minutes        standard cells and their area (fill aside), wall time
+# Works in $SIGNOFF_DIR when signoff runs it, else in a new temporary folder; a failed step, a
+# missing report or an unparsed figure exits non-zero and prints no figure.
 #   usage: bash flow/run.sh            (from the project's root)
 set -u
 cd "$(dirname "$0")/.."
@@ -28,56 +22,77 @@ echo "flow bench: working in $DIR"
 die() { echo "flow bench: FAILED: $*" >&2; exit 1; }
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || die "FLOW_HOME does not hold ORFS"
-for tool in yosys openroad python3; do
+[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+for tool in yosys openroad verilator iverilog vvp python3; do
   command -v "$tool" >/dev/null || die "$tool is not on PATH"
 done
 ls rtl/*.sv >/dev/null 2>&1 || die "no rtl/*.sv"
+PARAMS=tests/cases/model_params_tt.txt
+[ -s "$PARAMS" ] || die "no $PARAMS"
+CELLS_V=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+[ -s "$CELLS_V/sg13g2_stdcell.v" ] || die "no standard-cell models in $CELLS_V"
 
 WORK="$DIR/orfs"
 rm -rf "$WORK"
 export THURLO_ROOT="$ROOT"
 rtl_sum=$(cat rtl/*.sv | sha1sum | cut -c1-12)
-start=$(date -u +%FT%TZ)
 SECONDS=0
-
-# ---- the flow: synthesis to the final report -------------------------------------------------
 TIMEFORMAT='%R %U %S'
+
+# ---- the model's locked run at tt, the logic's ports recorded ----------------------------------
+echo "flow bench: model locked run at tt ($PARAMS)"
+{ time verilator --binary --timing -j 2 -Wno-fatal --top-module thurlo_model -Mdir "$DIR/model" \
+    model/*.sv rtl/*.sv flow/ports_tap.sv >"$DIR/model_build.log" 2>&1; } 2>"$DIR/time_model_build.txt" \
+  || die "verilator build of the model failed (see $DIR/model_build.log)"
+{ time "$DIR/model/Vthurlo_model" +params="$PARAMS" +mode=ramp +t0_c=27 +t1_c=27 +ramp_us=8 \
+    +dfdt_ppm_k=0 +ports="$DIR/ports.txt" >"$DIR/model_run.log" 2>&1; } 2>"$DIR/time_model_run.txt" \
+  || die "the model's run failed (see $DIR/model_run.log)"
+grep -q "^ramp_locked = 1$" "$DIR/model_run.log" || die "the model did not stay locked (see $DIR/model_run.log)"
+grep -q "^assert_failures = 0$" "$DIR/model_run.log" || die "the model's assertions failed (see $DIR/model_run.log)"
+
+# ---- the flow: synthesis to the final report ---------------------------------------------------
+echo "flow bench: ORFS, synthesis to the final report (2 threads)"
 { time make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" NUM_CORES=2 \
     finish >"$DIR/flow.log" 2>&1; } 2>"$DIR/time.txt"
 rc=$?
 [ "$rc" -eq 0 ] || { tail -30 "$DIR/flow.log" >&2; die "the flow exited $rc (see $DIR/flow.log)"; }
-read -r wall user sys <"$DIR/time.txt" || die "no time for the flow"
-
-# ---- each corner's final timing in a session of its own (flow/corner_sta.tcl) ------------------
 RESULTS="$WORK/results/ihp-sg13g2/thurlo_logic/base"
-LIBS="$FLOW_HOME/platforms/ihp-sg13g2/lib"
-for f in 6_final.odb 6_final.sdc 6_final.spef; do
+for f in 6_final.odb 6_final.spef 6_final.v; do
   [ -s "$RESULTS/$f" ] || die "the flow left no $f"
 done
-for corner in slow fast; do
+
+# ---- replay the recorded ports on the routed netlist ------------------------------------------
+# The netlist must give the RTL's ready, state, band and integ at every CK133 fall of the run
+echo "flow bench: gate-level replay of the locked run on 6_final.v"
+{ time iverilog -g2012 -o "$DIR/replay.vvp" -s activity_tb flow/activity_tb.sv "$RESULTS/6_final.v" \
+    "$CELLS_V/sg13g2_stdcell.v" "$CELLS_V/sg13g2_udp.v" >"$DIR/replay_build.log" 2>&1; } \
+    2>"$DIR/time_replay_build.txt" || die "the replay did not compile (see $DIR/replay_build.log)"
+{ time vvp -n "$DIR/replay.vvp" +ports="$DIR/ports.txt" +vcd="$DIR/activity.vcd" \
+    >"$DIR/replay.log" 2>&1; } 2>"$DIR/time_replay.txt" || die "the replay failed (see $DIR/replay.log)"
+grep -q "^mismatches = 0$" "$DIR/replay.log" || die "the routed netlist differs from the RTL (see $DIR/replay.log)"
+[ -s "$DIR/activity.vcd" ] || die "the replay wrote no activity"
+
+# ---- each corner in a session of its own ------------------------------------------------------
+LIBS="$FLOW_HOME/platforms/ihp-sg13g2/lib"
+for corner in slow fast typ; do
   case $corner in
     slow) lib="$LIBS/sg13g2_stdcell_slow_1p08V_125C.lib" ;;
     fast) lib="$LIBS/sg13g2_stdcell_fast_1p32V_m40C.lib" ;;
+    typ)  lib="$LIBS/sg13g2_stdcell_typ_1p20V_25C.lib" ;;
   esac
-  { time CORNER=$corner LIB="$lib" RESULTS="$RESULTS" openroad -no_init -no_splash -threads 2 -exit \
-      flow/corner_sta.tcl >"$DIR/sta_$corner.log" 2>&1; } 2>"$DIR/time_sta_$corner.txt" \
-    || die "the timing session at $corner failed (see $DIR/sta_$corner.log)"
-  grep -q "^corner_setup_ns = -\?[0-9]" "$DIR/sta_$corner.log" && grep -q "^corner_hold_ns = -\?[0-9]" "$DIR/sta_$corner.log" \
-    || die "the timing session at $corner printed no slack (see $DIR/sta_$corner.log)"
+  echo "flow bench: timing session at $corner"
+  { time THURLO_CORNER=$corner LIB="$lib" RESULTS="$RESULTS" VCD="$DIR/activity.vcd" \
+      openroad -no_init -no_splash -threads 2 -exit flow/corner_sta.tcl >"$DIR/sta_$corner.log" 2>&1; } \
+      2>"$DIR/time_sta_$corner.txt" || die "the session at $corner failed (see $DIR/sta_$corner.log)"
 done
 
-# ---- figures from the flow's metrics and the corner sessions --------------------------------
-sta_cpu=0
-for corner in slow fast; do
-  read -r _ u sy <"$DIR/time_sta_$corner.txt" || die "no time for the timing session at $corner"
-  sta_cpu=$(python3 -c "print($sta_cpu + $u + $sy)")
-done
-python3 - "$WORK/logs/ihp-sg13g2/thurlo_logic/base" "$WORK/reports/ihp-sg13g2/thurlo_logic/base" "$DIR" \
-  "$wall" "$user" "$sys" "$sta_cpu" "$rtl_sum" "$start" "$SECONDS" >"$DIR/figures.txt" <<'EOF' \
+# ---- figures -----------------------------------------------------------------------------------
+python3 - "$WORK/logs/ihp-sg13g2/thurlo_logic/base" "$DIR" "$rtl_sum" "$SECONDS" >"$DIR/figures.txt" <<'EOF' \
   || die "the flow's figures could not be read"
 import json, math, os, re, sys
 
-logs, reports, work, wall, user, sys_s, sta_cpu, rtl_sum, start, total = sys.argv[1:]
+logs, work, rtl_sum, total = sys.argv[1:]
+
 
 def text(path):
     if not os.path.isfile(path):
@@ -85,15 +100,18 @@ def text(path):
     with open(path) as f:
         return f.read()
 
+
 def number(v, what):
     if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
         sys.exit(f"{what} = {v!r} is not a number")
     return v
 
+
 def metric(d, key, name):
     if key not in d:
         sys.exit(f"{name} has no {key}")
     return number(d[key], f"{name}: {key}")
+
 
 def one(pattern, body, what):
     found = re.findall(pattern, body, re.M)
@@ -101,62 +119,67 @@ def one(pattern, body, what):
         sys.exit(f"{what}: found {len(found)} times")
     return number(float(found[0]), what)
 
-final = json.loads(text(os.path.join(logs, "6_report.json")))
-route = json.loads(text(os.path.join(logs, "5_2_route.json")))
-finish_rpt = text(os.path.join(reports, "6_finish.rpt"))
-corners = ("slow", "fast")
+
+def cpu(name):
+    parts = text(os.path.join(work, name)).split()
+    if len(parts) != 3:
+        sys.exit(f"{name}: not 'real user sys'")
+    return float(parts[1]) + float(parts[2])
+
+
 num = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 
-# slack: each corner in its own session (flow/corner_sta.tcl)
-setup, hold = {}, {}
-for c in corners:
+# slack and electrical checks, each corner at its own period
+setup, hold, period, drv = {}, {}, {}, {}
+for c in ("slow", "fast"):
     body = text(os.path.join(work, f"sta_{c}.log"))
-    setup[c] = one(rf"^corner_setup_ns = {num}$", body, f"sta_{c}.log: corner_setup_ns")
-    hold[c] = one(rf"^corner_hold_ns = {num}$", body, f"sta_{c}.log: corner_hold_ns")
-body = text(os.path.join(work, "sta_fast.log"))
-wck_activity = one(rf"^wck_activity = {num}$", body, "sta_fast.log: wck_activity")
-flow_setup = metric(final, "finish__timing__setup__ws", "6_report.json")
-flow_hold = metric(final, "finish__timing__hold__ws", "6_report.json")
+    setup[c] = one(rf"^corner_setup_ns = {num}$", body, f"sta_{c}: corner_setup_ns")
+    hold[c] = one(rf"^corner_hold_ns = {num}$", body, f"sta_{c}: corner_hold_ns")
+    period[c] = one(rf"^ck133_period_ns = {num}$", body, f"sta_{c}: ck133_period_ns")
+    for k in ("slew", "cap", "fanout"):
+        drv[(k, c)] = one(rf"^max_{k}_violations = ([0-9]+)$", body, f"sta_{c}: max_{k}_violations")
 
-# power: the final report's report_power section, one table a corner
-section = finish_rpt.split("finish report_power\n")
-if len(section) != 2:
-    sys.exit("6_finish.rpt: no single report_power section")
-power = {}
-for c in corners:
-    block = re.search(rf"^Corner: {c}\n((?:(?!^Corner:).)*?)^Total +\S+ +\S+ +\S+ +(\S+)", section[1], re.M | re.S)
-    if not block:
-        sys.exit(f"6_finish.rpt: no power table at {c}")
-    power[c] = number(float(block.group(2)), f"6_finish.rpt: total power at {c}")
+# power at typical with the replay's activity
+body = text(os.path.join(work, "sta_typ.log"))
+power = one(rf"^total_power_w = {num}$", body, "sta_typ: total_power_w")
+annotated = one(r"^vcd\s+([0-9]+)$", body, "sta_typ: vcd annotations")
+unannotated = one(r"^unannotated\s+([0-9]+)$", body, "sta_typ: unannotated pins")
+replay = text(os.path.join(work, "replay.log"))
+dump_ps = one(rf"^dump_to_ps = {num}$", replay, "replay: dump_to_ps") - \
+    one(rf"^dump_from_ps = {num}$", replay, "replay: dump_from_ps")
+compared = one(r"^compared = ([0-9]+)$", replay, "replay: compared")
 
+final = json.loads(text(os.path.join(logs, "6_report.json")))
+route = json.loads(text(os.path.join(logs, "5_2_route.json")))
 kinds = {
     "routing DRC": metric(route, "detailedroute__route__drc_errors", "5_2_route.json"),
     "antenna": metric(route, "detailedroute__antenna__violating__nets", "5_2_route.json"),
-    "max slew": metric(final, "finish__timing__drv__max_slew", "6_report.json"),
-    "max capacitance": metric(final, "finish__timing__drv__max_cap", "6_report.json"),
-    "max fanout": metric(final, "finish__timing__drv__max_fanout", "6_report.json"),
+    "max slew": max(drv[("slew", c)] for c in ("slow", "fast")),
+    "max capacitance": max(drv[("cap", c)] for c in ("slow", "fast")),
+    "max fanout": max(drv[("fanout", c)] for c in ("slow", "fast")),
 }
 area = metric(final, "finish__design__instance__area__stdcell", "6_report.json")
 cells = metric(final, "finish__design__instance__count__stdcell", "6_report.json")
-fill = metric(final, "finish__design__instance__count__class:fill_cell", "6_report.json")
 flops = metric(final, "finish__design__instance__count__class:sequential_cell", "6_report.json")
 
-cpu = float(user) + float(sys_s) + float(sta_cpu)
-print(f"# rtl/*.sv sha1 {rtl_sum}, flow started {start}")
-for c in corners:
-    print(f"# {c}: setup slack {setup[c]:.4f} ns, hold slack {hold[c]:.4f} ns (its own session); "
-          f"power {power[c] * 1e3:.2f} mW (the final report)")
-print(f"# power: OpenSTA gives the word clock's root wck_root/X {wck_activity:.4g} transitions a second "
-      f"(2 x 105.3 MHz if it carries the clock); with 0 the word domain's clock tree and registers are left out")
-print(f"# the flow's two-corner session (corners mixed on wck): setup {flow_setup:.4f} ns, hold {flow_hold:.4f} ns")
+orfs = cpu("time.txt")
+rest = sum(cpu(f) for f in ("time_model_build.txt", "time_model_run.txt", "time_replay_build.txt",
+                            "time_replay.txt", "time_sta_slow.txt", "time_sta_fast.txt", "time_sta_typ.txt"))
+print(f"# rtl/*.sv sha1 {rtl_sum}")
+for c in ("slow", "fast"):
+    print(f"# {c}: CK133 {period[c]:.4f} ns ({1e3 / period[c]:.2f} MHz), setup {setup[c]:.4f} ns, hold {hold[c]:.4f} ns")
+print(f"# power at typical, CK133 132.81 MHz: the model's locked run at tt (PRBS7) replayed on the routed "
+      f"netlist, {dump_ps / 1e6:.2f} us dumped, {int(annotated)} pins annotated, {int(unannotated)} not; "
+      f"the replay matched the RTL at {int(compared)} CK133 falls")
 print("# violations: " + ", ".join(f"{k} {int(v)}" for k, v in kinds.items()))
-print(f"# cells: {int(cells)} standard cells ({int(flops)} flip-flops), fill cells aside ({int(fill)})")
-print(f"# wall {float(total):.0f} s (ORFS {float(wall):.0f} s, then the two corner sessions), CPU {cpu:.0f} s")
+print(f"# cells: {int(cells)} standard cells ({int(flops)} flip-flops), fill aside")
+print(f"# wall {float(total):.0f} s, CPU {orfs + rest:.0f} s (ORFS {orfs:.0f} s)")
 print(f"setup_slack_ns = {min(setup.values()):.4f}")
 print(f"hold_slack_ns = {min(hold.values()):.4f}")
 print(f"violations = {int(sum(kinds.values()))}")
-print(f"power_mw = {max(power.values()) * 1e3:.2f}")
-print(f"area_um2 = {area:.1f}")
+print(f"power_mw = {power * 1e3:.3f}")
 print(f"cells = {int(cells)}")
+print(f"area_um2 = {area:.1f}")
+print(f"minutes = {float(total) / 60:.1f}")
 EOF
 cat "$DIR/figures.txt"
