@@ -86,14 +86,17 @@ fault, fault_code[3:0], state[3:0] out.
 - **Forced codes (CTRL force).** The sequencer holds; band, integ, os and shift come from FCODE and
   FOS; with force_loop the integral loop runs from the forced integ.
 - **PRBS checker.** PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), self-synchronising, sync
-  declared only after 48 correct bits holding 16 transitions; error and bit counters (snapshot to
-  0x10..0x13), late and early vote counters.
+  declared only after 48 correct bits holding 16 transitions; error and bit counters and late and
+  early vote counters (0x10..0x17), which CTRL hold stops so that you read one instant.
 - **Margin scan (SCAN_CTRL start).** Steps the data clocks' shift and the offset DAC's code over a
-  grid of up to 17 x 9 points and stores a count a point: S settle and D counted words at the
-  point, then a settle and a check word at the centre codes; errors against the held checker
-  reference; full scale where the checker is out of sync or the received transitions are fewer
-  than half the pattern's, and full scale and lost where the check word shows the clock slipped;
-  the integral loop is frozen during the scan.
+  grid of up to 17 x 9 points and counts the errors of each point against the held checker
+  reference: S settle and D counted words at the point, then a settle and a check word at the
+  centre codes. A point is full scale where the checker is out of sync or the received transitions
+  are fewer than half the pattern's, and full scale and lost where the check word shows the clock
+  slipped. The integral loop is frozen while the scan drives the codes. The logic holds one point
+  in SCAN_DATA until you release it by writing SCAN_DATA, so the map lives in your host. If you
+  read slower than a point takes, the scan waits at the centre codes with the integral loop
+  running.
 - Not built: the single-ended input mode and reference-less lock (the specification: "follow
   later").
 
@@ -101,7 +104,7 @@ fault, fault_code[3:0], state[3:0] out.
 
 | address | name | what |
 |---|---|---|
-| 0x00 | CTRL | restart, pattern (PRBS7/31), force, force_loop, counter clear, snapshot, bit slip 0..15 |
+| 0x00 | CTRL | restart, pattern (PRBS7/31), force, force_loop, counter clear, counter hold, bit slip 0..15 |
 | 0x01 | FCODE | forced band and integ |
 | 0x02 | FOS | forced os code (-63..63) and shift (0..16) |
 | 0x03 | GAIN | integral gain (2^gain a vote, 2^16 a code) |
@@ -109,10 +112,10 @@ fault, fault_code[3:0], state[3:0] out.
 | 0x08 | STATUS | state, fault code, ready, fault, PRBS sync, force, idle-input trim, watchdog seen |
 | 0x09, 0x0A | CODES, CODES2 | band, integ, os, shift as driven |
 | 0x0B, 0x0C | SEQ, RETRY | re-acquisitions, band step in integ codes, retries |
-| 0x10..0x17 | ERR, BITS, LATE, EARLY | 32-bit snapshots of the PRBS errors and bits and the vote counts |
+| 0x10..0x17 | ERR, BITS, LATE, EARLY | the 32-bit PRBS error and bit counts and the vote counts, stopped by CTRL hold |
 | 0x20 | SCAN_CTRL | margin scan: start, S, D; busy, cut, aborted, done, sync held |
 | 0x21, 0x22 | SCAN_OS, SCAN_SH | thresholds j_first..j_last (-4..4) and os step; shifts first..last |
-| 0x23, 0x24 | SCAN_ADDR, SCAN_DATA | point index; its count, flagged, stored, lost |
+| 0x23, 0x24 | SCAN_POINT, SCAN_DATA | the held point's index; its count, flagged, held, lost (a write to SCAN_DATA releases the point) |
 | 0x25 | SCAN_LOST | lost points since the last start |
 
 ## Rows at every corner

@@ -310,9 +310,9 @@ times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and ext
   Clock-to-Q on the bench of the block alone: 90.9 ps extracted, 84.7 ps with the estimates,
   77.9 ps with no wiring (tt).
 - **Pin loads differ between the two sides of a pair** (DP 16.5 fF, DN 13.1 fF; CKIN and CKQN
-  17.6 fF, CKIP and CKQP 12.4 fF): the two sides run on different metal layers. Common to the
-  four flip-flops, so no skew between them; the shifter and la see the unequal loads, which the
-  lane and the model's parameters include. Rising and falling outputs differ by 0.43 ps (D0N
+  17.6 fF, CKIP and CKQP 12.4 fF): the two sides run on different metal layers. The shifter
+  and la see the unequal loads, which the lane and the model's parameters include. Through the
+  shifter's output stage they move the rising and falling clock crossings apart (below). Rising and falling outputs differ by 0.43 ps (D0N
   carries ~2 fF more than D0P). The pairs are side by side, not common-centroid; their
   layout-dependent offset is not assessed (mismatch is not simulated on the drawn block).
 - **The extracted netlist holds nets, not devices.** It is flat (x1/n becomes x1_n) and its 504
@@ -361,6 +361,74 @@ times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and ext
   kept) and both configurations simulate that netlist (`extracted`, which signoff matches against
   the schematic and Magic's capacitance). The la deck then took 16.6 s; the la's bandwidth read
   871.7 MHz against 870.0 on Magic's fingers and its delay 381.1 ps against 382.3 (tt).
+
+- **The extracted detector ran in the kit's schematic mode (the design review, M1).** Magic
+  writes pre_layout=0 on every finger, and layout/fingers.py dropped the key when it joined the
+  504 fingers into 68 devices. The kit's default pre_layout=1 then added the schematic's gate
+  overlap allowance on top of the extracted wiring, on every pair, latch node and clock buffer.
+  Fix: every key of a finger goes through the join. Widths, finger counts, areas and perimeters
+  are summed, and every other key must be equal on all fingers of a device. A device whose
+  fingers disagree, or a finger without pre_layout=0, stops the join with a message that names
+  the device and the key (tests/test_fingers.py). `make layout` now writes pre_layout=0 on all
+  68 devices. The block's clock-to-Q on the ideal clocks fell from 90.7 / 98.7 / 85.5 ps to
+  73.2 / 80.3 / 68.7 ps (tt / slow / fast).
+- **The aperture deck cut FF0's sampling function off at both ends (the design review, M2).**
+  Its pulses started at -90 ps, where the function was still 7.5 % of its peak at slow. Wider
+  runs of the deck on the mended netlist (pulses from -300 to +285 ps, reads from +100 to
+  +400 ps, tt and slow) showed three more faults.
+  1. The read at a fixed +100 ps cut the right side off at 13 % (tt) and 19 % (slow) of the
+     peak. The function runs on into the master's regeneration.
+  2. FF0's slave started at its balanced operating point. A pulse tipped it, and its kickback
+     on the master gave a negative lobe that grew the earlier the pulse came (-37 % of the peak
+     at -300 ps, tt).
+  3. Read later, the reference copy's master, 67-85 mV off balance at +100 ps, ran towards its
+     rails. Its gain fell, and the function's late tail stayed at 2-4 % of the peak.
+
+  Fix: FF0's slave starts at a 1 in every copy. A data offset holds the reference copy's master
+  at its balance (two copies read at +100 ps, then at the read, -19.5 / -21.8 / -17.0 mV at
+  tt / slow / fast). The pulses are 2 mV (5 mV moved the width by 0.4 ps at tt), on a grid from
+  -150 to +225 ps, and the masters are read 25 ps after the last pulse. The grid grows by four
+  positions on a side whose end point is 2 % of the peak or more, up to 40 positions, and a
+  function whose end points are not under 2 % stops the measurement with an error
+  (tests/test_aperture.py). The end points now read 0.85 / 1.09 / 0.75 % (left) and 0.21 /
+  0.68 / 0.14 % (right) at tt / slow / fast. The detector's measurement took 33-38 CPU s a
+  corner.
+- **The clock-to-Q bench hid the clock pins' unequal wiring.** Ideal 0 ohm sources drove CKIP
+  and CKIN, so their 12.4 and 17.6 fF did not move the crossings. Fix: the shifter's own output
+  stage drives each clock pair, on ideal quadrature sines at its input, with the lane's other
+  clock loads (one c2c a pair and 25 fF of wire a pin). A resistance with one edge would have
+  missed the stage's unequal edges (a rise through its load resistors, a fall from its tail).
+  Clock-to-Q now runs from the drive's crossing. The pins' own crossings for CKI and CKQ rising
+  come 0.42-0.43 ps after those for falling, and the spread is 0.30 / 0.44 / 0.33 ps.
+
+You find the drawn block's rows before and after these fixes below. Before is the CI run of
+9564ba7 (the aperture and the tails) and the old bench rerun on the old netlist (the spread).
+After was run on the mended netlist with `signoff run signoff/pd_ff4.toml`, `signoff sim
+signoff/thurlo.toml model` at each corner and `signoff sim signoff/thurlo.toml pdcp --corner
+slow`.
+
+| Row | Limit | Before (tt / slow / fast) | After (tt / slow / fast) |
+|---|---|---|---|
+| ckq_spread | <= 2 ps | 0.0013 / 0.0038 / 0.0018 ps | 0.304 / 0.441 / 0.330 ps |
+| pd_aperture | <= 94.12 ps | 91.39 / 92.4 / 88.72 ps | 84.19 / 91.70 / 85.00 ps |
+| pd_tail_ratio (slow) | >= 0.9 | 0.824 | 0.826 slaves, 0.858 masters, 0.870 buffers |
+| pd_tail_margin (slow) | >= 20 mV | -89 mV | -88.5 slaves, -58.7 masters, -47.8 buffers (mV) |
+
+The tails still miss at slow. The mended overlap moves their ratios by under 0.01 and their
+margins by about 1 mV.
+
+The aperture's two fixes move it in opposite directions. The old deck's figures on the mended
+netlist come from the wider run, and the old netlist's from the new deck alone.
+
+| Netlist | Deck | tt | slow | fast |
+|---|---|---|---|---|
+| pre_layout=1 | old (-90 to +105 ps, read at +100 ps) | 91.39 ps | 92.4 ps | 88.72 ps |
+| pre_layout=1 | new | 101.39 ps | 112.82 ps | 99.07 ps |
+| pre_layout=0 | old | 77.43 ps | 83.17 ps | not run |
+| pre_layout=0 | new | 84.19 ps | 91.70 ps | 85.00 ps |
+
+At slow on the old netlist both end points were over 2 % on the first grid. The grid grew to
+-210 to +285 ps and the read moved to +310 ps.
 
 ## Demultiplexer
 - **Clock inputs shorted to their own buffers.** The CKI input showed 67-86 fF: internal nets named
@@ -471,6 +539,49 @@ stand-in of tb/standin.sv) unless another run is named.
 - **Trim residual up to 3 LSB** on the stand-in over planted offsets of -60..60 LSB (decisions on
   blocks of 32 words under the bang-bang dither): 2.2 mV at the tt step, inside the 8 mV row;
   longer blocks would lengthen the bring-up.
+- **The word domain had half a word (the design review, M3).** The gearbox loaded rx_data and
+  rx_edge on the CK133 edge where wck falls, so every word-domain path from them had half a word,
+  and prbs_chk updated its run and transition counts through 16 conditional increments in series.
+  Fix: the gearbox stages the word on that CK133 edge and wck's own rising edge launches it into
+  rx_data a CK133 period later. The stage holds for a whole word and nothing on CK133 changes it
+  on the edges where wck rises, so the two clocks never race. slip passes a CK133 register first.
+  prbs_chk predicts all 16 bits at once: PRBS31's from the held history alone, PRBS7's hunt from
+  the received bits, PRBS7's sync reference from the last 7 held bits by its recurrence unrolled
+  into XORs. Run and transitions come from the position of the last wrong bit and masked counts
+  of ones. The old and the new checker side by side on 400,000 words at 4 seeds (PRBS7, PRBS31,
+  random and steady streams, planted errors, pattern changes, restarts, holds): no output and no
+  run or transition count differed.
+- **The stage costs a word of latency.** TRIM's 4 settling words cover it. The margin scan's
+  count now lags its codes by a word (The margin scan), and tb/replay.sv takes its words and its
+  counter hold a word later. Bench logic: every case passes, bring-up figures moved within their
+  limits (the sweep's slowest lock 34.92 us, was 39.95).
+- **The logic was too big for its flow (the design review, M4).** The bench's synthesis (Yosys
+  read_slang and synth) gave 12,457 cells and 2,175 flip-flops; now 7,219 and 802 (6,357 cells
+  mapped for area on the typical Liberty; the flow's own synthesis step alone, with flow/config.mk
+  of this session, 8,453 cells of which 1,237 are buffers from its timing-driven mapping). Besides
+  the margin scan's map (The margin scan):
+  - The counters' snapshot, 128 flip-flops copying the four 32-bit counters, is now CTRL[5]
+    hold. The counters themselves stop from the edge that takes the write, so the reads are as
+    coherent as before and the replay's counts are the same.
+  - A counter past 2^32 - 1 raises a full flag and reads 2^32 - 1, instead of a saturating
+    multiplexer on every bit.
+  - The word's transitions and late votes are counted once, in integ_acc, for the sequencer and
+    the scan. The gearbox's slip is four halvings of a shift.
+  - The sequencer applies its ways out (on to FINE, on to TRIM, a re-acquisition, a failure) once
+    after its case instead of at each of 24 sites. The divider takes its operands directly and
+    keeps the quotient in the dividend's register. One adder makes the integ moves of FINE, CHECK
+    and REBAND. BRACKET's counts use FINE's registers, and LOCK, REBAND and TRIM count their
+    blocks with tmr.
+  - The register read is a tree on the address bits.
+  The sequencer's changes against the old sequencer, 3 runs of 3 million words of random stimulus
+  (fwd counts near each window's target, votes, sync, restarts, force; every state reached): no
+  output differed.
+  Largest now (cells, flip-flops): sequencer 2,982 and 222 (its divider 207 and 47), margin_scan
+  998 and 103, prbs_chk 918 and 114, regs 879 and 88, integ_acc 862 and 91, gearbox 268 and 117,
+  fwd 148 and 45, watchdog 57 and 18.
+  Open: the aim of ~3,300 cells (the flow's 5,000 placed cells) is not met. The sequencer is the
+  largest part: each state's comparisons and moves have their own logic, and a shared datapath
+  would change its timing. The four 32-bit counters take ~550 cells with their flip-flops.
 
 ### The margin scan
 - **The margin map lost the recovered clock.** The first scan held the checker's sync through
@@ -494,9 +605,34 @@ stand-in of tb/standin.sv) unless another run is named.
 - **The map costs flip-flops.** 17 x 9 points of 8 bits are 1,224 flip-flops; the logic went from
   7,489 cells and 831 flip-flops to 12,457 and 2,175 (Yosys read_slang + synth, the bench's
   generic synthesis).
-- Open: on the stand-in the data reach the words one word after a code change, so the check word
-  holds only centre-code bits; a longer pipeline in the slice would put a few point-code bits at
-  the start of the check word (its 4-error limit leaves room; no false lost point in the model).
+- **The map lived in flip-flops (the design review, M4).** Fix: the scan holds one point's result
+  (SCAN_DATA, its index in SCAN_POINT) until the host releases it by writing SCAN_DATA, and the
+  map lives in the host. The next point runs meanwhile. When its check word comes before the
+  release, the scan waits at the centre codes with the checker's sync held, the integral loop
+  running from the wait's fourth word (its first words still carry the point's data), and then
+  takes that point afresh. A host that takes each point within S + D + 2 words never makes it wait
+  (the model's host takes 3-4 words a point, tb/replay.sv's 1), so the schedule and the maps keep
+  their timing. The CTRL restart now also ends the full-scale hand-over after a no-sync end, so a
+  host that stops reading cannot keep the scan's registers locked.
+- **The count lags the codes by a word.** With the gearbox's stage, the data of a code change
+  reach rx_data three word edges after it on the stand-in (a word of the slice's pipeline and the
+  stage), one more than before, so the old schedule's check word would carry the point's own
+  data. The codes keep their old timing and the count takes the point's words a word later, so
+  the counted words and the check word see the same data as before. A point's outcome (held, lost,
+  wait, done) then comes on the edge after the next point's codes went out, and a lost point or a
+  wait costs that word: the next point starts afresh.
+- Runs of the handshake: bench logic, every case passes, among them
+  scan_too_few_transitions_prbs7_slow_host (a host that releases each point 10 words late: 14
+  waits, 56 wait words, the integral loop on in 14 wait words and in no other scan word, the same
+  map). The model bench at tt (`signoff sim signoff/thurlo.toml model --corner tt`) on commit
+  ad2d898 and on it with this logic: lock_us 35.231 both; model_scan_error_free 18 and 20,
+  model_scan_full_scale 34 both, no point lost, no wait; jtol 0.55 and 0.60 UIpp; r3 lock 37.152
+  us both, integ 56-78 and 55-78; trim residual 1.282 mV both; ramp and stall unchanged. The votes
+  reach the integral loop a word later, so the clock's path moves a little: 14 of 85 points count
+  a few errors more or fewer at the map's edges, two of them now 0.
+- Open: on the stand-in the slice's own pipeline is a word, so the check word holds only
+  centre-code bits; a longer pipeline in the slice would put a few point-code bits at the start of
+  the check word (its 4-error limit leaves room; no false lost point in the model).
 
 ## Model
 Runs of the real-number model (model/*.sv with the logic, Verilator) on the tt parameter file
@@ -689,10 +825,67 @@ this session: r1 (16:44 UTC) and r2 (18:17 UTC, the final configuration).
   first routing pass left 5,624 faults. Fix: one site of padding (27 s, clean after four passes).
 - **`set_power_activity -activity 0` stops OpenSTA** with a Tcl domain error (what stopped r2's
   final report). Fix: `-density 0`.
-- Open: the power figure (106 mW at fast) is not an estimate: OpenSTA gives the word clock's tree
-  no activity and times the word domain's logic at CK133's rate; a figure needs activity from the
-  logic bench. The bench `flow` is not in signoff/thurlo.toml until a run finishes inside its
-  budget; the flow rows stand on the pending list.
+- The power figure of those runs (106 mW at fast) was no estimate: OpenSTA gave the word clock's
+  tree no activity and timed the word domain's logic at CK133's rate. Mended below.
+
+Runs of flow/run.sh as bench `flow` (2 threads, by hand outside signoff unless named) on the logic
+after the design review's M3 and M4 (the gearbox's word stage, prbs_chk in parallel, the margin
+scan's one held point: Logic, The margin scan):
+- **Each corner at its own frequency (the design review, M3).** The SDC took one CK133 of
+  210.57 MHz for both corners. It now takes THURLO_CORNER: each corner's session times CK133 at
+  the highest half-rate clock the band search can select at that process corner over the supply
+  and temperature ranges, divided by 4. Bench vco, band_high (band 31, integ 127), this session's
+  runs (`signoff sim signoff/thurlo.toml vco --corner C --at ...`) and the CI run of 9564ba7 for
+  the locked corners:
+
+  | corner | 1.14 V, -40 C | 1.14 V, 105 C | 1.26 V, -40 C | 1.26 V, 105 C | CK133 timed |
+  |---|---|---|---|---|---|
+  | ss | **593.0** | 588.7 (CI) | 584.6 | 575.1 | 148.25 MHz |
+  | ff | 845.8 | **853.1** | 842.3 (CI) | 848.6 | 213.27 MHz |
+
+  The flow's own session repairs at the slow corner's period with both Liberty files. The DQ/EQ
+  input delays count from CK133's falling edge, where the demux launches, as the latest and
+  earliest change over the demux bench's runs at the corner (`signoff sim signoff/thurlo.toml
+  demux`, slow and fast with their crossed rows, and fast at 1.14 V, 105 C): 147.9 / 48.7 ps at
+  slow, 77.4 / 30.8 ps at fast.
+- **The demux was checked inside the band search's range, not at its ends.** Its long run took
+  327.1 MHz and its short run 841.1 MHz, while the vco runs above give 311.9 MHz (band 0, integ 0
+  at ss, 1.26 V) and 853.1 MHz. The long run now takes 311.9 MHz at every corner (order and droop
+  met at slow, fast and both crossings: droop 24.6-27.1 mV at slow). The short run at 853.1 MHz
+  failed its order at slow (1.14 V, 105 C), a corner whose top is 593.0 MHz, and passed at tt and
+  fast. So the deck's short period is a parameter, tshort, 841.1 MHz by default as before, and the
+  row demux_order_top_fast runs it at 853.1 MHz at ff, 1.14 V, 105 C, where the band search can
+  reach it: order met, setup 2,271 ps and hold 2,395 ps at the pins.
+- **The routed netlist drove the port wck twice.** flow/wck_root.tcl moved the port to a new net
+  and left the toggle flip-flop on the net named wck, so 6_final.v had the flip-flop and
+  `assign wck = wck_q_data` on one net, and the gate-level replay read wck as X. Fix: the
+  flip-flop moves to a net of its own (wck_q) and the port's net keeps its name and one driver.
+- **The clock tree's root drove 16 buffers** against Liberty's fanout limit of 8 (CTS_CLUSTER_SIZE
+  binds the leaves only). Fix: flow/clock_fanout.tcl splits each clock net over 8 loads into
+  groups of at most 8, each behind a buffer of the driver's own kind, so every load gains the same
+  buffer. The electrical checks now come from the corner sessions at Liberty's 8, and the flow's
+  own session repairs fanout to 7 to leave room for an antenna diode.
+  `sta::max_fanout_violation_count` crashed OpenROAD in the corner session, so the count comes from
+  `report_check_types -max_fanout -violators`.
+- **Detailed routing left 1-2 spacing faults** after its 6 iterations. Fix: 20 iterations; the
+  last faults go in iterations of about a second.
+- **Power with the model's activity.** The bench builds the model with flow/ports_tap.sv bound to
+  the logic, runs a locked run at tt on tests/cases/model_params_tt.txt (bring-up, then 10 us at
+  27 C), replays the recorded ports on the routed netlist in Icarus with the kit's cell models
+  (flow/activity_tb.sv), which must give the RTL's ready, state, band and integ at every CK133 fall
+  of the run (5,921), and dumps the 8 us that follow the first 2 us after ready. OpenSTA reads that
+  VCD at typical (27,812 pins annotated, 2 not) and reports 7.93 mW, CK133 at 132.8 MHz. The
+  replay has no cell delays. It matched the RTL at every compared fall, and the only CK133-to-wck
+  path is the gearbox's stage, which does not change on the edges where wck rises.
+- **ABC_AREA** cut the synthesis step's buffers (1,417 to 602) but not the placed count: 8,632
+  cells with it, 8,586 without, since the resizer adds repair buffers either way.
+- Run A (this session, the final configuration on the logic of the design review's M3 and M4):
+  setup +0.475 ns at slow and +0.142 ns at fast, hold +0.173 and +0.038 ns, routing DRC 0,
+  antenna 0, slew, capacitance and fanout 0, 8,632 cells (805 flip-flops), ORFS 1,125 s wall and
+  27 CPU minutes on 2 threads with the machine loaded at ~9 (eight benches beside it).
+- **Over its size and time budgets (open).** 8,632 placed cells against 5,000 and ~19 minutes
+  against 15 on a loaded machine. Detailed routing takes ~11 of them, most in its first three
+  passes.
 
 ## Budget
 - **The budget's amplifier transient cost 286 CPU s at tt.** The pad waveform went in as a PWL

@@ -75,3 +75,16 @@ The detector bench's tails are now judged from node voltages (the extraction kee
 devices; design notes, Drawn detector); the la, sens and lane benches and the model's parameters
 were measured again on the extraction (CI).
 
+
+## Review of the flow and the drawn detector
+
+| finding | what it is | test or run that covers it | result |
+|---|---|---|---|
+| M1 | the extracted detector ran in the kit's schematic mode | layout/fingers.py passes every finger key through the join (pre_layout=0 above all) and stops where a device's fingers disagree; tests/test_fingers.py (pre_layout=0 in its input, a disagreeing device that must fail); the drawn block's rows run again | every one of the 68 joined devices carries pre_layout=0 (`make layout`); the block's clock-to-Q on ideal clocks fell from 90.7 / 98.7 / 85.5 to 73.2 / 80.3 / 68.7 ps (tt / slow / fast); ckq_spread, pd_aperture, lane and la rows run on the mended netlist (CI; design notes, Drawn detector). |
+| M2 | the aperture row passed on a cut-off sampling function | the aperture measurement grows its pulse grid until both tails are under 2 % of the peak and fails where they are not; tests/test_aperture.py (known widths, a cut-off function that must fail, garbled input); the clock-to-Q bench drives the clock pins through the shifter's own output stage | pd_aperture 84.19 / 91.70 / 85.00 ps against 94.12 (bench model at each corner, this session), end points under 1.1 % of the peak; ckq_spread 0.304 / 0.441 / 0.330 ps against 2 (`signoff run signoff/pd_ff4.toml`); three more faults of the old deck found and mended on the way (design notes, Drawn detector). |
+| M3 | the flow timed the logic at a frequency no die sees | each corner's session times CK133 at that process corner's highest selectable frequency (593.0 / 4 MHz at slow, 853.1 / 4 at fast, bench vco over supply and temperature), the demux's launch window at that corner as the input delays; the gearbox launches its words on the word clock's own edge and prbs_chk checks a word in parallel | bench flow: setup +0.475 / +0.142 ns, hold +0.173 / +0.038 ns at slow / fast, no violation (run A, design notes, Logic's flow); rows flow_setup, flow_hold, flow_violations in CI. |
+| M4 | the margin scan stored its map in flip-flops | the scan holds one point until the host releases it; bench logic's scan cases read point by point, among them a host that reads 10 words late; the model's maps read point by point; the flow's cell count | 802 flip-flops (was 2,175), bench logic every case passing, the model's maps 20 error-free and 34 full-scale points at tt as before within the map's noise; **8,632 placed cells against 5,000, open** (signoff/pending, flow_cells; design notes, Logic and Logic's flow). |
+| M5 | the logic's bench closes its loops around a stand-in | not yet covered | signoff/pending (the next issue). |
+| M6 | no reset test and no fault | not yet covered | logic_reset and the four faults stand on signoff/pending. |
+| M7 | CI cannot absorb the flow and the faults | not yet covered | ci_cpu stands on signoff/pending. |
+| M8 | the review table and the figures' sources are not where the specification puts them | not yet covered | this table is still docs/review.md. |
