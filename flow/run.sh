@@ -1,16 +1,7 @@
 #!/usr/bin/env bash
 # Logic flow bench
-# Runs rtl/*.sv (top thurlo_logic) through the stock OpenROAD flow (ORFS in $FLOW_HOME, platform
-# ihp-sg13g2, flow/config.mk, flow/thurlo_logic.sdc) from synthesis to the final report, then
-# times each corner in a session of its own at its own CK133 period and estimates the power with
-# the activity of the model's locked run replayed on the routed netlist. Prints
-#   setup_slack_ns, hold_slack_ns   worst over the slow and fast sessions (ns)
-#   violations                      routing DRC + antenna, and the worst corner's max slew, max
-#                                   capacitance and max fanout
-#   power_mw                        the logic at typical, with the replay's activity
-#   cells, area_um2, minutes        standard cells and their area (fill aside), wall time
-# Works in $SIGNOFF_DIR when signoff runs it, else in a new temporary folder; a failed step, a
-# missing report or an unparsed figure exits non-zero and prints no figure.
+# Works in $SIGNOFF_DIR when signoff runs it, else in a new temporary folder, never in the source
+# tree. A failed step, a missing report or an unparsed figure exits non-zero and prints no figure.
 #   usage: bash flow/run.sh            (from the project's root)
 set -u
 cd "$(dirname "$0")/.."

@@ -33,28 +33,31 @@ that holds them.
 ## Results
 
 The datasheet (docs/datasheet.md) holds every row at every corner, the power, the timing budget,
-the margin maps, the jitter-tolerance curve and what is open. Its figures come from one run:
-`make test` (`.ci/run`) on a clean clone of commit 9564ba7 with an empty HOME, on this project's
-8-core machine, 2026-12-20: `signoff run signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn
-detector: DRC, LVS, extraction and its clock-to-Q row) and `signoff run signoff/thurlo.toml` ended
-**SIGNOFF OPEN** (69 of 79 row items met; the other 10 on the pending list; the slice is not
-signed off), exit 0, in 3,185 s. The commits after it change only docs/, signoff/pending and
-flow/ (not run by CI). In brief (tt / slow / fast):
+the margin maps, the jitter-tolerance curve, the logic's implementation and what is open. Its
+figures come from one run: `make test` (`.ci/run`) on a clean clone of commit 8884d85 with an
+empty HOME, on this project's 8-core machine, 2026-12-21: `signoff run signoff/pd_ff4.toml` ended
+**SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction and its clock-to-Q row) and `signoff
+run signoff/thurlo.toml` ended **SIGNOFF OPEN** (74 of 83 row items met, the other 9 on the
+pending list; the slice is not signed off), exit 0, in 1,232 s. The commits after it change only
+docs/, README.md, signoff/pending and comments in flow/run.sh. In brief (tt / slow / fast):
 
 - PRBS7 through the channel on transistors with the extracted detector: 0 errors in 127 bits at
-  every corner; eye width at the la output 0.920 / 0.910 / 0.934 UI (>= 0.55 at slow); 33.8
-  pJ/bit at tt (<= 60).
+  every corner; eye width at the la output 0.913 / 0.910 / 0.935 UI (>= 0.55 at slow); 33.8
+  pJ/bit at tt (<= 60), and ~41.3 pJ/bit with the logic's estimated 7.93 mW.
 - At 40 mVppd at the pads, slow, after trimming a planted 20 mV offset of either sign: 0 errors
   (and at 25 mVppd); offset after trim within 8 mV over 30 mismatch samples a corner; return loss
   >= 14 dB; the bands cover 515-550 MHz at every corner.
 - The model: bring-up at every corner (reset to lock 35.2 / 34.1 / 33.0 us), jitter tolerance at
-  10 MHz 0.55 / 0.60 / 0.60 UIpp (>= 0.3), the model's eye within 20 % of the transistors'; its
-  margin maps hold error-free and full-scale points at every corner; the budget leaves 0.55 /
-  0.55 / 0.57 UI of timing margin and estimates sensitivity at ~1 mVppd.
-- Not met (signoff/pending): the logic's OpenROAD flow is built (flow/) but not closed (setup
-  -5.08 ns at its slow corner, 61 minutes a run), the lane's dither and the model's pull-in ratio,
-  the charge pump at 0.8 V at fast, the oscillator's and the detector's tails at slow, CI's CPU
-  time.
+  10 MHz 0.65 / 0.55 / 0.65 UIpp (>= 0.3), the model's eye within 20 % of the transistors'; its
+  margin maps hold error-free and full-scale points at every corner; the budget leaves 0.56 /
+  0.55 / 0.58 UI of timing margin and estimates sensitivity at ~1 mVppd.
+- The logic through the stock OpenROAD flow (bench flow): each corner at its own highest CK133
+  (148.25 MHz at slow, 213.27 MHz at fast), setup slack +0.475 / +0.142 ns and hold slack +0.173
+  / +0.038 ns at slow / fast, routed with no violation, in 811 s on 2 threads.
+- Not met (signoff/pending): the logic's reset test (not built yet), the four planted faults (not
+  built yet), the logic's cell count (8,632 against 5,000), the lane's dither and the model's
+  pull-in ratio, the charge pump at 0.8 V at fast, the oscillator's and the detector's tails at
+  slow.
 - Outside CI: the transistor margin map at tt (`make scan-map`, commit 84bed01): 20 error-free and
   35 full-scale points of 85 under the map's stress, the logic's scan equal to the
   transmitted-sequence count at every point (docs/plots/scan_tt.png).
@@ -78,22 +81,25 @@ Two commands do all the set-up (a Python virtual environment in `.venv` from
 `make layout` draws pd_ff4 (layout/pd_ff4.py on KLayout's Python module: build/pd_ff4.gds and
 docs/plots/pd_ff4_layout.png), extracts it with signoff (Magic) and joins each device's fingers
 (layout/fingers.py: build/pd_ff4_sim.spice, the netlist every bench simulates); `make lane` and
-`make test` run it first. `make model` and `make logic` run the model's and the logic's benches
-alone (`signoff sim`). model/run.py takes what a run of the slice needs: `--jtol FREQ`, `--ppm X`,
-`--pattern prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG), inside a signoff
-command bench. `.ci/run` installs what it uses and calls `make test`.
+`make test` run it first. `make model`, `make logic` and `make flow` run the model's bench, the
+logic's bench and the logic's OpenROAD flow alone (`signoff sim`). The flow bench (flow/run.sh)
+takes the logic from synthesis to the routed netlist on 2 threads, times each corner in a session
+of its own at that corner's highest CK133, and estimates the logic's power at typical by replaying
+the model's locked run on the routed netlist (Icarus) and reading its activity into OpenSTA.
+model/run.py takes what a run of the slice needs: `--jtol FREQ`, `--ppm X`, `--pattern
+prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG), inside a signoff command bench. `.ci/run` installs what it uses and calls `make test`.
 
-CI's time: 3,185 s (53 minutes) on 8 cores in the run above, 250 CPU minutes in all (user and
-system time of `.ci/run` and everything it ran, by /usr/bin/time), with five transistor decks of
-the outside-CI margin map running beside it at low priority; the three runs before this issue's
-benches took 1,979-2,146 s and 228-250 CPU minutes. **CI's CPU time is over the architecture's
-220 CPU minutes**, and a 2-core machine would need more than CI's 120 minutes (estimated, not run;
-signoff/pending, ci_cpu). Outside CI, by hand: `make scan-map` (the transistor margin map at tt,
+CI's time: 1,232 s (20.5 minutes) on 8 cores in the run above, 132 CPU minutes in all (user and
+system time of `.ci/run` and everything it ran, by /usr/bin/time), the flow bench included. The
+four planted faults are not built yet, so the architecture's CI budget with them is not measured
+(signoff/pending, ci_cpu). Outside CI, by hand: `make scan-map` (the transistor margin map at tt,
 five decks of ~100 CPU minutes each, `--jobs 5`) and `make jtol-curve` (the jitter-tolerance
 curve at tt, ~15 CPU minutes); no row uses them, so `signoff run` leaves them out. The logic's
-flow (`bash flow/run.sh`, ~61 minutes on 2 threads) is not a bench yet (signoff/pending).
+flow (bench flow) took 811 s on 2 threads in the run above and up to ~19 minutes with eight
+benches beside it (design notes, Logic's flow).
 
 The project needs these tools on the machine: ngspice 45, Verilator 5, Yosys with read_slang,
+Icarus Verilog (iverilog, vvp), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 KLayout's Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with `venv`, GNU make, and **`signoff`**, the project's sign-off. `signoff run
 signoff/thurlo.toml` runs every bench at every corner and judges the locked limits of the
@@ -112,7 +118,7 @@ reason; that list also names every part of the specification not built yet.
 | rtl/ | the logic, one module a file: thurlo_logic (top), gearbox, fwd, watchdog, sequencer, integ_acc, prbs_chk, margin_scan, regs, divider, rst_sync |
 | tb/ | the logic's bench (run.sh: lint, synthesis, the named cases on tb/standin.sv), replay.sv (a lane's DQ/EQ through the logic) |
 | model/ | the real-number models (channel, la, pd_cp, vco, demux, thurlo_model.sv around the logic), measure.py (their parameters on transistors), run.py (benches model, lane and jtol_curve), scan.py (bench scan: the transistor margin map), budget.py (bench budget: sensitivity and the timing budget), rnm.py (the Verilator build), ngspice.py, eye.py, prbs.py |
-| flow/ | the logic's OpenROAD flow (ORFS, ihp-sg13g2): config.mk, the SDC, its Tcl hooks, run.sh (bench flow) |
+| flow/ | the logic's OpenROAD flow (ORFS, ihp-sg13g2): config.mk, the SDC (a corner's figures by THURLO_CORNER), its Tcl hooks, corner_sta.tcl (a corner's timing or power), ports_tap.sv and activity_tb.sv (the model's ports recorded and replayed on the routed netlist), run.sh (bench flow) |
 | layout/ | pd_ff4.py (the drawn detector on klayout.db), fingers.py (its extracted netlist with each device's fingers joined) |
 | signoff/ | thurlo.toml (cells, benches, own rows), thurlo.limits.toml (the locked limits, an equal copy), pd_ff4.toml (the drawn detector's DRC, LVS, extraction and row), pending |
 | docs/ | datasheet.md, design-notes.md (each design failure, its cause and fix), review.md (the reviews' findings, their tests and results), plots/ |

@@ -11,15 +11,17 @@ carries a PRBS7/PRBS31 checker and a built-in margin scan. Every figure below na
 made it; "CI" is the sign-off run named in the README's Results.
 
 Status: **not signed off.** `signoff run signoff/thurlo.toml` ends SIGNOFF OPEN: every locked row
-of the specification is met at every corner where it applies except the three rows of the logic's
-OpenROAD flow, which is built but not closed; the other rows not yet met are the project's own
-(listed at the end, each with its recorded attempts). The drawn detector's own sign-off
-(`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
+of the specification is met at every corner where it applies, the logic's OpenROAD flow among
+them, except logic_reset, whose Icarus reset test is not built yet. The other rows not yet met are
+the project's own (listed at the end, each with its recorded attempts), and the four planted faults
+are not built yet. The drawn detector's own sign-off (`signoff run signoff/pd_ff4.toml`) ends
+SIGNOFF PASS.
 
-The run behind this datasheet: the CI run of commit 9564ba7, `make test` (`.ci/run`) on a clean clone with an empty
-HOME, 2026-12-20: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 69 of 79 row items met, the other 10 on
-the pending list (the flow's three rows, the lane's dither and pull-in ratio, the charge pump at
-0.8 V, the oscillator's and the detector's tails at slow); exit 0.
+The run behind this datasheet: the CI run of commit 8884d85, `make test` (`.ci/run`) on a clean
+clone with an empty HOME, 2026-12-21: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 74 of 83 row
+items met, the other 9 on the pending list (logic_reset, the flow's cell count, the lane's dither
+and pull-in ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow);
+exit 0, 1,232 s.
 
 ## Block diagram
 
@@ -121,56 +123,58 @@ fault, fault_code[3:0], state[3:0] out.
 ## Rows at every corner
 
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit 9564ba7 (make test on a clean clone, empty HOME, 2026-12-20) (written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit 8884d85 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
 | row | kind | limit | tt | slow | fast | crossed corners | pending |
 |---|---|---|---|---|---|---|---|
 | lane_errors: PRBS7 through the channel, 127 bits after 64 settling bits, transistors with the extracted detector | locked | <= 0 errors | 0 | 0 | 0 |  |  |
+| lane_errors_tt: PRBS7 through the channel at the typical corner, 127 bits after 64 settling bits, every block of the data path on transistors | locked | <= 0 errors | 0 |  |  |  |  |
 | lane_bits: bits compared in the lane run after settling | locked | >= 127 bits | 127 | 127 | 127 |  |  |
 | sens_errors: amplifier-and-detector bench, 127 bits of PRBS7 at the pad; the worst untrimmed offset planted at the amplifier input, then trimmed | locked | <= 0 errors |  | 0 |  |  |  |
 | sens_bits | locked | >= 127 bits |  | 127 |  |  |  |
 | sens_level: the differential peak-to-peak level at the pad that the bench applied | locked | <= 40 mVppd |  | 39.78 |  |  |  |
 | offset_trimmed: magnitude of the input-referred offset after trim, block mismatch run, every sample | locked | <= 8 mV | 0.7624 (worst of 30) | 0.7136 (worst of 30) | 0.8197 (worst of 30) |  |  |
-| eye_width: at the amplifier output, lane run | locked | >= 0.55 UI |  | 0.9102 |  |  |  |
+| eye_width: at the amplifier output, lane run | locked | >= 0.55 UI |  | 0.9103 |  |  |  |
 | return_loss: differential, worst point from 50 MHz to 1.1 GHz, untrimmed | locked | >= 14 dB | 29.01 | 24.22 | 24.27 |  |  |
 | band_low: lower end of the continuous range that the bands cover together around 531.25 MHz, with clock loads | locked | <= 515 MHz | 384.5 | 327.2 | 471.8 |  |  |
 | band_high: upper end of the same range | locked | >= 550 MHz | 696 | 588.7 | 842.3 |  |  |
-| jtol: sinusoidal jitter at 10 MHz, model, error-rate estimate 1e-12 with 0.01 UI rms random jitter | locked | >= 0.3 UIpp | 0.55 | 0.6 | 0.6 |  |  |
-| energy: whole lane from the 1.2 V supply, oscillator and clock buffers included | locked | <= 60 pJ/bit | 33.77 |  |  |  |  |
-| model_width: model eye width over transistor eye width at the amplifier output | locked | 0.8 to 1.2 | 1.024 | 1.032 | 1.007 |  |  |
-| model_height: model eye height over transistor eye height at the amplifier output | locked | 0.8 to 1.2 | 0.9725 | 0.9948 | 0.9468 |  |  |
+| jtol: sinusoidal jitter at 10 MHz, model, error-rate estimate 1e-12 with 0.01 UI rms random jitter | locked | >= 0.3 UIpp | 0.65 | 0.55 | 0.65 |  |  |
+| energy: whole lane from the 1.2 V supply, oscillator and clock buffers included | locked | <= 60 pJ/bit | 33.79 |  |  |  |  |
+| model_width: model eye width over transistor eye width at the amplifier output | locked | 0.8 to 1.2 | 1.027 | 1.032 | 1.009 |  |  |
+| model_height: model eye height over transistor eye height at the amplifier output | locked | 0.8 to 1.2 | 0.9658 | 0.9877 | 0.9487 |  |  |
 | bring_up: reset, offset calibration, band search, lock and PRBS sync complete in the model at this corner | locked | >= 1 | 1 | 1 | 1 |  |  |
 | model_assertions: assertions of the real-number models and the logic during bring-up and jitter tolerance | locked | <= 0 failures | 0 | 0 | 0 |  |  |
 | logic_failures | locked | <= 0 cases | 0 |  |  |  |  |
-| logic_cases | locked | >= 12 cases | 63 |  |  |  |  |
-| flow_setup | locked | >= 0 ns | not measured | | | | yes |
-| flow_hold | locked | >= 0 ns | not measured | | | | yes |
-| flow_violations | locked | <= 0 violations | not measured | | | | yes |
+| logic_cases | locked | >= 12 cases | 64 |  |  |  |  |
+| logic_reset | locked | <= 0 outputs | not measured | | | | yes |
+| flow_setup | locked | >= 0 ns | 0.1416 |  |  |  |  |
+| flow_hold | locked | >= 0 ns | 0.0383 |  |  |  |  |
+| flow_violations | locked | <= 0 violations | 0 |  |  |  |  |
 | sens25_errors: the same bench at 25 mVppd | locked, stretch | <= 0 errors |  | 0 |  |  |  |
-| sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.9938 | 1.125 | 0.8343 |  |  |
-| lock_time: reset to lock in the model | locked, stretch | <= 40 us | 35.23 | 34.13 | 32.97 |  |  |
+| sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.999 | 1.131 | 0.8388 |  |  |
+| lock_time: reset to lock in the model | locked, stretch | <= 40 us | 35.25 | 34.12 | 32.99 |  |  |
 | offset_untrimmed: magnitude of the input-referred offset before trim; printed, not bounded | locked, stretch | printed | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  |  |
-| lane_freq_error: free-running half-rate clock against 531.25 MHz at the codes found, before the data (review R5) | own | -0.2 to 0.2 % | 0.01614 | 0.06969 | -0.1599 |  |  |
-| lane_pullin: bit at which the loop has pulled in from a start 0.5 UI from lock (review R5) | own | <= 55 bits | 37 | 41 | 35 |  |  |
-| model_scan_error_free: points of the model's margin map (17 shifts x 5 thresholds, 32 bits each, under the map's stress) with no error (L9) | own | >= 1 points | 18 | 20 | 15 |  |  |
-| model_scan_full_scale: points of the same map at full scale: too few transitions or no sync (L9; the second review, case 4) | own | >= 1 points | 34 | 35 | 34 |  |  |
+| lane_freq_error: free-running half-rate clock against 531.25 MHz at the codes found, before the data (review R5) | own | -0.2 to 0.2 % | 0.06585 | 0.07207 | -0.111 |  |  |
+| lane_pullin: bit at which the loop has pulled in from a start 0.5 UI from lock (review R5) | own | <= 55 bits | 37 | 41 | 37 |  |  |
+| model_scan_error_free: points of the model's margin map (17 shifts x 5 thresholds, 32 bits each, under the map's stress) with no error (L9) | own | >= 1 points | 21 | 21 | 17 |  |  |
+| model_scan_full_scale: points of the same map at full scale: too few transitions or no sync (L9; the second review, case 4) | own | >= 1 points | 36 | 35 | 36 |  |  |
 | offset_trim_range: the logic's idle-input search ends inside the DAC's range (not at +-63 with every decision one way), every sample (review R2) | own | >= 1 | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) |  |  |
 | offset_untrimmed_planted: untrimmed input-referred offset, every sample, no larger than the 20 mV that the sens bench plants at the la input, both signs (the architecture, Benches; review R2) | own | <= 20 mV | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  |  |
 | sens_trim_range: in the sens bench, the logic's idle-input search ends inside the DAC's range for both signs of the planted offset (review R2) | own | >= 1 |  | 1 |  |  |  |
 | logic_lint: Verilator --lint-only -Wall warnings on rtl/ | own | <= 0 warnings | 0 |  |  |  |  |
 | logic_latches: latch cells, inferred latches or logic loops in the Yosys (read_slang) synthesis of rtl/ | own | <= 0 latches | 0 |  |  |  |  |
-| lane_pullin_ratio: the model's pull-in from the lane's start over the transistor lane's (review R11, L5) | own | 0.8 to 1.2 | **1.216** | **1.341** | **1.286** |  | yes |
-| lane_quadrature: CKQ' against CKI' where the latches see them, minus 90 degrees, over the checked bits (review L3; architecture, Budgets) | own | -0.03 to 0.03 UI | 0.0002664 | -0.0001097 | 0.000491 |  |  |
-| lane_dither: the recovered clock's crossings at the latches against their own straight-line fit over the checked bits (architecture, Budgets) | own | <= 0.08 UIpp | **0.1397** | **0.1337** | **0.1233** |  | yes |
+| lane_pullin_ratio: the model's pull-in from the lane's start over the transistor lane's (review R11, L5) | own | 0.8 to 1.2 | **1.243** | **1.341** | **1.243** |  | yes |
+| lane_quadrature: CKQ' against CKI' where the latches see them, minus 90 degrees, over the checked bits (review L3; architecture, Budgets) | own | -0.03 to 0.03 UI | 0.0003593 | -5.167e-05 | 0.0006847 |  |  |
+| lane_dither: the recovered clock's crossings at the latches against their own straight-line fit over the checked bits (architecture, Budgets) | own | <= 0.08 UIpp | **0.133** | **0.11** | **0.1481** |  | yes |
 | lane_replay_sync: the lane's sampled DQ/EQ through the compiled logic: PRBS7 sync (review L11) | own | >= 1 | 1 | 1 | 1 |  |  |
 | lane_replay_errors: the same: the logic's checker counts no error (review L11) | own | <= 0 errors | 0 | 0 | 0 |  |  |
 | lane_model_assertions: assertions of the model and the logic in the lane bench's bring-up and twin run | own | <= 0 failures | 0 | 0 | 0 |  |  |
 | model_search_locked: bring-up with the oscillator's centre swept +-2 % (two band steps) in 0.25 % steps: every case locks (review R3) | own | >= 1 | 1 | 1 | 1 |  |  |
-| model_search_lock_time: the same sweep: the slowest reset to lock (review R3) | own | <= 40 us | 37.15 | 36.12 | 36 |  |  |
-| model_search_integ_low: the same sweep: integ after the band is chosen again stays a quarter of the span clear of its low rail (review R3, L7) | own | >= 32 | 56 | 51 | 59 |  |  |
-| model_search_integ_high: the same, from the high rail (review R3, L7) | own | <= 95 | 78 | 81 | 78 |  |  |
+| model_search_lock_time: the same sweep: the slowest reset to lock (review R3) | own | <= 40 us | 37.17 | 36.1 | 36.01 |  |  |
+| model_search_integ_low: the same sweep: integ after the band is chosen again stays a quarter of the span clear of its low rail (review R3, L7) | own | >= 32 | 56 | 51 | 60 |  |  |
+| model_search_integ_high: the same, from the high rail (review R3, L7) | own | <= 95 | 78 | 82 | 79 |  |  |
 | model_trim_locked: bring-up with +-15 mV planted at the la input, at the full eye and at 40 mVppd at the pad: every case locks (review R2) | own | >= 1 | 1 | 1 | 1 |  |  |
-| model_trim_residual: the same cases: the largest input-referred offset left after the logic's trim on live data (review R2; architecture, Budgets) | own | <= 8 mV | 1.282 | 0.164 | 0.2 |  |  |
+| model_trim_residual: the same cases: the largest input-referred offset left after the logic's trim on live data (review R2; architecture, Budgets) | own | <= 8 mV | 1.606 | 1.249 | 1.358 |  |  |
 | model_ramp_locked: locked at -40 C from the worst landing of the band-search sweep, the junction ramped to 105 C: ready throughout (review R10, L7) | own | >= 1 | 1 | 1 | 1 |  |  |
 | model_ramp_errors: the same ramp: PRBS errors counted by the logic (review R10) | own | <= 0 errors | 0 | 0 | 0 |  |  |
 | model_stall: the oscillator stopped for 1 us after lock: the word-clock watchdog restarts bring-up and the model locks again (review R9) | own | >= 1 | 1 | 1 | 1 |  |  |
@@ -179,25 +183,26 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | la_gain_fast_hot: small-signal gain of the three stages, fast and hot at the low supply (the crossed corners) | own | >= 27 dB |  |  |  | fast temp=105 vdd=1.14: 27.33 |  |
 | la_bandwidth: bandwidth of the three stages (architecture, Blocks and ports) | own | >= 750 MHz | 875.9 | 917.5 | 800.2 |  |  |
 | la_saturation: every current-carrying device of la and os_dac saturated at os -63, 0, +63 (review R2) | own | >= 1 | 1 | 1 | 1 |  |  |
-| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.767 | 5.653 | 0.4957 |  |  |
+| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.764 | 5.644 | 0.4965 |  |  |
 | cp_saturation: every charge-pump cell device saturated in every input case, PP/PN at 0.9 V (review R6) | own | >= 1 | 1 | 1 | 1 |  |  |
 | cp_saturation_08: the same with PP/PN at 0.8 V, the contract's floor (review R6) | own | >= 1 | 1 | 1 | **0** |  | yes |
-| pd_tail_ratio: least mean current over its mirror's current of pd_ff4's twelve tails (clock buffers, masters, slaves) over 127 bits of PRBS7 at lock, from the loads' currents on the extracted netlist (review L2) | own | >= 0.9 | 0.9129 | **0.824** | 0.9586 |  | yes |
-| pd_tail_margin: least mean Vds - Vdsat of those tails over the same bits, Vdsat = max(VBN - Vth, 0)/n from a reference mirror device (the extracted netlist keeps nets, not devices), the la bench's 20 mV check (review L2) | own | >= 20 mV | 56.91 | **-89.05** | 188.4 |  | yes |
-| pd_aperture: equivalent rectangular width (area over peak) of FF0's sampling function, the drawn detector, the model's parameter: the architecture's latch aperture budget of 0.10 UI (Budgets) | own | <= 94.12 ps | 91.39 | 92.4 | 88.72 |  |  |
+| pd_tail_ratio: least mean current over its mirror's current of pd_ff4's twelve tails (clock buffers, masters, slaves) over 127 bits of PRBS7 at lock, from the loads' currents on the extracted netlist (review L2) | own | >= 0.9 | 0.9133 | **0.8263** | 0.9592 |  | yes |
+| pd_tail_margin: least mean Vds - Vdsat of those tails over the same bits, Vdsat = max(VBN - Vth, 0)/n from a reference mirror device (the extracted netlist keeps nets, not devices), the la bench's 20 mV check (review L2) | own | >= 20 mV | 59.46 | **-88.55** | 190.4 |  | yes |
+| pd_aperture: equivalent rectangular width (area over peak) of FF0's sampling function, the drawn detector, the model's parameter: the architecture's latch aperture budget of 0.10 UI (Budgets) | own | <= 94.12 ps | 84.19 | 91.7 | 85 |  |  |
 | demux_order_c0: order, D/E pairing and polarity of DQ/EQ at shift code 0 (review R1) | own | >= 1 | 1 | 1 | 1 |  |  |
 | demux_order_c8: order, D/E pairing and polarity of DQ/EQ at shift code 8 (review R1) | own | >= 1 | 1 | 1 | 1 |  |  |
 | demux_order_c16: order, D/E pairing and polarity of DQ/EQ at shift code 16 (review R1) | own | >= 1 | 1 | 1 | 1 |  |  |
 | demux_starts: divider start phases seen, each giving a correct word: the dividers start from any state (review R9) | own | >= 4 | 4 | 4 | 4 |  |  |
 | demux_droop: worst distance of a held DQ/EQ from its rail from the capture edge to the next launch, 4 fF from CK133 into each output, 531.25 MHz; under 10 % of the lowest supply, a clean CMOS level for the logic (review L1) | own | <= 100 mV | 30.1 | 27.7 | 31.45 |  |  |
-| demux_droop_long: the same at the longest period the band search can select (band 0, integ 0 at slow: 327.1 MHz) (review L1) | own | <= 100 mV | 29.47 | 26.97 | 30.69 |  |  |
-| demux_droop_short: the same at the shortest period (band 31, integ 127 at fast: 841.1 MHz) (review L1) | own | <= 100 mV | 28.25 | 26.38 | 30.43 |  |  |
-| demux_order_long: order, pairing and polarity of DQ/EQ at 327.1 MHz, code 8: the block's dynamic latches hold for the longest period (review L1) | own | >= 1 | 1 | 1 | 1 |  |  |
-| demux_order_short: order, pairing and polarity of DQ/EQ at 841.1 MHz, code 8: the dividers and latches at the highest frequency the search can select (second review, case 3) | own | >= 1 | 1 | 1 | 1 |  |  |
+| demux_droop_long: the same at the longest period the band search can select (band 0, integ 0 at ss, 1.26 V: 311.9 MHz) (review L1) | own | <= 100 mV | 29.99 | 27.15 | 30.64 |  |  |
+| demux_droop_short: the same at the shortest period (band 31, integ 127 at ff, 1.14 V, 105 C: 853.1 MHz) (review L1) | own | <= 100 mV | 28.25 | 26.38 | 30.43 |  |  |
+| demux_order_long: order, pairing and polarity of DQ/EQ at 311.9 MHz, code 8: the block's dynamic latches hold for the longest period (review L1) | own | >= 1 | 1 | 1 | 1 |  |  |
+| demux_order_short: order, pairing and polarity of DQ/EQ at 853.1 MHz, code 8: the dividers and latches at the highest frequency the search can select (second review, case 3) | own | >= 1 | 1 | 1 | 1 |  |  |
 | demux_droop_fast_hot: held DQ/EQ droop at 531.25 MHz, fast and hot | own | <= 100 mV |  |  |  | fast temp=105: 30.75 |  |
 | demux_droop_long_fast_hot: held DQ/EQ droop at the longest period, fast and hot | own | <= 100 mV |  |  |  | fast temp=105: 30.75 |  |
 | demux_order_long_fast_hot: order at the longest period, fast and hot: the dynamic latches inside the block hold longest there | own | >= 1 |  |  |  | fast temp=105: 1 |  |
 | demux_order_short_fast_hot: order at the shortest period, fast and hot | own | >= 1 |  |  |  | fast temp=105: 1 |  |
+| demux_order_top_fast: order, pairing and polarity of DQ/EQ with the shortest run at 853.1 MHz, code 8: the dividers at the band search's top (second review, case 3) | own | >= 1 |  |  |  | fast temp=105 tshort=1.1722e-09 vdd=1.14: 1 |  |
 | demux_starts_slow_cold: divider start phases seen, slow and cold: every run of the bench (all codes, starts and periods) simulates there | own | >= 4 |  |  |  | slow temp=-40: 4 |  |
 | c2c_duty: clock converter duty at 531.25 MHz (architecture, Blocks and ports) | own | 45 to 55 % | 49.65 | 48.68 | 50.55 |  |  |
 | c2c_duty_900: the same at 900 MHz, above the highest band a search can select (second review, case 3) | own | 45 to 55 % | 50.12 | 48.76 | 51.28 |  |  |
@@ -208,11 +213,13 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | shifter_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same period, the la bench's 20 mV check (review L2) | own | >= 20 mV | 156.1 | 26 | 271.2 |  |  |
 | channel_loss: differential insertion loss at 531.25 MHz of the fitted ladder in ngspice (specification: 4 dB) | own | 3.9 to 4.1 dB | 4.028 |  |  |  |  |
 | channel_pulse: ngspice pulse response against an FFT of the Touchstone S21, as % of the peak | own | <= 5 % | 0.5639 |  |  |  |  |
+| flow_cells: standard cells placed, fill aside (design review M4) | own | <= 5000 cells | **8632** |  |  |  | yes |
+| flow_power: the logic's power at typical with the activity of the model's locked run at tt (PRBS7) replayed on the routed netlist; printed, not bounded | own, stretch | printed | 7.932 |  |  |  |  |
 <!-- rows: end -->
 
 ## Power
 
-The whole lane from the 1.2 V supply over the 127 checked bits (the CI run of commit 9564ba7, bench lane): 35.9 mW at
+The whole lane from the 1.2 V supply over the 127 checked bits (the CI run of commit 8884d85, bench lane): 35.9 mW at
 tt, **33.8 pJ/bit** against the 60 pJ/bit row (31.4 mW and 39.7 mW at slow and fast: 29.6 and
 37.4 pJ/bit). The oscillator, its buffers, the shifter and the clock converters are in it; the
 bench's 100 uA reference too. By block at tt, from each block bench's supply current (same run):
@@ -230,7 +237,13 @@ bench's 100 uA reference too. By block at tt, from each block bench's supply cur
 
 The blocks' sum, with six converters, is ~30.4 mA (36.5 mW); the lane's own figure (35.9 mW) is
 the one the row judges (the idac, the bias cell and the reference are in it, the blocks' bench
-loads are not). The logic's power is not included: its flow is not closed (below).
+loads are not).
+
+The logic is not in the lane's figure. Its estimate, from the flow bench at typical (same run):
+**7.93 mW**, with the activity of the model's locked run at tt (PRBS7) replayed on the routed
+netlist (Logic implementation). Lane and logic together make **~41.3 pJ/bit at tt** (35.9 +
+7.9 mW over 1.0625 Gb/s), an estimate: the logic's figure is OpenSTA's from the typical Liberty,
+not a simulation of the transistors.
 
 ## Timing budget and bathtub
 
@@ -241,21 +254,22 @@ jitter terms, each measured at the corner (UI, peak-to-peak unless stated).
 
 | term | tt | slow | fast |
 |---|---|---|---|
-| input-referred noise (uV rms) | 71.0 | 80.3 | 59.6 |
-| sensitivity, 14 x noise (mVppd; stretch row <= 25) | 0.99 | 1.12 | 0.83 |
+| input-referred noise (uV rms) | 71.4 | 80.8 | 59.9 |
+| sensitivity, 14 x noise (mVppd; stretch row <= 25) | 1.00 | 1.13 | 0.84 |
 | channel ISI (PRBS7 crossings at the pads) | 0.037 | 0.039 | 0.034 |
 | la ISI (added at its output) | 0.043 | 0.052 | 0.030 |
-| latch aperture | 0.097 | 0.098 | 0.094 |
-| bang-bang dither (from the measured vote step and loop delay) | 0.116 | 0.108 | 0.113 |
-| quadrature at the latches | 0.00003 | 0.0004 | 0.00006 |
+| latch aperture | 0.089 | 0.097 | 0.090 |
+| bang-bang dither (from the measured vote step and loop delay) | 0.115 | 0.108 | 0.112 |
+| quadrature at the latches | 0.00005 | 0.0004 | 0.00002 |
 | half a shifter step | 0.016 | 0.017 | 0.014 |
 | random jitter, 14 x 0.01 UI rms (1e-12) | 0.14 | 0.14 | 0.14 |
-| **margin left** | **0.552** | **0.545** | **0.575** |
+| **margin left** | **0.560** | **0.547** | **0.580** |
 
 The bathtub at tt (docs/plots/bathtub_tt.png, dual-Dirac from the deterministic sum with 0.01 UI
-rms Gaussian jitter) opens ~0.55 UI at 1e-12. The dither term is the densest pattern's limit
-cycle; the lane measured 0.12-0.14 UIpp (row lane_dither, pending), so the margin left with the
-lane's dither is ~0.02-0.03 UI smaller. The noise-limited sensitivity (~1 mVppd) is far below
+rms Gaussian jitter) opens 0.561 UI at 1e-12. The dither term is the densest pattern's limit
+cycle; the lane measured 0.11-0.15 UIpp (row lane_dither, pending), so the margin left with the
+lane's dither is up to ~0.04 UI smaller. The latch aperture is the drawn detector's sampling
+function with both tails under 2 % of its peak (the design review, M2). The noise-limited sensitivity (~1 mVppd) is far below
 the 40 mVppd that the slice is specified at: offset, ISI and the latch set it there (bench sens:
 0 errors at 40 and at 25 mVppd at slow).
 
@@ -266,8 +280,8 @@ review, L9): 40 mVppd settled at the pads (the threshold axis) and 0.4 UIpp of s
 at 151 MHz, far above the loop's tracking (the time axis); 17 shifts x 5 thresholds (os0 + j x 15
 codes, j = -2..2), 32 counted bits a point, the integral loop frozen.
 
-**In the model, every corner (bench model, CI):** error-free points 18 / 20 / 15 and full-scale
-points 34 / 35 / 34 of 85 at tt / slow / fast (rows model_scan_error_free and
+**In the model, every corner (bench model, CI):** error-free points 21 / 21 / 17 and full-scale
+points 36 / 35 / 36 of 85 at tt / slow / fast (rows model_scan_error_free and
 model_scan_full_scale). At every corner the outer thresholds (j = +-2, ~+-21 mV at the la input)
 read full scale at every shift (the input never crosses them: too few transitions), the centre
 threshold is error-free from shift ~2 to ~14 with a few errors at the ends (the eye's edges under
@@ -276,11 +290,11 @@ slow: too few transitions). No point was lost (the clock never slipped). Plots:
 docs/plots/scan_model_tt.png, scan_model_slow.png, scan_model_fast.png.
 
 **On transistors at tt (bench scan, outside CI: `signoff sim signoff/thurlo.toml scan --corner tt`
-on a clean clone of commit 84bed01, the design of the CI run; 2 h 16 min wall, 483 CPU minutes,
+on a clean clone of commit 84bed01, before the detector's M1 repair and the logic's held point; 2 h 16 min wall, 483 CPU minutes,
 five decks at once):** the architecture's 17 shifts x 5 thresholds x 32 bits under the same
 stress, the whole transistor lane on the codes that the logic found on the model under that stress
 (band 18, integ 78, os +1), each threshold a deck; the logic's scan replayed over the decks' words:
-**20 error-free points and 35 full-scale points of 85** (the model at tt: 18 and 34), no point
+**20 error-free points and 35 full-scale points of 85** (the model at tt in that run: 18 and 34), no point
 lost; all 85 points equal to the count made against the transmitted sequence, and the logic asked
 for the deck's codes word by word (docs/plots/scan_tt.png, the transistor map beside the model's).
 The centre threshold is error-free from shift 0 to 14 (2 and 5 errors at 15 and 16); j = +-1 read
@@ -288,10 +302,11 @@ The centre threshold is error-free from shift 0 to 14 (2 and 5 errors at 15 and 
 
 ## Jitter tolerance
 
-At 10 MHz, the row (bench model, CI): 0.55 / 0.60 / 0.60 UIpp at tt / slow / fast against
+At 10 MHz, the row (bench model, CI): 0.65 / 0.55 / 0.65 UIpp at tt / slow / fast against
 >= 0.3 UIpp (error-rate estimate 1e-12 with 0.01 UI rms random jitter, the measured loop
-constants). The curve at tt (bench jtol_curve, outside CI, commit 84bed01: the same design as the
-CI run; docs/plots/jtol_curve_tt.png):
+constants). The curve at tt (bench jtol_curve, outside CI, commit 84bed01, before the detector's M1
+repair and the gearbox's word stage, which moved the 10 MHz point from 0.55 to 0.65 UIpp;
+docs/plots/jtol_curve_tt.png):
 
 | SJ frequency (MHz) | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -303,11 +318,11 @@ and the integral path); above ~20 MHz it settles at the eye's own margin, ~0.4 U
 ## Bring-up, eyes and channel
 
 - docs/plots/training_tt.png: the bring-up in the model at tt (state, band and integ from reset;
-  ready at 35.2 us; the CI run of commit 9564ba7, bench model). Reset to lock 35.2 / 34.1 / 33.0 us at tt / slow / fast
+  ready at 35.2 us; the CI run of commit 8884d85, bench model). Reset to lock 35.2 / 34.1 / 33.0 us at tt / slow / fast
   against the 40 us stretch row.
 - docs/plots/eye_la_tt.png, eye_la_slow.png: the la output over the transistor lane's 127 checked
-  bits (same run, bench lane): eye width 0.920 / 0.910 / 0.934 UI at tt / slow / fast (row >= 0.55
-  at slow), height 543 / 561 / 518 mV; the model's eye within 0.95-1.03 of it.
+  bits (same run, bench lane): eye width 0.913 / 0.910 / 0.935 UI at tt / slow / fast (row >= 0.55
+  at slow), height 545 / 567 / 519 mV; the model's eye within 0.95-1.03 of it.
 - docs/plots/channel_loss.png: the channel's loss, 4 dB at 531.25 MHz (channel/plot_loss.py).
 - docs/plots/bathtub_tt.png: the budget's bathtub at tt (above).
 
@@ -318,23 +333,35 @@ layout/pd_ff4.py on klayout.db with the kit's SG13_dev PCells: one flip-flop cel
 times, mirrored about the centre lines, the data input down the centre to the four masters with
 equal wire; 72.1 x 54.4 um (docs/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
 judges its DRC, LVS, capacitance extraction and the four flip-flops' clock-to-Q spread (<= 2 ps):
-SIGNOFF PASS in the run above (clock-to-Q spread <= 0.004 ps). Every bench that holds pd_ff4 simulates its extraction. The other blocks are
-schematics with estimated wire loads; the logic is synthesised (Yosys) but not placed and routed
-(below).
+SIGNOFF PASS in the run above (clock-to-Q spread 0.30 / 0.44 / 0.33 ps at tt / slow / fast, the
+clock pins driven by the shifter's own output stage). Every bench that holds pd_ff4 simulates its
+extraction, each joined device with the extraction's pre_layout=0 (the design review, M1). The
+other blocks are schematics with estimated wire loads; the logic is placed and routed by the flow
+bench (below).
 
 ## Logic implementation
 
-The logic (rtl/, 12,457 cells and 2,175 flip-flops in Yosys's generic synthesis; lint-clean, no
-latch; bench logic: 63 cases, 0 failures, CI) is taken through the stock OpenROAD flow on ihp-sg13g2 (flow/:
-ORFS with the slow and fast Liberty corners, the SDC at the band search's top frequency, CK133 at
-210.57 MHz, the demux's measured setup and hold as input delays). It is **not closed**: the run r2
-(flow/run.sh by hand on rtl/ of commit faf7e4b) gave setup slack -5.08 ns at slow (+0.29 at
-fast), hold +0.064 ns, one violation (a max-fanout of 9 with an antenna diode), 18,556 cells in
-0.288 mm2, in 61 minutes (the budget: 15). The word domain's paths fed by the gearbox get half a
-word (the gearbox loads its words on CK133's edge where the word clock falls); prbs_chk's serial
-per-word update is the next limit. The flow is therefore not a bench of the sign-off yet, and its
-power report (106 mW at fast, with no activity on the word clock's tree) is not an estimate: the
-logic's power is not in the energy figure above.
+The logic (rtl/: 7,219 cells and 802 flip-flops in Yosys's generic synthesis, lint-clean, no
+latch; bench logic: 64 cases, 0 failures, CI) goes through the stock OpenROAD flow on ihp-sg13g2
+in bench flow (flow/run.sh, `make flow`). Each corner is timed in a session of its own, at the
+highest CK133 the band search can select at that process corner over the supply and temperature
+ranges, with 5 % derates early and late, refclk asynchronous at 66.40625 MHz + 100 ppm, and the
+demux's launch window at that corner as the DQ/EQ input delays.
+
+| figure | slow | fast |
+|---|---|---|
+| CK133 timed (MHz) | 148.25 (593.0 / 4) | 213.27 (853.1 / 4) |
+| setup slack (ns) | +0.475 | +0.142 |
+| hold slack (ns) | +0.173 | +0.038 |
+
+Routed with no violation (routing DRC, antenna, max slew, capacitance and fanout at both corners
+0), 8,632 standard cells placed (802 flip-flops), 116,820 um2 of cells, in 811 s on 2 threads
+(the CI run of commit 8884d85). The power at typical, 7.93 mW, comes from OpenSTA with the
+activity of the model's locked run at tt: the bench records the logic's ports in the model,
+replays them on the routed netlist in Icarus (which must give the RTL's ready, state, band and
+integ at all 5,921 CK133 falls of the run) and reads the 8 us that follow the first 2 us after
+ready as a VCD (27,812 pins annotated, 2 not). **The cell count is over the architecture's 5,000**
+(row flow_cells, pending).
 
 ## Not met, and open
 
@@ -343,15 +370,16 @@ row, its recorded attempts (docs/design-notes.md):
 
 | item | figure | attempts |
 |---|---|---|
-| flow_setup, flow_hold, flow_violations: the logic's OpenROAD flow | built (flow/), not closed: setup -5.08 ns at slow, hold +0.064 ns, 1 violation, 61 minutes against 15 (run r2, by hand) | one run of the final configuration; the RTL's cause is named (the gearbox's half-word load, prbs_chk's serial update), not yet mended |
-| lane_dither: the recovered clock's dither | 0.140 / 0.134 / 0.123 UIpp at tt / slow / fast against 0.08 | one (as built): the proportional step that R5's pull-in needs sets it, with the loop's latency of ~1.5-1.7 UI against the budget's 1 UI |
-| lane_pullin_ratio: the model's pull-in over the lane's | 1.22 / 1.34 / 1.29 (the model 45 / 55 / 45 bits against the lane's 37 / 41 / 35) against 0.8-1.2 | one: the model's votes end ~0.3 UI earlier than the transistors' |
+| flow_cells: the logic's placed cells | 8,632 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632), duplicated registers removed on a copy, not adopted (8,190; 7,589 with mux-D flip-flops) |
+| logic_reset, and the four planted faults | not built yet | |
+| lane_dither: the recovered clock's dither | 0.133 / 0.110 / 0.148 UIpp at tt / slow / fast against 0.08 | one (as built): the proportional step that R5's pull-in needs sets it, with the loop's latency of ~1.5-1.7 UI against the budget's 1 UI |
+| lane_pullin_ratio: the model's pull-in over the lane's | 1.24 / 1.34 / 1.24 (the model 46 / 55 / 46 bits against the lane's 37 / 41 / 37) against 0.8-1.2 | one: the model's votes end ~0.3 UI earlier than the transistors' |
 | cp_saturation_08: the charge pump at 0.8 V, fast | upper quad 19 mV short (best attempt -4.4 mV) | three, none adopted |
 | vco_tail_ratio, vco_tail_margin: the oscillator's output-buffer tails at slow | 0.718, -137 mV (best attempt 0.938, +23.6 mV) | three; the best costs the integral span (5.9-6.2 % against 8 %), not adopted |
-| pd_tail_ratio, pd_tail_margin: the detector's tails at slow | 0.824 of the mirrors' current, -89 mV from Vdsat (slaves) | none beyond the drawing (the detector's aperture took the attempts) |
-| ci_cpu: CI's CPU time | 250 CPU minutes in the run above, against 220; 53 minutes of wall time on 8 cores, beside an outside-CI run (the 60-minute budget presumes the machine alone) | the cuts of the earlier issues (design notes, CI time) |
+| pd_tail_ratio, pd_tail_margin: the detector's tails at slow | 0.826 of the mirrors' current, -88.5 mV from Vdsat (slaves) | none beyond the drawing (the detector's aperture took the attempts) |
+| ci_cpu: CI's CPU time with the four faults | 132 CPU minutes and 20.5 minutes on 8 cores in the run above, the flow included, against 220 and 45; the faults are not built yet | |
 
 Also outside the specification's rows: the transistor margin map at tt runs outside CI (bench
-scan, its run named above); the logic's power is not in the energy row (the flow's power report
-is not an estimate yet: design notes, Logic's flow); the single-ended input mode and
+scan, its run named above); the logic's power is an estimate beside the energy row, not in it
+(Power); the single-ended input mode and
 reference-less lock are not built (the specification: "follow later").

@@ -56,7 +56,7 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   +-0.5 mV (7.3 s a sample, the same figures; 10.9 CPU minutes for the 90 samples).
 
 ## Lane
-- **Behavioural stand-in lane stalled.** The issue's order was to close the lane on behavioural
+- **Behavioural stand-in lane stalled.** The plan's order was to close the lane on behavioural
   stand-ins first. Two sets were tried, both with the blocks' ports. (1) B-sources for the analog
   blocks with XSPICE flip-flops and bridges for pd_ff4 and the demux: ngspice's time step fell to
   femtoseconds, 6 ns of lane in 13 minutes. (2) The same with every flip-flop made of two B-source
@@ -76,7 +76,7 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   capacitors in the deck, the idle source's steady level never reached the pads (the capacitors
   hold it), so the amplifier's output sat at ~0 V, the detector's latches resolved at random and
   the charge pump left its rest currents: 513.1 MHz in the lane against 531.0 MHz in the sweep at
-  the same codes. A -3.4 % error is beyond the proportional path's +-1.7 %. Fix: as the issue
+  the same codes. A -3.4 % error is beyond the proportional path's +-1.7 %. Fix: as the architecture
   says, the source sits at the termination's common mode (found by an operating point of the
   termination at the corner) with no coupling capacitors, so an idle input is a steady 0:
   freq_error_pct -0.059 at tt (`signoff sim signoff/thurlo.toml lane --corner tt`).
@@ -558,7 +558,7 @@ stand-in of tb/standin.sv) unless another run is named.
 - **The logic was too big for its flow (the design review, M4).** The bench's synthesis (Yosys
   read_slang and synth) gave 12,457 cells and 2,175 flip-flops; now 7,219 and 802 (6,357 cells
   mapped for area on the typical Liberty; the flow's own synthesis step alone, with flow/config.mk
-  of this session, 8,453 cells of which 1,237 are buffers from its timing-driven mapping). Besides
+  before ABC_AREA, 8,453 cells of which 1,237 are buffers from its timing-driven mapping). Besides
   the margin scan's map (The margin scan):
   - The counters' snapshot, 128 flip-flops copying the four 32-bit counters, is now CTRL[5]
     hold. The counters themselves stop from the edge that takes the write, so the reads are as
@@ -791,15 +791,15 @@ corners alone.
 
 ## Logic's flow
 Runs of flow/run.sh (ORFS on ihp-sg13g2 at its slow and fast corners, constraints
-flow/thurlo_logic.sdc) on rtl/ as committed in faf7e4b (unchanged since), by hand outside signoff,
-this session: r1 (16:44 UTC) and r2 (18:17 UTC, the final configuration).
-- **The flow is not closed (open).** r2: worst setup slack -5.08 ns at slow (+0.29 at fast), hold
+flow/thurlo_logic.sdc) on rtl/ as committed in faf7e4b, by hand outside signoff,
+2026-12-20: r1 (16:44 UTC) and r2 (18:17 UTC, the final configuration).
+- **The flow did not close (mended below).** r2: worst setup slack -5.08 ns at slow (+0.29 at fast), hold
   +0.064 ns (slow +0.222, fast +0.064), 1 violation (max fanout: a net with 8 loads plus an
   antenna diode; routing DRC 0, antenna 0 with 2 diodes, slew 0, capacitance 0), 18,556 cells in
-  288,227 um2 (2,173 flip-flops; fill aside), in 61 minutes and 112 CPU minutes against the issue's
+  288,227 um2 (2,173 flip-flops; fill aside), in 61 minutes and 112 CPU minutes against the architecture's
   15 minutes, detailed routing alone 43.6 minutes (4,594 faults after its first pass, clean after
   four). Its final report step first stopped on a Tcl error (below) and was run again alone.
-  Causes (read from its paths, not mended: rtl/ was not changed):
+  Causes (read from its paths; mended below by the logic's changes for M3 and M4):
   - rtl/gearbox.sv loads rx_data/rx_edge on the CK133 edge where wck falls, so every word-domain
     path fed by them (prbs_chk, integ_acc, sequencer, margin_scan) has half a word period,
     4.749 ns at the SDC's 210.57 MHz CK133: this is the -5.1 ns. A word-domain register stage on a
@@ -834,8 +834,7 @@ scan's one held point: Logic, The margin scan):
 - **Each corner at its own frequency (the design review, M3).** The SDC took one CK133 of
   210.57 MHz for both corners. It now takes THURLO_CORNER: each corner's session times CK133 at
   the highest half-rate clock the band search can select at that process corner over the supply
-  and temperature ranges, divided by 4. Bench vco, band_high (band 31, integ 127), this session's
-  runs (`signoff sim signoff/thurlo.toml vco --corner C --at ...`) and the CI run of 9564ba7 for
+  and temperature ranges, divided by 4. Bench vco, band_high (band 31, integ 127), runs of 2026-12-20 (`signoff sim signoff/thurlo.toml vco --corner C --at ...`) and the CI run of 9564ba7 for
   the locked corners:
 
   | corner | 1.14 V, -40 C | 1.14 V, 105 C | 1.26 V, -40 C | 1.26 V, 105 C | CK133 timed |
@@ -879,13 +878,27 @@ scan's one held point: Logic, The margin scan):
   path is the gearbox's stage, which does not change on the edges where wck rises.
 - **ABC_AREA** cut the synthesis step's buffers (1,417 to 602) but not the placed count: 8,632
   cells with it, 8,586 without, since the resizer adds repair buffers either way.
-- Run A (this session, the final configuration on the logic of the design review's M3 and M4):
+- Run A (2026-12-20, the final configuration on the logic of the design review's M3 and M4):
   setup +0.475 ns at slow and +0.142 ns at fast, hold +0.173 and +0.038 ns, routing DRC 0,
   antenna 0, slew, capacitance and fanout 0, 8,632 cells (805 flip-flops), ORFS 1,125 s wall and
   27 CPU minutes on 2 threads with the machine loaded at ~9 (eight benches beside it).
-- **Over its size and time budgets (open).** 8,632 placed cells against 5,000 and ~19 minutes
-  against 15 on a loaded machine. Detailed routing takes ~11 of them, most in its first three
+- Run B (the same configuration and logic, the corner sessions' fanout count from the report):
+  setup +0.475 / +0.142 ns, hold +0.173 / +0.038 ns, no violation, 7.93 mW, 8,632 cells, 14.3
+  minutes (ORFS 1,483 CPU s) with two to five benches beside it. With eight benches beside it
+  (run A) the same flow took ~19 minutes, so the architecture's 15 minutes holds only where the
+  flow has its two threads to itself. Detailed routing takes ~11 of them, most in its first three
   passes.
+- **Over its size budget (open).** 8,632 placed cells against 5,000. A third attempt, on a copy of
+  the logic and not adopted: fwd's count kept in its word counter, the divider on the sequencer's
+  steady divisor, FINE's count at integ 127 as two flags, one popcount for prbs_chk's reference and
+  hunt transitions, the scan's next index from the held one, the trim's popcounts as adder trees.
+  Behaviour was unchanged (bench logic, every case; the model at tt, the same figures; the old and
+  new modules side by side on 14 x 400,000 random words), and it placed 8,190 cells (setup +0.41 /
+  +0.14 ns, hold +0.20 / +0.05 ns). With the enable flip-flops mapped onto the kit's mux-D
+  flip-flop in synthesis it placed 7,589. Neither comes near 5,000: of those 7,589, ~920 are
+  fanout-repair buffers, ~320 clock cells and 763 flip-flops, and the rest is datapath (eight
+  16-bit popcounts, the four 32-bit counters, the read multiplexer, the PRBS7 reference, the
+  scan's os arithmetic). The next step needs narrower counters or fewer functions in logic.
 
 ## Budget
 - **The budget's amplifier transient cost 286 CPU s at tt.** The pad waveform went in as a PWL
