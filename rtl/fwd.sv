@@ -30,7 +30,8 @@ module fwd (
   input  logic [1:0]  sel,        // word domain: 0 = 64, 1 = 256, 2 = 512 reference cycles
   output logic        busy,       // word domain: a measurement is running
   output logic        done,       // word domain: count is new (one word)
-  output logic [10:0] count       // word domain: word clocks in the window (saturates at 2047)
+  output logic [10:0] count       // word domain: word clocks in the window (saturates at 2047),
+                                  // from done until the next window starts
 );
   // ---- word side: request ----
   logic req_t;
@@ -90,7 +91,6 @@ module fwd (
       counting <= 1'b0;
       done     <= 1'b0;
       wcnt     <= '0;
-      count    <= '0;
     end else begin
       mk1  <= mark_t;
       mk2  <= mk1;
@@ -107,11 +107,15 @@ module fwd (
           counting <= 1'b0;
           busy     <= 1'b0;
           done     <= 1'b1;
-          count    <= (wcnt == 11'h7ff) ? wcnt : wcnt + 11'd1;
+          if (wcnt != 11'h7ff) wcnt <= wcnt + 11'd1;
         end
       end else if (counting && wcnt != 11'h7ff) begin
         wcnt <= wcnt + 11'd1;
       end
     end
   end
+
+  // Hold the count in wcnt itself. It keeps the window's count from done until the next window's
+  // first mark, and every reader takes it on done.
+  assign count = wcnt;
 endmodule

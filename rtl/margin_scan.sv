@@ -133,6 +133,7 @@ module margin_scan (
   logic        flag;                 // out of sync in a word of the point
   logic        lost_q;               // the result waiting in a wait is a lost point
   logic [7:0]  n_done;               // points handed over since the start (the next one's index)
+  logic        handed;               // a point handed over since the start
 
   // ---- the held point ----
   logic        h_v;
@@ -188,7 +189,7 @@ module margin_scan (
       done <= 1'b0; aborted <= 1'b0; cut <= 1'b0; sync0 <= 1'b0; lost <= '0;
       os_q <= '0; sh_q <= 5'd8; wc <= '0; j <= '0; os0 <= '0; sh0 <= 5'd8; d_run <= 4'd1;
       a_in <= 1'b0; a_cnt <= 1'b0; a_chk <= 1'b0; err_acc <= '0; tr_acc <= '0; flag <= 1'b0;
-      lost_q <= 1'b0; n_done <= '0; h_v <= 1'b0; h_val <= '0; index <= '0;
+      lost_q <= 1'b0; handed <= 1'b0; h_v <= 1'b0; h_val <= '0; index <= '0;
     end else begin
       // the count follows the codes a word behind
       a_in  <= meas;
@@ -205,7 +206,7 @@ module margin_scan (
         h_v    <= 1'b1;
         h_val  <= val;
         index  <= n_done;
-        n_done <= n_done + 8'd1;
+        handed <= 1'b1;
         if (!fill && r_lost) lost <= lost + 8'd1;
       end else if (release_pt) begin
         h_v <= 1'b0;
@@ -276,7 +277,7 @@ module margin_scan (
           os0     <= os_base;
           sh0     <= sh_base;
           d_run   <= dw;
-          n_done  <= '0; wc <= '0; lost <= '0; h_v <= 1'b0;
+          handed  <= 1'b0; wc <= '0; lost <= '0; h_v <= 1'b0;
           j       <= jf; sh_q <= shf; os_q <= os_nx;
           err_acc <= '0; tr_acc <= '0; flag <= 1'b0;
         end else begin
@@ -319,6 +320,8 @@ module margin_scan (
     busy <= 1'b0; tail <= 1'b0; ctr <= 1'b0; done <= 1'b1;
   endtask
 
+  // Take the next point's index from the held one's, since every hand-over sets index to n_done
+  assign n_done  = handed ? index + 8'd1 : 8'd0;
   assign running = busy || fill;
   assign hold    = busy && !rsy;
   assign resync  = rsy;

@@ -21,8 +21,8 @@
 // the checker after a lost point, through restart): sync, once declared, is not dropped by
 // errors; the reference keeps running by the recurrence. Per word, for the margin scan:
 // word_err, the wrong bits (against the reference in sync, the prediction while hunting), and
-// word_ref_tr, the transitions in the reference over the word's 16 pairs (the first pair joins
-// the last word's bit 15).
+// word_ref_tr, in sync, the transitions in the reference over the word's 16 pairs (the first pair
+// joins the last word's bit 15); while hunting it shares its count with the hunt's transitions.
 module prbs_chk #(
   parameter int RUN_MIN   = 48,
   parameter int TRANS_MIN = 16,
@@ -61,7 +61,7 @@ module prbs_chk #(
   logic [6:0]  h7;
   logic [15:0] p31, hunt, ref_w, err, tr_rx, tr_ref, counts;
   logic [14:0] in_run;
-  logic [4:0]  n_err, n_add;
+  logic [4:0]  n_err, n_add, n_tr;
   logic [5:0]  run_n, trans_n;
   logic [6:0]  run_sum, trans_sum;
   logic [30:0] hist_n;
@@ -79,14 +79,17 @@ module prbs_chk #(
     err    = rx_data ^ (sync ? ref_w : hunt);
     tr_rx  = rx_data ^ {rx_data[14:0], hist[0]};
     tr_ref = ref_w ^ {ref_w[14:0], hist[0]};
-    n_err       = ones16(err);
-    word_ref_tr = ones16(tr_ref);
     // the run after the last wrong bit: in_run[k] when no bit from k on is wrong
     in_run = clear_from(err);
     // count a transition when both its bits lie in the run (the first pair: the last word's bit
     // in a run that continues)
     counts  = {in_run[14:0], in_run[0] && run != 6'd0};
-    n_add   = ones16(tr_rx & counts);
+    n_err       = ones16(err);
+    // Share one count between word_ref_tr, which matters only in sync (the margin scan flags a
+    // point with a word out of sync), and n_add, which matters only while hunting
+    n_tr        = ones16(sync ? tr_ref : tr_rx & counts);
+    word_ref_tr = n_tr;
+    n_add       = n_tr;
     run_sum   = {1'b0, run} + 7'd16;
     trans_sum = {1'b0, trans} + {2'b00, n_add};
     if (err != 16'd0) begin

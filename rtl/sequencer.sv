@@ -128,13 +128,14 @@ module sequencer #(
 
   // measurements and arithmetic; BRACKET's two counts share FINE's registers (each state writes
   // them before it reads them)
-  logic [10:0] c0, c127;             // FINE: counts at integ 0 and 127 (256 cycles)
+  logic [10:0] c0;                   // FINE: the count at integ 0 (256 cycles)
+  logic        c127_pull, c127_low;  // FINE: the count at integ 127 reads 256 +- 1, below 256
   logic [10:0] c_hi, c_lo;           // BRACKET: the upper band's count; the count one band lower,
                                      // once walked up from it
   logic        have_lo;
+  logic [10:0] den;                  // FINE: c127 - c0; BRACKET: c_lo
   assign c_hi = c0;
-  assign c_lo = c127;
-  logic [10:0] den;                  // c127 - c0
+  assign c_lo = den;
   logic [2:0]  moves;                // bracket walks, CHECK corrections, REBAND moves
   logic [6:0]  iref;                 // integ at the start of a LOCK block
   logic [1:0]  blocks;
@@ -156,12 +157,8 @@ module sequencer #(
   always_comb begin
     d_ext   = {rx_data, d_last};
     e_ext   = {rx_edge[14:0], e_last};
-    w_eones = '0;
-    w_dones = '0;
-    for (int k = 0; k < 16; k++) begin
-      w_dones = w_dones + 5'(rx_data[k]);
-      if (d_ext[k] != d_ext[k+1]) w_eones = w_eones + 5'(e_ext[k]);
-    end
+    w_dones = ones16(rx_data);
+    w_eones = ones16((d_ext[16:1] ^ d_ext[15:0]) & e_ext);
   end
   logic signed [11:0] net;           // LOCK: late minus early votes over the block
   logic [5:0]  os_step;
@@ -201,7 +198,7 @@ module sequencer #(
     div_d    = (st == S_CHECK) ? {den, 1'b0} : {1'b0, den};
     div_load = !restart && !force_hold &&
                ((st == S_FINE && ph == 4'd4 && !(c0 >= 11'd255 && c0 <= 11'd257) &&
-                 !(c127 >= 11'd255 && c127 <= 11'd257) && c0 <= 11'd256 && c127 >= 11'd256) ||
+                 !c127_pull && c0 <= 11'd256 && !c127_low) ||
                 (st == S_FINE && ph == 4'd6) ||
                 (st == S_CHECK && ph == 4'd1 && fwd_done && abs512 > 11'd2 && moves != 3'd3));
   end
@@ -226,7 +223,7 @@ module sequencer #(
     if (!rst_n) begin
       st <= S_RESET; ph <= '0; tmr <= '0;
       r_band <= '0; r_fine <= '0; r_lock <= '0; r_reband <= '0; r_trim <= '0; r_sync <= '0;
-      have_lo <= 1'b0; c0 <= '0; c127 <= '0; den <= '0;
+      have_lo <= 1'b0; c0 <= '0; c127_pull <= 1'b0; c127_low <= 1'b0; den <= '0;
       moves <= '0; iref <= '0; blocks <= '0; neg <= 1'b0; net <= '0;
       div_start <= 1'b0;
       d_last <= 1'b0; e_last <= 1'b0;
@@ -300,7 +297,7 @@ module sequencer #(
               4'd1: if (fwd_done) begin
                 c0 <= fwd_count;
                 if (fwd_count < 11'd256) begin
-                  c127 <= fwd_count; have_lo <= 1'b1;
+                  den <= fwd_count; have_lo <= 1'b1;
                   if (band == 5'd31) begin
                     nf = 1'b1;     // no band above: keep 31
                   end else if (moves == 3'd4) begin
@@ -355,18 +352,19 @@ module sequencer #(
                   fl = 1'b1;                   // integ does not move the frequency
                 end else begin
                   den <= fwd_count - c0;
-                  c127 <= fwd_count;
+                  c127_pull <= fwd_count >= 11'd255 && fwd_count <= 11'd257;
+                  c127_low  <= fwd_count < 11'd256;
                   ph  <= 4'd4;
                 end
               end
               4'd4: begin
                 if (c0 >= 11'd255 && c0 <= 11'd257) begin
                   acc_load <= 1'b1; acc_val <= PULL_CODES; ph <= 4'd6;            // c0 pulled
-                end else if (c127 >= 11'd255 && c127 <= 11'd257) begin
+                end else if (c127_pull) begin
                   acc_load <= 1'b1; acc_val <= 7'd127 - PULL_CODES; ph <= 4'd6;   // c127 pulled
                 end else if (c0 > 11'd256) begin
                   acc_load <= 1'b1; acc_val <= 7'd0; ph <= 4'd6;
-                end else if (c127 < 11'd256) begin
+                end else if (c127_low) begin
                   acc_load <= 1'b1; acc_val <= 7'd127; ph <= 4'd6;
                 end else begin
                   div_start <= 1'b1;
@@ -561,6 +559,17 @@ module sequencer #(
 
   function automatic logic [15:0] mul127(input logic [8:0] v);    // v <= 256 here
     return ({7'd0, v} << 7) - {7'd0, v};
+  endfunction
+
+  // the ones in a word, by an adder tree
+  function automatic logic [4:0] ones16(input logic [15:0] v);
+    logic [15:0] a;
+    logic [11:0] b;
+    logic [7:0]  c;
+    for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, v[2 * i]} + {1'b0, v[2 * i + 1]};
+    for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
+    for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
+    return {1'b0, c[3:0]} + {1'b0, c[7:4]};
   endfunction
 
   function automatic logic [6:0] absdiff7(input logic [6:0] a, input logic [6:0] b);
