@@ -5,7 +5,8 @@ pd_ff4_ckq: clock-to-Q of pd_ff4's four flip-flops, clocks through the shifter's
 * shifter) at 531.25 MHz: CI crosses rising at t0 + m tck, CQ a quarter period (ui/2) later.
 * FF0 samples on CKI rising, FF90 on CKQ rising, FF180 on CKI falling, FF270 on CKQ falling.
 * The pins carry the lane's clock loads beside pd_ff4: one c2c a pair (8 fF on its output) and
-* 25 fF of wire a pin. Data: ideal CML (high VDD, low VDD-0.55 V, 100 ps edges), the pattern 1100
+* 25 fF of wire a pin. Data: the la's last stage (spice/la_stage.sp), as in the lane, on ideal
+* CML at its input (high VDD, low VDD-0.55 V, 100 ps edges), the pattern 1100
 * (a square wave of 4 ui), so every flip-flop's sample alternates from one clock period to the
 * next and its output changes at every sampling edge, rising and falling in turn. One run for each
 * flip-flop k = 0..3 (D0, E90, D180, E270), with the data's transitions at its sampling edges
@@ -25,6 +26,7 @@ pd_ff4_ckq: clock-to-Q of pd_ff4's four flip-flops, clocks through the shifter's
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/shifter.sp
 .include $ROOT/spice/c2c.sp
+.include $ROOT/spice/la_stage.sp
 
 .param ui=941.18p tck={2*ui} tr=100p t0=1n
 .param vh={vdd} vl={vdd-0.55}
@@ -55,10 +57,12 @@ CWKIN ckin 0 25f
 CWKQP ckqp 0 25f
 CWKQN ckqn 0 25f
 
-* data 1100: rises through its crossing at t0 + tdat, falls 2 ui later, period 4 ui
+* data 1100 at the la's last stage: rises through its crossing at t0 + tdat, falls 2 ui later,
+* period 4 ui; the stage adds its own ~0.1 ns, well inside the half UI before the sampling edge
 .param tdat={ui/2}
-VDP dp 0 pulse({vl} {vh} {t0+tdat-tr/2} {tr} {tr} {2*ui-tr} {4*ui})
-VDN dn 0 pulse({vh} {vl} {t0+tdat-tr/2} {tr} {tr} {2*ui-tr} {4*ui})
+VDP dsp 0 pulse({vl} {vh} {t0+tdat-tr/2} {tr} {tr} {2*ui-tr} {4*ui})
+VDN dsn 0 pulse({vh} {vl} {t0+tdat-tr/2} {tr} {tr} {2*ui-tr} {4*ui})
+XLA dsp dsn dp dn vbn vdd 0 la_stage
 
 XPD dp dn ckip ckin ckqp ckqn d0p d0n e90p e90n d180p d180n e270p e270n vbn vdd 0 pd_ff4
 * the c2c converters' inputs and the routing to them: 20 fF a pin, as in the detector bench

@@ -400,6 +400,10 @@ times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and ext
   missed the stage's unequal edges (a rise through its load resistors, a fall from its tail).
   Clock-to-Q now runs from the drive's crossing. The pins' own crossings for CKI and CKQ rising
   come 0.42-0.43 ps after those for falling, and the spread is 0.30 / 0.44 / 0.33 ps.
+- **The clock-to-Q bench drove the data pins from ideal sources.** DP and DN (16.5 and 13.1 fF)
+  took ideal pulses. Fix: the la's last stage (spice/la_stage.sp) drives them, as in the lane, on
+  ideal CML at its input. The spread is 0.317 / 0.447 / 0.340 ps at tt / slow / fast
+  (`signoff run signoff/pd_ff4.toml`, SIGNOFF PASS), the data still well inside the eye.
 
 You find the drawn block's rows before and after these fixes below. Before is the CI run of
 9564ba7 (the aperture and the tails) and the old bench rerun on the old netlist (the spread).
@@ -582,6 +586,17 @@ stand-in of tb/standin.sv) unless another run is named.
   Open: the aim of ~3,300 cells (the flow's 5,000 placed cells) is not met. The sequencer is the
   largest part: each state's comparisons and moves have their own logic, and a shared datapath
   would change its timing. The four 32-bit counters take ~550 cells with their flip-flops.
+- **Still too big for its flow: 8,632 placed cells (the design review, M4).** Fix: duplicated
+  registers and logic removed with behaviour unchanged. fwd keeps its count in its word counter
+  instead of a copy. The divider takes the sequencer's divisor directly, which is steady through
+  a division. FINE keeps two flags for its count at integ 127, and BRACKET's lower count shares
+  `den`. prbs_chk counts the reference's transitions (used in sync) and the hunt's transitions
+  (used while hunting) with one popcount. The margin scan derives the next point's index from the
+  held point's. The trim's popcounts are adder trees. Generic cells 7,219 -> 7,084, flip-flops
+  802 -> 763. Bench logic passes all 64 cases, the model at tt gives the same figures as before
+  the change, and the old and new modules side by side on 14 x 400,000 words of random stimulus
+  (every sequencer state reached) differed in no output; faults planted in the sequencer and the
+  scan were caught by that comparison.
 
 ### The margin scan
 - **The margin map lost the recovered clock.** The first scan held the checker's sync through
@@ -888,17 +903,13 @@ scan's one held point: Logic, The margin scan):
   (run A) the same flow took ~19 minutes, so the architecture's 15 minutes holds only where the
   flow has its two threads to itself. Detailed routing takes ~11 of them, most in its first three
   passes.
-- **Over its size budget (open).** 8,632 placed cells against 5,000. A third attempt, on a copy of
-  the logic and not adopted: fwd's count kept in its word counter, the divider on the sequencer's
-  steady divisor, FINE's count at integ 127 as two flags, one popcount for prbs_chk's reference and
-  hunt transitions, the scan's next index from the held one, the trim's popcounts as adder trees.
-  Behaviour was unchanged (bench logic, every case; the model at tt, the same figures; the old and
-  new modules side by side on 14 x 400,000 random words), and it placed 8,190 cells (setup +0.41 /
-  +0.14 ns, hold +0.20 / +0.05 ns). With the enable flip-flops mapped onto the kit's mux-D
-  flip-flop in synthesis it placed 7,589. Neither comes near 5,000: of those 7,589, ~920 are
-  fanout-repair buffers, ~320 clock cells and 763 flip-flops, and the rest is datapath (eight
-  16-bit popcounts, the four 32-bit counters, the read multiplexer, the PRBS7 reference, the
-  scan's os arithmetic). The next step needs narrower counters or fewer functions in logic.
+- **Over its size budget (open).** 8,632 placed cells against 5,000. The third attempt, the
+  duplicated registers removed (Logic), places 8,190 on a copy of the flow (setup +0.41 / +0.14 ns,
+  hold +0.20 / +0.05 ns) and is adopted. With the enable flip-flops mapped onto the kit's mux-D
+  flip-flop in synthesis (a map through LATCH_MAP_FILE, not adopted) it placed 7,589. Neither comes
+  near 5,000: of those 7,589, ~920 are fanout-repair buffers, ~320 clock cells and 763 flip-flops,
+  and the rest is datapath (eight 16-bit popcounts, the four 32-bit counters, the read
+  multiplexer, the PRBS7 reference, the scan's os arithmetic). The next step needs narrower counters or fewer functions in logic.
 
 ## Budget
 - **The budget's amplifier transient cost 286 CPU s at tt.** The pad waveform went in as a PWL
