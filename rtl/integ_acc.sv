@@ -15,7 +15,9 @@
 // late_total and early_total count votes (32 bits, held while cnt_hold; a full flag when one
 // passes 2^32 - 1, read as 2^32 - 1 by the register block) for the register block and the replay
 // of a transistor run (the design review, L11).
-module integ_acc #(
+module integ_acc
+  import bits_pkg::ones16;
+  #(
   parameter int FRAC = 16
 ) (
   input  logic        wck,
@@ -54,17 +56,6 @@ module integ_acc #(
     n_late  = ones16(late);
     n_early = ones16(tr & ~late);
   end
-
-  // the ones in a word, by an adder tree
-  function automatic logic [4:0] ones16(input logic [15:0] v);
-    logic [15:0] a;
-    logic [11:0] b;
-    logic [7:0]  c;
-    for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, v[2 * i]} + {1'b0, v[2 * i + 1]};
-    for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
-    for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
-    return {1'b0, c[3:0]} + {1'b0, c[7:4]};
-  endfunction
 
   assign word_late  = n_late;
   assign word_trans = n_late + n_early;

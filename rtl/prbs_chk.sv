@@ -23,7 +23,9 @@
 // word_err, the wrong bits (against the reference in sync, the prediction while hunting), and
 // word_ref_tr, in sync, the transitions in the reference over the word's 16 pairs (the first pair
 // joins the last word's bit 15); while hunting it shares its count with the hunt's transitions.
-module prbs_chk #(
+module prbs_chk
+  import bits_pkg::ones16;
+  #(
   parameter int RUN_MIN   = 48,
   parameter int TRANS_MIN = 16,
   parameter int LOSS_ERR  = 16
@@ -126,17 +128,6 @@ module prbs_chk #(
     if (x[15:12] == 4'd0) begin zeros_above[2] = 1'b1; x = x << 4; end
     if (x[15:14] == 2'd0) begin zeros_above[1] = 1'b1; x = x << 2; end
     if (!x[15]) zeros_above[0] = 1'b1;
-  endfunction
-
-  // the ones in a word, by an adder tree
-  function automatic logic [4:0] ones16(input logic [15:0] v);
-    logic [15:0] a;
-    logic [11:0] b;
-    logic [7:0]  c;
-    for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, v[2 * i]} + {1'b0, v[2 * i + 1]};
-    for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
-    for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
-    return {1'b0, c[3:0]} + {1'b0, c[7:4]};
   endfunction
 
   // the counters' sums, the carry out raising the full flags

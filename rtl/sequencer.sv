@@ -60,7 +60,9 @@
 // 2047 words, LOCK 1024, REBAND 256 a move, SYNC 512. A failure retries its state (LOCK retries
 // from FINE, REBAND from BAND) up to RETRIES times, then FAULT. Retry counts clear in READY.
 // fault_code: 1 BAND or BRACKET, 2 FINE or CHECK, 3 LOCK, 4 REBAND, 5 TRIM, 6 SYNC.
-module sequencer #(
+module sequencer
+  import bits_pkg::ones16;
+  #(
   parameter int RETRIES = 3
 ) (
   input  logic        wck,
@@ -559,17 +561,6 @@ module sequencer #(
 
   function automatic logic [15:0] mul127(input logic [8:0] v);    // v <= 256 here
     return ({7'd0, v} << 7) - {7'd0, v};
-  endfunction
-
-  // the ones in a word, by an adder tree
-  function automatic logic [4:0] ones16(input logic [15:0] v);
-    logic [15:0] a;
-    logic [11:0] b;
-    logic [7:0]  c;
-    for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, v[2 * i]} + {1'b0, v[2 * i + 1]};
-    for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
-    for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
-    return {1'b0, c[3:0]} + {1'b0, c[7:4]};
   endfunction
 
   function automatic logic [6:0] absdiff7(input logic [6:0] a, input logic [6:0] b);
