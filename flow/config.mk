@@ -13,9 +13,6 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(THURLO_ROOT)/flow/thurlo_logic.sdc
 # ABC's target: ck133's period at the slow corner (flow/thurlo_logic.sdc: 4 / 593.0 MHz)
 export ABC_CLOCK_PERIOD_IN_PS = 6745
-# Map for area: the timing-driven mapping added ~1,200 buffers that the slow corner's period does
-# not need
-export ABC_AREA = 1
 
 # Timing at the slow and fast corners, both repaired (the flow's default repairs one), at the slow
 # corner's period (the SDC without THURLO_CORNER)
