@@ -34,16 +34,16 @@ that holds them.
 
 The datasheet (docs/datasheet.md) holds every row at every corner, the power, the timing budget,
 the margin maps, the jitter-tolerance curve, the logic's implementation and what is open. Its
-figures come from one run: `make test` (`.ci/run`) on a clean clone of commit 8884d85 with an
+figures come from one run: `make test` (`.ci/run`) on a clean clone of commit 1795a2a with an
 empty HOME, on this project's 8-core machine, 2026-12-21: `signoff run signoff/pd_ff4.toml` ended
 **SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction and its clock-to-Q row) and `signoff
 run signoff/thurlo.toml` ended **SIGNOFF OPEN** (74 of 83 row items met, the other 9 on the
-pending list; the slice is not signed off), exit 0, in 1,232 s. The commits after it change only
-docs/, README.md, signoff/pending and comments in flow/run.sh. In brief (tt / slow / fast):
+pending list; the slice is not signed off), exit 0, in 1,130 s. The commits after it change only
+docs/, README.md and signoff/pending. In brief (tt / slow / fast):
 
 - PRBS7 through the channel on transistors with the extracted detector: 0 errors in 127 bits at
   every corner; eye width at the la output 0.913 / 0.910 / 0.935 UI (>= 0.55 at slow); 33.8
-  pJ/bit at tt (<= 60), and ~41.3 pJ/bit with the logic's estimated 7.93 mW.
+  pJ/bit at tt (<= 60), and ~41.2 pJ/bit with the logic's estimated 7.84 mW.
 - At 40 mVppd at the pads, slow, after trimming a planted 20 mV offset of either sign: 0 errors
   (and at 25 mVppd); offset after trim within 8 mV over 30 mismatch samples a corner; return loss
   >= 14 dB; the bands cover 515-550 MHz at every corner.
@@ -52,10 +52,10 @@ docs/, README.md, signoff/pending and comments in flow/run.sh. In brief (tt / sl
   margin maps hold error-free and full-scale points at every corner; the budget leaves 0.56 /
   0.55 / 0.58 UI of timing margin and estimates sensitivity at ~1 mVppd.
 - The logic through the stock OpenROAD flow (bench flow): each corner at its own highest CK133
-  (148.25 MHz at slow, 213.27 MHz at fast), setup slack +0.475 / +0.142 ns and hold slack +0.173
-  / +0.038 ns at slow / fast, routed with no violation, in 811 s on 2 threads.
-- Not met (signoff/pending): the logic's reset test (not built yet), the four planted faults (not
-  built yet), the logic's cell count (8,632 against 5,000), the lane's dither and the model's
+  (148.25 MHz at slow, 213.27 MHz at fast), setup slack +0.414 / +0.142 ns and hold slack +0.197
+  / +0.048 ns at slow / fast, routed with no violation, in 778 s on 2 threads.
+- Not met (signoff/pending): the logic's reset test, its bench cases around the model and the four
+  planted faults (none built yet), the logic's cell count (8,190 against 5,000), the lane's dither and the model's
   pull-in ratio, the charge pump at 0.8 V at fast, the oscillator's and the detector's tails at
   slow.
 - Outside CI: the transistor margin map at tt (`make scan-map`, commit 84bed01): 20 error-free and
@@ -89,13 +89,13 @@ the model's locked run on the routed netlist (Icarus) and reading its activity i
 model/run.py takes what a run of the slice needs: `--jtol FREQ`, `--ppm X`, `--pattern
 prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG), inside a signoff command bench. `.ci/run` installs what it uses and calls `make test`.
 
-CI's time: 1,232 s (20.5 minutes) on 8 cores in the run above, 132 CPU minutes in all (user and
+CI's time: 1,130 s (18.8 minutes) on 8 cores in the run above, 115 CPU minutes in all (user and
 system time of `.ci/run` and everything it ran, by /usr/bin/time), the flow bench included. The
 four planted faults are not built yet, so the architecture's CI budget with them is not measured
 (signoff/pending, ci_cpu). Outside CI, by hand: `make scan-map` (the transistor margin map at tt,
 five decks of ~100 CPU minutes each, `--jobs 5`) and `make jtol-curve` (the jitter-tolerance
 curve at tt, ~15 CPU minutes); no row uses them, so `signoff run` leaves them out. The logic's
-flow (bench flow) took 811 s on 2 threads in the run above and up to ~19 minutes with eight
+flow (bench flow) took 778 s on 2 threads in the run above and up to ~19 minutes with eight
 benches beside it (design notes, Logic's flow).
 
 The project needs these tools on the machine: ngspice 45, Verilator 5, Yosys with read_slang,

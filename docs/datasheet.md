@@ -17,11 +17,11 @@ the project's own (listed at the end, each with its recorded attempts), and the 
 are not built yet. The drawn detector's own sign-off (`signoff run signoff/pd_ff4.toml`) ends
 SIGNOFF PASS.
 
-The run behind this datasheet: the CI run of commit 8884d85, `make test` (`.ci/run`) on a clean
+The run behind this datasheet: the CI run of commit 1795a2a, `make test` (`.ci/run`) on a clean
 clone with an empty HOME, 2026-12-21: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 74 of 83 row
 items met, the other 9 on the pending list (logic_reset, the flow's cell count, the lane's dither
 and pull-in ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow);
-exit 0, 1,232 s.
+exit 0, 1,130 s.
 
 ## Block diagram
 
@@ -123,7 +123,7 @@ fault, fault_code[3:0], state[3:0] out.
 ## Rows at every corner
 
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit 8884d85 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit 1795a2a (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
 | row | kind | limit | tt | slow | fast | crossed corners | pending |
 |---|---|---|---|---|---|---|---|
@@ -147,8 +147,8 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | logic_failures | locked | <= 0 cases | 0 |  |  |  |  |
 | logic_cases | locked | >= 12 cases | 64 |  |  |  |  |
 | logic_reset | locked | <= 0 outputs | not measured | | | | yes |
-| flow_setup | locked | >= 0 ns | 0.1416 |  |  |  |  |
-| flow_hold | locked | >= 0 ns | 0.0383 |  |  |  |  |
+| flow_setup | locked | >= 0 ns | 0.1419 |  |  |  |  |
+| flow_hold | locked | >= 0 ns | 0.0483 |  |  |  |  |
 | flow_violations | locked | <= 0 violations | 0 |  |  |  |  |
 | sens25_errors: the same bench at 25 mVppd | locked, stretch | <= 0 errors |  | 0 |  |  |  |
 | sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.999 | 1.131 | 0.8388 |  |  |
@@ -213,13 +213,13 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | shifter_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same period, the la bench's 20 mV check (review L2) | own | >= 20 mV | 156.1 | 26 | 271.2 |  |  |
 | channel_loss: differential insertion loss at 531.25 MHz of the fitted ladder in ngspice (specification: 4 dB) | own | 3.9 to 4.1 dB | 4.028 |  |  |  |  |
 | channel_pulse: ngspice pulse response against an FFT of the Touchstone S21, as % of the peak | own | <= 5 % | 0.5639 |  |  |  |  |
-| flow_cells: standard cells placed, fill aside (design review M4) | own | <= 5000 cells | **8632** |  |  |  | yes |
-| flow_power: the logic's power at typical with the activity of the model's locked run at tt (PRBS7) replayed on the routed netlist; printed, not bounded | own, stretch | printed | 7.932 |  |  |  |  |
+| flow_cells: standard cells placed, fill aside (design review M4) | own | <= 5000 cells | **8190** |  |  |  | yes |
+| flow_power: the logic's power at typical with the activity of the model's locked run at tt (PRBS7) replayed on the routed netlist; printed, not bounded | own, stretch | printed | 7.84 |  |  |  |  |
 <!-- rows: end -->
 
 ## Power
 
-The whole lane from the 1.2 V supply over the 127 checked bits (the CI run of commit 8884d85, bench lane): 35.9 mW at
+The whole lane from the 1.2 V supply over the 127 checked bits (the CI run of commit 1795a2a, bench lane): 35.9 mW at
 tt, **33.8 pJ/bit** against the 60 pJ/bit row (31.4 mW and 39.7 mW at slow and fast: 29.6 and
 37.4 pJ/bit). The oscillator, its buffers, the shifter and the clock converters are in it; the
 bench's 100 uA reference too. By block at tt, from each block bench's supply current (same run):
@@ -240,9 +240,9 @@ the one the row judges (the idac, the bias cell and the reference are in it, the
 loads are not).
 
 The logic is not in the lane's figure. Its estimate, from the flow bench at typical (same run):
-**7.93 mW**, with the activity of the model's locked run at tt (PRBS7) replayed on the routed
-netlist (Logic implementation). Lane and logic together make **~41.3 pJ/bit at tt** (35.9 +
-7.9 mW over 1.0625 Gb/s), an estimate: the logic's figure is OpenSTA's from the typical Liberty,
+**7.84 mW**, with the activity of the model's locked run at tt (PRBS7) replayed on the routed
+netlist (Logic implementation). Lane and logic together make **~41.2 pJ/bit at tt** (35.9 +
+7.8 mW over 1.0625 Gb/s), an estimate: the logic's figure is OpenSTA's from the typical Liberty,
 not a simulation of the transistors.
 
 ## Timing budget and bathtub
@@ -318,7 +318,7 @@ and the integral path); above ~20 MHz it settles at the eye's own margin, ~0.4 U
 ## Bring-up, eyes and channel
 
 - docs/plots/training_tt.png: the bring-up in the model at tt (state, band and integ from reset;
-  ready at 35.2 us; the CI run of commit 8884d85, bench model). Reset to lock 35.2 / 34.1 / 33.0 us at tt / slow / fast
+  ready at 35.2 us; the CI run of commit 1795a2a, bench model). Reset to lock 35.2 / 34.1 / 33.0 us at tt / slow / fast
   against the 40 us stretch row.
 - docs/plots/eye_la_tt.png, eye_la_slow.png: the la output over the transistor lane's 127 checked
   bits (same run, bench lane): eye width 0.913 / 0.910 / 0.935 UI at tt / slow / fast (row >= 0.55
@@ -333,15 +333,15 @@ layout/pd_ff4.py on klayout.db with the kit's SG13_dev PCells: one flip-flop cel
 times, mirrored about the centre lines, the data input down the centre to the four masters with
 equal wire; 72.1 x 54.4 um (docs/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
 judges its DRC, LVS, capacitance extraction and the four flip-flops' clock-to-Q spread (<= 2 ps):
-SIGNOFF PASS in the run above (clock-to-Q spread 0.30 / 0.44 / 0.33 ps at tt / slow / fast, the
-clock pins driven by the shifter's own output stage). Every bench that holds pd_ff4 simulates its
+SIGNOFF PASS in the run above (clock-to-Q spread 0.317 / 0.447 / 0.340 ps at tt / slow / fast,
+the clock pins driven by the shifter's own output stage and the data pins by the la's last stage). Every bench that holds pd_ff4 simulates its
 extraction, each joined device with the extraction's pre_layout=0 (the design review, M1). The
 other blocks are schematics with estimated wire loads; the logic is placed and routed by the flow
 bench (below).
 
 ## Logic implementation
 
-The logic (rtl/: 7,219 cells and 802 flip-flops in Yosys's generic synthesis, lint-clean, no
+The logic (rtl/: 7,084 cells and 763 flip-flops in Yosys's generic synthesis, lint-clean, no
 latch; bench logic: 64 cases, 0 failures, CI) goes through the stock OpenROAD flow on ihp-sg13g2
 in bench flow (flow/run.sh, `make flow`). Each corner is timed in a session of its own, at the
 highest CK133 the band search can select at that process corner over the supply and temperature
@@ -351,16 +351,16 @@ demux's launch window at that corner as the DQ/EQ input delays.
 | figure | slow | fast |
 |---|---|---|
 | CK133 timed (MHz) | 148.25 (593.0 / 4) | 213.27 (853.1 / 4) |
-| setup slack (ns) | +0.475 | +0.142 |
-| hold slack (ns) | +0.173 | +0.038 |
+| setup slack (ns) | +0.414 | +0.142 |
+| hold slack (ns) | +0.197 | +0.048 |
 
 Routed with no violation (routing DRC, antenna, max slew, capacitance and fanout at both corners
-0), 8,632 standard cells placed (802 flip-flops), 116,820 um2 of cells, in 811 s on 2 threads
-(the CI run of commit 8884d85). The power at typical, 7.93 mW, comes from OpenSTA with the
+0), 8,190 standard cells placed (763 flip-flops), 119,150 um2 of cells, in 778 s on 2 threads
+(the CI run of commit 1795a2a). The power at typical, 7.84 mW, comes from OpenSTA with the
 activity of the model's locked run at tt: the bench records the logic's ports in the model,
 replays them on the routed netlist in Icarus (which must give the RTL's ready, state, band and
 integ at all 5,921 CK133 falls of the run) and reads the 8 us that follow the first 2 us after
-ready as a VCD (27,812 pins annotated, 2 not). **The cell count is over the architecture's 5,000**
+ready as a VCD (27,627 pins annotated, 1 not). **The cell count is over the architecture's 5,000**
 (row flow_cells, pending).
 
 ## Not met, and open
@@ -370,14 +370,14 @@ row, its recorded attempts (docs/design-notes.md):
 
 | item | figure | attempts |
 |---|---|---|
-| flow_cells: the logic's placed cells | 8,632 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632), duplicated registers removed on a copy, not adopted (8,190; 7,589 with mux-D flip-flops) |
-| logic_reset, and the four planted faults | not built yet | |
+| flow_cells: the logic's placed cells | 8,190 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632, not adopted), duplicated registers removed (8,190, adopted; 7,589 with mux-D flip-flops, not adopted) |
+| logic_reset, the logic bench's cases around the model, and the four planted faults | not built yet | |
 | lane_dither: the recovered clock's dither | 0.133 / 0.110 / 0.148 UIpp at tt / slow / fast against 0.08 | one (as built): the proportional step that R5's pull-in needs sets it, with the loop's latency of ~1.5-1.7 UI against the budget's 1 UI |
 | lane_pullin_ratio: the model's pull-in over the lane's | 1.24 / 1.34 / 1.24 (the model 46 / 55 / 46 bits against the lane's 37 / 41 / 37) against 0.8-1.2 | one: the model's votes end ~0.3 UI earlier than the transistors' |
 | cp_saturation_08: the charge pump at 0.8 V, fast | upper quad 19 mV short (best attempt -4.4 mV) | three, none adopted |
 | vco_tail_ratio, vco_tail_margin: the oscillator's output-buffer tails at slow | 0.718, -137 mV (best attempt 0.938, +23.6 mV) | three; the best costs the integral span (5.9-6.2 % against 8 %), not adopted |
 | pd_tail_ratio, pd_tail_margin: the detector's tails at slow | 0.826 of the mirrors' current, -88.5 mV from Vdsat (slaves) | none beyond the drawing (the detector's aperture took the attempts) |
-| ci_cpu: CI's CPU time with the four faults | 132 CPU minutes and 20.5 minutes on 8 cores in the run above, the flow included, against 220 and 45; the faults are not built yet | |
+| ci_cpu: CI's CPU time with the four faults | 115 CPU minutes and 18.8 minutes on 8 cores in the run above, the flow included, against 220 and 45; the faults are not built yet | |
 
 Also outside the specification's rows: the transistor margin map at tt runs outside CI (bench
 scan, its run named above); the logic's power is an estimate beside the energy row, not in it

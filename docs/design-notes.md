@@ -399,7 +399,7 @@ times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and ext
   clock loads (one c2c a pair and 25 fF of wire a pin). A resistance with one edge would have
   missed the stage's unequal edges (a rise through its load resistors, a fall from its tail).
   Clock-to-Q now runs from the drive's crossing. The pins' own crossings for CKI and CKQ rising
-  come 0.42-0.43 ps after those for falling, and the spread is 0.30 / 0.44 / 0.33 ps.
+  come 0.42-0.43 ps after those for falling, and the spread was 0.30 / 0.44 / 0.33 ps.
 - **The clock-to-Q bench drove the data pins from ideal sources.** DP and DN (16.5 and 13.1 fF)
   took ideal pulses. Fix: the la's last stage (spice/la_stage.sp) drives them, as in the lane, on
   ideal CML at its input. The spread is 0.317 / 0.447 / 0.340 ps at tt / slow / fast
@@ -888,11 +888,13 @@ scan's one held point: Logic, The margin scan):
   27 C), replays the recorded ports on the routed netlist in Icarus with the kit's cell models
   (flow/activity_tb.sv), which must give the RTL's ready, state, band and integ at every CK133 fall
   of the run (5,921), and dumps the 8 us that follow the first 2 us after ready. OpenSTA reads that
-  VCD at typical (27,812 pins annotated, 2 not) and reports 7.93 mW, CK133 at 132.8 MHz. The
+  VCD at typical (27,812 pins annotated, 2 not, run B) and reports 7.93 mW, CK133 at 132.8 MHz. The
   replay has no cell delays. It matched the RTL at every compared fall, and the only CK133-to-wck
   path is the gearbox's stage, which does not change on the edges where wck rises.
 - **ABC_AREA** cut the synthesis step's buffers (1,417 to 602) but not the placed count: 8,632
-  cells with it, 8,586 without, since the resizer adds repair buffers either way.
+  cells with it and 8,586 without on the logic of M3 and M4, and after the third attempt below
+  8,616 with it (the CI run of cd78638) and 8,190 without (the CI run of 1795a2a), since the
+  resizer adds repair buffers either way. The flow does not use it.
 - Run A (2026-12-20, the final configuration on the logic of the design review's M3 and M4):
   setup +0.475 ns at slow and +0.142 ns at fast, hold +0.173 and +0.038 ns, routing DRC 0,
   antenna 0, slew, capacitance and fanout 0, 8,632 cells (805 flip-flops), ORFS 1,125 s wall and
@@ -904,12 +906,15 @@ scan's one held point: Logic, The margin scan):
   flow has its two threads to itself. Detailed routing takes ~11 of them, most in its first three
   passes.
 - **Over its size budget (open).** 8,632 placed cells against 5,000. The third attempt, the
-  duplicated registers removed (Logic), places 8,190 on a copy of the flow (setup +0.41 / +0.14 ns,
-  hold +0.20 / +0.05 ns) and is adopted. With the enable flip-flops mapped onto the kit's mux-D
-  flip-flop in synthesis (a map through LATCH_MAP_FILE, not adopted) it placed 7,589. Neither comes
-  near 5,000: of those 7,589, ~920 are fanout-repair buffers, ~320 clock cells and 763 flip-flops,
-  and the rest is datapath (eight 16-bit popcounts, the four 32-bit counters, the read
-  multiplexer, the PRBS7 reference, the scan's os arithmetic). The next step needs narrower counters or fewer functions in logic.
+  duplicated registers removed (Logic), is adopted. The CI run of 1795a2a (`.ci/run` on a clean
+  clone): 8,190 cells (763 flip-flops), setup +0.414 / +0.142 ns and hold +0.197 / +0.048 ns at
+  slow / fast, no violation, 7.84 mW (27,627 pins annotated, 1 not), 778 s on 2 threads. With the
+  enable flip-flops mapped onto the kit's mux-D flip-flop in synthesis (a map through
+  LATCH_MAP_FILE, on a copy, not adopted) the flow placed 7,589. Neither comes near 5,000: of those
+  7,589, ~920 are fanout-repair buffers, ~320 clock cells and 763 flip-flops, and the rest is
+  datapath (eight 16-bit popcounts, the four 32-bit counters, the read multiplexer, the PRBS7
+  reference, the scan's os arithmetic). The next step needs narrower counters or fewer functions
+  in logic.
 
 ## Budget
 - **The budget's amplifier transient cost 286 CPU s at tt.** The pad waveform went in as a PWL

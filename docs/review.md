@@ -5,7 +5,7 @@ second review of the plan (cases 1-4), of the review of the built lane (L1-L13, 
 built lane") and of the review of the flow and the drawn detector (M1-M8), the test or run that
 covers it, and its result. A figure names the run that made it: "CI" in the rows R1-R12, cases 1,
 2 and 4 and L1-L13 is the sign-off run of `make test` (`.ci/run`) on commit 9564ba7; in case 3 and
-M1-M8 it is the run on commit 8884d85 named in the README's Results. A bench at a corner is
+M1-M8 it is the run on commit 1795a2a named in the README's Results. A bench at a corner is
 `signoff sim signoff/thurlo.toml BENCH --corner C` as named. "Not yet covered" means no
 test exists yet; such a part stands in signoff/pending.
 
@@ -83,10 +83,10 @@ were measured again on the extraction (CI).
 | finding | what it is | test or run that covers it | result |
 |---|---|---|---|
 | M1 | the extracted detector ran in the kit's schematic mode | layout/fingers.py passes every finger key through the join (pre_layout=0 above all) and stops where a device's fingers disagree; tests/test_fingers.py (pre_layout=0 in its input, a disagreeing device that must fail); the drawn block's rows run again | every one of the 68 joined devices carries pre_layout=0 (`make layout`); the block's clock-to-Q on ideal clocks fell from 90.7 / 98.7 / 85.5 to 73.2 / 80.3 / 68.7 ps (tt / slow / fast); every bench holding pd_ff4 ran on the mended netlist in CI: lane 0 errors at every corner, eye 0.913 / 0.910 / 0.935 UI, pd_tail_ratio at slow 0.826 (still pending); design notes, Drawn detector. |
-| M2 | the aperture row passed on a cut-off sampling function | the aperture measurement grows its pulse grid until both tails are under 2 % of the peak and fails where they are not; tests/test_aperture.py (known widths, a cut-off function that must fail, garbled input); the clock-to-Q bench drives the clock pins through the shifter's own output stage | pd_aperture 84.19 / 91.70 / 85.00 ps against 94.12 (bench model, CI), end points under 1.1 % of the peak; ckq_spread 0.304 / 0.441 / 0.330 ps against 2 (`signoff run signoff/pd_ff4.toml`); three more faults of the old deck found and mended on the way (design notes, Drawn detector). |
-| M3 | the flow timed the logic at a frequency no die sees | each corner's session times CK133 at that process corner's highest selectable frequency (593.0 / 4 MHz at slow, 853.1 / 4 at fast, bench vco over supply and temperature), the demux's launch window at that corner as the input delays; the gearbox launches its words on the word clock's own edge and prbs_chk checks a word in parallel | bench flow, CI: setup +0.475 / +0.142 ns, hold +0.173 / +0.038 ns at slow / fast, no violation (rows flow_setup, flow_hold, flow_violations met); design notes, Logic's flow. |
-| M4 | the margin scan stored its map in flip-flops | the scan holds one point until the host releases it; bench logic's scan cases read point by point, among them a host that reads 10 words late; the model's maps read point by point; the flow's cell count | 802 flip-flops (was 2,175), bench logic 64 cases, 0 failures; the model's maps 21 / 21 / 17 error-free and 36 / 35 / 36 full-scale points at tt / slow / fast, no point lost (CI); **8,632 placed cells against 5,000, open** after three recorded attempts (signoff/pending, flow_cells; design notes, Logic and Logic's flow). |
+| M2 | the aperture row passed on a cut-off sampling function | the aperture measurement grows its pulse grid until both tails are under 2 % of the peak and fails where they are not; tests/test_aperture.py (known widths, a cut-off function that must fail, garbled input); the clock-to-Q bench drives the clock pins through the shifter's own output stage | pd_aperture 84.19 / 91.70 / 85.00 ps against 94.12 (bench model, CI), end points under 1.1 % of the peak; ckq_spread 0.317 / 0.447 / 0.340 ps against 2 (`signoff run signoff/pd_ff4.toml`, CI, the data pins too driven by the la's last stage); three more faults of the old deck found and mended on the way (design notes, Drawn detector). |
+| M3 | the flow timed the logic at a frequency no die sees | each corner's session times CK133 at that process corner's highest selectable frequency (593.0 / 4 MHz at slow, 853.1 / 4 at fast, bench vco over supply and temperature), the demux's launch window at that corner as the input delays; the gearbox launches its words on the word clock's own edge and prbs_chk checks a word in parallel | bench flow, CI: setup +0.414 / +0.142 ns, hold +0.197 / +0.048 ns at slow / fast, no violation (rows flow_setup, flow_hold, flow_violations met); design notes, Logic's flow. |
+| M4 | the margin scan stored its map in flip-flops | the scan holds one point until the host releases it; bench logic's scan cases read point by point, among them a host that reads 10 words late; the model's maps read point by point; the flow's cell count | 763 flip-flops (was 2,175), bench logic 64 cases, 0 failures; the model's maps 21 / 21 / 17 error-free and 36 / 35 / 36 full-scale points at tt / slow / fast, no point lost (CI); **8,190 placed cells against 5,000, open** after three recorded attempts (signoff/pending, flow_cells; design notes, Logic and Logic's flow). |
 | M5 | the logic's bench closes its loops around a stand-in | not yet covered | the bench's cases around the model stand on signoff/pending (logic_model_bench). |
 | M6 | no reset test and no fault | not yet covered | logic_reset and the four faults stand on signoff/pending. |
-| M7 | CI cannot absorb the flow and the faults | /usr/bin/time over .ci/run on a clean clone, empty HOME | with the flow and without the faults (not built yet): 132 CPU minutes and 1,232 s on 8 cores (CI); ci_cpu stands on signoff/pending until the faults are in. |
+| M7 | CI cannot absorb the flow and the faults | /usr/bin/time over .ci/run on a clean clone, empty HOME | with the flow and without the faults (not built yet): 115 CPU minutes and 1,130 s on 8 cores (CI); ci_cpu stands on signoff/pending until the faults are in. |
 | M8 | the review table and the figures' sources are not where the specification puts them | not yet covered | this table is still docs/review.md. |
