@@ -20,12 +20,13 @@ if {$::env(THURLO_CORNER) ne "typ"} {
   puts "corner_hold_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
   puts "max_slew_violations = [sta::max_slew_violation_count]"
   puts "max_cap_violations = [sta::max_capacitance_violation_count]"
-  report_check_types -max_slew -max_capacitance -max_fanout -violators
+  report_check_types -max_slew -max_capacitance -violators
 
   # count fanout violators from the report (sta::max_fanout_violation_count crashes here)
   sta::redirect_string_begin
   report_check_types -max_fanout -violators
   set fanout_report [sta::redirect_string_end]
+  puts $fanout_report
   puts "max_fanout_violations = [regexp -all {\(VIOLATED\)} $fanout_report]"
   report_checks -path_delay max -group_path_count 3 -format end
   report_checks -path_delay min -group_path_count 3 -format end
