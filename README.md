@@ -39,7 +39,8 @@ empty HOME, on this project's 8-core machine, 2026-12-21: `signoff run signoff/p
 **SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction and its clock-to-Q row) and `signoff
 run signoff/thurlo.toml` ended **SIGNOFF OPEN** (74 of 83 row items met, the other 9 on the
 pending list; the slice is not signed off), exit 0, in 1,130 s. The commits after it change only
-docs/, README.md and signoff/pending. In brief (tt / slow / fast):
+docs/, README.md, signoff/pending and flow/corner_sta.tcl's report (the fanout violators printed
+once, its figures unchanged on that run's results). In brief (tt / slow / fast):
 
 - PRBS7 through the channel on transistors with the extracted detector: 0 errors in 127 bits at
   every corner; eye width at the la output 0.913 / 0.910 / 0.935 UI (>= 0.55 at slow); 33.8
