@@ -392,6 +392,9 @@ def jtol(exe, work, base, freq, steps=40, step_uipp=0.05, periods=10):
     figs, lines, fails = rnm.run(exe, work, tag, **{**base, "mode": "jtol", "sj_hz": freq,
                                                     "sj_step_uipp": step_uipp, "sj_steps": steps,
                                                     "sj_periods": periods, "tmax_us": f"{tmax_us:.0f}"})
+    if figs.get("locked") == 0:
+        log(f"{tag}: no lock, so no tolerance is measured")
+        return None, None, fails
     points = []
     for line in lines:
         if line.startswith("jtol_point"):
@@ -462,6 +465,9 @@ def margin_map(exe, work, base, params, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figs, lines, fails = rnm.run(exe, work, "scan", **{**base, "mode": "scan", **scan_options(params)})
+    if figs.get("locked") == 0:
+        log("scan: no lock, so no margin map is measured")
+        return {"scan_points": None, "scan_error_free_points": None, "scan_full_points": None}, fails
     pts = scan_points(lines, "scan")
     z, js, shs = scan_map(pts)
     full = 16 * SCAN_D
@@ -550,8 +556,12 @@ def model_bench(args):
                                              "t0_c": RAMP_T0, "t1_c": RAMP_T1, "ramp_us": RAMP_US,
                                              "ramp_back": 1, "ft": ft})
     fails += f
-    ramp_locked, ramp_errors, imin, imax = rnm.need(fg, ["ramp_locked", "ramp_errors", "integ_min",
-                                                          "integ_max"], "ramp")
+    if fg.get("locked") == 0:
+        log("ramp: no lock at its start, so no ramp is measured")
+        ramp_locked, ramp_errors, imin, imax = 0, None, None, None
+    else:
+        ramp_locked, ramp_errors, imin, imax = rnm.need(fg, ["ramp_locked", "ramp_errors", "integ_min",
+                                                              "integ_max"], "ramp")
 
     # R9: the oscillator stopped after lock; the watchdog restarts bring-up
     t_stall = figs["lock_us"] + STALL_US[0]
@@ -574,8 +584,8 @@ def model_bench(args):
     out = {
         "locked": figs["locked"], "lock_us": figs["lock_us"],
         "band": codes[0], "integ": codes[1], "os": codes[2],
-        name: jt, "jtol_margin_pct": 100.0 * (jt / JTOL_ROW_UIPP - 1.0),
-        "jtol_least_margin_ui": jt_margin if jt_margin is not None else float("nan"),
+        name: jt, "jtol_margin_pct": None if jt is None else 100.0 * (jt / JTOL_ROW_UIPP - 1.0),
+        "jtol_least_margin_ui": None if jt is None else jt_margin if jt_margin is not None else float("nan"),
         "r3_locked_min": min(r[1] for r in r3), "r3_lock_us_max": max(r[2] for r in r3),
         "r3_integ_min": min(r[3] for r in r3), "r3_integ_max": max(r[3] for r in r3),
         "trim_locked_min": min(t[1] for t in trims),
@@ -606,6 +616,8 @@ def jtol_curve_bench(args):
         step = 0.05 * max(1.0, round(10e6 / freq))
         jt, _, f = jtol(exe, work, base, freq, steps=40, step_uipp=step,
                         periods=3 if freq < 1e6 else 10)
+        if jt is None:
+            raise rnm.ModelError(f"jtol at {freq / 1e6:g} MHz: no lock")
         fails += f
         curve.append((freq, jt, step))
         log(f"jtol at {freq / 1e6:g} MHz: {jt:.3f} UIpp (sweep step {step:g} UIpp)")
@@ -674,8 +686,12 @@ def lane_bench(args):
 
 
 def print_figures(out):
-    """The bench's figures, `name = number` a line, as signoff reads them."""
+    """The bench's figures, `name = number` a line, as signoff reads them; a figure that a lane
+    which never locked leaves unmeasured (None) is logged, not printed, so its row fails."""
     for key, value in out.items():
+        if value is None:
+            log(f"not measured: {key}")
+            continue
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
 

@@ -27,7 +27,8 @@
 //   +seed=N           seed of the random jitter and the la's noise (default 1)
 //   +tmax_us=X        end of the run (default 60 in bringup, 400 otherwise; lane ends at its own
 //                     length)
-//   +lock_tmax_us=X   lock time-out in jtol and ramp (default 60; bringup: tmax_us)
+//   +lock_tmax_us=X   lock time-out in jtol, ramp and scan (default 60; bringup: tmax_us); at
+//                     the time-out the run prints locked = 0 and lock_us and ends
 //   +trace=FILE       "time_us state band integ os shift ready", a line at each word clock where
 //                     one of them changed
 //   +stall_us=A,B     the oscillator stopped from A to B us (the watchdog case, R9); bringup then
@@ -723,6 +724,9 @@ module thurlo_model;
     end
     if (mode != "lane" && mode != "bringup" && phase == 0 && !ready && t_now > lock_tmax_us * 1e6) begin
       fail($sformatf("no lock (ready) within %0.1f us", lock_tmax_us));
+      // Say so: the runner then reports a lane that never locked, not a broken run.
+      $display("locked = 0");
+      $display("lock_us = %0.3f", lock_tmax_us);
       finish_run();
     end
     case (mode)

@@ -1,18 +1,6 @@
 #!/usr/bin/env bash
-# Bench `logic`: lints the logic (rtl/), synthesises it with Yosys (read_slang) and looks for
-# latches, builds the Verilator bench (tb/tb_thurlo.sv on the stand-in tb/standin.sv) afresh and
-# runs its named cases, then builds the replay harness (tb/replay.sv, the design review L11) and
-# runs it on tests/cases/replay_prbs7*.txt against the figures in their headers, and once with the
-# margin scan over the replayed words. Prints PASS/FAIL a case, then the figures
-#   lint_warnings = N   Verilator --lint-only -Wall warnings on rtl/ (case rtl_lint_clean)
-#   latches = N         latch cells in the synthesised netlist, or combinational loops (case
-#                       synth_no_latch)
-#   failures = N        failed cases, those two included
-#   cases = N           cases run
-# Works in $SIGNOFF_DIR when signoff runs it, else in a new temporary folder; never in the source
-# tree, no cache. A build that fails, a crash, or a simulation that ends without its figures
-# exits non-zero with a message and prints no figures.
-#   usage: bash tb/run.sh            (from the project's root)
+# Bench logic
+#   usage: bash tb/run.sh            (from the project's root; signoff runs it in $SIGNOFF_DIR)
 set -u
 cd "$(dirname "$0")/.."
 ROOT=$(pwd)
@@ -22,7 +10,7 @@ echo "logic bench: working in $DIR"
 
 die() { echo "logic bench: FAILED: $*" >&2; exit 1; }
 
-for tool in verilator yosys python3; do
+for tool in verilator yosys python3 iverilog vvp; do
   command -v "$tool" >/dev/null || die "$tool is not on PATH"
 done
 
@@ -155,6 +143,72 @@ else
   fail=$((fail + 1))
 fi
 
+# ---- the logic inside the model (model/thurlo_model.sv), the design review M5 ----
+verilator --binary --timing -j 2 -Wno-fatal --top-module thurlo_model -Mdir "$DIR/mobj" \
+  model/*.sv $RTL >"$DIR/model_build.log" 2>&1 \
+  || { tail -40 "$DIR/model_build.log" >&2; die "verilator build of the model failed (see $DIR/model_build.log)"; }
+[ -x "$DIR/mobj/Vthurlo_model" ] || die "the model binary is missing"
+params=tests/cases/model_params_tt.txt
+[ -f "$params" ] || die "$params is missing"
+mget() { sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p" "$DIR/$2.log"; }
+
+# bring-up to ready at tt
+name=model_bringup_tt
+cases=$((cases + 1))
+"$DIR/mobj/Vthurlo_model" +params=$params +mode=bringup +trace="$DIR/$name.trace" >"$DIR/$name.log" 2>&1 \
+  || die "the model exited non-zero in $name (see $DIR/$name.log)"
+locked=$(mget locked $name); asserts=$(mget assert_failures $name); lock_us=$(mget lock_us $name)
+[ -n "$locked" ] && [ -n "$asserts" ] && [ -n "$lock_us" ] || die "$name ended without its figures (see $DIR/$name.log)"
+codes="band $(mget band $name) integ $(mget integ $name) os $(mget os $name) shift $(mget shift $name)"
+if [ "$locked" = 1 ] && [ "$asserts" = 0 ]; then
+  echo "PASS $name  ready at $lock_us us, $codes, no assertion failed"
+else
+  echo "FAIL $name  locked $locked at $lock_us us, $asserts assertions failed, $codes"
+  grep '^ASSERT' "$DIR/$name.log" | head -5
+  fail=$((fail + 1))
+fi
+
+# An offset of 60 mV is beyond the os range (63 x 0.72 mV at tt): the trim ends in FAULT, code 5.
+for offset in 60 -60; do
+  name=model_trim_beyond_range_${offset}mv
+  cases=$((cases + 1))
+  "$DIR/mobj/Vthurlo_model" +params=$params +mode=bringup +offset_mv=$offset +tmax_us=80 \
+    +trace="$DIR/$name.trace" >"$DIR/$name.log" 2>&1 || die "the model exited non-zero in $name (see $DIR/$name.log)"
+  locked=$(mget locked $name); asserts=$(mget assert_failures $name); os=$(mget os $name)
+  [ -n "$locked" ] && [ -n "$asserts" ] && [ -n "$os" ] || die "$name ended without its figures (see $DIR/$name.log)"
+  [ -s "$DIR/$name.trace" ] || die "$name wrote no trace"
+
+  # the last trace line is the FAULT state's; nothing changes after it up to 80 us
+  read -r t_fault st_last band_last integ_last os_last shift_last ready_last < <(tail -1 "$DIR/$name.trace")
+  n_fault=$(awk '$2 == 10' "$DIR/$name.trace" | wc -l)
+  code_msg=$(grep -c '^ASSERT FAIL .*the logic reports fault code 5 at' "$DIR/$name.log")
+  want_os=-63
+  [ "$offset" -lt 0 ] && want_os=63
+  held=$(awk -v t="$t_fault" 'BEGIN { print (80.0 - t >= 20.0) ? 1 : 0 }')
+  if [ "$locked" = 0 ] && [ "$asserts" = 2 ] && [ "$code_msg" = 1 ] && [ "$st_last" = 10 ] \
+     && [ "$n_fault" = 1 ] && [ "$os_last" = "$want_os" ] && [ "$os" = "$want_os" ] && [ "$ready_last" = 0 ] \
+     && [ "$held" = 1 ]; then
+    echo "PASS $name  FAULT with code 5 at $t_fault us, codes held to 80 us: band $band_last integ $integ_last os $os_last shift $shift_last"
+  else
+    echo "FAIL $name  last state $st_last at $t_fault us ($n_fault FAULT entries), os $os_last (expected $want_os), locked $locked, $asserts assertions ($code_msg fault code 5)"
+    grep '^ASSERT' "$DIR/$name.log" | head -5
+    fail=$((fail + 1))
+  fi
+done
+
+# ---- the reset test in Icarus (tb/reset.sh), the design review M6 ----
+cases=$((cases + 1))
+bash tb/reset.sh rtl "$DIR/reset" >"$DIR/reset.out" 2>&1 || { cat "$DIR/reset.out" >&2; die "the reset test failed to run"; }
+reset_unknown=$(sed -n 's/^reset_unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$DIR/reset.out")
+[ -n "$reset_unknown" ] || die "the reset test printed no reset_unknown_outputs (see $DIR/reset.out)"
+if [ "$reset_unknown" -eq 0 ]; then
+  echo "PASS reset_no_unknown_output  Icarus: no output X or Z at $(sed -n 's/^reset_sampled_edges = //p' "$DIR/reset.out") sampled clock edges from the first reset edge on"
+else
+  echo "FAIL reset_no_unknown_output  Icarus: $reset_unknown outputs X or Z at a sampled edge"
+  grep '^unknown ' "$DIR/reset.out"
+  fail=$((fail + 1))
+fi
+
 if [ "$lint_warnings" -eq 0 ]; then
   echo "PASS rtl_lint_clean  verilator --lint-only -Wall: no warnings"
 else
@@ -170,5 +224,6 @@ else
 fi
 echo "lint_warnings = $lint_warnings"
 echo "latches = $latches"
+echo "reset_unknown_outputs = $reset_unknown"
 echo "failures = $fail"
 echo "cases = $cases"

@@ -158,6 +158,7 @@ module standin (
   endfunction
 
   // restart the source (and the slice's phase): call after setting order, mode and src
+  real xe;
   task automatic reset_source(int unsigned seed);
     lfsr     = 31'h7f;
     gen_upto = 0;
@@ -177,7 +178,7 @@ module standin (
   endtask
 
   // ---- the slice ----
-  real xe, ts, t_abs, per;
+  real ts, t_abs, per;
   int  vote_q[2];
   logic [7:0] nd, ne;
   bit  d_prev, e_prev;

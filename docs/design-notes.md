@@ -597,6 +597,25 @@ stand-in of tb/standin.sv) unless another run is named.
   the change, and the old and new modules side by side on 14 x 400,000 words of random stimulus
   (every sequencer state reached) differed in no output; faults planted in the sequencer and the
   scan were caught by that comparison.
+- **The stand-in did not build in Icarus.** The reset test (the design review, M6) runs the logic in
+  Icarus, once on its own bytes with two resets and once on the stand-in with an offset of +90 LSB,
+  beyond the os range. Icarus stopped on the stand-in: a task used the slice's phase `xe` above its
+  declaration, which Verilator takes. Fix: the declaration moved above the task. The test then
+  counted 0 outputs X or Z at 39,114 sampled clock edges, and the stand-in scene ended in FAULT
+  with code 5 (`bash tb/reset.sh`). With the sequencer's fault code left out of its reset (a patch
+  on a copy, tests/test_reset.py) it counted fault_code and reg_rdata.
+- **An async reset needs an edge at power-up in simulation.** In Verilator with random start values
+  (`+verilator+rand+reset+2`) the model's word domain took its reset a word late: the
+  synchroniser's reset input was already low at time 0, so its flip-flops saw no falling edge and
+  the word clock, held in reset, gave them no rising one. Silicon clears on the level, so the RTL
+  stays. The reset test drives rst_n high at time 0 and low at 5 ns, and the model's bring-up
+  cases run from 0 start values. So two-state runs of the model cannot show an unknown output, and
+  the Icarus test is the one that counts them.
+- **The model's own cases in bench logic (the design review, M5).** The logic runs inside
+  model/thurlo_model.sv on tests/cases/model_params_tt.txt: bring-up reaches ready at 35.2 us
+  (band 18, integ 73, os 1), and an offset of +60 or -60 mV (the os range is 63 x 0.72 = 45 mV)
+  ends the trim in FAULT with code 5 at 44.9 us, os at -63 or +63, with state and codes held to
+  80 us and two assertions counted, the fault and the missing lock (`bash tb/run.sh`).
 
 ### The margin scan
 - **The margin map lost the recovered clock.** The first scan held the checker's sync through
@@ -707,6 +726,16 @@ measures them.
   model's 1.5 (the XOR of the flip-flops' outputs through one latency). The forced states switch
   both inputs at once and cannot show it. Open: the lower inputs' lag as a measured parameter of
   pd_cp.sv, and the latency measured from the upper input alone.
+- **The model bench stopped on a lane that never locks.** With the offset DAC wired to the other
+  sides of the first stage's loads (the fault os_dac_crossed) the model measured an LSB of
+  -0.722 mV at tt, and every bring-up ran its trim to a rail and ended in FAULT with code 5. The
+  ramp, jitter and scan runs then ended at their lock time-out printing only their assertion
+  count, and model/run.py stopped on the missing figures, so the bench exited 1 (a crash, which
+  no row could count). Fix: those runs print locked = 0 and lock_us at the time-out, and the
+  runner logs the figures that a lane with no lock leaves unmeasured and prints the rest. On that
+  fault at tt the bench printed model_trim_locked 0, trim residual 60.5 mV, bring-up 0, 55
+  assertions, and left jtol, the ramp's errors and the scan unmeasured, each failing its row
+  (`signoff sim signoff/thurlo.toml model --corner tt` on a patched copy).
 
 ## Model parameters
 Transistor measurements of the model's parameter file (model/measure.py, bench `measure`; figures

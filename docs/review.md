@@ -86,7 +86,7 @@ were measured again on the extraction (CI).
 | M2 | the aperture row passed on a cut-off sampling function | the aperture measurement grows its pulse grid until both tails are under 2 % of the peak and fails where they are not; tests/test_aperture.py (known widths, a cut-off function that must fail, garbled input); the clock-to-Q bench drives the clock pins through the shifter's own output stage | pd_aperture 84.19 / 91.70 / 85.00 ps against 94.12 (bench model, CI), end points under 1.1 % of the peak; ckq_spread 0.317 / 0.447 / 0.340 ps against 2 (`signoff run signoff/pd_ff4.toml`, CI, the data pins too driven by the la's last stage); three more faults of the old deck found and mended on the way (design notes, Drawn detector). |
 | M3 | the flow timed the logic at a frequency no die sees | each corner's session times CK133 at that process corner's highest selectable frequency (593.0 / 4 MHz at slow, 853.1 / 4 at fast, bench vco over supply and temperature), the demux's launch window at that corner as the input delays; the gearbox launches its words on the word clock's own edge and prbs_chk checks a word in parallel | bench flow, CI: setup +0.414 / +0.142 ns, hold +0.197 / +0.048 ns at slow / fast, no violation (rows flow_setup, flow_hold, flow_violations met); design notes, Logic's flow. |
 | M4 | the margin scan stored its map in flip-flops | the scan holds one point until the host releases it; bench logic's scan cases read point by point, among them a host that reads 10 words late; the model's maps read point by point; the flow's cell count | 763 flip-flops (was 2,175), bench logic 64 cases, 0 failures; the model's maps 21 / 21 / 17 error-free and 36 / 35 / 36 full-scale points at tt / slow / fast, no point lost (CI); **8,190 placed cells against 5,000, open** after three recorded attempts (signoff/pending, flow_cells; design notes, Logic and Logic's flow). |
-| M5 | the logic's bench closes its loops around a stand-in | not yet covered | the bench's cases around the model stand on signoff/pending (logic_model_bench). |
-| M6 | no reset test and no fault | not yet covered | logic_reset and the four faults stand on signoff/pending. |
+| M5 | the logic's bench closes its loops around a stand-in | bench logic builds model/thurlo_model.sv with the logic inside and runs it on the committed tt parameter file: model_bringup_tt (ready, no assertion), model_trim_beyond_range_60mv and _-60mv (an offset beyond the os range of 63 x 0.72 mV); the stand-in cases stay | bring-up ready at 35.2 us, band 18, integ 73, os 1; at +60 and -60 mV the trim ends in FAULT with code 5 at 44.9 us, os at -63 and +63, state and codes held to 80 us (bench logic, CI). |
+| M6 | no reset test and no fault | the reset test in Icarus (tb/reset.sh: every input driven, both clocks and refclk running, reset held and released, every output X or Z at a sampled edge counted; a scene on the logic's own bytes with two resets and one on the stand-in with an offset beyond the os range, ending in FAULT with code 5); tests/test_reset.py shows it counting a register without its reset on a copy; four [[fault]] entries, each patch in tests/faults/ | logic_reset met, 0 outputs unknown at 39,114 sampled edges (bench logic, CI); faults: prbs31_tap caught by logic_failures, os_dac_crossed by model_trim_locked, term_half by return_loss, clock_crossed by LVS of the drawn detector (`signoff run`, faults check, CI). |
 | M7 | CI cannot absorb the flow and the faults | /usr/bin/time over .ci/run on a clean clone, empty HOME | with the flow and without the faults (not built yet): 115 CPU minutes and 1,130 s on 8 cores (CI); ci_cpu stands on signoff/pending until the faults are in. |
 | M8 | the review table and the figures' sources are not where the specification puts them | not yet covered | this table is still docs/review.md. |
