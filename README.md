@@ -34,13 +34,13 @@ that holds them.
 
 The datasheet (docs/datasheet.md) holds every row at every corner, the power, the timing budget,
 the margin maps, the jitter-tolerance curve, the logic's implementation and what is open. Its
-figures come from one run: `make test` (`.ci/run`) on a clean clone of commit 1795a2a with an
+row table comes from one run: `make test` (`.ci/run`) on a clean clone of commit c217455 with an
 empty HOME, on this project's 8-core machine, 2026-12-21: `signoff run signoff/pd_ff4.toml` ended
-**SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction and its clock-to-Q row) and `signoff
-run signoff/thurlo.toml` ended **SIGNOFF OPEN** (74 of 83 row items met, the other 9 on the
-pending list; the slice is not signed off), exit 0, in 1,130 s. The commits after it change only
-docs/, README.md, signoff/pending and flow/corner_sta.tcl's report (the fanout violators printed
-once, its figures unchanged on that run's results). In brief (tt / slow / fast):
+**SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction, its clock-to-Q row and its layout
+fault) and `signoff run signoff/thurlo.toml` ended **SIGNOFF OPEN** (75 of 83 row items met, the
+other 8 on the pending list; the four planted faults each caught; the slice is not signed off),
+exit 0, in 2,302 s. Every figure of that run equals the run of commit 1795a2a, which the
+datasheet's other sections name. In brief (tt / slow / fast):
 
 - PRBS7 through the channel on transistors with the extracted detector: 0 errors in 127 bits at
   every corner; eye width at the la output 0.913 / 0.910 / 0.935 UI (>= 0.55 at slow); 33.8
@@ -54,11 +54,17 @@ once, its figures unchanged on that run's results). In brief (tt / slow / fast):
   0.55 / 0.58 UI of timing margin and estimates sensitivity at ~1 mVppd.
 - The logic through the stock OpenROAD flow (bench flow): each corner at its own highest CK133
   (148.25 MHz at slow, 213.27 MHz at fast), setup slack +0.414 / +0.142 ns and hold slack +0.197
-  / +0.048 ns at slow / fast, routed with no violation, in 778 s on 2 threads.
-- Not met (signoff/pending): the logic's reset test, its bench cases around the model and the four
-  planted faults (none built yet), the logic's cell count (8,190 against 5,000), the lane's dither and the model's
-  pull-in ratio, the charge pump at 0.8 V at fast, the oscillator's and the detector's tails at
-  slow.
+  / +0.048 ns at slow / fast, routed with no violation, in 1,133 s on 2 threads.
+- The logic's own bench: 68 cases, 0 failures, among them bring-up to ready inside the model
+  and an offset beyond the os range ending in the trim's fault code with the codes held; the
+  Icarus reset test counts no output X or Z at 39,114 sampled clock edges.
+- Four planted faults, each caught by a row that passes without it: a PRBS31 tap one place off
+  (logic_failures), the offset DAC wired to the other sides of the first stage's loads
+  (model_trim_locked), the termination with half its resistors (return_loss, 8.4 dB at slow) and
+  one detector flip-flop's clock pair crossed in the layout (LVS).
+- Not met (signoff/pending): the logic's cell count (8,190 against 5,000), the lane's dither and
+  the model's pull-in ratio, the charge pump at 0.8 V at fast, the oscillator's and the
+  detector's tails at slow.
 - Outside CI: the transistor margin map at tt (`make scan-map`, commit 84bed01): 20 error-free and
   35 full-scale points of 85 under the map's stress, the logic's scan equal to the
   transmitted-sequence count at every point (docs/plots/scan_tt.png).
@@ -90,13 +96,15 @@ the model's locked run on the routed netlist (Icarus) and reading its activity i
 model/run.py takes what a run of the slice needs: `--jtol FREQ`, `--ppm X`, `--pattern
 prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG), inside a signoff command bench. `.ci/run` installs what it uses and calls `make test`.
 
-CI's time: 1,130 s (18.8 minutes) on 8 cores in the run above, 115 CPU minutes in all (user and
-system time of `.ci/run` and everything it ran, by /usr/bin/time), the flow bench included. The
-four planted faults are not built yet, so the architecture's CI budget with them is not measured
-(signoff/pending, ci_cpu). Outside CI, by hand: `make scan-map` (the transistor margin map at tt,
+CI's time: 2,302 s (38.4 minutes) on 8 cores in the run above, 192 CPU minutes in all (user and
+system time of `.ci/run` and everything it ran, by /usr/bin/time), the flow bench and the four
+faults included (the faults' reruns ~17 CPU minutes, from their run folders), within the architecture's 220 CPU
+minutes and 45 minutes. The machine ran each bench 40-60 % slower than in the run of commit
+1795a2a (1,130 s and 115 CPU minutes without the faults; the same benches' run folders).
+Outside CI, by hand: `make scan-map` (the transistor margin map at tt,
 five decks of ~100 CPU minutes each, `--jobs 5`) and `make jtol-curve` (the jitter-tolerance
 curve at tt, ~15 CPU minutes); no row uses them, so `signoff run` leaves them out. The logic's
-flow (bench flow) took 778 s on 2 threads in the run above and up to ~19 minutes with eight
+flow (bench flow) took 1,133 s on 2 threads in the run above (778 s in the run of 1795a2a) and up to ~19 minutes with eight
 benches beside it (design notes, Logic's flow).
 
 The project needs these tools on the machine: ngspice 45, Verilator 5, Yosys with read_slang,

@@ -11,17 +11,17 @@ carries a PRBS7/PRBS31 checker and a built-in margin scan. Every figure below na
 made it; "CI" is the sign-off run named in the README's Results.
 
 Status: **not signed off.** `signoff run signoff/thurlo.toml` ends SIGNOFF OPEN: every locked row
-of the specification is met at every corner where it applies, the logic's OpenROAD flow among
-them, except logic_reset, whose Icarus reset test is not built yet. The other rows not yet met are
-the project's own (listed at the end, each with its recorded attempts), and the four planted faults
-are not built yet. The drawn detector's own sign-off (`signoff run signoff/pd_ff4.toml`) ends
-SIGNOFF PASS.
+of the specification is met at every corner where it applies, the logic's OpenROAD flow and its
+Icarus reset test among them, and its four planted faults are each caught. The rows not yet met
+are the project's own (listed at the end, each with its recorded attempts). The drawn detector's
+own sign-off (`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
 
-The run behind this datasheet: the CI run of commit 1795a2a, `make test` (`.ci/run`) on a clean
-clone with an empty HOME, 2026-12-21: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 74 of 83 row
-items met, the other 9 on the pending list (logic_reset, the flow's cell count, the lane's dither
-and pull-in ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow);
-exit 0, 1,130 s.
+The run behind the row table: the CI run of commit c217455, `make test` (`.ci/run`) on a clean
+clone with an empty HOME, 2026-12-21: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 75 of 83 row
+items met, the other 8 on the pending list (the flow's cell count, the lane's dither and pull-in
+ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow); exit 0,
+2,302 s, 192 CPU minutes. Every figure of that run equals the CI run of commit 1795a2a, which the
+sections below name.
 
 ## Block diagram
 
@@ -123,7 +123,7 @@ fault, fault_code[3:0], state[3:0] out.
 ## Rows at every corner
 
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit 1795a2a (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit c217455 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
 | row | kind | limit | tt | slow | fast | crossed corners | pending |
 |---|---|---|---|---|---|---|---|
@@ -145,8 +145,8 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | bring_up: reset, offset calibration, band search, lock and PRBS sync complete in the model at this corner | locked | >= 1 | 1 | 1 | 1 |  |  |
 | model_assertions: assertions of the real-number models and the logic during bring-up and jitter tolerance | locked | <= 0 failures | 0 | 0 | 0 |  |  |
 | logic_failures | locked | <= 0 cases | 0 |  |  |  |  |
-| logic_cases | locked | >= 12 cases | 64 |  |  |  |  |
-| logic_reset | locked | <= 0 outputs | not measured | | | | yes |
+| logic_cases | locked | >= 12 cases | 68 |  |  |  |  |
+| logic_reset: Icarus reset test: outputs of the logic that are unknown (X or Z) at any sampled clock edge during and after reset, every input driven | locked | <= 0 outputs | 0 |  |  |  |  |
 | flow_setup | locked | >= 0 ns | 0.1419 |  |  |  |  |
 | flow_hold | locked | >= 0 ns | 0.0483 |  |  |  |  |
 | flow_violations | locked | <= 0 violations | 0 |  |  |  |  |
@@ -371,13 +371,11 @@ row, its recorded attempts (docs/design-notes.md):
 | item | figure | attempts |
 |---|---|---|
 | flow_cells: the logic's placed cells | 8,190 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632, not adopted), duplicated registers removed (8,190, adopted; 7,589 with mux-D flip-flops, not adopted) |
-| logic_reset, the logic bench's cases around the model, and the four planted faults | not built yet | |
 | lane_dither: the recovered clock's dither | 0.133 / 0.110 / 0.148 UIpp at tt / slow / fast against 0.08 | one (as built): the proportional step that R5's pull-in needs sets it, with the loop's latency of ~1.5-1.7 UI against the budget's 1 UI |
 | lane_pullin_ratio: the model's pull-in over the lane's | 1.24 / 1.34 / 1.24 (the model 46 / 55 / 46 bits against the lane's 37 / 41 / 37) against 0.8-1.2 | one: the model's votes end ~0.3 UI earlier than the transistors' |
 | cp_saturation_08: the charge pump at 0.8 V, fast | upper quad 19 mV short (best attempt -4.4 mV) | three, none adopted |
 | vco_tail_ratio, vco_tail_margin: the oscillator's output-buffer tails at slow | 0.718, -137 mV (best attempt 0.938, +23.6 mV) | three; the best costs the integral span (5.9-6.2 % against 8 %), not adopted |
 | pd_tail_ratio, pd_tail_margin: the detector's tails at slow | 0.826 of the mirrors' current, -88.5 mV from Vdsat (slaves) | none beyond the drawing (the detector's aperture took the attempts) |
-| ci_cpu: CI's CPU time with the four faults | 115 CPU minutes and 18.8 minutes on 8 cores in the run above, the flow included, against 220 and 45; the faults are not built yet | |
 
 Also outside the specification's rows: the transistor margin map at tt runs outside CI (bench
 scan, its run named above); the logic's power is an estimate beside the energy row, not in it

@@ -1008,4 +1008,11 @@ scan's one held point: Logic, The margin scan):
   detector 23, shifter 16, sens 14, offset 9.5, the rest ~3. The lane's 20 ps step binds (above);
   each of the model and lane benches measures the model's parameters (5-7 minutes a corner),
   since benches share no results.
+- **The faults' cost (the CI run of commit c217455).** The four faults rerun their rows' benches:
+  the model at three corners (~300 s each, the lane there never locking, so every bring-up runs to
+  its time-out), the logic bench (76 s) and the term bench (1 s a corner); LVS of the drawn block
+  takes 3 s. The faults check took 610 s and ~17 CPU minutes (their run folders). The whole run:
+  192 CPU minutes and 2,302 s on 8 cores, within 220 and 45. The same benches ran 40-60 % longer
+  than in the run of 1795a2a (lane 3,052 against 1,917 s of run-folder time over three corners,
+  demux 1,394 against 856), with no change to them: the machine was slower that hour.
 

@@ -5,7 +5,8 @@ second review of the plan (cases 1-4), of the review of the built lane (L1-L13, 
 built lane") and of the review of the flow and the drawn detector (M1-M8), the test or run that
 covers it, and its result. A figure names the run that made it: "CI" in the rows R1-R12, cases 1,
 2 and 4 and L1-L13 is the sign-off run of `make test` (`.ci/run`) on commit 9564ba7; in case 3 and
-M1-M8 it is the run on commit 1795a2a named in the README's Results. A bench at a corner is
+M1-M4 and M8 it is the run on commit 1795a2a, and in M5-M7 the run on commit c217455 named in the
+README's Results. A bench at a corner is
 `signoff sim signoff/thurlo.toml BENCH --corner C` as named. "Not yet covered" means no
 test exists yet; such a part stands in signoff/pending.
 
@@ -88,5 +89,5 @@ were measured again on the extraction (CI).
 | M4 | the margin scan stored its map in flip-flops | the scan holds one point until the host releases it; bench logic's scan cases read point by point, among them a host that reads 10 words late; the model's maps read point by point; the flow's cell count | 763 flip-flops (was 2,175), bench logic 64 cases, 0 failures; the model's maps 21 / 21 / 17 error-free and 36 / 35 / 36 full-scale points at tt / slow / fast, no point lost (CI); **8,190 placed cells against 5,000, open** after three recorded attempts (signoff/pending, flow_cells; design notes, Logic and Logic's flow). |
 | M5 | the logic's bench closes its loops around a stand-in | bench logic builds model/thurlo_model.sv with the logic inside and runs it on the committed tt parameter file: model_bringup_tt (ready, no assertion), model_trim_beyond_range_60mv and _-60mv (an offset beyond the os range of 63 x 0.72 mV); the stand-in cases stay | bring-up ready at 35.2 us, band 18, integ 73, os 1; at +60 and -60 mV the trim ends in FAULT with code 5 at 44.9 us, os at -63 and +63, state and codes held to 80 us (bench logic, CI). |
 | M6 | no reset test and no fault | the reset test in Icarus (tb/reset.sh: every input driven, both clocks and refclk running, reset held and released, every output X or Z at a sampled edge counted; a scene on the logic's own bytes with two resets and one on the stand-in with an offset beyond the os range, ending in FAULT with code 5); tests/test_reset.py shows it counting a register without its reset on a copy; four [[fault]] entries, each patch in tests/faults/ | logic_reset met, 0 outputs unknown at 39,114 sampled edges (bench logic, CI); faults: prbs31_tap caught by logic_failures, os_dac_crossed by model_trim_locked, term_half by return_loss, clock_crossed by LVS of the drawn detector (`signoff run`, faults check, CI). |
-| M7 | CI cannot absorb the flow and the faults | /usr/bin/time over .ci/run on a clean clone, empty HOME | with the flow and without the faults (not built yet): 115 CPU minutes and 1,130 s on 8 cores (CI); ci_cpu stands on signoff/pending until the faults are in. |
+| M7 | CI cannot absorb the flow and the faults | /usr/bin/time over .ci/run on a clean clone, empty HOME | with the flow and the four faults: 192 CPU minutes and 2,302 s on 8 cores (CI), within 220 and 45 minutes; the faults' reruns ~17 CPU minutes (their run folders); the machine ran each bench 40-60 % slower than in the run of 1795a2a (115 CPU minutes, 1,130 s, no faults). |
 | M8 | the review table and the figures' sources are not where the specification puts them | not yet covered | this table is still docs/review.md. |
