@@ -10,7 +10,8 @@
                              it): the same measurements and bring-up, then jitter tolerance from
                              100 kHz to 50 MHz (JTOL_CURVE_HZ) and its PNG
 Options (what a user of the slice expects of a run):
-    --jtol FREQ              the jitter-tolerance frequency in Hz (default 10e6, the row's)
+    --jtol FREQ              the jitter-tolerance frequency in Hz, 10e3 to 50e6 (default 10e6, the
+                             row's); the sweep grows until an amplitude fails, up to 5,000 UIpp
     --ppm X                  the bench reference's offset, 66.40625 MHz x (1 + X 1e-6)
     --pattern prbs7|prbs31   the source's pattern in the model (the transistor lane runs PRBS7)
     --amp X                  the source's amplitude against the lane's 800 mVppd EMF (X > 0)
@@ -71,6 +72,8 @@ PHASE_START_UI = 0.5              # data placed 0.5 UI from lock (review R5)
 PULLIN_AVG, PULLIN_TOL = 8, 0.1   # pull-in: 8-transition mean within 0.1 UI of the locked phase
 JTOL_BER = 1e-12                  # the jitter-tolerance row's error-rate estimate
 JTOL_ROW_UIPP = 0.3               # the row's limit, for the printed margin (R12)
+JTOL_CEILING_UIPP = 5000.0        # above what the loop can follow at 10 kHz: a tolerance beyond it is an error
+JTOL_HZ = (10e3, 50e6)            # the frequencies that --jtol takes
 R3_SPAN_PCT, R3_STEP_PCT = 2.0, 0.25   # the oscillator's centre swept +-2 % (two band steps)
 TRIM_PLANT_MV = 15.0              # the architecture's untrimmed 3 sigma (the offset run comes later)
 TRIM_LOW_MVPPD = 40.0             # the sensitivity level at the pad, for the trim on a small eye
@@ -262,6 +265,7 @@ def transistor_lane(corner, vdd, codes, work):
     # data, the clock's phase, and the input's delay to the amplifier output
     t_stop = T_IDLE + 4e-9
     pts = source_pwl([1] * 8, T_IDLE, t_stop)
+    log(f"lane idle run: {t_stop * 1e9:.0f} ns of the whole transistor lane")
     cols, = simulate("idle", lane_deck(f"lane idle at {corner}", vdd, vcm, codes, pts, t_stop),
                      [(".dat", t_stop, PROBES)])
     f_free = frequency(cols, T_IDLE - T_FREQ, T_IDLE, "xrx.ckq")
@@ -283,6 +287,7 @@ def transistor_lane(corner, vdd, codes, work):
     t_data = t_arrive - delay - first * UI - EDGE / 2
     t_stop = t_data + len(tx_bits) * UI
     pts = source_pwl(tx_bits, t_data, t_stop)
+    log(f"lane PRBS7 run: {len(tx_bits)} bits through the whole transistor lane (the longest step)")
     cols, = simulate("lane", lane_deck(f"lane PRBS7 at {corner}", vdd, vcm, codes, pts, t_stop),
                      [(".dat", t_stop, PROBES)])
     t = cols["time"]
@@ -383,33 +388,52 @@ def read_dump(path):
     return head, np.array(t), np.array(v), np.array(tq)
 
 
-def jtol(exe, work, base, freq, steps=40, step_uipp=0.05, periods=10):
+def jtol_step(freq):
+    """The sweep's first step: 0.05 UIpp at 10 MHz and above, growing as 1 / f below."""
+    return 0.05 * max(1.0, round(10e6 / freq))
+
+
+def jtol(exe, work, base, freq, steps=40, step_uipp=None, periods=None):
     """Largest SJ amplitude at freq whose error-rate estimate stays <= 1e-12 (the architecture,
-    Model): every amplitude up to it passes too. The sweep must reach a failing amplitude."""
-    tag = f"jtol_{freq / 1e6:g}mhz"
-    # the run's end: bring-up (< 60 us), then each amplitude's settling, measured and last periods
-    tmax_us = max(400.0, 100.0 + steps * (periods + 2) / freq * 1e6)
-    figs, lines, fails = rnm.run(exe, work, tag, **{**base, "mode": "jtol", "sj_hz": freq,
-                                                    "sj_step_uipp": step_uipp, "sj_steps": steps,
+    Model): every amplitude up to it passes too. A sweep where every amplitude passes runs again
+    with a step ten times larger, up to JTOL_CEILING_UIPP; a tolerance beyond it is an error."""
+    step = step_uipp or jtol_step(freq)
+    periods = periods or (3 if freq < 1e6 else 10)
+    fails = []
+    grown = 0
+    while True:
+        tag = f"jtol_{freq / 1e6:g}mhz" + (f"_grown{grown}" if grown else "")
+        # the run's end: bring-up (< 60 us), then each amplitude's settling, measured and last periods
+        tmax_us = max(400.0, 100.0 + steps * (periods + 2) / freq * 1e6)
+        figs, lines, f = rnm.run(exe, work, tag, **{**base, "mode": "jtol", "sj_hz": freq,
+                                                    "sj_step_uipp": step, "sj_steps": steps,
                                                     "sj_periods": periods, "tmax_us": f"{tmax_us:.0f}"})
-    if figs.get("locked") == 0:
-        log(f"{tag}: no lock, so no tolerance is measured")
-        return None, None, fails
-    points = []
-    for line in lines:
-        if line.startswith("jtol_point"):
-            kv = dict(w.split("=") for w in line.split()[1:])
-            points.append((float(kv["uipp"]), float(kv["ber"]), float(kv["margin_ui"])))
-    if len(points) != steps:
-        raise rnm.ModelError(f"model run {tag} printed {len(points)} jtol points, not {steps}")
-    best, margin = 0.0, None
-    for uipp, ber, m in sorted(points):
-        if ber > JTOL_BER:
-            break
-        best, margin = uipp, m
-    if best >= steps * step_uipp - 1e-9:
-        raise rnm.ModelError(f"model run {tag}: no amplitude up to {best} UIpp failed; widen the sweep")
-    return best, margin, fails
+        fails += f
+        if figs.get("locked") == 0:
+            log(f"{tag}: no lock, so no tolerance is measured")
+            return None, None, fails, step
+        points = []
+        for line in lines:
+            if line.startswith("jtol_point"):
+                kv = dict(w.split("=") for w in line.split()[1:])
+                points.append((float(kv["uipp"]), float(kv["ber"]), float(kv["margin_ui"])))
+        if len(points) != steps:
+            raise rnm.ModelError(f"model run {tag} printed {len(points)} jtol points, not {steps}")
+        best, margin = 0.0, None
+        for uipp, ber, m in sorted(points):
+            if ber > JTOL_BER:
+                break
+            best, margin = uipp, m
+        top = steps * step
+        if best < top - 1e-9:
+            log(f"{tag}: {best:g} UIpp at a step of {step:g} UIpp")
+            return best, margin, fails, step
+        if top >= JTOL_CEILING_UIPP - 1e-9:
+            raise rnm.ModelError(f"{tag}: every amplitude up to {top:g} UIpp passed, the sweep's "
+                                 f"ceiling ({JTOL_CEILING_UIPP:g} UIpp)")
+        log(f"{tag}: every amplitude up to {top:g} UIpp passed; the sweep goes on at ten times the step")
+        step = min(10.0 * step, JTOL_CEILING_UIPP / steps)
+        grown += 1
 
 
 def scan_amp(params):
@@ -571,7 +595,7 @@ def model_bench(args):
     stall_ok = fg["locked"]
 
     # R12: jitter tolerance with the measured loop constants
-    jt, jt_margin, f = jtol(exe, work, base, args.jtol)
+    jt, jt_margin, f, _ = jtol(exe, work, base, args.jtol)
     fails += f
 
     # L9: the margin map under stress
@@ -613,9 +637,7 @@ def jtol_curve_bench(args):
     figs, codes, fails = bringup(exe, work, base, "bringup")
     curve = []
     for freq in JTOL_CURVE_HZ:
-        step = 0.05 * max(1.0, round(10e6 / freq))
-        jt, _, f = jtol(exe, work, base, freq, steps=40, step_uipp=step,
-                        periods=3 if freq < 1e6 else 10)
+        jt, _, f, step = jtol(exe, work, base, freq)
         if jt is None:
             raise rnm.ModelError(f"jtol at {freq / 1e6:g} MHz: no lock")
         fails += f
@@ -723,6 +745,8 @@ def main():
                     help="source amplitude against the lane's 800 mVppd EMF")
     ap.add_argument("--trace", action="store_true", help="write a training-trace PNG")
     args = ap.parse_args()
+    if not JTOL_HZ[0] <= args.jtol <= JTOL_HZ[1]:
+        ap.error(f"--jtol takes {JTOL_HZ[0]:g} to {JTOL_HZ[1]:g} Hz, not {args.jtol:g}")
     try:
         if args.model:
             model_bench(args)

@@ -87,3 +87,49 @@ def test_dump_with_an_unparsed_line_is_refused(tmp_path):
     dump.write_text("# t_data 1e-9\n# la_delay 2e-10\nv 0 0.1\nnonsense here\n")
     with pytest.raises(rnm.ModelError, match="unparsed line"):
         run.read_dump(dump)
+
+
+def test_jtol_frequency_outside_its_range_is_refused():
+    for freq in ("5e3", "60e6"):
+        out = call("--model", "--jtol", freq)
+        assert out.returncode != 0 and "--jtol" in out.stderr and no_figure(out)
+
+
+def fake_sweeps(monkeypatch, tolerance, locked=True):
+    """model runs whose every amplitude up to `tolerance` UIpp passes"""
+    calls = []
+
+    def fake(exe, work, tag, **plus):
+        step, steps = plus["sj_step_uipp"], plus["sj_steps"]
+        calls.append(step)
+        if not locked:
+            return {"locked": 0, "assert_failures": 1}, ["locked = 0"], ["ASSERT FAIL no lock"]
+        lines = [f"jtol_point uipp={k * step:g} ber={0 if k * step <= tolerance else 0.1} "
+                 f"margin_ui={0.01 * k} errors=0 bits=100 ready=1" for k in range(1, steps + 1)]
+        return {"locked": 1, "assert_failures": 0}, lines, []
+    monkeypatch.setattr(run.rnm, "run", fake)
+    return calls
+
+
+def test_jtol_sweep_grows_until_an_amplitude_fails(monkeypatch):
+    print("a tolerance of 7.3 UIpp at 10 MHz: steps of 0.05, then 0.5 UIpp")
+    calls = fake_sweeps(monkeypatch, 7.3)
+    best, margin, fails, step = run.jtol("exe", "work", {}, 10e6)
+    assert calls == [0.05, 0.5] and step == 0.5 and best == 7.0 and fails == []
+
+
+def test_jtol_step_grows_as_one_over_f():
+    assert run.jtol_step(10e6) == 0.05 and run.jtol_step(50e6) == 0.05
+    assert run.jtol_step(100e3) == pytest.approx(5.0) and run.jtol_step(10e3) == pytest.approx(50.0)
+
+
+def test_jtol_beyond_the_ceiling_is_an_error(monkeypatch):
+    fake_sweeps(monkeypatch, 1e9)
+    with pytest.raises(rnm.ModelError, match="ceiling"):
+        run.jtol("exe", "work", {}, 1e6)
+
+
+def test_jtol_without_lock_measures_nothing(monkeypatch):
+    fake_sweeps(monkeypatch, 1.0, locked=False)
+    best, margin, fails, _ = run.jtol("exe", "work", {}, 10e6)
+    assert best is None and margin is None and fails
