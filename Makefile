@@ -13,9 +13,14 @@ setup: .venv/ready
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the main job: the transistor lane at tt (PRBS7 through the channel)
+# the main job: the transistor lane at tt (PRBS7 through the channel); the bench's log follows on
+# the terminal while it runs, signoff's verdict on its rows comes last
+LANE_LOG := build/signoff/thurlo.sim.lane/spec/lane/tt/command.log
 lane: setup layout
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	@echo "make lane: the model's parameters, the bring-up and the transistor lane at tt (about 15 minutes on one core)"
+	@mkdir -p build; $(SIGNOFF) sim $(CONFIG) lane --corner tt > build/lane_tt.out 2>&1 & pid=$$!; \
+	tail -n +1 -F --pid=$$pid $(LANE_LOG) 2>/dev/null; wait $$pid; rc=$$?; \
+	cat build/lane_tt.out; exit $$rc
 
 # the real-number model's bench at the typical corner (bring-up, trims, drift, jitter tolerance)
 model: setup layout
@@ -48,25 +53,25 @@ channel: setup
 # the lane's eye plots at tt and slow, the model's training trace at tt, its margin maps at every
 # corner and the budget's bathtub at tt, copied from the last `make test` (signoff run)
 plots:
-	cp build/signoff/thurlo/spec/lane/tt/eye_la_tt.png docs/plots/eye_la_tt.png
-	cp build/signoff/thurlo/spec/lane/slow/eye_la_slow.png docs/plots/eye_la_slow.png
-	cp build/signoff/thurlo/spec/model/tt/training_tt.png docs/plots/training_tt.png
+	cp build/signoff/thurlo/spec/lane/tt/eye_la_tt.png doc/plots/eye_la_tt.png
+	cp build/signoff/thurlo/spec/lane/slow/eye_la_slow.png doc/plots/eye_la_slow.png
+	cp build/signoff/thurlo/spec/model/tt/training_tt.png doc/plots/training_tt.png
 	for c in tt slow fast; do \
-	  cp build/signoff/thurlo/spec/model/$$c/scan_model_$$c.png docs/plots/scan_model_$$c.png; done
-	cp build/signoff/thurlo/spec/budget/tt/budget_tt.png docs/plots/bathtub_tt.png
+	  cp build/signoff/thurlo/spec/model/$$c/scan_model_$$c.png doc/plots/scan_model_$$c.png; done
+	cp build/signoff/thurlo/spec/budget/tt/budget_tt.png doc/plots/bathtub_tt.png
 
 # outside CI (no row uses them; each takes an hour or more): the transistor margin map at tt
 # (bench scan, five decks at once) and the jitter-tolerance curve (bench jtol_curve); their PNGs
-# are copied into docs/plots
+# are copied into doc/plots
 scan-map: setup layout
 	$(SIGNOFF) sim $(CONFIG) scan --corner tt
-	cp build/signoff/thurlo/spec/scan/tt/scan_tt.png docs/plots/scan_tt.png
+	cp build/signoff/thurlo/spec/scan/tt/scan_tt.png doc/plots/scan_tt.png
 
 jtol-curve: setup layout
 	$(SIGNOFF) sim $(CONFIG) jtol_curve --corner tt
-	cp build/signoff/thurlo/spec/jtol_curve/tt/jtol_curve_tt.png docs/plots/jtol_curve_tt.png
+	cp build/signoff/thurlo/spec/jtol_curve/tt/jtol_curve_tt.png doc/plots/jtol_curve_tt.png
 
-# the drawn detector: build/pd_ff4.gds and docs/plots/pd_ff4_layout.png from layout/pd_ff4.py, on
+# the drawn detector: build/pd_ff4.gds and doc/plots/pd_ff4_layout.png from layout/pd_ff4.py, on
 # klayout's Python module ($PYTHON_EXE where it is set, else python3); signoff/pd_ff4.toml judges it
 # and build/pd_ff4_sim.spice, the netlist that the benches simulate: Magic's extraction (signoff
 # extract, build/magic/pd_ff4.spice) with each device's fingers joined (layout/fingers.py)

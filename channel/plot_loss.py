@@ -1,4 +1,4 @@
-"""Plots |S21| of channel/trace.s2p against the written channel/channel.lib: docs/plots/channel_loss.png.
+"""Plots |S21| of channel/trace.s2p against the written channel/channel.lib: doc/plots/channel_loss.png.
 
 The ladder's curve comes from the netlist itself (read back and solved by nodal analysis in
 channel/fit.py), with the same 100 ohm differential source and load as the bench.
@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "channel"))
 from fit import F_MARK, netlist_s, read_lib, read_touchstone  # noqa: E402
 
-OUT = ROOT / "docs" / "plots" / "channel_loss.png"
+OUT = ROOT / "doc" / "plots" / "channel_loss.png"
 
 
 def main():

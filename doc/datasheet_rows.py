@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Write the datasheet's table of every row at every corner from a sign-off run.
 
-    .venv/bin/python docs/datasheet_rows.py RUN_LABEL [VALUES_CSV]
+    .venv/bin/python doc/datasheet_rows.py RUN_LABEL [VALUES_CSV]
 
 Reads the run's spec/values.csv (default build/signoff/thurlo/spec/values.csv, which `signoff run
 signoff/thurlo.toml` leaves), the rows of signoff/thurlo.toml and the locked limits it includes,
 and signoff/pending, and replaces what stands between the markers `<!-- rows: begin -->` and
-`<!-- rows: end -->` in docs/datasheet.md with one table: each row, its limit, its figure at each
-corner it was judged at (a crossed corner in its own column; over mismatch samples, the worst), and whether it stands on the pending
+`<!-- rows: end -->` in doc/datasheet.md with one table: each row, its limit, its figure at each
+corner it was judged at (a crossed corner in its own column; over mismatch samples, the worst), where
+the figure comes from (model, schematic, extracted layout), and whether it stands on the pending
 list. A figure outside its limit is printed bold. A row the run left out that is not on the pending
 list, or a value that does not parse, stops the script with a message: nothing is written then.
 """
@@ -18,9 +19,40 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DOC = ROOT / "docs" / "datasheet.md"
+DOC = ROOT / "doc" / "datasheet.md"
 BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
 CORNERS = ("tt", "slow", "fast")
+
+# where a row's figure comes from, by its bench (the figure's prefix), then by figure
+EXTRACTED = "extracted pd_ff4, other blocks schematic"
+SOURCE = {
+    "term": "schematic", "la": "schematic", "offset": "schematic", "vco": "schematic",
+    "shifter": "schematic", "c2c": "schematic", "demux": "schematic",
+    "pdcp": EXTRACTED, "sens": EXTRACTED, "lane": EXTRACTED,
+    "budget": "analysis of schematic .noise and extracted pd_ff4's aperture",
+    "model": "model, parameters from schematic blocks and extracted pd_ff4",
+    "logic": "RTL (Verilator, Icarus)", "flow": "routed netlist (OpenROAD)",
+    "channel": "channel fit (RLGC ladder)",
+}
+SOURCE_FIGURE = {
+    "lane.width_ratio": "model over the transistor lane (extracted pd_ff4)",
+    "lane.height_ratio": "model over the transistor lane (extracted pd_ff4)",
+    "lane.pullin_ratio": "model over the transistor lane (extracted pd_ff4)",
+    "lane.assert_failures": "model, parameters from schematic blocks and extracted pd_ff4",
+    "lane.replay_sync": "the transistor lane's words (extracted pd_ff4) through the RTL",
+    "lane.replay_errors": "the transistor lane's words (extracted pd_ff4) through the RTL",
+    "model.p_ff_aperture_ps": "extracted pd_ff4",
+}
+
+
+def source(spec):
+    figure = spec["figure"]
+    if figure in SOURCE_FIGURE:
+        return SOURCE_FIGURE[figure]
+    bench = figure.split(".")[0]
+    if bench not in SOURCE:
+        sys.exit(f"row {spec['name']}: no source is known for bench {bench}")
+    return SOURCE[bench]
 
 
 def rows():
@@ -71,7 +103,7 @@ def fold_samples(got, spec):
 
 def main():
     if len(sys.argv) < 2:
-        sys.exit("usage: docs/datasheet_rows.py RUN_LABEL [VALUES_CSV]")
+        sys.exit("usage: doc/datasheet_rows.py RUN_LABEL [VALUES_CSV]")
     label = sys.argv[1]
     path = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/signoff/thurlo/spec/values.csv"
     values = {}
@@ -87,10 +119,10 @@ def main():
     pending = {ln.split()[0].split(":")[-1] for ln in (ROOT / "signoff" / "pending").read_text().splitlines()
                if ln.strip() and not ln.startswith("#") and ln.startswith("thurlo:spec:")}
     lines = [f"Every row of signoff/thurlo.toml and its locked limits, as judged in {label} "
-             "(written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its "
+             "(written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its "
              "limit (each such row stands on the pending list). Stretch rows gate nothing.", "",
-             "| row | kind | limit | tt | slow | fast | crossed corners | pending |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| row | kind | limit | tt | slow | fast | crossed corners | source | pending |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for spec, locked in rows():
         name = spec["name"]
         got = values.get(name)
@@ -98,7 +130,7 @@ def main():
             sys.exit(f"{path}: the run has no value of row {name}")
         if got is None:
             lines.append(f"| {name} | {'locked' if locked else 'own'} | {limit_text(spec)} | "
-                         "not measured | | | | yes |")
+                         f"not measured | | | | {source(spec)} | yes |")
             continue
         got = fold_samples(got, spec)
         kind = ("locked" if locked else "own") + (", stretch" if spec.get("stretch") else "")
@@ -107,7 +139,7 @@ def main():
         about = spec.get("about", "")
         head = f"{name}" + (f": {about}" if about else "")
         lines.append(f"| {head} | {kind} | {limit_text(spec)} | " + " | ".join(cells)
-                     + f" | {other} | {'yes' if name in pending else ''} |")
+                     + f" | {other} | {source(spec)} | {'yes' if name in pending else ''} |")
     text = DOC.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"{DOC} has no {BEGIN} ... {END} markers")

@@ -1,7 +1,7 @@
 # pd_ff4 layout: the four CML master-slave flip-flops of spice/pd_ff4.sp drawn with the kit's PCells
 # (library SG13_dev: nmos, rppd, ptap1; technology sg13g2) and the wiring written out below.
 # Run from the project's root: $PYTHON_EXE layout/pd_ff4.py (the klayout Python module; the kit's
-# PCell library is loaded from $PDK_ROOT). Writes build/pd_ff4.gds and docs/plots/pd_ff4_layout.png.
+# PCell library is loaded from $PDK_ROOT). Writes build/pd_ff4.gds and doc/plots/pd_ff4_layout.png.
 #
 # Floor plan. One flip-flop cell (pd_ff4_ff) is drawn once and placed four times, mirrored about the
 # block's two centre lines: FF0 top left, FF180 top right, FF90 bottom left, FF270 bottom right. In
@@ -294,4 +294,4 @@ view.show_layout(ly, False)
 view.load_layer_props(os.path.join(KL, 'tech', 'sg13g2.lyp'))
 view.max_hier()
 view.zoom_fit()
-view.save_image(os.path.join(ROOT, 'docs', 'plots', 'pd_ff4_layout.png'), 900, 700)
+view.save_image(os.path.join(ROOT, 'doc', 'plots', 'pd_ff4_layout.png'), 900, 700)

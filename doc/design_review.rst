@@ -1,0 +1,395 @@
+Thurlo design review
+====================
+
+This table holds every finding of the reviews of Thurlo. For each finding you find the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it with its result.
+Each figure comes from one run. In rows R1 to R12, cases 1, 2 and 4 and rows L1 to L13, CI means the
+sign-off run of ``make test`` (``.ci/run``) on commit 9564ba7. In case 3 and rows M1 to M8, CI means
+the run on commit 1795a2a, except in rows M5 to M7, where it means the run on commit c217455. A
+figure from any other run names that run in its cell. A bench at a corner is ``signoff sim
+signoff/thurlo.toml BENCH --corner C``, and an open item stands on the pending list
+(signoff/pending) under the key its cell names. Three figures stand for tt / slow / fast. The
+severities mean the following.
+
+high
+   The slice would fail on silicon, or a binding row would fail or pass wrongly.
+
+medium
+   A figure or a check could be wrong, or a row could not fail.
+
+low
+   Cost, records or documents.
+
+The plan
+--------
+
+These are the findings R1 to R12 of the Design review of the Thurlo plan. CI is the run on commit
+9564ba7.
+
+.. list-table:: The plan
+   :header-rows: 1
+   :widths: 14 24 8 24 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run and result
+   * - R1 Demux-to-logic contract
+     - A demux that reverses the bit order, pairs the edge samples one place off or inverts makes
+       the loop vote early and lose lock, and the checker never syncs.
+     - high
+     - The architecture fixes the polarity, DQ0 as the earliest bit, the D/E pairing and the launch
+       and capture edges of CK133. A demux model follows the contract.
+     - Bench demux at shift codes 0, 8 and 16, four start phases and every corner gives ``order_ok``
+       = 1 everywhere (CI). Bench logic never syncs on reversed or inverted PRBS7 and PRBS31 over
+       3,000 words (CI). The lane's replay gives ``replay_errors`` = 0 at tt, slow and fast (CI).
+   * - R2 Offset trim and the DAC's range
+     - With live data at power-up the ones density stays near one half at every os code, so the
+       search ends anywhere, and 0.2 mA covers only about +-17 mV.
+     - high
+     - The trim runs after lock from edge statistics on live data, with the idle-input search kept
+       as the fallback. The os_dac is a steered constant 0.75 mA.
+     - Bench offset gives a trimmed worst of 0.71 / 0.70 / 0.81 mV against 8 at tt / slow /
+       fast (CI). Bench sens at slow trims a planted 20 mV of either sign and counts 0 errors
+       at 40 and 25 mVppd (CI). The model's trim residual is 2.71 / 1.27 / 0.17 mV against 8
+       and the la's ``sat_ok`` is 1 at every corner (CI).
+   * - R3 Band search resolution
+     - A 64-cycle count can pick a band a whole step off, beyond the integral span, so integ rails
+       and bring-up times out.
+     - high
+     - The two bracketing bands are compared on 256 cycles and fine frequency is checked on 512. The
+       integral span covers two band steps plus drift, and the band steps when integ ends near a
+       rail.
+     - Bench model with the oscillator's table shifted from -2 % to +2 % in 0.25 % steps locks at
+       every point and corner, integ 55-77 / 51-81 / 59-79 after the band is chosen again, slowest
+       lock 37.1 / 36.1 / 36.0 us (CI). Bench logic ``sweep_two_band_steps`` has 0 bad points of 17.
+   * - R4 Band coverage over the corners
+     - The ring runs at 0.82-0.86 of tt at slow and 1.16-1.25 at fast, so 16 bands of 3 % miss 550
+       MHz at slow and 515 MHz at fast.
+     - high
+     - 32 bands in steps of about 2 %, about 400-750 MHz at tt.
+     - Bench vco covers 384-696 MHz at tt, 327-589 at slow and 472-842 at fast (CI). The crossed
+       corners give 321-592 MHz and 494-852 MHz (design notes, Crossed corners).
+   * - R5 The lane's settling bits
+     - A slew of 0.0075 UI a bit against a 0.25 % frequency error and the oscillator's start-up
+       leaves errors in the checked bits.
+     - high
+     - A phase step of 0.025 UI a vote, a documented kick with at least 20 ns of idle input, and
+       codes from a transistor table with the lane's loads.
+     - Bench lane started 0.5 UI from lock gives ``freq_error_pct`` +0.015 / +0.070 / -0.090 against
+       0.2 and ``pullin_bit`` 37 / 41 / 37 against 55 at tt / slow / fast (CI).
+   * - R6 Charge-pump headroom
+     - At pd_ff4's output levels the cp's lower pairs sit in triode, so the proportional step
+       collapses at slow and the lane fails.
+     - high
+     - Followers in cp shift the lower pairs' inputs, and PP, PN and II are current-sink inputs held
+       at 0.8 V or more.
+     - Bench pdcp steers within 10 % in all 16 input cases and stays saturated with PP and PN at 0.9
+       V at every corner. Open at 0.8 V at fast, on the pending list as ``cp_saturation_08``.
+   * - R7 The transistor margin map against CI
+     - A full transistor map of 17 x 127 x 127 bits costs about 76 CPU hours.
+     - low
+     - One map at tt of 17 shifts x 5 thresholds x 32 bits, with the rest of the map from the model.
+     - Bench scan at tt on a clean clone of 84bed01 took 483 CPU minutes against the fix's 50, so it
+       runs outside CI (``make scan-map``). It gave 20 error-free and 35 full-scale points of 85, the
+       logic's counts equal to the decks'. The model's maps run in CI (see L9), and CI's time is in
+       M7.
+   * - R8 A stuck stream passes a self-synchronised check
+     - With DQ stuck low the check predicts 0 and counts no errors, so the sequencer reaches ready
+       with no data.
+     - high
+     - The lane counts against the transmitted sequence at one latency and polarity, and prbs_chk
+       syncs only after at least 16 transitions.
+     - tests/test_lane_compare.py shows a forced-low DQ and an inverted stream giving errors. Bench
+       logic never syncs on all zeros or all ones over 3,000 words and never reaches ready (fault
+       code 5). A transistor lane run with DQ tied low was not run.
+   * - R9 Oscillator start-up and stall
+     - A ring at an end band latches still at slow, or a divider starts stuck, and the time-outs
+       that count word clocks never fire.
+     - high
+     - Every vco run starts from its DC point on the lane's kick, and the codes reset asynchronously
+       to a set proven to start. A refclk-side watchdog restarts bring-up when the word clock stops.
+     - Bench vco gives ``start_ns`` of 2.41 or less at the locked corners. Bench logic
+       ``watchdog_stopped_word_clock`` holds the start codes and is ready again. Bench model gives
+       ``stall_recovered`` = 1 at tt, slow and fast (CI).
+   * - R10 Temperature drift after lock
+     - Locked cold, a 40 K warm-up moves the ring about 0.7 %, and integ saturates or wraps with
+       nothing watching after ready.
+     - high
+     - The integral span covers the band step, the residual and the drift, and the accumulator
+       saturates. In ready the fwd keeps watching and a near-rail integ re-acquires.
+     - Bench model locked at -40 C and ramped to 105 C and back stays ready with 0 errors, integ
+       60-77 / 80-82 / 42-78 (CI). Bench logic ``integ_rail_reacquires`` and
+       ``fwd_out_of_window_reacquires`` each re-acquire once and are ready again.
+   * - R11 The model's loop constants
+     - A model on a nominal step and latency passes jitter tolerance and bring-up at slow where the
+       transistors would not.
+     - high
+     - model/measure.py measures the band table and the vote's step and latency on transistors at
+       each corner, and the model uses them.
+     - Vote 1.660 / 1.466 / 1.674 % of f and latency 901 / 967 / 868 ps with the extracted
+       detector (CI). The pull-in ratio is 1.24 / 1.34 / 1.24 against 0.8-1.2 (CI), missed and on
+       the pending list as ``lane_pullin_ratio``.
+   * - R12 Thin jitter-tolerance margin
+     - The tracking limit at 10 MHz is 0.34 UIpp, 11 % above the 0.3 row, so a 12 % loss of step at
+       slow fails it.
+     - high
+     - A step of 0.025 UI a vote (R5) and a loop latency of at most 1 UI, the shifter and clock
+       buffers included.
+     - Jitter tolerance at 10 MHz is 0.55 / 0.60 / 0.60 UIpp against 0.3 (row ``jtol``, CI). Bench
+       jtol_curve at tt on 84bed01, outside CI, gives 70 UIpp at 100 kHz, 0.55 at 10 MHz and 0.40 at
+       50 MHz. Open: the loop's latency is 1.5-1.7 UI against the fix's 1 UI (see L4), and with it
+       the dither, on the pending list as ``lane_dither``.
+
+The second review of the plan
+-----------------------------
+
+These are cases 1 to 4 of the second review of the plan. CI is the run on commit 9564ba7 in cases 1,
+2 and 4 and the run on commit 1795a2a in case 3.
+
+.. list-table:: The second review of the plan
+   :header-rows: 1
+   :widths: 14 24 8 24 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run and result
+   * - 1 Edge samples unchecked
+     - No bench checks the transistor demux's edge samples, so stale or mispaired EQ bits pass the
+       lane.
+     - high
+     - The lane counts EQ[k] unlike DQ[k] where DQ[k] equals DQ[k+1] as an error, and the demux
+       bench checks the E pairing.
+     - Fixed. The lane counts them at every corner (CI), and tests/test_lane_compare.py counts a
+       stale edge sample.
+   * - 2 Inverted data accepted
+     - The lane bench accepts an inverted stream as error-free.
+     - high
+     - The lane and the sens bench fix the polarity by the contract (1 means PADP above PADN), and
+       the settling bits choose only the latency.
+     - Fixed. tests/test_lane_compare.py gives errors on an inverted stream. The sens bench's
+       latency is 0 in every case at slow (CI).
+   * - 3 Band search above the checked frequency
+     - The band search runs the dividers and the logic above the frequency at which they were
+       checked.
+     - high
+     - The sequencer starts at band 0 and never drives a band above the one it keeps. The flow times
+       each corner at its own highest CK133.
+     - Fixed. Bench logic ``band_search_from_band0`` passes at three oscillator scales. The demux
+       divides in order at 311.9 and 841.1 MHz at every corner and at 853.1 MHz at ff, 1.14 V,
+       105 C (CI), and the flow times 148.25 MHz at slow and 213.27 MHz at fast with no negative
+       slack (CI, see M3).
+   * - 4 Closed eye read as error-free
+     - The margin scan records a point where the checker has lost sync as error-free.
+     - medium
+     - rtl/margin_scan.sv stores the flagged full-scale count where the checker is out of sync,
+       where the transitions are fewer than half the reference's, or where the check word shows a
+       slip.
+     - Fixed. Bench logic cases ``scan_no_sync_all_zeros``, ``scan_no_sync_all_ones``,
+       ``scan_too_few_transitions_prbs7``, ``scan_too_few_transitions_prbs31``,
+       ``scan_slip_lost_resync`` and ``scan_slip_no_sync_aborted`` all pass (CI).
+
+The built lane
+--------------
+
+These are the findings L1 to L13 of the Design review of the Thurlo plan, section Review of the
+built lane. CI is the run on commit 9564ba7.
+
+.. list-table:: The built lane
+   :header-rows: 1
+   :widths: 14 24 8 24 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run and result
+   * - L1 Floating demux outputs
+     - Each DQ/EQ holds its value as charge with no keeper for half a CK133 period, and leakage is
+       worst at ff, 1.26 V, 105 C, which no corner runs.
+     - high
+     - A static output stage on each DQ/EQ, made of a clocked inverter, a driving inverter and a
+       weak keeper.
+     - Bench demux with 4 fF from CK133 into every output at 531, 327 and 841 MHz droops 26-32 mV
+       against 100 at every corner and at fast, 105 C (``demux_droop*``). The old stage drooped
+       163-262 mV.
+   * - L2 Clock-path tails at slow
+     - At ss, 1.14 V, 105 C the vco buffer tail carries 0.69 of its current and the shifter's 0.38,
+       and no bench checks their saturation.
+     - high
+     - Each tail's current and drain is measured in operation at slow with the 20 mV saturation
+       check, and a tail under 90 % of its mirror's current is resized.
+     - The shifter is fixed, its tails at 0.910 or more of their mirrors at slow. Open with the vco
+       buffers at 0.718, the ring at 0.838-0.853 and pd_ff4 at 0.824-0.871, on the pending list as
+       ``vco_tail_ratio`` and ``pd_tail_ratio``.
+   * - L3 The quadrature row cannot fail
+     - Ideal sines into two identical paths give 0.0000 UI at every corner by symmetry.
+     - medium
+     - CKQ' is measured against CKI' after the latches' local buffers in the lane and judged against
+       +-0.03 UI there.
+     - Row ``lane_quadrature`` gives +0.0004 / -0.0002 / +0.0007 UI against +-0.03 (CI). The shifter
+       bench's row is dropped.
+   * - L4 No bench holds the cp on the vco's input
+     - The vco and pdcp benches drive PP from ideal sources, so the loop latency misses the pole of
+       the cp's drains and the vco input.
+     - medium
+     - The model's vote step and latency come from pd_ff4's outputs forced late, then early, through
+       the real cp into the real vco with the shifter.
+     - See R11. The latency is 0.87-0.97 ns from the cp inputs, about 1.5-1.7 UI from a clock edge,
+       above the budget's 1 UI (design notes, Model parameters).
+   * - L5 Vote step twice the oscillator's
+     - The recorded 194.5 uA is the difference of the PP and PN currents while the vco answers to PP
+       alone, so a model fed it has twice the loop gain.
+     - medium
+     - The measurement of L4, and a row for the model's pull-in over the lane's, 0.8-1.2 at every
+       corner.
+     - The model takes the vote step from PP alone, 1.65 % of f at tt. The pull-in ratio is
+       missed (see R11).
+   * - L6 The band table's cost
+     - With the lane's loads the table costs about 260 CPU minutes, and band 0 at slow gives fewer
+       crossings than the runner's window needs.
+     - medium
+     - The table comes from the vco with the idac and the shifter's measured input over a fixed
+       number of cycles. The full-load lane checks only the found codes.
+     - measure_all takes 4.0-5.8 CPU minutes a corner. The lane's ``freq_error_pct`` is +0.015 /
+       +0.070 / -0.090 % on the found codes (CI).
+   * - L7 Drift at slow and fast, integ near a rail
+     - At slow a band picked on 256 cycles can leave integ about 1.9 % from a rail, so a cold lock
+       warming 145 K re-acquires with an outage of 25-50 us.
+     - high
+     - F is measured at both ends of the junction range, and after lock the band is chosen again
+       from the integ code, leaving integ within half a band step of centre.
+     - See R10 and R3. Integ after the band is chosen again lies at 49-80 over the sweep at every
+       corner.
+   * - L8 The sensitivity row prints the set level
+     - At slow the termination is about 109 ohm, so the pads see 41.8 mVppd where the row prints 40.
+     - medium
+     - The source is set from the termination's operating point at the corner, and the row prints
+       the pads' measured peak-to-peak over the checked bits.
+     - Bench sens at slow gives 39.79 mVppd at the pads against 40 with 0 errors, and 24.86 mVppd
+       with 0 errors at 25 (``sens_level``, ``sens_errors``, ``sens25_errors``, CI).
+   * - L9 Margin maps read error-free everywhere
+     - At 250 mVppd or more neither scan axis leaves the eye, so a scan whose codes never reach the
+       DAC gives the same map.
+     - medium
+     - The maps run under stress that puts the edges inside the scan, and a map with no error-free
+       or no full-scale point fails.
+     - The model's maps at 40 mVppd and 0.4 UIpp of sinusoidal jitter at 151 MHz hold 18 / 20 / 15
+       error-free and 34 / 35 / 34 full-scale points of 85, no point lost (CI). The transistor map
+       at tt holds 20 and 35 (see R7).
+   * - L10 The lane under-loads the outputs
+     - The lane loads DQ/EQ with 10 fF and CK133 with 50 fF, where the demux is sized for 20 fF and
+       180 fF.
+     - medium
+     - The lane uses the demux bench's loads, later the flow's.
+     - The lane with 20 fF and 180 fF counts 0 errors at every corner (CI).
+   * - L11 The contract is not joined to the logic
+     - The transistor DQ/EQ never pass through the RTL, so an order or pairing mismatch shows only
+       on silicon.
+     - high
+     - The lane's sampled DQ/EQ words run through the compiled logic in tb/replay.sv with rtl/
+       unchanged.
+     - ``replay_sync`` = 1 and ``replay_errors`` = 0 over 144 bits, late/early votes 52/52, 44/60
+       and 54/50 at tt / slow / fast (CI).
+   * - L12 The model's offset feeds the lane
+     - The lane loads the os code found on the model, so any model offset other than the lane's own
+       plants an offset into the lane.
+     - medium
+     - The model takes the la's own offset at the corner without mismatch for the lane run. Planted
+       offsets stay in the model's trim cases.
+     - ``la_os0_mv`` is about 0 at every corner, and the lane's os code is +3 / +1 / +1, within its
+       8 mV (CI).
+   * - L13 A generated cp bench
+     - A 2,451-line deck from a 742-line generator cannot be read by a designer.
+     - low
+     - benches/pdcp.sp is rewritten by hand as a plain deck with control-language loops, and the
+       generator is deleted.
+     - The same figures under the same names, equal to the 6th digit at tt (design notes, Detector).
+
+The flow, the drawn detector and the margin scan
+------------------------------------------------
+
+These are the findings M1 to M8 of the Design review of the Thurlo plan, section Review of the
+logic's flow, the drawn detector and the margin scan. CI is the run on commit 1795a2a, and in rows
+M5 to M7 the run on commit c217455.
+
+.. list-table:: The flow, the drawn detector and the margin scan
+   :header-rows: 1
+   :widths: 14 24 8 24 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run and result
+   * - M1 The extracted detector in schematic mode
+     - layout/fingers.py drops the pre_layout=0 key, so the kit's schematic mode adds about 44 %
+       more overlap capacitance to every drawn-block figure.
+     - medium
+     - Every finger key goes through the join, and a device whose fingers disagree is an error.
+     - tests/test_fingers.py covers a pre_layout=0 input and a disagreeing device that must fail,
+       and all 68 joined devices carry pre_layout=0. The lane counts 0 errors at every corner
+       with an eye of 0.913 / 0.910 / 0.935 UI (CI). ``pd_tail_ratio`` at slow is 0.826, still
+       pending (L2).
+   * - M2 The aperture row on a cut-off function
+     - The aperture deck's pulses start where the sampling function is still 7.5 % of its peak, and
+       with them moved earlier the width at slow is 95.8 ps against the row's 94.12.
+     - high
+     - The pulse grid grows until both tails are under 2 % of the peak, and a function whose end
+       points are not fails.
+     - tests/test_aperture.py covers known widths, a cut-off function and garbled input.
+       ``pd_aperture`` is 84.19 / 91.70 / 85.00 ps against 94.12 with end points under 1.1 % of the
+       peak, and ``ckq_spread`` is 0.317 / 0.447 / 0.340 ps against 2 (CI).
+   * - M3 The flow at a frequency no die sees
+     - The SDC times CK133 at 210.57 MHz, the fast corner's top, with the slow Liberty, and setup
+       misses by 5.08 ns at slow.
+     - high
+     - Each corner is timed at its own highest CK133 from the vco bench. The gearbox and prbs_chk
+       are mended so that the word domain has a full word.
+     - Bench flow gives setup +0.414 / +0.142 ns and hold +0.197 / +0.048 ns at slow / fast with no
+       violation (CI).
+   * - M4 The margin scan's map in flip-flops
+     - 1,224 flip-flops behind a 153-way multiplexer give 18,556 placed cells and a 61-minute flow
+       against 15.
+     - low
+     - The scan holds one point until the register port reads it, for at most 5,000 placed cells.
+     - 763 flip-flops, bench logic 64 cases with 0 failures, and the model's maps read point by
+       point (CI). Open with 8,190 placed cells against 5,000 after three recorded attempts, on the
+       pending list as ``flow_cells``.
+   * - M5 The logic's bench loops around a stand-in
+     - The calibration fault cases run only on a stand-in, so a disagreement with the model in the
+       os sign or the vote's latency is never seen.
+     - medium
+     - Cases in bench logic run the logic inside model/thurlo_model.sv on the committed typical
+       parameters, for bring-up and for an offset beyond the DAC's range.
+     - ``model_bringup_tt`` is ready at 35.2 us. At +60 and -60 mV the trim ends in FAULT with code
+       5 at 44.9 us, os at -63 and +63 and the codes held to 80 us (bench logic, CI).
+   * - M6 No reset test and no faults
+     - Verilator starts every flip-flop at 0, so a register without a reset reads a clean 0, and the
+       reset test and the four faults are neither built nor listed.
+     - medium
+     - The reset test in Icarus (row ``logic_reset``) and the four faults of the architecture's
+       Faults section.
+     - tb/reset.sh counts 0 unknown outputs at 39,114 sampled edges (``logic_reset``, CI), and
+       tests/test_reset.py shows it counting a register without its reset. The faults prbs31_tap,
+       os_dac_crossed, term_half and clock_crossed are caught by ``logic_failures``,
+       ``model_trim_locked``, ``return_loss`` and the drawn detector's LVS (CI).
+   * - M7 CI's budget
+     - The flow and the faults bring CI to about 330-390 CPU minutes, over 160 minutes on a 2-core
+       machine against CI's 120.
+     - low
+     - At most 220 CPU minutes with everything in. The aperture deck's rework (design notes, CI
+       time) had cut the run to 115 CPU minutes with the flow in, and the faults add ~17, so no
+       further cut was made.
+     - With the flow and the four faults, 192 CPU minutes and 2,302 s on 8 cores (CI, /usr/bin/time
+       over .ci/run on a clean clone with an empty HOME), within 220 and 45 minutes.
+   * - M8 The review table and the figures' sources
+     - The specification names doc/design_review.rst where the project kept docs/review.md, and the
+       datasheet gives no source for a figure.
+     - low
+     - This table as doc/design_review.rst, and a source column in the results tables.
+     - This table. The datasheet's row table and the README's results table give each figure's
+       source (model, schematic, or the extracted detector with the schematic blocks around it).

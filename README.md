@@ -32,90 +32,110 @@ that holds them.
 
 ## Results
 
-The datasheet (docs/datasheet.md) holds every row at every corner, the power, the timing budget,
-the margin maps, the jitter-tolerance curve, the logic's implementation and what is open. Its
-row table comes from one run: `make test` (`.ci/run`) on a clean clone of commit c217455 with an
-empty HOME, on this project's 8-core machine, 2026-12-21: `signoff run signoff/pd_ff4.toml` ended
-**SIGNOFF PASS** (the drawn detector: DRC, LVS, extraction, its clock-to-Q row and its layout
-fault) and `signoff run signoff/thurlo.toml` ended **SIGNOFF OPEN** (75 of 83 row items met, the
-other 8 on the pending list; the four planted faults each caught; the slice is not signed off),
-exit 0, in 2,302 s. Every figure of that run equals the run of commit 1795a2a, which the
-datasheet's other sections name. In brief (tt / slow / fast):
+The table gives the main figures of one run, `make test` (`.ci/run`) on a clean clone of commit
+c217455 with an empty HOME, on this project's 8-core machine, 2026-12-21. The source column says
+what was simulated: the model, the schematic, or the transistor lane with the extracted detector
+and the other blocks as schematics. The datasheet (doc/datasheet.md) gives every row at every
+corner with its source.
 
-- PRBS7 through the channel on transistors with the extracted detector: 0 errors in 127 bits at
-  every corner; eye width at the la output 0.913 / 0.910 / 0.935 UI (>= 0.55 at slow); 33.8
-  pJ/bit at tt (<= 60), and ~41.2 pJ/bit with the logic's estimated 7.84 mW.
-- At 40 mVppd at the pads, slow, after trimming a planted 20 mV offset of either sign: 0 errors
-  (and at 25 mVppd); offset after trim within 8 mV over 30 mismatch samples a corner; return loss
-  >= 14 dB; the bands cover 515-550 MHz at every corner.
-- The model: bring-up at every corner (reset to lock 35.2 / 34.1 / 33.0 us), jitter tolerance at
-  10 MHz 0.65 / 0.55 / 0.65 UIpp (>= 0.3), the model's eye within 20 % of the transistors'; its
-  margin maps hold error-free and full-scale points at every corner; the budget leaves 0.56 /
-  0.55 / 0.58 UI of timing margin and estimates sensitivity at ~1 mVppd.
-- The logic through the stock OpenROAD flow (bench flow): each corner at its own highest CK133
-  (148.25 MHz at slow, 213.27 MHz at fast), setup slack +0.414 / +0.142 ns and hold slack +0.197
-  / +0.048 ns at slow / fast, routed with no violation, in 1,133 s on 2 threads.
-- The logic's own bench: 68 cases, 0 failures, among them bring-up to ready inside the model
-  and an offset beyond the os range ending in the trim's fault code with the codes held; the
-  Icarus reset test counts no output X or Z at 39,114 sampled clock edges.
-- Four planted faults, each caught by a row that passes without it: a PRBS31 tap one place off
-  (logic_failures), the offset DAC wired to the other sides of the first stage's loads
-  (model_trim_locked), the termination with half its resistors (return_loss, 8.4 dB at slow) and
-  one detector flip-flop's clock pair crossed in the layout (LVS).
-- Not met (signoff/pending): the logic's cell count (8,190 against 5,000), the lane's dither and
-  the model's pull-in ratio, the charge pump at 0.8 V at fast, the oscillator's and the
-  detector's tails at slow.
-- Outside CI: the transistor margin map at tt (`make scan-map`, commit 84bed01): 20 error-free and
-  35 full-scale points of 85 under the map's stress, the logic's scan equal to the
-  transmitted-sequence count at every point (docs/plots/scan_tt.png).
+| result | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| PRBS7 errors through the channel, 127 bits | 0 | 0 | 0 | 0 | extracted pd_ff4, other blocks schematic |
+| eye width at the la output (UI) | >= 0.55 at slow | 0.913 | 0.910 | 0.935 | extracted pd_ff4, other blocks schematic |
+| energy, whole lane (pJ/bit) | <= 60 | 33.8 | | | extracted pd_ff4, other blocks schematic |
+| errors at 40 mVppd, a planted 20 mV offset trimmed | 0 at slow | | 0 | | extracted pd_ff4, other blocks schematic |
+| offset after trim, worst of 30 mismatch samples (mV) | <= 8 | 0.76 | 0.71 | 0.82 | schematic |
+| return loss (dB) | >= 14 | 29.0 | 24.2 | 24.3 | schematic |
+| bands' cover (MHz) | <= 515 to >= 550 | 384.5-696.0 | 327.2-588.7 | 471.8-842.3 | schematic |
+| jitter tolerance at 10 MHz (UIpp) | >= 0.3 | 0.65 | 0.55 | 0.65 | model |
+| reset to lock (us) | <= 40 (stretch) | 35.2 | 34.1 | 33.0 | model |
+| model eye width over the lane's | 0.8 to 1.2 | 1.027 | 1.032 | 1.009 | model over the lane |
+| model eye height over the lane's | 0.8 to 1.2 | 0.966 | 0.988 | 0.949 | model over the lane |
+| logic bench: cases, failures | >= 12, 0 | 68, 0 | | | RTL (Verilator, Icarus) |
+| reset test: outputs X or Z | 0 | 0 | | | RTL (Icarus) |
+| logic's setup / hold slack (ns) | >= 0 | | +0.414 / +0.197 | +0.142 / +0.048 | routed netlist |
+| logic's power (mW), the model's activity | printed | 7.84 | | | routed netlist |
+| logic's placed cells | <= 5,000 (own) | **8,190** | | | routed netlist |
+| recovered clock's dither (UIpp) | <= 0.08 (own) | **0.133** | **0.110** | **0.148** | extracted pd_ff4, other blocks schematic |
+| model's pull-in over the lane's | 0.8 to 1.2 (own) | **1.24** | **1.34** | **1.24** | model over the lane |
 
-Plots (docs/plots/): the lane's eyes at tt and slow, the model's training trace, its margin maps
-at every corner and the budget's bathtub at tt (`make plots` copies them from the run above), the
-jitter-tolerance curve and the transistor margin map at tt (`make jtol-curve`, `make scan-map`,
-commit 84bed01, outside CI), the channel's loss
-(channel/plot_loss.py) and the drawn detector (layout/pd_ff4.py). The reviews' findings and their
-tests are in docs/review.md, each design failure in docs/design-notes.md.
+Bold figures miss their limit; each stands on the pending list (signoff/pending) with its
+recorded attempts, as do the charge pump at 0.8 V at fast and the oscillator's and the detector's
+tails at slow. The four planted faults are each caught by a row that passes without them:
+
+| fault (tests/faults/) | slip | caught by |
+|---|---|---|
+| prbs31_tap.patch | the PRBS31 checker's tap one place off | logic_failures: 3 cases fail |
+| os_dac_crossed.patch | the offset DAC wired to the other sides of the first stage's loads | model_trim_locked: 0 at every corner |
+| term_half.patch | the termination with half its parallel resistors | return_loss: 8.4 dB at slow |
+| pd_ff4_clock_crossed.patch | FF270's clock pair crossed in the layout | LVS of the drawn detector |
+
+The verdicts of that run: `signoff run signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn
+detector's DRC, LVS, extraction, clock-to-Q row and layout fault) and `signoff run
+signoff/thurlo.toml` ended **SIGNOFF OPEN** (75 of 83 row items met, the other 8 on the pending
+list), exit 0. The slice is not signed off. Outside CI, the transistor margin map at tt (`make
+scan-map`, commit 84bed01) gave 20 error-free and 35 full-scale points of 85 under the map's
+stress, with the logic's scan equal to the transmitted sequence's count at every point.
+
+You find the plots in doc/plots/: the lane's eyes at tt and slow, the model's training trace, its
+margin maps at every corner and the budget's bathtub at tt (`make plots` copies them from the last
+`make test`), the jitter-tolerance curve and the transistor margin map at tt (`make jtol-curve`,
+`make scan-map`, commit 84bed01), the channel's loss (channel/plot_loss.py) and the drawn detector
+(layout/pd_ff4.py). The reviews' findings and their tests are in doc/design_review.rst, and each
+design failure in doc/design-notes.md.
 
 ## Set up and run
 
-Two commands do all the set-up (a Python virtual environment in `.venv` from
-`requirements.txt`, the drawn detector's GDS and its extracted netlist in `build/`) and the work:
+Two commands do all the set-up and the work. They make a Python virtual environment in `.venv`
+from `requirements.txt`, and the drawn detector's GDS and extracted netlist in `build/`.
 
     make lane    # the main job: the model's parameters, the bring-up and the whole transistor lane at tt
     make test    # the tests: the scripts' unit tests, `signoff run signoff/pd_ff4.toml`,
                  # `signoff run signoff/thurlo.toml`, then signoff/pending
 
-`make layout` draws pd_ff4 (layout/pd_ff4.py on KLayout's Python module: build/pd_ff4.gds and
-docs/plots/pd_ff4_layout.png), extracts it with signoff (Magic) and joins each device's fingers
-(layout/fingers.py: build/pd_ff4_sim.spice, the netlist every bench simulates); `make lane` and
-`make test` run it first. `make model`, `make logic` and `make flow` run the model's bench, the
-logic's bench and the logic's OpenROAD flow alone (`signoff sim`). The flow bench (flow/run.sh)
-takes the logic from synthesis to the routed netlist on 2 threads, times each corner in a session
-of its own at that corner's highest CK133, and estimates the logic's power at typical by replaying
-the model's locked run on the routed netlist (Icarus) and reading its activity into OpenSTA.
-model/run.py takes what a run of the slice needs: `--jtol FREQ`, `--ppm X`, `--pattern
-prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG), inside a signoff command bench. `.ci/run` installs what it uses and calls `make test`.
+`make lane` took 14 minutes on this machine on a clean copy of the project (setup, layout and
+the bench; about two thirds of it in the transistor lane). The bench's log follows on your terminal as it runs, and signoff's judgement of
+the bench's rows comes last. The eye plot, the deck and every figure land in
+build/signoff/thurlo.sim.lane/spec/lane/tt/ (eye_la_tt.png, command.log). The lane bench prints
+two of the project's own rows that are missed today, the recovered clock's dither (lane_dither)
+and the model's pull-in ratio (lane_pullin_ratio), so `make lane` ends with `make: ***
+[Makefile:21: lane] Error 1` even with 0 errors in 127 bits. Both stand on the pending list with their reasons.
 
-CI's time: 2,302 s (38.4 minutes) on 8 cores in the run above, 192 CPU minutes in all (user and
-system time of `.ci/run` and everything it ran, by /usr/bin/time), the flow bench and the four
-faults included (the faults' reruns ~17 CPU minutes, from their run folders), within the architecture's 220 CPU
-minutes and 45 minutes. The machine ran each bench 40-60 % slower than in the run of commit
-1795a2a (1,130 s and 115 CPU minutes without the faults; the same benches' run folders).
-Outside CI, by hand: `make scan-map` (the transistor margin map at tt,
-five decks of ~100 CPU minutes each, `--jobs 5`) and `make jtol-curve` (the jitter-tolerance
-curve at tt, ~15 CPU minutes); no row uses them, so `signoff run` leaves them out. The logic's
-flow (bench flow) took 1,133 s on 2 threads in the run above (778 s in the run of 1795a2a) and up to ~19 minutes with eight
-benches beside it (design notes, Logic's flow).
+`make test` takes about 20 to 40 minutes on 8 cores and exits 0 while everything that fails
+stands on the pending list. `.ci/run` installs what it uses and calls it. CI's time in the run
+above was 2,302 s (38.4 minutes), 192 CPU minutes in all (user and system time of `.ci/run` and
+everything it ran, by /usr/bin/time), the flow bench and the four faults included (the faults'
+reruns ~17 CPU minutes, from their run folders), within the architecture's 220 CPU minutes and 45
+minutes. The machine ran each bench 40-60 % slower that hour than in the run of commit 1795a2a
+(1,130 s and 115 CPU minutes without the faults).
+
+Other targets run one part alone (`signoff sim`):
+
+| command | what it runs |
+|---|---|
+| `make layout` | draws pd_ff4 (layout/pd_ff4.py on KLayout's Python module: build/pd_ff4.gds, doc/plots/pd_ff4_layout.png), extracts it with signoff (Magic) and joins each device's fingers (layout/fingers.py: build/pd_ff4_sim.spice, the netlist every bench simulates); `make lane` and `make test` run it first |
+| `make model` | the model's bench at tt: bring-up, trims, band search, drift, stall, jitter tolerance, margin map |
+| `make logic` | the logic's bench: lint, synthesis, the cases on the stand-in and inside the model, the replay, the Icarus reset test |
+| `make flow` | the logic's OpenROAD flow on 2 threads, each corner timed at its own highest CK133, and the power with the model's locked run replayed on the routed netlist (~13 to 19 minutes) |
+| `make scan-map` | the transistor margin map at tt, five decks of ~100 CPU minutes each, outside CI |
+| `make jtol-curve` | the jitter-tolerance curve at tt, ~15 CPU minutes, outside CI |
+
+model/run.py takes what a run of the slice needs, inside a signoff command bench: `--jtol FREQ`
+(10 kHz to 50 MHz: the sweep grows until an amplitude fails, up to 5,000 UIpp), `--ppm X`,
+`--pattern prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG).
+
+## Tools and sign-off
 
 The project needs these tools on the machine: ngspice 45, Verilator 5, Yosys with read_slang,
 Icarus Verilog (iverilog, vvp), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 KLayout's Python module (`$PYTHON_EXE` or `python3`), the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with `venv`, GNU make, and **`signoff`**, the project's sign-off. `signoff run
-signoff/thurlo.toml` runs every bench at every corner and judges the locked limits of the
-specification; `signoff run signoff/pd_ff4.toml` judges the drawn detector (DRC, LVS, extraction,
-its own row); the last line of each is its verdict. **Only `SIGNOFF PASS` is signed off.**
-`SIGNOFF OPEN` means that every failure stands on the pending list, `signoff/pending`, with its
-reason; that list also names every part of the specification not built yet.
+signoff/thurlo.toml` runs every bench at every corner, judges the locked limits of the
+specification and plants the four faults. `signoff run signoff/pd_ff4.toml` judges the drawn
+detector (DRC, LVS, extraction, its own row, its layout fault). The last line of each is its
+verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that every failure stands on
+the pending list, `signoff/pending`, with its reason. That list also names every part of the
+specification not built yet.
 
 ## Repository
 
@@ -124,11 +144,11 @@ reason; that list also names every part of the specification not built yet.
 | spice/ | one block a file (term, la_stage, os_dac, pd_ff4, cp, idac, vco, shifter, c2c, demux, bias), the parents la and thurlo_rx |
 | benches/ | plain ngspice decks, one per block (figures `BENCH.NAME`) |
 | channel/ | the line model (trace.py writes trace.s2p), its RLGC fit (fit.py writes channel.lib), the pulse check |
-| rtl/ | the logic, one module a file: thurlo_logic (top), gearbox, fwd, watchdog, sequencer, integ_acc, prbs_chk, margin_scan, regs, divider, rst_sync |
-| tb/ | the logic's bench (run.sh: lint, synthesis, the named cases on tb/standin.sv), replay.sv (a lane's DQ/EQ through the logic) |
+| rtl/ | the logic, one module a file: thurlo_logic (top), gearbox, fwd, watchdog, sequencer, integ_acc, prbs_chk, margin_scan, regs, divider, rst_sync, bits_pkg |
+| tb/ | the logic's bench (run.sh: lint, synthesis, the cases on tb/standin.sv and inside the model), replay.sv (a lane's DQ/EQ through the logic), reset.sh and reset_tb.sv (the Icarus reset test) |
 | model/ | the real-number models (channel, la, pd_cp, vco, demux, thurlo_model.sv around the logic), measure.py (their parameters on transistors), run.py (benches model, lane and jtol_curve), scan.py (bench scan: the transistor margin map), budget.py (bench budget: sensitivity and the timing budget), rnm.py (the Verilator build), ngspice.py, eye.py, prbs.py |
 | flow/ | the logic's OpenROAD flow (ORFS, ihp-sg13g2): config.mk, the SDC (a corner's figures by THURLO_CORNER), its Tcl hooks, corner_sta.tcl (a corner's timing or power), ports_tap.sv and activity_tb.sv (the model's ports recorded and replayed on the routed netlist), run.sh (bench flow) |
 | layout/ | pd_ff4.py (the drawn detector on klayout.db), fingers.py (its extracted netlist with each device's fingers joined) |
-| signoff/ | thurlo.toml (cells, benches, own rows), thurlo.limits.toml (the locked limits, an equal copy), pd_ff4.toml (the drawn detector's DRC, LVS, extraction and row), pending |
-| docs/ | datasheet.md, design-notes.md (each design failure, its cause and fix), review.md (the reviews' findings, their tests and results), plots/ |
-| tests/ | unit tests of the scripts and of the model's inputs; tests/cases/ (inputs the project writes: a hand-written tt parameter file, replay words), tests/fixtures/ (files taken from elsewhere) |
+| signoff/ | thurlo.toml (cells, benches, own rows, three faults), thurlo.limits.toml (the locked limits, an equal copy), pd_ff4.toml (the drawn detector's DRC, LVS, extraction, row and layout fault), pending |
+| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the reviews' findings, their severity, fix, test and result), datasheet_rows.py (writes the datasheet's row table from a run), plots/ |
+| tests/ | unit tests of the scripts and of the model's inputs; tests/cases/ (inputs the project writes: a hand-written tt parameter file, replay words, the reset test's planted patch), tests/faults/ (the four faults' patches), tests/fixtures/ (files taken from elsewhere) |

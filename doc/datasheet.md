@@ -123,98 +123,98 @@ fault, fault_code[3:0], state[3:0] out.
 ## Rows at every corner
 
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit c217455 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by docs/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit c217455 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
-| row | kind | limit | tt | slow | fast | crossed corners | pending |
-|---|---|---|---|---|---|---|---|
-| lane_errors: PRBS7 through the channel, 127 bits after 64 settling bits, transistors with the extracted detector | locked | <= 0 errors | 0 | 0 | 0 |  |  |
-| lane_errors_tt: PRBS7 through the channel at the typical corner, 127 bits after 64 settling bits, every block of the data path on transistors | locked | <= 0 errors | 0 |  |  |  |  |
-| lane_bits: bits compared in the lane run after settling | locked | >= 127 bits | 127 | 127 | 127 |  |  |
-| sens_errors: amplifier-and-detector bench, 127 bits of PRBS7 at the pad; the worst untrimmed offset planted at the amplifier input, then trimmed | locked | <= 0 errors |  | 0 |  |  |  |
-| sens_bits | locked | >= 127 bits |  | 127 |  |  |  |
-| sens_level: the differential peak-to-peak level at the pad that the bench applied | locked | <= 40 mVppd |  | 39.78 |  |  |  |
-| offset_trimmed: magnitude of the input-referred offset after trim, block mismatch run, every sample | locked | <= 8 mV | 0.7624 (worst of 30) | 0.7136 (worst of 30) | 0.8197 (worst of 30) |  |  |
-| eye_width: at the amplifier output, lane run | locked | >= 0.55 UI |  | 0.9103 |  |  |  |
-| return_loss: differential, worst point from 50 MHz to 1.1 GHz, untrimmed | locked | >= 14 dB | 29.01 | 24.22 | 24.27 |  |  |
-| band_low: lower end of the continuous range that the bands cover together around 531.25 MHz, with clock loads | locked | <= 515 MHz | 384.5 | 327.2 | 471.8 |  |  |
-| band_high: upper end of the same range | locked | >= 550 MHz | 696 | 588.7 | 842.3 |  |  |
-| jtol: sinusoidal jitter at 10 MHz, model, error-rate estimate 1e-12 with 0.01 UI rms random jitter | locked | >= 0.3 UIpp | 0.65 | 0.55 | 0.65 |  |  |
-| energy: whole lane from the 1.2 V supply, oscillator and clock buffers included | locked | <= 60 pJ/bit | 33.79 |  |  |  |  |
-| model_width: model eye width over transistor eye width at the amplifier output | locked | 0.8 to 1.2 | 1.027 | 1.032 | 1.009 |  |  |
-| model_height: model eye height over transistor eye height at the amplifier output | locked | 0.8 to 1.2 | 0.9658 | 0.9877 | 0.9487 |  |  |
-| bring_up: reset, offset calibration, band search, lock and PRBS sync complete in the model at this corner | locked | >= 1 | 1 | 1 | 1 |  |  |
-| model_assertions: assertions of the real-number models and the logic during bring-up and jitter tolerance | locked | <= 0 failures | 0 | 0 | 0 |  |  |
-| logic_failures | locked | <= 0 cases | 0 |  |  |  |  |
-| logic_cases | locked | >= 12 cases | 68 |  |  |  |  |
-| logic_reset: Icarus reset test: outputs of the logic that are unknown (X or Z) at any sampled clock edge during and after reset, every input driven | locked | <= 0 outputs | 0 |  |  |  |  |
-| flow_setup | locked | >= 0 ns | 0.1419 |  |  |  |  |
-| flow_hold | locked | >= 0 ns | 0.0483 |  |  |  |  |
-| flow_violations | locked | <= 0 violations | 0 |  |  |  |  |
-| sens25_errors: the same bench at 25 mVppd | locked, stretch | <= 0 errors |  | 0 |  |  |  |
-| sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.999 | 1.131 | 0.8388 |  |  |
-| lock_time: reset to lock in the model | locked, stretch | <= 40 us | 35.25 | 34.12 | 32.99 |  |  |
-| offset_untrimmed: magnitude of the input-referred offset before trim; printed, not bounded | locked, stretch | printed | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  |  |
-| lane_freq_error: free-running half-rate clock against 531.25 MHz at the codes found, before the data (review R5) | own | -0.2 to 0.2 % | 0.06585 | 0.07207 | -0.111 |  |  |
-| lane_pullin: bit at which the loop has pulled in from a start 0.5 UI from lock (review R5) | own | <= 55 bits | 37 | 41 | 37 |  |  |
-| model_scan_error_free: points of the model's margin map (17 shifts x 5 thresholds, 32 bits each, under the map's stress) with no error (L9) | own | >= 1 points | 21 | 21 | 17 |  |  |
-| model_scan_full_scale: points of the same map at full scale: too few transitions or no sync (L9; the second review, case 4) | own | >= 1 points | 36 | 35 | 36 |  |  |
-| offset_trim_range: the logic's idle-input search ends inside the DAC's range (not at +-63 with every decision one way), every sample (review R2) | own | >= 1 | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) |  |  |
-| offset_untrimmed_planted: untrimmed input-referred offset, every sample, no larger than the 20 mV that the sens bench plants at the la input, both signs (the architecture, Benches; review R2) | own | <= 20 mV | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  |  |
-| sens_trim_range: in the sens bench, the logic's idle-input search ends inside the DAC's range for both signs of the planted offset (review R2) | own | >= 1 |  | 1 |  |  |  |
-| logic_lint: Verilator --lint-only -Wall warnings on rtl/ | own | <= 0 warnings | 0 |  |  |  |  |
-| logic_latches: latch cells, inferred latches or logic loops in the Yosys (read_slang) synthesis of rtl/ | own | <= 0 latches | 0 |  |  |  |  |
-| lane_pullin_ratio: the model's pull-in from the lane's start over the transistor lane's (review R11, L5) | own | 0.8 to 1.2 | **1.243** | **1.341** | **1.243** |  | yes |
-| lane_quadrature: CKQ' against CKI' where the latches see them, minus 90 degrees, over the checked bits (review L3; architecture, Budgets) | own | -0.03 to 0.03 UI | 0.0003593 | -5.167e-05 | 0.0006847 |  |  |
-| lane_dither: the recovered clock's crossings at the latches against their own straight-line fit over the checked bits (architecture, Budgets) | own | <= 0.08 UIpp | **0.133** | **0.11** | **0.1481** |  | yes |
-| lane_replay_sync: the lane's sampled DQ/EQ through the compiled logic: PRBS7 sync (review L11) | own | >= 1 | 1 | 1 | 1 |  |  |
-| lane_replay_errors: the same: the logic's checker counts no error (review L11) | own | <= 0 errors | 0 | 0 | 0 |  |  |
-| lane_model_assertions: assertions of the model and the logic in the lane bench's bring-up and twin run | own | <= 0 failures | 0 | 0 | 0 |  |  |
-| model_search_locked: bring-up with the oscillator's centre swept +-2 % (two band steps) in 0.25 % steps: every case locks (review R3) | own | >= 1 | 1 | 1 | 1 |  |  |
-| model_search_lock_time: the same sweep: the slowest reset to lock (review R3) | own | <= 40 us | 37.17 | 36.1 | 36.01 |  |  |
-| model_search_integ_low: the same sweep: integ after the band is chosen again stays a quarter of the span clear of its low rail (review R3, L7) | own | >= 32 | 56 | 51 | 60 |  |  |
-| model_search_integ_high: the same, from the high rail (review R3, L7) | own | <= 95 | 78 | 82 | 79 |  |  |
-| model_trim_locked: bring-up with +-15 mV planted at the la input, at the full eye and at 40 mVppd at the pad: every case locks (review R2) | own | >= 1 | 1 | 1 | 1 |  |  |
-| model_trim_residual: the same cases: the largest input-referred offset left after the logic's trim on live data (review R2; architecture, Budgets) | own | <= 8 mV | 1.606 | 1.249 | 1.358 |  |  |
-| model_ramp_locked: locked at -40 C from the worst landing of the band-search sweep, the junction ramped to 105 C: ready throughout (review R10, L7) | own | >= 1 | 1 | 1 | 1 |  |  |
-| model_ramp_errors: the same ramp: PRBS errors counted by the logic (review R10) | own | <= 0 errors | 0 | 0 | 0 |  |  |
-| model_stall: the oscillator stopped for 1 us after lock: the word-clock watchdog restarts bring-up and the model locks again (review R9) | own | >= 1 | 1 | 1 | 1 |  |  |
-| la_gain_tt: small-signal gain of the three stages (architecture, Budgets: >= 30 dB) | own | >= 30 dB | 32.47 |  |  |  |  |
-| la_gain: small-signal gain of the three stages at every corner (architecture, Budgets: >= 27 dB at slow) | own | >= 27 dB | 32.47 | 31.88 | 33.12 |  |  |
-| la_gain_fast_hot: small-signal gain of the three stages, fast and hot at the low supply (the crossed corners) | own | >= 27 dB |  |  |  | fast temp=105 vdd=1.14: 27.33 |  |
-| la_bandwidth: bandwidth of the three stages (architecture, Blocks and ports) | own | >= 750 MHz | 875.9 | 917.5 | 800.2 |  |  |
-| la_saturation: every current-carrying device of la and os_dac saturated at os -63, 0, +63 (review R2) | own | >= 1 | 1 | 1 | 1 |  |  |
-| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.764 | 5.644 | 0.4965 |  |  |
-| cp_saturation: every charge-pump cell device saturated in every input case, PP/PN at 0.9 V (review R6) | own | >= 1 | 1 | 1 | 1 |  |  |
-| cp_saturation_08: the same with PP/PN at 0.8 V, the contract's floor (review R6) | own | >= 1 | 1 | 1 | **0** |  | yes |
-| pd_tail_ratio: least mean current over its mirror's current of pd_ff4's twelve tails (clock buffers, masters, slaves) over 127 bits of PRBS7 at lock, from the loads' currents on the extracted netlist (review L2) | own | >= 0.9 | 0.9133 | **0.8263** | 0.9592 |  | yes |
-| pd_tail_margin: least mean Vds - Vdsat of those tails over the same bits, Vdsat = max(VBN - Vth, 0)/n from a reference mirror device (the extracted netlist keeps nets, not devices), the la bench's 20 mV check (review L2) | own | >= 20 mV | 59.46 | **-88.55** | 190.4 |  | yes |
-| pd_aperture: equivalent rectangular width (area over peak) of FF0's sampling function, the drawn detector, the model's parameter: the architecture's latch aperture budget of 0.10 UI (Budgets) | own | <= 94.12 ps | 84.19 | 91.7 | 85 |  |  |
-| demux_order_c0: order, D/E pairing and polarity of DQ/EQ at shift code 0 (review R1) | own | >= 1 | 1 | 1 | 1 |  |  |
-| demux_order_c8: order, D/E pairing and polarity of DQ/EQ at shift code 8 (review R1) | own | >= 1 | 1 | 1 | 1 |  |  |
-| demux_order_c16: order, D/E pairing and polarity of DQ/EQ at shift code 16 (review R1) | own | >= 1 | 1 | 1 | 1 |  |  |
-| demux_starts: divider start phases seen, each giving a correct word: the dividers start from any state (review R9) | own | >= 4 | 4 | 4 | 4 |  |  |
-| demux_droop: worst distance of a held DQ/EQ from its rail from the capture edge to the next launch, 4 fF from CK133 into each output, 531.25 MHz; under 10 % of the lowest supply, a clean CMOS level for the logic (review L1) | own | <= 100 mV | 30.1 | 27.7 | 31.45 |  |  |
-| demux_droop_long: the same at the longest period the band search can select (band 0, integ 0 at ss, 1.26 V: 311.9 MHz) (review L1) | own | <= 100 mV | 29.99 | 27.15 | 30.64 |  |  |
-| demux_droop_short: the same at the shortest period (band 31, integ 127 at ff, 1.14 V, 105 C: 853.1 MHz) (review L1) | own | <= 100 mV | 28.25 | 26.38 | 30.43 |  |  |
-| demux_order_long: order, pairing and polarity of DQ/EQ at 311.9 MHz, code 8: the block's dynamic latches hold for the longest period (review L1) | own | >= 1 | 1 | 1 | 1 |  |  |
-| demux_order_short: order, pairing and polarity of DQ/EQ at 853.1 MHz, code 8: the dividers and latches at the highest frequency the search can select (second review, case 3) | own | >= 1 | 1 | 1 | 1 |  |  |
-| demux_droop_fast_hot: held DQ/EQ droop at 531.25 MHz, fast and hot | own | <= 100 mV |  |  |  | fast temp=105: 30.75 |  |
-| demux_droop_long_fast_hot: held DQ/EQ droop at the longest period, fast and hot | own | <= 100 mV |  |  |  | fast temp=105: 30.75 |  |
-| demux_order_long_fast_hot: order at the longest period, fast and hot: the dynamic latches inside the block hold longest there | own | >= 1 |  |  |  | fast temp=105: 1 |  |
-| demux_order_short_fast_hot: order at the shortest period, fast and hot | own | >= 1 |  |  |  | fast temp=105: 1 |  |
-| demux_order_top_fast: order, pairing and polarity of DQ/EQ with the shortest run at 853.1 MHz, code 8: the dividers at the band search's top (second review, case 3) | own | >= 1 |  |  |  | fast temp=105 tshort=1.1722e-09 vdd=1.14: 1 |  |
-| demux_starts_slow_cold: divider start phases seen, slow and cold: every run of the bench (all codes, starts and periods) simulates there | own | >= 4 |  |  |  | slow temp=-40: 4 |  |
-| c2c_duty: clock converter duty at 531.25 MHz (architecture, Blocks and ports) | own | 45 to 55 % | 49.65 | 48.68 | 50.55 |  |  |
-| c2c_duty_900: the same at 900 MHz, above the highest band a search can select (second review, case 3) | own | 45 to 55 % | 50.12 | 48.76 | 51.28 |  |  |
-| vco_start: worst start from the DC point on the kick, every band at integ 0 and 127 (review R9); the lane idles 24 ns | own | <= 20 ns | 2.034 | 2.417 | 1.674 |  |  |
-| vco_tail_ratio: least mean current over its mirror's current of the ring's and output buffers' tails over 10 cycles, band nearest 531.25 MHz, integ 64 (review L2) | own | >= 0.9 | **0.8679** | **0.7175** | 0.932 |  | yes |
-| vco_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same cycles, the la bench's 20 mV check (review L2) | own | >= 20 mV | **-17.44** | **-137** | 111.5 |  | yes |
-| shifter_tail_ratio: least mean current over its mirror's current of the shifter's five stage tails over a clock period at code 8 (review L2) | own | >= 0.9 | 0.9566 | 0.91 | 0.9963 |  |  |
-| shifter_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same period, the la bench's 20 mV check (review L2) | own | >= 20 mV | 156.1 | 26 | 271.2 |  |  |
-| channel_loss: differential insertion loss at 531.25 MHz of the fitted ladder in ngspice (specification: 4 dB) | own | 3.9 to 4.1 dB | 4.028 |  |  |  |  |
-| channel_pulse: ngspice pulse response against an FFT of the Touchstone S21, as % of the peak | own | <= 5 % | 0.5639 |  |  |  |  |
-| flow_cells: standard cells placed, fill aside (design review M4) | own | <= 5000 cells | **8190** |  |  |  | yes |
-| flow_power: the logic's power at typical with the activity of the model's locked run at tt (PRBS7) replayed on the routed netlist; printed, not bounded | own, stretch | printed | 7.84 |  |  |  |  |
+| row | kind | limit | tt | slow | fast | crossed corners | source | pending |
+|---|---|---|---|---|---|---|---|---|
+| lane_errors: PRBS7 through the channel, 127 bits after 64 settling bits, transistors with the extracted detector | locked | <= 0 errors | 0 | 0 | 0 |  | extracted pd_ff4, other blocks schematic |  |
+| lane_errors_tt: PRBS7 through the channel at the typical corner, 127 bits after 64 settling bits, every block of the data path on transistors | locked | <= 0 errors | 0 |  |  |  | extracted pd_ff4, other blocks schematic |  |
+| lane_bits: bits compared in the lane run after settling | locked | >= 127 bits | 127 | 127 | 127 |  | extracted pd_ff4, other blocks schematic |  |
+| sens_errors: amplifier-and-detector bench, 127 bits of PRBS7 at the pad; the worst untrimmed offset planted at the amplifier input, then trimmed | locked | <= 0 errors |  | 0 |  |  | extracted pd_ff4, other blocks schematic |  |
+| sens_bits | locked | >= 127 bits |  | 127 |  |  | extracted pd_ff4, other blocks schematic |  |
+| sens_level: the differential peak-to-peak level at the pad that the bench applied | locked | <= 40 mVppd |  | 39.78 |  |  | extracted pd_ff4, other blocks schematic |  |
+| offset_trimmed: magnitude of the input-referred offset after trim, block mismatch run, every sample | locked | <= 8 mV | 0.7624 (worst of 30) | 0.7136 (worst of 30) | 0.8197 (worst of 30) |  | schematic |  |
+| eye_width: at the amplifier output, lane run | locked | >= 0.55 UI |  | 0.9103 |  |  | extracted pd_ff4, other blocks schematic |  |
+| return_loss: differential, worst point from 50 MHz to 1.1 GHz, untrimmed | locked | >= 14 dB | 29.01 | 24.22 | 24.27 |  | schematic |  |
+| band_low: lower end of the continuous range that the bands cover together around 531.25 MHz, with clock loads | locked | <= 515 MHz | 384.5 | 327.2 | 471.8 |  | schematic |  |
+| band_high: upper end of the same range | locked | >= 550 MHz | 696 | 588.7 | 842.3 |  | schematic |  |
+| jtol: sinusoidal jitter at 10 MHz, model, error-rate estimate 1e-12 with 0.01 UI rms random jitter | locked | >= 0.3 UIpp | 0.65 | 0.55 | 0.65 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| energy: whole lane from the 1.2 V supply, oscillator and clock buffers included | locked | <= 60 pJ/bit | 33.79 |  |  |  | extracted pd_ff4, other blocks schematic |  |
+| model_width: model eye width over transistor eye width at the amplifier output | locked | 0.8 to 1.2 | 1.027 | 1.032 | 1.009 |  | model over the transistor lane (extracted pd_ff4) |  |
+| model_height: model eye height over transistor eye height at the amplifier output | locked | 0.8 to 1.2 | 0.9658 | 0.9877 | 0.9487 |  | model over the transistor lane (extracted pd_ff4) |  |
+| bring_up: reset, offset calibration, band search, lock and PRBS sync complete in the model at this corner | locked | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_assertions: assertions of the real-number models and the logic during bring-up and jitter tolerance | locked | <= 0 failures | 0 | 0 | 0 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| logic_failures | locked | <= 0 cases | 0 |  |  |  | RTL (Verilator, Icarus) |  |
+| logic_cases | locked | >= 12 cases | 68 |  |  |  | RTL (Verilator, Icarus) |  |
+| logic_reset: Icarus reset test: outputs of the logic that are unknown (X or Z) at any sampled clock edge during and after reset, every input driven | locked | <= 0 outputs | 0 |  |  |  | RTL (Verilator, Icarus) |  |
+| flow_setup | locked | >= 0 ns | 0.1419 |  |  |  | routed netlist (OpenROAD) |  |
+| flow_hold | locked | >= 0 ns | 0.0483 |  |  |  | routed netlist (OpenROAD) |  |
+| flow_violations | locked | <= 0 violations | 0 |  |  |  | routed netlist (OpenROAD) |  |
+| sens25_errors: the same bench at 25 mVppd | locked, stretch | <= 0 errors |  | 0 |  |  | extracted pd_ff4, other blocks schematic |  |
+| sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.999 | 1.131 | 0.8388 |  | analysis of schematic .noise and extracted pd_ff4's aperture |  |
+| lock_time: reset to lock in the model | locked, stretch | <= 40 us | 35.25 | 34.12 | 32.99 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| offset_untrimmed: magnitude of the input-referred offset before trim; printed, not bounded | locked, stretch | printed | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  | schematic |  |
+| lane_freq_error: free-running half-rate clock against 531.25 MHz at the codes found, before the data (review R5) | own | -0.2 to 0.2 % | 0.06585 | 0.07207 | -0.111 |  | extracted pd_ff4, other blocks schematic |  |
+| lane_pullin: bit at which the loop has pulled in from a start 0.5 UI from lock (review R5) | own | <= 55 bits | 37 | 41 | 37 |  | extracted pd_ff4, other blocks schematic |  |
+| model_scan_error_free: points of the model's margin map (17 shifts x 5 thresholds, 32 bits each, under the map's stress) with no error (L9) | own | >= 1 points | 21 | 21 | 17 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_scan_full_scale: points of the same map at full scale: too few transitions or no sync (L9; the second review, case 4) | own | >= 1 points | 36 | 35 | 36 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| offset_trim_range: the logic's idle-input search ends inside the DAC's range (not at +-63 with every decision one way), every sample (review R2) | own | >= 1 | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) |  | schematic |  |
+| offset_untrimmed_planted: untrimmed input-referred offset, every sample, no larger than the 20 mV that the sens bench plants at the la input, both signs (the architecture, Benches; review R2) | own | <= 20 mV | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  | schematic |  |
+| sens_trim_range: in the sens bench, the logic's idle-input search ends inside the DAC's range for both signs of the planted offset (review R2) | own | >= 1 |  | 1 |  |  | extracted pd_ff4, other blocks schematic |  |
+| logic_lint: Verilator --lint-only -Wall warnings on rtl/ | own | <= 0 warnings | 0 |  |  |  | RTL (Verilator, Icarus) |  |
+| logic_latches: latch cells, inferred latches or logic loops in the Yosys (read_slang) synthesis of rtl/ | own | <= 0 latches | 0 |  |  |  | RTL (Verilator, Icarus) |  |
+| lane_pullin_ratio: the model's pull-in from the lane's start over the transistor lane's (review R11, L5) | own | 0.8 to 1.2 | **1.243** | **1.341** | **1.243** |  | model over the transistor lane (extracted pd_ff4) | yes |
+| lane_quadrature: CKQ' against CKI' where the latches see them, minus 90 degrees, over the checked bits (review L3; architecture, Budgets) | own | -0.03 to 0.03 UI | 0.0003593 | -5.167e-05 | 0.0006847 |  | extracted pd_ff4, other blocks schematic |  |
+| lane_dither: the recovered clock's crossings at the latches against their own straight-line fit over the checked bits (architecture, Budgets) | own | <= 0.08 UIpp | **0.133** | **0.11** | **0.1481** |  | extracted pd_ff4, other blocks schematic | yes |
+| lane_replay_sync: the lane's sampled DQ/EQ through the compiled logic: PRBS7 sync (review L11) | own | >= 1 | 1 | 1 | 1 |  | the transistor lane's words (extracted pd_ff4) through the RTL |  |
+| lane_replay_errors: the same: the logic's checker counts no error (review L11) | own | <= 0 errors | 0 | 0 | 0 |  | the transistor lane's words (extracted pd_ff4) through the RTL |  |
+| lane_model_assertions: assertions of the model and the logic in the lane bench's bring-up and twin run | own | <= 0 failures | 0 | 0 | 0 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_search_locked: bring-up with the oscillator's centre swept +-2 % (two band steps) in 0.25 % steps: every case locks (review R3) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_search_lock_time: the same sweep: the slowest reset to lock (review R3) | own | <= 40 us | 37.17 | 36.1 | 36.01 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_search_integ_low: the same sweep: integ after the band is chosen again stays a quarter of the span clear of its low rail (review R3, L7) | own | >= 32 | 56 | 51 | 60 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_search_integ_high: the same, from the high rail (review R3, L7) | own | <= 95 | 78 | 82 | 79 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_trim_locked: bring-up with +-15 mV planted at the la input, at the full eye and at 40 mVppd at the pad: every case locks (review R2) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_trim_residual: the same cases: the largest input-referred offset left after the logic's trim on live data (review R2; architecture, Budgets) | own | <= 8 mV | 1.606 | 1.249 | 1.358 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_ramp_locked: locked at -40 C from the worst landing of the band-search sweep, the junction ramped to 105 C: ready throughout (review R10, L7) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_ramp_errors: the same ramp: PRBS errors counted by the logic (review R10) | own | <= 0 errors | 0 | 0 | 0 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_stall: the oscillator stopped for 1 us after lock: the word-clock watchdog restarts bring-up and the model locks again (review R9) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| la_gain_tt: small-signal gain of the three stages (architecture, Budgets: >= 30 dB) | own | >= 30 dB | 32.47 |  |  |  | schematic |  |
+| la_gain: small-signal gain of the three stages at every corner (architecture, Budgets: >= 27 dB at slow) | own | >= 27 dB | 32.47 | 31.88 | 33.12 |  | schematic |  |
+| la_gain_fast_hot: small-signal gain of the three stages, fast and hot at the low supply (the crossed corners) | own | >= 27 dB |  |  |  | fast temp=105 vdd=1.14: 27.33 | schematic |  |
+| la_bandwidth: bandwidth of the three stages (architecture, Blocks and ports) | own | >= 750 MHz | 875.9 | 917.5 | 800.2 |  | schematic |  |
+| la_saturation: every current-carrying device of la and os_dac saturated at os -63, 0, +63 (review R2) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
+| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.764 | 5.644 | 0.4965 |  | extracted pd_ff4, other blocks schematic |  |
+| cp_saturation: every charge-pump cell device saturated in every input case, PP/PN at 0.9 V (review R6) | own | >= 1 | 1 | 1 | 1 |  | extracted pd_ff4, other blocks schematic |  |
+| cp_saturation_08: the same with PP/PN at 0.8 V, the contract's floor (review R6) | own | >= 1 | 1 | 1 | **0** |  | extracted pd_ff4, other blocks schematic | yes |
+| pd_tail_ratio: least mean current over its mirror's current of pd_ff4's twelve tails (clock buffers, masters, slaves) over 127 bits of PRBS7 at lock, from the loads' currents on the extracted netlist (review L2) | own | >= 0.9 | 0.9133 | **0.8263** | 0.9592 |  | extracted pd_ff4, other blocks schematic | yes |
+| pd_tail_margin: least mean Vds - Vdsat of those tails over the same bits, Vdsat = max(VBN - Vth, 0)/n from a reference mirror device (the extracted netlist keeps nets, not devices), the la bench's 20 mV check (review L2) | own | >= 20 mV | 59.46 | **-88.55** | 190.4 |  | extracted pd_ff4, other blocks schematic | yes |
+| pd_aperture: equivalent rectangular width (area over peak) of FF0's sampling function, the drawn detector, the model's parameter: the architecture's latch aperture budget of 0.10 UI (Budgets) | own | <= 94.12 ps | 84.19 | 91.7 | 85 |  | extracted pd_ff4 |  |
+| demux_order_c0: order, D/E pairing and polarity of DQ/EQ at shift code 0 (review R1) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
+| demux_order_c8: order, D/E pairing and polarity of DQ/EQ at shift code 8 (review R1) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
+| demux_order_c16: order, D/E pairing and polarity of DQ/EQ at shift code 16 (review R1) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
+| demux_starts: divider start phases seen, each giving a correct word: the dividers start from any state (review R9) | own | >= 4 | 4 | 4 | 4 |  | schematic |  |
+| demux_droop: worst distance of a held DQ/EQ from its rail from the capture edge to the next launch, 4 fF from CK133 into each output, 531.25 MHz; under 10 % of the lowest supply, a clean CMOS level for the logic (review L1) | own | <= 100 mV | 30.1 | 27.7 | 31.45 |  | schematic |  |
+| demux_droop_long: the same at the longest period the band search can select (band 0, integ 0 at ss, 1.26 V: 311.9 MHz) (review L1) | own | <= 100 mV | 29.99 | 27.15 | 30.64 |  | schematic |  |
+| demux_droop_short: the same at the shortest period (band 31, integ 127 at ff, 1.14 V, 105 C: 853.1 MHz) (review L1) | own | <= 100 mV | 28.25 | 26.38 | 30.43 |  | schematic |  |
+| demux_order_long: order, pairing and polarity of DQ/EQ at 311.9 MHz, code 8: the block's dynamic latches hold for the longest period (review L1) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
+| demux_order_short: order, pairing and polarity of DQ/EQ at 853.1 MHz, code 8: the dividers and latches at the highest frequency the search can select (second review, case 3) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
+| demux_droop_fast_hot: held DQ/EQ droop at 531.25 MHz, fast and hot | own | <= 100 mV |  |  |  | fast temp=105: 30.75 | schematic |  |
+| demux_droop_long_fast_hot: held DQ/EQ droop at the longest period, fast and hot | own | <= 100 mV |  |  |  | fast temp=105: 30.75 | schematic |  |
+| demux_order_long_fast_hot: order at the longest period, fast and hot: the dynamic latches inside the block hold longest there | own | >= 1 |  |  |  | fast temp=105: 1 | schematic |  |
+| demux_order_short_fast_hot: order at the shortest period, fast and hot | own | >= 1 |  |  |  | fast temp=105: 1 | schematic |  |
+| demux_order_top_fast: order, pairing and polarity of DQ/EQ with the shortest run at 853.1 MHz, code 8: the dividers at the band search's top (second review, case 3) | own | >= 1 |  |  |  | fast temp=105 tshort=1.1722e-09 vdd=1.14: 1 | schematic |  |
+| demux_starts_slow_cold: divider start phases seen, slow and cold: every run of the bench (all codes, starts and periods) simulates there | own | >= 4 |  |  |  | slow temp=-40: 4 | schematic |  |
+| c2c_duty: clock converter duty at 531.25 MHz (architecture, Blocks and ports) | own | 45 to 55 % | 49.65 | 48.68 | 50.55 |  | schematic |  |
+| c2c_duty_900: the same at 900 MHz, above the highest band a search can select (second review, case 3) | own | 45 to 55 % | 50.12 | 48.76 | 51.28 |  | schematic |  |
+| vco_start: worst start from the DC point on the kick, every band at integ 0 and 127 (review R9); the lane idles 24 ns | own | <= 20 ns | 2.034 | 2.417 | 1.674 |  | schematic |  |
+| vco_tail_ratio: least mean current over its mirror's current of the ring's and output buffers' tails over 10 cycles, band nearest 531.25 MHz, integ 64 (review L2) | own | >= 0.9 | **0.8679** | **0.7175** | 0.932 |  | schematic | yes |
+| vco_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same cycles, the la bench's 20 mV check (review L2) | own | >= 20 mV | **-17.44** | **-137** | 111.5 |  | schematic | yes |
+| shifter_tail_ratio: least mean current over its mirror's current of the shifter's five stage tails over a clock period at code 8 (review L2) | own | >= 0.9 | 0.9566 | 0.91 | 0.9963 |  | schematic |  |
+| shifter_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same period, the la bench's 20 mV check (review L2) | own | >= 20 mV | 156.1 | 26 | 271.2 |  | schematic |  |
+| channel_loss: differential insertion loss at 531.25 MHz of the fitted ladder in ngspice (specification: 4 dB) | own | 3.9 to 4.1 dB | 4.028 |  |  |  | channel fit (RLGC ladder) |  |
+| channel_pulse: ngspice pulse response against an FFT of the Touchstone S21, as % of the peak | own | <= 5 % | 0.5639 |  |  |  | channel fit (RLGC ladder) |  |
+| flow_cells: standard cells placed, fill aside (design review M4) | own | <= 5000 cells | **8190** |  |  |  | routed netlist (OpenROAD) | yes |
+| flow_power: the logic's power at typical with the activity of the model's locked run at tt (PRBS7) replayed on the routed netlist; printed, not bounded | own, stretch | printed | 7.84 |  |  |  | routed netlist (OpenROAD) |  |
 <!-- rows: end -->
 
 ## Power
@@ -265,7 +265,7 @@ jitter terms, each measured at the corner (UI, peak-to-peak unless stated).
 | random jitter, 14 x 0.01 UI rms (1e-12) | 0.14 | 0.14 | 0.14 |
 | **margin left** | **0.560** | **0.547** | **0.580** |
 
-The bathtub at tt (docs/plots/bathtub_tt.png, dual-Dirac from the deterministic sum with 0.01 UI
+The bathtub at tt (doc/plots/bathtub_tt.png, dual-Dirac from the deterministic sum with 0.01 UI
 rms Gaussian jitter) opens 0.561 UI at 1e-12. The dither term is the densest pattern's limit
 cycle; the lane measured 0.11-0.15 UIpp (row lane_dither, pending), so the margin left with the
 lane's dither is up to ~0.04 UI smaller. The latch aperture is the drawn detector's sampling
@@ -287,7 +287,7 @@ read full scale at every shift (the input never crosses them: too few transition
 threshold is error-free from shift ~2 to ~14 with a few errors at the ends (the eye's edges under
 the SJ), and the thresholds j = +-1 (~+-11 mV) read 0-9 errors of 32 (one point full scale at
 slow: too few transitions). No point was lost (the clock never slipped). Plots:
-docs/plots/scan_model_tt.png, scan_model_slow.png, scan_model_fast.png.
+doc/plots/scan_model_tt.png, scan_model_slow.png, scan_model_fast.png.
 
 **On transistors at tt (bench scan, outside CI: `signoff sim signoff/thurlo.toml scan --corner tt`
 on a clean clone of commit 84bed01, before the detector's M1 repair and the logic's held point; 2 h 16 min wall, 483 CPU minutes,
@@ -296,7 +296,7 @@ stress, the whole transistor lane on the codes that the logic found on the model
 (band 18, integ 78, os +1), each threshold a deck; the logic's scan replayed over the decks' words:
 **20 error-free points and 35 full-scale points of 85** (the model at tt in that run: 18 and 34), no point
 lost; all 85 points equal to the count made against the transmitted sequence, and the logic asked
-for the deck's codes word by word (docs/plots/scan_tt.png, the transistor map beside the model's).
+for the deck's codes word by word (doc/plots/scan_tt.png, the transistor map beside the model's).
 The centre threshold is error-free from shift 0 to 14 (2 and 5 errors at 15 and 16); j = +-1 read
 0-8 errors (one point full scale: too few transitions); j = +-2 full scale everywhere.
 
@@ -306,7 +306,7 @@ At 10 MHz, the row (bench model, CI): 0.65 / 0.55 / 0.65 UIpp at tt / slow / fas
 >= 0.3 UIpp (error-rate estimate 1e-12 with 0.01 UI rms random jitter, the measured loop
 constants). The curve at tt (bench jtol_curve, outside CI, commit 84bed01, before the detector's M1
 repair and the gearbox's word stage, which moved the 10 MHz point from 0.55 to 0.65 UIpp;
-docs/plots/jtol_curve_tt.png):
+doc/plots/jtol_curve_tt.png):
 
 | SJ frequency (MHz) | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -317,21 +317,21 @@ and the integral path); above ~20 MHz it settles at the eye's own margin, ~0.4 U
 
 ## Bring-up, eyes and channel
 
-- docs/plots/training_tt.png: the bring-up in the model at tt (state, band and integ from reset;
+- doc/plots/training_tt.png: the bring-up in the model at tt (state, band and integ from reset;
   ready at 35.2 us; the CI run of commit 1795a2a, bench model). Reset to lock 35.2 / 34.1 / 33.0 us at tt / slow / fast
   against the 40 us stretch row.
-- docs/plots/eye_la_tt.png, eye_la_slow.png: the la output over the transistor lane's 127 checked
+- doc/plots/eye_la_tt.png, eye_la_slow.png: the la output over the transistor lane's 127 checked
   bits (same run, bench lane): eye width 0.913 / 0.910 / 0.935 UI at tt / slow / fast (row >= 0.55
   at slow), height 545 / 567 / 519 mV; the model's eye within 0.95-1.03 of it.
-- docs/plots/channel_loss.png: the channel's loss, 4 dB at 531.25 MHz (channel/plot_loss.py).
-- docs/plots/bathtub_tt.png: the budget's bathtub at tt (above).
+- doc/plots/channel_loss.png: the channel's loss, 4 dB at 531.25 MHz (channel/plot_loss.py).
+- doc/plots/bathtub_tt.png: the budget's bathtub at tt (above).
 
 ## Layout
 
 The detector pd_ff4 (four CML master-slave flip-flops with their local clock buffers) is drawn by
 layout/pd_ff4.py on klayout.db with the kit's SG13_dev PCells: one flip-flop cell placed four
 times, mirrored about the centre lines, the data input down the centre to the four masters with
-equal wire; 72.1 x 54.4 um (docs/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
+equal wire; 72.1 x 54.4 um (doc/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
 judges its DRC, LVS, capacitance extraction and the four flip-flops' clock-to-Q spread (<= 2 ps):
 SIGNOFF PASS in the run above (clock-to-Q spread 0.317 / 0.447 / 0.340 ps at tt / slow / fast,
 the clock pins driven by the shifter's own output stage and the data pins by the la's last stage). Every bench that holds pd_ff4 simulates its
@@ -342,7 +342,7 @@ bench (below).
 ## Logic implementation
 
 The logic (rtl/: 7,084 cells and 763 flip-flops in Yosys's generic synthesis, lint-clean, no
-latch; bench logic: 64 cases, 0 failures, CI) goes through the stock OpenROAD flow on ihp-sg13g2
+latch; bench logic: 68 cases, 0 failures, CI) goes through the stock OpenROAD flow on ihp-sg13g2
 in bench flow (flow/run.sh, `make flow`). Each corner is timed in a session of its own, at the
 highest CK133 the band search can select at that process corner over the supply and temperature
 ranges, with 5 % derates early and late, refclk asynchronous at 66.40625 MHz + 100 ppm, and the
@@ -363,10 +363,45 @@ integ at all 5,921 CK133 falls of the run) and reads the 8 us that follow the fi
 ready as a VCD (27,627 pins annotated, 1 not). **The cell count is over the architecture's 5,000**
 (row flow_cells, pending).
 
+## Logic tests
+
+Bench logic (tb/run.sh, `make logic`) runs the logic's cases in three settings, and each case
+prints PASS or FAIL with what it saw (the CI run of commit c217455: 68 cases, 0 failures).
+
+| setting | what it shows |
+|---|---|
+| the stand-in slice (tb/standin.sv, Verilator) | bring-up with PRBS7 and PRBS31 at three oscillator scales, the trim on a small eye, every fault code, the watchdog, the PRBS checker's sync and errors, the margin scan |
+| the real-number model (model/thurlo_model.sv on tests/cases/model_params_tt.txt) | bring-up to ready at 35.2 us; an offset of +60 or -60 mV, beyond the os range of 45 mV, ends the trim in FAULT with code 5 at 44.9 us with the state and codes held to 80 us |
+| Icarus (tb/reset.sh) | every input driven, both clocks and refclk running, reset held and released twice, then the stand-in with an offset beyond the os range into FAULT: no output X or Z at 39,114 sampled clock edges (row logic_reset) |
+
+The replay harness (tb/replay.sv) runs recorded DQ/EQ words through the logic, and the Verilator
+lint and the Yosys synthesis find no warning and no latch.
+
+## Faults
+
+Four slips that a designer could make are planted by signoff in copies of the project, each a
+patch in tests/faults/ whose first lines say it is a deliberate test bug. Each must turn a row
+that passes into one that fails (the CI run of commit c217455, faults check).
+
+| fault | slip | row that catches it | figure under the fault |
+|---|---|---|---|
+| prbs31_tap | the PRBS31 checker's recurrence one tap off (x^27 for x^28) | logic_failures (bench logic) | 3 cases fail: PRBS31 never syncs |
+| os_dac_crossed | the offset DAC wired to the other sides of the first stage's loads in spice/la.sp | model_trim_locked (bench model) | 0 at every corner: the model measures an LSB of -0.72 mV and every trim runs to a rail |
+| term_half | the termination with half its parallel resistors | return_loss (bench term) | 8.4 dB at slow against 14 |
+| clock_crossed | FF270's clock pair crossed in layout/pd_ff4.py | LVS (signoff/pd_ff4.toml) | four clock-pair devices wired differently from the schematic |
+
+## CI time
+
+The CI run of commit c217455 (`.ci/run` on a clean clone with an empty HOME, /usr/bin/time) took
+2,302 s on 8 cores and 192 CPU minutes, the flow and the four faults included, within the
+architecture's 45 minutes and 220 CPU minutes. The faults' reruns took ~17 CPU minutes (their
+run folders), the flow 1,133 s on 2 threads. The machine ran each bench 40-60 % slower that hour
+than in the run of commit 1795a2a (1,130 s and 115 CPU minutes without the faults).
+
 ## Not met, and open
 
 Everything not met stands on signoff/pending, which CI prints; each with its reason and, for a
-row, its recorded attempts (docs/design-notes.md):
+row, its recorded attempts (doc/design-notes.md):
 
 | item | figure | attempts |
 |---|---|---|

@@ -111,6 +111,15 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   row lane_dither stays on the pending list; a shorter cp latency is the lever that keeps the
   step.
 
+- **`make lane` was silent for its whole run.** On a clean clone of ad2d898 it printed nothing for
+  19.5 minutes, then 0 errors in 127 bits and `make: *** [lane] Error 1`: signoff sim prints only
+  at the end, and the bench's own rows lane_dither and lane_pullin_ratio are missed. Fix: the
+  target runs the bench in the background and follows its log (command.log in
+  build/signoff/thurlo.sim.lane/spec/lane/tt/) on the terminal, the runner logs the transistor
+  runs before it starts them, and the README says how long it takes, where the eye and figures
+  land and why it exits non-zero. On a clean copy of the project: 14 minutes, the log line by line,
+  0 errors in 127 bits, exit 2 from make with the two rows missed.
+
 ## Shifter and clock converters
 - **Binary load banks gave uneven steps.** One binary bank (1/2/4/8/16 units) on every stage gave
   steps falling from 43 to 29 ps and a 605 ps range: each stage's phase lag goes as atan(wRC), so
@@ -726,6 +735,16 @@ measures them.
   model's 1.5 (the XOR of the flip-flops' outputs through one latency). The forced states switch
   both inputs at once and cannot show it. Open: the lower inputs' lag as a measured parameter of
   pd_cp.sv, and the latency measured from the upper input alone.
+- **--jtol below a few MHz ended in an error.** The jitter sweep ran 40 amplitudes of 0.05 UIpp,
+  up to 2 UIpp, and a sweep in which every amplitude passed stopped model/run.py ("widen the
+  sweep"), so `--jtol` gave no figure wherever the loop tracks more than 2 UIpp. Fix: the first
+  step grows as 1 / f below 10 MHz (0.05 x round(10 MHz / f) UIpp, as the curve bench had), and a
+  sweep in which every amplitude passes runs again at ten times the step, up to a ceiling of 5,000
+  UIpp, beyond which the tolerance is an error: at 10 kHz the loop's whole frequency range (the
+  integral span's 8 % and the proportional step's 1.65 %) follows at most ~3,300 UIpp. At 10 MHz nothing changes (0.05 UIpp steps, 10
+  measured periods). Direct model runs on tests/cases/model_params_tt.txt: 2.25 UIpp at 2 MHz
+  (0.25 UIpp steps, 16 s) and 25 UIpp at 200 kHz (2.5 UIpp steps, 67 s); tests/test_run_inputs.py
+  checks the growth, the ceiling and a lane with no lock on stand-in runs.
 - **The model bench stopped on a lane that never locks.** With the offset DAC wired to the other
   sides of the first stage's loads (the fault os_dac_crossed) the model measured an LSB of
   -0.722 mV at tt, and every bring-up ran its trim to a rail and ended in FAULT with code 5. The
