@@ -33,7 +33,7 @@ that holds them.
 ## Results
 
 The table gives the main figures of one run, `make test` (`.ci/run`) on a clean clone of commit
-c217455 with an empty HOME, on this project's 8-core machine, 2026-12-21. The source column says
+4678def with an empty HOME, on this project's 8-core machine, 2026-12-21. The source column says
 what was simulated: the model, the schematic, or the transistor lane with the extracted detector
 and the other blocks as schematics. The datasheet (doc/datasheet.md) gives every row at every
 corner with its source.
@@ -103,11 +103,12 @@ and the model's pull-in ratio (lane_pullin_ratio), so `make lane` ends with `mak
 
 `make test` takes about 20 to 40 minutes on 8 cores and exits 0 while everything that fails
 stands on the pending list. `.ci/run` installs what it uses and calls it. CI's time in the run
-above was 2,302 s (38.4 minutes), 192 CPU minutes in all (user and system time of `.ci/run` and
+above was 2,114 s (35.2 minutes), 165 CPU minutes in all (user and system time of `.ci/run` and
 everything it ran, by /usr/bin/time), the flow bench and the four faults included (the faults'
 reruns ~17 CPU minutes, from their run folders), within the architecture's 220 CPU minutes and 45
-minutes. The machine ran each bench 40-60 % slower that hour than in the run of commit 1795a2a
-(1,130 s and 115 CPU minutes without the faults).
+minutes. The same work took 192 CPU minutes and 2,302 s in the run of commit c217455, an hour when
+the machine ran every bench slower. On a 2-core machine the run needs at least 83 minutes (165 CPU
+minutes over two cores; not run there).
 
 Other targets run one part alone (`signoff sim`):
 

@@ -16,12 +16,22 @@ Icarus reset test among them, and its four planted faults are each caught. The r
 are the project's own (listed at the end, each with its recorded attempts). The drawn detector's
 own sign-off (`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
 
-The run behind the row table: the CI run of commit c217455, `make test` (`.ci/run`) on a clean
+The run behind this datasheet: the CI run of commit 4678def, `make test` (`.ci/run`) on a clean
 clone with an empty HOME, 2026-12-21: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 75 of 83 row
 items met, the other 8 on the pending list (the flow's cell count, the lane's dither and pull-in
-ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow); exit 0,
-2,302 s, 192 CPU minutes. Every figure of that run equals the CI run of commit 1795a2a, which the
-sections below name.
+ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow), the four
+faults caught; exit 0, 2,114 s, 165 CPU minutes. Every figure of that run equals the CI runs of
+commits c217455 and 1795a2a (their values.csv compared row by row; 1795a2a had no reset test and
+64 logic cases), so a section that names 1795a2a gives the same figures.
+
+## Using the slice
+
+You bias the slice with 100 uA into IREF, give the logic the 66.40625 MHz reference and release
+rst_n. The logic then trains the slice by itself: it finds the band and the integral code, locks,
+trims the offset on live data, syncs its PRBS checker, and raises ready (35.2 / 34.1 / 33.0 us at tt /
+slow / fast in the model). You read STATUS for the state and any fault code, the error and bit
+counters for the link's quality (CTRL hold makes them read one instant), and while ready you can
+run the margin scan. Under CTRL force you set the codes yourself.
 
 ## Block diagram
 
@@ -123,7 +133,7 @@ fault, fault_code[3:0], state[3:0] out.
 ## Rows at every corner
 
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit c217455 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit 4678def (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
 | row | kind | limit | tt | slow | fast | crossed corners | source | pending |
 |---|---|---|---|---|---|---|---|---|
@@ -366,7 +376,7 @@ ready as a VCD (27,627 pins annotated, 1 not). **The cell count is over the arch
 ## Logic tests
 
 Bench logic (tb/run.sh, `make logic`) runs the logic's cases in three settings, and each case
-prints PASS or FAIL with what it saw (the CI run of commit c217455: 68 cases, 0 failures).
+prints PASS or FAIL with what it saw (the CI run of commit 4678def: 68 cases, 0 failures).
 
 | setting | what it shows |
 |---|---|
@@ -381,7 +391,7 @@ lint and the Yosys synthesis find no warning and no latch.
 
 Four slips that a designer could make are planted by signoff in copies of the project, each a
 patch in tests/faults/ whose first lines say it is a deliberate test bug. Each must turn a row
-that passes into one that fails (the CI run of commit c217455, faults check).
+that passes into one that fails (the CI run of commit 4678def, faults check).
 
 | fault | slip | row that catches it | figure under the fault |
 |---|---|---|---|
@@ -392,11 +402,12 @@ that passes into one that fails (the CI run of commit c217455, faults check).
 
 ## CI time
 
-The CI run of commit c217455 (`.ci/run` on a clean clone with an empty HOME, /usr/bin/time) took
-2,302 s on 8 cores and 192 CPU minutes, the flow and the four faults included, within the
-architecture's 45 minutes and 220 CPU minutes. The faults' reruns took ~17 CPU minutes (their
-run folders), the flow 1,133 s on 2 threads. The machine ran each bench 40-60 % slower that hour
-than in the run of commit 1795a2a (1,130 s and 115 CPU minutes without the faults).
+The CI run of commit 4678def (`.ci/run` on a clean clone with an empty HOME, /usr/bin/time) took
+2,114 s on 8 cores and 165 CPU minutes, the flow and the four faults included, within the
+architecture's 45 minutes and 220 CPU minutes. The faults' reruns took ~17 CPU minutes (their run
+folders: the model bench ~310 s a corner, the logic bench 78 s, the term bench 1 s a corner), the
+flow 1,015 s on 2 threads. The same work took 2,302 s and 192 CPU minutes in the run of commit
+c217455, an hour when the machine ran every bench slower.
 
 ## Not met, and open
 

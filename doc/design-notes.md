@@ -1034,4 +1034,9 @@ scan's one held point: Logic, The margin scan):
   192 CPU minutes and 2,302 s on 8 cores, within 220 and 45. The same benches ran 40-60 % longer
   than in the run of 1795a2a (lane 3,052 against 1,917 s of run-folder time over three corners,
   demux 1,394 against 856), with no change to them: the machine was slower that hour.
+- **The whole run with the faults, on the final commit (the CI run of commit 4678def).** 165 CPU
+  minutes and 2,114 s on 8 cores with nothing else running, the same figures as the run of
+  c217455 row for row; the benches' run folders again 20-40 % longer than in the run of 1795a2a
+  (lane 2,485 against 1,917 s, demux 1,194 against 856). No bench was cut: the budget holds with
+  ~55 CPU minutes to spare.
 
