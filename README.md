@@ -33,9 +33,10 @@ that holds them.
 ## Results
 
 The table gives the main figures of one run, `make test` (`.ci/run`) on a clean clone of commit
-4678def with an empty HOME, on this project's 8-core machine, 2026-12-21. The source column says
-what was simulated: the model, the schematic, or the transistor lane with the extracted detector
-and the other blocks as schematics. The datasheet (doc/datasheet.md) gives every row at every
+4678def with an empty HOME, on this project's 8-core machine, 2026-12-21 (the commits after it
+change only README.md and doc/). The source column says what was simulated: the model, the
+schematic, or the transistor lane with the extracted detector and the other blocks as
+schematics. The datasheet (doc/datasheet.md) gives every row at every
 corner with its source.
 
 | result | limit | tt | slow | fast | source |
@@ -94,12 +95,13 @@ from `requirements.txt`, and the drawn detector's GDS and extracted netlist in `
                  # `signoff run signoff/thurlo.toml`, then signoff/pending
 
 `make lane` took 14 minutes on this machine on a clean copy of the project (setup, layout and
-the bench; about two thirds of it in the transistor lane). The bench's log follows on your terminal as it runs, and signoff's judgement of
-the bench's rows comes last. The eye plot, the deck and every figure land in
+the bench; about two thirds of it in the transistor lane). The bench's log follows on your
+terminal as it runs, and signoff's judgement of the bench's rows comes last. The eye plot, the deck and every figure land in
 build/signoff/thurlo.sim.lane/spec/lane/tt/ (eye_la_tt.png, command.log). The lane bench prints
 two of the project's own rows that are missed today, the recovered clock's dither (lane_dither)
 and the model's pull-in ratio (lane_pullin_ratio), so `make lane` ends with `make: ***
-[Makefile:21: lane] Error 1` even with 0 errors in 127 bits. Both stand on the pending list with their reasons.
+[Makefile:21: lane] Error 1` even with 0 errors in 127 bits. Both stand on the pending list
+with their reasons.
 
 `make test` takes about 20 to 40 minutes on 8 cores and exits 0 while everything that fails
 stands on the pending list. `.ci/run` installs what it uses and calls it. CI's time in the run
