@@ -19,7 +19,7 @@
 // the look-ahead lets la meet a la_delay_ps shorter than its own poles' delay (la.sv).
 //
 // Assertions: the table is longer than 12 UI and sampled at UI/32 or finer; no bit is offered
-// after its transition time less the look-ahead.
+// after its transition time less the look-ahead; transitions come in time order.
 `timescale 1ps/1fs
 module channel #(parameter int NSTEP = 4096) (
   input  logic tick,
@@ -96,7 +96,11 @@ module channel #(parameter int NSTEP = 4096) (
         tn += 0.5 * sj_uipp * ui_ps * $sin(6.283185307179586 * sj_hz * (tnom - t_sj_ps) * 1e-12);
       if (rj_ui != 0.0) tn += rj_ui * ui_ps * gauss();
       if (tn < t) fail($sformatf("bit %0d offered at %0.1f ps after its transition at %0.1f ps", tx_n, t, tn));
-      if (tx_bit != prev_bit) edges.push_back('{t: tn, dv: (tx_bit ? amp : -amp)});
+      if (tx_bit != prev_bit) begin
+        if (edges.size() > 0 && tn < edges[edges.size() - 1].t)
+          fail($sformatf("bit %0d's transition at %0.1f ps comes before the one offered before it", tx_n, tn));
+        edges.push_back('{t: tn, dv: (tx_bit ? amp : -amp)});
+      end
       prev_bit = tx_bit;
     end
     span = (h_n - 1) * h_dt_ps;
@@ -105,7 +109,12 @@ module channel #(parameter int NSTEP = 4096) (
       void'(edges.pop_front());
     end
     v = -amp * h_v[h_n - 1] / 2.0 + settled * h_v[h_n - 1];
-    foreach (edges[i]) v += edges[i].dv * h(t - edges[i].t);
+    // Stop at the first transition still ahead: with large jitter the source runs a thousand
+    // bits ahead, and their terms are all 0.
+    foreach (edges[i]) begin
+      if (edges[i].t >= t) break;
+      v += edges[i].dv * h(t - edges[i].t);
+    end
     v_pad  <= v;
     n_fail <= fails;
   end

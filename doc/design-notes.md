@@ -745,6 +745,14 @@ measures them.
   measured periods). Direct model runs on tests/cases/model_params_tt.txt: 2.25 UIpp at 2 MHz
   (0.25 UIpp steps, 16 s) and 25 UIpp at 200 kHz (2.5 UIpp steps, 67 s); tests/test_run_inputs.py
   checks the growth, the ceiling and a lane with no lock on stand-in runs.
+- **The model crawled at large jitter amplitudes.** At 10 kHz the sweep reaches 2,000 UIpp, so
+  the source offers each bit ~1,000 UI ahead, and the channel summed the step response over every
+  transition in its list, the ~500 still ahead included, at each time step: 1.9 us of simulated
+  time a second, ~3 hours a sweep (a 10 kHz run stopped after 40 minutes). Fix: the sum stops at
+  the first transition still ahead (their terms are 0), and an assertion checks that transitions
+  come in time order. The model then runs 17.5 us a second at 10 kHz, and the bring-up trace, the
+  10 MHz jitter sweep (0.65 UIpp) and the margin map at tt came out identical, line for line, with
+  the model before the change (direct runs on tests/cases/model_params_tt.txt).
 - **The model bench stopped on a lane that never locks.** With the offset DAC wired to the other
   sides of the first stage's loads (the fault os_dac_crossed) the model measured an LSB of
   -0.722 mV at tt, and every bring-up ran its trim to a rail and ended in FAULT with code 5. The
