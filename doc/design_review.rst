@@ -5,7 +5,7 @@ This table holds every finding of the reviews of Thurlo. For each finding you fi
 its severity, the fix or the reason for none, and the test or run that covers it with its result.
 Each figure comes from one run. In rows R1 to R12, cases 1, 2 and 4 and rows L1 to L13, CI means the
 sign-off run of ``make test`` (``.ci/run``) on commit 9564ba7. In case 3 and rows M1 to M8, CI means
-the run on commit 1795a2a, except in rows M5 to M7, where it means the run on commit 4678def. A
+the run on commit 1795a2a, except in rows M5 to M7, where it means the run on commit c774b32. A
 figure from any other run names that run in its cell. A bench at a corner is ``signoff sim
 signoff/thurlo.toml BENCH --corner C``, and an open item stands on the pending list
 (signoff/pending) under the key its cell names. Three figures stand for tt / slow / fast. The
@@ -314,7 +314,7 @@ The flow, the drawn detector and the margin scan
 
 These are the findings M1 to M8 of the Design review of the Thurlo plan, section Review of the
 logic's flow, the drawn detector and the margin scan. CI is the run on commit 1795a2a, and in rows
-M5 to M7 the run on commit 4678def.
+M5 to M7 the run on commit c774b32.
 
 .. list-table:: The flow, the drawn detector and the margin scan
    :header-rows: 1
@@ -384,9 +384,10 @@ M5 to M7 the run on commit 4678def.
      - At most 220 CPU minutes with everything in. The aperture deck's rework (design notes, CI
        time) had cut the run to 115 CPU minutes with the flow in, and the faults add ~17, so no
        further cut was made.
-     - With the flow and the four faults, 165 CPU minutes and 2,114 s on 8 cores (CI, /usr/bin/time
-       over .ci/run on a clean clone with an empty HOME), within 220 and 45 minutes; 192 CPU minutes
-       and 2,302 s in the run of commit c217455, on a slower hour.
+     - With the flow and the four faults, 151 CPU minutes and 1,977 s on 8 cores (CI, /usr/bin/time
+       over .ci/run on a clean clone with an empty HOME), within 220 and 45 minutes; 165 and 2,114 s
+       in the run of commit 4678def with nothing else running, 192 and 2,302 s in the run of
+       c217455, on a slower hour.
    * - M8 The review table and the figures' sources
      - The specification names doc/design_review.rst where the project kept docs/review.md, and the
        datasheet gives no source for a figure.

@@ -33,7 +33,7 @@ that holds them.
 ## Results
 
 The table gives the main figures of one run, `make test` (`.ci/run`) on a clean clone of commit
-4678def with an empty HOME, on this project's 8-core machine, 2026-12-21 (the commits after it
+c774b32 with an empty HOME, on this project's 8-core machine, 2026-12-21 (the commits after it
 change only README.md and doc/). The source column says what was simulated: the model, the
 schematic, or the transistor lane with the extracted detector and the other blocks as
 schematics. The datasheet (doc/datasheet.md) gives every row at every
@@ -105,12 +105,13 @@ with their reasons.
 
 `make test` takes about 20 to 40 minutes on 8 cores and exits 0 while everything that fails
 stands on the pending list. `.ci/run` installs what it uses and calls it. CI's time in the run
-above was 2,114 s (35.2 minutes), 165 CPU minutes in all (user and system time of `.ci/run` and
+above was 1,977 s (33.0 minutes), 151 CPU minutes in all (user and system time of `.ci/run` and
 everything it ran, by /usr/bin/time), the flow bench and the four faults included (the faults'
-reruns ~17 CPU minutes, from their run folders), within the architecture's 220 CPU minutes and 45
-minutes. The same work took 192 CPU minutes and 2,302 s in the run of commit c217455, an hour when
-the machine ran every bench slower. On a 2-core machine the run needs at least 83 minutes (165 CPU
-minutes over two cores; not run there).
+reruns ~14 CPU minutes, from their run folders), within the architecture's 220 CPU minutes and 45
+minutes. A one-core model run (a 10 kHz jitter sweep) ran beside its first 20 minutes. The run of
+commit 4678def, with nothing else running, took 2,114 s and 165 CPU minutes, and the run of
+c217455, an hour when the machine ran every bench slower, 2,302 s and 192 CPU minutes. On a
+2-core machine the run needs at least 76 minutes (151 CPU minutes over two cores; not run there).
 
 Other targets run one part alone (`signoff sim`):
 

@@ -16,13 +16,13 @@ Icarus reset test among them, and its four planted faults are each caught. The r
 are the project's own (listed at the end, each with its recorded attempts). The drawn detector's
 own sign-off (`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
 
-The run behind this datasheet: the CI run of commit 4678def, `make test` (`.ci/run`) on a clean
+The run behind this datasheet: the CI run of commit c774b32, `make test` (`.ci/run`) on a clean
 clone with an empty HOME, 2026-12-21: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 75 of 83 row
 items met, the other 8 on the pending list (the flow's cell count, the lane's dither and pull-in
 ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow), the four
-faults caught; exit 0, 2,114 s, 165 CPU minutes. Every figure of that run equals the CI runs of
-commits c217455 and 1795a2a (their values.csv compared row by row; 1795a2a had no reset test and
-64 logic cases), so a section that names 1795a2a gives the same figures.
+faults caught; exit 0, 1,977 s, 151 CPU minutes. Every figure of that run equals the CI runs of
+commits 4678def, c217455 and 1795a2a (their values.csv compared row by row; 1795a2a had no reset
+test and 64 logic cases), so a section that names 1795a2a gives the same figures.
 
 ## Using the slice
 
@@ -133,7 +133,7 @@ fault, fault_code[3:0], state[3:0] out.
 ## Rows at every corner
 
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit 4678def (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit c774b32 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
 | row | kind | limit | tt | slow | fast | crossed corners | source | pending |
 |---|---|---|---|---|---|---|---|---|
@@ -325,6 +325,11 @@ doc/plots/jtol_curve_tt.png):
 Below ~5 MHz the loop tracks (the tolerance grows as ~1/f, the proportional path's slew limit
 and the integral path); above ~20 MHz it settles at the eye's own margin, ~0.4 UIpp.
 
+You can ask model/run.py for any frequency from 10 kHz to 50 MHz (`--jtol FREQ`): its sweep grows
+until an amplitude fails. On the committed tt parameter file (tests/cases/model_params_tt.txt,
+direct model runs, not the corner's measured parameters) it gave 550 UIpp at 10 kHz, 25 UIpp at
+200 kHz and 2.25 UIpp at 2 MHz.
+
 ## Bring-up, eyes and channel
 
 - doc/plots/training_tt.png: the bring-up in the model at tt (state, band and integ from reset;
@@ -376,7 +381,7 @@ ready as a VCD (27,627 pins annotated, 1 not). **The cell count is over the arch
 ## Logic tests
 
 Bench logic (tb/run.sh, `make logic`) runs the logic's cases in three settings, and each case
-prints PASS or FAIL with what it saw (the CI run of commit 4678def: 68 cases, 0 failures).
+prints PASS or FAIL with what it saw (the CI run of commit c774b32: 68 cases, 0 failures).
 
 | setting | what it shows |
 |---|---|
@@ -391,7 +396,7 @@ lint and the Yosys synthesis find no warning and no latch.
 
 Four slips that a designer could make are planted by signoff in copies of the project, each a
 patch in tests/faults/ whose first lines say it is a deliberate test bug. Each must turn a row
-that passes into one that fails (the CI run of commit 4678def, faults check).
+that passes into one that fails (the CI run of commit c774b32, faults check).
 
 | fault | slip | row that catches it | figure under the fault |
 |---|---|---|---|
@@ -402,12 +407,13 @@ that passes into one that fails (the CI run of commit 4678def, faults check).
 
 ## CI time
 
-The CI run of commit 4678def (`.ci/run` on a clean clone with an empty HOME, /usr/bin/time) took
-2,114 s on 8 cores and 165 CPU minutes, the flow and the four faults included, within the
-architecture's 45 minutes and 220 CPU minutes. The faults' reruns took ~17 CPU minutes (their run
-folders: the model bench ~310 s a corner, the logic bench 78 s, the term bench 1 s a corner), the
-flow 1,015 s on 2 threads. The same work took 2,302 s and 192 CPU minutes in the run of commit
-c217455, an hour when the machine ran every bench slower.
+The CI run of commit c774b32 (`.ci/run` on a clean clone with an empty HOME, /usr/bin/time) took
+1,977 s on 8 cores and 151 CPU minutes, the flow and the four faults included, within the
+architecture's 45 minutes and 220 CPU minutes (a one-core model run beside its first 20 minutes).
+The faults' reruns took ~14 CPU minutes (their run folders: the model bench ~250 s a corner, the
+logic bench 64 s, the term bench 1 s a corner). The run of commit 4678def, with nothing else
+running, took 2,114 s and 165 CPU minutes, and the run of c217455, on a slower hour, 2,302 s and
+192 CPU minutes.
 
 ## Not met, and open
 

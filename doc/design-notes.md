@@ -743,7 +743,8 @@ measures them.
   UIpp, beyond which the tolerance is an error: at 10 kHz the loop's whole frequency range (the
   integral span's 8 % and the proportional step's 1.65 %) follows at most ~3,300 UIpp. At 10 MHz nothing changes (0.05 UIpp steps, 10
   measured periods). Direct model runs on tests/cases/model_params_tt.txt: 2.25 UIpp at 2 MHz
-  (0.25 UIpp steps, 16 s) and 25 UIpp at 200 kHz (2.5 UIpp steps, 67 s); tests/test_run_inputs.py
+  (0.25 UIpp steps, 16 s), 25 UIpp at 200 kHz (2.5 UIpp steps, 67 s) and, with the channel's sum
+  below, 550 UIpp at 10 kHz (50 UIpp steps, 1,163 s); tests/test_run_inputs.py
   checks the growth, the ceiling and a lane with no lock on stand-in runs.
 - **The model crawled at large jitter amplitudes.** At 10 kHz the sweep reaches 2,000 UIpp, so
   the source offers each bit ~1,000 UI ahead, and the channel summed the step response over every
@@ -1042,9 +1043,11 @@ scan's one held point: Logic, The margin scan):
   192 CPU minutes and 2,302 s on 8 cores, within 220 and 45. The same benches ran 40-60 % longer
   than in the run of 1795a2a (lane 3,052 against 1,917 s of run-folder time over three corners,
   demux 1,394 against 856), with no change to them: the machine was slower that hour.
-- **The whole run with the faults, on the final commit (the CI run of commit 4678def).** 165 CPU
+- **The whole run with the faults, nothing else running (the CI run of commit 4678def).** 165 CPU
   minutes and 2,114 s on 8 cores with nothing else running, the same figures as the run of
   c217455 row for row; the benches' run folders again 20-40 % longer than in the run of 1795a2a
   (lane 2,485 against 1,917 s, demux 1,194 against 856). No bench was cut: the budget holds with
   ~55 CPU minutes to spare.
+- **The final code (the CI run of commit c774b32).** 151 CPU minutes and 1,977 s on 8 cores, a
+  one-core model run beside its first 20 minutes; every figure equal to the run of 4678def.
 
