@@ -10,6 +10,9 @@ echo "logic bench: working in $DIR"
 
 die() { echo "logic bench: FAILED: $*" >&2; exit 1; }
 
+# a whole-number figure "KEY = N" from a log, or nothing
+count() { sed -n "s/^$1 = \([0-9][0-9]*\)$/\1/p" "$2"; }
+
 for tool in verilator yosys python3 iverilog vvp; do
   command -v "$tool" >/dev/null || die "$tool is not on PATH"
 done
@@ -62,8 +65,8 @@ verilator --binary --timing --sched-zero-delay -j 2 --top-module tb_thurlo -Mdir
 sim_rc=$?
 cat "$DIR/sim.log" | grep -v '^- ' | grep -Ev '^(failures|cases) = '
 [ "$sim_rc" -eq 0 ] || die "the bench exited $sim_rc (see $DIR/sim.log)"
-sim_fail=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$DIR/sim.log")
-sim_cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$DIR/sim.log")
+sim_fail=$(count failures "$DIR/sim.log")
+sim_cases=$(count cases "$DIR/sim.log")
 [ -n "$sim_fail" ] && [ -n "$sim_cases" ] || die "the bench ended without its figures (see $DIR/sim.log)"
 
 fail=$sim_fail
@@ -79,7 +82,7 @@ for name in replay_prbs7 replay_prbs7_err3; do
   "$DIR/robj/replay" +words="$input" >"$DIR/$name.log" 2>&1 || die "the replay of $input exited non-zero (see $DIR/$name.log)"
   bad=""
   while read -r _ _ key _ value; do
-    got=$(sed -n "s/^$key = \([0-9][0-9]*\)$/\1/p" "$DIR/$name.log")
+    got=$(count "$key" "$DIR/$name.log")
     [ "$got" = "$value" ] || bad="$bad $key=${got:-none}(expected $value)"
   done < <(grep '^# expect ' "$input")
   cases=$((cases + 1))
@@ -199,10 +202,10 @@ done
 # ---- the reset test in Icarus (tb/reset.sh), the design review M6 ----
 cases=$((cases + 1))
 bash tb/reset.sh rtl "$DIR/reset" >"$DIR/reset.out" 2>&1 || { cat "$DIR/reset.out" >&2; die "the reset test failed to run"; }
-reset_unknown=$(sed -n 's/^reset_unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$DIR/reset.out")
+reset_unknown=$(count reset_unknown_outputs "$DIR/reset.out")
 [ -n "$reset_unknown" ] || die "the reset test printed no reset_unknown_outputs (see $DIR/reset.out)"
 if [ "$reset_unknown" -eq 0 ]; then
-  echo "PASS reset_no_unknown_output  Icarus: no output X or Z at $(sed -n 's/^reset_sampled_edges = //p' "$DIR/reset.out") sampled clock edges from the first reset edge on"
+  echo "PASS reset_no_unknown_output  Icarus: no output X or Z at $(count reset_sampled_edges "$DIR/reset.out") sampled clock edges from the first reset edge on"
 else
   echo "FAIL reset_no_unknown_output  Icarus: $reset_unknown outputs X or Z at a sampled edge"
   grep '^unknown ' "$DIR/reset.out"
