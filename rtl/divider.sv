@@ -1,18 +1,12 @@
-// Small sequential divider for the sequencer: q = n / d (unsigned, restoring, one quotient bit a
-// word, 16 words). d = 0 gives q = all ones. load takes n and d (the word before start, or
-// earlier); start begins; done is high for the one word after the last step, with q valid from
-// then until the next load. d is not held here, so it must stay steady from start to done (the
-// sequencer changes its divisor only in states that run no division). The quotient's bits shift
-// into the low end of the dividend's register as its bits leave the top, so one register holds
-// both. The remainder stays below d < 2^12.
+// Sequential divider, q = n / d
 module divider (
   input  logic        wck,
   input  logic        rst_n,
-  input  logic        load,
+  input  logic        load,       // take n, the word before start or earlier
   input  logic [15:0] n,
-  input  logic [11:0] d,
+  input  logic [11:0] d,          // not held here: keep it steady from start to done
   input  logic        start,
-  output logic        done,
+  output logic        done,       // one word; q valid from then until the next load
   output logic [15:0] q
 );
   logic [11:0] rem;
@@ -22,7 +16,7 @@ module divider (
   logic [12:0] trial;
 
   assign trial = {rem, num[15]} - {1'b0, d};
-  assign bit_q = !trial[12] || d == 12'd0;
+  assign bit_q = !trial[12] || d == 12'd0;      // d = 0 gives all ones
 
   always_ff @(posedge wck or negedge rst_n) begin
     if (!rst_n) begin
@@ -36,6 +30,7 @@ module divider (
         step <= '0;
         run  <= 1'b1;
       end else if (run) begin
+        // one quotient bit a word, shifted in where the dividend's top bit leaves
         rem  <= bit_q ? trial[11:0] : {rem[10:0], num[15]};
         num  <= {num[14:0], bit_q};
         step <= step + 5'd1;

@@ -1,25 +1,4 @@
-// Frequency window detector (the architecture, Logic; the design review, R3).
-//
-// A measurement counts word clocks (wck) in a window of N reference clocks, N = 64, 256 or 512
-// (sel = 0, 1, 2). In lock wck = refclk, so the count is N; a count c means
-// f_vco = 531.25 MHz x c / N.
-//
-// Handshake across the two domains:
-//   word side:   req (one word) toggles req_t and keeps sel steady until done.
-//   refclk side: req_t through two flip-flops; on its change the window length is taken from sel
-//                (steady for >= 2 reference cycles by then), the counter starts, and mark_t
-//                toggles (window start); N reference cycles later mark_t toggles again (window
-//                end) and the counter stops.
-//   word side:   mark_t through two flip-flops; its first change starts the word count, its
-//                second ends it: count = word clocks between the two changes.
-// A request is taken only while no measurement runs (busy low), so no window is ever cut short and
-// no late mark of an older window can start a new count. The watchdog's hold clears the refclk side
-// while it resets the word side, so both restart from the same state.
-// Both marks cross through the same synchroniser, so its latency cancels; the count is exact to
-// +-1 for the window's phase against wck plus +-1 for the synchroniser (the architecture,
-// Budgets, "fwd quantisation": 64 cycles +-3 %, 256 +-0.8 %, 512 +-0.4 %).
-//
-// The refclk side here and the watchdog are the only logic on refclk.
+// Frequency window detector
 module fwd (
   input  logic        refclk,
   input  logic        rst_r_n,    // refclk domain reset (asynchronous assert, synchronous release)
@@ -34,6 +13,8 @@ module fwd (
                                   // from done until the next window starts
 );
   // ---- word side: request ----
+  // Take a request only while no measurement runs, so that no window is cut short and no late
+  // mark of an older window starts a count.
   logic req_t;
   always_ff @(posedge wck or negedge rst_w_n) begin
     if (!rst_w_n) req_t <= 1'b0;
@@ -53,6 +34,7 @@ module fwd (
       rcnt    <= '0;
       last    <= 9'd63;
     end else if (hold) begin
+      // clear with the watchdog's hold, so that both sides restart from the same state
       rq1 <= 1'b0; rq2 <= 1'b0; rq3 <= 1'b0;
       running <= 1'b0;
       mark_t  <= 1'b0;
@@ -61,6 +43,7 @@ module fwd (
       rq1 <= req_t;
       rq2 <= rq1;
       rq3 <= rq2;
+      // Read sel without a synchroniser: it has been steady for two reference cycles by now.
       if (rq2 != rq3) begin
         running <= 1'b1;
         mark_t  <= ~mark_t;
@@ -81,6 +64,8 @@ module fwd (
   end
 
   // ---- word side: count between the two marks ----
+  // Both marks cross through the same synchroniser, so its latency cancels: a count c is exact to
+  // +-1 for the window's phase and +-1 for the synchroniser, and f_vco = 531.25 MHz x c / N.
   logic       mk1, mk2, mk3;
   logic       counting;
   logic [10:0] wcnt;

@@ -1,24 +1,4 @@
-// Gearbox: the only logic on CK133 (the architecture, Logic).
-//
-// The demux-to-logic contract (the architecture, "The demux-to-logic contract"; the design
-// review, R1): a 1 means PADP > PADN; DQ0 is the earliest bit of a CK133 period; EQ[k] is the
-// edge sample between DQ[k] and DQ[k+1] (EQ7 between DQ7 and the next period's DQ0); DQ/EQ change
-// on the falling edge of CK133 and are captured here on its rising edge.
-//
-// Each rising edge of CK133 shifts the captured byte into histories of data and edge bits
-// (the captured byte and the three before it), earliest bit at the low end. wck = CK133 / 2 is a
-// toggle flip-flop. A word is the 16 bits hist[16 - slip +: 16]: slip 0 is the two latest bytes,
-// each step of slip takes the word one bit earlier (bit slip 0..15). rx_edge[k] lies between
-// rx_data[k] and rx_data[k+1], for every slip.
-//
-// The word is staged on the CK133 edge where wck falls and launched into rx_data/rx_edge by wck's
-// own rising edge one CK133 period later, so every word-domain path from them has a whole word
-// (the design review, M3). The stage holds for a whole word, and nothing on CK133 changes it on
-// the edges where wck rises, so the wck-clocked registers never race the history. This costs one
-// word of latency against a load straight into rx_data.
-// slip comes from the word domain; a CK133 register takes it first, so that the word domain's
-// clock tree delay is not taken from the path into the stage. wck is made here from CK133, so the
-// two domains are synchronous and slip needs no synchroniser.
+// Gearbox
 module gearbox (
   input  logic        ck133,
   input  logic        rst_n,      // asynchronous, active low
@@ -40,6 +20,9 @@ module gearbox (
 
   rst_sync u_rst (.clk(ck133), .arst_n(rst_n), .rst_n(rst_c_n));
 
+  // Capture DQ/EQ on CK133 rising: the demux changes them on its falling edge. Pass slip through a
+  // CK133 register, so that the word domain's clock tree delay is not taken from the path into
+  // the stage; wck is made here from CK133, so slip needs no synchroniser.
   always_ff @(posedge ck133 or negedge rst_c_n) begin
     if (!rst_c_n) begin
       dh      <= '0;
@@ -53,7 +36,9 @@ module gearbox (
       eh     <= ew[31:9];
       wck    <= ~wck;
       slip_c <= slip;
-      // stage on the edge where wck falls: the byte captured now completes the word
+      // Stage the word on the edge where wck falls, when the byte captured now completes it.
+      // The stage then holds for a whole word, so every word-domain path from rx_data has a whole
+      // word, at one word of latency.
       if (wck) begin
         stage_d <= data_word(dw, slip_c);
         stage_e <= data_word(ew, slip_c);
@@ -72,7 +57,7 @@ module gearbox (
     end
   end
 
-  // h[16 - s +: 16] as four halvings of the shift: the word is (h[31:1] >> (15 - s))[15:0]
+  // select the word h[16 - s +: 16], each step of slip one bit earlier, in four halvings
   function automatic logic [15:0] data_word(input logic [31:1] h, input logic [3:0] s);
     logic [30:0] a;
     logic [22:0] b;

@@ -1,20 +1,4 @@
-// Integral accumulator (the architecture, Logic and Budgets "Loop"; the design review, R10).
-//
-// Votes, per word, over the 16 pairs of neighbouring data bits that end in this word (the first
-// pair is the last word's bit 15 and this word's bit 0), with e the edge sample between them:
-//   transition   t = d[k] ^ d[k+1]
-//   late         t & (e[k] ^ d[k])     the edge sample already shows the new bit: the clock is late
-//   early        t & (e[k] ^ d[k+1])   the edge sample still shows the old bit: the clock is early
-// A late vote must raise the frequency (spice/idac.sp: higher code, higher frequency), so
-//   acc <= sat(acc + (late - early) x 2^gain)
-// acc holds integ in its top 7 bits above FRAC fractional bits, and saturates at both ends (no
-// wrap, R10). A load puts acc in the middle of code load_val. With en low acc only holds or loads.
-// The register block's default gain 11 moves integ by 2^-5 codes (~0.002 % of frequency) a vote,
-// far below the proportional step of ~1.65 % (the architecture, Budgets "Loop": the integral
-// path is slow beside the proportional path).
-// late_total and early_total count votes (32 bits, held while cnt_hold; a full flag when one
-// passes 2^32 - 1, read as 2^32 - 1 by the register block) for the register block and the replay
-// of a transistor run (the design review, L11).
+// Integral accumulator
 module integ_acc
   import bits_pkg::ones16;
   #(
@@ -44,6 +28,8 @@ module integ_acc
   logic         d_last, e_last;   // bit 15 of the last word
 
   // ---- votes of this word ----
+  // At a transition the edge sample already showing the new bit is a late vote, still showing the
+  // old bit an early vote.
   logic [16:0] d_ext;              // d_ext[0] = last word's bit 15, d_ext[k+1] = rx_data[k]
   logic [15:0] e_ext;              // e_ext[0] = last word's edge 15, e_ext[k+1] = rx_edge[k]
   logic [15:0] tr, late;
@@ -61,6 +47,7 @@ module integ_acc
   assign word_trans = n_late + n_early;
 
   // ---- accumulator ----
+  // Step up on late votes: a higher code gives a higher frequency.
   logic signed [W+1:0] step, sum;
   always_comb begin
     step = ($signed({{(W-3){1'b0}}, n_late}) - $signed({{(W-3){1'b0}}, n_early})) <<< gain;
@@ -84,6 +71,8 @@ module integ_acc
     end else begin
       d_last  <= rx_data[15];
       e_last  <= rx_edge[15];
+      // load to the middle of the code; saturate at both ends, since a wrap would throw integ to
+      // the far rail
       if (load) begin
         acc <= {load_val, 1'b1, {(FRAC-1){1'b0}}};
       end else if (en) begin

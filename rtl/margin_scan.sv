@@ -1,58 +1,4 @@
-// Margin scan (the architecture, Logic; the design review, L9 and M4; the second review, case 4).
-// On the word clock.
-//
-// A scan steps the data clock's shift and the offset DAC's os code over a grid of points and
-// counts each point's errors. It holds one point's result for the register port (SCAN_POINT,
-// SCAN_DATA, rtl/regs.sv) until the host releases it by writing SCAN_DATA; the map lives in the
-// host (the design review, M4).
-//
-// Start: a start pulse from the register block (one word after SCAN_CTRL is written with bit 0)
-// starts the scan on that word's edge if ready or CTRL force is on; else it sets aborted. That
-// edge latches os0 and sh0, the os and shift codes driven then (the trimmed code and 8, or FOS
-// under force: the centre codes), discards a point still held, and drives the first point's codes.
-// Points: shift outer, ascending first..last; threshold inner, j ascending j_first..j_last, with
-//   os = clamp(os0 + j x step, -63..63). The range is clamped to j in -4..4 and shift 0..16, and a
-// last below its first acts as the first; then the grid is at most 9 x 17 and the point index,
-// (shift - first) x (j_last - j_first + 1) + (j - j_first), is the order of the points, < 153.
-// cut (status) says the range scanned is not the one written.
-// Codes: S + D + 2 words a point (D = 0 acts as 1), the point's codes for S + D words, then the
-// centre codes (os0, sh0) for 2. The integral loop is frozen while the scan drives the codes
-// (freeze: integ_acc holds its accumulator and code; the proportional path, analog, stays), since
-// the scan moves the samplers that the detector's votes use and biased votes at the map's corners
-// would pull the clock.
-// Count: the data of a code change reach rx_data three word edges after it (the slice's pipeline,
-// about a word, and the gearbox's stage, rtl/gearbox.sv). So the point's words as counted lag its
-// codes by a word: S settle words, D counted words, a settle word and the check word, the check
-// word being taken on the edge after the next point's codes have gone out.
-// In the counted words
-//   errors = bits where rx_data differs from the checker's reference (prbs_chk, in sync),
-//   tr     = 2 x (transitions in rx_data) - (transitions in the reference), over the same 16 pairs
-//            a word (the first pair joins the last word's bit 15).
-// The point's result on the check word: min(errors, 255); but full scale (16 x D, flagged) if
-// prbs_chk was out of sync in any word of the point, or tr < 0 (the received transitions fewer
-// than half the reference's: too few transitions for the pattern, for PRBS7 and PRBS31 alike); and
-// full scale, flagged and lost if the check word, in sync, has more than CHECK_MAX = 4 errors of
-// 16 (a slipped clock reads ~8, a centre point under stress 0-2: the recovered clock slipped
-// during the point, and the held reference no longer matches).
-// Hand-over: the result goes to the held point on the check word if the host has released the
-// last one (or releases it on that edge); then the scan goes on without a pause. Else the scan
-// waits at the centre codes, the checker's sync held, until the release, then takes the next
-// point afresh from its first word. From the fourth word of a wait the integral loop runs, so that
-// a slow host cannot let the clock drift.
-// Lost: once the lost point is held, the checker's sync hold is released and the checker restarted
-// (rehunt, the first word) so that it hunts, at the centre codes, up to 16 words (the first
-// included) until it is in sync again; then the hold returns and the next point follows afresh
-// (or, after the last point, done). No sync within 16 words: the remaining points are handed over
-// full scale and flagged (no sync), one a word as the host releases them, after the scan has
-// returned the codes (running stays 1 until the last; ready falling does not stop them, the CTRL
-// restart does), and the scan ends aborted. lost counts the lost points since the start.
-// Without a slip or a wait the schedule is fixed: S + D + 2 words a point, and one more word at the
-// centre codes after the last point (the tail), on whose edge its check word ends the scan (done).
-// The held point keeps 8 bits: errors <= 16 x 15 = 240; 255 is a flagged point, 254 a lost one;
-// a read gives 16 x D of the scan for a flagged point, with bit 8 set (and bit 10 when lost).
-// While busy (the scan drives the codes), prbs_chk's sync, once declared, is held (hold): the
-// scan's errors never drop it. After the last point (done) or on an abort (aborted: ready falls
-// while force is off, or the CTRL restart), busy falls and the codes return to their sources.
+// Margin scan
 module margin_scan (
   input  logic        wck,
   input  logic        rst_n,
@@ -90,6 +36,8 @@ module margin_scan (
   output logic [7:0]  index,         // the held point's index
   output logic [10:0] rdata          // held point: [7:0] count, [8] flagged, [9] held, [10] lost
 );
+  // Call a point lost when its check word has more than CHECK_MAX errors of 16: a slipped clock
+  // reads ~8, a centre point under stress 0-2.
   localparam logic [4:0] CHECK_MAX = 5'd4;
 
   // ---- the range, clamped ----
@@ -136,6 +84,7 @@ module margin_scan (
   logic        handed;               // a point handed over since the start
 
   // ---- the held point ----
+  // A count is at most 16 x 15 = 240, so 255 marks a flagged point and 254 a lost one.
   logic        h_v;
   logic [7:0]  h_val;
 
@@ -156,6 +105,8 @@ module margin_scan (
     store_pt = busy && !stop && (a_chk || wt) && free;
     store    = store_pt || (fill && !abort && free);
     r_lost   = wt ? lost_q : slipped;
+    // Read full scale also where tr_acc < 0: the received transitions fewer than half the
+    // reference's, too few for the pattern.
     val      = fill ? 8'hff : r_lost ? 8'hfe :
                ((wt ? flag : flag_n) || tr_acc < 0) ? 8'hff : err_acc;
   end
@@ -191,7 +142,8 @@ module margin_scan (
       a_in <= 1'b0; a_cnt <= 1'b0; a_chk <= 1'b0; err_acc <= '0; tr_acc <= '0; flag <= 1'b0;
       lost_q <= 1'b0; handed <= 1'b0; h_v <= 1'b0; h_val <= '0; index <= '0;
     end else begin
-      // the count follows the codes a word behind
+      // Count a word behind the codes: a code change reaches rx_data three word edges later,
+      // through the slice's pipeline and the gearbox's stage.
       a_in  <= meas;
       a_cnt <= c_cnt;
       a_chk <= c_chk;
@@ -269,6 +221,7 @@ module margin_scan (
           end
         end
       end else if (start) begin
+        // start: latch the centre codes and drive the first point's
         done <= 1'b0;
         if (ready || force_on) begin
           busy    <= 1'b1; aborted <= 1'b0; ctr <= 1'b0; tail <= 1'b0;
@@ -287,8 +240,7 @@ module margin_scan (
     end
   end
 
-  // the codes' word: on to the point's centre codes, its check word, then the next point (or,
-  // after the last point's codes, the tail, which waits at the centre codes for the check word)
+  // step the codes: the point's codes, its centre codes, then the next point or the tail
   task automatic code_step();
     if (meas) begin
       if (c_chk) begin
@@ -320,12 +272,16 @@ module margin_scan (
     busy <= 1'b0; tail <= 1'b0; ctr <= 1'b0; done <= 1'b1;
   endtask
 
-  // Take the next point's index from the held one's, since every hand-over sets index to n_done
+  // outputs
+  // Take the next point's index from the held one's, since every hand-over sets index to n_done.
   assign n_done  = handed ? index + 8'd1 : 8'd0;
   assign running = busy || fill;
   assign hold    = busy && !rsy;
   assign resync  = rsy;
   assign rehunt  = rsy && wc == 5'd0;
+  // Freeze the integral loop while the scan drives the codes: the scan moves the samplers that the
+  // votes use, and biased votes at the map's corners would pull the clock. From a wait's fourth
+  // word the loop runs, so that a slow host cannot let the clock drift.
   assign freeze  = busy && !(wt && wc == 5'd3);
   assign os      = ctr ? os0 : os_q;
   assign shift   = ctr ? sh0 : sh_q;

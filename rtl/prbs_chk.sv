@@ -1,31 +1,9 @@
-// PRBS checker, 16 bits a word (the architecture, Logic; the design review, R1 and R8).
-//
-// The stream is model/prbs.py's Fibonacci LFSR: each new bit is the XOR of the taps, so
-//   PRBS7  (x^7 + x^6 + 1):    b[n] = b[n-6]  ^ b[n-7]
-//   PRBS31 (x^31 + x^28 + 1):  b[n] = b[n-28] ^ b[n-31]
-// in the contract's polarity (a 1 means PADP > PADN), rx_data bit 0 earliest.
-//
-// Hunt: each received bit is predicted from the received bits before it (self-synchronising);
-// run counts the correct predictions since the last wrong one and trans the transitions among
-// those bits. Sync is declared at the end of a word with run >= RUN_MIN and trans >= TRANS_MIN
-// (R8: an all-zeros stream predicts itself but has no transitions; all-ones, inverted and
-// bit-reversed streams fail the recurrence, at every bit or about every other bit, so no long run
-// forms).
-// Sync: the reference continues from the last 31 received bits by the recurrence alone, so each
-// wrong received bit counts exactly one error. LOSS_ERR or more errors in a block of 8 words
-// drop sync and hunting starts again.
-// bits counts the bits compared in sync, errors the wrong ones (both hold while cnt_hold, the
-// register block's CTRL[5]); each raises its full flag when it passes 2^32 - 1, and the register
-// block then reads it as 2^32 - 1 (saturated).
-// hold (the margin scan, rtl/margin_scan.sv, while it drives the codes, but not while it re-syncs
-// the checker after a lost point, through restart): sync, once declared, is not dropped by
-// errors; the reference keeps running by the recurrence. Per word, for the margin scan:
-// word_err, the wrong bits (against the reference in sync, the prediction while hunting), and
-// word_ref_tr, in sync, the transitions in the reference over the word's 16 pairs (the first pair
-// joins the last word's bit 15); while hunting it shares its count with the hunt's transitions.
+// PRBS checker, 16 bits a word
 module prbs_chk
   import bits_pkg::ones16;
   #(
+  // Declare sync only on a run of RUN_MIN correct predictions holding TRANS_MIN transitions: an
+  // all-zeros stream predicts itself but has no transitions.
   parameter int RUN_MIN   = 48,
   parameter int TRANS_MIN = 16,
   parameter int LOSS_ERR  = 16
@@ -71,8 +49,10 @@ module prbs_chk
     for (int i = 0; i < 7; i++) s[30 - i] = hist[i];
     s[40:31] = rx_data[9:0];
     for (int i = 0; i < 7; i++) h7[i] = hist[6 - i];
-    // predict every bit at once: PRBS31's 16 from the held history alone (hunt and sync alike),
-    // PRBS7's from the received bits (hunt) or the held history (sync)
+    // Predict every bit at once by the recurrence, PRBS7 b[n] = b[n-6] ^ b[n-7] and PRBS31
+    // b[n] = b[n-28] ^ b[n-31]: PRBS31's 16 from the held history alone, PRBS7's from the received
+    // bits (hunt) or the held history (sync). In sync the history holds the reference, so each
+    // wrong received bit counts one error.
     for (int k = 0; k < 16; k++) begin
       p31[k]   = hist[27 - k] ^ hist[30 - k];
       hunt[k]  = pattern ? p31[k] : s[k + 25] ^ s[k + 24];

@@ -1,5 +1,4 @@
-// Reset synchroniser: asserts asynchronously with arst_n low, releases two clock edges after
-// arst_n rises, so every flip-flop of the domain leaves reset on the same edge.
+// Reset synchroniser
 module rst_sync (
   input  logic clk,
   input  logic arst_n,   // asynchronous, active low

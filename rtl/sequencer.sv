@@ -1,65 +1,4 @@
-// Bring-up sequencer (the architecture, Logic and Budgets "Reset to lock"; the design review R2,
-// R3, R9, R10, L7; the second review of the plan, case 3). On the word clock.
-//
-// state (output `state`):
-//   0 RESET    one word after reset or restart, codes at their start values (band 0, integ 64,
-//              os 0, shift 8).
-//   1 BAND     coarse band search from band 0 upwards (second review, case 3: the search never
-//              starts above the target), integ 64, on 64-cycle fwd counts (target 64): while the
-//              count c < 64 the band steps up by max(1, (64 - c) x 3 / 4). The step assumes ~2.1 %
-//              a band, and (64 - c) / 64 under-estimates ln(64 / c), so a step lands at or below
-//              the target band except for the count's own +-2. At band 31 a count more than 3
-//              below 64 is out of integ's reach: a failure.
-//   2 BRACKET  the two bands that bracket the target compared on 256-cycle counts (target 256),
-//              walking up or down a band while both lie on one side (a band counted on the way
-//              up is not counted again); the nearer is kept (R3).
-//   3 FINE     counts c0 and c127 on 256 cycles at integ 0 and 127; integ =
-//              (256 - c0) x 127 / (c127 - c0), rounded, by the sequential divider. Both counts
-//              lie ~4 % from the target, outside the proportional path's pull (below); a count
-//              near the target is pulled to it, so c0 and c127 alone give the slope; if c0 or
-//              c127 itself reads 256 +- 1 (pulled), integ starts 16 codes inside that end and
-//              LOCK's integral loop finds the code. The band
-//              step in integ codes for state 6 (L7) is first taken as the bands' 2 % design
-//              ratio over that slope: S = 0.02 x 256 x 127 / (c127 - c0).
-//   4 CHECK    a 512-cycle count within +-2 of 512 (+-0.4 %); else integ moves by
-//              (512 - c) x 127 / (2 (c127 - c0)) and the count is made again, up to 3 times.
-// The proportional path acts on the oscillator whenever data arrives, so an oscillator within
-// ~1.5 % of the target is pulled onto it and counts the target exactly: the fwd sees the
-// oscillator's real frequency, the one that matters for lock.
-//   5 LOCK     integral loop on, the accumulator preloaded with integ. Settled when, over a
-//              64-word block (the second at the earliest: the first holds the loop's closing),
-//              integ moves <= 2 codes and late minus early votes stay within
-//              +-64 (the proportional path then carries < ~0.15 % of frequency error); a rail
-//              (<= 1 or >= 126) or no settling within 1024 words is a failure.
-//   6 REBAND   L7: while |integ - 64| > S / 2, the band moves one step towards integ's side and
-//              integ moves by S the other way (the loop stays on); after 128 words of settling
-//              the move is kept if integ now sits nearer the centre, and S becomes the measured
-//              difference of the two settled codes (the loop is locked, so the codes are exact);
-//              else the band and code go back (64 words of settling) and trim follows. More than
-//              2 moves, or no band left on that side, is a failure.
-//   7 TRIM     offset trim on live data, a successive approximation of the os code over
-//              steps 32, 16, 8, 4, 2, 1, each decision from a block of 32 words after 4 words of
-//              settling (R2). Edge statistics: at transitions the edge sample is 1 half the time
-//              only at zero offset; more ones means a positive effective offset, so the code goes
-//              down. Where the data samples' ones depart from half by more than 48 of the
-//              block's 512 (9 %, beyond the pattern's own spread), the offset closes part of the
-//              eye (small signal) and the loop may settle with its edge samples off the crossings
-//              (the design notes, Model): that density decides (more ones, the code goes down).
-//              With fewer than 64 transitions in the block, the idle-input fallback: more ones
-//              among the data samples, the code goes down. A result at +-63 (every decision the
-//              same way) is out of range: a failure.
-//   8 SYNC     the PRBS checker hunts afresh (its counters cleared); sync within 512 words.
-//   9 READY    ready = 1; a lost PRBS sync returns to SYNC.
-//              In SYNC and READY the logic keeps watching: a 256-cycle fwd count outside
-//              256 +- 4 (+-1.6 %), or integ within 3 codes of a rail (R10), restarts bring-up at
-//              BAND (a re-acquisition, counted in reacq).
-//  10 FAULT    a state ran out of retries: fault = 1, fault_code names the state; codes hold.
-//              Left only by reset or restart.
-//  11 FORCED   the register block holds the sequencer (forced codes); leaving it restarts.
-// Time-outs are counted in words: a fwd measurement (including waiting for one still running)
-// 2047 words, LOCK 1024, REBAND 256 a move, SYNC 512. A failure retries its state (LOCK retries
-// from FINE, REBAND from BAND) up to RETRIES times, then FAULT. Retry counts clear in READY.
-// fault_code: 1 BAND or BRACKET, 2 FINE or CHECK, 3 LOCK, 4 REBAND, 5 TRIM, 6 SYNC.
+// Bring-up sequencer
 module sequencer
   import bits_pkg::ones16;
   #(
@@ -96,7 +35,7 @@ module sequencer
   output logic [3:0]  fault_code,
   output logic [7:0]  reacq,         // re-acquisitions from READY (saturating)
   output logic        trim_idle,     // the last trim used the idle-input fallback
-  output logic [7:0]  band_step,     // S, the band step in integ codes (L7)
+  output logic [7:0]  band_step,     // S, the band step in integ codes
   output logic [11:0] retries        // retries used: SYNC, TRIM, REBAND, LOCK, FINE, BAND (2 bits each)
 );
   typedef enum logic [3:0] {
@@ -106,18 +45,17 @@ module sequencer
   } st_t;
 
   localparam logic [10:0] MEAS_TO   = 11'd2047;
-  // the band step taken as the bands' design ratio, 2 % (the architecture, Blocks and ports: 32
-  // bands in equal ratio steps of ~2 %), in 256-cycle counts times 127 codes: 0.02 x 256 x 127
+  // Take the first band step from the bands' design ratio of 2 %, in 256-cycle counts times 127
+  // codes: 0.02 x 256 x 127.
   localparam logic [15:0] STEP_X    = 16'd650;
-  // FINE: a count within 1 of 256 at integ 0 or 127 is pulled onto the target; integ then starts
-  // this far inside that end, within the proportional path's pull (~1.5 %, ~22 codes), and LOCK's
-  // integral loop finds the code
+  // Start integ this far inside an end whose count reads 256 +- 1 (pulled onto the target): the
+  // proportional path's pull reaches ~22 codes, and LOCK's integral loop finds the code.
   localparam logic [6:0]  PULL_CODES = 7'd16;
-  // LOCK: settled needs |late - early| <= NET_MAX over a 64-word block: the proportional path
-  // then carries less than ~0.15 % of frequency error (0.025 UI a vote over 1024 UI)
+  // Call LOCK settled only with |late - early| <= NET_MAX over a 64-word block: the proportional
+  // path then carries less than ~0.15 % of frequency error (0.025 UI a vote over 1024 UI).
   localparam logic signed [11:0] NET_MAX = 12'sd64;
-  // TRIM: data ones beyond 256 +- DENS_TOL of a block's 512 bits (+-9 %) show an offset that
-  // closes part of the eye; PRBS7 gives 256..260 a block, PRBS31 ~256 +- 11 (one sigma)
+  // Let the data ones decide a trim step beyond 256 +- DENS_TOL of a block's 512 bits (+-9 %):
+  // there the offset closes part of the eye. PRBS7 gives 256..260 a block, PRBS31 ~256 +- 11.
   localparam logic [9:0] DENS_TOL = 10'd48;
   localparam logic [10:0] LOCK_TO   = 11'd1024;
   localparam logic [10:0] REBAND_TO = 11'd256;
@@ -128,8 +66,8 @@ module sequencer
   logic [10:0] tmr;                  // words since the state, measurement or move began
   logic [1:0]  r_band, r_fine, r_lock, r_reband, r_trim, r_sync;   // retries used
 
-  // measurements and arithmetic; BRACKET's two counts share FINE's registers (each state writes
-  // them before it reads them)
+  // measurements and arithmetic
+  // BRACKET's two counts share FINE's registers; each state writes them before it reads them.
   logic [10:0] c0;                   // FINE: the count at integ 0 (256 cycles)
   logic        c127_pull, c127_low;  // FINE: the count at integ 127 reads 256 +- 1, below 256
   logic [10:0] c_hi, c_lo;           // BRACKET: the upper band's count; the count one band lower,
@@ -150,8 +88,7 @@ module sequencer
   divider u_div (.wck(wck), .rst_n(rst_n), .load(div_load), .n(div_n), .d(div_d),
                  .start(div_start), .done(div_done), .q(div_q));
 
-  // trim statistics of this word (the same 16 pairs as the integral accumulator, which gives the
-  // transitions and late votes)
+  // trim statistics of this word
   logic        d_last, e_last;
   logic [16:0] d_ext;
   logic [15:0] e_ext;
@@ -182,10 +119,9 @@ module sequencer
     abs512 = err512 < 0 ? 11'(-err512) : 11'(err512);
   end
 
-  // The divider's operands, taken on the word that decides a division (the same conditions as
-  // the state machine's div_start below): FINE ph 4, integ = (256 - c0) x 127 / (c127 - c0),
-  // rounded (c0 < 255 there); FINE ph 6, S = STEP_X / (c127 - c0), rounded; CHECK ph 1, the
-  // correction (512 - c) x 127 / (2 (c127 - c0)), rounded, |512 - c| limited to 255
+  // divider operands, loaded on the edge that sets div_start
+  // FINE ph 4: integ = (256 - c0) x 127 / (c127 - c0); FINE ph 6: S = STEP_X / (c127 - c0);
+  // CHECK ph 1: (512 - c) x 127 / (2 (c127 - c0)), |512 - c| limited to 255; each rounded
   logic [8:0] m_in;
   logic [6:0] adj;                   // clamp7(base +- op): FINE's quotient, CHECK's, REBAND's moves
   logic signed [12:0] adj_base, adj_op;
@@ -219,8 +155,7 @@ module sequencer
   endfunction
 
   always_ff @(posedge wck or negedge rst_n) begin
-    // a state's way out, taken once after its case: on to FINE, on to TRIM, a re-acquisition, a
-    // failure (each the last word of its branch; a failure overrides the others)
+    // ways out of a state, applied once after its case; a failure overrides the others
     logic nf, tt, rq, fl;
     if (!rst_n) begin
       st <= S_RESET; ph <= '0; tmr <= '0;
@@ -256,7 +191,7 @@ module sequencer
         end
       end else begin
         unique case (st)
-          // ---------------------------------------------------------------------------------
+          // reset or forced: start values, then the band search
           S_RESET, S_FORCED: begin
             band <= '0; os <= '0; loop_en <= 1'b0; ready <= 1'b0;
             acc_load <= 1'b1; acc_val <= 7'd64;
@@ -266,7 +201,7 @@ module sequencer
             end
             st <= S_BAND; ph <= '0; tmr <= '0;
           end
-          // ---------------------------------------------------------------------------------
+          // coarse band search from band 0, on 64-cycle counts
           S_BAND: begin
             if (ph == 4'd0) begin
               if (!fwd_busy) begin
@@ -276,8 +211,8 @@ module sequencer
               if (fwd_count >= 11'd64) begin
                 st <= S_BRACKET; ph <= '0; moves <= '0; tmr <= '0; have_lo <= 1'b0;
               end else if (band == 5'd31) begin
-                // the highest band: integ may still reach the target (+4.3 % at the most, ~2.8
-                // counts of 64); beyond that, fail
+                // At the highest band integ may still reach the target (+4.3 % at the most,
+                // ~2.8 counts of 64), so fail only beyond that.
                 if (fwd_count < 11'd61) fl = 1'b1;    // more than 3 below 64
                 else begin
                   st <= S_BRACKET; ph <= '0; moves <= '0; tmr <= '0; have_lo <= 1'b0;
@@ -289,8 +224,7 @@ module sequencer
             end
             if (tmr == MEAS_TO) fl = 1'b1;
           end
-          // ---------------------------------------------------------------------------------
-          // ph 0/1: count at the current band (c_hi); ph 2/3: count one band lower (c_lo)
+          // bracket: ph 0/1 count at this band (c_hi), ph 2/3 one band lower (c_lo)
           S_BRACKET: begin
             case (ph)
               4'd0, 4'd2: if (!fwd_busy) begin
@@ -338,9 +272,10 @@ module sequencer
             endcase
             if (tmr == MEAS_TO) fl = 1'b1;
           end
-          // ---------------------------------------------------------------------------------
-          // ph 0/1: c0 at integ 0; ph 2/3: c127 at integ 127 (256 cycles each); ph 4/5: integ by
-          // division; ph 6/7: the band step S by division
+          // fine frequency: ph 0/1 c0 at integ 0, ph 2/3 c127 at integ 127 (256 cycles each),
+          // ph 4/5 integ by division, ph 6/7 the band step S by division
+          // The proportional path pulls an oscillator within ~1.5 % of the target onto it, so only
+          // the counts at integ 0 and 127 (~4 % away) give the slope.
           S_FINE: begin
             case (ph)
               4'd0, 4'd2: if (!fwd_busy) begin
@@ -388,8 +323,7 @@ module sequencer
             endcase
             if (tmr == MEAS_TO) fl = 1'b1;
           end
-          // ---------------------------------------------------------------------------------
-          // ph 0/1: count on 512; ph 2: correction by division
+          // frequency check: ph 0/1 count on 512, ph 2 correction by division
           S_CHECK: begin
             case (ph)
               4'd0: if (!fwd_busy) begin
@@ -417,7 +351,8 @@ module sequencer
             endcase
             if (tmr == MEAS_TO) fl = 1'b1;
           end
-          // ---------------------------------------------------------------------------------
+          // lock, judged on 64-word blocks
+          // The first block holds the loop's closing, so the second is the first that can settle.
           S_LOCK: begin
             net    <= net + $signed({6'd0, w_late, 1'b0}) - $signed({7'd0, w_trans});
             if (integ <= 7'd1 || integ >= 7'd126) begin
@@ -434,10 +369,8 @@ module sequencer
               end
             end
           end
-          // ---------------------------------------------------------------------------------
-          // ph 0: decide; ph 1: 128 words of settling after a move, then keep the move if integ
-          // sits nearer the centre (and take the band step S from the two settled codes), else
-          // ph 2: move back to the code held before, 64 words of settling
+          // re-band: ph 0 decide; ph 1 settle 128 words after a move, keep it if integ sits nearer
+          // the centre and take S from the two settled codes; ph 2 move back, settle 64 words
           S_REBAND: begin
             if (ph == 4'd0) begin
               if (absdiff7(integ, 7'd64) <= band_step[7:1] || band_step == 8'd0) begin
@@ -477,8 +410,7 @@ module sequencer
               end
             end
           end
-          // ---------------------------------------------------------------------------------
-          // ph 0: settle 4 words after a code change; ph 1: a block of 32 words
+          // offset trim: ph 0 settle 4 words after a code change, ph 1 a block of 32 words
           S_TRIM: begin
             if (ph == 4'd0) begin
               if (wcount == 6'd3) begin
@@ -507,8 +439,7 @@ module sequencer
               end
             end
           end
-          // ---------------------------------------------------------------------------------
-          // SYNC and READY watch the fwd (256-cycle counts) and integ's rails
+          // SYNC and READY: watch the fwd (256-cycle counts) and integ's rails
           S_SYNC, S_READY: begin
             if (integ <= 7'd3 || integ >= 7'd124) begin
               rq = 1'b1;
@@ -535,7 +466,7 @@ module sequencer
               end
             end
           end
-          // ---------------------------------------------------------------------------------
+          // fault: the codes hold until reset or restart
           S_FAULT: begin
             loop_en <= 1'b0;
           end
@@ -550,6 +481,8 @@ module sequencer
   end
 
   // ---- the band search's coarse step ----
+  // The step assumes ~2.1 % a band, and (64 - c) / 64 under-estimates ln(64 / c), so a step lands
+  // at or below the target band, within the count's own +-2.
   function automatic logic [4:0] band_up(input logic [4:0] b, input logic [10:0] c);
     logic [7:0] d, s;
     d = 8'(11'd64 - c);                 // 1..64 here (c < 64)

@@ -1,21 +1,4 @@
-// Thurlo logic, top (the specification, section 2; the architecture, Logic).
-//
-// Clock domains:
-//   ck133   the gearbox alone (rtl/gearbox.sv), which makes wck = ck133 / 2;
-//   refclk  the fwd's window counter and the watchdog (rtl/fwd.sv, rtl/watchdog.sv);
-//   wck     everything else: sequencer, integral accumulator, PRBS checker, registers.
-// Resets: rst_n is the asynchronous power-on reset. The word domain is also held in reset by the
-// watchdog while the word clock is stopped (the design review, R9); both release through a
-// synchroniser on wck. Codes on reset and in that hold: band 0, integ 64, os 0, shift 8.
-// os and shift come from the margin scan while it runs (rtl/margin_scan.sv), else from FOS under
-// force, else from the sequencer (os) and 8 (shift). While the scan drives them, the integral
-// loop is frozen (its accumulator holds), except from the fourth word of a wait for the host to
-// release the scan's held point. While the scan re-syncs the PRBS checker after a lost point (it
-// restarts the checker and waits for its sync, at most 16 words), the sequencer sees the checker
-// in sync, so that READY holds; a sync that does not return ends the scan (aborted), and the
-// sequencer then sees the checker as it is.
-// The register map is in rtl/regs.sv, the sequencer's states and fault codes in
-// rtl/sequencer.sv.
+// Thurlo logic, top
 module thurlo_logic (
   input  logic        rst_n,
   input  logic        refclk,
@@ -40,6 +23,7 @@ module thurlo_logic (
   output logic [3:0]  state
 );
   // ---- resets ----
+  // Hold the word domain in reset also while the watchdog sees the word clock stopped.
   logic rst_r_n, rst_w_n, hold, held;
   rst_sync u_rst_r (.clk(refclk), .arst_n(rst_n), .rst_n(rst_r_n));
   rst_sync u_rst_w (.clk(wck), .arst_n(rst_n & ~hold), .rst_n(rst_w_n));
@@ -106,6 +90,8 @@ module thurlo_logic (
   logic [4:0]  word_late, word_trans;
   logic signed [6:0] scan_os;
 
+  // Show the sequencer the checker in sync while the scan re-syncs it after a lost point (at most
+  // 16 words), so that READY holds.
   sequencer u_seq (
     .wck(wck), .rst_n(rst_w_n), .restart(restart), .force_hold(force_on),
     .fwd_busy(fwd_busy), .fwd_done(fwd_done), .fwd_count(fwd_count),
@@ -143,8 +129,9 @@ module thurlo_logic (
     .done(scan_done), .aborted(scan_aborted), .cut(scan_cut), .sync0(scan_sync0),
     .lost(scan_lost), .os(scan_os), .shift(scan_shift), .index(scan_index), .rdata(scan_rdata));
 
-  // Codes to the slice. While the word domain is in reset (power-on, or the watchdog's hold) they
-  // are the start values by level, not only once a word-clock edge has passed (R9).
+  // codes to the slice
+  // Drive the start values by level while the word domain is in reset (power-on or the
+  // watchdog's hold), not only once a word-clock edge has passed.
   logic signed [6:0] os_code;
   assign os_code = !rst_w_n ? 7'sd0 : scan_busy ? scan_os : force_on ? f_os : s_os;
   assign os_s    = os_code[6];

@@ -1,18 +1,7 @@
-// Word-clock watchdog (the design review, R9): if the word clock stops, the time-outs of the word
-// domain, all counted in words, never fire and the registers cannot be read. This block, on
-// refclk beside the fwd, holds the word domain in reset while the word clock is stopped; the codes
-// then sit at their start values (band 0, integ 64, os 0, shift 8), the set from which the
-// oscillator starts, and bring-up restarts once the word clock runs again.
-//
-//   word side:   a 3-bit counter on wck; its top bit toggles every 8 word clocks.
-//   refclk side: that bit through two flip-flops; a change clears the quiet counter. After
-//                QUIET reference cycles with no change, hold rises; it falls again after RUN
-//                changes are seen (the word clock runs again), and the word domain's reset
-//                synchroniser then releases it on wck.
-// The slowest word clock that any band can give (band 0 at slow, ~41 MHz) changes that bit every
-// ~13 reference cycles, well inside QUIET = 64; the fastest (~105 MHz at the highest band at fast)
-// every ~5, above the two-sample limit.
+// Word-clock watchdog
 module watchdog #(
+  // The slowest word clock of any band (~41 MHz) changes div[2] every ~13 reference cycles, well
+  // inside QUIET; the fastest (~105 MHz) every ~5, above the two-sample limit.
   parameter int QUIET = 64,       // reference cycles without a change: the word clock has stopped
   parameter int RUN   = 4         // changes seen again before the hold is released
 ) (
@@ -23,12 +12,14 @@ module watchdog #(
   output logic hold,              // refclk domain: hold the word domain in reset
   output logic held               // refclk domain: hold has been high since the power-on reset
 );
+  // word side: a bit that toggles every 8 word clocks
   logic [2:0] div;
   always_ff @(posedge wck or negedge rst_n) begin
     if (!rst_n) div <= '0;
     else        div <= div + 3'd1;
   end
 
+  // refclk side: hold while that bit stays quiet, release after RUN changes
   logic s1, s2, s3;
   logic [6:0] quiet;
   logic [2:0] seen;

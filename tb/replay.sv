@@ -1,62 +1,4 @@
-// Replay of sampled DQ/EQ through the logic (the design review, L11): a transistor run's demux
-// outputs, one line per CK133 rising edge, go through the compiled gearbox, integral
-// accumulator's vote count and PRBS checker of rtl/thurlo_logic.sv, unchanged.
-//
-// Input (+words=FILE): one line per CK133 rising edge, two hex bytes "DQ EQ" (bit k = DQ[k], DQ0
-// the earliest bit of the period, EQ[k] the edge sample between DQ[k] and DQ[k+1]: the
-// demux-to-logic contract); blank lines and lines starting with # are skipped.
-// +pattern=7|31 (default 7) chooses the checker's PRBS.
-//
-// The logic runs with codes forced (CTRL force, integral loop off: it only checks). CK133 runs at
-// 132.8125 MHz and refclk at 66.40625 MHz. Before the file, CK133 runs with steady bytes equal to
-// the file's first DQ0 (no transitions, so no votes and no PRBS sync), the counters are cleared
-// on the word before the file's first, and the file's first line lands in the low byte of a word.
-// After the file the counters are read on the word after its last full word (an odd last line,
-// half a word, is not checked). The gearbox stages each word for a word before rx_data takes it
-// (rtl/gearbox.sv), so the word edges here count from that. Prints, then exits 0:
-//   replay_sync = 0|1     the checker in sync after the last word
-//   replay_errors = N     wrong bits while in sync
-//   replay_bits = N       bits compared in sync
-//   replay_late = N       late votes over the file's words
-//   replay_early = N      early votes
-//   replay_words = N      full words replayed
-// A missing or unreadable file, or a line that does not parse, ends with $fatal (exit non-zero)
-// and prints no figure.
-//
-// +slip=N (0..15): the gearbox's bit slip, written with CTRL before the file. Word W is the W-th
-// word the logic takes from the file: at slip s it holds the file's bits 16 W - s .. 16 W + 15 - s
-// (bit 0 the first line's DQ0; at s > 0 word 0 starts with s bits from before the file).
-// The margin scan over the file (rtl/margin_scan.sv; the transistor deck applies each point's
-// codes itself, from sources, on the same schedule), with +scan_first_word=W: the logic runs forced
-// with FOS os +os0=N (default 0) and shift 8; SCAN_CTRL's start is written on the word edge that
-// takes file word W - 3 (W >= 2), the fixed latency of rtl/margin_scan.sv's count, so that the
-// scan's first settle word as counted is file word W; the harness checks that from margin_scan's
-// state (its count's first word of a point, low on word W - 1 and high on word W, no point handed
-// over yet). The scan's configuration: +scan_s (default 1), +scan_d (2), +scan_j=FIRST,LAST
-// (-4,4), +scan_step (15), +scan_sh=FIRST,LAST (0,16). A point takes S + D + 2 words as counted
-// (S settle and D counted words at its codes, then a settle word and a check word at the centre
-// codes, os0 and shift 8), more after a lost point (the re-sync). A host here takes each point as
-// the scan hands it over (SCAN_DATA and SCAN_POINT read, SCAN_DATA written to release it, on the
-// word after it is held), so the scan never waits for it; a wait would break the deck's schedule
-// and ends the replay with $fatal. The scan must end within the file. After the figures above it
-// prints
-//   scan_point idx=N shift=S j=J os=O errors=E flagged=F lost=L    one line a point, as handed
-//                         over through SCAN_POINT and SCAN_DATA (errors: full scale 16 x D when
-//                         flagged; lost: the check word after the point showed a slip)
-//   scan_codes word=W os=O shift=S   one line a file word: the codes the logic drives while word W
-//                         is in rx_data (they change on the word edge before it gets there; the
-//                         logic drives a point's codes a word before its count takes its words, as
-//                         the slice and the gearbox need)
-//   scan_points = N, scan_os0 = N, scan_sync_at_start = 0|1, scan_lost = N (SCAN_LOST),
-//   scan_aborted = 0|1 (1: no sync within 16 words after a lost point; the later points full scale)
-// Scan options without +scan_first_word, a scan that would not end within the file, a start
-// latency other than the RTL's, or points not handed over in order end with $fatal and no figure.
-//
-// Build and run (from the project's root; DIR a fresh folder of the run, never the source tree):
-//   build:  verilator --binary --timing --sched-zero-delay -j 2 --top-module replay
-//             -Mdir DIR/obj -o replay tb/replay.sv rtl/*.sv
-//   run:    DIR/obj/replay +words=FILE [+pattern=31] [+slip=N] [+scan_first_word=W +os0=N +scan_...]
-// tb/run.sh (bench logic) does both on tests/cases/replay_prbs7*.txt (tb/replay_words.py).
+// Replay of DQ/EQ words through the logic
 `timescale 1ps / 1fs
 module replay;
   localparam real CK_PS  = 1.0e12 / 132.8125e6;
@@ -139,10 +81,9 @@ module replay;
     if (dut.u_scan.wt) waited = 1;
   end
 
-  // the host: after the scan's start, take each point on the word after it is held (SCAN_DATA and
-  // SCAN_POINT read between word edges, then SCAN_DATA written to release it); the last point is
-  // read and not released, so that the host's last write lies well before the file's end. Its reads
-  // put reg_addr back as they found it, so that a write of the main process in the same word stands.
+  // host: take each point on the word after it is held
+  // Leave the last point unreleased, so that the host's last write lies well before the file's
+  // end, and restore reg_addr after each read, so that a write of the main process stands.
   int np = 0, h_idx[$], h_cnt[$], h_flg[$], h_lst[$];
   bit host_on = 0;
   initial begin
@@ -219,6 +160,8 @@ module replay;
     logic [15:0] ctrl;
     logic [31:0] e_n, b_n, l_n, x_n;
     logic        sync_end;
+
+    // options
     if (!$value$plusargs("words=%s", fn)) $fatal(1, "replay: no +words=FILE given");
     if (!$value$plusargs("pattern=%d", pat)) pat = 7;
     if (pat != 7 && pat != 31) $fatal(1, "replay: +pattern must be 7 or 31");
@@ -253,6 +196,8 @@ module replay;
       sc_shf = clampi(sc_shf, 0, 16); sc_shl = clampi(sc_shl, 0, 16); if (sc_shl < sc_shf) sc_shl = sc_shf;
       if (sc_d == 0) sc_d = 1;
     end
+
+    // read the file
     fd = $fopen(fn, "r");
     if (fd == 0) $fatal(1, "replay: cannot open %s", fn);
     while ($fgets(line, fd) > 0) begin
@@ -311,10 +256,9 @@ module replay;
       dq = ld[i];
       eq = le[i];
     end
-    // after the file, steady bytes again (its last DQ7). The last full word is staged on the
-    // CK133 edge that captures the last line, launched on the next (wck rising) and consumed on
-    // the wck edge after that; the counters' hold (CTRL[5]) is written for the wck edge after
-    // that, so they keep the counts up to the last word and none of the steady words
+    // after the file: steady bytes (its last DQ7)
+    // Write the counters' hold for the wck edge after the one that consumes the last full word,
+    // so that they keep every file word and none of the steady ones.
     @(negedge ck133);
     dq = {8{ld[2 * nw - 1][7]}};
     eq = {8{ld[2 * nw - 1][7]}};
@@ -324,6 +268,8 @@ module replay;
     reg_wr = 1'b1; reg_addr = 6'h00; reg_wdata = ctrl | 16'h0020;
     @(negedge wck);
     reg_wr = 1'b0;
+
+    // read the counters and report
     rd32(6'h10, e_n);
     rd32(6'h12, b_n);
     rd32(6'h14, l_n);

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the replay harness's test inputs (tb/replay.sv) from model/prbs.py:
-
-    tests/cases/replay_prbs7.txt       PRBS7 (seed 0x7F), 100 words
-    tests/cases/replay_prbs7_err3.txt  the same with three data bits inverted after the sync
-
-One line per CK133 rising edge, "DQ EQ" in hex, DQ0 the earliest bit (the demux-to-logic
-contract). Edge samples: where two neighbouring data bits are equal the edge sample equals them;
-at a transition it shows the new bit (a late vote) in the first half of the stream and the old
-bit (an early vote) in the second. Each file's header gives the figures the replay must print.
-usage: python3 tb/replay_words.py   (from the project's root)
-"""
+"""Replay inputs for tb/replay.sv"""
 import sys
 from pathlib import Path
 
@@ -24,6 +14,7 @@ ERRORS = (700, 901, 1333)          # data bits inverted in the _err3 file (the c
 
 def write(name, flip):
     d = prbs(N + 1, 7, 0x7F)
+    # edge samples: at a transition the new bit (late) in the first half, the old bit (early) after
     e = []
     for k in range(N):
         if d[k] == d[k + 1]:
@@ -36,6 +27,7 @@ def write(name, flip):
     # votes as the logic counts them (rtl/integ_acc.sv), over the pairs inside the file
     late = sum(1 for k in range(N - 1) if dd[k] != dd[k + 1] and e[k] != dd[k])
     early = sum(1 for k in range(N - 1) if dd[k] != dd[k + 1] and e[k] == dd[k])
+    # a header with the figures the replay must print, then one "DQ EQ" line a CK133 period
     lines = [f"# written by tb/replay_words.py from model/prbs.py (PRBS7, seed 0x7F): {WORDS} words",
              "# expect replay_sync = 1",
              f"# expect replay_errors = {len(flip)}",

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
 # Reset test of the logic
-#   usage: bash tb/reset.sh [RTL_FOLDER] [WORK_FOLDER]
 set -u
 die() { echo "reset test: FAILED: $*" >&2; exit 1; }
 

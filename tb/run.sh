@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
 # Bench logic
-#   usage: bash tb/run.sh            (from the project's root; signoff runs it in $SIGNOFF_DIR)
 set -u
 cd "$(dirname "$0")/.."
 ROOT=$(pwd)
@@ -72,7 +71,7 @@ sim_cases=$(count cases "$DIR/sim.log")
 fail=$sim_fail
 cases=$((sim_cases + 2))
 
-# ---- the L11 replay harness (tb/replay.sv) on the inputs of tb/replay_words.py ----
+# ---- the replay harness (tb/replay.sv) on the inputs of tb/replay_words.py ----
 verilator --binary --timing --sched-zero-delay -j 2 --top-module replay -Mdir "$DIR/robj" -o replay \
   tb/replay.sv $RTL >"$DIR/replay_build.log" 2>&1 \
   || { tail -40 "$DIR/replay_build.log" >&2; die "verilator build of tb/replay.sv failed (see $DIR/replay_build.log)"; }
@@ -93,15 +92,10 @@ for name in replay_prbs7 replay_prbs7_err3; do
     fail=$((fail + 1))
   fi
 done
-# the margin scan over replayed words (tb/replay.sv, +scan_first_word): 15 points (shifts 0..4 x
-# j -1..1, step 15, os0 0) of S 1 + D 2 words at the point's codes and 2 at the centre codes, 5
-# words a point, from word 24 of the _err3 file: its wrong bits 901 and 1333 sit in words 56 and
-# 83, a counted word of point 6 and the check word of point 11, and bit 700 in word 43, the check
-# word of point 3: point 6 counts 1 error, the others 0; a check word's 1 error is no slip, so
-# none is lost or flagged. The logic asks for a point's codes a word before its count takes the
-# point's first word (rtl/margin_scan.sv): point 0's (os -15, shift 0) from word 23, point 14's
-# (os 15, shift 4) up to word 95, the centre codes (os 0, shift 8) from word 96; the host in
-# tb/replay.sv takes every point without a wait
+# the margin scan over replayed words: 15 points of 5 words from word 24 of the _err3 file
+# Its wrong bits fall in a counted word of point 6 and in the check words of points 3 and 11, so
+# point 6 counts 1 error and no point is lost: a check word's single error is no slip. The codes
+# lead the count by a word, so point 0's go out on word 23.
 cases=$((cases + 1))
 "$DIR/robj/replay" +words=tests/cases/replay_prbs7_err3.txt +scan_first_word=24 +scan_s=1 +scan_d=2 \
   +scan_j=-1,1 +scan_step=15 +scan_sh=0,4 >"$DIR/replay_scan.log" 2>&1 \
@@ -146,7 +140,7 @@ else
   fail=$((fail + 1))
 fi
 
-# ---- the logic inside the model (model/thurlo_model.sv), the design review M5 ----
+# ---- the logic inside the model (model/thurlo_model.sv) ----
 verilator --binary --timing -j 2 -Wno-fatal --top-module thurlo_model -Mdir "$DIR/mobj" \
   model/*.sv $RTL >"$DIR/model_build.log" 2>&1 \
   || { tail -40 "$DIR/model_build.log" >&2; die "verilator build of the model failed (see $DIR/model_build.log)"; }
@@ -199,7 +193,7 @@ for offset in 60 -60; do
   fi
 done
 
-# ---- the reset test in Icarus (tb/reset.sh), the design review M6 ----
+# ---- the reset test in Icarus (tb/reset.sh) ----
 cases=$((cases + 1))
 bash tb/reset.sh rtl "$DIR/reset" >"$DIR/reset.out" 2>&1 || { cat "$DIR/reset.out" >&2; die "the reset test failed to run"; }
 reset_unknown=$(count reset_unknown_outputs "$DIR/reset.out")

@@ -1,32 +1,4 @@
-// Behavioural stand-in of the slice for the logic's bench (tb/tb_thurlo.sv). It is not the
-// real-number model (model/*.sv): just enough of the slice to drive the logic's ports.
-//
-// Source: model/prbs.py's Fibonacci LFSR (new bit = XOR of the taps, shifted in at the low end,
-// output = the new bit), seed 0x7F, 1.0625 Gb/s; or a steady level, or an idle (0 V) input.
-//
-// mode 0, the slice:
-//   f        = F0 x R^band x (1 + span x (integ - 64) / 127) x fscale x (1 + fdrift)   [Hz]
-//              (or f_over when > 0), the half-rate clock; one data and one edge sample a
-//              half period Ts = 1 / (2 f x (1 + kp x vote two samples earlier)), vote = +1 late,
-//              -1 early: the proportional path.
-//   xe       position of an edge sample in unit intervals of the source; xe += Ts / UI a sample
-//   xd       = xe - Ts / (2 UI) + (shift - 8) / 32, the data sample before it
-//   v(x)     NRZ of +-amp (os LSB units), a bit after a transition reaching (1 - isi) amp, with
-//            straight edges edge_w UI wide (0.4 by default; 1 gives a diamond eye, whose opening
-//            with noise narrows in time and threshold alike: the margin scan's cases), or 0 for
-//            an idle input
-//   sample   v + planted offset + os code + seeded Gaussian noise > 0
-//            (a positive os code acts as a positive input voltage: spice/os_dac.sp's sign convention)
-//   CK133    = 8 half periods; DQ/EQ change on its falling edge and the logic captures them
-//            on its rising edge (the demux-to-logic contract), DQ0 earliest.
-// mode 1, direct: CK133 at 132.8125 MHz, DQ from the source in order, EQ[k] by ekind:
-//   0 = d[k] (early at every transition), 1 = d[k+1] (late at every transition). For the margin
-//   scan's cases the shift code s, read at each CK133 period, can act on the period's DQ:
-//   inv_sh[s] inverts them (errors, transitions kept), flat_sh[s] makes them 0 (no transitions).
-// drop = N (set by the bench, applied once at the next CK133 period and cleared): N source bits
-//   skipped, a slip of the recovered clock (mode 0: xe += N; mode 1: N bits left out of DQ).
-// mode 2, bytes: CK133 at 132.8125 MHz, DQ/EQ from byte_d/byte_e, one pair a period.
-// stop = 1 holds CK133 low (the watchdog's case).
+// Stand-in slice for the logic's bench
 `timescale 1ps / 1fs
 module standin (
   input  logic [4:0] band,
@@ -41,26 +13,28 @@ module standin (
   localparam real UI = 941.176470588;        // ps
 
   // ---- set by the bench ----
-  int     mode    = 0;
-  bit     stop    = 0;
+  int     mode    = 0;                       // 0 the slice, 1 direct, 2 bytes
+  bit     stop    = 0;                       // hold CK133 low (a stopped word clock)
   int     order   = 7;                       // 7 or 31
   int     src     = 0;                       // 0 PRBS, 1 steady 0, 2 steady 1, 3 idle (0 V)
   bit     invert  = 0;                       // inverted stream
   bit     byterev = 0;                       // each source byte reversed (earliest bit on DQ7)
   bit     timerev = 0;                       // the stream read backwards (PRBS7 only)
-  int     ekind   = 0;
+  int     ekind   = 0;                       // mode 1: EQ[k] = DQ[k] (0) or DQ[k+1] (1)
+  // mode 0: f = f0 x ratio^band x (1 + span x (integ - 64) / 127) x fscale x (1 + fdrift),
+  // or f_over when above 0; the half-rate clock in Hz
   real    f0      = 384.3e6;
   real    ratio   = 1.0195;
   real    span    = 0.086;
   real    fscale  = 1.0;
   real    fdrift  = 0.0;
   real    f_over  = 0.0;
-  real    kp      = 0.025;
-  real    amp     = 100.0;
+  real    kp      = 0.025;                    // proportional path: half period change a vote
+  real    amp     = 100.0;                    // signal, os LSB units
   real    isi     = 0.0;                      // post-cursor, fraction of amp
   real    offset  = 0.0;                      // planted input offset, os LSB units
   real    noise   = 0.0;                      // rms, os LSB units
-  real    edge_w  = 0.4;                      // edge width, UI (0 < edge_w <= 1)
+  real    edge_w  = 0.4;                      // edge width, UI (0 < edge_w <= 1; 1: a diamond eye)
   longint err_at[$];                          // source bit numbers to invert (planted errors)
   int     drop    = 0;                        // source bits to skip once (a slip)
   logic [16:0] inv_sh = '0, flat_sh = '0;     // mode 1: shift codes that invert / flatten DQ
@@ -69,6 +43,8 @@ module standin (
   real    f_now   = 0.0;
 
   // ---- source ----
+  // model/prbs.py's Fibonacci LFSR, seed 0x7F: the new bit is the XOR of the taps, shifted in at
+  // the low end
   logic [30:0] lfsr;
   bit          ring[4096];
   longint      gen_upto;
@@ -151,6 +127,7 @@ module standin (
     return level(m);
   endfunction
 
+  // A positive os code acts as a positive input voltage, as in spice/os_dac.sp.
   function automatic bit sample(real x);
     real c;
     c = os_s ? -real'(os_m) : real'(os_m);
@@ -196,6 +173,8 @@ module standin (
         t_abs = $realtime;
         continue;
       end
+      // mode 0, the slice: a data and an edge sample each half period, the half period shortened
+      // or lengthened by kp for the vote two samples earlier (the proportional path)
       if (mode == 0) begin
         real f, xd;
         bit  d, e;
@@ -226,6 +205,8 @@ module standin (
           xe  += ts / UI;
           per += ts;
         end
+      // mode 1, direct: DQ from the source in order, EQ by ekind (0 early, 1 late at every
+      // transition); inv_sh and flat_sh act on the period's DQ at the shift code read now
       end else if (mode == 1) begin
         per = 8.0 * UI;
         if (drop != 0) begin
@@ -245,11 +226,13 @@ module standin (
           ne = '0;
         end
         nbits += 8;
+      // mode 2, bytes: DQ/EQ from byte_d and byte_e
       end else begin
         per = 8.0 * UI;
         nd = byte_d;
         ne = byte_e;
       end
+      // CK133, with DQ/EQ changing on its falling edge
       ck133 = 1'b1;
       t_abs += per / 2.0;
       #(t_abs - $realtime);

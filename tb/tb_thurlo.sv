@@ -1,9 +1,4 @@
-// Bench of the logic (rtl/thurlo_logic.sv) on a behavioural stand-in of the slice (tb/standin.sv).
-// Built and run by tb/run.sh (bench `logic`): named cases with fixed seeds, each printing
-// "PASS <name>" or "FAIL <name>" with what it saw, then `failures = N` and `cases = N`.
-// Plusargs: +prbsdir=DIR, the folder holding prbs7.txt and prbs31.txt written by model/prbs.py
-// (one bit a line) for the case source_matches_model_prbs; +only=NAME runs one task's cases
-// (case_NAME) or one fault case; +trace prints each state change and fwd count.
+// Bench of the logic on the stand-in slice
 `timescale 1ps / 1fs
 module tb_thurlo;
   localparam real REF_PS = 1.0e12 / 66.40625e6;    // 15058.8 ps
@@ -156,9 +151,7 @@ module tb_thurlo;
                      band, integ, os_code(), shift, state, fault_code);
   endfunction
 
-  // =============================================================================================
-  // cases
-  // =============================================================================================
+  // ---- cases ----
 
   // The tb's source against model/prbs.py's sequence (files written by tb/run.sh).
   task automatic case_source_matches();
@@ -190,7 +183,7 @@ module tb_thurlo;
   endtask
 
   bit gb_run = 0;
-  // Gearbox: order to the contract (DQ0 earliest, EQ[k] between DQ[k] and DQ[k+1]) and bit slip.
+  // gearbox: bit order (DQ0 earliest, EQ[k] between DQ[k] and DQ[k+1]) and bit slip
   task automatic case_gearbox();
     bit    sd[$], se[$];
     int    a0, bad, words;
@@ -282,7 +275,7 @@ module tb_thurlo;
            $sformatf("counts (expected N(1+d) +-2):%s; out of bound %0d of 15", info, bad));
   endtask
 
-  // Watchdog (R9): the word clock stops; codes at their start values; bring-up again after.
+  // watchdog: the word clock stops, the codes sit at their start values, then bring-up again
   task automatic case_watchdog();
     bit ok_hold, ok_after;
     logic [15:0] st;
@@ -316,9 +309,9 @@ module tb_thurlo;
                      why, fault, fault_code, fc, used, ($realtime - t_reset) * 1.0e-6));
   endtask
 
-  // Full bring-up to ready; then PRBS errors over 400 words. With a planted offset, the trimmed
-  // code must cancel it within 3 LSB (2.2 mV at the 0.72 mV step of tt, against the 8 mV row of
-  // the trimmed offset)
+  // bring-up to ready, then PRBS errors over 400 words
+  // Allow the trimmed code a residual of 3 LSB against a planted offset: 2.2 mV at the tt step,
+  // inside the trimmed offset's limit of 8 mV.
   task automatic case_bringup(string name, int ord, real fscale, real offset, int unsigned seed);
     logic [31:0] e, b;
     real fe;
@@ -347,8 +340,7 @@ module tb_thurlo;
                      ready, (t_ready - t_reset) * 1.0e-6, codes(), fe, e, b, band_max_search, offset));
   endtask
 
-  // The band search starts at band 0 and never runs more than one band above where it ends
-  // (the second review, case 3), at three oscillator scales
+  // band search from band 0, never more than one band above where it ends
   task automatic case_band_from_0(real fscale, int unsigned seed);
     int  final_band;
     start(seed);
@@ -361,7 +353,7 @@ module tb_thurlo;
                      first_band, final_band, band_max_search, ($realtime - t_reset) * 1.0e-6));
   endtask
 
-  // R10: integ drifts to a rail in READY; the logic re-acquires
+  // integ drifts to a rail in READY: the logic re-acquires
   task automatic case_rail();
     logic [15:0] sq;
     int integ_at;
@@ -419,7 +411,7 @@ module tb_thurlo;
            $sformatf("sync=%0d errors=%0d (planted %0d) bits=%0d", dut.prbs_sync, e, nplant, b));
   endtask
 
-  // Streams that must never sync (R8, R1)
+  // streams that must never sync
   task automatic case_no_sync(string name, int ord, int srcv, bit inv, bit brev, bit trev);
     start(61);
     si.mode = 1; si.order = ord; si.src = srcv; si.invert = inv; si.byterev = brev;
@@ -464,8 +456,7 @@ module tb_thurlo;
                      state, st[12], os_code(), offset, -int'(offset)));
   endtask
 
-  // R3 and L7: the oscillator's centre swept across two band steps in 0.25 % increments; every
-  // point reaches ready within 40 us with integ within half a band step of centre
+  // oscillator swept over two band steps: ready within 40 us, integ within half a band step of 64
   task automatic case_sweep();
     int    bad, worst_integ;
     real   worst_t;
@@ -520,9 +511,9 @@ module tb_thurlo;
                      bad, worst, info));
   endtask
 
-  // Offset trim on a small eye: +-20 LSB of signal (about 30 mVppd at the la input at the tt
-  // step), a bit after a transition at 0.6 of that, with +-15 LSB planted: the offset closes the
-  // isolated bits of one sign
+  // offset trim on a small eye
+  // +-20 LSB of signal (about 30 mVppd at the la input at the tt step), 0.6 of that after a
+  // transition, +-15 LSB planted: the offset closes the isolated bits of one sign.
   task automatic case_trim_small_eye(real offset);
     start(450 + int'(offset));
     si.amp = 20.0; si.isi = 0.4; si.offset = offset; si.noise = 0.5;
@@ -533,7 +524,7 @@ module tb_thurlo;
                      ready, (t_ready - t_reset) * 1.0e-6, codes(), offset, -int'(offset)));
   endtask
 
-  // All-zeros and all-ones on the slice never reach ready (R8)
+  // all-zeros and all-ones on the slice never reach ready
   task automatic case_no_ready_steady(int level);
     start(91 + level);
     si.src = 1 + level;
@@ -569,16 +560,10 @@ module tb_thurlo;
   endtask
 
 
-  // ---- margin scan (rtl/margin_scan.sv; registers 0x20..0x25) ----
-  // The scan's configuration as the bench expects it (j and shift clamped), and a check, word by
-  // word while the scan drives the codes, of the codes and the word within the point: point
-  // p = (shift - first) x nj + (j - first), S + D + 2 words a point: S + D at the point's codes,
-  // os = clamp(os0 + j x step), then 2 at the centre codes (os0, sh0: the codes at the start).
-  // While the scan re-syncs after a lost point (margin_scan's rsy) or waits for the host to
-  // release the held point (wt), the centre codes (sc_rsy and sc_wait count those words); the
-  // next point then starts afresh, its first word repeated (the scan learns of the lost point or
-  // the full hold a word after that point's codes went out). After the last point's codes, the
-  // centre codes until its check word (the tail, one word).
+  // ---- margin scan ----
+  // check the codes word by word while the scan drives them
+  // A re-sync (rsy) or a wait (wt) drives the centre codes, and the point then starts afresh: the
+  // scan learns of either a word after the next point's codes went out.
   int sc_s, sc_d, sc_jf, sc_jl, sc_step, sc_shf, sc_shl, sc_os0, sc_sh0;
   bit sc_check = 0;
   int sc_words, sc_bad, sc_wc, sc_pt, sc_lat, sc_rsy, sc_wait, sc_edge = 0, sc_wr_edge = 0;
@@ -638,15 +623,12 @@ module tb_thurlo;
     if (sc_shl < sc_shf) sc_shl = sc_shf;
   endtask
 
-  // The host's map, point by point as the scan hands them over (SCAN_DATA [7:0] count, [8]
-  // flagged, [9] held, [10] lost; SCAN_POINT the index): sc_got points taken, sc_order_bad those
-  // whose index was not the next one, sc_scn[i] point i taken
+  // the host's map, as the scan hands the points over
   int sc_cnt[153], sc_nlost, sc_got, sc_order_bad, sc_hold_words = 0;
   bit sc_flg[153], sc_scn[153], sc_lst[153];
 
-  // Take the held point if there is one: SCAN_DATA and SCAN_POINT read between word edges, then
-  // SCAN_DATA written, so that the release lands on the next edge (sc_hold_words > 0 instead: the
-  // release waits that many more words, a slow host). Returns 1 when a point was taken.
+  // take the held point, if any
+  // Read between word edges and release on the next edge; sc_hold_words > 0 makes a slow host.
   task automatic scan_take(output bit took);
     logic [15:0] r, x;
     @(negedge wck);
@@ -670,9 +652,7 @@ module tb_thurlo;
     reg_wr = 1'b0;
   endtask
 
-  // start (the os code driven now is os0), take the points as they come, and end when SCAN_CTRL
-  // reads not busy and no point is held after that read, at most `limit` words; returns SCAN_CTRL
-  // as read at the end
+  // run a scan: start, take the points, end when SCAN_CTRL reads not busy and no point is held
   task automatic scan_run(int limit, output logic [15:0] st);
     bit took;
     sc_os0 = os_code();
@@ -717,7 +697,7 @@ module tb_thurlo;
     end
   endtask
 
-  // Registers 0x20..0x25: reset values, read back as written, ignored while the scan runs
+  // scan registers: reset values, read back, ignored while the scan runs
   task automatic case_scan_regs();
     logic [15:0] r0, r1, r2, r3, r4, r5, b0, b1, b2, st;
     bit ok_reset, ok_back, ok_busy;
@@ -751,12 +731,9 @@ module tb_thurlo;
                      ok_reset ? "ok" : "BAD", ok_back ? "ok" : "BAD", ok_busy ? "ok" : "BAD", b0, b1, b2));
   endtask
 
-  // The codes word by word, clamps, the cut flag and the latency from the start's write, under
-  // force (direct stream: the codes act on nothing): FOS os 50, shift 5 (the centre codes); j -7
-  // (clamps to -4)..3, step 10 (os 10..63, clamped at 63), shifts 14..20 (16); S 2, D 3: 7 words
-  // a point, 5 at the point's codes, 2 at the centre codes, and after the last point one word at
-  // the centre codes for its check word; the host takes each point on the word after it is held,
-  // so the scan never waits
+  // scan schedule under force: codes word by word, clamps, the cut flag, the start's latency
+  // j -7..3 clamps to -4..3 and shifts 14..20 to 14..16; os clamps at 63. S 2, D 3 make 7 words a
+  // point and one tail word.
   task automatic case_scan_schedule();
     logic [15:0] st, c2;
     int n, nscan, okpts;
@@ -782,7 +759,7 @@ module tb_thurlo;
                      st[14], st[13], st[12], sc_got, sc_order_bad, okpts, sc_nlost, $signed(c2[7:0]), c2[12:8]));
   endtask
 
-  // No sync (all-zeros or all-ones input, forced): every point full scale and flagged
+  // scan without sync: every point full scale and flagged
   task automatic case_scan_no_sync(int level);
     logic [15:0] st;
     int n, bad;
@@ -804,15 +781,10 @@ module tb_thurlo;
                      st[14], st[15], n, bad));
   endtask
 
-  // Too few transitions (PRBS7 and PRBS31, forced, direct stream in sync; S 1, D 4, j -1..1,
-  // shifts 0..4, centre shift 8): the stand-in acts on the shift code as the eye's edges would,
-  // inverting DQ at shift 1 (points 3-5: every bit wrong, transitions intact: 64 errors, not
-  // flagged) and making it 0 at shifts 3 and 4 (points 9-14: no transitions: full scale); the
-  // centre codes after each point give clean data, so no point is lost; the checker's sync is held
-  // through the scan (without the hold, 64 errors a point would drop it) and stays after it.
-  // slow: the host releases each point 10 words after it is held (7 words a point), so the scan
-  // waits for it before most points; the map must be the same, the codes at the centre while it
-  // waits, and the integral loop (CTRL force_loop on) runs only from a wait's fourth word
+  // scan with too few transitions: DQ inverted at shift 1, flat at shifts 3 and 4
+  // Points 3-5 read 64 errors unflagged, points 9-14 full scale, and the checker's sync holds
+  // through the scan. slow: the host releases each point 10 words late, so the scan waits, and the
+  // integral loop (force_loop on) runs only from a wait's fourth word.
   int tw_en_wait, tw_en_busy, tw_waits;
   task automatic case_scan_transitions(int ord, bit slow);
     logic [15:0] st, ctl;
@@ -870,7 +842,7 @@ module tb_thurlo;
                      sc_bad > 0 ? {" [", sc_first_bad, "]"} : nil));
   endtask
 
-  // Aborts: a start refused when neither ready nor forced; the CTRL restart under force
+  // scan aborts: a start neither ready nor forced, the CTRL restart under force
   task automatic case_scan_abort();
     logic [15:0] st0, st1, st2, c2;
     bit ok0, ok1;
@@ -897,27 +869,11 @@ module tb_thurlo;
                      st0[0], st0[13], st1[0], st2[0], st2[13], st2[14], $signed(c2[7:0]), c2[12:8]));
   endtask
 
-  // Maps on the stand-in's eye after bring-up (PRBS7), one for each axis. The scan moves the
-  // samplers that the phase detector uses too (os at the la input, shift on the data clock): a
-  // point whose data samples err by timing makes votes that push the clock further the same way,
-  // and points beyond the eye receive no transitions, so the clock coasts; a point with many
-  // errors can so slip the recovered clock by a bit (the design notes, Margin scan). The scan
-  // freezes the integral loop, and a slip is caught by the check word after the point (the point
-  // stored lost, the checker re-synced: cases scan_slip_*). These stresses keep the error rates
-  // at the map's edges low enough that no point is lost (10 seeds tried each, before the check
-  // word and the freeze):
-  //   time:      edges 1 UI wide (a diamond eye) of +-16 LSB with 3.5 LSB rms of noise: the
-  //              vertical opening narrows towards the bit edges; j 0, shifts 0..16, S 1, D 15;
-  //              expected error-free at shifts 7..9, errors at both ends of the shift range;
-  //   threshold: edges 0.4 UI wide, +-30 LSB with 2 LSB rms of noise; shift 8, j -4..4 x 9 LSB;
-  //              expected error-free at j -2..2, errors at j -3 and 3, full scale (too few
-  //              transitions) at j -4 and 4.
-  // The stand-in's offset cancels the trimmed code's residual (a few LSB), so j 0 lies on the
-  // eye's centre line. Over both scans: the trimmed os code untouched, the sequencer's loop on but
-  // the integral accumulator frozen by the scan (not one word moved), ready and sync held, no
-  // point lost, the codes restored after each and the integral loop running again. Then a third
-  // scan aborts when ready falls (a pattern change drops the checker's sync, and the sequencer
-  // leaves READY).
+  // scan maps on the stand-in's eye after bring-up, one for each axis, then an abort
+  // The stresses keep the error rates at the map's edges low enough that no point is lost: a
+  // point with many errors can slip the recovered clock, since the scan moves the samplers that
+  // the detector's votes use. The time axis takes a diamond eye (edges 1 UI wide), so that the
+  // opening narrows towards the bit edges.
   int ey_os_moves, ey_loop_off, ey_ready_low, ey_sync_low, ey_acc_moves, ey_words, ey_bad;
   int ey_en_on, ey_en_after, ey_lost;
   logic [15:0] ey_c2_before, ey_c2_after;
@@ -1034,18 +990,9 @@ module tb_thurlo;
                      sta[0], st[0], st[13], st[14], ready, $signed(c2c[7:0]), c2c[12:8]));
   endtask
 
-  // A slip of the recovered clock during one point (after bring-up, PRBS7, not forced, a wide eye:
-  // amp 100, noise 1; S 1, D 2, j -1..1 x 4, shifts 6..10: 15 points, all error-free on this eye):
-  // one source bit dropped (the stand-in's drop) while point 7's settle word is taken, so the
-  // received stream shifts by a bit within point 7 and the held reference no longer matches.
-  // resync 1: the stream stays PRBS7: point 7 stored full scale, flagged and lost, the checker
-  // re-syncs at the centre codes within 16 words, the later points count 0 errors again, the scan
-  // ends done with SCAN_LOST 1, ready held throughout (the sequencer sees the scan's checker in
-  // sync), the codes word by word as the schedule with the re-sync words at the centre codes (point
-  // 8's codes went out for a word before the scan learnt of the loss; point 8 then starts afresh).
-  // resync 0: the stream becomes steady zeros with the drop: point 7 lost, no sync within the 16
-  // words, points 8-14 stored full scale and flagged, not lost, the scan ends aborted, not done,
-  // SCAN_LOST 1, the codes returned.
+  // a slip of the recovered clock during point 7: one source bit dropped
+  // resync 1: the stream stays PRBS7, the checker re-syncs and the scan ends done. resync 0: the
+  // stream turns to zeros, no sync comes within 16 words, and the scan ends aborted.
   task automatic case_scan_slip(bit resync);
     logic [15:0] st, c2a, c2b;
     int n, bad_other, nl, ready_low, drop_word;
@@ -1124,7 +1071,7 @@ module tb_thurlo;
                        ready_low, $signed(c2a[7:0]), c2a[12:8]));
   endtask
 
-  // =============================================================================================
+  // ---- run the cases ----
   initial begin
     #(1000.0);
     if ($test$plusargs("trace")) trace = 1;

@@ -33,6 +33,15 @@ slow / fast in the model). You read STATUS for the state and any fault code, the
 counters for the link's quality (CTRL hold makes them read one instant), and while ready you can
 run the margin scan. Under CTRL force you set the codes yourself.
 
+The logic runs on three clocks. CK133 feeds only the gearbox, which makes the word clock
+wck = CK133 / 2. refclk feeds the frequency window detector's reference counter and the watchdog.
+Everything else runs on wck.
+
+If the word clock stops, the word domain's time-outs cannot fire. The watchdog, on refclk, then
+holds the word domain in reset: the codes sit at their start values (band 0, integ 64, os 0,
+shift 8), and bring-up starts again once the word clock runs. STATUS[13] tells you that this has
+happened since the last power-on reset.
+
 ## Block diagram
 
 ```
@@ -112,23 +121,215 @@ fault, fault_code[3:0], state[3:0] out.
 - Not built: the single-ended input mode and reference-less lock (the specification: "follow
   later").
 
-## Registers (word clock; rtl/regs.sv gives every bit)
+## Bring-up states
 
-| address | name | what |
+STATUS[3:0] gives the state. The word clock runs at 66.40625 MHz in lock, 15.06 ns a word.
+
+| state | name | what it does | ends in failure when |
+|---|---|---|---|
+| 0 | RESET | One word after reset or a restart, with the start codes: band 0, integ 64, os 0, shift 8. | |
+| 1 | BAND | Steps the band up from band 0 at integ 64 on 64-cycle counts, by a step that lands at or below the target band. | band 31 counts more than 3 below 64 |
+| 2 | BRACKET | Compares the two bands around the target on 256-cycle counts and keeps the nearer, walking a band at a time while both lie on one side. | more than 4 walks |
+| 3 | FINE | Counts 256 cycles at integ 0 and at integ 127 and sets integ between them. S, the band step in integ codes, starts at 2 % of that slope. | integ does not move the frequency |
+| 4 | CHECK | Counts 512 cycles and corrects integ until the count is within 2 of 512. | more than 3 corrections |
+| 5 | LOCK | Runs the integral loop until, over a 64-word block, integ moves 2 codes at most and late minus early votes stay within 64. | integ at 1 or 126, or 1,024 words |
+| 6 | REBAND | While integ lies more than S / 2 from 64, moves the band a step towards integ's side and integ by S the other way, and keeps the move if integ then sits nearer 64. | more than 2 moves, no band left, integ at 1 or 126, or 256 words a move |
+| 7 | TRIM | Trims the os code on live data by successive approximation (steps of 32 down to 1), each decision on 32 words after 4 settling words. | the code ends at -63 or 63 |
+| 8 | SYNC | Lets the PRBS checker hunt afresh, its error and bit counters cleared. | no sync within 512 words |
+| 9 | READY | Raises ready. A lost sync returns to SYNC. | |
+| 10 | FAULT | Raises fault with the fault code and holds the codes, until reset or a CTRL restart. | |
+| 11 | FORCED | Holds under CTRL force. Clearing force restarts bring-up. | |
+
+Every frequency measurement, including the wait for one still running, times out after 2,047
+words (30.8 us at lock). A failure retries its state up to three times (LOCK retries from FINE, REBAND
+from BAND), then the sequencer enters FAULT. RETRY shows the retries used and clears in READY.
+
+| fault code | state that ran out of retries |
+|---|---|
+| 1 | BAND or BRACKET |
+| 2 | FINE or CHECK |
+| 3 | LOCK |
+| 4 | REBAND |
+| 5 | TRIM |
+| 6 | SYNC |
+
+In SYNC and READY the sequencer keeps measuring 256-cycle windows. A count outside 252 to 260
+(+-1.6 %), or integ within 3 codes of a rail, restarts bring-up at BAND, and SEQ[7:0] counts the
+re-acquisition.
+
+## Running the margin scan
+
+You can run a scan while ready is 1, or under CTRL force.
+
+1. Write SCAN_OS and SCAN_SH with the range, then SCAN_CTRL with S, D and bit 0 set. The scan
+   starts one word after the write. If ready is 0 and force is off, it sets aborted instead.
+2. At the start the scan takes the os and shift codes driven then as the centre codes: the
+   trimmed os code and shift 8, or FOS under force.
+3. It steps shift from the first to the last and, within each shift, j from j_first to j_last.
+   A point's os code is os0 + j x step, held within -63 to 63. The index of a point is
+   (shift - first) x (j_last - j_first + 1) + (j - j_first), which is also the order in which the
+   scan hands the points over. A grid holds 153 points at most.
+4. A point takes S + D + 2 words: its own codes for S + D words, then the centre codes for a
+   settle word and a check word. The count lags the codes by a word, and one more word at the
+   centre codes follows the last point. A scan without waits thus takes
+   points x (S + D + 2) + 1 words.
+5. Read a map this way: read SCAN_DATA until bit 9 is set, read SCAN_POINT, then write SCAN_DATA
+   to release the point. The map is complete when SCAN_CTRL bit 0 reads 0 and SCAN_DATA bit 9
+   reads 0 after it.
+
+| outcome of a point | SCAN_DATA |
+|---|---|
+| the checker in sync in every word, enough transitions | errors over the D counted words, up to 255 |
+| the checker out of sync in a word, or fewer received transitions than half the pattern's | 16 x D, flagged |
+| the check word, in sync, holds more than 4 errors of 16 (the recovered clock slipped) | 16 x D, flagged and lost |
+
+While the scan drives the codes it freezes the integral loop and keeps the checker's sync. If you
+release a point later than the next point's check word, the scan waits at the centre codes with
+the checker's sync held. From the fourth word of a wait the integral loop runs again. After the
+release the scan takes the next point afresh, so a slow host costs time but never changes the map.
+
+After a lost point the checker hunts at the centre codes for up to 16 words, and then the next
+point follows afresh. If sync does not return, the scan hands over the remaining points as full
+scale and flagged, one for each release, and ends with aborted set.
+
+The scan ends with aborted set when ready falls while force is off, or on a CTRL restart. Its codes
+then return to their sources. A new start discards a point still held. SCAN_LOST counts the lost
+points since the start.
+
+## Registers
+
+You reach the registers through reg_wr, reg_addr[5:0], reg_wdata[15:0] and reg_rdata[15:0], one
+access a word on the word clock wck. A write takes effect on the wck rising edge that samples
+reg_wr. reg_rdata shows the register at reg_addr from flip-flops, with no extra delay. The
+registers are 16 bits wide. Addresses not listed read 0, and 0x26 to 0x2F are reserved for the
+margin scan.
+
+| address | name | access | reset |
+|---|---|---|---|
+| 0x00 | CTRL | read and write | 0x0000 |
+| 0x01 | FCODE | read and write | band 0, integ 64 |
+| 0x02 | FOS | read and write | os 0, shift 8 |
+| 0x03 | GAIN | read and write | 11 |
+| 0x04 | FWD | read and write (start under force only) | 0 |
+| 0x08 | STATUS | read only | |
+| 0x09 | CODES | read only | |
+| 0x0A | CODES2 | read only | |
+| 0x0B | SEQ | read only | 0 |
+| 0x0C | RETRY | read only | 0 |
+| 0x10 to 0x17 | ERR, BITS, LATE, EARLY | read only | 0 |
+| 0x20 | SCAN_CTRL | read and write | S 1, D 2 |
+| 0x21 | SCAN_OS | read and write | j -2..2, step 16 |
+| 0x22 | SCAN_SH | read and write | shifts 0..16 |
+| 0x23 | SCAN_POINT | read only | 0 |
+| 0x24 | SCAN_DATA | read; a write releases the held point | 0 |
+| 0x25 | SCAN_LOST | read only | 0 |
+
+**CTRL (0x00)**
+
+| bits | name | what |
 |---|---|---|
-| 0x00 | CTRL | restart, pattern (PRBS7/31), force, force_loop, counter clear, counter hold, bit slip 0..15 |
-| 0x01 | FCODE | forced band and integ |
-| 0x02 | FOS | forced os code (-63..63) and shift (0..16) |
-| 0x03 | GAIN | integral gain (2^gain a vote, 2^16 a code) |
-| 0x04 | FWD | a frequency window under force: start, window, count, busy, done |
-| 0x08 | STATUS | state, fault code, ready, fault, PRBS sync, force, idle-input trim, watchdog seen |
-| 0x09, 0x0A | CODES, CODES2 | band, integ, os, shift as driven |
-| 0x0B, 0x0C | SEQ, RETRY | re-acquisitions, band step in integ codes, retries |
-| 0x10..0x17 | ERR, BITS, LATE, EARLY | the 32-bit PRBS error and bit counts and the vote counts, stopped by CTRL hold |
-| 0x20 | SCAN_CTRL | margin scan: start, S, D; busy, cut, aborted, done, sync held |
-| 0x21, 0x22 | SCAN_OS, SCAN_SH | thresholds j_first..j_last (-4..4) and os step; shifts first..last |
-| 0x23, 0x24 | SCAN_POINT, SCAN_DATA | the held point's index; its count, flagged, held, lost (a write to SCAN_DATA releases the point) |
-| 0x25 | SCAN_LOST | lost points since the last start |
+| 0 | restart | Write 1 to restart bring-up from RESET. It also ends a margin scan. Reads 0. |
+| 1 | pattern | 0 selects PRBS7, 1 selects PRBS31. A change makes the checker hunt again. |
+| 2 | force | Holds the sequencer in FORCED. band, integ, os and shift then come from FCODE and FOS. Clearing it restarts bring-up. |
+| 3 | force_loop | With force, the integral loop runs. Its accumulator is loaded with FCODE's integ when force rises or when you write FCODE. |
+| 4 | cnt_clear | Write 1 to clear the PRBS error and bit counters and the vote counters. Reads 0. |
+| 5 | hold | While 1, the four counters keep their counts, from the edge that takes the write on, so that 0x10 to 0x17 read one instant. |
+| 11:8 | slip | The gearbox's bit slip, 0 to 15. Each step takes the word one bit earlier. |
+
+**FCODE (0x01) and FOS (0x02)**: the forced codes, used under CTRL force.
+
+| register | bits | what |
+|---|---|---|
+| FCODE | 4:0 | forced band, 0 to 31 |
+| FCODE | 14:8 | forced integ, 0 to 127 |
+| FOS | 7:0 | forced os code, two's complement, -63 to 63. A value beyond that is stored as -63 or 63. |
+| FOS | 12:8 | forced shift, 0 to 16. A larger value is stored as 16. |
+
+**GAIN (0x03)**: bits 3:0 set the integral gain. The accumulator moves 2^gain a vote, and a code
+is 2^16, so the reset value 11 moves integ by 1/32 of a code a vote.
+
+**FWD (0x04)**: a frequency measurement of your own under CTRL force.
+
+| bits | write | read |
+|---|---|---|
+| 1:0 | window: 0 is 64, 1 is 256, 2 is 512 reference cycles | |
+| 10:0 | | the last count of any measurement, the sequencer's too |
+| 14 | | busy: a measurement runs |
+| 15 | 1 starts a measurement (under force only); it starts once the detector is free | done: the measurement that you started has its count |
+
+A count c over a window of N reference cycles means that the half-rate clock runs at 531.25 MHz x
+c / N. The count is exact to +-2: one count for the window's phase against wck and one for the
+synchroniser.
+
+**STATUS (0x08)**
+
+| bits | what |
+|---|---|
+| 3:0 | the sequencer's state (see Bring-up states) |
+| 7:4 | the fault code |
+| 8 | ready |
+| 9 | fault |
+| 10 | the PRBS checker is in sync |
+| 11 | CTRL force is on |
+| 12 | the last trim used the idle-input fallback |
+| 13 | the watchdog has held the word domain since the last power-on reset |
+
+**CODES (0x09), CODES2 (0x0A), SEQ (0x0B) and RETRY (0x0C)**
+
+| register | bits | what |
+|---|---|---|
+| CODES | 4:0 | band, as driven to the slice |
+| CODES | 14:8 | integ, as driven |
+| CODES2 | 7:0 | os code, two's complement, as driven |
+| CODES2 | 12:8 | shift, as driven |
+| SEQ | 7:0 | re-acquisitions from READY, stopping at 255 |
+| SEQ | 15:8 | S, the band step in integ codes |
+| RETRY | 1:0, 3:2, 5:4, 7:6, 9:8, 11:10 | retries used since the last READY by BAND, FINE, LOCK, REBAND, TRIM and SYNC |
+
+**Counters (0x10 to 0x17)**: each is 32 bits, low half at the even address.
+
+| address | what |
+|---|---|
+| 0x10, 0x11 | PRBS errors while in sync |
+| 0x12, 0x13 | PRBS bits compared while in sync |
+| 0x14, 0x15 | late votes |
+| 0x16, 0x17 | early votes |
+
+CTRL hold stops all four, and CTRL cnt_clear clears them. The sequencer also clears the error and
+bit counters when it starts SYNC after the trim or retries SYNC. A counter that has passed 2^32 - 1 reads 2^32 - 1 until it is
+cleared.
+
+**SCAN_CTRL (0x20)**
+
+| bits | write | read |
+|---|---|---|
+| 0 | 1 starts a scan | busy: from the start's write to the last point handed over |
+| 3:1 | S, the settle words of a point, 0 to 7 | S |
+| 7:4 | D, the counted words of a point, 1 to 15 (0 acts as 1) | D |
+| 12 | | cut: the range scanned is not the one written |
+| 13 | | aborted |
+| 14 | | done |
+| 15 | | the PRBS checker was in sync at the start |
+
+**SCAN_OS (0x21), SCAN_SH (0x22), SCAN_POINT (0x23), SCAN_DATA (0x24), SCAN_LOST (0x25)**
+
+| register | bits | what |
+|---|---|---|
+| SCAN_OS | 3:0 | j_first, two's complement; the scan takes -4 to 4 and clamps larger magnitudes |
+| SCAN_OS | 7:4 | j_last, the same way |
+| SCAN_OS | 13:8 | the os step, 0 to 63 |
+| SCAN_SH | 4:0 | the first shift, 0 to 16; the scan takes a larger value as 16 |
+| SCAN_SH | 12:8 | the last shift, the same way |
+| SCAN_POINT | 7:0 | the held point's index |
+| SCAN_DATA | 7:0 | the held point's count: its errors up to 255, or full scale, 16 x D, when flagged |
+| SCAN_DATA | 8 | flagged: full scale |
+| SCAN_DATA | 9 | held: a point waits to be read |
+| SCAN_DATA | 10 | lost: the recovered clock slipped at this point |
+| SCAN_LOST | 7:0 | lost points since the last start |
+
+SCAN_OS and SCAN_SH read back as written; the clamps act when the scan starts. While a scan runs
+the logic ignores writes to 0x20, 0x21 and 0x22, a start among them. Any write to SCAN_DATA
+releases the held point.
 
 ## Rows at every corner
 
@@ -391,6 +592,63 @@ prints PASS or FAIL with what it saw (the CI run of commit c774b32: 68 cases, 0 
 
 The replay harness (tb/replay.sv) runs recorded DQ/EQ words through the logic, and the Verilator
 lint and the Yosys synthesis find no warning and no latch.
+
+### Running the logic's benches
+
+- `bash tb/run.sh` runs bench logic from any folder. signoff gives it a work folder in
+  $SIGNOFF_DIR; run by hand it makes one under /tmp.
+- `bash tb/reset.sh [RTL_FOLDER] [WORK_FOLDER]` runs the Icarus reset test on rtl/ or on the
+  folder you name. tests/test_reset.py runs it on a copy with tests/cases/reset_removed.patch
+  applied.
+- The stand-in bench tb/tb_thurlo.sv takes these plusargs:
+
+| plusarg | what |
+|---|---|
+| +prbsdir=DIR | the folder of prbs7.txt and prbs31.txt (model/prbs.py's bits, one a line) for source_matches_model_prbs |
+| +only=NAME | runs one task's cases (case_NAME) or one fault case (its name) |
+| +trace | prints each state change and each frequency count |
+
+- The stand-in slice (tb/standin.sv) is not the real-number model. Its source is model/prbs.py's
+  LFSR (seed 0x7F) at 1.0625 Gb/s, a steady level or an idle 0 V input.
+
+| mode | what it drives |
+|---|---|
+| 0, the slice | f = f0 x ratio^band x (1 + span x (integ - 64) / 127) x fscale x (1 + fdrift); a data and an edge sample each half period, the half period changed by kp for the vote two samples earlier; NRZ of +-amp os LSB with one post-cursor (isi) and straight edges edge_w UI wide; a sample is 1 when the level, the planted offset, the os code and seeded Gaussian noise add to more than 0 |
+| 1, direct | CK133 at 132.8125 MHz, DQ from the source in order, EQ equal to DQ[k] (early) or DQ[k+1] (late); inv_sh and flat_sh invert or flatten a period's DQ at chosen shift codes |
+| 2, bytes | CK133 at 132.8125 MHz, DQ and EQ from byte_d and byte_e |
+
+  drop skips source bits once, as a slip of the recovered clock, and stop holds CK133 low.
+
+- The replay harness tb/replay.sv runs recorded DQ/EQ through the compiled logic under CTRL force
+  with the integral loop off, so that it only counts. You build and run it from the project's
+  root, in a fresh folder DIR:
+
+```
+verilator --binary --timing --sched-zero-delay -j 2 --top-module replay -Mdir DIR/obj -o replay tb/replay.sv rtl/*.sv
+DIR/obj/replay +words=FILE [+pattern=31] [+slip=N] [+scan_first_word=W +os0=N +scan_...]
+```
+
+| plusarg | what |
+|---|---|
+| +words=FILE | one line a CK133 rising edge, two hex bytes "DQ EQ", DQ0 the earliest bit; blank lines and lines starting with # are skipped |
+| +pattern=7 or 31 | the checker's PRBS (7 unless given) |
+| +slip=N | the gearbox's bit slip, 0 to 15; word W then holds the file's bits 16 W - N to 16 W + 15 - N |
+| +scan_first_word=W | runs the margin scan so that its first settle word as counted is file word W (W at least 2) |
+| +os0=N | the centre os code under FOS (0 unless given; shift 8) |
+| +scan_s, +scan_d, +scan_j=FIRST,LAST, +scan_step, +scan_sh=FIRST,LAST | the scan's S (1), D (2), j range (-4,4), os step (15) and shift range (0,16) |
+
+  It prints replay_sync, replay_errors, replay_bits, replay_late, replay_early and replay_words;
+  with the scan, one scan_point line a point, one scan_codes line a file word (the codes driven
+  while that word is in rx_data), then scan_points, scan_os0, scan_sync_at_start, scan_lost and
+  scan_aborted. A missing file, a line that does not parse, scan options without
+  +scan_first_word, a scan that does not end within the file, a wait for the host, a start latency
+  other than the logic's or points out of order end the run with $fatal and no figure. An odd last
+  line, half a word, is not checked.
+- tb/replay_words.py writes the harness's two inputs from model/prbs.py: 100 words of PRBS7
+  (tests/cases/replay_prbs7.txt) and the same with data bits 700, 901 and 1333 inverted
+  (replay_prbs7_err3.txt). Where neighbouring bits are equal the edge sample equals them; at a
+  transition it shows the new bit (a late vote) in the first half and the old bit (an early vote)
+  in the second. Each file's header gives the figures the replay must print.
 
 ## Faults
 
