@@ -1,35 +1,11 @@
 la bench: limiting amplifier (3 x la_stage + os_dac) with its bias, from an ideal source at VCM
-* The la is driven differentially by ideal sources around the termination's VCM (7/9 VDD, the
-* term cell's divider), loaded by ~60 fF a side for the pd_ff4 data inputs and their wiring.
-* Figures (input-referred where marked):
-*   gain_db, bw_mhz, peak_db   small-signal differential gain at 1 MHz, its -3 dB frequency, and
-*                              the peaking above the 1 MHz gain (code 0)
-*   swing_v                    limited single-ended swing (half the differential DC output at
-*                              +-150 mV input); out_high_v, out_low_v the levels of OUTP
-*   os0_mv                     input-referred offset at code 0 (systematic)
-*   lsb_mv, range_mv           the DAC step and reach, input-referred: from DC sweeps, the input
-*                              at which OUTP - OUTN crosses 0 at codes -63, 0, +63; a positive code
-*                              (S = 0) acts as a positive input, so its crossing lies at -code x LSB
-*   min_vds_margin_mv, sat_ok  at codes -63, 0, +63, each with the input at that code's crossing
-*                              (the trimmed operating point, all stages balanced): the smallest
-*                              |vds| - |vdsat| (PSP's vdss) over every current-carrying MOS of la
-*                              (pair and tail of the three stages, the DAC mirrors, on and off,
-*                              and its PMOS common-mode sources); sat_ok = 1 when that is > 20 mV.
-*                              The DAC's decode gates and gate switches carry no current and are
-*                              not counted. The device parameters need the schematic, which is
-*                              what la is simulated as (it has no layout).
-*   limited_min_vds_margin_mv  the same at code +63 with zero input (not trimmed): the later
-*                              stages then limit, and the on side of a limited stage is in triode
-*                              by nature of a 0.55 V swing above a ~0.5 V threshold (printed only)
-*   noise_uv_rms               input-referred noise, 1 MHz to 1.5 GHz (.noise, code 0)
-*   i_la_ma                    supply current of la (bias excluded), code 0
 .include $ROOT/spice/la.sp
-* bias: 100 uA reference from its own supply so that VDD's current is la's alone
+* bias: 100 uA reference on its own supply, so VDD's current is la's alone
 XB IREF VBN VDDI 0 bias
 VDDI VDDI 0 {vdd}
 I1 VDDI IREF 100u
 VDD VDD 0 {vdd}
-* input: VCM of the termination (7/9 VDD) plus VD/2 on INP and -VD/2 on INN
+* input: the termination's VCM (7/9 VDD) plus VD/2 on INP and -VD/2 on INN
 VCM CM 0 {vdd*7/9}
 VD D 0 dc 0 ac 1
 EP INP CM D 0 0.5
@@ -47,6 +23,7 @@ VM0 M0 0 0
 CL1 OUTP 0 60f
 CL2 OUTN 0 60f
 .control
+* supply current and the codes' high level
 op
 let vh = v(vdd)
 set vhs = "$&vh"
@@ -70,6 +47,9 @@ setplot noise2
 let nuv = inoise_total * 1e6
 echo "noise_uv_rms = $&nuv"
 * ---- DC sweeps at codes -63, 0, +63, and the trimmed operating point of each
+* At each code the input is set to that code's crossing, so all stages are balanced, and the
+* margin is the smallest |vds| - |vdss| (PSP's vdsat) over every current-carrying MOS of la. The
+* DAC's decode gates and gate switches carry no current and are left out.
 set mgall = ""
 * k = 1, 2, 3: codes -63, 0, +63
 foreach k 1 2 3
@@ -157,7 +137,7 @@ let mgmin = vecmin(mg) * 1000
   set mg_$k = "$&mgmin"
   echo "  code index $k: min vds margin $&mgmin mV"
 end
-* ---- untrimmed +63 (zero input): later stages limit
+* ---- untrimmed +63 (zero input): later stages limit, their on side in triode; printed only
 alter vd dc = 0
 op
 let mg = vector(37)
@@ -201,6 +181,7 @@ let mg[36] = abs(@n.xla.xos.xbn0.nsg13_lv_nmos[vds]) - abs(@n.xla.xos.xbn0.nsg13
 let mgmin = vecmin(mg) * 1000
 echo "limited_min_vds_margin_mv = $&mgmin"
 * ---- figures from the sweeps
+* A positive code acts as a positive input, so its crossing lies at -code x LSB.
 let os0 = $trip_2 * 1000
 let lsb = ($trip_1 - $trip_3) / 126 * 1000
 let rng = ($trip_1 - $trip_3) / 2 * 1000

@@ -1,17 +1,6 @@
 term bench: differential return loss of the input termination, 100 ohm reference, 50 MHz to 1.1 GHz
-* The termination with its ESD and pad capacitance, driven by a floating differential port (a
-* source with 2 x 50 ohm), so only the differential mode is excited. Figures:
-*   rl_min_db   worst differential return loss from 50 MHz to 1.1 GHz (positive dB)
-*   r_term_ohm  termination resistance per side, from the differential impedance at 1 MHz
-*   vcm_v       the pads' DC level (the centre tap's VCM; no DC current flows in the 50 ohm)
-*   c_side_ff   capacitance per side at 1.1 GHz (pad + ESD + resistors), from Im(1/Zd)
-*   c_esd_ff    the kit's two ESD diodes of one pad alone at VCM, at 1.1 GHz
-*   i_term_ma   supply current of the termination
-*   rl_with_la_min_db  the same return loss with the la (code 0, its bias, 60 fF loads) on the
-*               pads, as in the receiver: the la's first pair adds ~120-390 fF a side and a small
-*               negative conductance at high frequency (printed beside the row, not judged)
+* termination under test, on its own supply so its current is measured alone
 XT PADP PADN VDDT 0 term
-* the termination under test has its own supply, so its current is measured alone
 VDDT VDDT 0 {vdd}
 VDD VDD 0 {vdd}
 * differential port: floating 1 V source with 50 ohm each side (100 ohm reference)
@@ -35,16 +24,19 @@ XLA PADP2 PADN2 LOP LON 0 0 0 0 0 0 0 VBN VDD 0 la
 CL1 LOP 0 60f
 CL2 LON 0 60f
 .control
+* pad level and supply current
 op
 let vcm = v(padp)
 let iterm = -i(vddt) * 1000
 echo "vcm_v = $&vcm"
 echo "i_term_ma = $&iterm"
 alter vx dc = vcm
+* resistance a side at 1 MHz
 ac lin 1 1meg 1meg
 let zd = (v(padp) - v(padn)) / (-i(vp))
 let rside = real(zd) / 2
 echo "r_term_ohm = $&rside"
+* return loss and capacitance a side
 ac lin 211 50meg 1.1g
 let zd = (v(padp) - v(padn)) / (-i(vp))
 let gam = (zd - 100) / (zd + 100)
@@ -55,6 +47,7 @@ let yd = 1 / zd
 let cside = 2 * imag(yd[npts - 1]) / (2 * pi * 1.1e9) * 1e15
 echo "rl_min_db = $&rlmin"
 echo "c_side_ff = $&cside"
+* return loss with the la on the pads
 let zd2 = (v(padp2) - v(padn2)) / (-i(vp2))
 let gam2 = (zd2 - 100) / (zd2 + 100)
 let rl2 = -db(gam2)

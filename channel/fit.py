@@ -1,24 +1,4 @@
-"""Fits channel/trace.s2p with an RLGC ladder plus a lossless delay; writes channel/channel.lib.
-
-Method (the architecture, Budgets, "Channel:" paragraph; the tool notes, ngspice):
-  1. read the Touchstone (a 2-port of the differential mode referenced to 100 ohm, as
-     channel/trace.py documents) with scikit-rf;
-  2. take out the bulk of its delay with scikit-rf (a matched 100 ohm line of -TD de-embedded at
-     port 2). TD is the delay at the top of the data less LADDER_DELAY, the delay that the ladder's
-     own L and C keep so that its impedance stays near 100 ohm;
-  3. fit N_SECT identical T-sections to the delay-removed S21 (and, lightly, S11). Per section, of
-     the differential mode:
-        series  R0 + L0 + N_SKIN branches (Rk parallel Lk)     skin effect: R rises ~ sqrt(f)
-        shunt   C0 + N_DIEL branches (Rd series Cd)            dielectric loss: G rises ~ f
-     All element values are positive (fitted as logarithms), so the ladder is passive;
-  4. write `.subckt channel INP INN OUTP OUTN`: the ladder split into two balanced legs (each series
-     impedance halved per leg, the shunt elements across the pair), then two 50 ohm lossless T
-     lines (100 ohm differential, rel=10) carrying TD; then read the written netlist back with a
-     small AC solver and check that it gives the fitted response.
-
-A missing or malformed Touchstone gives a message naming the file and exit code 1.
-Run: .venv/bin/python channel/fit.py   (from the project's root)
-"""
+"""RLGC ladder fit of the channel, written to channel/channel.lib"""
 
 import math
 import re
@@ -343,6 +323,7 @@ def netlist_s(elements, f):
 # ----------------------------------------------------------------------------- main
 
 def main():
+    # take out the bulk of the delay, leaving LADDER_DELAY in the ladder's own L and C
     ntwk = read_touchstone()
     td = phase_delay_top(ntwk) - LADDER_DELAY
     if not 0 < td < 1e-7:
@@ -352,6 +333,8 @@ def main():
     check = nodelay.s[:, 1, 0] / ntwk.s[:, 1, 0] / np.exp(2j * math.pi * ntwk.f * td)
     if not np.allclose(check, 1, atol=1e-9):
         fail("the delay removal did not give S21 * exp(+j w td)")
+
+    # fit the ladder and check its error up to 2 GHz
     v = fit(nodelay)
     f = ntwk.f
     fitted = ladder_s(2 * math.pi * f, v)

@@ -1,9 +1,4 @@
-"""Plots |S21| of channel/trace.s2p against the written channel/channel.lib: doc/plots/channel_loss.png.
-
-The ladder's curve comes from the netlist itself (read back and solved by nodal analysis in
-channel/fit.py), with the same 100 ohm differential source and load as the bench.
-Run: .venv/bin/python channel/plot_loss.py   (from the project's root, after channel/fit.py)
-"""
+"""Channel loss plot: Touchstone against the fitted ladder"""
 
 import math
 import sys
@@ -27,6 +22,7 @@ def main():
     keep = ntwk.f <= 5e9
     f = ntwk.f[keep]
     ts = 20 * np.log10(np.abs(ntwk.s[keep, 1, 0]))
+    # the ladder's curve from the written netlist, with the bench's source and load
     _, s21 = netlist_s(read_lib(who="plot_loss.py"), f)
     lad = 20 * np.log10(np.abs(s21))
     mark_ts = 20 * math.log10(abs(ntwk.interpolate(np.array([F_MARK]), kind="cubic").s[0, 1, 0]))

@@ -1,20 +1,4 @@
-"""Post script of the channel bench: checks the ngspice pulse against an FFT of the Touchstone.
-
-Runs in the project's root after benches/channel.sp; reads $SIGNOFF_DIR/pulse.txt (the bench's
-differential output, wrdata) and $SIGNOFF_DIR/run.log (for loss_531_db), and channel/trace.s2p.
-
-The reference pulse: the same source (differential EMF 0 -> 0.8 V, one bit of 941.18 ps at the 50 %
-points, 120 ps linear edges, starting at 100 ps) through the Touchstone's S21 into a matched load,
-Vout_d(f) = S21(f) * Vemf_d(f) / 2 (source, load and reference are all 100 ohm differential). The
-trapezoid's spectrum is exact (a rectangle convolved with a rectangle); S21 is taken to DC by
-scikit-rf's extrapolation; the inverse FFT is zero-padded to 2.5 ps steps.
-
-Prints:
-  pulse_diff_pct      max |ngspice - FFT| over 0..8 ns, in % of the FFT pulse's peak
-  loss_touchstone_db  -20 log10 |S21| of the Touchstone at 531.25 MHz
-  loss_err_db         |loss_531_db (ngspice, the fitted channel) - loss_touchstone_db|
-Any missing file, unreadable data or non-finite figure: a message naming it on stderr, exit 1.
-"""
+"""Channel pulse against an FFT of the Touchstone"""
 
 import math
 import os
@@ -76,6 +60,7 @@ def fft_pulse(ntwk):
     step = f[1] - f[0]
     if not (np.allclose(np.diff(f), step, rtol=1e-6) and abs(f[0] - step) < 1e-3 * step):
         fail(f"{ntwk.name}: the FFT needs a uniform grid starting one step above DC")
+    # S21 taken to DC by scikit-rf's extrapolation
     full = ntwk.extrapolate_to_dc(kind="cubic")
     s21 = full.s[:, 1, 0]
     fk = full.f
@@ -83,6 +68,7 @@ def fft_pulse(ntwk):
     width = UI
     centre = T_START + T_EDGE + (UI - T_EDGE) / 2
     spectrum = EMF * width * np.sinc(fk * width) * np.sinc(fk * T_EDGE) * np.exp(-2j * math.pi * fk * centre)
+    # through S21 into a matched load, inverse FFT zero-padded to DT steps
     out = s21 * spectrum / 2
     n_time = int(round(1 / (step * DT)))
     n_freq = n_time // 2 + 1
@@ -106,6 +92,8 @@ def main():
     peak = np.max(np.abs(v_ref))
     if not (math.isfinite(peak) and peak > 0):
         fail("the FFT pulse has no peak")
+
+    # figures
     v_at = np.interp(t_ref, t_sp, v_sp)
     diff_pct = 100 * np.max(np.abs(v_at - v_ref)) / peak
     s_mark = ntwk.interpolate(np.array([F_MARK]), kind="cubic").s[0, 1, 0]

@@ -1,4 +1,4 @@
-"""Two-port helpers shared by the channel's generator and its fit."""
+"""Two-port helpers"""
 import numpy as np
 
 

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Write the datasheet's table of every row at every corner from a sign-off run.
-
-    .venv/bin/python doc/datasheet_rows.py RUN_LABEL [VALUES_CSV]
-
-Reads the run's spec/values.csv (default build/signoff/thurlo/spec/values.csv, which `signoff run
-signoff/thurlo.toml` leaves), the rows of signoff/thurlo.toml and the locked limits it includes,
-and signoff/pending, and replaces what stands between the markers `<!-- rows: begin -->` and
-`<!-- rows: end -->` in doc/datasheet.md with one table: each row, its limit, its figure at each
-corner it was judged at (a crossed corner in its own column; over mismatch samples, the worst), where
-the figure comes from (model, schematic, extracted layout), and whether it stands on the pending
-list. A figure outside its limit is printed bold. A row the run left out that is not on the pending
-list, or a value that does not parse, stops the script with a message: nothing is written then.
-"""
+"""Datasheet table of every row from a sign-off run"""
 import csv
 import math
 import sys

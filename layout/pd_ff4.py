@@ -1,18 +1,4 @@
-# pd_ff4 layout: the four CML master-slave flip-flops of spice/pd_ff4.sp drawn with the kit's PCells
-# (library SG13_dev: nmos, rppd, ptap1; technology sg13g2) and the wiring written out below.
-# Run from the project's root: $PYTHON_EXE layout/pd_ff4.py (the klayout Python module; the kit's
-# PCell library is loaded from $PDK_ROOT). Writes build/pd_ff4.gds and doc/plots/pd_ff4_layout.png.
-#
-# Floor plan. One flip-flop cell (pd_ff4_ff) is drawn once and placed four times, mirrored about the
-# block's two centre lines: FF0 top left, FF180 top right, FF90 bottom left, FF270 bottom right. In
-# the cell, from the outer edge inwards: slave latch, local clock buffer, master latch; every block
-# stacks, from VSS upwards, tail, clock pair, cross pair, tracking pair, load resistors, VDD. VSS
-# (with the substrate ties) runs along the horizontal centre line, VDD along the top and bottom
-# edges, the clocks CKI (top) and CKQ (bottom) outside VDD. DP (Metal4) and DN (Metal5) run down the
-# vertical centre line, one over the other, and branch at the masters' gate rows to the four masters
-# with equal wire. Outputs leave on Metal4 at the outer edges.
-# Layers: Metal1 and Metal2 inside a device (finger straps, gate bars), Metal3 vertical wiring,
-# Metal4 horizontal wiring between the blocks of a flip-flop, Metal5 VDD straps and DN.
+# pd_ff4 layout
 import os
 import sys
 
@@ -24,6 +10,8 @@ import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
 ly = db.Layout()
 ly.technology_name = 'sg13g2'
+# layers: Metal1 and Metal2 inside a device, Metal3 vertical wiring, Metal4 horizontal wiring
+# between the blocks of a flip-flop, Metal5 VDD straps and DN
 LAY = {'act': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0),
        'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0)}
 TEXT = {'m2': (10, 25), 'm3': (30, 25), 'm4': (50, 25), 'm5': (67, 25)}
@@ -227,6 +215,7 @@ top = ly.create_cell('pd_ff4')
 C = 0.6                                      # half the width of the vertical centre channel
 X0 = W + C                                   # outer edge at x = -X0 and +X0
 YT = H + 1.5                                 # outer edge at y = -YT and +YT
+# FF0 top left, FF180 top right, FF90 bottom left, FF270 bottom right, mirrored about the centre lines
 TRANS = {'FF0': db.DTrans(db.DVector(-X0, 0)), 'FF180': db.DTrans(db.DTrans.M90, db.DVector(X0, 0)),
          'FF90': db.DTrans(db.DTrans.M0, db.DVector(-X0, 0)), 'FF270': db.DTrans(db.DTrans.R180, db.DVector(X0, 0))}
 for t in TRANS.values():

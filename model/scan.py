@@ -1,44 +1,5 @@
 #!/usr/bin/env python3
-"""Thurlo margin map on transistors at one corner (bench `scan`; the architecture, Logic and
-Budgets, Simulation; the design review R7 and L9).
-
-    model/scan.py [--jobs N]        run by signoff (`signoff sim signoff/thurlo.toml scan --corner tt`)
-
-The built-in margin scan (rtl/margin_scan.sv) steps the shift code (the data clocks' decision
-instant) and the offset DAC's code (the threshold) and counts, at each point, the bits where the
-data differ from the PRBS checker's reference. Here the whole transistor lane runs that scan's
-schedule: its codes come from sources that follow the scan's points word for word, and the sampled
-DQ/EQ are then replayed through the compiled logic (tb/replay.sv), whose margin scan counts each
-point as on silicon. The same stress drives the model's map at the corner (model mode `scan`).
-
-Stress (L9), the model's map's (model/run.py, SCAN_*): the pad eye at the sensitivity level (40
-mVppd settled at the pads, the source scaled from the measured pad step) puts the threshold scan's
-outer points outside the eye, and sinusoidal jitter far above the loop's tracking (0.4 UIpp at 151
-MHz) puts the decision instant's outer points on the eye's edges. The points are 17 shifts x 5
-thresholds (os0 + j x 15, j = -2..2), each 1 settle word and 2 counted words (32 bits) at the
-point's codes, then the centre codes for a settle word and a check word (the scan marks a point
-lost when the check word shows the clock slipped during it). One deck a
-threshold (its 17 points after a prefix at the trimmed codes, in which the loop pulls in and the
-checker syncs), run in parallel (--jobs); the decks hold the same lane, source and seeds, so
-together they are the one map: the logic runs the same scan one threshold at a time.
-
-Steps: parameters measured at the corner (model/measure.py) and the model built (as model/run.py);
-the model's scan mode under the stress gives the codes that the logic found (band, integ, the
-trimmed os) and the model's map; then the transistor decks on those codes; for each, the received
-words' latency fixed in the prefix, the map counted against the transmitted sequence in Python and
-by the logic's scan over the replayed words (the two must agree point by point), and the logic's
-code sequence checked against the deck's schedule. Prints per point `# point shift j os errors`
-lines, then the figures:
-    points, error_free_points, full_points      the transistor map (the logic's counts)
-    model_error_free_points, model_full_points  the model's map at the same stress
-    agree_points                                points where the logic's count equals Python's
-    codes_ok                                    1 when the logic asked for the deck's codes
-    map_ok                                      1 when the map has an error-free point and a
-                                                full-scale point (L9); the script exits non-zero
-                                                otherwise, after printing the figures
-and writes scan_<corner>.png (the transistor map beside the model's).
-Any failed simulation, build or run exits non-zero with a message; no figure is made from it.
-"""
+"""Transistor margin map at one corner"""
 import argparse
 import subprocess
 import sys
@@ -244,7 +205,7 @@ def main():
         opts = argparse.Namespace(pattern="prbs7", ppm=0.0, amp=1.0)
         work, vdd, params, exe, base = lane.prepare(opts)
         stress = lane.scan_options(params)
-        # the model's scan under the same stress: the codes that the logic found and the model's map
+        # the model's scan under the stress: the codes that the logic found and the model's map
         figs, lines, fails = rnm.run(exe, work, "scan", **{**base, "mode": "scan", **stress})
         locked, band, integ, os0 = rnm.need(figs, ["locked", "band", "integ", "os"], "scan")
         if locked != 1 or fails:
@@ -253,6 +214,9 @@ def main():
         m_map, m_js, _ = lane.scan_map(lane.scan_points(lines, "scan"))
         if list(m_js) != list(J_RANGE):
             raise rnm.ModelError("the model's map holds other thresholds than the scan's")
+
+        # the transistor decks, one a threshold, run at once. They hold the same lane, source and
+        # seeds, so together they are one map, as the logic's scan takes one threshold at a time.
         rnm.build(work, [ROOT / "tb" / "replay.sv", *sorted((ROOT / "rtl").glob("*.sv"))], "replay",
                   ["--sched-zero-delay"])
         vcm = term_vcm(vdd)
@@ -260,6 +224,8 @@ def main():
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             decks = list(pool.map(lambda j: one_deck(corner, vdd, vcm, codes, params, amp, j),
                                   J_RANGE))
+
+        # the logic's counts over each deck's words, against the count made here
         full = 16 * DWELL_WORDS
         t_map = np.zeros((len(J_RANGE), len(SHIFTS)), dtype=int)
         agree, codes_ok = 0, 1
@@ -274,6 +240,8 @@ def main():
                 print(f"# point shift {p['shift']} j {deck['j']:+d} os {p['os']} errors {p['errors']}"
                       f" flagged {p['flagged']} lost {p.get('lost', 0)} (counted here: {py[0]}"
                       f"{', flagged' if py[1] else ''}{', lost' if py[2] else ''}; latency {deck['lat']})")
+
+        # the map's plot and the figures
         os_axis = [max(-63, min(63, codes[2] + j * lane.SCAN_STEP)) for j in J_RANGE]
         map_plot(work / f"scan_{corner}.png", corner, t_map, m_map, os_axis, os_axis, full)
         out = {"band": codes[0], "integ": codes[1], "os": codes[2], "amp": amp,

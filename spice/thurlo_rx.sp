@@ -1,7 +1,4 @@
-* thurlo_rx: the whole receiver slice (parent; .included by the lane deck, never a listed cell).
-* Blocks and ports as in the architecture, "Blocks and ports". Each net between blocks carries an
-* estimated wire-load capacitor, marked as such; the values assume a compact floor plan with the
-* detector beside the oscillator and the amplifier (~100-200 um runs at ~0.1-0.2 fF/um).
+* thurlo_rx: receiver slice
 .subckt thurlo_rx PADP PADN IREF S M5 M4 M3 M2 M1 M0 BD4 BD3 BD2 BD1 BD0 B6 B5 B4 B3 B2 B1 B0
 + SH4 SH3 SH2 SH1 SH0 DQ7 DQ6 DQ5 DQ4 DQ3 DQ2 DQ1 DQ0 EQ7 EQ6 EQ5 EQ4 EQ3 EQ2 EQ1 EQ0 CK133 VDD VSS
 Xbias IREF VBN VDD VSS bias
@@ -20,7 +17,8 @@ Xc2c_cki CKIP CKIN CKIC VBN VDD VSS c2c
 Xc2c_ckq CKQP CKQN CKQC VBN VDD VSS c2c
 Xdmx D0C E90C D180C E270C CKIC CKQC DQ7 DQ6 DQ5 DQ4 DQ3 DQ2 DQ1 DQ0 EQ7 EQ6 EQ5 EQ4 EQ3 EQ2 EQ1 EQ0
 + CK133 VDD VSS demux
-* estimated wire loads between blocks
+* estimated wire loads between blocks: a compact floor plan, the detector beside the
+* oscillator and the amplifier, runs of ~100-200 um at ~0.1-0.2 fF/um
 * amplifier output to the four flip-flop data inputs (~150 um)
 CWDP DP VSS 20f
 CWDN DN VSS 20f

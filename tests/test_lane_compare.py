@@ -1,6 +1,4 @@
-"""The lane's error count against the transmitted sequence (design review R8; second review, cases 1, 2).
-
-These run the lane script's own comparison on bit streams written here, with no simulation."""
+"""Tests of the lane's error count"""
 import sys
 from pathlib import Path
 

@@ -1,6 +1,4 @@
-"""Bad input to model/run.py and its model builder gets a clear error naming it and a non-zero exit,
-never a figure (an unknown pattern, a negative amplitude, a run outside signoff, a failed build);
-the lane's clock measures on clocks written here. No simulation runs."""
+"""Tests of the lane script's inputs"""
 import subprocess
 import sys
 from pathlib import Path
