@@ -1,8 +1,4 @@
 c2c bench: duty cycle, delay and current of the CML-to-CMOS converter
-* An ideal CML clock (sine, high VDD, low VDD - 0.55 V, 1.1 Vppd) at 531.25 MHz, then at
-* 750 MHz (the highest band a band search can select at tt) and 900 MHz (at fast), drives one
-* c2c loaded with 30 fF, the high end of the demux latch-input estimate (15-30 fF). Duty and delays are taken at
-* OUT = VDD/2 against the input's differential zero crossings, after the bench has settled.
 
 .param fclk=531.25e6
 
@@ -14,21 +10,22 @@ XB IREF VBN VDD 0 bias
 * the c2c on its own supply source, so its current is measured alone
 VDDC VDDC 0 {vdd}
 XC INP INN OUT VBN VDDC 0 c2c
-* load: demux latch inputs (estimate, high end)
+* load: demux latch inputs, the high end of the 15-30 fF estimate
 CL OUT 0 30f
 
 * CML clock: common mode VDD - 0.275 V, 0.275 V amplitude a side
 VINP INP 0 dc {vdd-0.275} ac 1 sin({vdd-0.275} 0.275 {fclk} 0 0 0)
 VINN INN 0 dc {vdd-0.275} ac 0 sin({vdd-0.275} -0.275 {fclk} 0 0 0)
 
-* differential view of the input for the measures (bench only)
+* differential input for the measures
 EDI DI 0 INP INN 1
 
 .control
 set num_threads=1
 setplot const
 let nfail = 0
-* input capacitance at the balanced operating point, small signal, each side with the other held
+
+* small-signal input capacitance at the balanced operating point, one side at a time
 ac lin 1 531.25e6 531.25e6
 let cinp_ff = -imag(i(vinp))/(2*pi*531.25e6)*1e15
 echo "cin_inp_ff = $&cinp_ff"
@@ -41,7 +38,7 @@ echo "cin_inn_ff = $&cinn_ff"
 destroy all
 alter @vinn[acmag] = 0
 
-* 531.25 MHz, then 750 MHz, then 900 MHz (the highest band at the fast corner)
+* 531.25 MHz, then 750 MHz (the top band at tt) and 900 MHz (above the top band at fast)
 let k = 0
 while k < 3
   if k = 0
@@ -58,6 +55,8 @@ while k < 3
     let tper = 1/900e6
   end
   tran 1p 12n 0 2p
+
+  * duty and delays at OUT = VDD/2 against the input's zero crossings, after 8 ns of settling
   let vh = v(vdd)[0]/2
   let tir = -1
   let tif = -1

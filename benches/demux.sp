@@ -1,63 +1,30 @@
-demux bench: 1:4 demultiplexer on ideal CMOS clocks with marked streams, order, pairing, setup/hold
-* The architecture, the demux-to-logic contract (R1 of the design review): DQ[2j] from D0, DQ[2j+1]
-* from D180, EQ[2j] from E90, EQ[2j+1] from E270, DQ0 the earliest bit, EQ[k] between DQ[k] and
-* DQ[k+1]; DQ/EQ change on CK133 falling and are captured on CK133 rising.
-* Streams: four known sequences (the serial data bits 2n on D0 and 2n+1 on D180, the edge samples
-* 2n on E90 and 2n+1 on E270), chosen so that over the 5 checked words of every word alignment
-* the 16 outputs' bit histories are all different from one another and from each output's own
-* stream one or two elements early or late and from every other stream's element at the same or
-* a neighbouring place: any swap of two outputs, a bit-reversed word, a one-position pairing error,
-* an E90/E270 or D0/D180 swap, a stale retimed edge sample (one element late) or an inversion
-* shows as a mismatch, and the word alignment that matches is unique.
-* Clocks: CKI and CKQ 531.25 MHz, 60 ps edges; CKQ fixed, first rising edge at tq0; CKI moved by
-* (code - 8)/32 UI (code 8: CKQ lags CKI by 470.6 ps; code 0: 705.9 ps; code 16: 235.3 ps).
-* Launch: each stream changes tdl after its launching edge (pd_ff4 clock-to-Q plus the c2c delay,
-* 150..300 ps); the runs alternate tdl = 150 ps and 300 ps.
-* Periods: the four runs above at 531.25 MHz; one more at the longest CKI period that the band
-* search can select (band 0, integ 0 at ss, 1.26 V: 311.9 MHz in the vco bench; CK133 78.0 MHz, so the
-* outputs hold for ~6 ns after each capture edge) and one at the shortest (band 31, integ 127 at
-* fast: 841.1 MHz, and 853.1 MHz at ff, 1.14 V, 105 C through tshort), both at code 8. The streams' element times are multiples of tck, so one
-* parameter sets the period.
-* Divider start: four .ic states of the divide-by-2 and the toggle flip-flop (y1, xm1, xm2, y2,
-* and the toggle flip-flop's second slave y2n = not y2), one a run, which are the four word
-* alignments (code 0: state 0, code 8: states 1 and 2, code 16: state 3; the shift code acts only
-* on the E capture, ahead of the dividers' lines); every state must divide (R9) and every
-* alignment must give 8 consecutive bits in order with the right edge samples. starts_seen counts
-* the distinct word alignments found (4 expected).
-* Figures: order_ok_c<code> (1 = every run at that code matched; order_ok_long, order_ok_short at
-* the two periods, and likewise for the other run figures), setup_ps_c<code> /
-* hold_ps_c<code> (worst time from the last DQ/EQ change to a CK133 rising edge / from the edge to
-* the next change, at the 0.5 vdd crossings, over the checked words), ecross_setup_ps_c<code> /
-* ecross_hold_ps_c<code> (inside the block: the worst margin of the edge samples' CKQ-to-CKI
-* crossing, the retiming step that could leave a stale edge sample), line_setup_ps_c<code> /
-* line_hold_ps_c<code> (inside the block: the worst margin of the aligned streams at the
-* quarter-rate phases that take them, the final rank's straight take included), ck133_mhz,
-* demux_ma (average supply current over the checked words, worst 531.25 MHz run),
-* cin_<input>_ff (charge drawn at a rising input edge / vdd: the c2c load), droop_mv (the design
-* review, L1: the worst distance of a held DQ/EQ from its rail, from 200 ps before each checked
-* CK133 rising edge to the next CK133 falling edge, over the 531.25 MHz runs), droop_mv_long,
-* droop_mv_short (the same at the two periods).
-* Loads: each DQ/EQ 20 fF (a logic input and its wire); CK133 180 fF (20 fF of wire + ~10 fF for
-* each of the 16 capturing flip-flops); 4 fF from CK133 into each DQ/EQ (ccpl, below).
-* Cost: six transient runs (the one at 311.9 MHz 1.7 times as long as the others), 5.2-6.5 CPU
-* minutes a corner.
+demux bench: order, pairing, timing and droop of the 1:4 demultiplexer
+
+* run parameters
 .param code=8 tdl=150p
 .param iy1=0 ix1=1 ix2=0 iy2=0
 .param tck=1882.35p ui={tck/2} tr=60p tq0=1.5n
-* the shortest CKI period's run: 841.1 MHz at every corner; a row at fast, 1.14 V, 105 C sets
-* tshort to that corner's own top, 853.1 MHz
+* shortest CKI period: 841.1 MHz, or the row's own top
 .param tshort=1188.9p
 .csparam tshort_c={tshort}
+* Set a group to 0 only from a crossed-corner row that reads none of its figures: the group is then
+* not simulated and none of its figures is printed.
+.param run_codes=1 run_long=1 run_short=1
+.csparam run_codes_c={run_codes}
+.csparam run_long_c={run_long}
+.csparam run_short_c={run_short}
 * coupling from CK133 into each DQ/EQ
 .param ccpl=4f
 .param tci={tq0 - ui/2 + (code - 8)/32*ui}
 
+* supply and clocks
 VDD VDD 0 {vdd}
-* clocks: 50 % points at tci + n tck (CKI) and tq0 + n tck (CKQ)
+* 50 % points at tci + n tck (CKI) and tq0 + n tck (CKQ)
 VCKI CKI 0 PULSE(0 {vdd} {tci - tr/2} {tr} {tr} {tck/2 - tr} {tck})
 VCKQ CKQ 0 PULSE(0 {vdd} {tq0 - tr/2} {tr} {tr} {tck/2 - tr} {tck})
-* streams: element n changes at the n-th launching edge + tdl, 60 ps edges (64 elements each)
-* D0 = serial bits 0, 2, 4, .., launched on CKI rising
+* known streams
+* element n changes at the n-th launching edge + tdl
+* D0: serial bits 0, 2, 4, .., launched on CKI rising
 VD0 D0 0 PWL(
 + 0 0 {3*tck-tr/2} 0 {3*tck+tr/2} {vdd} {4*tck-tr/2} {vdd} {4*tck+tr/2} 0 {5*tck-tr/2} 0
 + {5*tck+tr/2} {vdd} {7*tck-tr/2} {vdd} {7*tck+tr/2} 0 {9*tck-tr/2} 0 {9*tck+tr/2} {vdd}
@@ -70,7 +37,7 @@ VD0 D0 0 PWL(
 + {43*tck-tr/2} 0 {43*tck+tr/2} {vdd} {52*tck-tr/2} {vdd} {52*tck+tr/2} 0 {53*tck-tr/2} 0
 + {53*tck+tr/2} {vdd} {54*tck-tr/2} {vdd} {54*tck+tr/2} 0 {55*tck-tr/2} 0 {55*tck+tr/2} {vdd}
 + {61*tck-tr/2} {vdd} {61*tck+tr/2} 0 {62*tck-tr/2} 0 {62*tck+tr/2} {vdd}) td={tci + tdl}
-* D180 = serial bits 1, 3, 5, .., launched on CKI falling
+* D180: serial bits 1, 3, 5, .., launched on CKI falling
 VD180 D180 0 PWL(
 + 0 0 {7*tck-tr/2} 0 {7*tck+tr/2} {vdd} {8*tck-tr/2} {vdd} {8*tck+tr/2} 0 {11*tck-tr/2} 0
 + {11*tck+tr/2} {vdd} {12*tck-tr/2} {vdd} {12*tck+tr/2} 0 {14*tck-tr/2} 0 {14*tck+tr/2} {vdd}
@@ -85,7 +52,7 @@ VD180 D180 0 PWL(
 + {54*tck-tr/2} {vdd} {54*tck+tr/2} 0 {56*tck-tr/2} 0 {56*tck+tr/2} {vdd} {57*tck-tr/2} {vdd}
 + {57*tck+tr/2} 0 {59*tck-tr/2} 0 {59*tck+tr/2} {vdd} {60*tck-tr/2} {vdd} {60*tck+tr/2} 0
 + {61*tck-tr/2} 0 {61*tck+tr/2} {vdd}) td={tci + tck/2 + tdl}
-* E90 = edge samples 0, 2, 4, .. (sample 2n between bits 2n and 2n+1), launched on CKQ rising
+* E90: edge samples 0, 2, 4, .. (sample 2n between bits 2n and 2n+1), launched on CKQ rising
 VE90 E90 0 PWL(
 + 0 0 {1*tck-tr/2} 0 {1*tck+tr/2} {vdd} {4*tck-tr/2} {vdd} {4*tck+tr/2} 0 {8*tck-tr/2} 0
 + {8*tck+tr/2} {vdd} {9*tck-tr/2} {vdd} {9*tck+tr/2} 0 {14*tck-tr/2} 0 {14*tck+tr/2} {vdd}
@@ -98,7 +65,7 @@ VE90 E90 0 PWL(
 + {55*tck-tr/2} 0 {55*tck+tr/2} {vdd} {56*tck-tr/2} {vdd} {56*tck+tr/2} 0 {58*tck-tr/2} 0
 + {58*tck+tr/2} {vdd} {60*tck-tr/2} {vdd} {60*tck+tr/2} 0 {62*tck-tr/2} 0
 + {62*tck+tr/2} {vdd}) td={tq0 + tdl}
-* E270 = edge samples 1, 3, 5, .., launched on CKQ falling
+* E270: edge samples 1, 3, 5, .., launched on CKQ falling
 VE270 E270 0 PWL(
 + 0 0 {1*tck-tr/2} 0 {1*tck+tr/2} {vdd} {2*tck-tr/2} {vdd} {2*tck+tr/2} 0 {3*tck-tr/2} 0
 + {3*tck+tr/2} {vdd} {4*tck-tr/2} {vdd} {4*tck+tr/2} 0 {6*tck-tr/2} 0 {6*tck+tr/2} {vdd}
@@ -117,7 +84,8 @@ VE270 E270 0 PWL(
 
 XDUT D0 E90 D180 E270 CKI CKQ DQ7 DQ6 DQ5 DQ4 DQ3 DQ2 DQ1 DQ0 EQ7 EQ6 EQ5 EQ4 EQ3 EQ2 EQ1 EQ0
 + CK133 VDD 0 demux
-* the logic's loads
+
+* logic loads: an input and its wire on each output, 16 flip-flops and wire on CK133
 CL0 DQ0 0 20f
 CL1 DQ1 0 20f
 CL2 DQ2 0 20f
@@ -135,9 +103,8 @@ CL13 EQ5 0 20f
 CL14 EQ6 0 20f
 CL15 EQ7 0 20f
 CLCK CK133 0 180f
-* estimated coupling of each output's wire to CK133's (the design review, L1): the 20 fF load is
-* ~100 um of wire and a gate input; half of that route beside CK133 at ~0.08 fF/um of
-* minimum-spaced coupling gives 4 fF, counted on top of the 20 fF
+* coupling from each output's wire to CK133's: half of ~100 um of route beside CK133 at
+* ~0.08 fF/um, on top of the 20 fF
 CC0 DQ0 CK133 {ccpl}
 CC1 DQ1 CK133 {ccpl}
 CC2 DQ2 CK133 {ccpl}
@@ -155,20 +122,16 @@ CC13 EQ5 CK133 {ccpl}
 CC14 EQ6 CK133 {ccpl}
 CC15 EQ7 CK133 {ccpl}
 
-* 1 Tohm from every node to ground: at t = 0 half of the clocked inverters are off, so their
-* outputs and the output stages' keeper loops are bound only by off devices; at ss, -40 C the
-* operating point failed without it (the old rank too). At most 1.2 pA: under 1 mV/ns on a 2 fF
-* node.
+* Tie every node to ground through 1 Tohm: at t = 0 half of the clocked inverters are off, and
+* without it the operating point fails at ss, -40 C. At most 1.2 pA, under 1 mV/ns on a 2 fF node.
 .option rshunt=1e12
 
-* divider start state (held for the operating point, then released): y1 = divide-by-2 output,
-* xm1 its master (= not y1 while CKI is low at t = 0), xm2/y2 the toggle flip-flop's master/slave,
-* y2n its second slave (= not y2)
+* divider start state, held for the operating point only
 .ic v(xdut.y1)={iy1*vdd} v(xdut.xm1)={ix1*vdd} v(xdut.xm2)={ix2*vdd} v(xdut.y2)={iy2*vdd}
 + v(xdut.y2n)={(1-iy2)*vdd}
 
 .control
-* the known streams, element n of D0, D180, E90, E270 (64 each, in that order)
+* known streams: D0, D180, E90, E270, 64 elements each
 compose sall values
 + 0 0 0 1 0 1 1 0 0 1 0 0 1 1 1 1 0 1 1 1 1 0 0 0 0 1 0 0 1 0 0 1 0 1 1 1 1 1 1 0 1 1 0 1 1 1 1 1
 + 1 1 1 1 0 1 0 1 1 1 1 1 1 0 1 1 0 0 0 0 0 0 0 1 0 0 0 1 0 0 1 0 0 1 1 1 0 0 1 0 1 1 1 0 0 1 1 0
@@ -177,14 +140,15 @@ compose sall values
 + 0 1 0 1 0 0 1 0 1 1 0 1 1 1 1 0 1 1 0 1 0 1 0 1 0 0 1 1 1 0 1 1 0 1 0 0 0 1 1 0 0 0 1 0 1 1 1 1
 + 0 1 1 1 1 1 1 1 1 0 0 1 1 1 0 0
 let nel = 64
-* stream and element offset of each output, order DQ0..DQ7, EQ0..EQ7 (the contract)
+* stream and offset of DQ0..DQ7, EQ0..EQ7
 compose ostr values 0 1 0 1 0 1 0 1 2 3 2 3 2 3 2 3
 compose ooff values 0 0 1 1 2 2 3 3 0 0 1 1 2 2 3 3
-* CK133 rising edges w0 (0-based) .. the last are checked, the ones before w0 fill the pipeline;
-* at least nwmin checked words are required; each run simulates 29.25 CKI periods (55 ns at
-* 531.25 MHz), which gives w0 + nwmin rising edges or more
+* checked words: from CK133 rising edge w0, at least nwmin
+* (29.25 CKI periods give w0 + nwmin rising edges or more)
 let w0 = 2
 let nwmin = 5
+
+* figures over the runs
 set ima = 0
 set ckmhz = 0
 set cind0 = 0
@@ -198,11 +162,24 @@ set nal1 = 0
 set nal2 = 0
 set nal3 = 0
 set drn = 0
-* run groups: 0, 1, 2 = shift codes 0, 8, 16 at 531.25 MHz (all four divider start states);
-* 3 = the longest CKI period the band search can select (band 0, integ 0 at ss, 1.26 V: 311.9 MHz,
-* the vco bench), 4 = the shortest (band 31, integ 127 at fast: 841.1 MHz, or tshort), each at code 8 with
-* one start state (the launch delay tdl stays: it is the detector's and the converter's)
+
+* run groups: codes 0, 8, 16, then the long and short periods
 foreach rg 0 1 2 3 4
+  let rgv = $rg
+
+  * skip a group that is off
+  let rgon = run_codes_c
+  if rgv = 3
+    let rgon = run_long_c
+  end
+  if rgv = 4
+    let rgon = run_short_c
+  end
+  if rgon = 0
+    echo "info: run group $rg off: not simulated, its figures not printed"
+    continue
+  end
+
   set okc = 1
   set suc = 1
   set hoc = 1
@@ -211,8 +188,8 @@ foreach rg 0 1 2 3 4
   set lsuc = 1
   set lhoc = 1
   set drc = 0
-  let rgv = $rg
-  * divider start states for this code (all four over the three codes, two at code 8)
+
+  * group's code, period and start states
   if rgv = 0
     set code = 0
     set lab = c0
@@ -283,6 +260,8 @@ foreach rg 0 1 2 3 4
       alterparam tdl = 150p
       set tdlu = 150
     end
+
+    * simulate
     reset
     tran 100p $tstop
     let phv = $ph
@@ -295,6 +274,7 @@ foreach rg 0 1 2 3 4
       let ok = 0
       echo "info: code $code start $ph: supply not measured"
     end
+
     * count CK133 rising edges first, so that no later measure can fail
     let dck = v(ck133) gt vh
     let np = length(dck)
@@ -325,7 +305,8 @@ foreach rg 0 1 2 3 4
         let rt[k] = rtk
         let k = k + 1
       end
-      * sample the 16 outputs at each checked CK133 rising edge; each must be a clear level
+
+      * sample the outputs at each capture edge
       let smp = vector(16*nw)
       let w = 0
       while w < nw
@@ -345,8 +326,8 @@ foreach rg 0 1 2 3 4
         end
         let w = w + 1
       end
-      * order, pairing and polarity: the words must be streams' elements kc..kc+3, kc+4.. in the
-      * contract's mapping for exactly one kc
+
+      * check order, pairing and polarity
       let nmatch = 0
       let kfound = -1
       let kc = 0
@@ -380,11 +361,10 @@ foreach rg 0 1 2 3 4
         let ok = 0
         echo "info: code $code start $ph: $&nmatch alignments match the contract"
       end
-      * setup / hold: last change before, first change after each checked CK133 rising edge;
-      * an output that keeps its value over a period must not cross the threshold (no glitch)
-      * droop: from 200 ps before each checked CK133 rising edge (the capture edge, whose own
-      * edge couples into the outputs) to the next CK133 falling edge (the launch of the next
-      * word; no output changes before it), the worst distance of the held value from its rail
+
+      * measure output setup, hold, glitches and droop
+      * Droop counts from 200 ps before each capture edge, since that edge's own step couples into
+      * the outputs, to the next CK133 falling edge, where the next word launches.
       let su = 1
       let ho = 1
       let dr = 0
@@ -459,11 +439,9 @@ foreach rg 0 1 2 3 4
         end
         let w = w + 1
       end
-      * the CKQ-to-CKI crossing of the edge samples (the review's slow-corner case): E90's CKQ
-      * capture, delayed (xdut.dc1d), against CKI rising, E270's (xdut.dd1d) against CKI falling
-      * (the edges at which their CKI latches close), at the internal clock xdut.ki; over CKI
-      * edges 4..26: the last change before each edge and the first after it, where the sampled
-      * value changes between two edges
+
+      * measure the edge samples' crossing to CKI
+      * (E90's delayed capture against CKI rising, E270's against CKI falling, edges 4..26)
       let esu = 1
       let eho = 1
       foreach epair 0 1
@@ -517,11 +495,10 @@ foreach rg 0 1 2 3 4
       if eho < $ehoc
         set ehoc = "$&eho"
       end
-      * the quarter-rate samplings of the aligned streams (inside the block): P1 and P0 (the final
-      * rank, element k+3 taken straight from the stream) take xdut.sa/sbb/sc/sdb, P2 and P3 the
-      * other polarity; at P rising edges 2..6. A stream changes at most once a CKI period, so
-      * the last change before an edge is the first one after the edge minus one period, and the
-      * next change the first one after the edge
+
+      * measure the line captures at phase edges 2..6
+      * A stream changes at most once a CKI period, so its last change before an edge is found as
+      * the first change after the edge less one period.
       let lsu = 1
       let lho = 1
       foreach lgrp 0 1
@@ -580,7 +557,8 @@ foreach rg 0 1 2 3 4
       if lho < $lhoc
         set lhoc = "$&lho"
       end
-      * supply current and CK133 frequency over the checked words
+
+      * measure supply current and CK133 frequency
       let ta = rt[w0]
       let tb = rt[nr-1]
       let iavg = 1
@@ -600,7 +578,7 @@ foreach rg 0 1 2 3 4
       if rgv = 1
         if phv = 1
           set ckmhz = "$&fck"
-          * input capacitance: charge drawn at a rising input edge / vdd (gate and Miller charge)
+          * measure input capacitance (charge at a rising edge over vdd)
           foreach inp d0 e90 d180 e270 cki ckq
             let tin = -1
             let qin = 1
@@ -623,7 +601,8 @@ foreach rg 0 1 2 3 4
         end
       end
       echo "info: CK133 rising edges at $&rt"
-      * word alignment (first element of each word, mod 4), counted only for a matching run
+
+      * count the word alignment of a matching run
       let kal = -1
       if nmatch = 1
         let kal = kfound - 4*floor(kfound/4)
@@ -654,7 +633,7 @@ foreach rg 0 1 2 3 4
     if ho < $hoc
       set hoc = "$&ho"
     end
-    * a run whose supply or words were not measured reads as a droop of 10 V
+    * read an unmeasured run as a droop of 10 V
     if nw < nwmin
       let dr = 10
     end
@@ -666,6 +645,8 @@ foreach rg 0 1 2 3 4
     end
     echo "info: code $code start $ph: ok $&ok setup $&su hold $&ho droop $&dr"
   end
+
+  * the group's figures
   let sups = 1e12*$suc
   let hops = 1e12*$hoc
   echo "order_ok_$lab = $okc"
@@ -688,17 +669,21 @@ foreach rg 0 1 2 3 4
     echo "droop_mv_$lab = $&drmv"
   end
 end
-let drmv = 1000*$drn
-echo "droop_mv = $&drmv"
-let nal = $nal0 + $nal1 + $nal2 + $nal3
-echo "starts_seen = $&nal"
-echo "ck133_mhz = $ckmhz"
-echo "demux_ma = $ima"
-echo "cin_d0_ff = $cind0"
-echo "cin_e90_ff = $cine90"
-echo "cin_d180_ff = $cind180"
-echo "cin_e270_ff = $cine270"
-echo "cin_cki_ff = $cincki"
-echo "cin_ckq_ff = $cinckq"
+
+* figures over the 531.25 MHz runs
+if run_codes_c = 1
+  let drmv = 1000*$drn
+  echo "droop_mv = $&drmv"
+  let nal = $nal0 + $nal1 + $nal2 + $nal3
+  echo "starts_seen = $&nal"
+  echo "ck133_mhz = $ckmhz"
+  echo "demux_ma = $ima"
+  echo "cin_d0_ff = $cind0"
+  echo "cin_e90_ff = $cine90"
+  echo "cin_d180_ff = $cind180"
+  echo "cin_e270_ff = $cine270"
+  echo "cin_cki_ff = $cincki"
+  echo "cin_ckq_ff = $cinckq"
+end
 .endc
 .end

@@ -1,10 +1,4 @@
-* c2c: CML (high ~VDD, low ~VDD - 0.55 V) to rail-to-rail CMOS at 531 Mb/s data or a
-* 531.25 MHz clock; OUT high when INP > INN; duty 50 +- 5 % on a clock (the architecture, Blocks
-* and ports). Used six times: D0 E90 D180 E270 and CKI', CKQ'.
-* A differential pair with a PMOS current-mirror load turns the CML pair into one high-gain
-* node, which two inverters square up to the rails. DC-coupled, so long runs of data pass.
-* Load: the demux latch inputs, ~15-30 fF (estimate until the demux exists).
-* Ports: INP INN OUT VBN VDD VSS
+* c2c: CML to CMOS converter
 .subckt c2c INP INN OUT VBN VDD VSS
 * input pair 4u/0.13u: Vgs ~0.6 V at 0.1 mA a side leaves the tail ~0.3 V at the CML common
 * mode, and the 0.55 V CML swing steers it fully; the pd_ff4 and shifter outputs see a few fF
@@ -23,7 +17,7 @@ XM6 X O1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 * output inverter 1u/2u: ~30 ps edges into 15-30 fF of latch inputs
 XM7 OUT X VSS VSS sg13_lv_nmos w=1u l=0.13u
 XM8 OUT X VDD VDD sg13_lv_pmos w=2u l=0.13u
-* estimated wire load: internal nets of the cell
+* estimated wire loads
 CW1 T VSS 1f
 CW2 D1 VSS 1f
 CW3 O1 VSS 1f
