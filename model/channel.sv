@@ -1,25 +1,9 @@
-// channel: the bench source's transitions through the channel to the pads, as a step response.
+// channel: source to pads as a step response
 //
 //   v_pad(t) = sum_n (b_n - b_{n-1}) x amp x h(t - t_n)  -  amp x h_inf / 2
 //   t_n      = t_data + n UI + tj(n)
 //   tj(n)    = (sj_uipp / 2) UI sin(2 pi f_sj (t_data + n UI - t_sj)) + rj_ui UI g(n)   (t_data + n UI >= t_sj)
-//
-// h is pad_step_v: the differential pad voltage answering the lane's source (800 mVppd EMF behind
-// 100 ohm, 120 ps edges) stepping from its 0 level to its 1 level at t = 0 (the middle of its edge),
-// through the channel into the termination, minus its value before the step; sampled every
-// pad_dt_ps and interpolated linearly; h(t < 0) = 0 and h(t) = h_inf (its last sample) beyond the
-// table. An idle 0 input is -amp x h_inf / 2. amp scales the source (1 = the lane's EMF). g(n) is a
-// seeded Gaussian (xorshift64 and Box-Muller). The SJ term applies from t_sj on: the top moves t_sj
-// and the amplitude together to a zero of the old sine, a few UI ahead; the bits of the last UI
-// before it then lose the old sine's remainder there (under 0.06 x its amplitude at 10 MHz).
-//
-// The top offers bit n (tx_n, tx_bit) a few UI before t_data + n UI; a transition is kept in a
-// list until it is older than the table, then its share joins a settled sum (settled x h_inf).
-// v_pad at tick k is the pad voltage at t_k + lookahead exactly: the source is known ahead, and
-// the look-ahead lets la meet a la_delay_ps shorter than its own poles' delay (la.sv).
-//
-// Assertions: the table is longer than 12 UI and sampled at UI/32 or finer; no bit is offered
-// after its transition time less the look-ahead; transitions come in time order.
+//   h        = pad_step_v, linear between samples, 0 before 0, h_inf beyond the table
 `timescale 1ps/1fs
 module channel #(parameter int NSTEP = 4096) (
   input  logic tick,
@@ -82,6 +66,8 @@ module channel #(parameter int NSTEP = 4096) (
   always @(posedge tick) begin
     real t, tn, tnom, v, span;
     k++;
+    // Compute the pad lookahead_ps ahead of the tick, so that la meets a la_delay_ps shorter
+    // than its own poles' delay.
     t = k * dt_ps + lookahead_ps;
     if (k == 1) begin
       rng = 64'h9E3779B97F4A7C15 ^ longint'(seed);
@@ -92,6 +78,8 @@ module channel #(parameter int NSTEP = 4096) (
       last_n = tx_n;
       tnom = t_data_ps + tx_n * ui_ps;
       tn = tnom;
+      // The top moves t_sj to a zero of the old sine when it changes the amplitude: the bits
+      // just before it lose the old sine's remainder (under 0.06 of it at 10 MHz).
       if (sj_uipp != 0.0 && tnom >= t_sj_ps)
         tn += 0.5 * sj_uipp * ui_ps * $sin(6.283185307179586 * sj_hz * (tnom - t_sj_ps) * 1e-12);
       if (rj_ui != 0.0) tn += rj_ui * ui_ps * gauss();

@@ -1,19 +1,9 @@
-// demux: the detector's decisions to DQ[7:0], EQ[7:0] and CK133, to the demux-to-logic contract.
+// demux: decisions to DQ, EQ and CK133
 //
-//   CK133   = 1 while floor(phi) mod 4 < 2            (f / 4 from the oscillator's phase)
-//   at CK133 falling (floor(phi) = 4m + 2), for the half-rate cycles c = 4(m - 1) + j, j = 0..3:
-//   DQ[2j]  = D0(c)     DQ[2j+1] = D180(c)            (DQ0 the earliest bit of the CK133 period)
-//   EQ[2j]  = E90(c)    EQ[2j+1] = E270(c)            (EQ[k] between DQ[k] and DQ[k+1])
-//
-// A 1 means PADP > PADN (the detector's sign). DQ/EQ change only on CK133 falling and hold for a
-// whole period, so they are stable at CK133 rising, where the logic captures them. The last
-// decision of a group (E270 of cycle 4m - 1, at phase 4m - 1/4 plus clock-to-Q) lies 2.25 cycles
-// before the falling edge that launches it.
-//
-// Assertions (the contract): the decisions arrive in order (each data and each edge decision is
-// the half cycle after the one before); every decision of a launched group is the one of its cycle
-// (each bit appears once, in order, with its edge sample beside it); groups follow one another
-// with no gap while the oscillator runs.
+//   CK133   = 1 while floor(phi) mod 4 < 2
+//   at CK133 falling (floor(phi) = 4m + 2), for c = 4(m - 1) + j, j = 0..3:
+//   DQ[2j]  = D0(c)     DQ[2j+1] = D180(c)
+//   EQ[2j]  = E90(c)    EQ[2j+1] = E270(c)
 `timescale 1ps/1fs
 module demux (
   input  logic       tick,

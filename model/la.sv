@@ -1,26 +1,12 @@
-// la: the three-stage limiting amplifier with its offset DAC (os_dac), differential.
+// la: three limiting stages with the offset DAC
 //
 //   x(t)   = v_pad(t) + (os0 + planted + c x lsb) x 1e-3 + n(t)        c = os_s ? -os_m : os_m
-//   tau_p  = 1 / (2 pi f_p),   f_p = bw / sqrt(sqrt(2) - 1)             two equal poles: -3 dB at bw
-//   y1'    = (x - y1) / tau_p                                            first pole
-//   z      = s tanh(G y1 / s),  G = 10^(gain_db / 20)                    limiting, +-s differential
-//   y2'    = (z - y2) / tau_p                                            second pole
-//   out(t) = y2(t - d_x)                                                 pure delay
-//
-// Each pole is stepped as y += (u - y)(1 - exp(-dt / tau_p)). n(t) is seeded white Gaussian noise,
-// one sample a step, of rms noise x sqrt((1 / (2 dt)) / (pi f_p / 4)), so that integrated over the
-// two poles' noise bandwidth (pi f_p / 4) it is la_noise_mv_rms at the input.
-// d_x makes the whole pad-to-output delay equal la_delay_ps: on the first tick the same equations
-// run on the pad step (pad_step_v from its idle level, no offset, no noise), the pad's and the
-// output's zero crossings are found, and d_x = la_delay_ps - (output crossing - pad crossing).
-// The input read at tick k is the pad at t_{k-1} + A (channel.sv computes A = lookahead_ps
-// ahead), so y2 at tick k is labelled t_k + A, as in the fit (one step of pipeline inside the
-// fitted delay). out(t_k) = y2(t_k - d_x) then needs d_x >= -A: la_delay_ps may be up to A
-// shorter than the poles' own delay.
-// The output's zero crossings are reported (n_cross, t_cross) by linear interpolation.
-//
-// Assertions: -A <= d_x (the la's own delay fits inside la_delay_ps plus the look-ahead) and d_x
-// within the history; the limited output never exceeds +-s.
+//   f_p    = bw / sqrt(sqrt(2) - 1),  tau_p = 1 / (2 pi f_p)            two equal poles, -3 dB at bw
+//   y1'    = (x - y1) / tau_p
+//   z      = s tanh(G y1 / s),  G = 10^(gain_db / 20)
+//   y2'    = (z - y2) / tau_p
+//   out(t) = y2(t - d_x),  d_x = la_delay_ps - (the poles' own delay on pad_step_v)
+//   n      = white Gaussian, rms noise x sqrt((1 / (2 dt)) / (pi f_p / 4)) a step
 `timescale 1ps/1fs
 module la #(parameter int NSTEP = 4096) (
   input  logic       tick,
@@ -137,6 +123,7 @@ module la #(parameter int NSTEP = 4096) (
         fail("the pad step never crossed at the la output in the delay fit");
         own = 0.0;
       end
+      // d_x may be negative down to -A, the channel's look-ahead
       dx = delay_ps - own;
       if (dx < -lookahead_ps) begin
         fail($sformatf("the la's own delay %0.1f ps exceeds la_delay_ps %0.1f ps plus the look-ahead %0.1f ps",

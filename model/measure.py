@@ -1,54 +1,5 @@
 #!/usr/bin/env python3
-"""Thurlo model parameters measured on transistors at one corner: the model's parameter file,
-whose names model/thurlo_model.sv's header lists. model/run.py calls measure_all and write_params
-(benches model and lane).
-
-    model/measure.py           inside a signoff command environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-                               $SIGNOFF_DIR): prints every parameter as `name = number` and writes
-                               params.txt into $SIGNOFF_DIR
-
-Each parameter group is one function that writes short ngspice decks through $SIGNOFF_HEADER (the
-corner's models) and $SIGNOFF_NETLIST (the listed leaf blocks) into $SIGNOFF_DIR and runs them
-with one thread; nothing is cached or shared between runs (the architecture, Model; the design
-review R5, R11, L3-L7, L12). Groups:
-
-- pad_step_v: the lane's source (800 mVppd EMF behind 100 ohm differential, 120 ps edge, at the
-  termination's common mode) through the channel into term; one 0 -> 1 step, the differential
-  pad voltage at UI/32 over 16 UI, minus its value before the step.
-- la: la with its loads as in the lane (pd_ff4 with its clocks held, the 20 fF wire): gain and
-  bandwidth (.ac), input noise 1 MHz-1.5 GHz (.noise), limited swing, offset-DAC step and the
-  offset at code 0 (DC sweeps at codes -63, 0, +63 as the la bench does), large-signal delay: the
-  pad step above as la's input, from its 0 V crossing to the output's.
-- detector: pd_ff4 on ideal CML quadrature clocks (100 ps edges) loaded by cp and the wire:
-  clock-to-Q from each pin clock crossing to the output crossing; the aperture as the equivalent
-  rectangular width (area / peak) of FF0's master sampling function, from 2 mV x 20 ps pulses
-  (5 ps ramps) at 15 ps steps, one copy of pd_ff4 a pulse position, all in one transient, the
-  master held at its balance and read 25 ps after the last pulse; the grid grows until both
-  end points are under 2 % of the peak (design review M2).
-- band table (L6): vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks on PP and PN; every
-  band at integ 0 and at integ 127, each code a run from the kick, counted over a fixed number of
-  cycles; integ 64 on the band nearest 531.25 MHz and two bands either side, the same way.
-- vote (L4, L5) and quad_err_ui (L3): bias, idac at 64, the vco on the band nearest 531.25 MHz,
-  the shifter at code 8 with the lane's loads (pd_ff4, two c2c, the wire), the real cp on PP/PN
-  driven by ideal sources at pd_ff4's output levels: at rest, then forced late, then early.
-  A static forced state always holds an even number of cells on (the four XORs around the ring
-  D0 E90 D180 E270 have even parity), so the forced states are two votes (late: D0 = E270 = 1,
-  PP sinks 400 uA; early: D0 = E90 = 1, PP sinks 0); vote_df_pct is a quarter of the step between
-  them. Latency and time constant come from the oscillator's phase (its own outputs, before the
-  shifter) against the unforced run, fitted with a delayed first-order step; quad_err_ui from
-  FF90's local clock buffer output against FF0's and FF270's against FF180's.
-  f_rest_ratio: the rest run's frequency over the table's at the same codes, times the settling
-  of the early count (cycles 20-22 against 2-4 after the kick at that band, integ 64), so that the
-  model runs at the settled oscillator's frequency.
-- shift_step_ps: the shifter on ideal quadrature clocks, codes 0, 8, 16, 60 fF a side (the shifter
-  bench's method).
-
-dfdt(vdd, band, integ, temps) measures dF/dT at one code at other junction temperatures (L7);
-`model/measure.py --dfdt BAND INTEG T1 [T2 ...]` prints it with each F(T).
-
-Any failed simulation or measure ends with a message naming its deck and a non-zero exit; no
-figure is printed from it. The CPU time of each group is printed as a `#` line.
-"""
+"""Thurlo model parameters, measured on transistors at one corner."""
 import math
 import os
 import re
@@ -67,10 +18,14 @@ from ngspice import (UI, EDGE, SimError, bits_of, crossings, env, includes, kick
 F_TARGET = 531.25e6
 DT_PAD = UI / 32                  # pad_step_v sample step
 N_PAD = 16 * 32                   # 16 UI of samples
-C_SHIFTER_IN = "20f"              # the shifter's input as the vco bench loads it (L6): 20.4 fF measured
+C_SHIFTER_IN = "20f"              # the shifter's input as the vco bench loads it: 20.4 fF measured
 # band table cycle counts: rising crossings of CKI from the kick, cycles N0 .. N0 + M counted (the
 # first crossing is cycle 0); the integ 64 runs and the vote's rest run count the same cycles
 TAB_N0, TAB_M = 2, 2
+# the table's and the integ 64 runs' largest time step, and how far a run goes on after its last
+# counted crossing
+TAB_TMAX = "20p"
+TAB_MARGIN = 0.1e-9
 # the settling check: band b*'s integ 64 run also counted over cycles SETTLE_N0 .. SETTLE_N0 + TAB_M
 SETTLE_N0 = 20
 # dF/dT runs: cycles skipped and counted from the kick
@@ -332,7 +287,7 @@ APERTURE_FIRST = -150e-12
 APERTURE_LAST = 225e-12
 APERTURE_GAP = 25e-12
 APERTURE_PULSE = 2e-3
-# both end points under 2 % of the peak (the design review, M2); each further deck adds
+# both end points under 2 % of the peak; each further deck adds
 # APERTURE_MORE positions on a side that is not, up to APERTURE_MAX positions in all
 APERTURE_TAIL = 0.02
 APERTURE_MORE = 4
@@ -524,22 +479,35 @@ def aperture(vdd, deck=None, log=lambda msg: print(f"# {msg}", flush=True)):
 
 
 # ---- oscillator decks ----------------------------------------------------------------------------
-def vco_core(vdd, with_sinks=True):
-    """bias + idac + vco, band and integ bits as parameters bd<k>, ia<k> (before tsw) and ib<k>."""
-    lines = [f"VDD VDD 0 {vdd}", "IREF VDD IREF 100u", "Xbias IREF VBN VDD 0 bias",
-             ".param tsw=1"]
-    lines.append(".param " + " ".join(f"bd{k}=0" for k in range(5)))
-    lines.append(".param " + " ".join(f"ia{k}=0 ib{k}=0" for k in range(7)))
-    for k in range(5):
-        lines.append(f"VBD{k} BD{k} 0 {{{vdd}*bd{k}}}")
-    for k in range(7):
-        lines.append(f"VB{k} B{k} 0 pwl(0 {{{vdd}*ia{k}}} {{tsw}} {{{vdd}*ia{k}}} "
-                     f"{{tsw+50p}} {{{vdd}*ib{k}}})")
+def vco_core(vdd, with_sinks=True, altered=False):
+    """bias + idac + vco, band and integ bits as parameters bd<k>, ia<k> (before tsw) and ib<k>,
+    or as sources that code_alters sets (altered)."""
+    lines = [f"VDD VDD 0 {vdd}", "IREF VDD IREF 100u", "Xbias IREF VBN VDD 0 bias"]
+    if altered:
+        lines += [f"VBD{k} BD{k} 0 dc 0" for k in range(5)]
+        lines += [f"VB{k} B{k} 0 dc 0" for k in range(7)]
+    else:
+        lines.append(".param tsw=1")
+        lines.append(".param " + " ".join(f"bd{k}=0" for k in range(5)))
+        lines.append(".param " + " ".join(f"ia{k}=0 ib{k}=0" for k in range(7)))
+        for k in range(5):
+            lines.append(f"VBD{k} BD{k} 0 {{{vdd}*bd{k}}}")
+        for k in range(7):
+            lines.append(f"VB{k} B{k} 0 pwl(0 {{{vdd}*ia{k}}} {{tsw}} {{{vdd}*ia{k}}} "
+                         f"{{tsw+50p}} {{{vdd}*ib{k}}})")
     lines += ["Xidac B6 B5 B4 B3 B2 B1 B0 II VBN VDD 0 idac",
               "Xvco PP PN II BD4 BD3 BD2 BD1 BD0 CIP CIN CQP CQN VBN VDD 0 vco"]
     if with_sinks:
         lines += ["* the cp's rest currents as ideal sinks", "IPP PP 0 200u", "IPN PN 0 200u"]
     return lines
+
+
+def code_alters(vdd, band, integ):
+    """alter lines for vco_core(altered=True): the codes change with no reset, whose re-parse of
+    the kit's models cost a quarter of a table run."""
+    out = [f"alter vbd{k} dc = {vdd * bit:g}" for k, bit in zip(range(4, -1, -1), code_bits(band, 5))]
+    out += [f"alter vb{k} dc = {vdd * bit:g}" for k, bit in zip(range(6, -1, -1), code_bits(integ, 7))]
+    return out
 
 
 def code_params(band, ia, ib):
@@ -567,27 +535,29 @@ def count(t, v, n0, m, t_from=None, t_to=None, what=""):
 def band_table(vdd):
     """F(band, 0) and F(band, 127) for the 32 bands in one session, each code from the kick (an
     integ step settles over tens of ns in the idac, so it is never switched inside a run). Bands
-    run from 31 down, each band's run length from the band above it (a lower bound at 1/1.04 of
-    its frequency at integ 0)."""
+    run from 31 down; each run ends a little after its last counted crossing as the run before
+    it places it: integ 0 at 1.04 x the band above's time, integ 127 at its own band's integ 0
+    time / 1.05. A run's steps before its end do not depend on where it ends."""
     text = ["* band table: vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks", *includes(),
-            *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
-            kick("xvco"), *control_head(), "let flb = 480e6"]
+            *vco_core(vdd, altered=True),
+            *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
+            kick("xvco"), *control_head(),
+            "let tend = 0", f"let tstv = 1.5e-9 + {TAB_N0 + TAB_M + 0.5}/480e6"]
     outs = []
     for band in range(31, -1, -1):
         for integ in (0, 127):
-            # integ 127 runs at least 7.5 % above integ 0 (the vco's integral span at every
-            # corner): its lower bound is this band's integ 0 frequency / 1.04 x 1.05
-            text += [f"* band {band} integ {integ}", *code_params(band, integ, integ), "reset",
-                     f"let tstv = 1.5e-9 + {TAB_N0 + TAB_M + 0.5}"
-                     f"/(flb * {1.0 if integ == 0 else 1.05})",
-                     "tran 10p $&tstv 0 20p",
+            text += [f"* band {band} integ {integ}", *code_alters(vdd, band, integ),
+                     f"tran 10p $&tstv 0 {TAB_TMAX}",
                      "let vi = v(cip) - v(cin)",
                      f"wrdata @OUT@_{band}_{integ}.dat vi",
                      'echo "band_run = $&tstv"']
+            # integ 127 runs at least 7.5 % above integ 0, and a band at most 4 % above the one
+            # below it
             if integ == 0:
-                text += [f"meas tran ta when vi=0 rise={TAB_N0 + 1}",
-                         f"meas tran tb when vi=0 rise={TAB_N0 + TAB_M + 1}",
-                         f"let flb = {TAB_M}/(tb - ta)/1.04"]
+                text += [f"meas tran tb when vi=0 rise={TAB_N0 + TAB_M + 1}",
+                         "let tend = tb", f"let tstv = tend / 1.05 + {TAB_MARGIN}"]
+            else:
+                text += [f"let tstv = tend * 1.04 + {TAB_MARGIN}"]
             outs.append((f"_{band}_{integ}.dat", 0.0, ["vi"]))
     text += [".endc", ".end"]
     runs = simulate("band_table", "\n".join(text) + "\n", outs)
@@ -608,16 +578,18 @@ def band_table(vdd):
 
 
 def integ64(vdd, bands, bstar, f_lb):
-    """F(band, 64) from the kick, one session, over the table's cycles. Band bstar's run goes on
-    to cycle SETTLE_N0 + TAB_M: how far the table's early count reads above a settled one."""
+    """F(band, 64) from the kick, one session, over the table's cycles, each band's run long enough
+    at f_lb, its frequency at integ 0. Band bstar's run goes on to cycle SETTLE_N0 + TAB_M: how far
+    the table's early count reads above a settled one."""
     text = ["* integ 64: vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks", *includes(),
-            *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
+            *vco_core(vdd, altered=True),
+            *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
             kick("xvco"), *control_head()]
     outs = []
-    for k, band in enumerate(bands):
+    for k, (band, f_band) in enumerate(zip(bands, f_lb)):
         n = (SETTLE_N0 if band == bstar else TAB_N0) + TAB_M + 1
-        t_stop = 1.5e-9 + n / (0.95 * f_lb)
-        text += [*code_params(band, 64, 64), "reset", f"tran 10p {t_stop * 1e9:.4f}n 0 20p",
+        t_stop = 1.5e-9 + n / (0.95 * f_band)
+        text += [*code_alters(vdd, band, 64), f"tran 10p {t_stop * 1e9:.4f}n 0 {TAB_TMAX}",
                  "let vci = v(cip) - v(cin)", f"wrdata @OUT@_{k}.dat vci"]
         outs.append((f"_{k}.dat", t_stop, ["vci"]))
     text += [".endc", ".end"]
@@ -635,17 +607,31 @@ def dfdt_points(vdd, band, integ, temps):
     temp` in the control block overrides the header's .temp for each run."""
     t_corner = float(env("SIGNOFF_TEMP"))
     all_t = [t_corner] + [float(x) for x in temps]
-    t_stop = 1.5e-9 + (DFDT_N0 + DFDT_M + 1.5) / 300e6
+    cycles = DFDT_N0 + DFDT_M + 1.5
     text = ["* dF/dT: vco + idac + bias, 20 fF a clock side, ideal 200 uA sinks", *includes(),
             *vco_core(vdd), *[f"CL{n} {n} 0 {C_SHIFTER_IN}" for n in ("CIP", "CIN", "CQP", "CQN")],
-            kick("xvco"), *control_head(), *code_params(band, integ, integ), "reset"]
+            kick("xvco"), *control_head(), *code_params(band, integ, integ), "reset",
+            f"let tstv = 1.5e-9 + {cycles}/300e6"]
     outs = []
     for k, temp in enumerate(all_t):
-        text += [f"option temp={temp:g}", f"tran 10p {t_stop * 1e9:.4f}n 0 20p",
-                 "let vci = v(cip) - v(cin)", f"wrdata @OUT@_{k}.dat vci"]
-        outs.append((f"_{k}.dat", t_stop, ["vci"]))
+        text += [f"option temp={temp:g}", "tran 10p $&tstv 0 20p",
+                 "let vci = v(cip) - v(cin)", f"wrdata @OUT@_{k}.dat vci", 'echo "dfdt_run = $&tstv"']
+        # End the other temperatures' runs 10 % after the corner's counted cycles: a run's steps
+        # before its end do not depend on where it ends.
+        if k == 0:
+            text += ["meas tran ta when vci=0 rise=1",
+                     f"meas tran tb when vci=0 rise={DFDT_N0 + DFDT_M + 1}",
+                     f"let tstv = 1.5e-9 + {cycles} * 1.1 * (tb - ta) / {DFDT_N0 + DFDT_M}"]
+        outs.append((f"_{k}.dat", 0.0, ["vci"]))
     text += [".endc", ".end"]
     runs = simulate("dfdt", "\n".join(text) + "\n", outs)
+    log = (Path(env("SIGNOFF_DIR")) / "dfdt.log").read_text(errors="replace")
+    stops = [float(x) for x in re.findall(r"(?m)^dfdt_run = (\S+)\s*$", log)]
+    if len(stops) != len(all_t):
+        raise MeasureError("dfdt: the log does not hold every run's length")
+    for tt, c, stop in zip(all_t, runs, stops):
+        if c["time"][-1] < 0.999 * stop:
+            raise MeasureError(f"dfdt: the run at {tt:g} C ended early")
     f = [count(c["time"], c["vci"], DFDT_N0, DFDT_M, what=f"dfdt at {tt:g} C")
          for tt, c in zip(all_t, runs)]
     if len(set(f)) < 2:
@@ -881,7 +867,7 @@ def measure_all(vdd, log=lambda msg: print(f"# {msg}", flush=True)):
     mids = [abs(math.log(math.sqrt(a * b) / F_TARGET)) for a, b in zip(f0, f127)]
     bstar = int(np.argmin(mids))
     bands64 = [b for b in range(bstar - 2, bstar + 3) if 0 <= b <= 31]
-    f64, f_settled = timed("integ64", integ64, vdd, bands64, bstar, min(f0[b] for b in bands64))
+    f64, f_settled = timed("integ64", integ64, vdd, bands64, bstar, [f0[b] for b in bands64])
     d["band_f_i64_mhz"] = [0.0] * 32
     for b, f in zip(bands64, f64):
         d["band_f_i64_mhz"][b] = f / 1e6
@@ -944,7 +930,7 @@ def write_params(d, path):
 def main():
     if len(sys.argv) > 1 and sys.argv[1] == "--dfdt":
         # model/measure.py --dfdt BAND INTEG T1 [T2 ...]: F at the corner's temperature and at each
-        # Tk, and the fitted dF/dT (for the lead's temperature ramp, L7)
+        # Tk, and the fitted dF/dT
         try:
             vdd = float(env("SIGNOFF_VDD"))
             band, integ, temps = int(sys.argv[2]), int(sys.argv[3]), sys.argv[4:]

@@ -1,23 +1,10 @@
-// pd_cp: the detector's four flip-flops (pd_ff4) and the charge pump's four XOR cells (cp).
+// pd_cp: detector flip-flops and charge pump
 //
-//   flip-flop on a clock edge at t_e:  q = sign( (1/a) x integral of la_out over [t_e - a/2, t_e + a/2] ),
-//                                      shown from t_e + t_cq           (a = ff_aperture_ps, t_cq = ff_clkq_ps)
+//   q(t_e)  = sign( (1/a) x integral of la_out over [t_e - a/2, t_e + a/2] ), shown from t_e + t_cq
 //   D0 on CKI' rising, D180 on CKI' falling, E90 on CKQ' rising, E270 on CKQ' falling
-//   late  cells: D0 ^ E90,  D180 ^ E270      early cells: E90 ^ D180,  E270 ^ D0   (as spice/cp.sp)
-//   v(t)  = late(t) - early(t)               net vote, in cells (-2..2)
-//   y'    = (v(t - t_p) - y) / tau,          t_p = vote_latency_ps - tau ln 2   (tau = vote_tau_ps)
-//   dfv   = (vote_df_pct / 100) x y          the oscillator's fractional frequency step (to vco)
-//
-// So a vote switched on at t reaches half its step at t + vote_latency_ps. The la output is kept
-// as time-labelled samples and integrated piecewise linearly; a flip-flop is decided once the
-// history covers t_e + a/2. Vote changes are queued at their exact times; each step the filter is
-// solved exactly over the oscillator's next step [t_k, t_k + dt] (piecewise exponential) and its
-// mean is handed to vco, which integrates that step at the next tick.
-// Each decision is also reported (data: n_d, val_d, is180_d, cyc_d, t_d; edge: n_e, ...) for the
-// demux and the top's margin measurement.
-//
-// Assertions: t_p >= 0 and tau > 0; every vote change is queued before the step that it falls in
-// has been solved; the net vote stays within -2..2.
+//   v     = late - early,  late = (D0 ^ E90) + (D180 ^ E270),  early = (E90 ^ D180) + (E270 ^ D0)
+//   y'    = (v(t - t_p) - y) / tau,   t_p = vote_latency_ps - tau ln 2
+//   dfv   = (vote_df_pct / 100) x y
 `timescale 1ps/1fs
 module pd_cp (
   input  logic tick,

@@ -1,141 +1,12 @@
-// thurlo_model: the real-number model of the Thurlo lane around the logic (rtl/thurlo_logic.sv,
-// unchanged), after the architecture's "Model" section.
+// thurlo_model: the lane around the logic
 //
-//   refclk = 66.40625 MHz x (1 + ppm 1e-6)
-//   source: PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), Fibonacci, seed 0x7F, exactly as
-//           model/prbs.py; bit n's leading edge (its middle) at t_data + n UI + tj(n); idle 0 before
-//   channel -> la (+ os_dac) -> pd_cp (pd_ff4 + cp) <-> vco (+ idac, shifter) -> demux -> logic
-//   codes: band, integ, os, shift from the logic (lane mode: forced, the logic held in reset)
-//
-// Time advances in fixed steps dt = UI / steps_per_ui (32 by default; the step is rounded down to
-// an even number of femtoseconds); every waveform is a real. Each block opens with its equations.
-//
-// Build (in a fresh folder DIR, from the project's root):
-//   $ verilator --binary --timing -j 2 -Wno-fatal --top-module thurlo_model -Mdir DIR model/*.sv rtl/*.sv
-// Run:
-//   DIR/Vthurlo_model +params=FILE [options]
-//
-// Options (plusargs):
-//   +params=FILE      the parameter file (names under 'Parameter file' below); fatal if missing, unreadable, or a
-//                     name is missing or has the wrong count
-//   +mode=M           bringup (default) | jtol | lane | ramp | scan
-//   +pattern=7|31     source pattern (default 7); 31 also sets CTRL bit 1 through the register port
-//   +ppm=X            reference offset in ppm (default 0)
-//   +amp=X            source amplitude scale, 1 = the lane's 800 mVppd EMF (default 1; <= 0 fatal)
-//   +offset_mv=X      planted input offset of the la, mV (default 0; trim cases only)
-//   +fshift_pct=X     the oscillator's whole table shifted by X % (default 0; the R3 sweep)
-//   +seed=N           seed of the random jitter and the la's noise (default 1)
-//   +tmax_us=X        end of the run (default 60 in bringup, 400 otherwise; lane ends at its own
-//                     length)
-//   +lock_tmax_us=X   lock time-out in jtol, ramp and scan (default 60; bringup: tmax_us); at
-//                     the time-out the run prints locked = 0 and lock_us and ends
-//   +trace=FILE       "time_us state band integ os shift ready", a line at each word clock where
-//                     one of them changed
-//   +stall_us=A,B     the oscillator stopped from A to B us (the watchdog case, R9); bringup then
-//                     runs until ready rises again after B
-//   +steps_per_ui=N   time steps a UI (default 32, at least 32)
-//   +sj_hz=X +sj_uipp=X +rj_ui=X   source jitter outside the jtol sweep (defaults 10e6, 0, 0)
-//   +tj_c=X           junction temperature (default the parameter file's temp_c; needs dfdt_ppm_k)
-//   +dfdt_ppm_k=X     the oscillator's temperature coefficient around the found band (default 0)
-//   +ft=T:R,T:R,...   in place of dfdt_ppm_k: F(T) / F(temp_c) measured at a few junction
-//                     temperatures (ascending T), linear between them and held beyond the ends
-//   jtol: +sj_hz (default 10e6) +sj_step_uipp (0.05) +sj_steps (12) +sj_periods (10)
-//         +settle_us (2): settle after ready, then each amplitude k x step, k = 1..steps, runs one
-//         settling SJ period, sj_periods measured periods and one more; prints per amplitude
-//         `jtol_point uipp=X ber=Y margin_ui=Z errors=N bits=N ready=0|1` and `jtol_uipp = X`,
-//         the largest amplitude below the first one whose ber exceeds 1e-12
-//   lane: +band=N +integ=N +os=N, +shift=N (default 8, the lane's), +dump=FILE, +start_ui=X
-//         (default 0.5: the data's first transition X half-periods after an edge-clock crossing;
-//         the transistor lane's measured start phase gives the twin the same start)
-//   ramp: +t0_c=X (lock temperature) +t1_c=X +ramp_us=X +dfdt_ppm_k=X or +ft (required) +settle_us (2)
-//         +ramp_back=1 (ramp back to t0_c over another ramp_us)
-//   scan: +settle_us (2), the margin scan's settle and dwell words +scan_s=N (1) +scan_d=N (2),
-//         threshold steps +scan_j=FIRST,LAST (-4,4) of +scan_step=N os codes (15), shifts
-//         +scan_sh=FIRST,LAST (0,16); the stress options +amp, +sj_hz, +sj_uipp, +rj_ui as in bringup
-//
-// Parameter file (+params; model/measure.py writes it at the corner): one line a parameter,
-// `name count v1 .. vcount`, numbers only, lines starting with # ignored; every name is required.
-//   temp_c, vdd, ui_ps           the corner's junction temperature and supply, the UI
-//   pad_dt_ps, pad_step_v (N)    the differential pad voltage answering the bench source stepping
-//                                from its 0 to its 1 level at t = 0 (middle of its 120 ps edge),
-//                                less its value before the step, every pad_dt_ps (the lane's source,
-//                                channel and termination); an idle 0 is -v_final / 2
-//   la_gain_db, la_bw_mhz        small-signal gain and -3 dB bandwidth of la
-//   la_swing_v                   limited single-ended swing: the differential output limits at +-it
-//   la_delay_ps                  pad crossing to la output crossing, on the pad step
-//   la_lsb_mv, la_os0_mv         offset-DAC step (code c acts as + c x LSB at the input) and la's
-//                                own offset at code 0 (no mismatch)
-//   la_noise_mv_rms              input-referred noise, integrated
-//   ff_clkq_ps, ff_aperture_ps   the detector flip-flops' clock-to-Q and sampling-window width
-//   vote_df_pct, vote_latency_ps, vote_tau_ps
-//                                the oscillator's frequency step while one late vote is on (early:
-//                                minus), its delay to 50 % and first-order time constant, through
-//                                the real cp into the real vco with the shifter
-//   f_rest_ratio                 settled frequency with the real cp at rest over the table's
-//   band_f_i0_mhz, band_f_i64_mhz, band_f_i127_mhz (32 each)
-//                                free-running frequency of each band at integ 0, 64 (0: not
-//                                measured) and 127, at temp_c
-//   shift_step_ps                data-clock delay per shift code (code 8 = centre)
-//   quad_err_ui                  CKQ' lag behind CKI' at the latches minus 0.5 UI
-//
-// Modes:
-//   The source's PRBS starts at 5 ns (lane: as below); rst_n is low from 1 ps to 0.1 us.
-//   bringup: reset, run until ready (or tmax_us); prints locked, lock_us (ready's rise, from t = 0),
-//            band, integ, os, shift.
-//   jtol:    bring-up (printing locked, lock_us and the codes at ready, as ramp does), then the
-//            SJ sweep with the loop as locked. For each checked data bit the
-//            timing margin m = distance from its sampling instant to the nearest zero crossing of
-//            the la output, minus half the aperture (UI); ber = mean over the bits of
-//            Q(m / 0.01 UI) (m <= 0 counts 0.5); margin_ui the least m; errors: decided data
-//            bits against the transmitted ones at the latency fixed at the start of the measured
-//            periods (polarity by the contract, never self-synchronised).
-//   lane:    the transistor lane's twin: forced codes (shift 8 unless +shift), the logic held in
-//            reset (no integral loop),
-//            the oscillator free-running from t = 0, an idle 0 for 24 ns, then PRBS7 (seed 0x7F)
-//            of 64 + 127 + 28 bits whose first transition reaches the la output 0.5 UI (+start_ui)
-//            from an edge-clock crossing (0.5: on a data-clock edge), placed as model/run.py places
-//            it. +dump
-//            writes (all times in seconds):
-//              # t_data <t>          the source's bit 0 start (start of its 120 ps edge, as run.py)
-//              # la_delay <t>        source edge middle to la output crossing, as run.py's lane
-//                                    measures it: pad_step_v's half-final crossing + la_delay_ps
-//              # la_block_delay <t>  la_delay_ps as used (pad crossing to la output crossing)
-//              # f_free <Hz>         the oscillator's frequency when the data was placed
-//              v <t> <v>             the la's differential output at each step from t_data on
-//              q <t>                 each CKQ' crossing at the latches (both directions), one a line
-//            and prints lane_errors (bits 64..190 at the latency fixed in bits 32..63), the late
-//            and early votes over those bits (lane_votes_late, lane_votes_early),
-//            freq_error_pct (f_free against 531.25 MHz) and la_extra_delay_ps (la.sv's d_x).
-//   ramp:    bring-up at t0_c, settle, ramp the junction to t1_c over ramp_us (and back with
-//            +ramp_back=1), counting errors against the transmitted bits; prints ramp_locked
-//            (ready stayed 1 throughout), ramp_errors, integ_min, integ_max.
-//   scan:    bring-up as bringup (printing locked, lock_us and the codes at ready), settle_us,
-//            then the logic's margin scan (rtl/margin_scan.sv) through the register port: SCAN_OS,
-//            SCAN_SH and SCAN_CTRL written from the options, started, waited for (a time-out of
-//            S + D + 18 words a point plus 256 fails: every point's words and a whole re-sync),
-//            every point taken as the scan hands it over (SCAN_DATA read until a point is held,
-//            SCAN_POINT read, SCAN_DATA written to release it); prints one line a point
-//              scan_point idx=N shift=S j=J os=O errors=E flagged=F lost=L
-//            (os = clamp(os0 + j x step, -63..63), errors the count handed over: full scale 16 x D
-//            when flagged; lost: the check word at the centre codes after the point showed the
-//            recovered clock slipped, and the checker was re-synced), then scan_points, scan_os0
-//            (the trimmed code the scan started from), scan_error_free (points with 0 errors, not
-//            flagged), scan_full_scale (points at 16 x D, flagged or not), scan_lost (SCAN_LOST),
-//            scan_slip_bits: the change of the recovered clock's latency to the transmitted
-//            bits (align over 100 bits) from before the scan to 32 words after it, and
-//            scan_wait_words: words in which the scan waited for the release (0 with this host,
-//            which keeps the points' schedule fixed). Assertions:
-//            the scan ends (done, not aborted), the PRBS sync was held at its start, every point is
-//            handed over once in order, the os and shift codes after it are those before, no point
-//            was lost, and the recovered clock did not slip during it.
-// Every mode prints `assert_failures = N` last; each failure printed one line `ASSERT FAIL <file>: <what>`.
-//
-// Assertions here: lock (ready) within its time-out; integ within 2..125 while ready; while
-// ready, the oscillator's frequency without the votes (temperature included) inside the measured
-// table's range (times f_rest_ratio and the fshift); no fault; the blocks' own (channel, la,
-// pd_cp, vco, demux) are summed in. During the jtol sweep the rail, table and fault checks print
-// "# jtol sweep: ..." instead (an amplitude beyond the tolerance may unlock the loop), and each
-// jtol_point says whether ready held throughout its measured periods (ready=1).
+//   refclk  = 66.40625 MHz x (1 + ppm 1e-6)
+//   source  = PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), seed 0x7F, an idle 0 before bit 0
+//   t_n     = t_data + n UI + tj(n)                      bit n's edge middle
+//   dt      = UI / steps_per_ui, rounded down to an even number of femtoseconds
+//   m       = (min(t_d - x_prev, x_next - t_d) - aperture / 2) / UI    margin of the data sample at t_d,
+//                                                        x_prev and x_next the la output's crossings
+//   ber     = mean over the bits of Q(m / 0.01 UI), Q = 1/2 for m <= 0
 `timescale 1ps/1fs
 module thurlo_model;
   localparam int NSTEP = 4096;
@@ -437,8 +308,8 @@ module thurlo_model;
     if (!$value$plusargs("params=%s", s)) $fatal(1, "thurlo_model: +params=FILE is required");
     read_params(s);
     if ($value$plusargs("mode=%s", s)) mode = s;
-    if (mode != "bringup" && mode != "jtol" && mode != "lane" && mode != "ramp" && mode != "scan")
-      $fatal(1, "thurlo_model: unknown +mode=%s (bringup, jtol, lane, ramp, scan)", mode);
+    if (mode != "bringup" && mode != "jtol" && mode != "lane" && mode != "ramp" && mode != "scan" && mode != "trim")
+      $fatal(1, "thurlo_model: unknown +mode=%s (bringup, jtol, lane, ramp, scan, trim)", mode);
     if ($value$plusargs("pattern=%d", n)) pattern = n;
     if (pattern != 7 && pattern != 31) $fatal(1, "thurlo_model: +pattern must be 7 or 31");
     if ($value$plusargs("ppm=%f", x)) ppm = x;
@@ -649,7 +520,7 @@ module thurlo_model;
         break;                                   // one a step (a UI is 32 steps)
       end
     end
-    // the oscillator's stall (R9)
+    // the oscillator's stall
     stall <= (stall_a >= 0.0 && t_now >= stall_a * 1e6 && t_now < stall_b * 1e6);
     // Q-clock crossings (lane dump)
     if (n_q != last_nq) begin
@@ -722,7 +593,7 @@ module thurlo_model;
       end else if (mode != "bringup") fail($sformatf("the run reached tmax_us %0.1f us before its end", tmax_us));
       finish_run();
     end
-    if (mode != "lane" && mode != "bringup" && phase == 0 && !ready && t_now > lock_tmax_us * 1e6) begin
+    if (mode != "lane" && mode != "bringup" && mode != "trim" && phase == 0 && !ready && t_now > lock_tmax_us * 1e6) begin
       fail($sformatf("no lock (ready) within %0.1f us", lock_tmax_us));
       // Say so: the runner then reports a lane that never locked, not a broken run.
       $display("locked = 0");
@@ -751,6 +622,7 @@ module thurlo_model;
         end else if (phase == 1 && t_now >= t_mark) phase = 2;
       end
       "lane": lane_step();
+      "trim": trim_step();
       default: ;
     endcase
   end
@@ -936,6 +808,21 @@ module thurlo_model;
          end
       default: ;
     endcase
+  endtask
+
+  // trim: bring-up until the sequencer leaves TRIM (7) for SYNC (8), a fault or the time-out
+  task automatic trim_step();
+    bit done;
+    if (state == 4'd7) phase = 1;
+    done = phase == 1 && state == 4'd8;
+    if (!done && !fault && t_now > lock_tmax_us * 1e6)
+      fail($sformatf("no trim within %0.1f us", lock_tmax_us));
+    if (done || fault || t_now > lock_tmax_us * 1e6) begin
+      $display("trimmed = %0d", done);
+      $display("trim_us = %0.3f", t_now * 1e-6);
+      print_codes();
+      finish_run();
+    end
   endtask
 
   // the lane's twin: idle 24 ns, then data placed 0.5 UI from lock, as model/run.py

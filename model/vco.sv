@@ -1,28 +1,11 @@
-// vco: the ring oscillator with its integral DAC (idac) and the shifter, as a phase.
+// vco: ring oscillator, integral DAC and shifter as a phase
 //
-//   F(b, i)  = table: through (0, F0[b]), (64, F64[b]), (127, F127[b]) as a quadratic in i where
-//              F64[b] was measured (> 0), else the line from F0[b] to F127[b]
+//   F(b, i)  = quadratic in i through (0, F0[b]), (64, F64[b]), (127, F127[b]); a line where F64[b] = 0
 //   F_s      = F(b, i) x r_rest x (1 + fshift_pct / 100) x k_T
-//              k_T = F(T) / F(temp of the table) at the found codes, from the top (measured
-//              points, or 1 + dfdt_ppm_k 1e-6 (T - temp_c))
-//   f(t)     = F_s x (1 + dfv(t))            dfv: the votes' fractional step (pd_cp); 0 while stalled
-//   phi(t)   = integral of f dt              in half-rate clock cycles (one cycle = 2 UI in lock)
-//   CKI' edges at the latches: phi = k (rising), k + 1/2 (falling), moved by (shift - 8) x shift_step
-//   CKQ' edges at the latches: phi = k + 1/4 (rising), k + 3/4 (falling), moved by quad_err_ui x UI
-//
-// phi is the phase of the clocks at the latches at shift code 8 (where the vote's frequency step
-// is measured). Each step adds f x dt to phi, dfv being the votes' mean over that step (pd_cp
-// solves its filter exactly over the step), so f is constant inside a step and an edge's time
-// inside it is interpolated linearly. An edge moved later (shift > 8, quad_err > 0) is reported at its exact
-// time; one moved earlier is predicted from the phase and frequency of the step in which it falls
-// due, so a change of the votes inside that advance moves it by up to |advance| x the change of
-// dfv (under 8 ps at shift 0, 235 ps x 3.3 %).
-// Edges are reported one at a time a clock (n_i, t_i, rise_i, cyc_i): t is the latch time, cyc
-// the half-rate cycle k.
-//
-// Assertions: F127[b] > F0[b], F64[b] (where measured) between them, and each band's curve
-// F(b, 0..127) inside F0[b]..F127[b]; at most one edge of a clock a step. (While the logic is ready the top checks F_s
-// against the whole measured table.)
+//   f(t)     = F_s x (1 + dfv(t)),  0 while stalled
+//   phi(t)   = integral of f dt                      half-rate cycles
+//   CKI'     : phi = k (rising), k + 1/2 (falling), moved by (shift - 8) x shift_step
+//   CKQ'     : phi = k + 1/4 (rising), k + 3/4 (falling), moved by quad_err_ui x UI
 `timescale 1ps/1fs
 module vco (
   input  logic       tick,
@@ -112,6 +95,7 @@ module vco (
       tc_q = t0 + dt_ps * (tgt_q - phi0) / (phi - phi0); crossed_q = 1;
     end
     // latch times: exact when crossed, else predicted from this step's phase and frequency
+    // A predicted edge misses a later change of the votes, by up to 8 ps at shift 0.
     dsh = (real'(shift) - 8.0) * shift_step_ps;
     dq  = quad_err_ui * ui_ps;
     ev_i = 0; ev_q = 0;

@@ -1,7 +1,4 @@
-"""The real-number model (model/*.sv with the logic rtl/*.sv) on the hand-written tt parameter file
-tests/cases/model_params_tt.txt: it builds, locks from reset, and refuses a parameter file with a
-missing name or a non-positive amplitude with an error and no figure. One Verilator build (~25 CPU
-s) serves the module; the benches model and lane run the model on measured parameters."""
+"""The real-number model on the tt parameter file."""
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +12,7 @@ import rnm  # noqa: E402
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 
 
+# one Verilator build for the module
 @pytest.fixture(scope="module")
 def exe(tmp_path_factory):
     return rnm.build(tmp_path_factory.mktemp("model"))
@@ -41,3 +39,18 @@ def test_missing_parameter_is_fatal(exe, tmp_path):
 def test_non_positive_amplitude_is_fatal(exe):
     out = subprocess.run([str(exe), f"+params={PARAMS}", "+amp=-1"], capture_output=True, text=True)
     assert out.returncode != 0 and "amp" in out.stdout + out.stderr and not figures(out)
+
+
+def test_trim_mode_ends_with_the_trim(exe, tmp_path):
+    figs, _, fails = rnm.run(exe, tmp_path, "trim", params=PARAMS, mode="trim", offset_mv=15)
+    assert figs["trimmed"] == 1 and not fails
+    assert -23 <= figs["os"] <= -19 and figs["trim_us"] < 60
+
+
+def test_trim_mode_fails_on_a_negative_lsb(exe, tmp_path):
+    crossed = tmp_path / "crossed.txt"
+    text = PARAMS.read_text()
+    assert "\nla_lsb_mv 1 0.72\n" in text
+    crossed.write_text(text.replace("\nla_lsb_mv 1 0.72\n", "\nla_lsb_mv 1 -0.72\n"))
+    figs, _, fails = rnm.run(exe, tmp_path, "crossed", params=crossed, mode="trim", offset_mv=15)
+    assert figs["trimmed"] == 0 and abs(figs["os"]) >= 62 and fails
