@@ -1,18 +1,4 @@
-shifter bench: I-path delay against the code, steps, quadrature at code 8, current, swing
-* Ideal quadrature CML clocks at 531.25 MHz (sine, high VDD, low VDD - 0.55 V; CQ lags CI by
-* 90 degrees: FF90 of pd_ff4 samples a quarter period after FF0) drive the shifter; each output
-* side carries 60 fF, the estimate for two pd_ff4 local clock buffers and one c2c until those
-* blocks exist. The codes are static CMOS levels from ideal sources, stepped by alterparam.
-* Delays are taken at the differential zero crossings, rising, after the bench has settled (from
-* 3.5 ns; the delays settle within 0.1 ps by the second cycle).
-* Tails (the design review, L2): at code 8, over the last clock period (4.62-6.5 ns), each tail
-* of the I path (four delay stages, 0.5 mA mirrors; the output stage, 1 mA): tail_min_ratio is
-* the least mean current over the mirror's current (w / 4u x the 100 uA reference);
-* tail_min_margin_mv the least mean Vds - Vdsat (PSP's vdss, the la bench's check, judged at
-* 20 mV), tail_min_inst_margin_mv its worst instant (printed only). The mean is judged: the tail
-* node dips only while the input pair crosses over, and the stage needs the current over the
-* period, which the ratio gives. The Q path is the same circuit at the same code. The device
-* parameters need the schematic, which is what the shifter is simulated as (it has no layout).
+shifter bench: delay steps, quadrature, current, tails
 
 .param fclk=531.25e6
 .param c4=0 c3=1 c2=0 c1=0 c0=0
@@ -60,12 +46,14 @@ set num_threads=1
 let tper = 1/531.25e6
 let ui = tper/2
 let nfail = 0
-* input capacitance of CIP at the balanced operating point (CIN held), small signal
+
+* input capacitance of CIP, small signal
 ac lin 1 531.25e6 531.25e6
 let cin_ff = -imag(i(vcip))/(2*pi*531.25e6)*1e15
 echo "cin_ff = $&cin_ff"
 destroy all
 
+* result vectors
 setplot const
 let dly = vector(32)*0
 let swg = vector(32)*0
@@ -73,26 +61,21 @@ let iavg = vector(32)*0
 let dut = vector(32)*0
 let quad = 0
 let vhi8 = 0
-* tails of the I path at code 8: four delay stages (0.5 mA mirrors) and the output stage (1 mA)
+let vlo8 = 0
 let tlr = vector(5)*0 + 1e99
 let tlm = vector(5)*0 + 1e99
 let tli = vector(5)*0 + 1e99
 let tnom = vector(5)*0 + 0.5e-3
 let tnom[4] = 1e-3
-let vlo8 = 0
-* code list: 8 first (the reference), then 0..16, then codes above 16 (saturation)
-let codes = vector(20)
-let codes[0] = 8
-let k = 1
-while k <= 17
-  let codes[k] = k - 1
-  let k = k + 1
-end
-let codes[18] = 17
-let codes[19] = 31
+
+* codes 0..16, then 17 and 31 (saturation)
+let codes = vector(19)
+let codes[17] = 17
+let codes[18] = 31
 let n = 0
-while n < 20
+while n < 19
   let code = const.codes[n]
+  echo "shifter bench: code $&code"
   let b4 = floor(code/16)
   let b3 = floor(code/8) - 2*floor(code/16)
   let b2 = floor(code/4) - 2*floor(code/8)
@@ -104,24 +87,29 @@ while n < 20
   alterparam c1 = $&b1
   alterparam c0 = $&b0
   reset
+
+  * Measure from 3.5 ns: at code 16 the delay still moves 2 ps between the second and third
+  * clock periods. Code 8 runs on to 6.5 ns for its tails and output levels.
   if code = 8
     save all @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs1.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs2.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs3.xmt.nsg13_lv_nmos[vdss]
     save @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs4.xmt.nsg13_lv_nmos[vdss] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[ids] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[vds] @n.xs.xpi.xs5.xmt.nsg13_lv_nmos[vdss]
+    tran 5p 6.5n 0 10p
+  else
+    tran 5p 5.8n 0 10p
   end
-  * a 10 ps largest step: the code-8 delay moves 0.14 ps against a 5 ps step (the steps are ~30 ps)
-  tran 5p 6.5n 0 10p
+
+  * delay, duty, swing and current over one period
   let tin = -1
   let tout = -1
-  let tq = -1
+  let tfo = -1
   let vmx = -1
   let vmn = -1
   let iav = 1
   meas tran tin when v(dci)=0 rise=1 td=3.5n
   meas tran tout when v(doi)=0 rise=1 td=$&tin
-  let tfo = -1
   meas tran tfo when v(doi)=0 fall=1 td=$&tout
-  meas tran vmx max v(ckip) from=3.5n to=6.5n
-  meas tran vmn min v(ckip) from=3.5n to=6.5n
+  meas tran vmx max v(ckip) from=3.5n to=5.382353n
+  meas tran vmn min v(ckip) from=3.5n to=5.382353n
   meas tran iav avg i(vdds) from=3.5n to=5.382353n
   if tin < 0 or tout < 0 or tfo < 0 or vmx < 0 or vmn < 0 or iav > 0
     let const.nfail = const.nfail + 1
@@ -131,16 +119,24 @@ while n < 20
   let const.swg[code] = vmx - vmn
   let const.iavg[code] = -iav
   let const.dut[code] = (tfo - tout)/tper*100
+
+  * code 8: quadrature and output levels
   if code = 8
+    let tq = -1
+    let vmx8 = -1
+    let vmn8 = -1
     meas tran tq when v(doq)=0 rise=1 td=$&tout
-    if tq < 0
+    meas tran vmx8 max v(ckip) from=3.5n to=6.5n
+    meas tran vmn8 min v(ckip) from=3.5n to=6.5n
+    if tq < 0 or vmx8 < 0 or vmn8 < 0
       let const.nfail = const.nfail + 1
-      echo "shifter bench: the Q crossing was not found"
+      echo "shifter bench: a quadrature or level measure failed at code 8"
     end
-    let const.quad = (tq - tout)
-    let const.vhi8 = vmx
-    let const.vlo8 = vmn
-    * tails of the I path in operation over the last clock period (the design review, L2)
+    let const.quad = tq - tout
+    let const.vhi8 = vmx8
+    let const.vlo8 = vmn8
+
+    * tails of the I path over the last clock period
     let kt = 0
     foreach dvn xs1 xs2 xs3 xs4 xs5
       let itl = @n.xs.xpi.{$dvn}.xmt.nsg13_lv_nmos[ids]
@@ -168,6 +164,7 @@ while n < 20
   let n = n + 1
 end
 
+* delays against code 8
 setplot const
 let d8 = dly[8]
 let dabs = d8*1e12
@@ -212,6 +209,8 @@ let d17 = (dly[17] - d8)*1e12
 let d31 = (dly[31] - d8)*1e12
 echo "delay_c17_ps = $&d17"
 echo "delay_c31_ps = $&d31"
+
+* steps, range and linearity
 let smin_ps = smin*1e12
 let smax_ps = smax*1e12
 let step_ideal = ui/32*1e12
@@ -223,6 +222,8 @@ echo "step_max_ps = $&smax_ps"
 echo "range_ps = $&range_ps"
 echo "range_ui = $&range_ui"
 echo "inl_max_ps = $&inl"
+
+* quadrature, current, levels, tails
 let qe = (quad - tper/4)*1e12
 let qeui = qe/(ui*1e12)
 echo "quad_err_ps = $&qe"
@@ -243,8 +244,7 @@ if vecmax(tlr) lt 1e98
   echo "tail_min_inst_margin_mv = $&x2"
 end
 
-* the highest band frequency a band search can select at tt (~750 MHz): code 8 and 16 still
-* toggle with a full swing?
+* swing at 750 MHz, the highest band a band search can select at tt, codes 8 and 16
 alterparam fclk = 750e6
 let k = 0
 while k < 2

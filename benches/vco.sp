@@ -1,45 +1,4 @@
-Thurlo vco bench: f(band, integ) with the clock loads, coverage around 531.25 MHz, start-up from the kick, gain, quadrature
-* The vco with the idac and the bias cell. The cp is replaced by its mean sink currents (200 uA on
-* PP and on PN, ideal sinks); band and integ codes come from ideal sources at 0 or VDD. Each
-* transient starts from the DC point with the documented kick on the stage 1 ring outputs.
-* Clock loads: the shifter's input (a 20 fF equivalent per side by default, or the shifter cell
-* itself with use_shifter=1; see the loads below).
-* Figures:
-*   f_b<b>_i0_mhz, f_b<b>_i127_mhz  frequency of band b (0..31) at integ 0 and 127 (6 cycles
-*                                    measured after 6 cycles)
-*   cover_lo_mhz, cover_hi_mhz       ends of the continuous union of [f(b,0), f(b,127)] that holds
-*                                    531.25 MHz (both 531.25 if no band holds it: the rows fail)
-*   min_overlap_pct                  least overlap of adjacent bands through the integral range
-*   step_max_pct, step_min_pct       largest and smallest band step at integ 0
-*   integ_span_pct                   least integral span f(b,127)/f(b,0)-1 over the bands
-*   start_ns                         worst time from t=0 to the first CKI rising crossing of 80 %
-*                                    of the final differential amplitude, over all runs
-*   min_swing_v                      least single-ended CKIP swing over all runs
-*   kvco_pct_per_100ua               f step for PP 200 -> 300 uA, band nearest 531.25 MHz, integ 64
-*   kii_pct_per_100ua                same band, integ 64 -> 127 (II +252 uA), scaled to 100 uA
-*   quad_err_deg                     CKQ's lag behind CKI minus 90 degrees (same run)
-*   swing_v, cklow_v, ckhigh_v       CKIP single-ended swing and levels (same run)
-*   vco_ma                           vco supply current (same run), including the currents that
-*                                    leave through PP, PN and II
-*   pp_v, pn_v, ii_v                 input levels at rest (same run); ii_v_max at integ 127 and
-*                                    PP 300 uA
-*   tail_min_ratio, tail_ratio_ring, tail_ratio_buf
-*                                    the design review, L2: in the gain band's rest run, over its
-*                                    10 cycles, the mean current of each clock-path tail (ring
-*                                    stages' input-pair and cross-coupled tails, the I and Q output
-*                                    buffers' tails) over its mirror's current (w / 4u x the
-*                                    100 uA reference); the least of all, of the ring, of the buffers
-*   tail_min_margin_mv               the least mean Vds - Vdsat (PSP's vdss, the la bench's check,
-*                                    judged at 20 mV) of those tails over the same cycles; the mean
-*                                    is judged because a tail node dips only while its pair crosses
-*                                    over, and the stage needs the current over the period, which
-*                                    the ratio gives
-*   tail_min_inst_margin_mv          the worst instant of that margin (printed only). The device
-*                                    parameters need the schematic, which is what the vco is
-*                                    simulated as (it has no layout)
-*   meas_failures                    measurements that failed (must be 0)
-* Extra start-up runs (R9): bands 0 and 31 at (integ 0, PP 100 / PN 300 uA) and
-* (integ 127, PP 300 / PN 100 uA), the proportional extremes.
+vco bench: bands, start-up, gain, tails
 
 XB IREF VBN VDD 0 bias
 I1 VDD IREF 100u
@@ -65,14 +24,8 @@ VIN3 B3 0 0
 VIN4 B4 0 0
 VIN5 B5 0 0
 VIN6 B6 0 0
-* clock loads. use_shifter=0 (default): 20 fF per side, the shifter's input capacitance as the
-* shifter bench prints it (cin_ff 20.4 fF at tt since its stage pairs grew from 5u to 15u for
-* their tails, the design review, L2; it was 7.6 fF); 40 fF would read f 0.1 % high. use_shifter=1
-* (run with --at use_shifter=1): the shifter itself at code 8, its outputs loaded by 60 fF per
-* side (two pd_ff4 clock buffers and one c2c); about six times slower (one to three hours a
-* corner). Cross-check at integ 64 near 531 MHz, made with the former shifter (5u pairs) against
-* the former 8 fF: f moved by -0.006 % (tt, band 17), +0.009 % (slow, band 24), -0.010 % (fast,
-* band 7); not yet repeated with the 15u pairs.
+* clock loads: 20 fF a side, the shifter's input. With --at use_shifter=1 the shifter itself at
+* code 8 loads the clocks instead, about six times slower.
 .param use_shifter=0
 .if (use_shifter == 1)
 XSH CKIP CKIN CKQP CKQN SH4 SH3 SH2 SH1 SH0 OIP OIN OQP OQN VBN VDD 0 shifter
@@ -91,8 +44,7 @@ CL2 CKIN 0 20f
 CL3 CKQP 0 20f
 CL4 CKQN 0 20f
 .endif
-* the start-up kick (documented in the vco cell's header): stage 1 outputs at 1.0 V / 0.8 V in
-* the transient's initial operating point
+* start-up kick on the stage 1 outputs
 .ic v(xvco.rip)=1.0 v(xvco.rin)=0.8
 
 .control
@@ -105,12 +57,10 @@ let nfail = 0
 let startmax = 0
 let swmin = 10
 
-* ---- one transient: frequency over 6 cycles after 6, amplitude, start time ----------------------
-* (a shorter count than the cycles 20-30 this bench took before, at half the CPU time; the early
-* cycles read the band slightly fast while the bias settles: design notes, CI time)
-* (a macro-less loop body is repeated below; each block sets res_f, res_sw, res_st)
+* band table: every band at integ 0 and 127, each from the kick
 let b = 0
 while b lt 32
+  echo "vco bench: band $&b"
   let j = 0
   while j lt 5
     let vv = vh*(floor(b/2^j) % 2)
@@ -125,8 +75,10 @@ while b lt 32
       alter vin$&j dc = vv
       let j = j + 1
     end
-    * run length: 31.5 periods of a lower bound on f (the band below at integ 0, or this band at
-    * integ 0 for integ 127) plus 5 ns for the start
+
+    * Run 9.5 periods of a lower bound on f (the band below at integ 0, or this band at integ 0
+    * for integ 127) plus 1 ns: the 9th rising crossing comes at ~8.7 periods. A 40 ps largest
+    * step reads f 0.03-0.2 % below a 20 ps one, far inside the bands' margins.
     let fest = 250e6
     if (ic eq 0) & (b gt 0)
       let bp = b - 1
@@ -138,8 +90,10 @@ while b lt 32
     if fest lt 250e6
       let fest = 250e6
     end
-    let tstp = 5e-9 + 12.5/fest
-    tran 10p $&tstp 0 20p
+    let tstp = 1e-9 + 9.5/fest
+    tran 10p $&tstp 0 40p
+
+    * frequency over cycles 6 to 9, swing and start
     let vi = v(ckip)-v(ckin)
     let t1 = -1
     let t2 = -1
@@ -148,7 +102,7 @@ while b lt 32
     let ckmin = -1
     let tst = -1
     meas tran t1 when vi=0 rise=6
-    meas tran t2 when vi=0 rise=12
+    meas tran t2 when vi=0 rise=9
     let ok = (t1 gt 0) & (t2 gt 0)
     if ok
       meas tran amax max vi from=$&t1 to=$&t2
@@ -159,7 +113,7 @@ while b lt 32
     end
     let ok = ok & (amax gt 0) & (ckmax gt 0) & (ckmin gt 0) & (tst gt 0)
     if ok
-      let ff = 6/(t2-t1)/1e6
+      let ff = 3/(t2-t1)/1e6
       let sw = ckmax - ckmin
       let swmin = (sw lt swmin) ? sw : swmin
       let startmax = (tst gt startmax) ? tst : startmax
@@ -179,8 +133,8 @@ while b lt 32
   let b = b + 1
 end
 
+* band table figures
 setplot const
-* ---- the band table ----------------------------------------------------------------------------
 set s0 = "_i0_mhz"
 set s1 = "_i127_mhz"
 let b = 0
@@ -192,7 +146,7 @@ while b lt 32
   let b = b + 1
 end
 
-* ---- coverage: grow the union of intervals from the ones that hold 531.25 MHz ---------------------
+* coverage: grow the union of bands from those that hold 531.25 MHz
 let ftgt = 531.25
 let lo = ftgt
 let hi = ftgt
@@ -225,7 +179,7 @@ end
 echo "cover_lo_mhz = $&lo"
 echo "cover_hi_mhz = $&hi"
 
-* ---- band steps, overlaps, integral span -------------------------------------------------------
+* band steps, overlaps, integral span
 let ovmin = 1000
 let stmax = 0
 let stmin = 1000
@@ -251,7 +205,7 @@ echo "step_max_pct = $&stmax"
 echo "step_min_pct = $&stmin"
 echo "integ_span_pct = $&spmin"
 
-* ---- gain, quadrature, swing and current at the band nearest 531.25 MHz, integ 64 ---------------
+* gain band: nearest 531.25 MHz, integ 64
 setplot const
 let bk = 0
 let dbest = 1e9
@@ -278,7 +232,8 @@ while j lt 7
   alter vin$&j dc = vv
   let j = j + 1
 end
-* run 0: rest (PP 200 uA); run 1: PP 300 uA; run 2: integ 127 (II +252 uA) at PP 200 uA
+
+* gain runs: 0 at rest (PP 200 uA), 1 at PP 300 uA, 2 at integ 127 (II +252 uA)
 setplot const
 let rn = 0
 let fa = 0
@@ -293,9 +248,9 @@ let pp0 = 0
 let pn0 = 0
 let ii0 = 0
 let iimax = 0
-* tails of the clock path in operation (run 0, over the same 10 cycles; the design review, L2):
-* ring stage 1 and 2 input-pair tails (0.8 mA mirrors), cross-coupled tails (1.0 mA mirrors, the
-* device's own current: the control current enters TC beside it), I and Q buffer tails (1 mA)
+
+* clock-path tails: ring input-pair tails (0.8 mA), cross-coupled tails (1.0 mA, the device's
+* own current), I and Q buffer tails (1 mA)
 let tlr = vector(6)*0 + 1e99
 let tlm = vector(6)*0 + 1e99
 let tli = vector(6)*0 + 1e99
@@ -305,6 +260,7 @@ let tnom[2] = 0.8e-3
 save all @n.xvco.xs1.xmt1.nsg13_lv_nmos[ids] @n.xvco.xs1.xmt1.nsg13_lv_nmos[vds] @n.xvco.xs1.xmt1.nsg13_lv_nmos[vdss] @n.xvco.xs1.xmt2.nsg13_lv_nmos[ids] @n.xvco.xs1.xmt2.nsg13_lv_nmos[vds] @n.xvco.xs1.xmt2.nsg13_lv_nmos[vdss] @n.xvco.xs2.xmt1.nsg13_lv_nmos[ids] @n.xvco.xs2.xmt1.nsg13_lv_nmos[vds] @n.xvco.xs2.xmt1.nsg13_lv_nmos[vdss]
 save @n.xvco.xs2.xmt2.nsg13_lv_nmos[ids] @n.xvco.xs2.xmt2.nsg13_lv_nmos[vds] @n.xvco.xs2.xmt2.nsg13_lv_nmos[vdss] @n.xvco.xbi.xmt.nsg13_lv_nmos[ids] @n.xvco.xbi.xmt.nsg13_lv_nmos[vds] @n.xvco.xbi.xmt.nsg13_lv_nmos[vdss] @n.xvco.xbq.xmt.nsg13_lv_nmos[ids] @n.xvco.xbq.xmt.nsg13_lv_nmos[vds] @n.xvco.xbq.xmt.nsg13_lv_nmos[vdss]
 while rn lt 3
+  echo "vco bench: gain run $&rn"
   if rn eq 1
     alter ipp dc = 300u
   end
@@ -316,9 +272,13 @@ while rn lt 3
       let j = j + 1
     end
   end
-  let fest = (const.fi0[bk] gt 250) ? const.fi0[bk]*0.95e6 : 250e6
-  let tstp = 5e-9 + 31.5/fest
+
+  * Run 30.5 periods of integ 0's frequency, a lower bound, plus 1 ns.
+  let fest = (const.fi0[bk] gt 250) ? const.fi0[bk]*1e6 : 250e6
+  let tstp = 1e-9 + 30.5/fest
   tran 10p $&tstp 0 20p
+
+  * frequency over cycles 20 to 30, quadrature, levels, current
   let vi = v(ckip)-v(ckin)
   let vq = v(ckqp)-v(ckqn)
   let t1 = -1
@@ -349,6 +309,8 @@ while rn lt 3
     let nfail = nfail + 1
     echo "note: gain run $&rn: a measurement failed"
   end
+
+  * tails over the same cycles, rest run only
   if (rn eq 0) & ok
     let kt = 0
     foreach dvn xs1.xmt1 xs1.xmt2 xs2.xmt1 xs2.xmt2 xbi.xmt xbq.xmt
@@ -393,6 +355,8 @@ while rn lt 3
   end
   let rn = rn + 1
 end
+
+* gain, quadrature, levels and tail figures
 let kvco = 100*(fb/fa - 1)
 let kii = 100*(fc/fa - 1)*100/(63*4)
 echo "kvco_pct_per_100ua = $&kvco"
@@ -420,12 +384,14 @@ echo "pp_v = $&pp0"
 echo "pn_v = $&pn0"
 echo "ii_v = $&ii0"
 
-* ---- start-up at the proportional extremes (R9): bands 0 and 31 --------------------------------
+* start-up at the proportional extremes: bands 0 and 31, integ 0 at PP 100 / PN 300 uA and
+* integ 127 at PP 300 / PN 100 uA
 setplot const
 let rn = 0
 while rn lt 4
   let bx = 31*(rn gt 1)
   let ic = rn % 2
+  echo "vco bench: start-up run, band $&bx, integ high $&ic"
   let j = 0
   while j lt 5
     let vv = vh*(floor(bx/2^j) % 2)
@@ -445,9 +411,13 @@ while rn lt 4
     alter ipp dc = 300u
     alter ipn dc = 100u
   end
+
+  * Run 9.5 periods of a lower bound on f plus 1 ns, as the band table.
   let fest = (const.fi0[bx] gt 250) ? const.fi0[bx]*0.95e6 : 250e6
-  let tstp = 5e-9 + 31.5/fest
+  let tstp = 1e-9 + 9.5/fest
   tran 10p $&tstp 0 20p
+
+  * start and swing over cycles 6 to 9
   let vi = v(ckip)-v(ckin)
   let t1 = -1
   let t2 = -1
@@ -456,8 +426,8 @@ while rn lt 4
   let ckmin = -1
   let tst = -1
   let vii = -1
-  meas tran t1 when vi=0 rise=20
-  meas tran t2 when vi=0 rise=30
+  meas tran t1 when vi=0 rise=6
+  meas tran t2 when vi=0 rise=9
   if (t1 gt 0) & (t2 gt 0)
     meas tran amax max vi from=$&t1 to=$&t2
     meas tran ckmax max v(ckip) from=$&t1 to=$&t2
@@ -471,7 +441,7 @@ while rn lt 4
     let sw = ckmax - ckmin
     let swmin = (sw lt swmin) ? sw : swmin
     let startmax = (tst gt startmax) ? tst : startmax
-    let fx = 10/(t2-t1)/1e6
+    let fx = 3/(t2-t1)/1e6
     echo "note: extreme run band $&bx integ high $&ic: f $&fx MHz, start $&tst s"
     if ic eq 1
       let iimax = vii
@@ -483,6 +453,8 @@ while rn lt 4
   end
   let rn = rn + 1
 end
+
+* start, swing and failures over every run
 let startns = startmax*1e9
 echo "ii_v_max = $&iimax"
 echo "start_ns = $&startns"

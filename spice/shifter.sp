@@ -1,23 +1,7 @@
-* shifter: moves the I clock by (code - 8)/32 UI, codes 0..16 on SH[4:0] (29.4 ps a step,
-* +-235 ps over the range); the Q clock passes an identical path whose code is tied to 8, so at
-* code 8 the outputs keep the oscillator's 90 degrees (the architecture, Blocks and ports).
-*
-* Each path: four switched-load CML delay stages (0.5 mA each) and one fixed CML output stage
-* (1 mA) that drives the clock loads (two pd_ff4 local clock buffers and one c2c per pair).
-* Every delay-stage output carries the same bank of 16 switched loads (cap_cmim to VSS through a
-* PMOS switch), switched on in thermometer order: code n turns on cells 1..n in all four stages.
-* A stage's delay flattens as its load grows (its phase lag at 531 MHz goes as atan(w R C)), so
-* the cells grow along the bank, each sized so that its step is 1/32 UI at tt; thermometer order
-* keeps the steps monotonic whatever the sizes.
-* Codes above 16: SH4 = 1 turns every cell on, so codes 16..31 all give code 16 (saturation).
-* Levels: inputs and outputs at the CML level (high ~VDD, low ~VDD - 0.55 V); ~5.8 mA in total
-* at tt (shifter bench).
-* Ports: CIP CIN CQP CQN SH4 SH3 SH2 SH1 SH0 CKIP CKIN CKQP CKQN VBN VDD VSS
+* shifter: I clock delay line, 1/32 UI steps
 .subckt shifter CIP CIN CQP CQN SH4 SH3 SH2 SH1 SH0 CKIP CKIN CKQP CKQN VBN VDD VSS
-* ---- thermometer decode (static CMOS; active-low cell enables GB1..GB16, low = cell on) ----
-* GBj = NOT(SH4 | code[3:0] >= j), one complex gate each: pull-down NMOS 0.5u/0.13u, pull-up
-* PMOS 1u/0.13u (up to five in a stack). The codes are static: each gate drives 8 switch gates
-* and need only settle a code change within a few ns, so minimum devices serve.
+* thermometer decode
+* GBj = NOT(SH4 | code[3:0] >= j), low = cell on; minimum devices (static codes)
 * GB1: cell 1 on when SH4 | (SH3 | SH2 | SH1 | SH0)
 XMN1_0 GB1 SH4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMN1_1 GB1 SH3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -161,10 +145,10 @@ XMP15_1 GB15 SH3 P15_49 VDD sg13_lv_pmos w=1u l=0.13u
 XMP15_2 GB15 SH2 P15_49 VDD sg13_lv_pmos w=1u l=0.13u
 XMP15_3 GB15 SH1 P15_49 VDD sg13_lv_pmos w=1u l=0.13u
 XMP15_4 GB15 SH0 P15_49 VDD sg13_lv_pmos w=1u l=0.13u
-* GB16 = NOT SH4: cell 16 on at codes 16..31 only; a minimum inverter
+* GB16 = NOT SH4
 XMN16 GB16 SH4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP16 GB16 SH4 VDD VDD sg13_lv_pmos w=1u l=0.13u
-* estimated wire load: each enable net runs along the eight cell banks of the I path
+* estimated wire loads: enable nets along the I path's eight banks
 CWG1 GB1 VSS 8f
 CWG2 GB2 VSS 8f
 CWG3 GB3 VSS 8f
@@ -181,7 +165,7 @@ CWG13 GB13 VSS 8f
 CWG14 GB14 VSS 8f
 CWG15 GB15 VSS 8f
 CWG16 GB16 VSS 8f
-* estimated wire load: stack nodes inside the complex gates
+* estimated wire loads: stack nodes
 CWS0 P1_1 VSS 0.3f
 CWS1 P1_2 VSS 0.3f
 CWS2 P1_3 VSS 0.3f
@@ -231,15 +215,13 @@ CWS45 N15_46 VSS 0.3f
 CWS46 N15_47 VSS 0.3f
 CWS47 N15_48 VSS 0.3f
 CWS48 P15_49 VSS 0.3f
-* ---- I path: cell enables from the decode ----
+* I path
 XPI CIP CIN CKIP CKIN GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VBN VDD VSS shifter_path
-* ---- Q path: the identical path with its code tied to 8 by construction (cells 1..8 on: GB1..GB8
-* at VSS; cells 9..16 off: GB9..GB16 at VDD) ----
+* Q path: its code tied to 8, so code 8 keeps the oscillator's 90 degrees
 XPQ CQP CQN CKQP CKQN VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VBN VDD VSS shifter_path
 .ends shifter
 
-* One clock path: four switched-load delay stages and the fixed output stage.
-* Ports: INP INN OUTP OUTN GB1..GB16 VBN VDD VSS
+* clock path: four delay stages and the output stage
 .subckt shifter_path INP INN OUTP OUTN GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VBN VDD VSS
 XS1 INP INN A1P A1N GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VBN VDD VSS shifter_dstage
 XS2 A1P A1N A2P A2N GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VBN VDD VSS shifter_dstage
@@ -248,93 +230,80 @@ XS4 A3P A3N A4P A4N GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14
 XS5 A4P A4N OUTP OUTN VBN VDD VSS shifter_ostage
 .ends shifter_path
 
-* Switched-load CML delay stage, 0.5 mA: the delay moves with the capacitance switched onto the
-* outputs (about 0.7 x R x C at small loads).
-* Ports: INP INN OUTP OUTN GB1..GB16 VBN VDD VSS
+* delay stage, 0.5 mA
 .subckt shifter_dstage INP INN OUTP OUTN GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VBN VDD VSS
-* input pair 15u/0.13u (6 fingers), wide for a low Vgs: the on side's source, the tail's drain,
-* sits a Vgs below the CML high, and at slow the tail mirror needs ~0.33 V there to give 90 % of
-* its 0.5 mA (the design review, L2). A 5u pair left the tail at ~0.22 V in operation at slow,
-* 0.81 of its current, -86 mV from saturation; 10u gave 0.89; 15u gives 0.91 and +26 mV (shifter
-* bench, slow; 0.96 and +156 mV at tt). The wider pair adds ~12 fF to each stage's output (the
-* next pair's gate; the shifter's input reads 20.4 fF at tt instead of 7.5), which the cell bank
-* below absorbs
+* input pair 15u/0.13u: low Vgs, so at slow the tail keeps ~0.33 V for 90 % of its current
+* (a 5u pair left it at ~0.22 V, 0.81 of 0.5 mA)
 XM1 OUTN INP T VSS sg13_lv_nmos w=15u l=0.13u ng=6
 XM2 OUTP INN T VSS sg13_lv_nmos w=15u l=0.13u ng=6
-* tail 0.5 mA: the slice's mirror rule, 4u per 100 uA at l=0.5u
+* tail 0.5 mA: slice mirror rule
 XMT T VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-* loads: rppd 2u x 8.2u ~1.1 kohm, 0.55 V swing at 0.5 mA (2u wide keeps 0.25 mA/um)
+* loads ~1.1 kohm: 0.55 V swing at 0.5 mA; 2u wide for 0.25 mA/um
 XRP VDD OUTP VSS rppd w=2u l=8.2u
 XRN VDD OUTN VSS rppd w=2u l=8.2u
-* the two cell banks, one on each output
+* cell banks, one per output
 XBP OUTP GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VDD VSS shifter_bank
 XBN OUTN GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VDD VSS shifter_bank
-* estimated wire load: tail node and the stage outputs (bank wiring and the next stage's input)
+* estimated wire loads: tail, bank wiring and the next stage's input
 CW1 T VSS 3f
 CW2 OUTP VSS 8f
 CW3 OUTN VSS 8f
 .ends shifter_dstage
 
-* Bank of 16 switched loads in thermometer order: cell j is cap_cmim 2.0u wide, its length
-* chosen so that code j adds 1/32 UI at tt (the cells grow as the stage's delay flattens). The
-* lengths were tuned with 5u stage pairs; the 15u pairs (the design review, L2) add fixed
-* capacitance that flattens the delay, so every length was scaled by 1.2, keeping the cells'
-* grading (1.0 gave a 0.445 UI range at tt, 1.3 gave 0.528 UI): steps 28.3-30.3 ps and range
-* 0.502 UI at tt, 29.2-34.1 ps and 0.545 UI at slow (shifter bench).
-* Ports: A GB1..GB16 VDD VSS
+* bank of 16 switched loads, thermometer order
+* Each cell adds 1/32 UI at tt, so the cells grow as the stage's delay flattens (its phase lag
+* goes as atan(w R C)). Switches are PMOS: an off plate rests at the CML level and the switch
+* never turns on, where an NMOS switch's plate would swing below VSS.
 .subckt shifter_bank A GB1 GB2 GB3 GB4 GB5 GB6 GB7 GB8 GB9 GB10 GB11 GB12 GB13 GB14 GB15 GB16 VDD VSS
-* cell 1: cap_cmim 2.0u x 2.80u (~8.4 fF)
+* cell 1, ~8.4 fF; switch 1u/0.13u, ~2 kohm x 10 fF far above 531 MHz
 XC1 X1 VSS cap_cmim w=2.0u l=2.80u
 XS1 A GB1 X1 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 2: cap_cmim 2.0u x 2.76u (~8.3 fF)
+* cell 2, ~8.3 fF
 XC2 X2 VSS cap_cmim w=2.0u l=2.76u
 XS2 A GB2 X2 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 3: cap_cmim 2.0u x 2.75u (~8.2 fF)
+* cell 3, ~8.2 fF
 XC3 X3 VSS cap_cmim w=2.0u l=2.75u
 XS3 A GB3 X3 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 4: cap_cmim 2.0u x 2.74u (~8.2 fF)
+* cell 4, ~8.2 fF
 XC4 X4 VSS cap_cmim w=2.0u l=2.74u
 XS4 A GB4 X4 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 5: cap_cmim 2.0u x 2.74u (~8.2 fF)
+* cell 5, ~8.2 fF
 XC5 X5 VSS cap_cmim w=2.0u l=2.74u
 XS5 A GB5 X5 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 6: cap_cmim 2.0u x 2.74u (~8.2 fF)
+* cell 6, ~8.2 fF
 XC6 X6 VSS cap_cmim w=2.0u l=2.74u
 XS6 A GB6 X6 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 7: cap_cmim 2.0u x 2.76u (~8.3 fF)
+* cell 7, ~8.3 fF
 XC7 X7 VSS cap_cmim w=2.0u l=2.76u
 XS7 A GB7 X7 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 8: cap_cmim 2.0u x 2.77u (~8.3 fF)
+* cell 8, ~8.3 fF
 XC8 X8 VSS cap_cmim w=2.0u l=2.77u
 XS8 A GB8 X8 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 9: cap_cmim 2.0u x 2.81u (~8.4 fF)
+* cell 9, ~8.4 fF
 XC9 X9 VSS cap_cmim w=2.0u l=2.81u
 XS9 A GB9 X9 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 10: cap_cmim 2.0u x 2.83u (~8.5 fF)
+* cell 10, ~8.5 fF
 XC10 X10 VSS cap_cmim w=2.0u l=2.83u
 XS10 A GB10 X10 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 11: cap_cmim 2.0u x 2.88u (~8.6 fF)
+* cell 11, ~8.6 fF
 XC11 X11 VSS cap_cmim w=2.0u l=2.88u
 XS11 A GB11 X11 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 12: cap_cmim 2.0u x 2.93u (~8.8 fF)
+* cell 12, ~8.8 fF
 XC12 X12 VSS cap_cmim w=2.0u l=2.93u
 XS12 A GB12 X12 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 13: cap_cmim 2.0u x 2.98u (~8.9 fF)
+* cell 13, ~8.9 fF
 XC13 X13 VSS cap_cmim w=2.0u l=2.98u
 XS13 A GB13 X13 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 14: cap_cmim 2.0u x 3.04u (~9.1 fF)
+* cell 14, ~9.1 fF
 XC14 X14 VSS cap_cmim w=2.0u l=3.04u
 XS14 A GB14 X14 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 15: cap_cmim 2.0u x 3.11u (~9.3 fF)
+* cell 15, ~9.3 fF
 XC15 X15 VSS cap_cmim w=2.0u l=3.11u
 XS15 A GB15 X15 VDD sg13_lv_pmos w=1u l=0.13u
-* cell 16: cap_cmim 2.0u x 3.19u (~9.6 fF)
+* cell 16, ~9.6 fF
 XC16 X16 VSS cap_cmim w=2.0u l=3.19u
 XS16 A GB16 X16 VDD sg13_lv_pmos w=1u l=0.13u
-* switches: PMOS 1u/0.13u, on with |Vgs| >= 0.6 V on the CML level; ~2 kohm x <= 10 fF is a
-* corner far above 531 MHz. Off, the plate rests at the CML level and the switch never turns on,
-* so an off cell loads the stage with the switch's junction and overlap only.
-* estimated wire load: plate-to-switch straps
+* estimated wire loads: plate straps
 CW1 X1 VSS 0.2f
 CW2 X2 VSS 0.2f
 CW3 X3 VSS 0.2f
@@ -353,19 +322,17 @@ CW15 X15 VSS 0.2f
 CW16 X16 VSS 0.2f
 .ends shifter_bank
 
-* Fixed CML output stage, 1 mA: ~0.55 V swing into the clock loads (~60 fF a side).
-* Ports: INP INN OUTP OUTN VBN VDD VSS
+* output stage, 1 mA
 .subckt shifter_ostage INP INN OUTP OUTN VBN VDD VSS
-* input pair 30u/0.13u (12 fingers): the delay stages' current density at twice the current, so
-* its tail keeps the same drain voltage (the design review, L2; 10u gave 0.83 of 1 mA at slow)
+* input pair 30u/0.13u: the delay stages' current density at twice the current
 XM1 OUTN INP T VSS sg13_lv_nmos w=30u l=0.13u ng=12
 XM2 OUTP INN T VSS sg13_lv_nmos w=30u l=0.13u ng=12
-* tail 1 mA: 4u per 100 uA at l=0.5u
+* tail 1 mA: slice mirror rule
 XMT T VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
-* loads: rppd 4u x 8.2u ~0.55 kohm, 0.55 V swing at 1 mA
+* loads ~0.55 kohm: 0.55 V swing at 1 mA
 XRP VDD OUTP VSS rppd w=4u l=8.2u
 XRN VDD OUTN VSS rppd w=4u l=8.2u
-* estimated wire load: tail node; outputs run to the pd_ff4 clock buffers and the c2c
+* estimated wire loads: tail and the outputs' run to the clock loads
 CW1 T VSS 3f
 CW2 OUTP VSS 10f
 CW3 OUTN VSS 10f
