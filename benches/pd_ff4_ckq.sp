@@ -1,28 +1,5 @@
-pd_ff4_ckq: clock-to-Q of pd_ff4's four flip-flops, clocks through the shifter's output stage
-* Bench of the drawn detector alone (its sign-off configuration's one row). Clocks: the shifter's
-* own output stage (spice/shifter.sp, shifter_ostage), one for CKI and one for CKQ, as in the
-* lane, driven by ideal quadrature sines at the CML level (as the shifter bench drives the
-* shifter) at 531.25 MHz: CI crosses rising at t0 + m tck, CQ a quarter period (ui/2) later.
-* FF0 samples on CKI rising, FF90 on CKQ rising, FF180 on CKI falling, FF270 on CKQ falling.
-* The pins carry the lane's clock loads beside pd_ff4: one c2c a pair (8 fF on its output) and
-* 25 fF of wire a pin. Data: the la's last stage (spice/la_stage.sp), as in the lane, on ideal
-* CML at its input (high VDD, low VDD-0.55 V, 100 ps edges), the pattern 1100
-* (a square wave of 4 ui), so every flip-flop's sample alternates from one clock period to the
-* next and its output changes at every sampling edge, rising and falling in turn. One run for each
-* flip-flop k = 0..3 (D0, E90, D180, E270), with the data's transitions at its sampling edges
-* + 0.5 UI (tdat = ui/2 + k ui/2): the drive crosses half a UI before a transition and 1.5 UI
-* after the one before (well inside the eye), and all four see the same data timing. Each output
-* carries 20 fF for its c2c input and routing, as in the detector bench. VBN comes from the slice's
-* bias cell on a 100 uA reference.
-* Figures (clock-to-Q = the drive's clock crossing, known from the sources, to the flip-flop's
-* differential output's next zero crossing, averaged over its sampling edges m = 4..7 in its own
-* run, two rising and two falling outputs):
-*  ckq_d0_ps, ckq_e90_ps, ckq_d180_ps, ckq_e270_ps: the four flip-flops' mean clock-to-Q
-*  ckq_spread_ps: the largest of the four less the smallest
-*  pin_d0_ps .. pin_e270_ps: the pin pair's crossing for that flip-flop's sampling edge, after the
-*    drive's crossing (printed only); pin_spread_ps: their largest less smallest (printed only)
-*  ckq_meas_failures: measures that failed or edges whose output did not change (figures then
-*    not printed)
+pd_ff4_ckq: clock-to-Q of pd_ff4's four flip-flops
+
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/shifter.sp
 .include $ROOT/spice/c2c.sp
@@ -31,14 +8,14 @@ pd_ff4_ckq: clock-to-Q of pd_ff4's four flip-flops, clocks through the shifter's
 .param ui=941.18p tck={2*ui} tr=100p t0=1n
 .param vh={vdd} vl={vdd-0.55}
 
+* supply and bias
 VDD vdd 0 {vdd}
 I1 vdd iref 100u
 XB iref vbn vdd 0 bias
 
-* Drive the pins through the shifter's real output stage, not a resistance and an edge: its
-* rise comes through its load resistors and its fall from its 1 mA tail, so CKIN's and CKQN's
-* 17.6 fF against CKIP's and CKQP's 12.4 fF move the rising and the falling crossings unequally,
-* which a Thevenin source of one resistance and one edge would not show
+* clocks through the shifter's output stage. A plain source would hide that the pins' unequal
+* loads (17.6 fF on CKIN and CKQN, 12.4 fF on CKIP and CKQP) move rising and falling crossings
+* unequally
 .param vccm={vdd-0.275} vcla=0.275
 VCIP cip 0 sin({vccm} {vcla} {1/tck} 0 0 {-360*t0/tck})
 VCIN cin 0 sin({vccm} {-vcla} {1/tck} 0 0 {-360*t0/tck})
@@ -47,7 +24,7 @@ VCQN cqn 0 sin({vccm} {-vcla} {1/tck} 0 0 {-360*(t0+ui/2)/tck})
 XOI cip cin ckip ckin vbn vdd 0 shifter_ostage
 XOQ cqp cqn ckqp ckqn vbn vdd 0 shifter_ostage
 
-* the lane's other clock loads: one c2c a pair and the wire from the shifter (thurlo_rx)
+* the lane's other clock loads: one c2c a pair, the wire from the shifter
 XCI ckip ckin ckic vbn vdd 0 c2c
 XCQ ckqp ckqn ckqc vbn vdd 0 c2c
 CKIC ckic 0 8f
@@ -57,15 +34,15 @@ CWKIN ckin 0 25f
 CWKQP ckqp 0 25f
 CWKQN ckqn 0 25f
 
-* data 1100 at the la's last stage: rises through its crossing at t0 + tdat, falls 2 ui later,
-* period 4 ui; the stage adds its own ~0.1 ns, well inside the half UI before the sampling edge
+* data 1100 through the la's last stage, crossing at t0 + tdat
 .param tdat={ui/2}
 VDP dsp 0 pulse({vl} {vh} {t0+tdat-tr/2} {tr} {tr} {2*ui-tr} {4*ui})
 VDN dsn 0 pulse({vh} {vl} {t0+tdat-tr/2} {tr} {tr} {2*ui-tr} {4*ui})
 XLA dsp dsn dp dn vbn vdd 0 la_stage
 
+* detector
 XPD dp dn ckip ckin ckqp ckqn d0p d0n e90p e90n d180p d180n e270p e270n vbn vdd 0 pd_ff4
-* the c2c converters' inputs and the routing to them: 20 fF a pin, as in the detector bench
+* c2c inputs and routing, estimated
 CLD0P d0p 0 20f
 CLD0N d0n 0 20f
 CLE90P e90p 0 20f
@@ -77,7 +54,7 @@ CLE270N e270n 0 20f
 
 .control
 set num_threads=1
-* values kept across the four runs live in the const plot
+* values kept across runs, in the const plot
 setplot const
 let uiv = 941.18e-12
 let tckv = 2*uiv
@@ -88,14 +65,14 @@ let pnm = vector(4)*0
 let tstop = t0v + 9*tckv
 let f = 0
 foreach ffn d0 e90 d180 e270
-  * sampling edge of flip-flop f: t0 + f ui/2 + m tck; the data's transitions 0.5 UI after it
+  * place the data's transitions 0.5 UI after the sampling edges t0 + f ui/2 + m tck
   let tdv = (f + 1)*uiv/2
   alterparam tdat=$&tdv
   reset
-  * a 10 ps largest step: the flip-flops see the same steps, so the spread is read to ~0.01 ps
+  * run with a 10 ps largest step
   tran 2p $&tstop 0 10p
   let vdf = v({$ffn}p) - v({$ffn}n)
-  * the pin pair of flip-flop f, rising at its sampling edge
+  * select the pin pair rising at the sampling edge
   if f eq 0
     let vck = v(ckip) - v(ckin)
   end
@@ -108,6 +85,7 @@ foreach ffn d0 e90 d180 e270
   if f eq 3
     let vck = v(ckqn) - v(ckqp)
   end
+  * clock-to-Q at edges 4..7
   let cqs = 0
   let cqn = 0
   let pns = 0
@@ -140,7 +118,7 @@ foreach ffn d0 e90 d180 e270
           let cqn = cqn + 1
         end
       end
-      * the pin crossing after the drive's
+      * measure the pin crossing after the drive's
       let tk = 1e99
       meas tran tk when vck=0 rise=1 td=$&tb > /dev/null
       if tk gt 1e98
@@ -158,6 +136,7 @@ foreach ffn d0 e90 d180 e270
   end
   let f = f + 1
 end
+* figures
 echo "ckq_meas_failures = $&nfail"
 if nfail eq 0
   let x0 = cqm[0]

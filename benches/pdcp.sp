@@ -1,59 +1,11 @@
-pdcp: pd_ff4 and cp on ideal quadrature half-rate clocks and a CML data stream
-* Bench of the detector (pd_ff4) and the proportional charge pump (cp), the architecture, Blocks
-* and ports. Clocks: ideal CML quadrature at 531.25 MHz (high VDD, low VDD-0.55 V, 100 ps edges).
-* Data: CML level, 100 ps edges, PRBS7 or alternating 1010; with phase offset phi = 0 its
-* transitions sit on the edge clocks' crossings at the pins. phi = data transition time - edge
-* clock crossing, in UI; phi < 0 is data early = clock late, a late vote (current to PP). The
-* clocks carry the shift (tsh = -phi UI). PP and PN are held at 0.9 V by ideal sources whose
-* currents are measured; each pd_ff4 output also carries 20 fF for its c2c input and routing.
-* Figures (the flip-flops' aperture is measured for the model by model/measure.py, benches model
-* and lane, at every corner; this bench no longer sweeps it):
-*  ip_phi_*_ua: mean I_PP - I_PN with alternating data at phi = -0.25, 0 and +0.25 UI against the
-*    pin clocks (names: m/p for the sign, then |phi| x 1000, e.g. ip_phi_m0250_ua at -0.25 UI)
-*  pd_offset_ui: phi0, where that mean crosses zero (lock), by bisection to 0.004 UI
-*  ip_zero_ua, ip_late_ua, ip_early_ua: mean I_PP - I_PN over PRBS7 at phi0 (127 bits),
-*    phi0 - 0.25 UI (clock late) and phi0 + 0.25 UI (clock early) (31 bits each)
-*  ip_vote_ua: the step of I_PP - I_PN while one vote is on (the detector is bang-bang: its
-*    slope over +-0.02 UI, which this bench printed before, only says that lock lies inside)
-*  cp_steer_err_pct, cp_icell_ua, cp_sat_ok, cp_sat_margin_mv: a second cp driven statically by
-*    the 16 cases of D0 E90 D180 E270 at the output levels that pd_ff4 gave in this bench;
-*    steering error per cell = |I_side - n_side x 100 uA| / n_side, in % of 100 uA, worst case
-*  clk_to_q_ps (max) and clk_to_q_mean_ps: pin clock crossing to output crossing, data samples
-*    at lock and edge samples 0.25 UI off lock (clean); clk_to_q_edge_at_lock_max_ps: edge samples
-*    at lock (the latch resolving a sample taken on a transition)
-*  pd_out_hi_v, pd_out_lo_v, pd_swing_v: settled output levels (worst pin), *_hi_v/*_lo_v per FF
-*  pd_ma: pd_ff4's VDD current (includes the ~0.2 mA that its outputs feed into cp's dividers);
-*  cp_ma: everything cp sinks to VSS (cells from PP/PN plus its dividers); cin_*_ff: pin loads
-*  cp_sat_margin_{tail,lower,upper}_mv: the margin of each kind of device; *_08: the same with
-*    PP/PN at 0.8 V, the vco's lowest (information: the bench's own condition is 0.9 V)
-*  pd_tail_min_ratio, pd_tail_min_margin_mv, pd_tail_min_inst_margin_mv (the design review, L2):
-*    the twelve tails of pd_ff4 (each flip-flop's local clock buffer, master and slave latch) in
-*    operation, over the 127 bits of the PRBS7 run at lock (63.5 clock periods): ratio = the
-*    tail's mean current over its mirror's current (w / 4u x the 100 uA reference: 1 mA buffer,
-*    0.6 mA master, 1 mA slave), the least of the twelve; margin = Vds - Vdsat averaged over the
-*    same window, the least of the twelve (judged at 20 mV, as la's); inst = its worst instant,
-*    printed only. The average is judged because the tail node dips only while the clock pair
-*    crosses over (both sides half on, a few tens of ps a half period); what the latch needs is the
-*    current over the period, which the ratio gives. pd_tail_*_{buf,master,slave}: the same per
-*    kind. Both come from node voltages, since the drawn pd_ff4's extracted netlist keeps the
-*    schematic's nets but not its device names: a tail's current is the current of its two load
-*    resistors (their value at the corner from a reference resistor of each size at a 0.3 V drop)
-*    less what its outputs feed on (the slaves' currents into cp, read by 0 V sources); Vdsat is
-*    max(VBN - Vth, 0)/n with Vth and n from the long reference device. On the schematic this read
-*    the tails' currents within 0.01 % of PSP's own ids at tt, slow and fast, and their margins
-*    -11 mV (slow), +6 mV (tt) and +14 mV (fast) off PSP's own Vds - vdss (design notes, Detector
-*    and charge pump).
-*  pdcp_meas_failures: measures that failed (their figures are then not printed)
-* The saturation check of cp (cp_sat_*) is the one this bench has always used: Vds >= max(Vgs -
-* Vth(Vsb), 0)/n + 2 kT/q for the three devices of each cell that carry its current, with Vth(Vsb)
-* and n from reference devices below (body effect interpolated over 0..0.8 V).
+pdcp: detector and charge pump bench
 
 .param ui=941.18p tck={2*ui} tr=100p
 .param vh={vdd} vl={vdd-0.55}
-* tsh: clock delay (-phi UI); wa, wp, wc: data = wa x alternating + wp x PRBS7 + wc
+* clock delay, and data = wa x alternating + wp x PRBS7 + wc
 .param tsh=0 wa=0 wp=1 wc=0
 
-* supplies: pd_ff4, cp and the bias each from their own source so their currents read apart
+* supplies, one a block so that their currents read apart
 VDDPD vddpd 0 {vdd}
 VDDCP vddcp 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -61,21 +13,19 @@ VSSCP vsscp 0 0
 I1 vddb iref 100u
 XB iref vbn vddb 0 bias
 
-* quadrature clocks: CKI rises at tsh + m tck, CKQ a quarter period (ui/2) later
+* quadrature clocks: CKI rises at tsh + m tck, CKQ ui/2 later
 VCIP ckip_s 0 pulse({vl} {vh} {tsh-tr/2} {tr} {tr} {tck/2-tr} {tck})
 VCIN ckin_s 0 pulse({vh} {vl} {tsh-tr/2} {tr} {tr} {tck/2-tr} {tck})
 VCQP ckqp_s 0 pulse({vl} {vh} {tsh+ui/2-tr/2} {tr} {tr} {tck/2-tr} {tck})
 VCQN ckqn_s 0 pulse({vh} {vl} {tsh+ui/2-tr/2} {tr} {tr} {tck/2-tr} {tck})
-* series sources that carry the ac excitation for the pin capacitances
+* ac excitation for the pin capacitances
 VAKIP ckip ckip_s dc 0 ac 0
 VAKIN ckin ckin_s dc 0 ac 0
 VAKQP ckqp ckqp_s dc 0 ac 0
 VAKQN ckqn ckqn_s dc 0 ac 0
 
-* data: alternating 1010 (boundaries at (k+1/2) ui) and PRBS7 (x^7+x^6+1). The PRBS7 PWL below
-* was written once from model/prbs.py, seed 0x7F: one period (its bits 120..246, the period that
-* starts at the run of seven ones) repeated over 140 bits, one bit a ui, with 100 ps edges centred
-* on the boundaries (k+1/2) ui.
+* data: alternating 1010, and one PRBS7 period (model/prbs.py, seed 0x7F, bits 120..246)
+* repeated over 140 bits
 VDPA dpa 0 pulse({vl} {vh} {ui/2-tr/2} {tr} {tr} {ui-tr} {2*ui})
 VDPP dpp 0 PWL(
 + 0.00p {vh} 6067.67p {vh} 6167.67p {vl} 11714.75p {vl} 11814.75p {vh} 12655.93p {vh} 
@@ -107,9 +57,10 @@ BDN dnb 0 v = {vh+vl} - v(dpb)
 VADP dp dpb dc 0 ac 0
 VADN dn dnb dc 0 ac 0
 
+* detector and charge pump
 XPD dp dn ckip ckin ckqp ckqn d0p d0n e90p e90n d180p d180n e270p e270n vbn vddpd 0 pd_ff4
 XCP c0p c0n c90p c90n c180p c180n c270p c270n pp pn vbn vddcp vsscp cp
-* pd_ff4's output currents into cp's level dividers, read for the slaves' tail currents
+* pd_ff4's output currents into cp, read for the slaves' tail currents
 VO0P d0p c0p 0
 VO0N d0n c0n 0
 VO90P e90p c90p 0
@@ -118,15 +69,15 @@ VO180P d180p c180p 0
 VO180N d180n c180n 0
 VO270P e270p c270p 0
 VO270N e270n c270n 0
-* reference loads for pd_ff4's tail currents: its two load resistors (slave and buffer, master)
-* at a 0.3 V drop, the middle of the outputs' swing
+* reference loads for pd_ff4's tail currents, at a 0.3 V drop (mid swing)
 VRL1 rl1 0 0.3
 XRL1 rl1 0 0 rppd w=2u l=4.5u
 VRL2 rl2 0 0.3
 XRL2 rl2 0 0 rppd w=2u l=6.1u
+* PP and PN held, their currents read
 VPP pp 0 0.9
 VPN pn 0 0.9
-* the c2c converters' inputs and the routing to them: an estimate of 20 fF a pin
+* c2c inputs and routing, estimated
 CLD0P d0p 0 20f
 CLD0N d0n 0 20f
 CLE90P e90p 0 20f
@@ -136,22 +87,40 @@ CLD180N d180n 0 20f
 CLE270P e270p 0 20f
 CLE270N e270n 0 20f
 
-* a second cp for the static cases, its inputs at pd_ff4's measured levels
+* second cp for the static cases, each input at pd_ff4's high or low level by the case
+* number on ncase: D0 its bit 3, E90 bit 2, D180 bit 1, E270 bit 0
 XCPS s0p s0n s90p s90n s180p s180n s270p s270n spp spn vbn vddcp 0 cp
-VS0P s0p 0 dc 1
-VS0N s0n 0 dc 1
-VS90P s90p 0 dc 1
-VS90N s90n 0 dc 1
-VS180P s180p 0 dc 1
-VS180N s180n 0 dc 1
-VS270P s270p 0 dc 1
-VS270N s270n 0 dc 1
+VCASE ncase 0 0
+BS0P s0p 0 v = floor(v(ncase)/8 + 0.01) - 2*floor(v(ncase)/16 + 0.01) > 0.5 ? v(lh0) : v(ll0)
+BS0N s0n 0 v = floor(v(ncase)/8 + 0.01) - 2*floor(v(ncase)/16 + 0.01) > 0.5 ? v(ll1) : v(lh1)
+BS90P s90p 0 v = floor(v(ncase)/4 + 0.01) - 2*floor(v(ncase)/8 + 0.01) > 0.5 ? v(lh2) : v(ll2)
+BS90N s90n 0 v = floor(v(ncase)/4 + 0.01) - 2*floor(v(ncase)/8 + 0.01) > 0.5 ? v(ll3) : v(lh3)
+BS180P s180p 0 v = floor(v(ncase)/2 + 0.01) - 2*floor(v(ncase)/4 + 0.01) > 0.5 ? v(lh4) : v(ll4)
+BS180N s180n 0 v = floor(v(ncase)/2 + 0.01) - 2*floor(v(ncase)/4 + 0.01) > 0.5 ? v(ll5) : v(lh5)
+BS270P s270p 0 v = floor(v(ncase) + 0.01) - 2*floor(v(ncase)/2 + 0.01) > 0.5 ? v(lh6) : v(ll6)
+BS270N s270n 0 v = floor(v(ncase) + 0.01) - 2*floor(v(ncase)/2 + 0.01) > 0.5 ? v(ll7) : v(lh7)
+* pd_ff4's measured high and low level of each output pin
+VLH0 lh0 0 1
+VLL0 ll0 0 1
+VLH1 lh1 0 1
+VLL1 ll1 0 1
+VLH2 lh2 0 1
+VLL2 ll2 0 1
+VLH3 lh3 0 1
+VLL3 ll3 0 1
+VLH4 lh4 0 1
+VLL4 ll4 0 1
+VLH5 lh5 0 1
+VLL5 ll5 0 1
+VLH6 lh6 0 1
+VLL6 ll6 0 1
+VLH7 lh7 0 1
+VLL7 ll7 0 1
 VSPP spp 0 0.9
 VSPN spn 0 0.9
 
-* reference devices for cp's saturation check: threshold by two-current square-law extrapolation
-* (Vth = 2 Vgs(25u) - Vgs(100u)) of short devices at source-bulk 0, 0.2, 0.4, 0.6, 0.8 V and of the
-* long (mirror) device at 0; slope factor n from two weak-inversion currents a decade apart
+* reference devices for the saturation checks: cp's short devices at source-bulk 0..0.8 V,
+* the long mirror device, and each at two weak-inversion currents for n
 VRS0 rs0 0 0
 IRA0 vddb ra0 25u
 XRA0 ra0 ra0 rs0 0 sg13_lv_nmos w=10u l=0.13u ng=5
@@ -192,9 +161,7 @@ XRMB rmb rmb 0 0 sg13_lv_nmos w=4u l=0.5u
 
 .control
 set num_threads=1
-* Every value that must outlive an analysis lives in the const plot (created here; a plain `let`
-* of an existing const name then updates it). A failed measure is caught by a 1e99 sentinel set
-* just before it, counted in nfail, and its figure is not printed.
+* values that outlive an analysis, in the const plot; 1e99 marks a failed measure
 setplot const
 let uiv = 941.18e-12
 let tckv = 2*uiv
@@ -234,11 +201,11 @@ let tea = tsa + twa
 let tstopa = tea + 0.05e-9
 let tsp = 4*tckv
 let tep = tsp + 127*uiv
-* clock-to-Q sums, counts and maxima: [0] data at lock, [1] edges at lock, [2] edges late/early
+* clock-to-Q sums, counts and maxima: data at lock, edges at lock, edges off lock
 let cqs = vector(3)*0
 let cqn = vector(3)*0
 let cqx = vector(3)*0
-* output levels per pin, index 2 x FF + side (FF 0..3 = D0 E90 D180 E270, side 0 = P, 1 = N)
+* output levels per pin, index 2 x FF + side
 let lhs = vector(8)*0
 let lhn = vector(8)*0
 let lls = vector(8)*0
@@ -247,8 +214,7 @@ let lvh = vector(8)*0
 let lvl = vector(8)*0
 let pdi = 1e99
 let cpi = 1e99
-* tails of pd_ff4 in operation (run 0), index 4 x kind + FF, kind 0 = clock buffer, 1 = master,
-* 2 = slave: mean current over the mirror's current, mean and worst Vds - vdss
+* tail ratios and margins, index 4 x kind + FF (buffer, master, slave)
 let tlr = vector(12)*0 + 1e99
 let tlm = vector(12)*0 + 1e99
 let tli = vector(12)*0 + 1e99
@@ -256,28 +222,26 @@ let tnom = vector(3)*0
 let tnom[0] = 1e-3
 let tnom[1] = 0.6e-3
 let tnom[2] = 1e-3
-* FF offsets of the sampling edges in UI (D0 0, E90 0.5, D180 1, E270 1.5)
+* sampling edge offsets (UI)
 let ffo = vector(4)*0
 let ffo[1] = 0.5
 let ffo[2] = 1
 let ffo[3] = 1.5
 let steer = vector(2)*0
 let icsum = vector(2)*0
-* least cp margin per pass and kind: [3 x pass + kind], kind 0 tail, 1 lower, 2 upper
+* least cp margin, index 3 x pass + kind (tail, lower, upper)
 let smg = vector(6)*0 + 1
 let cpok = 1
 let cdv = vector(4)*0
 let civ = vector(4)*0
 let cqv = vector(4)*0
-* phases of the coarse sweep (UI): the detector is bang-bang (a flat +-392 uA either side of lock
-* over +-0.5 UI at tt with 0.05 UI steps, the 17-point sweep this bench ran before), so three
-* points bracket lock and the bisection below finds it
+* coarse sweep phases (UI): three points bracket lock, as the detector is bang-bang
 let phis = vector(3)*0
 let phis[0] = -0.25
 let phis[1] = 0
 let phis[2] = 0.25
 
-* ---- 1. reference thresholds and slope factors at this corner
+* ---- reference thresholds and slope factors
 op
 let phit = 8.617333e-5*($temp + 273.15)
 let vts[0] = 2*v(ra0) - v(rb0) - 0
@@ -295,9 +259,7 @@ let x3 = vts[3]
 let x4 = vts[4]
 echo "reference: Vth(short, vsb 0..0.8) = $&x0 $&x1 $&x2 $&x3 $&x4, Vth(long) = $&vtl, n short $&nsl long $&nll, phit $&phit"
 let vbnv = v(vbn)
-* the load resistors at this corner, and the tails' Vdsat from the long (mirror) reference device:
-* max(VBN - Vth, 0)/n (cp's check adds 2 kT/q; without it this reads PSP's own vdss of the tails
-* within -11 to +14 mV on the schematic over the three corners, see the header)
+* load resistors, and the tails' Vdsat from the long reference device
 let rls = 0.3/(-i(vrl1))
 let rlm = 0.3/(-i(vrl2))
 let vdst = ((vbnv gt vtl) ? (vbnv - vtl) : 0)/nll
@@ -306,10 +268,8 @@ echo "vbn_v = $&vbnv"
 let vddv = v(vddpd)
 let vcmv = vddv - 0.275
 
-* ---- 2. pin capacitances at 531.25 MHz, -Im(i)/w of the series ac source, one pin at a time.
-* States: clocks static at full swing (tsh = tck/4), data static at full swing (fs_fs) or balanced
-* (fs_bal); then CKI at its crossing (tsh = 0, ibal) and CKQ at its crossing (tsh = -ui/2, qbal),
-* data at full swing
+* ---- pin capacitances at 531.25 MHz, one pin at a time
+* clocks static or at a crossing, data static or balanced
 alterparam wa=0
 alterparam wp=0
 let k = 0
@@ -360,10 +320,9 @@ echo "cin_dp_ff = $&cin_dp_ff"
 echo "cin_ckip_ff = $&cin_ckip_ff"
 echo "cin_ckqp_ff = $&cin_ckqp_ff"
 
-* ---- 3. phase sweep, alternating data (a transition at every boundary), phi against the pin
-* clocks. One alternating run: tran to 3 + 4 clock periods, I_PP - I_PN averaged over the last 4.
-* Every transient of this bench takes 10 ps as its largest step (the data and clock edges are
-* 100 ps; 5 ps steps cost twice the CPU time, see the design notes, CI time)
+* ---- phase sweep, alternating data
+* Take 20 ps as the largest step, as the lane does, in every transient but the PRBS7 run at
+* lock, which keeps 10 ps for its tails, levels and clock-to-Q.
 alterparam wa=1
 alterparam wp=0
 alterparam wc=0
@@ -372,7 +331,7 @@ while k lt 3
   let tshv = -phis[k]*uiv
   alterparam tsh=$&tshv
   reset
-  tran 10p $&tstopa
+  tran 10p $&tstopa 0 20p
   let ipd = (i(vpn) - i(vpp))*1e6
   let ipav = 1e99
   meas tran ipav avg ipd from=$&tsa to=$&tea > /dev/null
@@ -383,7 +342,7 @@ while k lt 3
   let ipa[k] = ipav
   let k = k + 1
 end
-* bracket of the zero crossing (+ to -) between -0.3 and +0.3 UI (indices 2..14)
+* bracket of the zero crossing
 let plo = 1e99
 let phh = 1e99
 let k = 0
@@ -403,13 +362,14 @@ if plo gt 1e98
   let phh = 0.01
 end
 
+* ---- bisection for the lock phase, to 0.004 UI
 let k = 0
 while k lt 6
   let pm = (plo + phh)/2
   let tshv = -pm*uiv
   alterparam tsh=$&tshv
   reset
-  tran 10p $&tstopa
+  tran 10p $&tstopa 0 20p
   let ipd = (i(vpn) - i(vpp))*1e6
   let ipb = 1e99
   meas tran ipb avg ipd from=$&tsa to=$&tea > /dev/null
@@ -432,12 +392,7 @@ else
   echo "pd_offset_ui not printed: no zero crossing or a failed measure"
 end
 
-* ---- 5. PRBS7 runs: r = 0 at phi0 (lock), r = 1 at phi0 - 0.25 UI (late), r = 2 at phi0 + 0.25 UI
-* (early). Each: tran over 4 clock periods of settling + 127 UI + 0.2 ns; means over the 127 UI.
-* Clock-to-Q (pin clock crossing to the output's crossing) at each sampling edge m = 4..65 whose
-* output changes (its sign 30 ps after the edge differs from its sign one UI after): data samples
-* (D0, D180) and edge samples at lock (E90, E270) in run 0, edge samples in runs 1 and 2.
-* Output levels in run 0, 20 ps before each sampling edge m = 5..66.
+* ---- PRBS7 runs at lock, 0.25 UI late and 0.25 UI early
 alterparam wa=0
 alterparam wp=1
 alterparam wc=0
@@ -447,12 +402,15 @@ while r lt 3
   let tshv = -pr*uiv
   alterparam tsh=$&tshv
   reset
-  * run 0 (at lock: tails, levels, currents) checks 127 bits; runs 1 and 2, 0.25 UI off lock,
-  * only the sign of the detector's current and the edge samples' clock-to-Q: 31 bits
+  * run 127 bits at lock, 31 bits off lock
   let tepr = (r eq 0) ? tep : tsp + 31*uiv
   let tstopr = tepr + 0.2e-9
   let mend = (r eq 0) ? 66 : 18
-  tran 10p $&tstopr
+  if r eq 0
+    tran 10p $&tstopr
+  else
+    tran 10p $&tstopr 0 20p
+  end
   let ipd = (i(vpn) - i(vpp))*1e6
   let iprv = 1e99
   meas tran iprv avg ipd from=$&tsp to=$&tepr > /dev/null
@@ -473,7 +431,7 @@ while r lt 3
     let pdi = pdiv
     let cpi = cpiv
   end
-  * clock-to-Q: FFs 0..3 in run 0 (data into [0], edges into [1]), FFs 1 and 3 in runs 1, 2 ([2])
+  * clock-to-Q at every edge whose output changes
   let f = (r gt 0)
   while f lt 4
     if f eq 0
@@ -523,7 +481,7 @@ while r lt 3
     let f = f + 1 + (r gt 0)
   end
   if r eq 0
-    * output levels, 20 ps before each sampling edge: each pin is high when above its partner
+    * output levels 20 ps before each sampling edge
     let f = 0
     while f lt 4
       if f eq 0
@@ -584,10 +542,8 @@ while r lt 3
       end
       let j = j + 1
     end
-    * tails in operation over the 127 UI at lock, from node voltages (the extracted netlist keeps
-    * the schematic's nets, not its devices): a tail's current is its two loads' current, less
-    * what the outputs feed on (the slaves' into cp), averaged over the window; its margin is its
-    * drain's voltage less the Vdsat estimate. Order: buffers, masters, slaves; FF0 FF90 FF180 FF270
+    * tails' currents and margins from node voltages, as the extracted netlist keeps nets,
+    * not devices: the loads' current less the slaves' current into cp
     let it0 = (2*vddv - v(xpd.xf0.cp) - v(xpd.xf0.cn))/rls
     let it1 = (2*vddv - v(xpd.xf90.cp) - v(xpd.xf90.cn))/rls
     let it2 = (2*vddv - v(xpd.xf180.cp) - v(xpd.xf180.cn))/rls
@@ -638,72 +594,33 @@ while r lt 3
   let r = r + 1
 end
 
-* ---- 6. the 16 static cases of the second cp, inputs at pd_ff4's measured levels, PP/PN at 0.9 V
-* (pass 0) and 0.8 V (pass 1). Case c: D0 = bit 3, E90 = bit 2, D180 = bit 1, E270 = bit 0.
-* Saturation from node voltages for the three devices of each cell that carry its current (the
-* others are cut off; the steering error shows it): the tail, the lower device with the higher
-* gate and, in that branch, the upper device with the higher gate.
+* ---- static cases of the second cp at 0.9 V and 0.8 V on PP/PN
+* Check saturation only on the three devices of each cell that carry its current: the
+* others are cut off and would read as false failures.
 if (vecmax(lvh) gt 1e98) | (vecmax(lvl) gt 1e98)
   echo "the static cases of cp were not run: an output level of pd_ff4 is missing"
   let nfail = nfail + 1
   let cpok = 0
   end
+* Reset before the sweeps: a DC sweep after a transient has solved wrong in this ngspice.
+reset
+let j = 0
+foreach k 0 1 2 3 4 5 6 7
+  let x0 = lvh[j]
+  alter vlh{$k} dc = $&x0
+  let x0 = lvl[j]
+  alter vll{$k} dc = $&x0
+  let j = j + 1
+end
 let ps = 2*(1 - cpok)
 while ps lt 2
   let vpx = 0.9 - 0.1*ps
   alter vspp dc = $&vpx
   alter vspn dc = $&vpx
+  * sweep the 16 cases, each point starting from the last
+  dc vcase 0 15 1
   let c = 0
   while c lt 16
-    let bd0 = floor(c/8) % 2
-    let be90 = floor(c/4) % 2
-    let bd180 = floor(c/2) % 2
-    let be270 = c % 2
-    if bd0 gt 0.5
-      let x0 = lvh[0]
-      alter vs0p dc = $&x0
-      let x0 = lvl[1]
-      alter vs0n dc = $&x0
-    else
-      let x0 = lvl[0]
-      alter vs0p dc = $&x0
-      let x0 = lvh[1]
-      alter vs0n dc = $&x0
-    end
-    if be90 gt 0.5
-      let x0 = lvh[2]
-      alter vs90p dc = $&x0
-      let x0 = lvl[3]
-      alter vs90n dc = $&x0
-    else
-      let x0 = lvl[2]
-      alter vs90p dc = $&x0
-      let x0 = lvh[3]
-      alter vs90n dc = $&x0
-    end
-    if bd180 gt 0.5
-      let x0 = lvh[4]
-      alter vs180p dc = $&x0
-      let x0 = lvl[5]
-      alter vs180n dc = $&x0
-    else
-      let x0 = lvl[4]
-      alter vs180p dc = $&x0
-      let x0 = lvh[5]
-      alter vs180n dc = $&x0
-    end
-    if be270 gt 0.5
-      let x0 = lvh[6]
-      alter vs270p dc = $&x0
-      let x0 = lvl[7]
-      alter vs270n dc = $&x0
-    else
-      let x0 = lvl[6]
-      alter vs270p dc = $&x0
-      let x0 = lvh[7]
-      alter vs270n dc = $&x0
-    end
-    op
     let bd0 = floor(c/8) % 2
     let be90 = floor(c/4) % 2
     let bd180 = floor(c/2) % 2
@@ -712,12 +629,12 @@ while ps lt 2
     let x2 = bd180 + be270 - 2*bd180*be270
     let x3 = be90 + bd180 - 2*be90*bd180
     let x4 = be270 + bd0 - 2*be270*bd0
-    * cells on PP: late cells whose XOR is 1, early cells whose XOR is 0
+    * count cells on PP
     let npp = x1 + x2 + (1 - x3) + (1 - x4)
     let npn = 4 - npp
-    let ipp = -i(vspp)
-    let ipn = -i(vspn)
-    * steering error per cell: the side's error over the number of cells steered to it, % of 100 uA
+    let ipp = -i(vspp)[c]
+    let ipn = -i(vspn)[c]
+    * steering error per cell, % of 100 uA
     let e1 = abs(ipp - npp*100e-6)/(npp + (npp lt 0.5))/100e-6*100
     let e2 = abs(ipn - npn*100e-6)/(npn + (npn lt 0.5))/100e-6*100
     let icsum[ps] = icsum[ps] + (ipp + ipn)/4
@@ -728,52 +645,50 @@ while ps lt 2
       let steer[ps] = e2
     end
     let cmin = 1
-    * cells: xl1 (A = D0, B = E90, 1 -> PP), xl2 (A = D180, B = E270, 1 -> PP),
-    * xe1 (A = E90, B = D180, 1 -> PN), xe2 (A = E270, B = D0, 1 -> PN)
+    * cells and their inputs
     let cl = 0
     while cl lt 4
       if cl eq 0
         set cx = xl1
         set an = a0
         set bn = s90
-        let vo1 = v(spp)
-        let vo0 = v(spn)
+        let vo1 = v(spp)[c]
+        let vo0 = v(spn)[c]
       end
       if cl eq 1
         set cx = xl2
         set an = a180
         set bn = s270
-        let vo1 = v(spp)
-        let vo0 = v(spn)
+        let vo1 = v(spp)[c]
+        let vo0 = v(spn)[c]
       end
       if cl eq 2
         set cx = xe1
         set an = a90
         set bn = s180
-        let vo1 = v(spn)
-        let vo0 = v(spp)
+        let vo1 = v(spn)[c]
+        let vo0 = v(spp)[c]
       end
       if cl eq 3
         set cx = xe2
         set an = a270
         set bn = s0
-        let vo1 = v(spn)
-        let vo0 = v(spp)
+        let vo1 = v(spn)[c]
+        let vo0 = v(spp)[c]
       end
-      let vsl = v(xcps.{$cx}.sl)
-      let aon = v(xcps.{$an}p) gt v(xcps.{$an}n)
-      let bon = v({$bn}p) gt v({$bn}n)
-      let xs = aon*v(xcps.{$cx}.x1) + (1 - aon)*v(xcps.{$cx}.x2)
-      let ga = aon*v(xcps.{$an}p) + (1 - aon)*v(xcps.{$an}n)
-      let gb = bon*v({$bn}p) + (1 - bon)*v({$bn}n)
+      let vsl = v(xcps.{$cx}.sl)[c]
+      let aon = v(xcps.{$an}p)[c] gt v(xcps.{$an}n)[c]
+      let bon = v({$bn}p)[c] gt v({$bn}n)[c]
+      let xs = aon*v(xcps.{$cx}.x1)[c] + (1 - aon)*v(xcps.{$cx}.x2)[c]
+      let ga = aon*v(xcps.{$an}p)[c] + (1 - aon)*v(xcps.{$an}n)[c]
+      let gb = bon*v({$bn}p)[c] + (1 - bon)*v({$bn}n)[c]
       let dsel = aon*bon + (1 - aon)*(1 - bon)
       let du = dsel*vo0 + (1 - dsel)*vo1
-      * kind 0: tail (long device, source at VSS); 1: lower (drain xs, gate ga, source sl);
-      * 2: upper (drain du, gate gb, source xs)
+      * margins of tail, lower and upper device
       let kd = 0
       while kd lt 3
         if kd eq 0
-          let vgs = v(vbn)
+          let vgs = v(vbn)[c]
           let vds = vsl
           let vth = vtl
           let nn = nll
@@ -819,7 +734,7 @@ while ps lt 2
   let ps = ps + 1
 end
 
-* ---- 7. figures (a figure whose measure failed holds 1e99 and is not printed)
+* ---- figures
 let fv = ipr[0]
 if abs(fv) lt 1e98
   echo "ip_zero_ua = $&fv"

@@ -1,71 +1,9 @@
 #!/usr/bin/env python3
-"""Thurlo sensitivity and timing budget at one corner (bench `budget`; the architecture, Budgets
-and Benches; the specification's stretch row on sensitivity; the design review R5, R11, R12, L3-L5).
+"""Thurlo sensitivity and timing budget at one corner.
 
-    model/budget.py     inside a signoff command environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-                        $SIGNOFF_DIR): prints the figures below as `name = number` and writes
-                        budget_<corner>.png into $SIGNOFF_DIR
-
-Every figure is measured here, at the corner, by short transistor decks written into $SIGNOFF_DIR
-(model/measure.py's functions and this file's own decks); nothing is read from another bench.
-
-Sensitivity. The reference paper's section III.B ("A 40/43-Gb/s CDR/DEMUX and MUX Chipset...",
-Reinhold et al.) estimates the limiting amplifier's input-related sensitivity at a 1e-12 error
-rate as 14 x its input equivalent noise voltage (rms), a peak-to-peak level at its data input,
-which there carries the amplifier's 50 ohm termination. Here:
-- noise: the termination and the la together (every device of term, la, os_dac at code 0, bias and
-  the lane's loads on the la output: pd_ff4 with its clocks held, the 20 fF wire), with the pads
-  driven by the lane's source impedance, 2 x 50 ohm, made noiseless (the post-amplifier's noise is
-  not the slice's); the channel is left out. The la's inputs are the pads (thurlo_rx), so the la
-  input is the pad.
-- la_noise_uv_rms: the la output's differential noise from .noise, integrated from 1 MHz to 100 GHz
-  (the la's own roll-off sets the band; the bench fails if the last decade holds 1 % or more of the
-  noise power), divided by the low-frequency (1 MHz) gain from the differential pad voltage to the
-  la output (.ac): the rms noise at the decision point referred to the pad. Its equivalent noise
-  bandwidth (the integral of |H|^2 over |H(1 MHz)|^2) is printed as a `#` line.
-- sensitivity_mvppd = 14 x la_noise_uv_rms, in mVppd at the pad.
-
-Timing, each term in UI (peak-to-peak unless stated):
-- isi_channel_ui: PRBS7 at the pad built by superposition from measure.pad_step (the lane's source
-  through the channel into term, UI/32 samples), periodic, one period checked: the peak-to-peak
-  spread of its 0 V crossings folded at the UI (model/eye.py: 1 - the eye width).
-- isi_la_ui: that pad waveform (8 settling bits, then the 127 checked bits) from an ideal source on
-  the la's inputs, os at code 0, with the lane's loads; the same spread at the la output, minus the
-  pad's. Neither term holds the la's input as a load on the channel (measure.pad_step has term
-  alone on the pads), which the lane's pads carry.
-- aperture_ui: measure.detector's equivalent width of FF0's sampling function.
-- dither_ui: a proportional bang-bang loop with its frequency step df (vote_df_pct), a vote time
-  T_v and a loop delay L. Each vote moves the phase by theta = df x T_v; after the phase error
-  changes sign, the votes taken within L + T_v/2 (a vote's phase step is centred T_v/2 after it
-  starts) still move it the old way, rho (L + T_v/2) / UI of them, so it overshoots by that many
-  theta on each side:
-      dither_ui = 2 rho theta (L + T_v/2) / UI,   theta = df T_v / UI
-  (exact for the discrete loop phi[n+1] = phi[n] - theta sign(phi[n-D]), whose limit cycle is
-  (2D + 1) theta peak-to-peak, with L + T_v/2 = (D + 1/2) UI). rho = 1: every bit a transition,
-  the limit cycle of the densest pattern (0101..., 8 bits of it in PRBS7); the wander of random
-  data between transitions is not in it. T_v = 1.5 UI (the architecture, Loop: a flip-flop pair is
-  valid 3/4 of the half-rate period). L = the shifter's delay at code 8 (measure.shift_step) + the
-  flip-flop's clock-to-Q (measure.detector) + the vote latency (measure.vote: the cp inputs to the
-  50 % point of the oscillator's frequency step): a clock edge at the oscillator to its frequency
-  change, as the design notes tally the loop latency. measure.vote needs the band nearest
-  531.25 MHz; the band table (64 runs) costs too much here, so the band is found by a bisection
-  on F(band, integ 64) (the table's count, cycles 2-4 after the kick), then the nearer of the two
-  bracketing bands: a few band points, not the table's 32 x 2.
-- quadrature_ui: |quad_err_ui| from the same vote deck (CKQ' against CKI' after the latches' local
-  buffers, shifter at code 8). Counted once: the loop holds the edge clocks on the data crossings,
-  so an error of CKQ' against CKI' moves the data samples alone away from the eye centre.
-- shifter_step_ui: half of measure.shift_step's step (the quantisation of the scan's centre).
-- random_ui: 14 x 0.01 UI rms (the specification's jitter-tolerance row: 1e-12, 0.01 UI rms).
-- margin_ui = 1 - (isi_channel + isi_la + aperture + dither + quadrature + shifter_step) - random.
-
-Bathtub (budget_<corner>.png): dual-Dirac, each edge's crossings at +-DJ/2 (DJ the deterministic
-sum, weight 1/2 each) convolved with 0.01 UI rms Gaussian jitter; the error-rate estimate at
-sampling instant x (0 and 1 UI the nominal edges) is the probability that a crossing of either edge
-lies beyond x, every bit counted as a transition (the conservative end). The opening at 1e-12 is
-printed as a `#` line.
-
-Any failed simulation or measure ends with a message naming its deck and a non-zero exit; no figure
-is printed from it. The CPU time of each part is printed as a `# cpu` line.
+    sensitivity_mvppd = 14 la_noise_uv_rms
+    dither_ui = 2 rho theta (L + T_v/2) / UI,    theta = df T_v / UI
+    margin_ui = 1 - (isi_channel + isi_la + aperture + dither + quadrature + shifter_step) - random
 """
 import math
 import re
@@ -85,17 +23,16 @@ from measure import DT_PAD, F_TARGET, MeasureError, control_head  # noqa: E402
 from ngspice import UI, SimError, env, includes, kick, simulate, term_vcm  # noqa: E402
 from prbs import prbs  # noqa: E402
 
-SPB = 32                          # samples a UI in the pad waveform (the pad step's UI/32)
-N_SETTLE = 8                      # PRBS7 bits before the checked period in the la deck (tt: the
-                                  # crossings match the steady state to 0.2 ps from the 4th)
+SPB = 32                          # samples a UI in the pad waveform
+N_SETTLE = 8                      # settling bits in the la deck (steady from the 4th)
 N_CHECK = 127                     # one PRBS7 period
-T_VOTE_UI = 1.5                   # a vote's time (the architecture, Loop)
-DENSITY = 1.0                     # transitions a bit for the dither: the densest pattern
-RJ_UI = 0.01                      # random jitter, rms (the specification's jtol row)
+T_VOTE_UI = 1.5                   # a flip-flop pair's vote lasts 3/4 of the half-rate period
+DENSITY = 1.0                     # transitions a bit: the densest pattern
+RJ_UI = 0.01                      # random jitter, rms
 BER_LEVEL = 1e-12
-Q_FACTOR = 14.0                   # the reference paper's 14 x rms (Q ~ 7 on each side)
+Q_FACTOR = 14.0                   # 14 x rms (Q ~ 7 on each side)
 NOISE_F = (1e6, 100e9)            # .noise and .ac range
-TAIL_DECADE_MAX = 0.01            # share of the output noise power allowed in the last decade
+TAIL_DECADE_MAX = 0.01            # noise power share allowed in the last decade
 
 
 def cpu():
@@ -109,7 +46,7 @@ def log(msg):
     print(f"# {msg}", flush=True)
 
 
-# ---- pure functions (tests/test_budget.py) -------------------------------------------------------
+# ---- pure functions ------------------------------------------------------------------------------
 def superpose(step, bits, spb=SPB):
     """Waveform of NRZ bits by superposition of one 0 -> 1 step (sampled spb a UI, its value before
     the step 0, held at its last sample after it): idle 0 at -step[-1]/2 before bit 0, every
@@ -196,7 +133,7 @@ def la_loads(vdd):
 
 
 def noise(vdd):
-    """Input-referred noise of term + la at the pads (see the module's docstring)."""
+    """Input-referred noise of term + la at the pads, the source resistors noiseless."""
     lo, hi = NOISE_F
     text = "\n".join([
         "* term + la noise at the pads: the lane's source impedance, noiseless", *includes(),
@@ -244,11 +181,7 @@ def noise(vdd):
 
 def la_isi(vdd, vcm, pad):
     """The la (os code 0, the lane's loads) driven by the pad waveform `pad` (UI/32 samples,
-    differential, an ideal source split about vcm); returns (t, v_out) written from the deck.
-    The waveform enters through XSPICE's filesource (linear between samples): as a PWL source of
-    ~5,200 points the same deck cost 2.1 times the CPU (286 against 137 s at tt, 10 ps steps). The
-    step is held to 50 ps or less (UI/19): at 10 ps this deck gave the same spread within
-    0.0006 UI at tt, slow and fast, for 2.3 times the CPU."""
+    differential, an ideal source split about vcm); returns (t, v_out)."""
     work = Path(env("SIGNOFF_DIR"))
     src = work / "la_isi_pad.txt"
     t_stop = (len(pad) - 1) * DT_PAD
@@ -275,13 +208,10 @@ def la_isi(vdd, vcm, pad):
 
 
 def band_search(vdd):
-    """The band whose F(band, integ 64) lies nearest 531.25 MHz (in ratio): a bisection over bands
-    0..31 (F rises with the band) run in one ngspice session, then the nearer of the two bracketing
-    bands. Each probe is F from the kick over the band table's cycles (measure.py: cycles 2-4, the
-    vco with the idac and bias, 20 fF a clock side, ideal 200 uA sinks on PP and PN); its run is
-    1.5 ns + 5.5 cycles at a lower bound of F (300 MHz, then 0.97 x F of the highest probe below
-    531.25 MHz). The bisection's choices are made in the deck and checked here against the written
-    waveforms. Returns (band, F, {band: F})."""
+    """The band whose F(band, integ 64) lies nearest 531.25 MHz (in ratio), by a bisection over
+    bands 0..31 in one ngspice session, then the nearer of the two bracketing bands. Each probe
+    runs 1.5 ns + 5.5 cycles at a lower bound of F; the deck's choices are checked here against
+    the written waveforms. Returns (band, F, {band: F})."""
     n0, m = measure.TAB_N0, measure.TAB_M
     text = [f"* bisection for the band nearest 531.25 MHz at integ 64: vco + idac + bias, 20 fF a "
             "clock side, ideal 200 uA sinks", *includes(), *measure.vco_core(vdd),

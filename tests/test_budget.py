@@ -1,6 +1,4 @@
-"""The budget's pure functions (model/budget.py): the pad waveform by superposition and its crossing
-spread against a step whose response is known in closed form, the bang-bang dither formula against
-the discrete loop it stands for, and the dual-Dirac bathtub. No simulation runs."""
+"""Tests of the budget's pure functions."""
 import subprocess
 import sys
 from pathlib import Path
