@@ -1,11 +1,4 @@
-"""ngspice helpers shared by the lane runner (model/run.py) and the model's parameter benches
-(model/measure.py): decks built from $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST
-(the listed leaf blocks), run one thread a run in the run folder $SIGNOFF_DIR, their written
-waveforms read back and checked.
-
-Any failed simulation, missing file or measure that cannot be made raises SimError naming the deck
-and its log; no figure is made from it.
-"""
+"""ngspice decks and waveforms"""
 import math
 import os
 import re
@@ -24,7 +17,7 @@ EMF_PP = 0.8                      # 400 mVppd into 100 ohm from a 100 ohm source
 
 
 class SimError(Exception):
-    """A simulation or measure that failed: reported by name, never turned into a figure."""
+    """Failed simulation or measure"""
 
 
 def env(name):
@@ -39,7 +32,7 @@ def bits_of(code, n):
 
 
 def code_sources(vdd, band, integ, os_code=0, shift=8):
-    """Static CMOS code levels, as the logic drives them (the architecture, Blocks and ports)."""
+    """Static CMOS code levels, as the logic drives them"""
     lines = []
     sign, mag = (1 if os_code < 0 else 0), abs(os_code)
     names = ["S"] + [f"M{k}" for k in range(5, -1, -1)]
@@ -55,7 +48,7 @@ def code_sources(vdd, band, integ, os_code=0, shift=8):
 
 
 def kick(inst):
-    """The oscillator's start kick, as spice/vco.sp documents it: '.ic v(<instance>.NODE)=V ...'."""
+    """Oscillator start kick, as spice/vco.sp documents it"""
     path = ROOT / "spice" / "vco.sp"
     found = re.search(r"(?m)^\*\s*(\.ic\s+v\(<instance>\..+)$", path.read_text())
     if not found:
@@ -64,7 +57,7 @@ def kick(inst):
 
 
 def includes(parents=True, channel=True):
-    """The corner's models, the listed leaf blocks, the parents la and thurlo_rx, the channel."""
+    """Corner models, leaf blocks, parents and channel"""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     paths = [header, netlist]
     if parents:
@@ -78,24 +71,28 @@ def includes(parents=True, channel=True):
 
 
 def control(runs, step="10p", tmax="20p"):
-    """A .control block: each run is (alter lines, t_stop, output file, probes)."""
-    # rshunt: 10 Gohm from every node to ground (0.1 nA at 1 V) lets the operating point with the
-    # oscillator's kick converge where the charge pump and clock converters load the ring
-    lines = [".options rshunt=1e10", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames"]
+    """Control block of runs (alter lines, t_stop, output file, probes)"""
+    # Put 10 Gohm from every node to ground: without it the operating point with the oscillator's
+    # kick fails where the charge pump and clock converters load the ring.
+    # Go straight to gmin stepping: the direct attempt from 0 V fails at every corner, and under KLU
+    # it stops on a zero pivot at a demux transistor's noise node (slow).
+    lines = [".options rshunt=1e10 klu noopiter", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames"]
     for alters, t_stop, out, probes in runs:
         lines += alters
+        # store the written probes only
+        lines.append("save " + " ".join(probes))
         lines.append(f"tran {step} {t_stop * 1e9:.4f}n 0 {tmax}")
         lines.append(f"wrdata {out} " + " ".join(probes))
     return lines + [".endc", ".end"]
 
 
 def drawn_nets(text):
-    """The drawn pd_ff4 is simulated from its extracted netlist, which is flat: Magic names the
-    schematic's inner net xf0/xm/st as xf0_xm_st. Where $SIGNOFF_NETLIST holds pd_ff4 so (no
-    pd_ff4_ff subcircuit), a deck's inner nets of pd_ff4 (instances xpd, xpd<k>, xpdr, as in
-    thurlo_rx and the model's decks), v(...xpd.xf0.cp), become v(...xpd.xf0_cp), as signoff does in
-    its own decks."""
+    """Inner pd_ff4 nets renamed for the extracted netlist
+
+    The extracted pd_ff4 is flat and Magic names the schematic's net xf0/xm/st xf0_xm_st, so where
+    $SIGNOFF_NETLIST holds no pd_ff4_ff subcircuit, v(...xpd.xf0.cp) becomes v(...xpd.xf0_cp), as
+    signoff does in its own decks."""
     netlist = Path(env("SIGNOFF_NETLIST")).read_text()
     if not re.search(r"(?mi)^\.subckt\s+pd_ff4\s", netlist):
         raise SimError("$SIGNOFF_NETLIST holds no pd_ff4")
@@ -106,8 +103,7 @@ def drawn_nets(text):
 
 
 def run_deck(name, text):
-    """Run one deck in $SIGNOFF_DIR; return its log text. A failed run, an error line or a failed
-    measure raises."""
+    """Run one deck in $SIGNOFF_DIR and return its log"""
     work = Path(env("SIGNOFF_DIR"))
     deck_path, log = work / f"{name}.sp", work / f"{name}.log"
     deck_path.write_text(drawn_nets(text))
@@ -124,10 +120,7 @@ def run_deck(name, text):
 
 
 def simulate(name, text, outputs):
-    """Run one deck in $SIGNOFF_DIR; outputs lists (file suffix, t_stop, probes) of its wrdata.
-
-    Returns a dict of columns for each output. A failed run, an error in the log, a missing or
-    short output file raises SimError naming the deck and its log."""
+    """Run one deck; columns of each output (file suffix, t_stop, probes)"""
     work = Path(env("SIGNOFF_DIR"))
     base = str(work / name)
     files = [Path(base + suffix) for suffix, _, _ in outputs]
@@ -151,7 +144,7 @@ def simulate(name, text, outputs):
 
 
 def term_vcm(vdd):
-    """The termination's common mode at this corner: the open pads' voltage at the operating point."""
+    """Termination common mode at the operating point"""
     text = "\n".join(["* termination common mode", *includes(parents=False, channel=False),
                       f"VDD VDD 0 {vdd}", "XT PADP PADN VDD 0 term", ".control", "op",
                       "echo vcm_found = $&v(padp)", ".endc", ".end"]) + "\n"
@@ -163,21 +156,20 @@ def term_vcm(vdd):
 
 
 def crossings(t, v):
-    """Times at which v crosses 0 V, by linear interpolation between samples."""
+    """Zero crossings, interpolated"""
     s = np.signbit(v)
     k = np.nonzero(s[1:] != s[:-1])[0]
     return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 def rising(t, v, level):
-    """Times at which v rises through level, by linear interpolation between samples."""
+    """Rising crossings of level, interpolated"""
     k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 def clock_edges(cols, t_from, t_to, probe, sense="both"):
-    """Zero crossings of a differential clock v(<probe>p) - v(<probe>n) between t_from and t_to;
-    sense 'rise' keeps the rising ones only."""
+    """Crossings of a differential clock, both senses or 'rise'"""
     t = cols["time"]
     v = cols[f"v({probe}p)"] - cols[f"v({probe}n)"]
     tc = rising(t, v, 0.0) if sense == "rise" else crossings(t, v)
@@ -185,7 +177,7 @@ def clock_edges(cols, t_from, t_to, probe, sense="both"):
 
 
 def frequency(cols, t_from, t_to, probe):
-    """Half-rate clock frequency from the crossings of a differential clock in [t_from, t_to]."""
+    """Half-rate clock frequency from its crossings"""
     tc = clock_edges(cols, t_from, t_to, probe)
     if len(tc) < 8:
         raise SimError(f"the oscillator gave {len(tc)} clock crossings between {t_from * 1e9:.0f} "
@@ -196,15 +188,13 @@ def frequency(cols, t_from, t_to, probe):
     return (len(tc) - 1) / (2 * (tc[-1] - tc[0]))
 
 
-# ---- the bench source ----------------------------------------------------------------------------
+# bench source
 
 def source_pwl(levels, t_first, t_stop, amp=1.0, sj_hz=0.0, sj_uipp=0.0):
-    """PWL points of a differential NRZ source: levels[n] (0/1) from t_first + n UI + tj(n), idle 0
-    before; amp scales the 800 mVppd differential EMF; tj(n) = (sj_uipp / 2) UI sin(2 pi sj_hz n UI)
-    (the model's channel.sv with t_sj = t_first; 0 for the lane).
+    """PWL points of the P side of a differential NRZ source, about the common mode
 
-    Returns the P side's offset from the common mode; the N side is its mirror. 0 is PADP < PADN
-    (the contract)."""
+    Bit n starts at t_first + n UI + (sj_uipp / 2) UI sin(2 pi sj_hz n UI), as in the model's
+    channel, with 0 before; amp scales the 800 mVppd EMF. A 0 is PADP below PADN."""
     a = amp * EMF_PP / 4.0        # each side swings +-a around 0 (800 mVppd differential EMF at 1)
     pts = [(0.0, -a)]
     prev = 0

@@ -1,11 +1,4 @@
-"""Build and run the real-number model (model/*.sv around the logic rtl/*.sv) under Verilator.
-
-The model is built afresh in the run folder (no cache) and run once for each case with plusargs
-(the run options that model/thurlo_model.sv documents in its header). Each run's standard output
-is kept in the run folder; its `name = value` lines are the run's figures, its
-`ASSERT FAIL ...` lines the assertion failures. A build that fails, a run that exits non-zero or
-prints no `assert_failures` line raises ModelError: no figure is made from it.
-"""
+"""Real-number model build and runs"""
 import os
 import re
 import shutil
@@ -17,11 +10,11 @@ TOP = "thurlo_model"
 
 
 class ModelError(Exception):
-    """A model build or run that failed."""
+    """Failed model build or run"""
 
 
 def sources():
-    """The model's SystemVerilog files and the logic's, the logic unchanged inside the model."""
+    """Model and logic sources"""
     model = sorted((ROOT / "model").glob("*.sv"))
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(p.stem == TOP for p in model):
@@ -32,8 +25,7 @@ def sources():
 
 
 def build(work, srcs=None, top=TOP, flags=()):
-    """Verilate and compile the model (or srcs with their top) into work/obj_<top>; return the
-    executable's path."""
+    """Verilated executable of the model, or of srcs with their top, built afresh"""
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on PATH")
     srcs = sources() if srcs is None else [Path(p) for p in srcs]
@@ -56,7 +48,7 @@ def build(work, srcs=None, top=TOP, flags=()):
 
 
 def run(exe, work, tag, **plusargs):
-    """One model run; returns (figures, lines, assert_failures). tag names its output file."""
+    """One model run: figures, output lines, assertion failures"""
     args = [str(exe)]
     for key, value in plusargs.items():
         args.append(f"+{key}" if value is True else f"+{key}={value}")
@@ -75,7 +67,7 @@ def run(exe, work, tag, **plusargs):
 
 
 def need(figures, names, tag):
-    """The figures a run must have printed, as numbers; a missing one raises ModelError."""
+    """Figures a run must have printed"""
     missing = [n for n in names if n not in figures]
     if missing:
         raise ModelError(f"model run {tag} printed no {', '.join(missing)}")

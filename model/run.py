@@ -1,53 +1,9 @@
 #!/usr/bin/env python3
-"""Thurlo runner: the real-number model and the whole transistor lane at one corner.
-
-    model/run.py --model     bench `model`: parameters measured on transistors, the model's
-                             bring-up, its trim, band-search, drift and stall cases, jitter tolerance
-    model/run.py --lane      bench `lane`: the same measurements and bring-up, then the whole
-                             transistor lane on the codes that the logic found on the model, the
-                             model's twin of it, and the lane's DQ/EQ through the compiled logic
-    model/run.py --jtol-curve  bench `jtol_curve` (the datasheet's curve, outside CI: no row uses
-                             it): the same measurements and bring-up, then jitter tolerance from
-                             100 kHz to 50 MHz (JTOL_CURVE_HZ) and its PNG
-Options (what a user of the slice expects of a run):
-    --jtol FREQ              the jitter-tolerance frequency in Hz, 10e3 to 50e6 (default 10e6, the
-                             row's); the sweep grows until an amplitude fails, up to 5,000 UIpp
-    --ppm X                  the bench reference's offset, 66.40625 MHz x (1 + X 1e-6)
-    --pattern prbs7|prbs31   the source's pattern in the model (the transistor lane runs PRBS7)
-    --amp X                  the source's amplitude against the lane's 800 mVppd EMF (X > 0)
-    --trace                  a training-trace PNG (state, band, integ against time) of the bring-up
-
-Both benches run through signoff: the corner's models come in $SIGNOFF_HEADER, the listed leaf
-blocks in $SIGNOFF_NETLIST, and every deck, model build and output goes into $SIGNOFF_DIR (no
-cache, nothing shared between benches). Steps (the architecture, Model, Budgets and Benches; the
-design review R2, R3, R5, R8-R12, L3-L7, L10-L12):
-
-1. Parameters (model/measure.py): short transistor benches at the corner give the model's
-   parameter file: the pulse at the pad, the la's gain, bandwidth, swing, LSB, own offset and
-   noise, the detector's clock-to-Q and aperture, the vote's step and latency through the real cp
-   into the real vco with the shifter, the band table, the shifter's step and the quadrature at the
-   latches.
-2. The model (model/*.sv with the logic rtl/*.sv unchanged inside) is built with Verilator and
-   brought up from reset: the logic's sequencer finds band, integ and os.
-3. --model: the band-search sweep (R3), offset trims (R2), a junction ramp from -40 to 105 C from
-   the worst landing (R10, L7), a stalled oscillator (R9) and jitter tolerance (R12).
-4. --lane: the transistor lane on the found codes: an idle run (the oscillator from its DC point
-   on the kick that spice/vco.sp documents, a steady 0 at the termination's common mode) gives the
-   free-running frequency and the clock phase; the data run places PRBS7's first transition 0.5 UI
-   from lock, settles 64 bits with the proportional path closed and checks 127. DQ/EQ are sampled
-   on CK133 rising edges as the demux-to-logic contract says; errors count against the transmitted
-   sequence at the one latency that fits the second half of the settling bits best, polarity by
-   the contract, never against a self-synchronised prediction; an edge sample EQ[k] that differs
-   from DQ[k] where DQ[k] equals DQ[k+1] counts as an error too. The model's twin of the lane
-   (same codes, same start) gives the eye and pull-in ratios; the sampled DQ/EQ words run through
-   the compiled logic (L11).
-
-Any failed simulation, model build or run, missing file or measure that cannot be made ends with a
-message naming it and a non-zero exit; no figure is printed from it.
-"""
+"""Thurlo runner: model and transistor lane"""
 import argparse
 import math
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -63,35 +19,43 @@ from ngspice import (BITRATE, UI, F_TARGET, EDGE, SimError, env, code_sources, k
 from prbs import prbs  # noqa: E402
 import rnm  # noqa: E402
 
-T_IDLE = 24e-9                    # idle input after the kick (>= 20 ns, review R5)
-T_FREQ = 10e-9                    # free-running frequency counted over the last 10 ns of idle
-N_SETTLE, N_CHECK, N_TAIL = 64, 127, 28
+# lane runs
+T_IDLE = 24e-9                    # idle input after the kick, at least 20 ns
+T_FREQ = 10e-9                    # free-running frequency over the last 10 ns of idle
+T_STEP = 2.5e-9                   # idle step to the run's end (la output crossing ~1.5 ns)
+# The last checked bit comes out of the demux 14 bits later, in the word that CK133 samples ~11 UI
+# after it, so the run ends 14 bits after the checked ones.
+N_SETTLE, N_CHECK, N_TAIL = 64, 127, 14
 SEED = 0x7F                       # PRBS7 start state
-SHIFT_CODE = 8                    # the data clocks 90 degrees from the edge clocks
-PHASE_START_UI = 0.5              # data placed 0.5 UI from lock (review R5)
-PULLIN_AVG, PULLIN_TOL = 8, 0.1   # pull-in: 8-transition mean within 0.1 UI of the locked phase
+SHIFT_CODE = 8                    # data clocks 90 degrees from the edge clocks
+PHASE_START_UI = 0.5              # data placed 0.5 UI from lock
+PULLIN_AVG, PULLIN_TOL = 8, 0.1   # 8-transition mean within 0.1 UI of the locked phase
+
+# model cases
 JTOL_BER = 1e-12                  # the jitter-tolerance row's error-rate estimate
-JTOL_ROW_UIPP = 0.3               # the row's limit, for the printed margin (R12)
-JTOL_CEILING_UIPP = 5000.0        # above what the loop can follow at 10 kHz: a tolerance beyond it is an error
+JTOL_ROW_UIPP = 0.3               # the row's limit, for the printed margin
+JTOL_CEILING_UIPP = 5000.0        # above what the loop can follow at 10 kHz
 JTOL_HZ = (10e3, 50e6)            # the frequencies that --jtol takes
-R3_SPAN_PCT, R3_STEP_PCT = 2.0, 0.25   # the oscillator's centre swept +-2 % (two band steps)
-TRIM_PLANT_MV = 15.0              # the architecture's untrimmed 3 sigma (the offset run comes later)
-TRIM_LOW_MVPPD = 40.0             # the sensitivity level at the pad, for the trim on a small eye
-RAMP_T0, RAMP_T1, RAMP_US = -40.0, 105.0, 40.0   # the junction ramp and back (R10, L7)
-STALL_US = (5.0, 1.0)             # the oscillator stopped 5 us after lock, for 1 us (R9)
-# the margin map's stress (L9): the pad eye at the sensitivity level puts the threshold scan's outer
-# points outside the eye; sinusoidal jitter far above the loop's tracking (the loop follows 10 MHz
-# at ~0.6 UIpp) puts the decision instant's outer points on the eye's edges
+R3_SPAN_PCT, R3_STEP_PCT = 2.0, 0.25   # oscillator centre +-2 % (two band steps)
+TRIM_PLANT_MV = 15.0              # untrimmed 3 sigma offset
+TRIM_LOW_MVPPD = 40.0             # sensitivity level at the pad
+RAMP_T0, RAMP_T1, RAMP_US = -40.0, 105.0, 40.0   # junction ramp and back
+STALL_US = (5.0, 1.0)             # oscillator stopped 5 us after lock, for 1 us
+JTOL_CURVE_HZ = (100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
+
+# margin map stress
+# The pad eye at the sensitivity level puts the threshold scan's outer points outside the eye, and
+# jitter far above the loop's tracking (it follows 10 MHz at ~0.6 UIpp) puts the outer decision
+# instants on the eye's edges.
 SCAN_PAD_MVPPD = 40.0             # the pad's settled peak-to-peak level
 SCAN_SJ_HZ, SCAN_SJ_UIPP = 151e6, 0.4
 SCAN_STEP = 15                    # os codes between thresholds (~11 mV at the la input at tt)
-SCAN_J = (-2, 2)                  # thresholds os0 + j x SCAN_STEP, j = -2..2
+SCAN_J = (-2, 2)                  # thresholds os0 + j x SCAN_STEP
 SCAN_SH = (0, 16)                 # every shift code
-SCAN_S, SCAN_D = 1, 2             # a point: 1 settle word, then 2 counted words (32 bits)
-JTOL_CURVE_HZ = (100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)   # the datasheet's curve
+SCAN_S, SCAN_D = 1, 2             # 1 settle word, then 2 counted words
 
-# the whole lane's probes: la output, the shifter's clocks, the data and edge clocks at the latches
-# (after FF0's and FF90's local buffers: CKI' and CKQ' where the latches see them, L3), the outputs
+# lane probes
+# CKI' and CKQ' are probed after FF0's and FF90's local buffers, where the latches see them.
 PROBES = (["v(xrx.dp)", "v(xrx.dn)", "v(xrx.ckqp)", "v(xrx.ckqn)",
            "v(xrx.xpd.xf0.cp)", "v(xrx.xpd.xf0.cn)", "v(xrx.xpd.xf90.cp)", "v(xrx.xpd.xf90.cn)",
            "v(ck133)"] + [f"v(dq{k})" for k in range(8)] + [f"v(eq{k})" for k in range(8)]
@@ -103,29 +67,33 @@ def log(msg):
     print(f"# {msg}", flush=True)
 
 
-# ---- the transistor lane --------------------------------------------------------------------------
+def cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# transistor lane
 
 def lane_deck(title, vdd, vcm, codes, pts, t_stop):
-    """The whole lane: source at the termination's common mode, channel, thurlo_rx, the logic's
-    input loads. The board AC-couples the link; its coupling capacitors are left out and the
-    source sits at the termination's common mode instead, so an idle input is a steady level."""
+    """Whole lane deck: source, channel, thurlo_rx, logic input loads
+
+    The board's coupling capacitors are left out and the source sits at the termination's common
+    mode instead: through the capacitors an idle input would not be a steady level."""
     band, integ, os_code = codes
     outs = " ".join(f"DQ{k}" for k in range(7, -1, -1)) + " " + " ".join(f"EQ{k}" for k in range(7, -1, -1))
     names = " ".join(["S"] + [f"M{k}" for k in range(5, -1, -1)] + [f"BD{k}" for k in range(4, -1, -1)]
                      + [f"B{k}" for k in range(6, -1, -1)] + [f"SH{k}" for k in range(4, -1, -1)])
     lines = [f"* {title}", *includes(),
              f"VDD VDD 0 {vdd}",
-             "* the bench's 100 uA reference, drawn from the same supply",
+             "* 100 uA reference from the same supply",
              "IREF VDD IREF 100u",
              *code_sources(vdd, band, integ, os_code, SHIFT_CODE),
-             "* bench source: 100 ohm differential at the termination's common mode, PRBS7 as a",
-             "* seeded PWL, 120 ps edges",
+             "* bench source, 100 ohm differential, 120 ps edges",
              pwl_line("VSP", "SP", pts, +1, vcm), pwl_line("VSN", "SN", pts, -1, vcm),
              "RSP SP CHIP 50", "RSN SN CHIN 50",
              "XCH CHIP CHIN PADP PADN channel",
              f"XRX PADP PADN IREF {names} {outs} CK133 VDD 0 thurlo_rx",
-             "* the logic's inputs, as the demux bench loads them (L10): 20 fF a data pin (a flip-flop",
-             "* input and its wire), 180 fF on CK133 (wire plus the 16 capturing flip-flops)",
+             "* logic inputs: 20 fF a data pin, 180 fF on CK133 (16 flip-flops and wire)",
              *[f"CL{n} {n} 0 20f" for n in outs.split()], "CLCK CK133 0 180f",
              kick("xrx.xvco"),
              *control([([], t_stop, "@OUT@.dat", PROBES)])]
@@ -133,7 +101,7 @@ def lane_deck(title, vdd, vcm, codes, pts, t_stop):
 
 
 def sample_words(cols, vdd, t_from):
-    """DQ/EQ bits read on each CK133 rising edge after t_from, in contract order (DQ0 first)."""
+    """DQ/EQ bits at each CK133 rising edge after t_from, DQ0 first"""
     t = cols["time"]
     edges = rising(t, cols["v(ck133)"], vdd / 2)
     edges = edges[edges > t_from]
@@ -147,10 +115,10 @@ def sample_words(cols, vdd, t_from):
 
 
 def compare(tx, dq, eq):
-    """Errors against the transmitted sequence (review R8; the second review, cases 1 and 2).
+    """Errors against the transmitted sequence: (data errors, edge errors, bits, latency)
 
-    Received bit m is transmitted bit m - L. L is the one latency that fits settling bits 32..63
-    best; the polarity is the contract's. Returns (data errors, edge errors, bits, L)."""
+    Received bit m is transmitted bit m - L, with L the one latency that fits settling bits 32..63
+    best and the contract's polarity, never a sequence synchronised on the received bits."""
     best = None
     for lat in range(0, 80):
         ns = np.arange(N_SETTLE // 2, N_SETTLE)
@@ -167,7 +135,7 @@ def compare(tx, dq, eq):
     ms = checked + lat
     have = ms < len(dq)
     errors = int(np.sum(dq[ms[have]] != tx[checked[have]]))
-    # edge samples between two equal received data bits, both in the checked range
+    # count edge samples between two equal data bits
     m_in = ms[have][:-1]
     same = dq[m_in] == dq[m_in + 1]
     edge_errors = int(np.sum(eq[m_in][same] != dq[m_in][same]))
@@ -175,7 +143,7 @@ def compare(tx, dq, eq):
 
 
 def phase_errors(t, vd, tq, t_first, t_to):
-    """Each data crossing of vd in [t_first, t_to] against the nearest edge-clock crossing tq (UI)."""
+    """Data crossings against the nearest edge-clock crossing (UI)"""
     tc = crossings(t, vd)
     tc = tc[(tc >= t_first) & (tc <= t_to)]
     if len(tc) == 0 or len(tq) < 2:
@@ -186,7 +154,7 @@ def phase_errors(t, vd, tq, t_first, t_to):
 
 
 def pullin(tc, err, t_data, locked_ref):
-    """First transmitted bit after which the 8-transition mean phase stays within 0.1 UI of lock."""
+    """First bit after which the 8-transition mean phase stays within 0.1 UI of lock"""
     if len(err) < PULLIN_AVG:
         raise SimError("too few transitions to measure pull-in")
     avg = np.convolve(err, np.ones(PULLIN_AVG) / PULLIN_AVG, mode="valid")
@@ -200,10 +168,7 @@ def pullin(tc, err, t_data, locked_ref):
 
 
 def lane_view(t, vd, tq, t_data, delay):
-    """Eye (width, height) over the checked bits and pull-in of a lane run, transistor or model.
-
-    t_data is the source's bit 0 start, delay the pad-to-la-output delay; tq the edge clock's
-    crossings at the latches. One eye function (model/eye.py) for both."""
+    """Eye and pull-in of a lane run, transistor or model"""
     t_a = t_data + N_SETTLE * UI + delay
     t_b = t_a + N_CHECK * UI
     width, height, _, _ = eye(t, vd, t_data + delay, UI, t_a, t_b)
@@ -213,7 +178,7 @@ def lane_view(t, vd, tq, t_data, delay):
 
 
 def quadrature(cols, t_a, t_b):
-    """CKQ' lag behind CKI' at the latches (rising crossings), minus 0.5 UI, mean over [t_a, t_b]."""
+    """Mean lag of CKQ' behind CKI' at the latches, minus 0.5 UI"""
     ti = clock_edges(cols, t_a, t_b, CKI_LATCH, "rise")
     tq = clock_edges(cols, t_a, t_b + UI, CKQ_LATCH, "rise")
     if len(ti) < 4 or len(tq) < 4:
@@ -224,13 +189,12 @@ def quadrature(cols, t_a, t_b):
 
 
 def dither(cols, t_a, t_b):
-    """The recovered clock's dither: CKI' rising crossings at the latches against their own
-    straight-line fit over [t_a, t_b], peak to peak in UI."""
+    """Dither of CKI' at the latches (UIpp)"""
     return dither_of(clock_edges(cols, t_a, t_b, CKI_LATCH, "rise"))
 
 
 def dither_of(times):
-    """Peak-to-peak residual of a clock's crossing times against their straight-line fit (UI)."""
+    """Peak-to-peak residual against a straight-line fit (UI)"""
     if len(times) < 8:
         raise SimError("too few clock edges to measure the dither")
     n = np.arange(len(times))
@@ -256,18 +220,20 @@ def eye_plot(t, v, t0, t_a, t_b, path, title):
 
 
 def transistor_lane(corner, vdd, codes, work):
-    """The whole transistor lane on codes (band, integ, os): returns its figures and samples."""
+    """Transistor lane on codes (band, integ, os): figures and samples"""
     vcm = term_vcm(vdd)
     log(f"lane codes: band {codes[0]} integ {codes[1]} os {codes[2]} shift {SHIFT_CODE}; "
         f"source common mode {vcm:.3f} V")
 
-    # idle run (a steady 0), ending in one step at T_IDLE: the free-running frequency before the
-    # data, the clock's phase, and the input's delay to the amplifier output
-    t_stop = T_IDLE + 4e-9
+    # idle run
+    # A step at T_IDLE ends the steady 0: it gives the input's delay to the amplifier output.
+    t_stop = T_IDLE + T_STEP
     pts = source_pwl([1] * 8, T_IDLE, t_stop)
-    log(f"lane idle run: {t_stop * 1e9:.0f} ns of the whole transistor lane")
+    log(f"lane idle run: {t_stop * 1e9:.1f} ns of the whole transistor lane")
+    c0 = cpu()
     cols, = simulate("idle", lane_deck(f"lane idle at {corner}", vdd, vcm, codes, pts, t_stop),
                      [(".dat", t_stop, PROBES)])
+    log(f"cpu lane idle: {cpu() - c0:.1f} s")
     f_free = frequency(cols, T_IDLE - T_FREQ, T_IDLE, "xrx.ckq")
     t = cols["time"]
     tcd = crossings(t, cols["v(xrx.dp)"] - cols["v(xrx.dn)"])
@@ -278,8 +244,9 @@ def transistor_lane(corner, vdd, codes, work):
     tq = clock_edges(cols, T_IDLE - T_FREQ, T_IDLE, "xrx.ckq")
     half = 0.5 / f_free
 
-    # data: its first transition reaches the amplifier output PHASE_START_UI from an edge-clock
-    # crossing, i.e. on a data-clock edge: the farthest point from lock
+    # data run
+    # Place the first transition PHASE_START_UI from an edge-clock crossing, the farthest point
+    # from lock.
     tx_bits = prbs(N_SETTLE + N_CHECK + N_TAIL, 7, SEED)
     first = tx_bits.index(1)
     k = math.ceil((T_IDLE + 5e-9 + first * UI + delay - tq[-1]) / half)
@@ -288,8 +255,10 @@ def transistor_lane(corner, vdd, codes, work):
     t_stop = t_data + len(tx_bits) * UI
     pts = source_pwl(tx_bits, t_data, t_stop)
     log(f"lane PRBS7 run: {len(tx_bits)} bits through the whole transistor lane (the longest step)")
+    c0 = cpu()
     cols, = simulate("lane", lane_deck(f"lane PRBS7 at {corner}", vdd, vcm, codes, pts, t_stop),
                      [(".dat", t_stop, PROBES)])
+    log(f"cpu lane PRBS7: {cpu() - c0:.1f} s")
     t = cols["time"]
     dq, eq, _ = sample_words(cols, vdd, t_data)
     errors, edge_errors, nbits, lat = compare(np.array(tx_bits), dq, eq)
@@ -300,7 +269,7 @@ def transistor_lane(corner, vdd, codes, work):
     t_a = t_data + N_SETTLE * UI + delay
     t_b = t_a + N_CHECK * UI
 
-    # energy per bit over the checked bits, from the one supply (reference current included)
+    # measure energy over the checked bits
     sel = (t >= t_a) & (t <= t_b)
     p_mw = -np.trapezoid(cols["i(vdd)"][sel], t[sel]) / (t_b - t_a) * vdd * 1e3
     eye_plot(t, vd, t_data + delay, t_a, t_b, work / f"eye_la_{corner}.png",
@@ -319,10 +288,10 @@ def transistor_lane(corner, vdd, codes, work):
     return figures, dq, eq
 
 
-# ---- the real-number model -------------------------------------------------------------------------
+# real-number model
 
 def prepare(args):
-    """Parameters measured at the corner, written into the run folder, and the model built."""
+    """Parameters at the corner and the model build"""
     import measure
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -343,8 +312,7 @@ def bringup(exe, work, base, tag, **extra):
 
 
 def model_lane(exe, work, base, codes, start_ui):
-    """The model's twin of the transistor lane: same codes, the same start phase (the transistor
-    lane's, measured); eye and pull-in."""
+    """Model twin of the lane: same codes and start phase"""
     dump = work / "model_lane.dump"
     figs, _, fails = rnm.run(exe, work, "lane", **{**base, "pattern": 7, "amp": 1.0, "mode": "lane",
                                                    "band": codes[0], "integ": codes[1],
@@ -354,7 +322,7 @@ def model_lane(exe, work, base, codes, start_ui):
         raise rnm.ModelError(f"the model's lane run wrote no {dump.name}")
     head, t, vd, tq = read_dump(dump)
     width, height, pull, start_ph, _ = lane_view(t, vd, tq, head["t_data"], head["la_delay"])
-    # the edge clock's crossings of one direction (every other one) over the checked bits
+    # take edge-clock crossings of one direction
     t_a = head["t_data"] + N_SETTLE * UI + head["la_delay"]
     one_way = tq[::2]
     dith = dither_of(one_way[(one_way >= t_a) & (one_way <= t_a + N_CHECK * UI)])
@@ -364,8 +332,7 @@ def model_lane(exe, work, base, codes, start_ui):
 
 
 def read_dump(path):
-    """The model's lane dump: '# t_data S' and '# la_delay S' header lines, 'v T V' samples of the
-    la's differential output, 'q T' edge-clock crossings at the latches (seconds, volts)."""
+    """Model lane dump: '# NAME S' header, 'v T V' la output, 'q T' edge-clock crossings"""
     head, t, v, tq = {}, [], [], []
     for line in Path(path).read_text().splitlines():
         w = line.split()
@@ -389,21 +356,22 @@ def read_dump(path):
 
 
 def jtol_step(freq):
-    """The sweep's first step: 0.05 UIpp at 10 MHz and above, growing as 1 / f below."""
+    """First sweep step: 0.05 UIpp at 10 MHz and above, growing as 1 / f below"""
     return 0.05 * max(1.0, round(10e6 / freq))
 
 
 def jtol(exe, work, base, freq, steps=40, step_uipp=None, periods=None):
-    """Largest SJ amplitude at freq whose error-rate estimate stays <= 1e-12 (the architecture,
-    Model): every amplitude up to it passes too. A sweep where every amplitude passes runs again
-    with a step ten times larger, up to JTOL_CEILING_UIPP; a tolerance beyond it is an error."""
+    """Largest SJ amplitude at freq below which every amplitude's error-rate estimate is <= 1e-12
+
+    A sweep where every amplitude passes runs again with a step ten times larger, up to
+    JTOL_CEILING_UIPP; a tolerance beyond it is an error."""
     step = step_uipp or jtol_step(freq)
     periods = periods or (3 if freq < 1e6 else 10)
     fails = []
     grown = 0
     while True:
         tag = f"jtol_{freq / 1e6:g}mhz" + (f"_grown{grown}" if grown else "")
-        # the run's end: bring-up (< 60 us), then each amplitude's settling, measured and last periods
+        # set the run's end after bring-up and every amplitude
         tmax_us = max(400.0, 100.0 + steps * (periods + 2) / freq * 1e6)
         figs, lines, f = rnm.run(exe, work, tag, **{**base, "mode": "jtol", "sj_hz": freq,
                                                     "sj_step_uipp": step, "sj_steps": steps,
@@ -437,19 +405,19 @@ def jtol(exe, work, base, freq, steps=40, step_uipp=None, periods=None):
 
 
 def scan_amp(params):
-    """The source scale that puts SCAN_PAD_MVPPD on the pads (pad_step_v's settled swing)."""
+    """Source scale for SCAN_PAD_MVPPD at the pads"""
     return SCAN_PAD_MVPPD * 1e-3 / float(np.ravel(params["pad_step_v"])[-1])
 
 
 def scan_options(params):
-    """The margin scan's stress and configuration, as the model's scan mode takes them."""
+    """Margin scan stress and configuration"""
     return {"amp": f"{scan_amp(params):.5f}", "sj_hz": SCAN_SJ_HZ, "sj_uipp": SCAN_SJ_UIPP,
             "scan_s": SCAN_S, "scan_d": SCAN_D, "scan_j": f"{SCAN_J[0]},{SCAN_J[1]}",
             "scan_step": SCAN_STEP, "scan_sh": f"{SCAN_SH[0]},{SCAN_SH[1]}"}
 
 
 def scan_points(lines, tag):
-    """`scan_point idx=N shift=S j=J os=O errors=E flagged=F` lines, in index order."""
+    """Scan points in index order"""
     pts = []
     for line in lines:
         if line.startswith("scan_point "):
@@ -460,7 +428,7 @@ def scan_points(lines, tag):
 
 
 def scan_map(pts):
-    """The points as a threshold x shift array of stored counts (rows j ascending)."""
+    """Threshold x shift array of error counts"""
     js = sorted({p["j"] for p in pts})
     shs = sorted({p["shift"] for p in pts})
     z = np.full((len(js), len(shs)), -1, dtype=int)
@@ -483,8 +451,7 @@ def map_axes(ax, z, os_codes, shs, full, title):
 
 
 def margin_map(exe, work, base, params, corner):
-    """The logic's margin scan in the model under the map's stress (L9): the map, its PNG and its
-    figures. A map with no error-free point or no full-scale point fails its check (its row)."""
+    """Margin map in the model under stress: map, PNG and figures"""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -541,7 +508,7 @@ def model_bench(args):
     if args.trace:
         trace_plot(work / "trace.txt", work / f"training_{corner}.png", corner)
 
-    # R3: the oscillator's centre across two band steps
+    # band search sweep
     r3 = []
     for k, shift in enumerate(np.arange(-R3_SPAN_PCT, R3_SPAN_PCT + 1e-9, R3_STEP_PCT)):
         fg, cd, f = bringup(exe, work, base, f"r3_{k}", fshift_pct=f"{shift:.3f}")
@@ -551,8 +518,8 @@ def model_bench(args):
     log("band-search sweep (fshift %, locked, lock us, integ): "
         + "; ".join(f"{s:+.2f} {int(lk)} {lu:.1f} {ig}" for s, lk, lu, ig in r3))
 
-    # R2: planted offsets of both signs, at the full eye and at 40 mVppd at the pad
-    pad_pp = float(np.ravel(params["pad_step_v"])[-1])     # the settled step: the pad's swing
+    # offset trims at full and 40 mVppd
+    pad_pp = float(np.ravel(params["pad_step_v"])[-1])     # settled pad swing
     trims = []
     for amp in (args.amp, TRIM_LOW_MVPPD * 1e-3 / pad_pp):
         for sign in (+1, -1):
@@ -565,8 +532,8 @@ def model_bench(args):
     log("offset trims (case, locked, os, residual mV): "
         + "; ".join(f"{t} {int(lk)} {o} {r:+.2f}" for t, lk, o, r in trims))
 
-    # R10, L7: F(T) at the worst landing's codes at both ends of the junction range, then a ramp
-    # from -40 to 105 C and back, F linear between the measured temperatures
+    # junction ramp at the worst landing
+    # F(T) is measured at both ends of the range and taken as linear between them.
     fg_w, cd_w, f = bringup(exe, work, base, "worst", fshift_pct=f"{worst[0]:.3f}")
     fails += f
     f_t = measure.dfdt_points(vdd, cd_w[0], cd_w[1], [t for t in (RAMP_T0, RAMP_T1)
@@ -587,18 +554,18 @@ def model_bench(args):
         ramp_locked, ramp_errors, imin, imax = rnm.need(fg, ["ramp_locked", "ramp_errors", "integ_min",
                                                               "integ_max"], "ramp")
 
-    # R9: the oscillator stopped after lock; the watchdog restarts bring-up
+    # stalled oscillator
     t_stall = figs["lock_us"] + STALL_US[0]
     fg, _, f = bringup(exe, work, base, "stall", stall_us=f"{t_stall:.2f},{t_stall + STALL_US[1]:.2f}",
                        tmax_us=f"{t_stall + STALL_US[1] + 80:.1f}")
     fails += f
     stall_ok = fg["locked"]
 
-    # R12: jitter tolerance with the measured loop constants
+    # jitter tolerance
     jt, jt_margin, f, _ = jtol(exe, work, base, args.jtol)
     fails += f
 
-    # L9: the margin map under stress
+    # margin map
     scan, f = margin_map(exe, work, base, params, corner)
     fails += f
     for line in fails:
@@ -625,10 +592,7 @@ def model_bench(args):
 
 
 def jtol_curve_bench(args):
-    """Jitter tolerance against SJ frequency (the design review R12: the datasheet's curve). Below
-    10 MHz the loop tracks, so the sweep's step grows as 1/f (0.05 UIpp at 10 MHz and above) and
-    each amplitude runs 3 SJ periods below 1 MHz (10 above); every sweep must reach a failing
-    amplitude."""
+    """Jitter tolerance curve"""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -666,7 +630,7 @@ def jtol_curve_bench(args):
 
 
 def replay(work, dq, eq):
-    """The lane's DQ/EQ words through the compiled logic (L11): PRBS sync, errors and votes."""
+    """Lane DQ/EQ words through the compiled logic"""
     words = work / "lane_words.txt"
     with open(words, "w") as fh:
         for k in range(len(dq) // 8):
@@ -708,8 +672,10 @@ def lane_bench(args):
 
 
 def print_figures(out):
-    """The bench's figures, `name = number` a line, as signoff reads them; a figure that a lane
-    which never locked leaves unmeasured (None) is logged, not printed, so its row fails."""
+    """Figures as `name = number` lines
+
+    A figure left unmeasured (None) by a lane that never locked is logged, not printed, so that its
+    row fails."""
     for key, value in out.items():
         if value is None:
             log(f"not measured: {key}")
@@ -747,6 +713,7 @@ def main():
     args = ap.parse_args()
     if not JTOL_HZ[0] <= args.jtol <= JTOL_HZ[1]:
         ap.error(f"--jtol takes {JTOL_HZ[0]:g} to {JTOL_HZ[1]:g} Hz, not {args.jtol:g}")
+    # MeasureError is caught as a SimError
     try:
         if args.model:
             model_bench(args)
@@ -754,7 +721,7 @@ def main():
             jtol_curve_bench(args)
         else:
             lane_bench(args)
-    except (SimError, rnm.ModelError, ValueError, KeyError, OSError) as exc:    # MeasureError is a SimError
+    except (SimError, rnm.ModelError, ValueError, KeyError, OSError) as exc:
         print(f"model/run.py: {exc}", file=sys.stderr)
         return 1
     return 0
