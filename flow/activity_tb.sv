@@ -1,6 +1,7 @@
 // Gate-level port replay
 `timescale 1ps/1fs
 module activity_tb;
+  // ports
   reg         rst_n = 1'b1, refclk = 1'b0, ck133 = 1'b0;
   reg  [7:0]  dq = 8'd0, eq = 8'd0;
   reg         reg_wr = 1'b0;
@@ -19,6 +20,7 @@ module activity_tb;
     .band(band), .integ(integ), .shift(shift), .wck(wck), .rx_data(rx_data), .rx_edge(rx_edge),
     .ready(ready), .fault(fault), .fault_code(fault_code), .state(state));
 
+  // replay state
   integer     fd, n, lines = 0, compared = 0, mismatches = 0, dumping = 0;
   real        t, settle_ps = 2.0e6, t_ready = -1.0, t_dump = -1.0;
   reg  [8*8:1] kind;
@@ -30,6 +32,7 @@ module activity_tb;
   reg  [1023:0] path, vcd;
 
   initial begin
+    // read the options and open the port file
     if (!$value$plusargs("ports=%s", path)) $fatal(1, "activity_tb: no +ports");
     if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "activity_tb: no +vcd");
     if ($value$plusargs("settle_ps=%f", t)) settle_ps = t;
@@ -39,6 +42,7 @@ module activity_tb;
     // skip the header
     n = $fgets(path, fd);
 
+    // apply inputs, compare outputs
     while (!$feof(fd)) begin
       n = $fscanf(fd, "%s %f", kind, t);
       if (n == 2) begin
@@ -78,6 +82,7 @@ module activity_tb;
         $fatal(1, "activity_tb: unparsed line after t = %0.3f", t);
       end
     end
+    // report
     $display("dump_to_ps = %0.3f", $realtime);
     $display("lines = %0d", lines);
     $display("compared = %0d", compared);

@@ -1,8 +1,8 @@
 # Clock fanout split
-# The tree builder can leave a clock buffer driving more than Liberty's 8 loads (the root of ck133
-# drove 16 leaf buffers). Each such net gets one more level here: buffers of the driver's own
-# kind, each taking at most 8 of the loads and placed at their centre, so every load on the net
-# gains the same buffer and the skew stays as built.
+
+# The tree builder can leave a clock buffer driving more than Liberty's 8 loads. Give each such net
+# one more level of buffers of the driver's own kind, each taking at most 8 loads and placed at
+# their centre, so that every load gains the same buffer and the skew stays as built.
 set block [ord::get_db_block]
 set split 0
 foreach net [$block getNets] {
@@ -20,6 +20,8 @@ foreach net [$block getNets] {
   set loads [lsort -command {apply {{a b} {
     expr {[lindex [[$a getInst] getLocation] 0] - [lindex [[$b getInst] getLocation] 0]}
   }}} $loads]
+
+  # buffer each group at its centre
   set groups [expr {([llength $loads] + 7) / 8}]
   set size [expr {([llength $loads] + $groups - 1) / $groups}]
   for {set g 0} {$g < $groups} {incr g} {
@@ -47,4 +49,6 @@ foreach net [$block getNets] {
   incr split
 }
 puts "clock_fanout.tcl: $split nets split"
+
+# connect the new buffers' supplies
 global_connect

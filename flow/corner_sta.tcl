@@ -1,20 +1,19 @@
 # One corner's final timing
-# A corner has a session of its own: with two corners in one session OpenSTA gives the divided
-# clock wck the other corner's latency up to its divider. Environment: THURLO_CORNER (slow, fast
-# or typ), LIB (its Liberty), RESULTS (the flow's results folder), THURLO_ROOT, and for typ VCD
-# (the gate-level replay's dump).
+
+# Load one corner alone: with two corners in one session OpenSTA gives the divided clock wck the
+# other corner's latency up to its divider.
 read_liberty $::env(LIB)
 read_db $::env(RESULTS)/6_final.odb
 read_spef $::env(RESULTS)/6_final.spef
 
-# read the constraints at this corner's period, the tree built
+# read the constraints with the tree built
 set ::clock_tree_built 1
 source $::env(THURLO_ROOT)/flow/thurlo_logic.sdc
 set_propagated_clock [all_clocks]
 puts "corner = $::env(THURLO_CORNER)"
 puts "ck133_period_ns = [format %.4f [get_property [get_clocks ck133] period]]"
 
-# report slack at the corner
+# slack and electrical checks
 if {$::env(THURLO_CORNER) ne "typ"} {
   puts "corner_setup_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
   puts "corner_hold_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
@@ -22,7 +21,7 @@ if {$::env(THURLO_CORNER) ne "typ"} {
   puts "max_cap_violations = [sta::max_capacitance_violation_count]"
   report_check_types -max_slew -max_capacitance -violators
 
-  # count fanout violators from the report (sta::max_fanout_violation_count crashes here)
+  # Count fanout violators from the report, because sta::max_fanout_violation_count crashes here.
   sta::redirect_string_begin
   report_check_types -max_fanout -violators
   set fanout_report [sta::redirect_string_end]
@@ -35,7 +34,7 @@ if {$::env(THURLO_CORNER) ne "typ"} {
   exit
 }
 
-# report power with the replay's activity
+# power with the replay's activity
 read_vcd -scope activity_tb/dut $::env(VCD)
 report_activity_annotation
 report_power

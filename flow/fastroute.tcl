@@ -1,5 +1,12 @@
-# Global routing for the logic's flow: signal layers Metal2 to Metal5, each with its capacity cut
-# by 0.3 ('signoff help closing', ihp-sg13g2: with the tracks of flow/make_tracks.tcl, routing
-# took a third of the time).
+# Global routing layers
+
+# Cut each layer's capacity by 0.3, not the platform's 0.05: with the tracks on the cells' grid,
+# routing then took a third of the time.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+# Cut Metal2's by 0.8, because the cells' pin access takes most of its tracks: with 0.3 the global
+# router left half the wiring on Metal2, and detailed routing began with 2,491 faults there.
+set_global_routing_layer_adjustment Metal2 0.8
+
+# signal layers
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -39,4 +39,5 @@ module ports_tap (
   final if (fd != 0) $fclose(fd);
 endmodule
 
+// bind the recorder to the logic
 bind thurlo_logic ports_tap u_ports_tap (.*);

@@ -1,9 +1,8 @@
 #!/usr/bin/env bash
 # Logic flow bench
-# Works in $SIGNOFF_DIR when signoff runs it, else in a new temporary folder, never in the source
-# tree. A failed step, a missing report or an unparsed figure exits non-zero and prints no figure.
-#   usage: bash flow/run.sh            (from the project's root)
 set -u
+
+# work outside the source tree
 cd "$(dirname "$0")/.."
 ROOT=$(pwd)
 DIR=${SIGNOFF_DIR:-$(mktemp -d /tmp/thurlo-flow.XXXXXX)}
@@ -12,6 +11,7 @@ echo "flow bench: working in $DIR"
 
 die() { echo "flow bench: FAILED: $*" >&2; exit 1; }
 
+# check the tools and inputs
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || die "FLOW_HOME does not hold ORFS"
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
 for tool in yosys openroad verilator iverilog vvp python3; do
@@ -23,6 +23,7 @@ PARAMS=tests/cases/model_params_tt.txt
 CELLS_V=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 [ -s "$CELLS_V/sg13g2_stdcell.v" ] || die "no standard-cell models in $CELLS_V"
 
+# start the flow's folder and the clock
 WORK="$DIR/orfs"
 rm -rf "$WORK"
 export THURLO_ROOT="$ROOT"
@@ -30,7 +31,7 @@ rtl_sum=$(cat rtl/*.sv | sha1sum | cut -c1-12)
 SECONDS=0
 TIMEFORMAT='%R %U %S'
 
-# ---- the model's locked run at tt, the logic's ports recorded ----------------------------------
+# ---- model's locked run, ports recorded --------------------------------------------------------
 echo "flow bench: model locked run at tt ($PARAMS)"
 { time verilator --binary --timing -j 2 -Wno-fatal --top-module thurlo_model -Mdir "$DIR/model" \
     model/*.sv rtl/*.sv flow/ports_tap.sv >"$DIR/model_build.log" 2>&1; } 2>"$DIR/time_model_build.txt" \
@@ -41,7 +42,7 @@ echo "flow bench: model locked run at tt ($PARAMS)"
 grep -q "^ramp_locked = 1$" "$DIR/model_run.log" || die "the model did not stay locked (see $DIR/model_run.log)"
 grep -q "^assert_failures = 0$" "$DIR/model_run.log" || die "the model's assertions failed (see $DIR/model_run.log)"
 
-# ---- the flow: synthesis to the final report ---------------------------------------------------
+# ---- ORFS, synthesis to final report -----------------------------------------------------------
 echo "flow bench: ORFS, synthesis to the final report (2 threads)"
 { time make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" NUM_CORES=2 \
     finish >"$DIR/flow.log" 2>&1; } 2>"$DIR/time.txt"
@@ -52,8 +53,8 @@ for f in 6_final.odb 6_final.spef 6_final.v; do
   [ -s "$RESULTS/$f" ] || die "the flow left no $f"
 done
 
-# ---- replay the recorded ports on the routed netlist ------------------------------------------
-# The netlist must give the RTL's ready, state, band and integ at every CK133 fall of the run
+# ---- gate-level replay -------------------------------------------------------------------------
+# compare ready, state, band and integ with the RTL's at every CK133 fall
 echo "flow bench: gate-level replay of the locked run on 6_final.v"
 { time iverilog -g2012 -o "$DIR/replay.vvp" -s activity_tb flow/activity_tb.sv "$RESULTS/6_final.v" \
     "$CELLS_V/sg13g2_stdcell.v" "$CELLS_V/sg13g2_udp.v" >"$DIR/replay_build.log" 2>&1; } \
@@ -63,7 +64,7 @@ echo "flow bench: gate-level replay of the locked run on 6_final.v"
 grep -q "^mismatches = 0$" "$DIR/replay.log" || die "the routed netlist differs from the RTL (see $DIR/replay.log)"
 [ -s "$DIR/activity.vcd" ] || die "the replay wrote no activity"
 
-# ---- each corner in a session of its own ------------------------------------------------------
+# ---- corner sessions ---------------------------------------------------------------------------
 LIBS="$FLOW_HOME/platforms/ihp-sg13g2/lib"
 for corner in slow fast typ; do
   case $corner in
@@ -120,7 +121,7 @@ def cpu(name):
 
 num = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 
-# slack and electrical checks, each corner at its own period
+# slack and electrical checks
 setup, hold, period, drv = {}, {}, {}, {}
 for c in ("slow", "fast"):
     body = text(os.path.join(work, f"sta_{c}.log"))
@@ -130,7 +131,7 @@ for c in ("slow", "fast"):
     for k in ("slew", "cap", "fanout"):
         drv[(k, c)] = one(rf"^max_{k}_violations = ([0-9]+)$", body, f"sta_{c}: max_{k}_violations")
 
-# power at typical with the replay's activity
+# power at typical
 body = text(os.path.join(work, "sta_typ.log"))
 power = one(rf"^total_power_w = {num}$", body, "sta_typ: total_power_w")
 annotated = one(r"^vcd\s+([0-9]+)$", body, "sta_typ: vcd annotations")

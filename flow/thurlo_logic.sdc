@@ -1,35 +1,28 @@
 # Thurlo logic constraints
-# Units: ns, pF. THURLO_CORNER (slow, fast or typ) picks the corner's figures below; without it (the
-# flow's own session) the slow corner's are used. The flow reads this file twice, before the clock
-# tree and after it with ::clock_tree_built set (flow/post_cts.tcl), when the word-clock ports'
-# budgets count from the word clock's mean arrival at its registers.
 source /opt/signoff/sdc.tcl
 
-# ---- corner figures ----------------------------------------------------------------------------
-# ck133_mhz: CK133 at the highest half-rate clock the band search can select at that process corner
-# over the supply and temperature ranges (band 31, integ 127: bench vco's band_high), divided by 4
-#   slow  593.0 MHz at 1.14 V, -40 C (588.7 at 1.14 V, 105 C; 584.6 and 575.1 at 1.26 V, -40 and 105 C)
-#   fast  853.1 MHz at 1.14 V, 105 C (842.3 at 1.26 V, -40 C; 848.6 at 1.26 V, 105 C; 845.8 at
-#         1.14 V, -40 C)
-#   typ   531.25 MHz, the locked lane, for the power report only
-# dq_fall_max, dq_fall_min: DQ/EQ change after CK133 falls (the demux-to-logic contract), the latest
-# and earliest over the demux bench's runs at the corner's supplies and temperatures, period / 2 -
-# setup and hold - period / 2 at each run's period: slow 147.9 ps (1.14 V, -40 C, code 0) and
-# 48.7 ps (1.14 V, 105 C, 311.9 MHz); fast 77.4 ps (1.14 V, 105 C, code 16) and 30.8 ps (1.26 V,
-# 105 C, code 8), its shortest run at 853.1 MHz. typ reports power only and takes the slow
-# corner's figures.
+# ---- corner figures (ns, pF) -------------------------------------------------------------------
+# CK133 is the highest half-rate clock the band search can select at the corner over supply and
+# temperature, divided by 4, and DQ/EQ change between dq_fall_min and dq_fall_max after CK133 falls
+# over the demux bench's runs at the corner (design notes, Logic's flow). Without THURLO_CORNER
+# (the flow's own session) the slow corner's figures apply; typ reports power only, at the locked
+# lane's clock.
 set corner slow
 set flow_session 1
 if {[info exists ::env(THURLO_CORNER)]} {
   set corner $::env(THURLO_CORNER)
   set flow_session 0
 }
+
+# pick the corner's figures
 switch -- $corner {
   slow    { set ck133_mhz [expr {593.0 / 4}];  set dq_fall_max 0.148; set dq_fall_min 0.049 }
   fast    { set ck133_mhz [expr {853.1 / 4}];  set dq_fall_max 0.078; set dq_fall_min 0.031 }
   typ     { set ck133_mhz [expr {531.25 / 4}]; set dq_fall_max 0.148; set dq_fall_min 0.049 }
   default { error "thurlo_logic.sdc: unknown THURLO_CORNER $corner (slow, fast, typ)" }
 }
+
+# periods
 set ck133_period [expr {1000.0 / $ck133_mhz}]
 set word_period  [expr {2.0 * $ck133_period}]
 
@@ -43,7 +36,7 @@ set wck_source [get_pins -quiet wck_root/X]
 if {![llength $wck_source]} { set wck_source [get_pins {u_gearbox.wck$_DFF_PN0_/Q}] }
 create_generated_clock -name wck -source [get_ports ck133] -divide_by 2 $wck_source
 
-# refclk: 66.40625 MHz + 100 ppm
+# refclk, 100 ppm fast
 create_clock -name refclk -period [expr {1000.0 / (66.40625 * 1.0001)}] [get_ports refclk]
 
 # refclk crosses to the word clock only through the two-flop synchronisers of rtl/fwd.sv and
@@ -61,7 +54,7 @@ set_timing_derate -late 1.05
 
 # ---- ports: drive and load ---------------------------------------------------------------------
 # sg13g2_buf_4 stands in for the demux's and the host's drivers; the demux's outputs are sized for
-# 20 fF of wiring to the logic (design review L10)
+# 20 fF of wiring to the logic
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
@@ -69,15 +62,20 @@ set_load 0.02 [all_outputs]
 # add an antenna diode to a net afterwards.
 set_max_fanout [expr {$flow_session ? 7 : 8}] [current_design]
 
-# ---- dq, eq: the demux launches on CK133 falling, the gearbox captures on the next rising edge ----
+# ---- dq, eq ------------------------------------------------------------------------------------
+# The demux launches on CK133 falling and the gearbox captures on the next rising edge.
 set_input_delay -clock ck133 -clock_fall -max $dq_fall_max [get_ports {dq[*] eq[*]}]
 set_input_delay -clock ck133 -clock_fall -min $dq_fall_min [get_ports {dq[*] eq[*]}]
 
 # ---- the word-clock interface ------------------------------------------------------------------
-# 30 % of the word period each side outside the logic, 40 % left for the register read, whose data
-# follow reg_addr through the read multiplexer in the same word
+# Give 30 % of the word period each side outside the logic and leave 40 % for the register read,
+# whose data follow reg_addr through the read multiplexer in the same word. The flow reads this
+# file again once the tree is built, and the budgets then count from the word clock's mean arrival
+# at its registers.
 set outside [at_mean_arrival wck]
 set port_budget [expr {0.3 * $word_period}]
+
+# word-clock ports
 set wck_in  [get_ports {reg_wr reg_addr[*] reg_wdata[*]}]
 set wck_out [get_ports {reg_rdata[*] os_s os_m[*] band[*] integ[*] shift[*] rx_data[*]
                         rx_edge[*] ready fault fault_code[*] state[*]}]

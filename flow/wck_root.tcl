@@ -1,9 +1,8 @@
 # Word clock root buffer
-# A generated clock on a divider's own output stops the clock tree builder, so wck goes on
-# wck_root, a buffer after the gearbox's toggle flip-flop, and wck_data drives the gearbox's own
-# data uses of wck and the port. The flip-flop's net and both buffers are dont-touch, because the
-# resizer's rebuffering of the generated clock's source net stopped OpenROAD in timing-driven
-# placement.
+
+# A generated clock on a divider's own output stops the clock tree builder, so the clock wck goes
+# on wck_root, a buffer after the gearbox's toggle flip-flop, and wck_data drives the flip-flop's
+# data loads and the port.
 set block [ord::get_db_block]
 set divider [$block findInst {u_gearbox.wck$_DFF_PN0_}]
 if {$divider eq "NULL"} { error "wck_root.tcl: the gearbox's toggle flip-flop u_gearbox.wck\$_DFF_PN0_ is not in the netlist" }
@@ -31,7 +30,8 @@ foreach iterm [$wck_net getITerms] {
 incr others [llength [$wck_net getBTerms]]
 if {$clocks == 0} { error "wck_root.tcl: no clock pin on the toggle flip-flop's output" }
 
-# add the two buffers
+# Add the two buffers, dont-touch with the flip-flop's net, because the resizer's rebuffering of
+# the generated clock's source net stopped OpenROAD in timing-driven placement.
 set root [odb::dbInst_create $block [[ord::get_db] findMaster sg13g2_buf_8] wck_root]
 [$root findITerm A] connect $q_net
 [$root findITerm X] connect $clk_net
@@ -42,4 +42,6 @@ $q_net setDoNotTouch 1
 $root setDoNotTouch 1
 $data setDoNotTouch 1
 puts "wck_root.tcl: wck_root drives $clocks clock pins, wck_data $others other loads"
+
+# constrain the new clock root
 source $::env(THURLO_SDC)
