@@ -19,6 +19,7 @@ SOURCE = {
     "pdcp": EXTRACTED, "sens": EXTRACTED, "lane": EXTRACTED,
     "budget": "analysis of schematic .noise and extracted pd_ff4's aperture",
     "model": "model, parameters from schematic blocks and extracted pd_ff4",
+    "trim": "model, the pad step and la from schematic blocks, the loop at its design targets",
     "logic": "RTL (Verilator, Icarus)", "flow": "routed netlist (OpenROAD)",
     "channel": "channel fit (RLGC ladder)",
 }

@@ -33,8 +33,8 @@ that holds them.
 ## Results
 
 The table gives the main figures of one run, `make test` (`.ci/run`) on a clean clone of commit
-c774b32 with an empty HOME, on this project's 8-core machine, 2026-12-21 (the commits after it
-change only README.md and doc/). The source column says what was simulated: the model, the
+cdd152e with an empty HOME, on this project's 8-core machine, 2026-12-21 (the commits after it
+change only README.md, doc/ and signoff/pending). The source column says what was simulated: the model, the
 schematic, or the transistor lane with the extracted detector and the other blocks as
 schematics. The datasheet (doc/datasheet.md) gives every row at every
 corner with its source.
@@ -47,16 +47,16 @@ corner with its source.
 | errors at 40 mVppd, a planted 20 mV offset trimmed | 0 at slow | | 0 | | extracted pd_ff4, other blocks schematic |
 | offset after trim, worst of 30 mismatch samples (mV) | <= 8 | 0.76 | 0.71 | 0.82 | schematic |
 | return loss (dB) | >= 14 | 29.0 | 24.2 | 24.3 | schematic |
-| bands' cover (MHz) | <= 515 to >= 550 | 384.5-696.0 | 327.2-588.7 | 471.8-842.3 | schematic |
+| bands' cover (MHz) | <= 515 to >= 550 | 384.5-695.4 | 327.1-588.3 | 471.6-840.8 | schematic |
 | jitter tolerance at 10 MHz (UIpp) | >= 0.3 | 0.65 | 0.55 | 0.65 | model |
 | reset to lock (us) | <= 40 (stretch) | 35.2 | 34.1 | 33.0 | model |
 | model eye width over the lane's | 0.8 to 1.2 | 1.027 | 1.032 | 1.009 | model over the lane |
 | model eye height over the lane's | 0.8 to 1.2 | 0.966 | 0.988 | 0.949 | model over the lane |
 | logic bench: cases, failures | >= 12, 0 | 68, 0 | | | RTL (Verilator, Icarus) |
 | reset test: outputs X or Z | 0 | 0 | | | RTL (Icarus) |
-| logic's setup / hold slack (ns) | >= 0 | | +0.414 / +0.197 | +0.142 / +0.048 | routed netlist |
-| logic's power (mW), the model's activity | printed | 7.84 | | | routed netlist |
-| logic's placed cells | <= 5,000 (own) | **8,190** | | | routed netlist |
+| logic's setup / hold slack (ns) | >= 0 | | +0.424 / +0.191 | +0.144 / +0.044 | routed netlist |
+| logic's power (mW), the model's activity | printed | 7.81 | | | routed netlist |
+| logic's placed cells | <= 5,000 (own) | **8,189** | | | routed netlist |
 | recovered clock's dither (UIpp) | <= 0.08 (own) | **0.133** | **0.110** | **0.148** | extracted pd_ff4, other blocks schematic |
 | model's pull-in over the lane's | 0.8 to 1.2 (own) | **1.24** | **1.34** | **1.24** | model over the lane |
 
@@ -67,16 +67,18 @@ tails at slow. The four planted faults are each caught by a row that passes with
 | fault (tests/faults/) | slip | caught by |
 |---|---|---|
 | prbs31_tap.patch | the PRBS31 checker's tap one place off | logic_failures: 3 cases fail |
-| os_dac_crossed.patch | the offset DAC wired to the other sides of the first stage's loads | model_trim_locked: 0 at every corner |
+| os_dac_crossed.patch | the offset DAC wired to the other sides of the first stage's loads | trim_in_range: 0 at every corner |
 | term_half.patch | the termination with half its parallel resistors | return_loss: 8.4 dB at slow |
 | pd_ff4_clock_crossed.patch | FF270's clock pair crossed in the layout | LVS of the drawn detector |
 
 The verdicts of that run: `signoff run signoff/pd_ff4.toml` ended **SIGNOFF PASS** (the drawn
 detector's DRC, LVS, extraction, clock-to-Q row and layout fault) and `signoff run
-signoff/thurlo.toml` ended **SIGNOFF OPEN** (75 of 83 row items met, the other 8 on the pending
+signoff/thurlo.toml` ended **SIGNOFF OPEN** (76 of 84 row items met, the other 8 on the pending
 list), exit 0. The slice is not signed off. Outside CI, the transistor margin map at tt (`make
 scan-map`, commit 84bed01) gave 20 error-free and 35 full-scale points of 85 under the map's
-stress, with the logic's scan equal to the transmitted sequence's count at every point.
+stress, with the logic's scan equal to the transmitted sequence's count at every point. That map
+was made before the lane's decks took KLU and a save list, which can move its counts in their last
+digits; it has not been run again.
 
 You find the plots in doc/plots/: the lane's eyes at tt and slow, the model's training trace, its
 margin maps at every corner and the budget's bathtub at tt (`make plots` copies them from the last
@@ -94,13 +96,14 @@ from `requirements.txt`, and the drawn detector's GDS and extracted netlist in `
     make test    # the tests: the scripts' unit tests, `signoff run signoff/pd_ff4.toml`,
                  # `signoff run signoff/thurlo.toml`, then signoff/pending
 
-`make lane` took 14 minutes on this machine on a clean copy of the project (setup, layout and
-the bench; about two thirds of it in the transistor lane). The bench's log follows on your
+`make lane` took 14 minutes on this machine on a clean copy of commit ad2d898 (setup, layout and
+the bench; about two thirds of it in the transistor lane), before the lane's cuts of cdd152e. It
+has not been timed alone since. The bench's log follows on your
 terminal as it runs, and signoff's judgement of the bench's rows comes last. The eye plot, the deck and every figure land in
 build/signoff/thurlo.sim.lane/spec/lane/tt/ (eye_la_tt.png, command.log). The lane bench prints
 two of the project's own rows that are missed today, the recovered clock's dither (lane_dither)
 and the model's pull-in ratio (lane_pullin_ratio), so `make lane` ends with `make: ***
-[Makefile:21: lane] Error 1` even with 0 errors in 127 bits. Both stand on the pending list
+[Makefile:20: lane] Error 1` even with 0 errors in 127 bits. Both stand on the pending list
 with their reasons.
 
 `make test` takes about 20 to 40 minutes on 8 cores and exits 0 while everything that fails
@@ -124,9 +127,12 @@ Other targets run one part alone (`signoff sim`):
 | `make scan-map` | the transistor margin map at tt, five decks of ~100 CPU minutes each, outside CI |
 | `make jtol-curve` | the jitter-tolerance curve at tt, ~15 CPU minutes, outside CI |
 
-model/run.py takes what a run of the slice needs, inside a signoff command bench: `--jtol FREQ`
-(10 kHz to 50 MHz: the sweep grows until an amplitude fails, up to 5,000 UIpp), `--ppm X`,
-`--pattern prbs7|prbs31`, `--amp X` and `--trace` (a training-trace PNG).
+model/run.py takes what a run of the slice needs, inside a signoff command bench. `--jtol FREQ`
+sets the jitter-tolerance frequency, 10 kHz to 50 MHz (10 MHz by default), and the sweep grows
+until an amplitude fails, up to 5,000 UIpp. `--ppm X` offsets the bench reference to
+66.40625 MHz x (1 + X 1e-6). `--pattern prbs7|prbs31` sets the model's pattern (the transistor
+lane always runs PRBS7). `--amp X` scales the source against the lane's 800 mVppd EMF. `--trace`
+writes a training-trace PNG of the bring-up (state, band and integ against time).
 
 ## Tools and sign-off
 

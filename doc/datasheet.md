@@ -16,13 +16,15 @@ Icarus reset test among them, and its four planted faults are each caught. The r
 are the project's own (listed at the end, each with its recorded attempts). The drawn detector's
 own sign-off (`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
 
-The run behind this datasheet: the CI run of commit c774b32, `make test` (`.ci/run`) on a clean
-clone with an empty HOME, 2026-12-21: pd_ff4 SIGNOFF PASS; thurlo SIGNOFF OPEN, 75 of 83 row
-items met, the other 8 on the pending list (the flow's cell count, the lane's dither and pull-in
-ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow), the four
-faults caught; exit 0, 1,977 s, 151 CPU minutes. Every figure of that run equals the CI runs of
-commits 4678def, c217455 and 1795a2a (their values.csv compared row by row; 1795a2a had no reset
-test and 64 logic cases), so a section that names 1795a2a gives the same figures.
+The run behind this datasheet is the CI run of commit cdd152e, `make test` (`.ci/run`) on a clean
+clone with an empty HOME, 2026-12-21. pd_ff4 ended SIGNOFF PASS. thurlo ended SIGNOFF OPEN with 76
+of 84 row items met and the other 8 on the pending list (the flow's cell count, the lane's dither
+and pull-in ratio, the charge pump at 0.8 V, the oscillator's and the detector's tails at slow),
+and the four faults caught. It exited 0 after 2,145 s. Its values.csv equals that of the CI run of
+db4c8bf row by row, except 16 rows that the CPU cuts of the design notes' CI time section name
+(the bands' ends and the oscillator's start, the flow's slack, cells and power, lane_quadrature at
+tt and fast, cp_steering at slow) and the new row trim_in_range. A section that names an older run
+(c774b32, 1795a2a) gives figures that this run repeats, except those rows.
 
 ## Using the slice
 
@@ -58,6 +60,209 @@ happened since the last power-on reset.
              --> DQ[7:0] EQ[7:0] CK133 (CMOS, 132.8125 MHz) --> logic (rtl/thurlo_logic.sv)
         logic --> os (S, M5..M0), band[4:0], integ[6:0], shift[4:0]; refclk 66.40625 MHz
 ```
+
+## Blocks
+
+Every NMOS mirror of the slice is sg13_lv_nmos at l = 0.5u with w = 4u per 100 uA (ng = w / 4u
+fingers of 4u), source on VSS and gate on VBN, so its current is IREF x (w / 4u) at equal Vds. The
+bias block takes the 100 uA reference into IREF through a 4u/0.5u diode and isolates the diode from
+the ~1 pF of mirror gates with ~2.7 kohm; 600 fF on VBN filter clock feed-through.
+
+### Termination and limiting amplifier
+
+The slice terminates each pad with 50 ohm to an internal common mode, VCM = 7/9 VDD (0.933 V at
+tt, 0.887 V at slow, 0.98 V at fast). A 6 kohm divider (0.2 mA) sets VCM, and 2 pF on the centre
+tap hold it, so common-mode noise sees about 25 ohm to a quiet node above ~80 kHz. You AC-couple
+the link on the board: the pads then sit at VCM and no DC current flows in the 50 ohm resistors.
+Each pad carries 200 fF: the kit's two 2 kV ESD diodes (~52 fF at VCM) and 148 fF for the pad.
+
+The limiting amplifier is three resistor-loaded CML stages whose input pairs are neutralised. It is
+built for at least 30 dB of small-signal gain (27 dB at slow) and 750 MHz of bandwidth, and its
+limited output sits at the CML level (high ~VDD, low ~VDD - 0.55 V). It does not invert:
+OUTP - OUTN follows PADP - PADN.
+
+### Offset DAC
+
+You set the offset code c with the sign S and the magnitude M5..M0 (static CMOS levels, 0 or VDD).
+
+| S | M5..M0 | code c |
+|---|---|---|
+| 0 | m | +m |
+| 1 | m | -m |
+
+The DAC acts as if c x LSB were added to the input voltage: a positive code raises OUTP - OUTN as
+a positive input would. You trim an input offset Vos with the code nearest -Vos / LSB. The LSB is
+about 0.72 mV input-referred at tt, a reach of +-46 mV; the la bench prints lsb_mv and range_mv at
+each corner.
+
+The offset DAC steers current on the first stage's loads. A constant ~0.75 mA is shared between
+OUTP and OUTN at every code, so the first stage's common mode does not depend on the code. Bit k is
+four mirror devices of width 2^k x 0.24u (~6 uA each), in two halves a and b with one P-side and
+one N-side device each. One device of each half is on, its gate tied to VBN by an NMOS pass switch,
+and the other's gate is pulled to VSS. With Mk = 0 half a sinks from OUTP and half b from OUTN, so
+the bit adds no difference; with Mk = 1 both sink from the side that S selects, a difference of
+2^k x 12 uA. The sources sit directly on OUTP and OUTN with ~0.8 V across them, so no series switch
+takes headroom. Two matched PMOS sources return ~0.37 mA to each output, so the DAC's constant
+current does not lower the first stage's output common mode.
+
+### Detector
+
+The detector holds four CML master-slave flip-flops that sample the la's output D on the four
+phases of the half-rate clock: FF0 on rising CKI, FF90 on rising CKQ, FF180 on falling CKI and
+FF270 on falling CKQ. D0 and D180 are the data samples and E90 and E270 the edge samples. Every
+output changes at its flip-flop's sampling edge and holds for one half-rate period (2 UI), at the
+CML level, and drives the charge pump and a c2c converter. The master latch runs at 0.6 mA and the
+slave, which carries the heavier load, at 1 mA.
+
+Each flip-flop has its own local clock buffer, which drives the latches' clock pairs with a larger
+swing than a CML level, down to ~0.6 V below VDD. The on side of a clock pair wants its gate as high
+as possible, and the off side wants it well below the tail node, so at slow the low level (0.54 V)
+holds the off device ~0.1 V below its threshold over a ~0.23-0.26 V tail node.
+
+### Charge pump
+
+The proportional charge pump has four Gilbert XOR current cells of 100 uA. The late cells
+(D0^E90, D180^E270) put their current on PP when their XOR is 1 and on PN when it is 0, and the
+early cells (E90^D180, E270^D0) the other way round. With no transitions PP and PN each sink
+200 uA. A late vote moves 100 uA from PN to PP and an early vote from PP to PN. PP and PN are the
+oscillator's current-sink inputs and sit at 0.8 V or more.
+
+Each cell's lower pair takes its input through a resistive divider to 0.82 of the CML level, so its
+tail stays saturated at slow. The signal that arrives first in each cell drives that slower lower
+pair, and the later sample drives the upper quad directly, so a vote starts one clock-to-Q after
+its last sampling edge. The divider adds a ~0.29 ns lag, which moves only the vote's end.
+
+### Oscillator
+
+The oscillator is a two-stage differential CML ring. Stage 1 (outputs RIP/RIN, the I phase)
+drives stage 2 (outputs RQP/RQN, the Q phase), and stage 2 drives stage 1 crossed, the one
+inversion of the loop. Each stage is a resistor-loaded NMOS pair plus a cross-coupled NMOS pair on
+its own tail. The cross-coupled pair's negative resistance gives each stage the 90 degrees of phase
+that a two-stage ring needs, and the two identical stages put Q 90 degrees behind I. The frequency
+goes as the charging current over the node capacitance times the swing: the bands switch
+capacitance, and the fine control steers current out of the cross-coupled pairs.
+
+Band plan. BD[4:0] are static CMOS inputs; a higher code gives a higher frequency. Each of the four
+ring nodes carries a fixed MIM capacitor (~410 fF) and five binary MIM capacitors (unit ~12.6 fF).
+An NMOS switch grounds a capacitor's bottom plate when its band bit is 0 (an inverter per bit makes
+the enable), and a weak PMOS (~140 kohm) holds an off plate at VDD so that the switch's junction
+stays reverse-biased. The binary weights give monotonic, gap-free bands from five bits, with steps
+from ~2.1 % (top band) to ~1.3 % (bottom band). The integral span (8.6 % tt, 7.6 % slow, 8.8 %
+fast) exceeds two of the largest steps plus the drift of a 40 K warming (~4.2 % + ~1 %).
+
+The bands cover these ranges (bench vco, the CI run named in the README):
+
+| corner | band 0, integ 0 | band 31, integ 127 |
+|---|---|---|
+| tt | 384.5 MHz | 695.4 MHz |
+| slow | 327.1 MHz | 588.3 MHz |
+| fast | 471.6 MHz | 840.8 MHz |
+
+Fine control. PP, PN and II are current-sink inputs: the charge pump and the integral DAC pull
+current out of them. Each input is a level-shifted PMOS diode (its gate ~0.33 V below its drain,
+set by 100 uA through an rppd resistor bypassed by a MIM capacitor), so it behaves as a fast diode
+of ~380 ohm and ~100 fF at tt held at 0.85-1.1 V (PP at 200 uA: 0.94 V tt, 0.89 V slow, 1.02 V
+fast). Current pulled from PP or II raises the frequency by 1.70 % per 100 uA at tt (1.55 % slow,
+1.65 % fast); a PP step reaches the mirror output in ~45 ps (50 %) and ~140 ps (90 %). II's input
+is PP's cell scaled by 1.5 with the same mirror ratio, so both have the same gain. PN's input is an
+identical copy of PP's whose mirror outputs go to VSS: a matched dummy, so the charge pump's common
+mode does not move the frequency and PP and PN present the same impedance. The static part of the
+injected current (the 100 uA level-shift current and the charge pump's 200 uA rest current) is an
+offset that the bands absorb.
+
+Start-up kick. A symmetric ring in a noiseless transient stays at its DC point. Every deck that
+holds the oscillator sets the same initial condition on its stage 1 outputs, in the transient's
+initial operating point: `.ic v(<instance>.rip)=1.0 v(<instance>.rin)=0.8`, for example
+`.ic v(xvco.rip)=1.0 v(xvco.rin)=0.8` in the vco bench and
+`.ic v(xrx.xvco.rip)=1.0 v(xrx.xvco.rin)=0.8` in the lane deck. The values hold at every corner.
+The model reads this line from the oscillator's netlist, where it stays as a comment above the
+oscillator's subcircuit.
+
+Outputs. CKIP/CKIN (I) and CKQP/CKQN (Q, 90 degrees behind I) are CML: resistor loads to VDD,
+~0.55 V single-ended swing below VDD, 1 mA per buffer. The ring itself swings ~0.37 V single-ended
+(0.70-1.07 V at tt) with ~1.6 mA a stage; ~14 % of each ring load is rsil, whose rise with
+temperature cancels the ring's own speed-up: -40 to 105 C moves f by at most 1.9 % peak to peak at
+tt, ~1 % for a 40 K warming. At slow the buffer tail carries 0.72 mA and the buffer swings 0.52 V
+(0.60-1.12 V).
+
+### Integral DAC
+
+A 7-bit binary NMOS current DAC sinks B[6:0] x 4 uA from II (0 to 508 uA). One LSB is ~0.07 % of
+the frequency through the oscillator's gain of 0.017 % per uA; a higher code gives more current and
+a higher frequency. II is held at ~0.85-1.1 V by the oscillator's input. A 4 uA unit cannot be a
+slice-convention mirror of VBN (0.16 um wide), so VBN sets 100 uA in one convention mirror, a 5:1
+PMOS mirror turns it into 20 uA, and that feeds a local diode of 5 unit devices; bit k is 2^k of the
+same units behind its own switch, so the ratios are set by unit counts only. Static current: 100 uA
++ 20 uA of reference plus the code current taken from II. With II at 0.9 V the full scale is 506 uA
+at tt, 473 uA at slow and 543 uA at fast (-6.5 % / +7.3 %: the convention mirror's drain sits at the
+PMOS diode's level, not at VBN's); DNL within +-0.02 LSB without mismatch.
+
+### Shifter
+
+The shifter moves the I clock by (code - 8)/32 UI for codes 0 to 16 on SH[4:0] (29.4 ps a step,
++-235 ps over the range at tt). The Q clock passes an identical path whose code is tied to 8, so at
+code 8 the outputs keep the oscillator's 90 degrees. Each path has four switched-load CML delay
+stages (0.5 mA each) and one fixed CML output stage (1 mA) that drives the clock loads (two pd_ff4
+local clock buffers and one c2c a pair). Every delay-stage output carries the same bank of 16
+switched loads (a MIM capacitor to VSS through a PMOS switch), switched on in thermometer order:
+code n turns on cells 1 to n in all four stages. A stage's delay flattens as its load grows, so the
+cells grow along the bank, each sized for a 1/32 UI step at tt; the thermometer order keeps the
+steps monotonic whatever the sizes. Codes above 16 set SH4, which turns every cell on: codes 16 to
+31 all give code 16. Inputs and outputs are at the CML level (high ~VDD, low ~VDD - 0.55 V); the
+shifter draws ~5.8 mA at tt. The cell lengths were tuned with 5u stage pairs and scaled by 1.2 for
+the 15u pairs (1.0 gave a 0.445 UI range at tt, 1.3 gave 0.528 UI). A delay stage's 15u pair keeps
+its tail at 0.91 of 0.5 mA and +26 mV at slow (0.96 and +156 mV at tt), where a 5u pair left 0.81
+and -86 mV and a 10u pair 0.89; it raises the shifter's input to 20.4 fF at tt (7.5 fF before).
+
+### Clock converters
+
+The c2c converts a CML signal (high about VDD, low about VDD - 0.55 V) to rail-to-rail CMOS, for
+531 Mb/s data or the 531.25 MHz clock; OUT is high when INP > INN, and the duty cycle on a clock is
+50 +- 5 %. The slice uses six: D0, E90, D180, E270 and the two clocks into the demux. A differential
+pair with a PMOS current-mirror load turns the CML pair into one high-gain node, which two
+inverters square up to the rails. It is DC-coupled, so long runs of data pass. Its load is the
+demux's latch inputs, 15 to 30 fF. Ports: INP, INN, OUT, VBN, VDD, VSS.
+
+### Demultiplexer
+
+The demux takes the four detector streams D0, E90, D180 and E270 (rail-to-rail CMOS from the c2c
+converters, 531.25 Mb/s each) and the clocks CKI and CKQ (531.25 MHz, CKQ 0.25 to 0.75 UI after
+CKI over the shift codes 0 to 16), and gives the 16-bit word DQ7..DQ0, EQ7..EQ0 with its clock
+CK133. It holds 360 transistors in clocked-CMOS latches (l = 0.13u).
+
+Every latch inside the block is one clocked inverter that holds its bit as charge while its clock
+is off, with no keeper. The longest such hold is two CKI periods (3.8 ns, the quarter-rate lines);
+the first-stage latches hold half a CKI period and the dividers at most one. At slow, 105 C a held
+node drifts by less than 20 mV in 8 ns. The 16 outputs are static: each output stage's clocked
+inverter sets an inner node that a weak keeper holds, and an inverter drives DQ/EQ at every
+moment, so a held output neither leaks away nor keeps a step coupled from CK133. Two clocked
+inverters in series on complementary clocks cannot pass a value through both during a clock
+overlap (one opens only its pull-down, the other only its pull-up), so the block needs no
+non-overlapping clocks. Each path has an even number of inversions.
+
+The block works in four steps.
+1. Each stream is latched at the centre of its bit, on the opposite edge of the clock that
+   launched it (D0 at CKI falling, D180 at CKI rising, E90 at CKQ falling, E270 at CKQ rising).
+   The edge samples are then retimed to CKI (E90 by a latch closing at CKI rising, E270 by one
+   closing at CKI falling), behind two delay inverters that centre that crossing over the shift
+   codes. A last latch, open while CKI is high, aligns the four streams: element n of every stream
+   (bits 2n and 2n+1 and the edge samples after each) is steady from about one CKI rising edge to
+   the next. An inverter on each aligned stream gives the other polarity.
+2. A divide-by-2 on CKI falling gives 265.6 MHz, and a toggle flip-flop on it gives the four
+   quarter-rate phases P0 to P3 (132.8 MHz, rising edges one CKI period apart, each at a CKI
+   falling edge, the middle of the aligned streams' elements).
+3. Four lines per stream take elements k to k+3: a flip-flop on P1 (k), a flip-flop on P2 (k+1),
+   a latch closing at P3 rising (k+2), and the final rank itself on P0 (k+3, straight from the
+   aligned stream, its tightest input: half a CKI period either side, less the phases' delay).
+4. One final rank on P0 rising (CK133 falling) launches the word: output flip-flops for the P1
+   line, the P3 line and the stream, and for the P2 line an output latch open while P0 is high.
+   The logic captures the word on CK133 rising, two CKI periods later.
+
+The mapping is DQ[2j] = D0 element k+j, DQ[2j+1] = D180 element k+j, EQ[2j] = E90 element k+j and
+EQ[2j+1] = E270 element k+j, with no inversion: DQ0 is the earliest bit, and EQ[i] lies between
+DQ[i] and DQ[i+1]. The dividers have no reset. Each is a ring of three inversions through two
+latches, which has no stable state, so any power-up state divides; the word alignment that results
+is one of four, and the logic finds it.
 
 ## Operating conditions
 
@@ -333,8 +538,18 @@ releases the held point.
 
 ## Rows at every corner
 
+After a sign-off run you rewrite the datasheet's table of rows with
+`.venv/bin/python doc/datasheet_rows.py RUN_LABEL [VALUES_CSV]`. It reads the run's
+spec/values.csv (by default build/signoff/thurlo/spec/values.csv), the rows of
+signoff/thurlo.toml with the locked limits it includes, and signoff/pending, and replaces the text
+between the two row markers in doc/datasheet.md. The table gives each
+row, its limit, its figure at each corner it was judged at (a crossed corner in its own column; the
+worst over mismatch samples), where the figure comes from, and whether the row is pending. A figure
+outside its limit is bold. A row that the run left out and that is not pending, or a value that
+does not parse, stops the script with a message, and nothing is written.
+
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit c774b32 (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit cdd152e (`.ci/run` on a clean clone, empty HOME, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
 | row | kind | limit | tt | slow | fast | crossed corners | source | pending |
 |---|---|---|---|---|---|---|---|---|
@@ -347,8 +562,8 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | offset_trimmed: magnitude of the input-referred offset after trim, block mismatch run, every sample | locked | <= 8 mV | 0.7624 (worst of 30) | 0.7136 (worst of 30) | 0.8197 (worst of 30) |  | schematic |  |
 | eye_width: at the amplifier output, lane run | locked | >= 0.55 UI |  | 0.9103 |  |  | extracted pd_ff4, other blocks schematic |  |
 | return_loss: differential, worst point from 50 MHz to 1.1 GHz, untrimmed | locked | >= 14 dB | 29.01 | 24.22 | 24.27 |  | schematic |  |
-| band_low: lower end of the continuous range that the bands cover together around 531.25 MHz, with clock loads | locked | <= 515 MHz | 384.5 | 327.2 | 471.8 |  | schematic |  |
-| band_high: upper end of the same range | locked | >= 550 MHz | 696 | 588.7 | 842.3 |  | schematic |  |
+| band_low: lower end of the continuous range that the bands cover together around 531.25 MHz, with clock loads | locked | <= 515 MHz | 384.5 | 327.1 | 471.6 |  | schematic |  |
+| band_high: upper end of the same range | locked | >= 550 MHz | 695.4 | 588.3 | 840.8 |  | schematic |  |
 | jtol: sinusoidal jitter at 10 MHz, model, error-rate estimate 1e-12 with 0.01 UI rms random jitter | locked | >= 0.3 UIpp | 0.65 | 0.55 | 0.65 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | energy: whole lane from the 1.2 V supply, oscillator and clock buffers included | locked | <= 60 pJ/bit | 33.79 |  |  |  | extracted pd_ff4, other blocks schematic |  |
 | model_width: model eye width over transistor eye width at the amplifier output | locked | 0.8 to 1.2 | 1.027 | 1.032 | 1.009 |  | model over the transistor lane (extracted pd_ff4) |  |
@@ -358,8 +573,8 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | logic_failures | locked | <= 0 cases | 0 |  |  |  | RTL (Verilator, Icarus) |  |
 | logic_cases | locked | >= 12 cases | 68 |  |  |  | RTL (Verilator, Icarus) |  |
 | logic_reset: Icarus reset test: outputs of the logic that are unknown (X or Z) at any sampled clock edge during and after reset, every input driven | locked | <= 0 outputs | 0 |  |  |  | RTL (Verilator, Icarus) |  |
-| flow_setup | locked | >= 0 ns | 0.1419 |  |  |  | routed netlist (OpenROAD) |  |
-| flow_hold | locked | >= 0 ns | 0.0483 |  |  |  | routed netlist (OpenROAD) |  |
+| flow_setup | locked | >= 0 ns | 0.1444 |  |  |  | routed netlist (OpenROAD) |  |
+| flow_hold | locked | >= 0 ns | 0.0435 |  |  |  | routed netlist (OpenROAD) |  |
 | flow_violations | locked | <= 0 violations | 0 |  |  |  | routed netlist (OpenROAD) |  |
 | sens25_errors: the same bench at 25 mVppd | locked, stretch | <= 0 errors |  | 0 |  |  | extracted pd_ff4, other blocks schematic |  |
 | sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.999 | 1.131 | 0.8388 |  | analysis of schematic .noise and extracted pd_ff4's aperture |  |
@@ -386,6 +601,7 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | model_search_integ_high: the same, from the high rail (review R3, L7) | own | <= 95 | 78 | 82 | 79 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_trim_locked: bring-up with +-15 mV planted at the la input, at the full eye and at 40 mVppd at the pad: every case locks (review R2) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_trim_residual: the same cases: the largest input-referred offset left after the logic's trim on live data (review R2; architecture, Budgets) | own | <= 8 mV | 1.606 | 1.249 | 1.358 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| trim_in_range: the logic's offset trim in the model, the pad step and la measured at the corner and the loop on its design targets: +-15 mV planted at the la input, at the full eye and at 40 mVppd at the pad, every case ends inside the DAC's range | own | >= 1 | 1 | 1 | 1 |  | model, the pad step and la from schematic blocks, the loop at its design targets |  |
 | model_ramp_locked: locked at -40 C from the worst landing of the band-search sweep, the junction ramped to 105 C: ready throughout (review R10, L7) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_ramp_errors: the same ramp: PRBS errors counted by the logic (review R10) | own | <= 0 errors | 0 | 0 | 0 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_stall: the oscillator stopped for 1 us after lock: the word-clock watchdog restarts bring-up and the model locks again (review R9) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
@@ -394,7 +610,7 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | la_gain_fast_hot: small-signal gain of the three stages, fast and hot at the low supply (the crossed corners) | own | >= 27 dB |  |  |  | fast temp=105 vdd=1.14: 27.33 | schematic |  |
 | la_bandwidth: bandwidth of the three stages (architecture, Blocks and ports) | own | >= 750 MHz | 875.9 | 917.5 | 800.2 |  | schematic |  |
 | la_saturation: every current-carrying device of la and os_dac saturated at os -63, 0, +63 (review R2) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
-| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.764 | 5.644 | 0.4965 |  | extracted pd_ff4, other blocks schematic |  |
+| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.764 | 5.643 | 0.4965 |  | extracted pd_ff4, other blocks schematic |  |
 | cp_saturation: every charge-pump cell device saturated in every input case, PP/PN at 0.9 V (review R6) | own | >= 1 | 1 | 1 | 1 |  | extracted pd_ff4, other blocks schematic |  |
 | cp_saturation_08: the same with PP/PN at 0.8 V, the contract's floor (review R6) | own | >= 1 | 1 | 1 | **0** |  | extracted pd_ff4, other blocks schematic | yes |
 | pd_tail_ratio: least mean current over its mirror's current of pd_ff4's twelve tails (clock buffers, masters, slaves) over 127 bits of PRBS7 at lock, from the loads' currents on the extracted netlist (review L2) | own | >= 0.9 | 0.9133 | **0.8263** | 0.9592 |  | extracted pd_ff4, other blocks schematic | yes |
@@ -413,20 +629,186 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | demux_droop_long_fast_hot: held DQ/EQ droop at the longest period, fast and hot | own | <= 100 mV |  |  |  | fast temp=105: 30.75 | schematic |  |
 | demux_order_long_fast_hot: order at the longest period, fast and hot: the dynamic latches inside the block hold longest there | own | >= 1 |  |  |  | fast temp=105: 1 | schematic |  |
 | demux_order_short_fast_hot: order at the shortest period, fast and hot | own | >= 1 |  |  |  | fast temp=105: 1 | schematic |  |
-| demux_order_top_fast: order, pairing and polarity of DQ/EQ with the shortest run at 853.1 MHz, code 8: the dividers at the band search's top (second review, case 3) | own | >= 1 |  |  |  | fast temp=105 tshort=1.1722e-09 vdd=1.14: 1 | schematic |  |
-| demux_starts_slow_cold: divider start phases seen, slow and cold: every run of the bench (all codes, starts and periods) simulates there | own | >= 4 |  |  |  | slow temp=-40: 4 | schematic |  |
+| demux_order_top_fast: order, pairing and polarity of DQ/EQ with the shortest run at 853.1 MHz, code 8: the dividers at the band search's top (second review, case 3) | own | >= 1 |  |  |  | fast run_codes=0 run_long=0 temp=105 tshort=1.1722e-09 vdd=1.14: 1 | schematic |  |
+| demux_starts_slow_cold: divider start phases seen, slow and cold: every code and start state at 531.25 MHz simulates there (the long and short runs start from the same operating points as code 8's) | own | >= 4 |  |  |  | slow run_long=0 run_short=0 temp=-40: 4 | schematic |  |
 | c2c_duty: clock converter duty at 531.25 MHz (architecture, Blocks and ports) | own | 45 to 55 % | 49.65 | 48.68 | 50.55 |  | schematic |  |
 | c2c_duty_900: the same at 900 MHz, above the highest band a search can select (second review, case 3) | own | 45 to 55 % | 50.12 | 48.76 | 51.28 |  | schematic |  |
-| vco_start: worst start from the DC point on the kick, every band at integ 0 and 127 (review R9); the lane idles 24 ns | own | <= 20 ns | 2.034 | 2.417 | 1.674 |  | schematic |  |
+| vco_start: worst start from the DC point on the kick, every band at integ 0 and 127 (review R9); the lane idles 24 ns | own | <= 20 ns | 2.033 | 2.416 | 1.674 |  | schematic |  |
 | vco_tail_ratio: least mean current over its mirror's current of the ring's and output buffers' tails over 10 cycles, band nearest 531.25 MHz, integ 64 (review L2) | own | >= 0.9 | **0.8679** | **0.7175** | 0.932 |  | schematic | yes |
 | vco_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same cycles, the la bench's 20 mV check (review L2) | own | >= 20 mV | **-17.44** | **-137** | 111.5 |  | schematic | yes |
 | shifter_tail_ratio: least mean current over its mirror's current of the shifter's five stage tails over a clock period at code 8 (review L2) | own | >= 0.9 | 0.9566 | 0.91 | 0.9963 |  | schematic |  |
 | shifter_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same period, the la bench's 20 mV check (review L2) | own | >= 20 mV | 156.1 | 26 | 271.2 |  | schematic |  |
 | channel_loss: differential insertion loss at 531.25 MHz of the fitted ladder in ngspice (specification: 4 dB) | own | 3.9 to 4.1 dB | 4.028 |  |  |  | channel fit (RLGC ladder) |  |
 | channel_pulse: ngspice pulse response against an FFT of the Touchstone S21, as % of the peak | own | <= 5 % | 0.5639 |  |  |  | channel fit (RLGC ladder) |  |
-| flow_cells: standard cells placed, fill aside (design review M4) | own | <= 5000 cells | **8190** |  |  |  | routed netlist (OpenROAD) | yes |
-| flow_power: the logic's power at typical with the activity of the model's locked run at tt (PRBS7) replayed on the routed netlist; printed, not bounded | own, stretch | printed | 7.84 |  |  |  | routed netlist (OpenROAD) |  |
+| flow_cells: standard cells placed, fill aside (design review M4) | own | <= 5000 cells | **8189** |  |  |  | routed netlist (OpenROAD) | yes |
+| flow_power: the logic's power at typical with the activity of the model's locked run at tt (PRBS7) replayed on the routed netlist; printed, not bounded | own, stretch | printed | 7.813 |  |  |  | routed netlist (OpenROAD) |  |
 <!-- rows: end -->
+
+## Benches and their figures
+
+Each block bench is a plain ngspice deck in benches/, and `signoff sim signoff/thurlo.toml BENCH --corner C` runs it at one corner. The figures below are what the rows in the table above read.
+
+### Termination, amplifier and offset
+
+The term bench drives the termination, with its ESD and pad capacitance, from a floating
+differential port (2 x 50 ohm), so only the differential mode is excited.
+
+| figure | what |
+|---|---|
+| rl_min_db | worst differential return loss from 50 MHz to 1.1 GHz (positive dB) |
+| r_term_ohm | termination resistance a side, from the differential impedance at 1 MHz |
+| vcm_v | the pads' DC level, the centre tap's VCM |
+| c_side_ff | capacitance a side at 1.1 GHz (pad, ESD and resistors), from Im(1/Zd) |
+| c_esd_ff | the two ESD diodes of one pad alone at VCM, at 1.1 GHz |
+| i_term_ma | supply current of the termination |
+| rl_with_la_min_db | the same return loss with the la on the pads (code 0, its bias, 60 fF loads); the la's first pair adds ~120-390 fF a side and a small negative conductance at high frequency; printed, not judged |
+
+The la bench drives the la (three la_stage cells and os_dac, with its bias) from ideal sources
+around the termination's VCM, loaded by ~60 fF a side for pd_ff4's data inputs and their wiring.
+Its device parameters need the schematic, which is what la is simulated as (it has no layout).
+
+| figure | what |
+|---|---|
+| gain_db, bw_mhz, peak_db | small-signal differential gain at 1 MHz, its -3 dB frequency, and the peaking above the 1 MHz gain, at code 0 |
+| swing_v, out_high_v, out_low_v | limited single-ended swing (half the differential DC output at +-150 mV input), and OUTP's levels |
+| os0_mv | input-referred systematic offset at code 0 |
+| lsb_mv, range_mv | the DAC's step and reach, input-referred, from DC sweeps: the input at which OUTP - OUTN crosses 0 at codes -63, 0 and +63 |
+| min_vds_margin_mv, sat_ok | at codes -63, 0 and +63, each with the input at that code's crossing: the smallest abs(vds) - abs(vdss) over every current-carrying MOS of la (the three stages' pairs and tails, the DAC's mirrors on and off, its PMOS sources); sat_ok is 1 above 20 mV. The DAC's decode gates and gate switches carry no current and are not counted |
+| limited_min_vds_margin_mv | the same at code +63 with zero input: the later stages limit, and the on side of a limited stage is in triode by nature of a 0.55 V swing above a ~0.5 V threshold; printed only |
+| noise_uv_rms | input-referred noise from 1 MHz to 1.5 GHz, code 0 |
+| i_la_ma | supply current of la, bias excluded, code 0 |
+
+The offset bench drives the la as the la bench does. Each run is one mismatch sample (30 a corner
+in the rows offset_trimmed and offset_untrimmed), and a sample keeps its mismatch across alter and
+every analysis.
+
+| figure | what |
+|---|---|
+| untrimmed_mv | abs(input-referred offset) at code 0: a DC sweep of VD over +-60 mV in 1 mV steps brackets the crossing of OUTP - OUTN, and a second over +-0.5 mV around it in 10 uV steps gives it, interpolated |
+| os_code | the code that the logic's idle-input search finds (benches/os_trim.inc: six decisions from an operating point at each code, input at VCM) |
+| trim_ok | 1 when the search ends inside the range, 0 when it ends at +-63 with every decision one way (a failed trim, as in the logic) |
+| trimmed_mv | abs(input-referred offset) at that code, by the same sweeps |
+
+A crossing not found within +-60 mV is reported and its figure is not printed, so the run gives
+its row no value.
+
+### Channel
+
+You regenerate the channel files with `make channel`: channel/trace.py writes channel/trace.s2p,
+channel/fit.py writes channel/channel.lib, and channel/plot_loss.py writes
+doc/plots/channel_loss.png; each file says which script wrote it.
+
+The channel is the differential pair from the module's post-amplifier to the receiver pads: a board
+stripline on FR-4 followed by a fine-line flex on polyimide. Each is a uniform RLGC line of the
+differential mode (100 ohm differential).
+
+| element | model |
+|---|---|
+| series | Z(w) = Rdc sqrt(1 + j w / w_skin) + j w L_ext, the causal skin-effect impedance: Rdc at DC, and above w_skin R ~ sqrt(f) with an equal internal reactance |
+| shunt | Y(w) = j w C_ref eps(w) / Dk, where eps(w) is the wideband Debye (Djordjevic-Sarkar) permittivity: its loss tangent is nearly constant over the band, so G = w C tan(d) grows in proportion to f, and its real part falls slowly with frequency, as causality needs |
+
+The flex trace width is the one free size: trace.py solves it so that the whole channel's |S21| is
+-4.0 dB at 531.25 MHz. The lengths set the delay. trace.s2p is a 2-port of the differential mode
+referenced to 100 ohm (port 1 the differential input pair, port 2 the output pair); for a symmetric
+pair with no mode conversion it is SDD11, SDD21, SDD12 and SDD22 of the mixed-mode 4-port, and a
+100 ohm differential source and load see Vout_d = S21 Vemf_d / 2.
+
+channel/fit.py reads the Touchstone with scikit-rf and takes out the bulk of its delay by
+de-embedding a matched 100 ohm line at port 2. The delay taken out, TD, is the delay at the top of
+the data less 80 ps that the ladder's own L and C keep, so that its impedance stays near 100 ohm.
+It then fits six identical T-sections to the delay-free S21 (and, lightly, S11). A section's
+series branch is R0 + L0 plus two skin branches (Rk parallel Lk), and its shunt branch is C0 plus
+two dielectric branches (Rd series Cd). Every value is fitted as a logarithm, so all are positive
+and the ladder is passive. The subcircuit splits each series impedance equally between the two
+legs, puts the shunt elements across the pair, and adds two 50 ohm lossless T lines (rel=10) that
+carry TD. The script reads the written netlist back with a small AC solver and checks that it
+gives the fitted response; a fit error over 0.2 dB up to 2 GHz, or a missing or malformed
+Touchstone, stops it with a message and leaves channel.lib as it was.
+
+The channel bench gives loss_531_db (.ac) and writes the single-bit pulse response to pulse.txt.
+channel/pulse_check.py compares that pulse with a reference: the same source (differential EMF
+0 to 0.8 V, one bit of 941.18 ps at the 50 % points, 120 ps linear edges, starting at 100 ps)
+through the Touchstone's S21 into a matched load. The trapezoid's spectrum is exact (a rectangle
+convolved with a rectangle), S21 is taken to DC by scikit-rf's extrapolation, and the inverse FFT is
+zero-padded to 2.5 ps steps.
+
+| figure | what |
+|---|---|
+| loss_531_db | loss of the fitted channel's differential S21 at 531.25 MHz, in ngspice |
+| pulse_diff_pct | largest abs(ngspice - FFT) over 0 to 8 ns, in % of the FFT pulse's peak |
+| loss_touchstone_db | -20 log10 abs(S21) of the Touchstone at 531.25 MHz |
+| loss_err_db | abs(loss_531_db - loss_touchstone_db) |
+
+### Oscillator
+
+The oscillator with the integral DAC and the bias cell; the charge pump replaced by its mean sink
+currents (200 uA on PP and on PN), band and integral codes from ideal sources, 20 fF a clock side
+(the shifter's input). Each transient starts from the DC point with the kick.
+
+| figure | meaning |
+|---|---|
+| f_bB_i0_mhz, f_bB_i127_mhz | frequency of band B at integ 0 and 127, over cycles 6-9 after the kick |
+| cover_lo_mhz, cover_hi_mhz | ends of the continuous union of the bands' ranges that holds 531.25 MHz (both 531.25 if no band holds it) |
+| min_overlap_pct | least overlap of adjacent bands through the integral range |
+| step_max_pct, step_min_pct | largest and smallest band step at integ 0 |
+| integ_span_pct | least integral span f(B, 127) / f(B, 0) - 1 over the bands |
+| start_ns | worst time from the kick to the first CKI rise through 80 % of its amplitude, over every band run and the four start-up runs |
+| min_swing_v | least single-ended CKIP swing over those runs |
+| kvco_pct_per_100ua | f step for PP 200 to 300 uA, band nearest 531.25 MHz, integ 64, cycles 20-30 |
+| kii_pct_per_100ua | the same band, integ 64 to 127 (II +252 uA), scaled to 100 uA |
+| quad_err_deg, swing_v, cklow_v, ckhigh_v, vco_ma, pp_v, pn_v, ii_v | CKQ's lag behind CKI less 90 degrees, CKIP's swing and levels, the oscillator's supply current (with the currents leaving through PP, PN and II), the inputs' levels: rest run of the gain band |
+| ii_v_max | II's level at band 31, integ 127, PP 300 uA |
+| tail_min_ratio, tail_ratio_ring, tail_ratio_buf | rest run, cycles 20-30: each clock-path tail's mean current over its mirror's (w / 4u x 100 uA); least of all, of the ring, of the buffers |
+| tail_min_margin_mv, tail_min_inst_margin_mv | the least mean Vds - Vdsat (PSP's vdss) of those tails, judged at 20 mV, and its worst instant (printed only); the mean is judged because a tail node dips only while its pair crosses over |
+| meas_failures | measurements that failed (must be 0) |
+
+The four start-up runs take bands 0 and 31 at the proportional extremes: integ 0 with PP 100 / PN
+300 uA and integ 127 with PP 300 / PN 100 uA.
+
+### Shifter
+
+Ideal quadrature CML clocks at 531.25 MHz (CQ 90 degrees behind CI) drive the shifter; each output
+side carries 60 fF (two pd_ff4 local clock buffers and one c2c). Delays are taken at the
+differential zero crossings, rising, from 3.5 ns. The tail figures are taken at code 8 over the last
+clock period (4.62-6.5 ns), for each of the I path's five tails (four delay stages at 0.5 mA, the
+output stage at 1 mA): tail_min_ratio is the least mean current over its mirror's current,
+tail_min_margin_mv the least mean Vds - Vdsat, judged at 20 mV, tail_min_inst_margin_mv its worst
+instant (printed only). The Q path is the same circuit at the same code.
+
+### Clock converter
+
+The c2c bench drives one c2c loaded with 30 fF (the high end of the demux's 15 to 30 fF) from an
+ideal CML clock (a sine, high VDD, low VDD - 0.55 V, 1.1 Vppd) at 531.25 MHz, then at 750 MHz (the
+highest band a band search can select at tt) and 900 MHz (above the highest at fast). It takes
+the duty cycle and the delays at OUT = VDD/2 against the input's differential zero crossings,
+after 8 ns of settling.
+
+### Demultiplexer
+
+The demux bench drives the block from ideal CMOS clocks and four known streams, and checks the
+order, pairing and polarity of the words, the divider start states, the timing at the outputs and
+inside the block, the droop of a held output, the supply current and the input load.
+
+| Item | What the bench does |
+|---|---|
+| Streams | Four designed sequences of 64 elements (serial bits 2n on D0 and 2n+1 on D180, edge samples 2n on E90 and 2n+1 on E270). Over the five checked words of every alignment, the 16 outputs' histories differ from one another, from each output's own stream one or two elements early or late, and from every other stream's element at the same or a neighbouring place. An output swap, a bit-reversed word, a pairing error of one position, an E90/E270 or D0/D180 swap, a stale edge sample or an inversion shows as a mismatch, and the alignment that matches is unique. |
+| Clocks | CKI and CKQ with 60 ps edges. CKQ is fixed; CKI moves by (code - 8)/32 UI (CKQ lags CKI by 470.6 ps at code 8, 705.9 ps at code 0, 235.3 ps at code 16). |
+| Launch | Each stream changes tdl after its launching edge (pd_ff4's clock-to-Q plus the c2c delay, 150 to 300 ps); the runs alternate 150 and 300 ps. |
+| Runs | Codes 0, 8 and 16 at 531.25 MHz with the four divider start states (one at code 0, two at code 8, one at code 16), then at code 8 the longest CKI period the band search can select (311.9 MHz, band 0, integ 0 at ss, 1.26 V) and the shortest (841.1 MHz, band 31, integ 127 at fast; a row sets its own top through tshort). Each run simulates 29.25 CKI periods. |
+| Start states | Each .ic state of the two dividers (y1, xm1, xm2, y2 and y2n = not y2) is one word alignment; each must divide and give words in order. starts_seen counts the distinct alignments found (4 expected). |
+| Loads | 20 fF on each DQ/EQ (a logic input and its wire), 180 fF on CK133 (16 flip-flops at ~10 fF and 20 fF of wire), 4 fF from CK133 into each output (half of ~100 um of route beside CK133 at ~0.08 fF/um). |
+
+| Figure | Meaning |
+|---|---|
+| order_ok_c0, _c8, _c16, _long, _short | 1 when every run of that group matched exactly one alignment, with clear levels, no glitch and every measure found |
+| setup_ps_*, hold_ps_* | worst time from the last DQ/EQ change to a CK133 rising edge, and from the edge to the next change, at 0.5 VDD, over the checked words |
+| ecross_setup_ps_*, ecross_hold_ps_* | worst margin of the edge samples' crossing from CKQ to CKI inside the block |
+| line_setup_ps_*, line_hold_ps_* | worst margin of the aligned streams at the quarter-rate phases that take them, the final rank's straight take included |
+| droop_mv, droop_mv_long, droop_mv_short | worst distance of a held DQ/EQ from its rail, from 200 ps before each checked CK133 rising edge to the next CK133 falling edge (531.25 MHz runs, then each period) |
+| starts_seen | distinct word alignments found over the 531.25 MHz runs |
+| ck133_mhz | CK133 frequency at code 8 |
+| demux_ma | average supply current over the checked words, worst 531.25 MHz run |
+| cin_<input>_ff | charge drawn at a rising input edge over VDD: the load on the c2c |
 
 ## Power
 
@@ -451,10 +833,118 @@ the one the row judges (the idac, the bias cell and the reference are in it, the
 loads are not).
 
 The logic is not in the lane's figure. Its estimate, from the flow bench at typical (same run):
-**7.84 mW**, with the activity of the model's locked run at tt (PRBS7) replayed on the routed
+**7.81 mW**, with the activity of the model's locked run at tt (PRBS7) replayed on the routed
 netlist (Logic implementation). Lane and logic together make **~41.2 pJ/bit at tt** (35.9 +
 7.8 mW over 1.0625 Gb/s), an estimate: the logic's figure is OpenSTA's from the typical Liberty,
 not a simulation of the transistors.
+
+## Running the real-number model
+
+### Building and running
+
+You build the model in a fresh folder DIR from the project's root:
+
+    verilator --binary --timing -j 2 -Wno-fatal --top-module thurlo_model -Mdir DIR model/*.sv rtl/*.sv
+
+and run it as `DIR/Vthurlo_model +params=FILE [options]`. model/rnm.py does both for the benches.
+The logic (rtl/) sits inside the model unchanged. Time advances in fixed steps of UI / 32 (or
+finer with +steps_per_ui), rounded down to an even number of femtoseconds, and every waveform is a
+real. The source is PRBS7 or PRBS31 from seed 0x7F, exactly as model/prbs.py makes it, an idle 0
+before its first bit; its data start at 5 ns, and the logic's reset is low from 1 ps to 0.1 us.
+Each run prints its figures as `name = number` lines and ends with `assert_failures = N`; each
+failure prints a line `ASSERT FAIL <file>: <what>`.
+
+### Options
+
+| option | what it sets | default |
+|---|---|---|
+| +params=FILE | the parameter file (below); a missing or unreadable file, a missing name or a wrong count stops the run | required |
+| +mode=M | bringup, jtol, lane, ramp, scan or trim | bringup |
+| +pattern=7 or 31 | the source's pattern; 31 also sets CTRL bit 1 through the register port | 7 |
+| +ppm=X | the reference's offset: 66.40625 MHz x (1 + X 1e-6) | 0 |
+| +amp=X | the source's amplitude, 1 being the lane's 800 mVppd EMF; 0 or less stops the run | 1 |
+| +offset_mv=X | an offset planted at the la input, in mV (the trim cases) | 0 |
+| +fshift_pct=X | the oscillator's whole table shifted by X % (the band-search sweep) | 0 |
+| +seed=N | the seed of the random jitter and of the la's noise | 1 |
+| +tmax_us=X | the run's end | 60 in bringup, 400 otherwise |
+| +lock_tmax_us=X | the lock time-out of jtol, ramp, scan and trim; at it the run prints its no-lock figures and ends | 60 |
+| +trace=FILE | writes `time_us state band integ os shift ready` at each word clock where one of them changes | none |
+| +stall_us=A,B | stops the oscillator from A to B us; bringup then runs until ready rises again after B | none |
+| +steps_per_ui=N | time steps a UI, at least 32 | 32 |
+| +sj_hz, +sj_uipp, +rj_ui | sinusoidal and random jitter of the source outside the jtol sweep | 10e6, 0, 0 |
+| +tj_c=X | the junction temperature | the file's temp_c |
+| +dfdt_ppm_k=X | the oscillator's temperature coefficient around the found band | 0 |
+| +ft=T:R,T:R,... | F(T) / F(temp_c) at a few junction temperatures (ascending), linear between them and held beyond the ends, in place of dfdt_ppm_k | none |
+
+Mode options: jtol takes +sj_hz (10e6), +sj_step_uipp (0.05), +sj_steps (12), +sj_periods (10)
+and +settle_us (2). lane takes +band, +integ, +os, +shift (8), +dump=FILE and +start_ui (0.5).
+ramp takes +t0_c, +t1_c, +ramp_us, +settle_us (2), +ramp_back=1 and +dfdt_ppm_k or +ft (one of
+them is required). scan takes +settle_us (2), +scan_s (1), +scan_d (2), +scan_j=FIRST,LAST
+(-4,4), +scan_step (15) and +scan_sh=FIRST,LAST (0,16), with the stress options of bringup.
+
+### Modes
+
+| mode | what the run does | what it prints |
+|---|---|---|
+| bringup | reset, then runs until ready or tmax_us | locked, lock_us (ready's rise from t = 0), band, integ, os, shift |
+| trim | bring-up until the sequencer leaves its offset trim for PRBS sync, or until a fault or lock_tmax_us | trimmed (1 when the trim ended inside the DAC's range), trim_us, band, integ, os, shift |
+| jtol | bring-up, settle_us, then each amplitude k x step (k = 1 .. sj_steps) for one settling SJ period, sj_periods measured periods and one more | locked, lock_us and the codes at ready; a line `jtol_point uipp= ber= margin_ui= errors= bits= ready=` for each amplitude; jtol_uipp, the largest amplitude below the first whose ber exceeds 1e-12 |
+| lane | the transistor lane's twin: the codes forced, the logic held in reset, the oscillator free-running from t = 0, an idle 0 for 24 ns, then PRBS7 of 64 + 127 + 28 bits whose first transition reaches the la output start_ui half-periods after an edge-clock crossing | freq_error_pct, la_extra_delay_ps, lane_errors, lane_bits, lane_votes_late, lane_votes_early and the codes; the dump file |
+| ramp | bring-up at t0_c, settle_us, then the junction ramped to t1_c over ramp_us (and back with ramp_back=1), errors counted against the transmitted bits | ramp_locked (ready held throughout), ramp_errors, ramp_bits, integ_min, integ_max, ramp_t_c |
+| scan | bring-up, settle_us, then the logic's margin scan through the register port, each point taken as the scan hands it over | a line `scan_point idx= shift= j= os= errors= flagged= lost=` a point; scan_slip_bits, scan_wait_words, scan_points, scan_os0, scan_error_free, scan_full_scale, scan_lost |
+
+In jtol, each checked data bit's margin is its distance from the nearest zero crossing of the la
+output less half the aperture, in UI; ber is the mean over the bits of Q(margin / 0.01 UI), a
+margin of 0 or less counting 1/2; errors count the decided data bits against the transmitted ones
+at the latency fixed at the start of the measured periods. In the jtol sweep the rail, table and
+fault checks print `# jtol sweep: ...` lines instead of failures, since an amplitude beyond the
+tolerance may unlock the loop. The lane dump holds `# t_data`, `# la_delay`, `# la_block_delay`
+and `# f_free` header lines, then `v T V` samples of the la's differential output and `q T`
+crossings of CKQ' at the latches, in seconds and volts. In scan, os = clamp(os0 + j x step,
+-63..63), and the count of a flagged point is full scale (16 x D).
+
+### The parameter file
+
+One line a parameter, `name count v1 .. vcount`, numbers only; lines starting with # are
+ignored, and every name is required. model/measure.py writes it at each corner into the run's
+folder.
+
+| name | count | what it is |
+|---|---|---|
+| temp_c, vdd, ui_ps | 1 each | the corner's junction temperature and supply, the UI |
+| pad_dt_ps, pad_step_v | 1, N | the differential pad voltage answering the bench source's step from its 0 to its 1 level at t = 0 (the middle of its 120 ps edge), less its value before the step, every pad_dt_ps; an idle 0 is -v_final / 2 |
+| la_gain_db, la_bw_mhz | 1 each | the la's small-signal gain and -3 dB bandwidth |
+| la_swing_v | 1 | the limited single-ended swing: the differential output limits at +- it |
+| la_delay_ps | 1 | pad crossing to la output crossing on the pad step |
+| la_lsb_mv, la_os0_mv | 1 each | the offset DAC's step (code c acts as + c x LSB at the input) and the la's own offset at code 0 |
+| la_noise_mv_rms | 1 | input-referred noise, integrated |
+| ff_clkq_ps, ff_aperture_ps | 1 each | the detector flip-flops' clock-to-Q and sampling-window width |
+| vote_df_pct, vote_latency_ps, vote_tau_ps | 1 each | the oscillator's frequency step while one late vote is on (early: minus), its delay to 50 % and first-order time constant |
+| f_rest_ratio | 1 | settled frequency with the real cp at rest over the table's |
+| band_f_i0_mhz, band_f_i64_mhz, band_f_i127_mhz | 32 each | each band's free-running frequency at integ 0, 64 (0: not measured) and 127, at temp_c |
+| shift_step_ps | 1 | the data clocks' delay per shift code (code 8 the centre) |
+| quad_err_ui | 1 | CKQ' lag behind CKI' at the latches, less 0.5 UI |
+
+### How the parameters are measured
+
+Each group is one function of model/measure.py that writes short ngspice decks through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR and runs them on one thread; nothing is cached or shared between runs. A failed
+simulation or measure ends the bench with a message naming its deck, and no figure is printed
+from it. The CPU time of each group is logged as a `# cpu GROUP: N s` line.
+
+| group | parameters | how |
+|---|---|---|
+| pad step | pad_step_v | the lane's source (800 mVppd EMF behind 100 ohm differential, 120 ps edge, at the termination's common mode) through the channel into term; one 0 to 1 step, the differential pad voltage every UI/32 over 16 UI, less its value before the step |
+| la | la_gain_db, la_bw_mhz, la_noise_mv_rms, la_swing_v, la_lsb_mv, la_os0_mv, la_delay_ps | la with its lane loads (pd_ff4 with its clocks held, the 20 fF wire): .ac, .noise from 1 MHz to 1.5 GHz, DC sweeps at codes -63, 0 and +63 as the la bench does, and the pad step as the la's input, from its 0 V crossing to the output's |
+| detector | ff_clkq_ps, ff_aperture_ps | pd_ff4 on ideal CML quadrature clocks (100 ps edges) loaded by cp and the wire: clock-to-Q from each pin clock crossing to the output crossing; the aperture as the equivalent rectangular width (area over peak) of FF0's master sampling function, from 2 mV x 20 ps pulses at 15 ps steps, one pd_ff4 copy a position, the master held at its balance and read 25 ps after the last pulse, the grid growing until both ends are under 2 % of the peak |
+| band table | band_f_i0_mhz, band_f_i127_mhz, band_f_i64_mhz | vco, idac and bias with 20 fF a clock side and ideal 200 uA sinks on PP and PN; every band at integ 0 and 127, each code a run from the kick counted over cycles 2 to 4, the codes set by `alter` and each run ending just after its last counted crossing; integ 64 the same way on the band nearest 531.25 MHz and two bands either side |
+| vote and quadrature | vote_df_pct, vote_latency_ps, vote_tau_ps, quad_err_ui, f_rest_ratio | bias, idac at 64, the vco on the band nearest 531.25 MHz, the shifter at code 8 with the lane's loads, the real cp on PP and PN driven at pd_ff4's output levels: at rest, forced late (D0 = E270 = 1), forced early (D0 = E90 = 1); a static forced state holds two votes, so vote_df_pct is a quarter of the step between them; latency and time constant from the oscillator's phase against the rest run, fitted with a delayed first-order step; quad_err_ui from FF90's local clock buffer against FF0's and FF270's against FF180's; f_rest_ratio the rest run's frequency over the table's at the same codes, times the settling of the early count (cycles 20 to 22 against 2 to 4 at that band, integ 64) |
+| shifter | shift_step_ps | the shifter on ideal quadrature clocks at codes 0, 8 and 16, 60 fF a side |
+
+`model/measure.py` alone, in a signoff command environment, prints every parameter as
+`name = number` and writes params.txt; `model/measure.py --dfdt BAND INTEG T1 [T2 ...]` prints
+the frequency at one code at the corner's and the other junction temperatures, and the fitted
+dF/dT.
 
 ## Timing budget and bathtub
 
@@ -511,6 +1001,32 @@ for the deck's codes word by word (doc/plots/scan_tt.png, the transistor map bes
 The centre threshold is error-free from shift 0 to 14 (2 and 5 errors at 15 and 16); j = +-1 read
 0-8 errors (one point full scale: too few transitions); j = +-2 full scale everywhere.
 
+You run the transistor map with `make scan-map`, or with
+`signoff sim signoff/thurlo.toml scan --corner tt` (model/scan.py, `--jobs N` decks at once). It
+takes an hour or more and no row uses it.
+
+The script first runs the model's scan under the map's stress, which gives the codes that the logic
+found (band, integ and the trimmed os) and the model's map. It then runs the whole transistor lane
+once for each threshold, with the os and shift codes following the scan's schedule point by point,
+after a prefix of 160 bits at the trimmed codes in which the loop pulls in and the checker syncs.
+The decks hold the same lane, source and seeds, so together they make one map, as the logic's scan
+takes one threshold at a time. Each deck's received words are replayed through the compiled logic
+(tb/replay.sv), whose margin scan counts each point as on silicon, and the script counts the same
+points against the transmitted sequence; the two counts must agree point by point, and the logic
+must ask for the deck's codes word by word.
+
+| figure | what |
+|---|---|
+| points, error_free_points, full_points | the transistor map, as the logic counts it |
+| model_error_free_points, model_full_points | the model's map at the same stress |
+| agree_points | points where the logic's count equals the script's |
+| codes_ok | 1 when the logic asked for the deck's codes |
+| map_ok | 1 when the map has an error-free point and a full-scale point; the script exits non-zero otherwise, after printing the figures |
+
+The script also prints a `# point shift j os errors` line a point and writes scan_CORNER.png (the
+transistor map beside the model's). A failed simulation, build or replay ends it with a message and
+no figure.
+
 ## Jitter tolerance
 
 At 10 MHz, the row (bench model, CI): 0.65 / 0.55 / 0.65 UIpp at tt / slow / fast against
@@ -555,6 +1071,33 @@ extraction, each joined device with the extraction's pre_layout=0 (the design re
 other blocks are schematics with estimated wire loads; the logic is placed and routed by the flow
 bench (below).
 
+You draw the detector with `make layout`. It runs layout/pd_ff4.py on klayout's Python module
+($PYTHON_EXE where it is set, else python3; the kit's PCell library comes from $PDK_ROOT) and writes
+build/pd_ff4.gds and doc/plots/pd_ff4_layout.png.
+
+One flip-flop cell (pd_ff4_ff) is placed four times, mirrored about the block's two centre lines.
+
+| flip-flop | place |
+|---|---|
+| FF0 | top left |
+| FF180 | top right |
+| FF90 | bottom left |
+| FF270 | bottom right |
+
+In the cell, from the outer edge inwards, come the slave latch, the local clock buffer and the
+master latch. Every block stacks, from VSS upwards, its tail, clock pair, cross pair, tracking pair
+and load resistors. VSS, with the substrate ties, runs along the horizontal centre line and VDD
+along the top and bottom edges; the clocks CKI (top) and CKQ (bottom) run outside VDD. DP (Metal4)
+and DN (Metal5) run down the vertical centre line one over the other and branch to the four
+masters with equal wire. The outputs leave on Metal4 at the outer edges.
+
+| layer | use |
+|---|---|
+| Metal1, Metal2 | inside a device (finger straps, gate bars) |
+| Metal3 | vertical wiring |
+| Metal4 | horizontal wiring between the blocks of a flip-flop, DP |
+| Metal5 | VDD straps, DN |
+
 ## Logic implementation
 
 The logic (rtl/: 7,084 cells and 763 flip-flops in Yosys's generic synthesis, lint-clean, no
@@ -567,16 +1110,17 @@ demux's launch window at that corner as the DQ/EQ input delays.
 | figure | slow | fast |
 |---|---|---|
 | CK133 timed (MHz) | 148.25 (593.0 / 4) | 213.27 (853.1 / 4) |
-| setup slack (ns) | +0.414 | +0.142 |
-| hold slack (ns) | +0.197 | +0.048 |
+| setup slack (ns) | +0.424 | +0.144 |
+| hold slack (ns) | +0.191 | +0.044 |
 
 Routed with no violation (routing DRC, antenna, max slew, capacitance and fanout at both corners
-0), 8,190 standard cells placed (763 flip-flops), 119,150 um2 of cells, in 778 s on 2 threads
-(the CI run of commit 1795a2a). The power at typical, 7.84 mW, comes from OpenSTA with the
+0), 8,189 standard cells placed (763 flip-flops), 119,152 um2 of cells, in 1,080 s on 2 threads
+(the CI run of commit cdd152e). The global router keeps 80 % of Metal2's capacity for the cells'
+pin access, so detailed routing ends clean in four passes. The power at typical, 7.81 mW, comes from OpenSTA with the
 activity of the model's locked run at tt: the bench records the logic's ports in the model,
 replays them on the routed netlist in Icarus (which must give the RTL's ready, state, band and
 integ at all 5,921 CK133 falls of the run) and reads the 8 us that follow the first 2 us after
-ready as a VCD (27,627 pins annotated, 1 not). **The cell count is over the architecture's 5,000**
+ready as a VCD (27,627 pins annotated). **The cell count is over the architecture's 5,000**
 (row flow_cells, pending).
 
 ## Logic tests
@@ -654,12 +1198,12 @@ DIR/obj/replay +words=FILE [+pattern=31] [+slip=N] [+scan_first_word=W +os0=N +s
 
 Four slips that a designer could make are planted by signoff in copies of the project, each a
 patch in tests/faults/ whose first lines say it is a deliberate test bug. Each must turn a row
-that passes into one that fails (the CI run of commit c774b32, faults check).
+that passes into one that fails (the CI run of commit cdd152e, faults check).
 
 | fault | slip | row that catches it | figure under the fault |
 |---|---|---|---|
 | prbs31_tap | the PRBS31 checker's recurrence one tap off (x^27 for x^28) | logic_failures (bench logic) | 3 cases fail: PRBS31 never syncs |
-| os_dac_crossed | the offset DAC wired to the other sides of the first stage's loads in spice/la.sp | model_trim_locked (bench model) | 0 at every corner: the model measures an LSB of -0.72 mV and every trim runs to a rail |
+| os_dac_crossed | the offset DAC wired to the other sides of the first stage's loads in spice/la.sp | trim_in_range (bench trim) | 0 at every corner: the model measures an LSB of -0.72 mV and every trim runs to a rail |
 | term_half | the termination with half its parallel resistors | return_loss (bench term) | 8.4 dB at slow against 14 |
 | clock_crossed | FF270's clock pair crossed in layout/pd_ff4.py | LVS (signoff/pd_ff4.toml) | four clock-pair devices wired differently from the schematic |
 
@@ -680,7 +1224,7 @@ row, its recorded attempts (doc/design-notes.md):
 
 | item | figure | attempts |
 |---|---|---|
-| flow_cells: the logic's placed cells | 8,190 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632, not adopted), duplicated registers removed (8,190, adopted; 7,589 with mux-D flip-flops, not adopted) |
+| flow_cells: the logic's placed cells | 8,189 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632, not adopted), duplicated registers removed (8,190, adopted; 7,589 with mux-D flip-flops, not adopted) |
 | lane_dither: the recovered clock's dither | 0.133 / 0.110 / 0.148 UIpp at tt / slow / fast against 0.08 | one (as built): the proportional step that R5's pull-in needs sets it, with the loop's latency of ~1.5-1.7 UI against the budget's 1 UI |
 | lane_pullin_ratio: the model's pull-in over the lane's | 1.24 / 1.34 / 1.24 (the model 46 / 55 / 46 bits against the lane's 37 / 41 / 37) against 0.8-1.2 | one: the model's votes end ~0.3 UI earlier than the transistors' |
 | cp_saturation_08: the charge pump at 0.8 V, fast | upper quad 19 mV short (best attempt -4.4 mV) | three, none adopted |

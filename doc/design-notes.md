@@ -972,6 +972,21 @@ scan's one held point: Logic, The margin scan):
   datapath (eight 16-bit popcounts, the four 32-bit counters, the read multiplexer, the PRBS7
   reference, the scan's os arithmetic). The next step needs narrower counters or fewer functions
   in logic.
+- **Detailed routing started with 2,491 violations and took 1,206 s (2,200 CPU s) of the flow's
+  1,667.** Global routing had no overflow and used 16 % of its capacity, yet it put half the wire
+  on Metal2, where every cell pin's access via lands: the first pass left 827 shorts, 753 spacing
+  faults and 623 rechecks there. A lower placement density was not the lever (PLACE_DENSITY 0.56
+  left 2,323). Fix: flow/fastroute.tcl keeps 80 % of Metal2's capacity from the global router
+  (0.3 on the other layers, as before), so vertical wiring moves to Metal4 (3 % -> 23 % used).
+  Detailed routing now starts with 1,428 violations and ends clean in 4 passes (1,428, 153, 110,
+  0), with no antenna diode and no second routing (the baseline took 5 passes and a second
+  routing for one diode). flow/post_cts.tcl no longer ends with a parasitics estimate that nothing
+  read. Bench flow (`signoff sim signoff/thurlo.toml flow --corner tt`, run twice, equal figures):
+  setup +0.4242 / +0.1444 ns and hold +0.1908 / +0.0435 ns at slow / fast (+0.4141 / +0.1419 and
+  +0.1965 / +0.0483 before), 0 violations, 8,189 cells (8,190, the diode), 7.813 mW (7.840), the
+  replay matched at 5,921 CK133 falls, 789-907 s and 1,355-1,430 CPU s (1,667 s and 2,768 CPU s).
+  Part of the saving is a lighter load than the baseline's, whose identical placement steps took
+  1.2 to 2.4 times the CPU.
 
 ## Budget
 - **The budget's amplifier transient cost 286 CPU s at tt.** The pad waveform went in as a PWL
@@ -1050,4 +1065,86 @@ scan's one held point: Logic, The margin scan):
   ~55 CPU minutes to spare.
 - **The final code (the CI run of commit c774b32).** 151 CPU minutes and 1,977 s on 8 cores, a
   one-core model run beside its first 20 minutes; every figure equal to the run of 4678def.
-
+- **A two-core host could not land CI (the clean-clone run of db4c8bf).** On this 8-core machine,
+  `.ci/run` on a clean clone of db4c8bf with an empty HOME took 3,322 s and 16,174 CPU s (269.6
+  CPU minutes, /usr/bin/time), against 151 CPU minutes recorded for c774b32 on another host of the
+  same kind. At that cost a two-core host needs ~135 minutes against CI's 120. By bench (run-folder
+  time over every corner, one thread each except the flow): lane 3,786 s, flow 2,768 CPU s, demux
+  1,918 s, os_dac_crossed's reruns of bench model 1,421 s, model 1,338 s, vco 1,191 s, pdcp
+  1,074 s, shifter 793 s, sens 694 s, offset ~630 s, budget 616 s, logic and prbs31_tap 295 s.
+  Fix: the cuts below, each with its figures before and after. The rows whose figures moved are
+  named in each entry. The whole run after them is given at the end of this section.
+- **The os_dac_crossed fault reran the whole model bench.** Its row, model_trim_locked, sits on
+  bench model, so the fault check measured every model parameter and ran every model case again
+  at three corners (1,421 s). The trim needs only the pad's step and the la at the corner, and a
+  loop that locks. Fix: bench trim (model/trim.py) measures the pad step and the la with
+  measure.py's own functions and runs the model's four trim cases in a new mode, +mode=trim, which
+  stops when the sequencer leaves TRIM. The loop runs on its design targets (2 % bands, an 8 %
+  integral span, a 1.7 % vote step, a 1 UI latency), typed into the script. Row trim_in_range
+  (trim.trimmed_min >= 1) now catches the fault: 1 on the design at tt, slow and fast (residual
+  0.16 / 0.16 / 1.36 mV), 0 under the patch at every corner (LSB -0.722 / -0.706 / -0.779 mV,
+  every case at a rail). Bench trim costs 65-83 CPU s a corner, the fault's reruns ~224 s.
+  model_trim_locked and model_trim_residual stay on bench model, unchanged.
+- **The flow's detailed routing started with 2,491 violations.** See Logic's flow. The bench went
+  from 2,768 to ~1,400 CPU s.
+- **The transistor lane simulated bits and nodes that nothing read.** The PRBS7 run went on 28 bits
+  after the checked ones, though the demux's latency is 14 bits at every corner (the last checked
+  bit is sampled 201.6-202.1 UI after the data's start). The idle run went on 4 ns after its step,
+  whose crossing comes at ~1.5 ns. ngspice kept every node (170 MB for the idle run). Fix: 14 bits
+  after the checked ones (205 bits, 223.2 ns), 2.5 ns after the step, a `save` of the written
+  probes, and `.options klu noopiter`. KLU had warned of a singular matrix at slow in the first
+  direct operating-point attempt from 0 V (the PSP noise node of one demux device). That attempt
+  failed under Sparse too at every corner, silently, so noopiter skips it and no run warns. Time
+  points of the PRBS7 run fell from 12,602 / 12,535 / 12,564 to 11,896 / 11,827 / 11,847. Every
+  lane row is equal but lane_quadrature, 0.000359348 -> 0.000359293 UI at tt and 0.00068473 ->
+  0.000684699 at fast (KLU's rounding, against a limit of +-0.03 UI). The replay now counts 128
+  bits instead of 144 (no row). Tried and not adopted: a 25 ps largest step (18 % fewer
+  iterations, but the free-running frequency moved by -0.015 % and the clock by 3.8 ps at tt) and
+  looser tolerances (at most 3.7 % fewer iterations, figures moved in their last digits).
+- **The model's parameters re-parsed the kit between runs and simulated past their counts.** The
+  band table's 64 runs and the 5 integ 64 runs each changed codes with a `reset` (~0.25 s each),
+  and each ran well past its last counted crossing. Fix: the codes are DC sources set by `alter`,
+  and each run ends 0.1 ns after its last counted crossing. The F(T) runs at the other
+  temperatures end 10 % after the corner's counted cycles. params.txt is byte-identical to the
+  baseline's at tt, slow and fast, and bench model's figures are equal at tt. About 30-45 CPU s
+  less a measure_all run, which runs six times in CI. Tried and not adopted: the band table at a
+  40 ps largest step. It read the bands 0.035-0.134 % low, and at tt the band nearest 531.25 MHz
+  went from 18 to 19, which would move every loop parameter and the model's codes.
+- **Bench vco counted more cycles at a finer step than its rows need.** Fix: every run ends about
+  1.6 periods after its last measured crossing, the band table runs at a 40 ps largest step over
+  cycles 6-9 (not 6-12), and the gain runs keep their 20 ps step and cycles 20-30. Time points fell
+  to 0.38 of the baseline's at every corner (128,073 -> 48,519 at tt). The bands read 0.01-0.17 %
+  lower: band_low 384.50 -> 384.45 / 327.16 -> 327.09 / 471.83 -> 471.63 MHz and band_high 695.98
+  -> 695.39 / 588.72 -> 588.32 / 842.27 -> 840.81 MHz (tt / slow / fast), against margins of 43 MHz
+  and more. vco_start moved by under 2 ps (2.034 -> 2.033 ns at tt). kvco, kii, the levels, the
+  current and every tail figure are equal.
+- **Bench shifter simulated code 8 twice.** It ran as the reference and again in the 0-16 sweep.
+  Fix: code 8 once, and the other codes' runs end 0.32 ns after their latest crossing. Time points
+  0.87 of the baseline's. Every figure equal but swing_min_mv at slow, 566.321 -> 566.313 mV (no
+  row). Tried and not adopted: measuring in the second clock period, which moved delay_c16_ps by
+  2.1 ps because the high codes have not settled by then.
+- **Bench demux simulated every run for rows that read one.** demux_order_top_fast reads only the
+  short run and demux_starts_slow_cold only the four 531.25 MHz runs. Fix: the deck parameters
+  run_codes, run_long and run_short, passed through each row's `at`, switch off the groups that
+  the row does not read. A group that is off prints none of its figures, so a row that needs it
+  fails as not measured. The long and short runs start from the same operating points as code 8,
+  so the slow, cold row still covers every operating point. Every figure equal (8 of 8 and 31 of
+  31). About 340 s less a CI run. The values.csv label of those two rows now carries the deck
+  parameters. Tried and not adopted: KLU (7.5 % less, but four inner margins moved by up to
+  0.43 ps, and a singular-matrix warning at ss, -40 C) and a larger step (the edges set the step).
+- **Bench pdcp solved 32 operating points from scratch.** Each static case of the second charge
+  pump took its own `op`, which fell back on gmin stepping over the whole bench (~1.6 s each).
+  Fix: the second cp's inputs are behavioural sources that pick pd_ff4's measured levels by the
+  bits of a case number, and one DC sweep over cases 0-15 runs per PP/PN level, after a `reset`
+  because a DC sweep after a transient solved wrong here. The phase sweep, the bisection and the
+  two off-lock PRBS7 runs, which no row reads, step at 20 ps. The run at lock keeps 10 ps. CPU
+  fell 22-28 % a corner. Every row is equal but cp_steering at slow, 5.64352 -> 5.64349 %. Printed
+  figures that moved, none a row: clk_to_q_ps 96.63 -> 97.04 ps at tt (an off-lock edge sample
+  read at 20 ps), ip_late_ua and ip_early_ua by 0.05 %. Tried and not adopted: 20 ps in the run at
+  lock (every row's figure moved in its last digits, cp_sat_margin_08_mv at slow 2.243 -> 2.164 mV),
+  KLU and noopiter (no faster), and a one-period bisection window (a decision could flip).
+- **Bench sens: the pilot as the start of the main run (not adopted).** Stopping the main run at
+  the pilot's end and resuming it with the level altered would save 13 %. ngspice ignored the
+  `stop` in every run after the first ("breakpoint in the past"), and in the one run where it held
+  the checked bits' pad level moved 39.7825 -> 39.681 mVppd. The binding row's stimulus stays as it
+  was. Nothing else in the bench is oversampled (97 % of it is the binding row's transients).
