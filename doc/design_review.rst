@@ -395,3 +395,32 @@ M5 to M7 the run on commit c774b32.
      - This table as doc/design_review.rst, and a source column in the results tables.
      - This table. The datasheet's row table and the README's results table give each figure's
        source (model, schematic, or the extracted detector with the schematic blocks around it).
+
+The release candidate
+---------------------
+
+This is the finding N5 of the Design review of the Thurlo plan, section Review of the release
+candidate. Its runs are ``.ci/run`` on clean clones with an empty HOME on this project's 8-core
+machine, 2026-12-21.
+
+.. list-table:: The release candidate
+   :header-rows: 1
+   :widths: 14 24 8 24 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run and result
+   * - N5 CI on a two-core host
+     - db4c8bf's CI took 344 CPU minutes on one host of the project's kind and 151 on another, so
+       a two-core host needs up to ~172 minutes against CI's 120.
+     - high
+     - CI's CPU time at most 0.6 of db4c8bf's, measured as a ratio of two runs on one machine. The
+       flow keeps Metal2 for pin access, the os_dac_crossed fault is caught on the short bench trim
+       (row ``trim_in_range``), the lane stops at the demux's latency and takes KLU, and the vco,
+       shifter, demux, pdcp and parameter runs stop simulating what no figure reads (design notes,
+       CI time).
+     - Open after one attempt (``ci_cpu_ratio``). cdd152e took 14,200 CPU s and db4c8bf 16,188 CPU
+       s, one after the other with nothing else running: 0.877. The values.csv of the two runs
+       are equal but for 16 named rows and the new row.

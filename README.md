@@ -106,15 +106,25 @@ and the model's pull-in ratio (lane_pullin_ratio), so `make lane` ends with `mak
 [Makefile:20: lane] Error 1` even with 0 errors in 127 bits. Both stand on the pending list
 with their reasons.
 
-`make test` takes about 20 to 40 minutes on 8 cores and exits 0 while everything that fails
-stands on the pending list. `.ci/run` installs what it uses and calls it. CI's time in the run
-above was 1,977 s (33.0 minutes), 151 CPU minutes in all (user and system time of `.ci/run` and
-everything it ran, by /usr/bin/time), the flow bench and the four faults included (the faults'
-reruns ~14 CPU minutes, from their run folders), within the architecture's 220 CPU minutes and 45
-minutes. A one-core model run (a 10 kHz jitter sweep) ran beside its first 20 minutes. The run of
-commit 4678def, with nothing else running, took 2,114 s and 165 CPU minutes, and the run of
-c217455, an hour when the machine ran every bench slower, 2,302 s and 192 CPU minutes. On a
-2-core machine the run needs at least 76 minutes (151 CPU minutes over two cores; not run there).
+`make test` takes about 35 minutes on 8 cores and exits 0 while everything that fails stands on
+the pending list. `.ci/run` installs what it uses and calls it.
+
+CI's CPU time is measured as a ratio of two runs on one machine, because hosts of this machine
+kind differ about twofold in speed. Both runs were `.ci/run` on a clean clone with an empty HOME,
+under /usr/bin/time (user and system time of `.ci/run` and everything it ran), on this project's
+8-core machine, one after the other with nothing else running, 2026-12-21.
+
+| commit | CPU time | wall time | cores busy on average |
+|---|---|---|---|
+| db4c8bf (before the cuts) | 16,188 s (269.8 minutes) | 3,425 s | 4.7 |
+| cdd152e (the run above) | 14,200 s (236.7 minutes) | 2,145 s | 6.6 |
+
+The ratio is **0.877**, against the 0.6 that a two-core host needs to stay inside CI's 120
+minutes with room for a slower host. An earlier run of db4c8bf the same morning took 16,174 CPU
+s and 3,322 s. The ratio stands on the pending list (ci_cpu_ratio) with its one recorded
+attempt. On a two-core machine of this speed the run needs at least 118 minutes (236.7 CPU
+minutes over two cores, not run there). The design notes (CI time) give each cut with its
+figures before and after.
 
 Other targets run one part alone (`signoff sim`):
 

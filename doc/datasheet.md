@@ -1209,13 +1209,13 @@ that passes into one that fails (the CI run of commit cdd152e, faults check).
 
 ## CI time
 
-The CI run of commit c774b32 (`.ci/run` on a clean clone with an empty HOME, /usr/bin/time) took
-1,977 s on 8 cores and 151 CPU minutes, the flow and the four faults included, within the
-architecture's 45 minutes and 220 CPU minutes (a one-core model run beside its first 20 minutes).
-The faults' reruns took ~14 CPU minutes (their run folders: the model bench ~250 s a corner, the
-logic bench 64 s, the term bench 1 s a corner). The run of commit 4678def, with nothing else
-running, took 2,114 s and 165 CPU minutes, and the run of c217455, on a slower hour, 2,302 s and
-192 CPU minutes.
+You judge CI's cost as a ratio of two runs on one machine, because hosts of this machine kind
+differ about twofold in speed. On this 8-core machine, one after the other with nothing else
+running (`.ci/run` on clean clones with an empty HOME, /usr/bin/time, 2026-12-21), db4c8bf took
+16,188 CPU s and 3,425 s, and cdd152e took 14,200 CPU s and 2,145 s. The ratio is 0.877 against the
+0.6 that a two-core host needs, so it stands on the pending list with one recorded attempt. The
+faults' reruns now take 122 s of the run (915 s before), because os_dac_crossed is caught on the
+short bench trim.
 
 ## Not met, and open
 
@@ -1230,6 +1230,7 @@ row, its recorded attempts (doc/design-notes.md):
 | cp_saturation_08: the charge pump at 0.8 V, fast | upper quad 19 mV short (best attempt -4.4 mV) | three, none adopted |
 | vco_tail_ratio, vco_tail_margin: the oscillator's output-buffer tails at slow | 0.718, -137 mV (best attempt 0.938, +23.6 mV) | three; the best costs the integral span (5.9-6.2 % against 8 %), not adopted |
 | pd_tail_ratio, pd_tail_margin: the detector's tails at slow | 0.826 of the mirrors' current, -88.5 mV from Vdsat (slaves) | none beyond the drawing (the detector's aperture took the attempts) |
+| ci_cpu_ratio: CI's CPU time over db4c8bf's | 0.877 against 0.6 (14,200 against 16,188 CPU s) | one: the cuts of the design notes' CI time section |
 
 Also outside the specification's rows: the transistor margin map at tt runs outside CI (bench
 scan, its run named above); the logic's power is an estimate beside the energy row, not in it

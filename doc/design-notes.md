@@ -1148,3 +1148,15 @@ scan's one held point: Logic, The margin scan):
   `stop` in every run after the first ("breakpoint in the past"), and in the one run where it held
   the checked bits' pad level moved 39.7825 -> 39.681 mVppd. The binding row's stimulus stays as it
   was. Nothing else in the bench is oversampled (97 % of it is the binding row's transients).
+- **The whole run after the cuts still misses 0.6 (open, attempt 1).** `.ci/run` on clean clones
+  with an empty HOME, on this 8-core machine, one after the other with nothing else running,
+  2026-12-21: cdd152e took 14,200 CPU s and 2,145 s, db4c8bf 16,188 CPU s and 3,425 s (16,174 and
+  3,322 s in its run that morning). The ratio is 0.877. The run of cdd152e kept 6.6 cores busy on
+  average against 4.7, because its faults and its flow no longer trail alone at the end, and the
+  benches that did not change ran 13-44 % longer in it (sens 694 -> 899 s, budget 197-227 ->
+  250-283 s a corner, logic 145 -> 164 s). The flow's bench fell from 1,667 to 1,080 s, the faults'
+  reruns from 915 to 122 s, vco from 349-464 to 257-269 s a corner, while the lane stayed at
+  1,256-1,297 s a corner. Its values.csv equals db4c8bf's but for the 16 rows named above and the
+  new row trim_in_range. What is left is transistor simulation that the rows read: the lane, the
+  six measure_all runs of the model and lane benches, demux, sens and offset. Not fixed yet:
+  ci_cpu_ratio on the pending list.
