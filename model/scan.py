@@ -253,7 +253,7 @@ def main():
         out["map_ok"] = int(out["error_free_points"] > 0 and out["full_points"] > 0)
         lane.print_figures(out)
         if not out["map_ok"]:
-            print("model/scan.py: the transistor map has no error-free or no full-scale point (L9)",
+            print("model/scan.py: the transistor map has no error-free or no full-scale point",
                   file=sys.stderr)
             return 1
         if agree != t_map.size or not codes_ok:

@@ -48,7 +48,7 @@ def test_centre_follows_the_peak_in_both_orders():
 
 
 def test_cut_off_function_fails():
-    print("a function 7.5 % of its peak at its first point (the review's M2)")
+    print("a function 7.5 % of its peak at its first point")
     isf = [0.075, 0.2, 0.6, 1.0, 0.5, 0.1, 0.0]
     with pytest.raises(measure.MeasureError, match="cut off"):
         measure.sampling_width(grid(7), isf)
