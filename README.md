@@ -34,7 +34,8 @@ that holds them.
 
 The table gives the main figures of one run, `make test` (`.ci/run`) on a clean clone of commit
 cdd152e with an empty HOME, on this project's 8-core machine, 2026-12-21 (the commits after it
-change only README.md, doc/ and signoff/pending). The source column says what was simulated: the model, the
+change only README.md, doc/, signoff/pending and two printed messages in model/scan.py and
+tests/test_aperture.py). The source column says what was simulated: the model, the
 schematic, or the transistor lane with the extracted detector and the other blocks as
 schematics. The datasheet (doc/datasheet.md) gives every row at every
 corner with its source.
