@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import rnm  # noqa: E402
 from ngspice import UI, F_TARGET, SimError, env, term_vcm  # noqa: E402
-from run import TRIM_PLANT_MV, TRIM_LOW_MVPPD, print_figures  # noqa: E402
+from run import TRIM_PLANT_MV, TRIM_LOW_MVPPD, log, print_figures  # noqa: E402
 
 # The loop only has to lock before the trim, so it runs on its design targets, the same at every
 # corner, each at its budget's limit where it has one; the model bench measures it at the corner.
@@ -30,10 +30,6 @@ def band_plan():
     unmeasured (0: the model takes the line from integ 0 to 127)."""
     f0 = [F_TARGET / 1e6 / (1 + INTEG_SPAN / 2) * BAND_RATIO ** (b - BAND_TARGET) for b in range(32)]
     return f0, [0.0] * 32, [f * (1 + INTEG_SPAN) for f in f0]
-
-
-def log(msg):
-    print(f"# {msg}", flush=True)
 
 
 def timed(group, fn, *args):
