@@ -396,11 +396,56 @@ M5 to M7 the run on commit c774b32.
      - This table. The datasheet's row table and the README's results table give each figure's
        source (model, schematic, or the extracted detector with the schematic blocks around it).
 
+The modes' plan
+---------------
+
+These are the findings N1 to N4 of the Design review of the Thurlo plan, section Review of the
+modes' plan. Neither mode is built yet, so each finding is open and its test does not exist.
+
+.. list-table:: The modes' plan
+   :header-rows: 1
+   :widths: 14 24 8 24 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run and result
+   * - N1 Reference-less capture at two thirds of the rate
+     - On PRBS7 at slow the reference-less sweep passes 354.2 MHz, where one edge position votes as
+       in lock and the other two cancel, so a threshold just above that bias captures there.
+     - high
+     - Capture needs a vote imbalance above a third of the transitions plus the noise of the rest,
+       and few glitches, and the glitch count confirms lock before READY.
+     - Open: reference-less lock is not built, and ``refless_false_locks`` on PRBS7, PRBS31 and
+       1010 at every corner does not exist yet.
+   * - N2 The centre tap's single-ended return loss
+     - With 130 pF on the centre tap and PADN open, PADP sees 24.5 ohm of reactance at 50 MHz,
+       12.5 dB at every corner.
+     - high
+     - At least ~175 pF with the capacitor's spread on top, or a centre-tap driver.
+     - Open: the single-ended mode is not built, and ``se_return_loss`` on the term bench does not
+       exist yet.
+   * - N3 Baseline wander in the single-ended mode
+     - With only a capacitor on the centre tap, a 31-bit run takes it to 0.85 of the 40 mV step, and
+       the first bit after the run reaches -3.1 mV, inside the trimmed offset.
+     - medium
+     - A low-impedance centre-tap driver in the mode, and the wander measured as the change of PADP
+       less the la's negative input over the run.
+     - Open: ``se_errors`` and ``se_wander_mv`` at slow do not exist yet.
+   * - N4 The modes' runs in the CI budget
+     - A single-ended lane at tt and a false-lock run per band take a two-core host past CI's 120
+       minutes.
+     - medium
+     - The single-ended lane is a make target outside CI until a measured run with it fits, the
+       false-lock runs are the ordinary bring-ups, and every new bench counts its CPU time first.
+     - Open: neither mode is built. CI's CPU time without them is recorded under N5.
+
 The release candidate
 ---------------------
 
-This is the finding N5 of the Design review of the Thurlo plan, section Review of the release
-candidate. Its runs are ``.ci/run`` on clean clones with an empty HOME on this project's 8-core
+These are the findings N5 and N6 of the Design review of the Thurlo plan, section Review of the
+release candidate. Its runs are ``.ci/run`` on clean clones with an empty HOME on this project's 8-core
 machine, 2026-12-21.
 
 .. list-table:: The release candidate
@@ -424,3 +469,12 @@ machine, 2026-12-21.
      - Open after one attempt (``ci_cpu_ratio``). cdd152e took 14,200 CPU s and db4c8bf 16,188 CPU
        s, one after the other with nothing else running: 0.877. The values.csv of the two runs
        are equal but for 16 named rows and the new row.
+   * - N6 Tails in triode at slow
+     - pd_tail_ratio 0.826-0.870 and vco_tail_ratio 0.718-0.853 at slow, because every tail mirrors
+       VBN at one density whose Vdsat is ~0.31 V at slow.
+     - medium
+     - A tail at a lower current density from a bias of its own (a second line from bias, or a local
+       diode).
+     - Open, not attempted here. ``pd_tail_ratio`` 0.826 and ``pd_tail_margin`` -88.5 mV at slow,
+       ``vco_tail_ratio`` 0.718 at slow (CI run of cdd152e), all on the pending list. The
+       oscillator's three earlier attempts are in the design notes.
