@@ -110,6 +110,41 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   (a run of model/thurlo_model.sv in lane mode with vote_df_pct halved, outside CI). Not fixed:
   row lane_dither stays on the pending list; a shorter cp latency is the lever that keeps the
   step.
+- **The cp's share of the loop latency, and the step (lane_dither, open; attempts 2-5).** The lane
+  as built is attempt 1 (above). Each later attempt changed spice/cp.sp alone on a scratch copy
+  and ran bench lane at the corner named. Before them, on d41f396: dither 0.136 / 0.126 / 0.148
+  UIpp at tt / slow / fast, pull-in 39 / 41 / 37 bits, pullin_ratio 1.18 / 1.39 / 1.30,
+  vote_latency_ps 900 / 967 / 868, clock-to-Q 95 / 104 / 90 ps, loop latency (the shifter at
+  code 8, clock-to-Q and the vote) 1.56 / 1.69 / 1.47 UI.
+  2. A cap_cmim across each divider's top resistor (14.2 um square, ~300 fF, eight in all) let the
+     divided input follow pd_ff4's step without its ~0.3 ns lag. On a deck of the drawn pd_ff4 on
+     ideal clocks into the cp (isolated votes, tt), a vote's charge fell from 1.19 to 0.96 of a
+     1.5 UI vote and its centre came 0.10 UI earlier. Lane: dither 0.137 / 0.122 / 0.152 UIpp,
+     pull-in 39 / 44 / 39 bits, pullin_ratio 1.23 / 1.25 / 1.23, vote_latency_ps 724 / 770 / 706,
+     loop latency 1.40 / 1.51 / 1.32 UI. Each cp input read 82 fF against 61 fF at 550 MHz, and
+     clock-to-Q rose to 114 / 124 / 107 ps. Bench pdcp at tt met every row. Not adopted: the
+     dither did not move.
+  3. Attempt 2 with the cp scaled to 0.73 of its current at the same densities (tails 3u, lower
+     pairs 44u, upper quads 22u, capacitors 12.2 um square): vote_df_pct 1.21 / 1.07 / 1.21 %
+     (was 1.66 / 1.47 / 1.67), dither 0.102 / 0.086 / 0.106 UIpp, pull-in 45 / 50 / 44 bits,
+     pullin_ratio 1.49 / 1.34 / 1.45. Bench model at tt met every row (jtol 0.55 UIpp, was 0.65).
+     Bench pdcp at tt read 29.8 % steering, because its check expects 100 uA a cell and the cell
+     gave 70. Not adopted.
+  4. The same at 0.6 of the current (tails 2.4u, lower pairs 36u, quads 18u, capacitors 11 um
+     square): vote_df_pct 0.94 / 0.83 % at tt / slow, dither 0.092 / 0.060 UIpp, pull-in 50 / 57
+     bits. Row lane_pullin missed at slow while the dither still missed at tt. Not adopted.
+  5. Attempt 3 without the capacitors: dither 0.113 / 0.104 UIpp at tt / slow, pull-in 44 / 46
+     bits. At slow the logic's replay counted 3 errors in 144 bits, having synchronised a word
+     earlier, inside the pull-in. Not adopted.
+  Across these runs the dither followed the step with an exponent of ~0.9-1.1 and the pull-in with
+  ~-0.6. The dither at fast needs the step at ~0.56 of today's or less, and the pull-in at slow
+  needs ~0.61 or more, so no step meets both rows. Removing the cp's own lag cut the loop latency
+  by 0.16-0.19 UI and left the dither where it was. The model in lane mode (tt parameter file, the
+  lane's codes and start) agreed: dither 0.106 with the measured constants, 0.096-0.101 with the
+  vote latency at 0.4-0.6 of it, 0.08-0.09 with the step at 0.7-0.8. What is left of the latency
+  is the shifter (0.45-0.56 UI at code 8) and the oscillator's response (vote_tau_ps 510-570). A
+  shifter with its delay stages at twice the current read 441 ps at code 8 against 476 on
+  measure's shift-step deck at tt, for 3.9 mA more; it was not carried to the benches.
 
 - **`make lane` was silent for its whole run.** On a clean clone of ad2d898 it printed nothing for
   19.5 minutes, then 0 errors in 127 bits and `make: *** [lane] Error 1`: signoff sim prints only
