@@ -289,13 +289,15 @@ let ii0 = 0
 let iimax = 0
 
 * clock-path tails: ring input-pair tails (0.8 mA), cross-coupled tails (1.0 mA, the device's
-* own current), I and Q buffer tails (1 mA)
+* own current), I and Q buffer tails (0.7 mA)
 let tlr = vector(6)*0 + 1e99
 let tlm = vector(6)*0 + 1e99
 let tli = vector(6)*0 + 1e99
 let tnom = vector(6)*0 + 1e-3
 let tnom[0] = 0.8e-3
 let tnom[2] = 0.8e-3
+let tnom[4] = 0.7e-3
+let tnom[5] = 0.7e-3
 save all @n.xvco.xs1.xmt1.nsg13_lv_nmos[ids] @n.xvco.xs1.xmt1.nsg13_lv_nmos[vds] @n.xvco.xs1.xmt1.nsg13_lv_nmos[vdss] @n.xvco.xs1.xmt2.nsg13_lv_nmos[ids] @n.xvco.xs1.xmt2.nsg13_lv_nmos[vds] @n.xvco.xs1.xmt2.nsg13_lv_nmos[vdss] @n.xvco.xs2.xmt1.nsg13_lv_nmos[ids] @n.xvco.xs2.xmt1.nsg13_lv_nmos[vds] @n.xvco.xs2.xmt1.nsg13_lv_nmos[vdss]
 save @n.xvco.xs2.xmt2.nsg13_lv_nmos[ids] @n.xvco.xs2.xmt2.nsg13_lv_nmos[vds] @n.xvco.xs2.xmt2.nsg13_lv_nmos[vdss] @n.xvco.xbi.xmt.nsg13_lv_nmos[ids] @n.xvco.xbi.xmt.nsg13_lv_nmos[vds] @n.xvco.xbi.xmt.nsg13_lv_nmos[vdss] @n.xvco.xbq.xmt.nsg13_lv_nmos[ids] @n.xvco.xbq.xmt.nsg13_lv_nmos[vds] @n.xvco.xbq.xmt.nsg13_lv_nmos[vdss]
 while rn lt 3

@@ -11,9 +11,9 @@ XRLS X G VSS rppd w=1u l=12u
 XCB X G cap_cmim w=30u l=30u
 * level-shift current 100 uA: slice mirror rule
 XIB G VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
-* 6.8u against 60u: k ~0.12 for ~1.7 % of f per 100 uA
-XMO1 O1 G VDD VDD sg13_lv_pmos w=6.8u l=0.3u ng=1
-XMO2 O2 G VDD VDD sg13_lv_pmos w=6.8u l=0.3u ng=1
+* 8.8u against 60u: k ~0.15 for ~1.5-1.7 % of f per 100 uA
+XMO1 O1 G VDD VDD sg13_lv_pmos w=8.8u l=0.3u ng=1
+XMO2 O2 G VDD VDD sg13_lv_pmos w=8.8u l=0.3u ng=1
 * estimated wire loads
 CW1 X VSS 20f
 CW2 G VSS 10f
@@ -29,34 +29,36 @@ XRLS X G VSS rppd w=1u l=12u
 XCB X G cap_cmim w=30u l=30u
 * level-shift current 100 uA: slice mirror rule
 XIB G VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
-* 10.2u against 90u: PP's ratio, so II's gain equals PP's
-XMO1 O1 G VDD VDD sg13_lv_pmos w=10.2u l=0.3u ng=1
-XMO2 O2 G VDD VDD sg13_lv_pmos w=10.2u l=0.3u ng=1
+* 14.7u against 90u: k ~0.16 for an integral span of 8.2-8.7 % of f (~1.7-1.8 % per 100 uA)
+XMO1 O1 G VDD VDD sg13_lv_pmos w=14.7u l=0.3u ng=1
+XMO2 O2 G VDD VDD sg13_lv_pmos w=14.7u l=0.3u ng=1
 * estimated wire loads
 CW1 X VSS 20f
 CW2 G VSS 10f
 .ends
 
 * ring stage
-.subckt vco_stage INP INN OUTP OUTN TC VBN VDD VSS
-* loads: rppd ~345 ohm in series with rsil ~55 ohm, ~0.37 V swing at ~1.6 mA; 2u wide for the
+.subckt vco_stage INP INN OUTP OUTN TC VBL VDD VSS
+* loads: rppd ~385 ohm in series with rsil ~15 ohm, ~0.37 V swing at ~1.6 mA; 2u wide for the
 * peak current. The rsil share (+0.31 %/K) raises the swing when hot and cancels the ring's own
-* speed-up: 1.9 % peak to peak from -40 to 105 C instead of 8.6 %.
-XRL1 VDD LN VSS rppd w=2u l=2.4u
-XRS1 LN OUTN VSS rsil w=2u l=15u
-XRL2 VDD LP VSS rppd w=2u l=2.4u
-XRS2 LP OUTP VSS rsil w=2u l=15u
-* input pair 20u/0.13u at 0.8 mA: low Vgs keeps ~0.26 V on the tail at slow
+* speed-up on the low-density tails: -2 ppm/K from -40 to 105 C at tt (-81 slow, +81 fast); a
+* 55 ohm share gave -272 ppm/K on these tails.
+XRL1 VDD LN VSS rppd w=2u l=2.71u
+XRS1 LN OUTN VSS rsil w=2u l=4u
+XRL2 VDD LP VSS rppd w=2u l=2.71u
+XRS2 LP OUTP VSS rsil w=2u l=4u
+* input pair 20u/0.13u at 0.8 mA: low Vgs keeps ~0.21 V on the tail at slow
 XM1 OUTN INP TI VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XM2 OUTP INN TI VSS sg13_lv_nmos w=20u l=0.13u ng=4
-* cross-coupled pair 20u/0.13u: gm x R ~1.7 gives each stage its 90 degrees and a sure start;
-* a 10u pair (gm x R < 1) did not oscillate
-XM3 OUTN OUTP TC VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XM4 OUTP OUTN TC VSS sg13_lv_nmos w=20u l=0.13u ng=4
-* input-pair tail 0.8 mA: slice mirror rule
-XMT1 TI VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
-* cross-coupled tail 1.0 mA, less the control current injected at TC
-XMT2 TC VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
+* cross-coupled pair 25u/0.13u: gm x R above 1.7 gives each stage its 90 degrees and a sure
+* start, and its low Vgs at 1 mA keeps its tail's drain ~44 mV above Vdsat at slow (20u: ~15 mV).
+* A 10u pair (gm x R < 1) did not oscillate; a 30u pair stopped the ring at slow.
+XM3 OUTN OUTP TC VSS sg13_lv_nmos w=25u l=0.13u ng=5
+XM4 OUTP OUTN TC VSS sg13_lv_nmos w=25u l=0.13u ng=5
+* input-pair tail 0.8 mA: 8x the slice's width per current on the local bias
+XMT1 TI VBL VSS VSS sg13_lv_nmos w=256u l=0.5u ng=64
+* cross-coupled tail 1.0 mA, less the control current injected at TC; 8x width, as XMT1
+XMT2 TC VBL VSS VSS sg13_lv_nmos w=320u l=0.5u ng=80
 * estimated wire loads
 CW1 TI VSS 5f
 CW2 LN VSS 2f
@@ -65,8 +67,8 @@ CW3 LP VSS 2f
 
 * band capacitor bank, one ring node
 .subckt vco_bank N E0 E1 E2 E3 E4 VDD VSS
-* fixed ~410 fF: sets the top band
-XCF N VSS cap_cmim w=16.5u l=16.5u
+* fixed ~385 fF: sets the top band
+XCF N VSS cap_cmim w=16u l=16u
 * binary units of ~12.6 fF: ~0.7x the top band's node capacitance, a band ratio of ~1.7
 XC0 N B0 cap_cmim w=2.9u l=2.9u
 XC1 N B1 cap_cmim w=2.9u l=5.8u
@@ -102,17 +104,35 @@ XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends
 
 * output buffer
-.subckt vco_buf INP INN OUTP OUTN VBN VDD VSS
-* loads rppd ~670 ohm: ~0.55 V swing below VDD
-XRB1 VDD OUTN VSS rppd w=1u l=2.3u
-XRB2 VDD OUTP VSS rppd w=1u l=2.3u
-* pair 10u/0.13u: switched fully by the ring's ~0.75 Vppd
-XM1 OUTN INP T VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XM2 OUTP INN T VSS sg13_lv_nmos w=10u l=0.13u ng=2
-* tail 1 mA: slice mirror rule
-XMT T VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
+.subckt vco_buf INP INN OUTP OUTN VBL VDD VSS
+* loads rppd ~720 ohm: ~0.6 V swing below VDD at 0.7 mA
+XRB1 VDD OUTN VSS rppd w=1u l=2.5u
+XRB2 VDD OUTP VSS rppd w=1u l=2.5u
+* pair 20u/0.13u: a low Vgs at 0.7 mA keeps the tail's drain up under the ring's high level
+XM1 OUTN INP T VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XM2 OUTP INN T VSS sg13_lv_nmos w=20u l=0.13u ng=4
+* tail 0.7 mA: 8x the slice's width per current on the local bias
+XMT T VBL VSS VSS sg13_lv_nmos w=224u l=0.5u ng=56
 * estimated wire load
 CW1 T VSS 5f
+.ends
+
+* low-density tail bias
+* The ring's high level (~1.0 V at slow) leaves its pairs' sources ~0.2 V: every tail runs at 8x
+* the slice's width per current, from this diode, so that its Vdsat is ~0.18 V instead of ~0.31.
+.subckt vco_tbias VBL VBN VDD VSS
+* 100 uA from VBN: slice mirror rule
+XIB PG VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+* PMOS diode and 1:1 mirror, 40u/0.5u: a low Vsg leaves XIB the reference diode's drain voltage
+XPD PG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XPM VBL PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+* diode 32u/0.5u at 100 uA: 8x the slice's width per current, Vdsat 0.176 V at slow
+XND DL VBL VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
+* ~1 kohm: the diode's drain ~0.1 V below its gate, near the tails' drains at slow
+XRS VBL DL VSS rppd w=1u l=3.7u
+* estimated wire loads
+CW1 PG VSS 5f
+CW2 VBL VSS 30f
 .ends
 
 * oscillator
@@ -125,9 +145,11 @@ XINP PP GPP TC1 TC2 VBN VDD VSS vco_in
 * PN's mirror outputs go to VSS: a matched dummy, so the cp's common mode does not move f
 XINN PN GPN VSS VSS VBN VDD VSS vco_in
 XINI II GII TC1 TC2 VBN VDD VSS vco_inw
+* low-density bias of the ring's and buffers' tails
+XTB VBL VBN VDD VSS vco_tbias
 * ring: stage 1 (I) takes stage 2 crossed
-XS1 RQN RQP RIP RIN TC1 VBN VDD VSS vco_stage
-XS2 RIP RIN RQP RQN TC2 VBN VDD VSS vco_stage
+XS1 RQN RQP RIP RIN TC1 VBL VDD VSS vco_stage
+XS2 RIP RIN RQP RQN TC2 VBL VDD VSS vco_stage
 * band enables
 XV0 BD0 EN0 VDD VSS vco_inv
 XV1 BD1 EN1 VDD VSS vco_inv
@@ -140,8 +162,8 @@ XK2 RIN EN0 EN1 EN2 EN3 EN4 VDD VSS vco_bank
 XK3 RQP EN0 EN1 EN2 EN3 EN4 VDD VSS vco_bank
 XK4 RQN EN0 EN1 EN2 EN3 EN4 VDD VSS vco_bank
 * output buffers, I and Q
-XBI RIP RIN CKIP CKIN VBN VDD VSS vco_buf
-XBQ RQP RQN CKQP CKQN VBN VDD VSS vco_buf
+XBI RIP RIN CKIP CKIN VBL VDD VSS vco_buf
+XBQ RQP RQN CKQP CKQN VBL VDD VSS vco_buf
 * estimated wire loads
 CW1 RIP VSS 15f
 CW2 RIN VSS 15f
