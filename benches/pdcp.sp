@@ -188,6 +188,7 @@ let vtl = 0
 let nsl = 0
 let nll = 0
 let vbnv = 0
+let vbtv = 0
 let rls = 0
 let rlm = 0
 let vdst = 0
@@ -262,9 +263,12 @@ let vbnv = v(vbn)
 * load resistors, and the tails' Vdsat from the long reference device
 let rls = 0.3/(-i(vrl1))
 let rlm = 0.3/(-i(vrl2))
-let vdst = ((vbnv gt vtl) ? (vbnv - vtl) : 0)/nll
+* the tails' gate: pd_ff4's local tail bias
+let vbtv = v(xpd.vbt)
+let vdst = ((vbtv gt vtl) ? (vbtv - vtl) : 0)/nll
 echo "pd_ff4 loads: $&rls ohm (slave, buffer), $&rlm ohm (master); tail Vdsat estimate $&vdst V"
 echo "vbn_v = $&vbnv"
+echo "vbt_v = $&vbtv"
 let vddv = v(vddpd)
 let vcmv = vddv - 0.275
 

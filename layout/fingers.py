@@ -4,9 +4,10 @@ import sys
 
 UNIT = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-# Magic writes each finger as a device of its own; the kit's sg13_lv_nmos takes a multi-finger
-# device as one, with ng fingers and its diffusion areas and perimeters given as totals
+# Magic writes each finger as a device of its own; the kit's sg13_lv_nmos and sg13_lv_pmos take a
+# multi-finger device as one, with ng fingers and its diffusion areas and perimeters given as totals
 SUMMED = ("w", "ad", "as", "pd", "ps")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Magic's extraction writes pre_layout=0 on every finger. Without it the kit's default
 # pre_layout=1 adds the schematic's overlap allowance on top of the extracted wiring
@@ -34,7 +35,7 @@ def parameters(line, words):
     return p
 
 
-def joined(name, fingers, nets, g, b):
+def joined(name, fingers, nets, g, b, model):
     """One device line from its fingers [(name, drain, parameters)]; disagreeing keys are errors."""
     d = fingers[0][1]
     s = next(iter(nets - {d}), d)
@@ -65,7 +66,7 @@ def joined(name, fingers, nets, g, b):
     w = sum(value(p["w"]) for _, _, p in fingers)
     ng = sum(int(p.get("ng", "1")) for _, _, p in fingers)
     rest = " ".join(f"{k}={first[k]}" for k in keys if k != "l")
-    return (f"{name} {d} {g} {s} {b} sg13_lv_nmos w={w * 1e6:.6g}u l={first['l']} ng={ng} "
+    return (f"{name} {d} {g} {s} {b} {model} w={w * 1e6:.6g}u l={first['l']} ng={ng} "
             f"ad={ad * 1e12:.6g}p as={as_ * 1e12:.6g}p pd={pd * 1e6:.6g}u ps={ps * 1e6:.6g}u "
             f"{rest}").rstrip()
 
@@ -77,10 +78,10 @@ def join(lines):
     # group the fingers of each device
     for line in lines:
         t = line.split()
-        if len(t) > 5 and t[0][0] in "Xx" and t[5] == "sg13_lv_nmos":
+        if len(t) > 5 and t[0][0] in "Xx" and t[5] in MODELS:
             d, g, s, b = t[1:5]
             p = parameters(line, t[6:])
-            key = (frozenset((d, s)), g, b, p["l"])
+            key = (frozenset((d, s)), g, b, p["l"], t[5])
             if key not in groups:
                 groups[key] = []
                 out.append(key)
@@ -96,8 +97,8 @@ def join(lines):
         if not isinstance(item, tuple):
             result.append(item)
             continue
-        nets, g, b, _ = item
-        result.append(joined(f"XM{n}", groups[item], nets, g, b))
+        nets, g, b, _, model = item
+        result.append(joined(f"XM{n}", groups[item], nets, g, b, model))
         n += 1
     return result, sum(len(f) for f in groups.values()), n
 

@@ -17,8 +17,9 @@ XM4 QP QN S2 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * clock pair: 16u, a switch dropping ~0.1 V when on
 XM5 S1 CKT ST VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XM6 S2 CKH ST VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* tail: 0.6 mA, six 4u mirror fingers
-XM7 ST VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6
+* tail: 0.6 mA at eight times the slice's mirror width a current, from the local tail bias: a
+* Vdsat that fits under the two stacked pairs at slow
+XM7 ST VBN VSS VSS sg13_lv_nmos w=192u l=0.5u ng=24
 .ends pd_ff4_mlatch
 
 * ---------------------------------------------------------------------------------------------
@@ -36,8 +37,8 @@ XM4 QP QN S2 VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * clock pair: 24u, the master's current density
 XM5 S1 CKT ST VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XM6 S2 CKH ST VSS sg13_lv_nmos w=24u l=0.13u ng=12
-* tail: 1 mA, ten 4u mirror fingers
-XM7 ST VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
+* tail: 1 mA at eight times the slice's mirror width a current, from the local tail bias
+XM7 ST VBN VSS VSS sg13_lv_nmos w=320u l=0.5u ng=40
 .ends pd_ff4_slatch
 
 * ---------------------------------------------------------------------------------------------
@@ -51,8 +52,8 @@ XRLN VDD CON VSS rppd w=2u l=4.5u
 * input pair: 12u, switches fully from a CML level (source ~0.35 V up, 0.27 V at slow)
 XM1 CON CIP SB VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XM2 COP CIN SB VSS sg13_lv_nmos w=12u l=0.13u ng=6
-* tail: 1 mA, ten 4u mirror fingers
-XM3 SB VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
+* tail: 1 mA at eight times the slice's mirror width a current, from the local tail bias
+XM3 SB VBN VSS VSS sg13_lv_nmos w=320u l=0.5u ng=40
 .ends pd_ff4_ckbuf
 
 * ---------------------------------------------------------------------------------------------
@@ -65,12 +66,26 @@ XS MP MN CP CN QP QN VBN VDD VSS pd_ff4_slatch
 
 * ---------------------------------------------------------------------------------------------
 .subckt pd_ff4 DP DN CKIP CKIN CKQP CKQN D0P D0N E90P E90N D180P D180N E270P E270N VBN VDD VSS
+* local tail bias VBT: 100 uA from VBN into a diode at eight times the slice's mirror width a
+* current. Every tail of the four flip-flops mirrors it.
+* mirror from VBN: the slice's unit, 4u/0.5u at 100 uA, one finger as the bias diode has
+XBN NB VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+* PMOS mirror: 32u for a low Vsg, which keeps XBN's drain near VBN's
+XBP1 NB NB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
+XBP2 VBT NB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
+* gate-drain drop: 2u/4u rppd, ~0.55 kohm, holds the diode's drain ~55 mV below its gate, towards
+* the tails' drains at slow. A plain diode left the slaves' tails at 0.91 of their current there;
+* a 1.1 kohm drop gave 1.08-1.11 at tt and 1.21-1.25 at fast.
+XBR VBT BD VSS rppd w=2u l=4u
+* diode: 32u/0.5u, eight times the slice's width a current, in 8u fingers as the tails are: a
+* narrower finger carries ~15 % less at one gate voltage
+XBD BD VBT VSS VSS sg13_lv_nmos w=32u l=0.5u ng=4
 * FF0: data sample on rising CKI
-XF0 DP DN CKIP CKIN D0P D0N VBN VDD VSS pd_ff4_ff
+XF0 DP DN CKIP CKIN D0P D0N VBT VDD VSS pd_ff4_ff
 * FF90: edge sample on rising CKQ
-XF90 DP DN CKQP CKQN E90P E90N VBN VDD VSS pd_ff4_ff
+XF90 DP DN CKQP CKQN E90P E90N VBT VDD VSS pd_ff4_ff
 * FF180: data sample on falling CKI
-XF180 DP DN CKIN CKIP D180P D180N VBN VDD VSS pd_ff4_ff
+XF180 DP DN CKIN CKIP D180P D180N VBT VDD VSS pd_ff4_ff
 * FF270: edge sample on falling CKQ
-XF270 DP DN CKQN CKQP E270P E270N VBN VDD VSS pd_ff4_ff
+XF270 DP DN CKQN CKQP E270P E270N VBT VDD VSS pd_ff4_ff
 .ends pd_ff4
