@@ -246,7 +246,29 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
      adopted: the span, which the band search and the drift (R10) lean on, matters more than the
      tails' ratio; the lane runs at slow with the buffers as they are (0 errors, CI). A 16x
      density variant read 0.962 / +29 mV at slow on the tail deck, at +8-10 % f (not carried on).
-  Left: attempt 3 with the idac's mirror ratio raised ~1.35x to restore the span (not run).
+  4. As 3, rebuilt, with the integral mirror raised (adopted). As described, attempt 3's bias gave
+     its diode only 92 uA at slow, because an 8u PMOS diode starved the 4u VBN mirror (tails
+     0.887 / +45.9 mV). A 40u PMOS diode gave 100 uA and tails 0.969, but the cross-coupled tails'
+     drains sat at 0.186 V, +9.9 mV above Vdsat. Tail densities of 12 and 16 times lowered Vdsat
+     only to 0.165 / 0.158 V (at most +19.7 mV). Cross-coupled pairs of 25u (from 20u) gave +31 to
+     +36 mV at -6 % f, and 30u stopped the ring (tail deck, slow). With 25u pairs, a 16u fixed band
+     capacitor (from 16.5u), buffer loads l = 2.5u and the PP and II input mirrors 8.8u and 14.7u
+     (from 6.8u and 10.2u, ~1.44x, inside the vco, so the idac keeps its 4 uA unit and 0.5 mA
+     full scale), every vco row was met. The model's junction ramp then failed at tt (0 locked,
+     22,546 errors): dF/dT read -272 ppm/K against +38 before, because the 55 ohm rsil share
+     over-compensated the new tails. With the rsil share at ~15 ohm (rsil l = 4u, rppd l = 2.71u),
+     dF/dT is -2 / -81 / +81 ppm/K at tt / slow / fast (bench model). Bench vco at slow / tt /
+     fast: tails 0.981 / 1.087 / 1.221 and +39.4 / +135.6 / +223.8 mV; integral span 8.56 / 8.68 /
+     8.35 %, 0.067 / 0.068 / 0.066 % a code as span over 127 (0.068 / 0.072 / 0.072 % a code at
+     the gain band, against 0.059 / 0.069 / 0.072 before); cover 329.3-624.9 / 386.2-733.2 /
+     457.9-859.4 MHz; start <= 2.26 ns; PP gain 1.65 / 1.63 / 1.53 % and II gain 1.71 / 1.80 /
+     1.81 % a 100 uA. The vco draws 6.16 / 6.72 / 7.44 mA (was 5.49 / 6.09 / 6.42), because the
+     low-density tails carry 1.22 of their nominal current at fast. Every row of benches model and
+     lane was met at the three corners apart from the pending lane_dither (0.122 / 0.150 / 0.144
+     UIpp at tt / slow / fast) and lane_pullin_ratio (1.205 / 1.205 / 1.436), with energy 34.46 /
+     30.42 / 38.69 pJ/bit. This closes the two open items above, the integral span at slow (now
+     8.56 %) and the gain's sag at slow (PP gain 1.65 %), and supersedes the 55 ohm rsil share of
+     the temperature-drift item. Rows vco_tail_ratio and vco_tail_margin are met.
 - **The shifter's input grew from 7.5 to 20.4 fF** (its wider stage pairs, Shifter and clock
   converters): the vco bench loads each clock output with 20 fF instead of 8; cover at slow
   327.1-588.2 MHz (was 327.1-587.9). The cross-check against the shifter instance is from the
