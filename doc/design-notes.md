@@ -206,10 +206,10 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
 - **Integral DAC full scale +11 % at fast.** Short units lost accuracy between the diode (~0.4 V
   drain) and the units (~0.85 V), and the PMOS diode left the reference mirror short of drain
   voltage at slow. Fix: 1u/8u units and wider PMOS fingers: -6.5 % slow, +7.3 % fast.
-- **Integral span at slow 7.47 % (open).** Under the architecture's 8 %, though above the rule
+- **Integral span at slow 7.47 % (mended by the tails' attempt 4 below: 8.56 %).** Under the architecture's 8 %, though above the rule
   behind it (two of the largest band steps plus 40 K of drift, ~5.2 %). Raising it would push the
   fast LSB above 0.07 % (now 0.069 %).
-- **Gain sags at slow (open).** PP gain 1.55 %/100 uA (-9 %), II gain 1.47 %/100 uA, partly the
+- **Gain sags at slow (mended by the tails' attempt 4 below: PP gain 1.65 %/100 uA).** PP gain 1.55 %/100 uA (-9 %), II gain 1.47 %/100 uA, partly the
   integral DAC's -6.5 % full scale (bench vco, slow).
 - **The vco bench with the real shifter as its load ran ~6 times slower** (1-3 hours a corner).
   The bench loads each output with 8 fF instead, the shifter's measured input; checked against
