@@ -316,7 +316,12 @@ def transistor_lane(corner, vdd, codes, work, delay_est):
         "pullin_bit": pull, "start_phase_ui": start_ph,
         "quad_err_ui": quadrature(cols, t_a, t_b), "dither_uipp": dither(cols, t_a, t_b),
     }
-    return figures, dq, eq
+
+    # replay words: whole words of received bits that carry the transmitted sequence
+    # The run goes on past the sequence's last bit so that the demux flushes it; bits sampled after
+    # that are the source's steady end, not PRBS7, and the logic's checker would count them.
+    n_replay = (lat + len(tx_bits)) // 16 * 16
+    return figures, dq[:n_replay], eq[:n_replay]
 
 
 # real-number model

@@ -146,6 +146,15 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   shifter with its delay stages at twice the current read 441 ps at code 8 against 476 on
   measure's shift-step deck at tt, for 3.9 mA more; it was not carried to the benches.
 
+- **The replay counted bits past the transmitted sequence.** With the detector's tails on a local
+  bias (Detector and charge pump, the tails' attempt 3), the lane at tt read 0 errors in its 127
+  checked bits but lane_replay_errors 3. The replay took every received word, and the run goes on
+  after the sequence's last bit so that the demux flushes it. At a latency of 14 bits the last
+  received bit of the 205 sent is bit 218, and the PRBS7 recurrence failed at bits 219, 221 and
+  222, the source's steady end. Earlier runs ended their last word before that by chance of the
+  latency. Fix: the replay takes the whole words of received bits up to the sequence's last
+  (model/run.py). On that run's words it reads 0 errors in 128 bits (the compiled replay of the
+  bench's run folder on the first 13 words).
 - **`make lane` was silent for its whole run.** On a clean clone of ad2d898 it printed nothing for
   19.5 minutes, then 0 errors in 127 bits and `make: *** [lane] Error 1`: signoff sim prints only
   at the end, and the bench's own rows lane_dither and lane_pullin_ratio are missed. Fix: the
