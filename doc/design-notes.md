@@ -146,6 +146,15 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   shifter with its delay stages at twice the current read 441 ps at code 8 against 476 on
   measure's shift-step deck at tt, for 3.9 mA more; it was not carried to the benches.
 
+- **The replay counted bits past the transmitted sequence.** With the detector's tails on a local
+  bias (Detector and charge pump, the tails' attempt 3), the lane at tt read 0 errors in its 127
+  checked bits but lane_replay_errors 3. The replay took every received word, and the run goes on
+  after the sequence's last bit so that the demux flushes it. At a latency of 14 bits the last
+  received bit of the 205 sent is bit 218, and the PRBS7 recurrence failed at bits 219, 221 and
+  222, the source's steady end. Earlier runs ended their last word before that by chance of the
+  latency. Fix: the replay takes the whole words of received bits up to the sequence's last
+  (model/run.py). On that run's words it reads 0 errors in 128 bits (the compiled replay of the
+  bench's run folder on the first 13 words).
 - **`make lane` was silent for its whole run.** On a clean clone of ad2d898 it printed nothing for
   19.5 minutes, then 0 errors in 127 bits and `make: *** [lane] Error 1`: signoff sim prints only
   at the end, and the bench's own rows lane_dither and lane_pullin_ratio are missed. Fix: the
@@ -206,10 +215,10 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
 - **Integral DAC full scale +11 % at fast.** Short units lost accuracy between the diode (~0.4 V
   drain) and the units (~0.85 V), and the PMOS diode left the reference mirror short of drain
   voltage at slow. Fix: 1u/8u units and wider PMOS fingers: -6.5 % slow, +7.3 % fast.
-- **Integral span at slow 7.47 % (open).** Under the architecture's 8 %, though above the rule
+- **Integral span at slow 7.47 % (mended by the tails' attempt 4 below: 8.56 %).** Under the architecture's 8 %, though above the rule
   behind it (two of the largest band steps plus 40 K of drift, ~5.2 %). Raising it would push the
   fast LSB above 0.07 % (now 0.069 %).
-- **Gain sags at slow (open).** PP gain 1.55 %/100 uA (-9 %), II gain 1.47 %/100 uA, partly the
+- **Gain sags at slow (mended by the tails' attempt 4 below: PP gain 1.65 %/100 uA).** PP gain 1.55 %/100 uA (-9 %), II gain 1.47 %/100 uA, partly the
   integral DAC's -6.5 % full scale (bench vco, slow).
 - **The vco bench with the real shifter as its load ran ~6 times slower** (1-3 hours a corner).
   The bench loads each output with 8 fF instead, the shifter's measured input; checked against
@@ -246,7 +255,29 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
      adopted: the span, which the band search and the drift (R10) lean on, matters more than the
      tails' ratio; the lane runs at slow with the buffers as they are (0 errors, CI). A 16x
      density variant read 0.962 / +29 mV at slow on the tail deck, at +8-10 % f (not carried on).
-  Left: attempt 3 with the idac's mirror ratio raised ~1.35x to restore the span (not run).
+  4. As 3, rebuilt, with the integral mirror raised (adopted). As described, attempt 3's bias gave
+     its diode only 92 uA at slow, because an 8u PMOS diode starved the 4u VBN mirror (tails
+     0.887 / +45.9 mV). A 40u PMOS diode gave 100 uA and tails 0.969, but the cross-coupled tails'
+     drains sat at 0.186 V, +9.9 mV above Vdsat. Tail densities of 12 and 16 times lowered Vdsat
+     only to 0.165 / 0.158 V (at most +19.7 mV). Cross-coupled pairs of 25u (from 20u) gave +31 to
+     +36 mV at -6 % f, and 30u stopped the ring (tail deck, slow). With 25u pairs, a 16u fixed band
+     capacitor (from 16.5u), buffer loads l = 2.5u and the PP and II input mirrors 8.8u and 14.7u
+     (from 6.8u and 10.2u, ~1.44x, inside the vco, so the idac keeps its 4 uA unit and 0.5 mA
+     full scale), every vco row was met. The model's junction ramp then failed at tt (0 locked,
+     22,546 errors): dF/dT read -272 ppm/K against +38 before, because the 55 ohm rsil share
+     over-compensated the new tails. With the rsil share at ~15 ohm (rsil l = 4u, rppd l = 2.71u),
+     dF/dT is -2 / -81 / +81 ppm/K at tt / slow / fast (bench model). Bench vco at slow / tt /
+     fast: tails 0.981 / 1.087 / 1.221 and +39.4 / +135.6 / +223.8 mV; integral span 8.56 / 8.68 /
+     8.35 %, 0.067 / 0.068 / 0.066 % a code as span over 127 (0.068 / 0.072 / 0.072 % a code at
+     the gain band, against 0.059 / 0.069 / 0.072 before); cover 329.3-624.9 / 386.2-733.2 /
+     457.9-859.4 MHz; start <= 2.26 ns; PP gain 1.65 / 1.63 / 1.53 % and II gain 1.71 / 1.80 /
+     1.81 % a 100 uA. The vco draws 6.16 / 6.72 / 7.44 mA (was 5.49 / 6.09 / 6.42), because the
+     low-density tails carry 1.22 of their nominal current at fast. Every row of benches model and
+     lane was met at the three corners apart from the pending lane_dither (0.122 / 0.150 / 0.144
+     UIpp at tt / slow / fast) and lane_pullin_ratio (1.205 / 1.205 / 1.436), with energy 34.46 /
+     30.42 / 38.69 pJ/bit. This closes the two open items above, the integral span at slow (now
+     8.56 %) and the gain's sag at slow (PP gain 1.65 %), and supersedes the 55 ohm rsil share of
+     the temperature-drift item. Rows vco_tail_ratio and vco_tail_margin are met.
 - **The shifter's input grew from 7.5 to 20.4 fF** (its wider stage pairs, Shifter and clock
   converters): the vco bench loads each clock output with 20 fF instead of 8; cover at slow
   327.1-588.2 MHz (was 327.1-587.9). The cross-check against the shifter instance is from the
