@@ -360,12 +360,39 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   0.87, at ~1.5 times the load on the amplifier's output. Not fixed: the latch needs a lower
   current density in both stacked pairs (or a lower-swing clock arrangement), which moves clock-to-Q,
   aperture and the loads of la and shifter, and belongs with the drawn detector. Rows pd_tail_ratio
-  and pd_tail_margin are on the pending list.
+  and pd_tail_margin are on the pending list. The three attempts below mend it.
+- **Detector tails at slow: a local tail bias (the design review, N6; adopted at attempt 3).** Inside
+  pd_ff4, 100 uA from VBN (one 4u/0.5u finger) goes through a 32u/0.5u PMOS mirror into a diode at
+  a lower current density, an rppd holds the diode's drain below its gate, and all twelve tails
+  mirror the new net VBT. The tails keep l = 0.5u.
+  1. Diode and tails at 4 times the slice's width a current: 0.925 and +35.4 mV at slow (bench
+     pdcp, schematic). On a short deck PSP's own saturation voltage put the slaves at -1 mV, so the
+     bench's estimate read ~37 mV high at this density. Not taken.
+  2. The same at 8 times: 0.957 / +76.5 mV at slow, 1.069 at tt, 1.201 at fast (bench pdcp,
+     schematic), every cp row as before; PSP's own margin for the slaves +16.5 mV.
+  3. Attempt 2 drawn: 72.1 x 131.2 um (was 72.1 x 54.4), the tails a bank of four rows of 8u
+     fingers a flip-flop, the bias in a strip between the upper and lower halves, a second tie row
+     for LU.b. A diode in 4u fingers gave 8u-finger tails 16 % more current and a two-finger VBN
+     mirror 7 % less, so the diode has 8u fingers and the VBN mirror one. With a 1.1 kohm drop the
+     tails read 0.967 / +88.6 mV at slow, but 1.21-1.25 of their current at fast, and the lane at
+     fast stopped on a singular matrix in gmin stepping. With 0.55 kohm (adopted), bench pdcp on
+     the extracted netlist: tails 0.937 / 0.967 / 0.972 (slaves, masters, buffers) and +101.9 mV
+     at the least at slow, 1.044-1.077 at tt, 1.174-1.209 at fast; DP's pin 61.8 / 63.7 / 66.1 fF
+     (was 54.7 / 55.4 / 56.7) at slow / tt / fast; clock-to-Q 100.8 / 93.2 / 86.8 ps (was 104.0 /
+     96.0 / 90.7); swing 0.617-0.633 V (was 0.518-0.547); pd_ff4 10.3 / 11.5 / 12.9 mA (was 9.0 /
+     9.8 / 10.3); cp steering and saturation as before (cp_sat_08 at fast -19.28 mV, was -19.24).
+     signoff/pd_ff4.toml: SIGNOFF PASS, clock-to-Q spread 0.61 / 0.76 / 0.53 ps (was 0.32 / 0.45
+     / 0.34). Bench model: aperture 77.6 / 85.1 / 73.1 ps at tt / slow / fast (was 84.2 / 91.7 /
+     85.0), every row met. The la, shifter and demux benches load the detector with their own
+     estimates, so they do not move.
+  Rows pd_tail_ratio and pd_tail_margin are met. The earlier trials above (wider clock and buffer
+  pairs) were not counted as attempts.
 
 ## Drawn detector
 The four flip-flops are drawn by layout/pd_ff4.py (`make layout`): one flip-flop cell placed four
-times, mirrored about the block's centre lines, 72.1 x 54.4 um; DRC, LVS and extraction by
-`signoff run signoff/pd_ff4.toml` (SIGNOFF PASS; 523 fF of wiring).
+times, mirrored about the block's centre lines, with the local tail bias in a strip between the
+halves, 72.1 x 131.2 um (72.1 x 54.4 um before the tails' attempt 3 above); DRC, LVS and extraction by
+`signoff run signoff/pd_ff4.toml` (SIGNOFF PASS).
 - **A shared data pattern biased the clock-to-Q spread.** One pattern for all four flip-flops gave
   them setups from 0.25 to 1.75 UI, and E90 (0.25 UI) read 1.6 ps faster than the others on the
   schematic, most of the 2 ps budget. Fix: one run a flip-flop, its data changing 0.5 UI after
