@@ -19,9 +19,9 @@ VM3 M3 0 0
 VM2 M2 0 0
 VM1 M1 0 0
 VM0 M0 0 0
-* load: pd_ff4's four data pairs plus wiring, ~60 fF a side
-CL1 OUTP 0 60f
-CL2 OUTN 0 60f
+* load: the drawn pd_ff4's data input, 62-66 fF a side extracted (slow to fast)
+CL1 OUTP 0 66f
+CL2 OUTN 0 66f
 * An operating point's direct attempt fails from 0 V here: noopiter goes straight to gmin stepping.
 * A DC sweep tries its first point directly whatever noopiter says; from the bias net's ~0.55 V
 * most of those converge.
