@@ -39,8 +39,8 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   each output with 60 fF, an estimate of pd_ff4's four data pairs with their wiring. With the
   detector's tails on their local bias (Detector and charge pump) the extracted data input reads
   61.8 / 63.7 / 66.1 fF at slow / tt / fast (bench pdcp). Fix: 66 fF a side. la_bandwidth moved
-  917.5 / 875.9 / 800.2 -> 914.4 / 873.4 / 798.5 MHz at slow / tt / fast (limit 750), la_gain_fast_hot
-  at fast 27.33 dB (limit 27), and the offset rows at tt did not move (bench la at each corner,
+  917.5 / 875.9 / 800.2 -> 914.4 / 873.4 / 798.5 MHz at slow / tt / fast (limit 750), the gains
+  (la_gain_fast_hot 27.33 dB at fast against 27) and the offset rows at tt did not move (bench la at each corner,
   bench offset at tt).
 
 ## Offset and sensitivity benches
