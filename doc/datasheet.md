@@ -120,6 +120,14 @@ swing than a CML level, down to ~0.6 V below VDD. The on side of a clock pair wa
 as possible, and the off side wants it well below the tail node, so at slow the low level (0.54 V)
 holds the off device ~0.1 V below its threshold over a ~0.23-0.26 V tail node.
 
+Every tail of the four flip-flops mirrors a local diode inside the block at 8 times the slice's
+width per current: 100 uA from VBN through a PMOS mirror into a 32u/0.5u diode whose drain a
+0.55 kohm rppd holds ~0.1 V below its gate. Its Vdsat at slow is well under the ~0.31 V of a VBN
+mirror, so each tail stays saturated under its two stacked pairs at 1.14 V: over PRBS7 at lock the
+least tail carries 0.937 of its current, +102 mV above Vdsat, at slow (bench pdcp, extracted). The
+tails carry up to 1.21 of their current at fast, and pd_ff4 draws 10.3 / 11.5 / 12.9 mA at slow /
+tt / fast.
+
 ### Charge pump
 
 The proportional charge pump has four Gilbert XOR current cells of 100 uA. The late cells
@@ -148,24 +156,25 @@ ring nodes carries a fixed MIM capacitor (~410 fF) and five binary MIM capacitor
 An NMOS switch grounds a capacitor's bottom plate when its band bit is 0 (an inverter per bit makes
 the enable), and a weak PMOS (~140 kohm) holds an off plate at VDD so that the switch's junction
 stays reverse-biased. The binary weights give monotonic, gap-free bands from five bits, with steps
-from ~2.1 % (top band) to ~1.3 % (bottom band). The integral span (8.6 % tt, 7.6 % slow, 8.8 %
-fast) exceeds two of the largest steps plus the drift of a 40 K warming (~4.2 % + ~1 %).
+from ~2.3 % (top band) to ~1.3 % (bottom band). The integral span (8.7 % tt, 8.6 % slow, 8.4 %
+fast) exceeds two of the largest steps plus the drift of a 40 K warming (~4.7 % + ~1 %).
 
 The bands cover these ranges (bench vco, the CI run named in the README):
 
 | corner | band 0, integ 0 | band 31, integ 127 |
 |---|---|---|
-| tt | 384.5 MHz | 695.4 MHz |
-| slow | 327.1 MHz | 588.3 MHz |
-| fast | 471.6 MHz | 840.8 MHz |
+| tt | 386.2 MHz | 733.2 MHz |
+| slow | 329.3 MHz | 624.9 MHz |
+| fast | 457.9 MHz | 859.4 MHz |
 
 Fine control. PP, PN and II are current-sink inputs: the charge pump and the integral DAC pull
 current out of them. Each input is a level-shifted PMOS diode (its gate ~0.33 V below its drain,
 set by 100 uA through an rppd resistor bypassed by a MIM capacitor), so it behaves as a fast diode
 of ~380 ohm and ~100 fF at tt held at 0.85-1.1 V (PP at 200 uA: 0.94 V tt, 0.89 V slow, 1.02 V
-fast). Current pulled from PP or II raises the frequency by 1.70 % per 100 uA at tt (1.55 % slow,
-1.65 % fast); a PP step reaches the mirror output in ~45 ps (50 %) and ~140 ps (90 %). II's input
-is PP's cell scaled by 1.5 with the same mirror ratio, so both have the same gain. PN's input is an
+fast). Current pulled from PP raises the frequency by 1.63 % per 100 uA at tt (1.65 % slow,
+1.53 % fast), and from II by 1.80 % (1.71 % slow, 1.81 % fast); a PP step reaches the mirror output in ~45 ps (50 %) and ~140 ps (90 %). II's input
+is PP's cell scaled by 1.5 with a mirror ratio raised for the integral span (14.7u against 90u,
+PP's 8.8u against 60u). PN's input is an
 identical copy of PP's whose mirror outputs go to VSS: a matched dummy, so the charge pump's common
 mode does not move the frequency and PP and PN present the same impedance. The static part of the
 injected current (the 100 uA level-shift current and the charge pump's 200 uA rest current) is an
@@ -180,11 +189,15 @@ The model reads this line from the oscillator's netlist, where it stays as a com
 oscillator's subcircuit.
 
 Outputs. CKIP/CKIN (I) and CKQP/CKQN (Q, 90 degrees behind I) are CML: resistor loads to VDD,
-~0.55 V single-ended swing below VDD, 1 mA per buffer. The ring itself swings ~0.37 V single-ended
-(0.70-1.07 V at tt) with ~1.6 mA a stage; ~14 % of each ring load is rsil, whose rise with
-temperature cancels the ring's own speed-up: -40 to 105 C moves f by at most 1.9 % peak to peak at
-tt, ~1 % for a 40 K warming. At slow the buffer tail carries 0.72 mA and the buffer swings 0.52 V
-(0.60-1.12 V).
+~0.6 V single-ended swing below VDD, 0.7 mA per buffer. The ring itself swings ~0.37 V single-ended
+on two tails a stage (0.8 mA for the input pair, 1 mA less the control current for the
+cross-coupled pair). Every tail of the ring and the buffers mirrors a local diode at 8 times the
+slice's width per current (100 uA from VBN through a PMOS mirror, the diode's drain held ~0.1 V
+below its gate), so its Vdsat is ~0.18 V at slow instead of ~0.31 V and it stays saturated under
+the ring's ~1.0 V high level: the least tail carries 0.981 of its current, +39 mV above Vdsat, at
+slow (1.087 at tt, 1.221 at fast). A ~15 ohm rsil share of each ring load, whose rise with
+temperature cancels the ring's own speed-up, leaves dF/dT at -2 ppm/K at tt (-81 slow, +81 fast;
+bench model). The buffers swing 0.59 V at slow and tt, 0.61 V at fast.
 
 ### Integral DAC
 
@@ -1064,9 +1077,10 @@ direct model runs, not the corner's measured parameters) it gave 550 UIpp at 10 
 The detector pd_ff4 (four CML master-slave flip-flops with their local clock buffers) is drawn by
 layout/pd_ff4.py on klayout.db with the kit's SG13_dev PCells: one flip-flop cell placed four
 times, mirrored about the centre lines, the data input down the centre to the four masters with
-equal wire; 72.1 x 54.4 um (doc/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
+equal wire, and the local tail bias in a strip between the upper and lower halves; 72.1 x 131.2 um
+(doc/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
 judges its DRC, LVS, capacitance extraction and the four flip-flops' clock-to-Q spread (<= 2 ps):
-SIGNOFF PASS in the run above (clock-to-Q spread 0.317 / 0.447 / 0.340 ps at tt / slow / fast,
+SIGNOFF PASS in the run above (clock-to-Q spread CKQ_SPREAD ps at tt / slow / fast,
 the clock pins driven by the shifter's own output stage and the data pins by the la's last stage). Every bench that holds pd_ff4 simulates its
 extraction, each joined device with the extraction's pre_layout=0 (the design review, M1). The
 other blocks are schematics with estimated wire loads; the logic is placed and routed by the flow
@@ -1086,9 +1100,12 @@ One flip-flop cell (pd_ff4_ff) is placed four times, mirrored about the block's 
 | FF270 | bottom right |
 
 In the cell, from the outer edge inwards, come the slave latch, the local clock buffer and the
-master latch. Every block stacks, from VSS upwards, its tail, clock pair, cross pair, tracking pair
-and load resistors. VSS, with the substrate ties, runs along the horizontal centre line and VDD
-along the top and bottom edges; the clocks CKI (top) and CKQ (bottom) run outside VDD. DP (Metal4)
+master latch, each with its clock pair, cross pair, tracking pair and load resistors, and below
+them the bank of the three tails: four rows of 8u fingers, each tail four devices in parallel, with
+a second substrate tie row above the bank that keeps every NMOS within 20 um of a tie. The tail bias
+(a one-finger mirror of VBN, a PMOS mirror, the 32u diode and its 0.55 kohm drain resistor) sits in
+the strip along the horizontal centre line between two VSS rails, which are joined across it, and
+VBN enters it on Metal4 from the left edge. VDD runs along the top and bottom edges; the clocks CKI (top) and CKQ (bottom) run outside VDD. DP (Metal4)
 and DN (Metal5) run down the vertical centre line one over the other and branch to the four
 masters with equal wire. The outputs leave on Metal4 at the outer edges.
 
