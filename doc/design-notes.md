@@ -727,6 +727,38 @@ stand-in of tb/standin.sv) unless another run is named.
   ends the trim in FAULT with code 5 at 44.9 us, os at -63 or +63, with state and codes held to
   80 us and two assertions counted, the fault and the missing lock (`bash tb/run.sh`).
 
+- **Bring-up on the faithful vote model took 41-42 us (open).** With the model's votes of the
+  transistors' length (Model, "The vote's length", attempt 4) at slow, bands 27 (-1.35 %) and 28
+  (+0.6 %) both counted 256 in BRACKET, the bracket counted band 26 and kept 27, FINE's count at
+  integ 127 read 260 for +2.4 %, LOCK took 2.9 us and REBAND moved to band 28: lock_time 41.02 us
+  (bench model, slow); 42.05 us at tt at -0.50 % in the band-search sweep. Cause: the bracket
+  chooses a band on counts that the proportional path pulls. Attempts on a copy with that model
+  (benches logic, model, lane and flow):
+  1. BAND went straight to FINE, BRACKET removed; a count at integ 0 above 257 or at integ 127
+     below 255 walked one band and counted again, and REBAND centred integ after LOCK: lock_time
+     29.22 / 26.18 / 27.93 us and model_search_lock_time 30.05 / 29.13 / 28.07 us at tt / slow /
+     fast, lane freq_error 0.168 / 0.189 / 0.032 %, pullin_ratio 1.000 / 1.000 / 1.051. Not
+     adopted: model assertions 2 at tt (the margin map slipped a bit) and the two scan_slip cases
+     of bench logic failed.
+  2. As 1, and an end count of 255-257 walked too, never back the way it came, up to four walks
+     (with bands 3 % apart, 1 had started FINE at integ 16 below the target and LOCK ran to its
+     rail). A logic case with bands 3 % apart and the proportional step at 1.6 times: slowest
+     lock 35.72 us, against 47.65 us with 9 of 17 points bad on the built sequencer. The flow
+     placed 7,883 cells. Model and lane figures as 1. Not adopted: model assertions 2 at tt, and
+     scan_slip_lost_resync failed.
+  3. As 2, and FINE moved one band (integ by S) when its integ lay more than S/2 from 64: every
+     model row met, lock_time 27.28 / 26.18 / 25.02 us. Not adopted: lane freq_error 0.237 % at
+     tt (band 19, integ 55) and both scan_slip cases failed.
+  What stopped each attempt turned on chance, not on the band search, and stays open. The margin
+  map under its stress slipped in 19 of 40 start times at tt on the built sequencer with the
+  faithful votes (21 with attempt 1; 7 of 40 without the lags): the built slice meets
+  model_assertions at its one start time. scan_slip_lost_resync passed 8 of 20 start delays on the
+  built sequencer (1 of 20 with attempt 2): it records the accumulator before the scan freezes the
+  loop, and a one-bit slip leaves only 3-4 errors in the check word in 8 of the 127 PRBS7 phases,
+  so that point is not marked lost. The transistor lane runs 0.14 % (tt) and 0.11 % (slow) faster
+  than the model's band table at the same codes, which the short votes' +0.19 % on the
+  proportional path had hidden (model runs outside the benches, lane parameter files).
+
 ### The margin scan
 - **The margin map lost the recovered clock.** The first scan held the checker's sync through
   the whole map; under the map's stress (40 mVppd at the pads and 0.4 UIpp SJ at 151 MHz, j
@@ -834,8 +866,32 @@ measures them.
   goes through the divider to the lower pair (~0.29 ns lag) and the later one straight to the
   upper quad, so a vote starts fast and ends ~0.3 UI late: each vote lasts ~1.8 UI, not the
   model's 1.5 (the XOR of the flip-flops' outputs through one latency). The forced states switch
-  both inputs at once and cannot show it. Open: the lower inputs' lag as a measured parameter of
-  pd_cp.sv, and the latency measured from the upper input alone.
+  both inputs at once and cannot show it. The two attempts below carry the lag into the model.
+- **The vote's length, measured one cp input at a time (lane_pullin_ratio, attempts 2-4, not
+  adopted).** The vote deck gained a run in which E90 alone switched to 1 and back, which makes a
+  pulse of one cell's current: the upper quad switched at once and the other cell's lower pair
+  later, 394 / 367 / 348 ps to 1 and 484 / 426 / 397 ps back to 0 at slow / tt / fast (phase fitted
+  with the model's step and time constant). Switched a quarter period apart in the detector's
+  order, a late vote moved the phase by 1.40-1.44 UI of the vote step and an early vote by
+  1.78-1.89 UI, where the model's votes gave 1.0 UI for both. The flip-flops sample at their
+  sampling function's centre, +26.4 / +20.7 / +18.3 ps after the pin's clock crossing, where the
+  model sampled at the crossing. Benches lane and model at each corner, on d41f396 (pull-in ratio
+  1.390 / 1.179 / 1.297 at slow / tt / fast before):
+  2. The lower pairs' lag as a parameter of pd_cp.sv (cp_lag_ps 439 / 397 / 373 ps): ratio 1.068 /
+     1.205 / 1.216, but lock_time at slow 34.12 -> 41.02 us and model_search_lock_time 36.10 ->
+     41.05 us against 40.
+  3. As 2 with the sampling function's centre (ff_aperture_centre_ps, from the aperture deck):
+     0.932 / 1.051 / 1.108, every pull-in met; lock_time at slow 41.02 us.
+  4. Two lags fitted to a whole late and a whole early vote (data 433 / 404 / 385 ps, edge 171 /
+     186 / 189 ps) with the centre: 1.000 / 1.000 / 1.051, model dither 0.121 / 0.144 / 0.136
+     against the lane's 0.134 / 0.122 / 0.133; lock_time at slow 41.02 us and
+     model_search_lock_time 42.05 us at tt. The extra vote run costs 4-6 CPU s a corner in benches
+     model and lane.
+  None was adopted: with votes of the transistors' length, the logic's bring-up takes longer than
+  the 40 us row at slow. The bracket's 256-cycle counts at integ 64 read the target within ~1.5 %
+  of it, because the live proportional path pulls them (at slow bands 27 and 28 both read 256),
+  so the bracket kept band 27 and REBAND moved to 28 (Logic, "Bring-up on the faithful vote
+  model"). The model's 1.0 UI votes pull less, which is why the bring-up meets 40 us today.
 - **--jtol below a few MHz ended in an error.** The jitter sweep ran 40 amplitudes of 0.05 UIpp,
   up to 2 UIpp, and a sweep in which every amplitude passed stopped model/run.py ("widen the
   sweep"), so `--jtol` gave no figure wherever the loop tracks more than 2 UIpp. Fix: the first
