@@ -482,9 +482,18 @@ pinned to four of the eight cores.
      - medium
      - A tail at a lower current density from a bias of its own (a second line from bias, or a local
        diode).
-     - Open, not attempted here. ``pd_tail_ratio`` 0.826 and ``pd_tail_margin`` -88.5 mV at slow,
-       ``vco_tail_ratio`` 0.718 at slow (CI run of cdd152e), all on the pending list. The
-       oscillator's three earlier attempts are in the design notes.
+     - Met. In pd_ff4, every tail mirrors a local 32u/0.5u diode fed 100 uA from VBN, its drain
+       held ~0.1 V below its gate (three attempts: 4 and 8 times the width a current on the
+       schematic, then 8 times drawn, 72.1 x 131.2 um). In the vco, every ring and buffer tail
+       mirrors a local diode at 8 times the width a current, the buffers at 0.7 mA, with the
+       integral mirror raised so that the span stays at or above 8 % (attempt 4). CI run of
+       b5176ca: ``pd_tail_ratio`` 1.044 / 0.937 / 1.174 and ``pd_tail_margin`` +196.3 / +101.9 /
+       +275.0 mV (0.913 / 0.826 / 0.959 and +59.5 / -88.5 / +190.4 mV in the CI run of e6ac26c),
+       ``vco_tail_ratio`` 1.087 / 0.981 / 1.221 and ``vco_tail_margin`` +135.6 / +39.4 / +223.8 mV
+       (0.868 / 0.717 / 0.932 and -17.4 / -137.0 / +111.5 mV). Every row of the blocks they move
+       is met in that run (``signoff run signoff/pd_ff4.toml``: SIGNOFF PASS). The cost: the
+       lane's energy 33.8 -> 36.2 pJ/bit at tt, and the tails carry 1.17-1.22 of their current at
+       fast (design notes, Detector and charge pump; Oscillator and integral DAC).
    * - N7 A bench's time-out trips on a loaded host
      - Side by side with 5b486a7, each on four of eight cores, db4c8bf's flow bench did not finish
        in its 40 minutes and thurlo ended SIGNOFF FAIL; 5b486a7's flow took 60 % of the limit.

@@ -33,41 +33,38 @@ that holds them.
 ## Results
 
 The table gives the main figures of one run, `make test` (`.ci/run`) on a clean clone of commit
-e6ac26c with an empty HOME, on four of this project's 8-core machine's cores while db4c8bf's CI ran
-on the other four, 2026-12-21. The commits after it change README.md, doc/, signoff/pending, the
-message that `make lane` prints first, tests/test_session.py, the failure path of the lane's
-ngspice session (model/ngspice.py), benches/vco.sp, whose crossing count moved to
-benches/vco_rises.inc, and the models' scripts, where repeated code became one helper
-(measure.step_time, ngspice.pwl_body). `.ci/run` on a clean clone of 887c58f, the last of them but
-the README's, with an empty HOME on all eight cores passed in 430 s, with a values.csv equal to
-e6ac26c's row for row. The source column says what was simulated: the model, the schematic, or the transistor
-lane with the extracted detector and the other blocks as schematics. The datasheet
-(doc/datasheet.md) gives every row at every corner with its source.
+b5176ca with an empty HOME on this project's 8-core machine, 2026-12-21 (422 s, 2,809 CPU s). The
+commits after it change README.md, doc/ and signoff/pending only. The source column says what was
+simulated: the model, the schematic, or the transistor lane with the extracted detector and the
+other blocks as schematics. The datasheet (doc/datasheet.md) gives every row at every corner with
+its source.
 
 | result | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel, 127 bits | 0 | 0 | 0 | 0 | extracted pd_ff4, other blocks schematic |
-| eye width at the la output (UI) | >= 0.55 at slow | 0.913 | 0.910 | 0.935 | extracted pd_ff4, other blocks schematic |
-| energy, whole lane (pJ/bit) | <= 60 | 33.8 | | | extracted pd_ff4, other blocks schematic |
+| eye width at the la output (UI) | >= 0.55 at slow | 0.913 | 0.911 | 0.935 | extracted pd_ff4, other blocks schematic |
+| energy, whole lane (pJ/bit) | <= 60 | 36.2 | | | extracted pd_ff4, other blocks schematic |
 | errors at 40 mVppd, a planted 20 mV offset trimmed | 0 at slow | | 0 | | extracted pd_ff4, other blocks schematic |
 | offset after trim, worst of 30 mismatch samples (mV) | <= 8 | 0.76 | 0.71 | 0.82 | schematic |
 | return loss (dB) | >= 14 | 29.0 | 24.2 | 24.3 | schematic |
-| bands' cover (MHz) | <= 515 to >= 550 | 384.5-695.4 | 327.1-588.3 | 471.6-840.8 | schematic |
-| jitter tolerance at 10 MHz (UIpp) | >= 0.3 | 0.65 | 0.55 | 0.65 | model |
-| reset to lock (us) | <= 40 (stretch) | 35.2 | 34.1 | 33.0 | model |
-| model eye width over the lane's | 0.8 to 1.2 | 1.026 | 1.032 | 1.009 | model over the lane |
-| model eye height over the lane's | 0.8 to 1.2 | 0.964 | 0.985 | 0.946 | model over the lane |
+| bands' cover (MHz) | <= 515 to >= 550 | 386.2-733.2 | 329.3-624.9 | 457.9-859.4 | schematic |
+| jitter tolerance at 10 MHz (UIpp) | >= 0.3 | 0.60 | 0.65 | 0.60 | model |
+| reset to lock (us) | <= 40 (stretch) | 34.1 | 34.1 | 34.9 | model |
+| model eye width over the lane's | 0.8 to 1.2 | 1.022 | 1.031 | 1.008 | model over the lane |
+| model eye height over the lane's | 0.8 to 1.2 | 0.975 | 0.996 | 0.963 | model over the lane |
 | logic bench: cases, failures | >= 12, 0 | 68, 0 | | | RTL (Verilator, Icarus) |
 | reset test: outputs X or Z | 0 | 0 | | | RTL (Icarus) |
 | logic's setup / hold slack (ns) | >= 0 | | +0.396 / +0.203 | +0.146 / +0.049 | routed netlist |
 | logic's power (mW), the model's activity | printed | 7.81 | | | routed netlist |
-| logic's placed cells | <= 5,000 (own) | **8,189** | | | routed netlist |
-| recovered clock's dither (UIpp) | <= 0.08 (own) | **0.136** | **0.126** | **0.148** | extracted pd_ff4, other blocks schematic |
-| model's pull-in over the lane's | 0.8 to 1.2 (own) | 1.18 | **1.39** | **1.30** | model over the lane |
+| logic's placed cells | <= 5,000 (own, out of reach) | **8,189** | | | routed netlist |
+| recovered clock's dither (UIpp) | <= 0.08 (own) | **0.123** | **0.133** | **0.118** | extracted pd_ff4, other blocks schematic |
+| model's pull-in over the lane's | 0.8 to 1.2 (own) | **1.28** | **1.21** | **1.28** | model over the lane |
 
 Bold figures miss their limit; each stands on the pending list (signoff/pending) with its
-recorded attempts, as do the charge pump at 0.8 V at fast and the oscillator's and the detector's
-tails at slow. The four planted faults are each caught by a row that passes without them:
+recorded attempts, as does the charge pump at 0.8 V at fast. The logic's cell count and the charge
+pump at 0.8 V carry their three recorded attempts as out_of_reach in signoff/thurlo.toml. The
+oscillator's and the detector's tails now run on local low-density biases and meet their rows at
+every corner. The four planted faults are each caught by a row that passes without them:
 
 | fault (tests/faults/) | slip | caught by |
 |---|---|---|

@@ -563,7 +563,7 @@ outside its limit is bold. A row that the run left out and that is not pending, 
 does not parse, stops the script with a message, and nothing is written.
 
 <!-- rows: begin -->
-Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit e6ac26c (`.ci/run` on a clean clone, empty HOME, side by side with db4c8bf's, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
+Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run of commit b5176ca (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-21) (written by doc/datasheet_rows.py from that run's spec/values.csv). Bold: outside its limit (each such row stands on the pending list). Stretch rows gate nothing.
 
 | row | kind | limit | tt | slow | fast | crossed corners | source | pending |
 |---|---|---|---|---|---|---|---|---|
@@ -572,16 +572,16 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | lane_bits: bits compared in the lane run after settling | locked | >= 127 bits | 127 | 127 | 127 |  | extracted pd_ff4, other blocks schematic |  |
 | sens_errors: amplifier-and-detector bench, 127 bits of PRBS7 at the pad; the worst untrimmed offset planted at the amplifier input, then trimmed | locked | <= 0 errors |  | 0 |  |  | extracted pd_ff4, other blocks schematic |  |
 | sens_bits | locked | >= 127 bits |  | 127 |  |  | extracted pd_ff4, other blocks schematic |  |
-| sens_level: the differential peak-to-peak level at the pad that the bench applied | locked | <= 40 mVppd |  | 39.78 |  |  | extracted pd_ff4, other blocks schematic |  |
+| sens_level: the differential peak-to-peak level at the pad that the bench applied | locked | <= 40 mVppd |  | 39.79 |  |  | extracted pd_ff4, other blocks schematic |  |
 | offset_trimmed: magnitude of the input-referred offset after trim, block mismatch run, every sample | locked | <= 8 mV | 0.7624 (worst of 30) | 0.7136 (worst of 30) | 0.8197 (worst of 30) |  | schematic |  |
-| eye_width: at the amplifier output, lane run | locked | >= 0.55 UI |  | 0.9104 |  |  | extracted pd_ff4, other blocks schematic |  |
+| eye_width: at the amplifier output, lane run | locked | >= 0.55 UI |  | 0.9108 |  |  | extracted pd_ff4, other blocks schematic |  |
 | return_loss: differential, worst point from 50 MHz to 1.1 GHz, untrimmed | locked | >= 14 dB | 29.01 | 24.22 | 24.27 |  | schematic |  |
-| band_low: lower end of the continuous range that the bands cover together around 531.25 MHz, with clock loads | locked | <= 515 MHz | 384.5 | 327.1 | 471.6 |  | schematic |  |
-| band_high: upper end of the same range | locked | >= 550 MHz | 695.4 | 588.3 | 840.8 |  | schematic |  |
-| jtol: sinusoidal jitter at 10 MHz, model, error-rate estimate 1e-12 with 0.01 UI rms random jitter | locked | >= 0.3 UIpp | 0.65 | 0.55 | 0.65 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
-| energy: whole lane from the 1.2 V supply, oscillator and clock buffers included | locked | <= 60 pJ/bit | 33.79 |  |  |  | extracted pd_ff4, other blocks schematic |  |
-| model_width: model eye width over transistor eye width at the amplifier output | locked | 0.8 to 1.2 | 1.026 | 1.032 | 1.009 |  | model over the transistor lane (extracted pd_ff4) |  |
-| model_height: model eye height over transistor eye height at the amplifier output | locked | 0.8 to 1.2 | 0.9639 | 0.9852 | 0.946 |  | model over the transistor lane (extracted pd_ff4) |  |
+| band_low: lower end of the continuous range that the bands cover together around 531.25 MHz, with clock loads | locked | <= 515 MHz | 386.2 | 329.3 | 457.9 |  | schematic |  |
+| band_high: upper end of the same range | locked | >= 550 MHz | 733.2 | 624.9 | 859.4 |  | schematic |  |
+| jtol: sinusoidal jitter at 10 MHz, model, error-rate estimate 1e-12 with 0.01 UI rms random jitter | locked | >= 0.3 UIpp | 0.6 | 0.65 | 0.6 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| energy: whole lane from the 1.2 V supply, oscillator and clock buffers included | locked | <= 60 pJ/bit | 36.2 |  |  |  | extracted pd_ff4, other blocks schematic |  |
+| model_width: model eye width over transistor eye width at the amplifier output | locked | 0.8 to 1.2 | 1.022 | 1.031 | 1.008 |  | model over the transistor lane (extracted pd_ff4) |  |
+| model_height: model eye height over transistor eye height at the amplifier output | locked | 0.8 to 1.2 | 0.9751 | 0.9958 | 0.9634 |  | model over the transistor lane (extracted pd_ff4) |  |
 | bring_up: reset, offset calibration, band search, lock and PRBS sync complete in the model at this corner | locked | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_assertions: assertions of the real-number models and the logic during bring-up and jitter tolerance | locked | <= 0 failures | 0 | 0 | 0 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | logic_failures | locked | <= 0 cases | 0 |  |  |  | RTL (Verilator, Icarus) |  |
@@ -591,30 +591,30 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | flow_hold | locked | >= 0 ns | 0.0492 |  |  |  | routed netlist (OpenROAD) |  |
 | flow_violations | locked | <= 0 violations | 0 |  |  |  | routed netlist (OpenROAD) |  |
 | sens25_errors: the same bench at 25 mVppd | locked, stretch | <= 0 errors |  | 0 |  |  | extracted pd_ff4, other blocks schematic |  |
-| sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.999 | 1.131 | 0.8388 |  | analysis of schematic .noise and extracted pd_ff4's aperture |  |
-| lock_time: reset to lock in the model | locked, stretch | <= 40 us | 35.25 | 34.12 | 32.99 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| sens_budget: 14 times the input-referred noise from .noise | locked, stretch | <= 25 mVppd | 0.9969 | 1.128 | 0.837 |  | analysis of schematic .noise and extracted pd_ff4's aperture |  |
+| lock_time: reset to lock in the model | locked, stretch | <= 40 us | 34.1 | 34.15 | 34.92 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | offset_untrimmed: magnitude of the input-referred offset before trim; printed, not bounded | locked, stretch | printed | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  | schematic |  |
-| lane_freq_error: free-running half-rate clock against 531.25 MHz at the codes found, before the data (review R5) | own | -0.2 to 0.2 % | 0.06585 | 0.07207 | -0.111 |  | extracted pd_ff4, other blocks schematic |  |
-| lane_pullin: bit at which the loop has pulled in from a start 0.5 UI from lock (review R5) | own | <= 55 bits | 39 | 41 | 37 |  | extracted pd_ff4, other blocks schematic |  |
-| model_scan_error_free: points of the model's margin map (17 shifts x 5 thresholds, 32 bits each, under the map's stress) with no error (L9) | own | >= 1 points | 21 | 21 | 17 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
-| model_scan_full_scale: points of the same map at full scale: too few transitions or no sync (L9; the second review, case 4) | own | >= 1 points | 36 | 35 | 36 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| lane_freq_error: free-running half-rate clock against 531.25 MHz at the codes found, before the data (review R5) | own | -0.2 to 0.2 % | -0.002605 | 0.06601 | -0.06719 |  | extracted pd_ff4, other blocks schematic |  |
+| lane_pullin: bit at which the loop has pulled in from a start 0.5 UI from lock (review R5) | own | <= 55 bits | 39 | 39 | 39 |  | extracted pd_ff4, other blocks schematic |  |
+| model_scan_error_free: points of the model's margin map (17 shifts x 5 thresholds, 32 bits each, under the map's stress) with no error (L9) | own | >= 1 points | 20 | 20 | 15 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_scan_full_scale: points of the same map at full scale: too few transitions or no sync (L9; the second review, case 4) | own | >= 1 points | 34 | 36 | 35 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | offset_trim_range: the logic's idle-input search ends inside the DAC's range (not at +-63 with every decision one way), every sample (review R2) | own | >= 1 | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) |  | schematic |  |
 | offset_untrimmed_planted: untrimmed input-referred offset, every sample, no larger than the 20 mV that the sens bench plants at the la input, both signs (the architecture, Benches; review R2) | own | <= 20 mV | 7.231 (worst of 30) | 8.42 (worst of 30) | 6.393 (worst of 30) |  | schematic |  |
 | sens_trim_range: in the sens bench, the logic's idle-input search ends inside the DAC's range for both signs of the planted offset (review R2) | own | >= 1 |  | 1 |  |  | extracted pd_ff4, other blocks schematic |  |
 | logic_lint: Verilator --lint-only -Wall warnings on rtl/ | own | <= 0 warnings | 0 |  |  |  | RTL (Verilator, Icarus) |  |
 | logic_latches: latch cells, inferred latches or logic loops in the Yosys (read_slang) synthesis of rtl/ | own | <= 0 latches | 0 |  |  |  | RTL (Verilator, Icarus) |  |
-| lane_pullin_ratio: the model's pull-in from the lane's start over the transistor lane's (review R11, L5) | own | 0.8 to 1.2 | 1.179 | **1.39** | **1.297** |  | model over the transistor lane (extracted pd_ff4) | yes |
-| lane_quadrature: CKQ' against CKI' where the latches see them, minus 90 degrees, over the checked bits (review L3; architecture, Budgets) | own | -0.03 to 0.03 UI | 0.0004779 | -0.0002078 | 0.0006681 |  | extracted pd_ff4, other blocks schematic |  |
-| lane_dither: the recovered clock's crossings at the latches against their own straight-line fit over the checked bits (architecture, Budgets) | own | <= 0.08 UIpp | **0.1362** | **0.1257** | **0.1482** |  | extracted pd_ff4, other blocks schematic | yes |
+| lane_pullin_ratio: the model's pull-in from the lane's start over the transistor lane's (review R11, L5) | own | 0.8 to 1.2 | **1.282** | **1.205** | **1.282** |  | model over the transistor lane (extracted pd_ff4) | yes |
+| lane_quadrature: CKQ' against CKI' where the latches see them, minus 90 degrees, over the checked bits (review L3; architecture, Budgets) | own | -0.03 to 0.03 UI | 0.0006038 | -0.0005223 | 0.00141 |  | extracted pd_ff4, other blocks schematic |  |
+| lane_dither: the recovered clock's crossings at the latches against their own straight-line fit over the checked bits (architecture, Budgets) | own | <= 0.08 UIpp | **0.1235** | **0.1331** | **0.1184** |  | extracted pd_ff4, other blocks schematic | yes |
 | lane_replay_sync: the lane's sampled DQ/EQ through the compiled logic: PRBS7 sync (review L11) | own | >= 1 | 1 | 1 | 1 |  | the transistor lane's words (extracted pd_ff4) through the RTL |  |
 | lane_replay_errors: the same: the logic's checker counts no error (review L11) | own | <= 0 errors | 0 | 0 | 0 |  | the transistor lane's words (extracted pd_ff4) through the RTL |  |
 | lane_model_assertions: assertions of the model and the logic in the lane bench's bring-up and twin run | own | <= 0 failures | 0 | 0 | 0 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_search_locked: bring-up with the oscillator's centre swept +-2 % (two band steps) in 0.25 % steps: every case locks (review R3) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
-| model_search_lock_time: the same sweep: the slowest reset to lock (review R3) | own | <= 40 us | 37.17 | 36.1 | 36.01 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
-| model_search_integ_low: the same sweep: integ after the band is chosen again stays a quarter of the span clear of its low rail (review R3, L7) | own | >= 32 | 56 | 51 | 60 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
-| model_search_integ_high: the same, from the high rail (review R3, L7) | own | <= 95 | 78 | 82 | 79 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_search_lock_time: the same sweep: the slowest reset to lock (review R3) | own | <= 40 us | 36.04 | 36.1 | 35.16 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_search_integ_low: the same sweep: integ after the band is chosen again stays a quarter of the span clear of its low rail (review R3, L7) | own | >= 32 | 54 | 50 | 58 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_search_integ_high: the same, from the high rail (review R3, L7) | own | <= 95 | 79 | 77 | 77 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_trim_locked: bring-up with +-15 mV planted at the la input, at the full eye and at 40 mVppd at the pad: every case locks (review R2) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
-| model_trim_residual: the same cases: the largest input-referred offset left after the logic's trim on live data (review R2; architecture, Budgets) | own | <= 8 mV | 1.606 | 1.249 | 1.358 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
+| model_trim_residual: the same cases: the largest input-referred offset left after the logic's trim on live data (review R2; architecture, Budgets) | own | <= 8 mV | 1.282 | 1.577 | 0.1999 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | trim_in_range: the logic's offset trim in the model, the pad step and la measured at the corner and the loop on its design targets: +-15 mV planted at the la input, at the full eye and at 40 mVppd at the pad, every case ends inside the DAC's range | own | >= 1 | 1 | 1 | 1 |  | model, the pad step and la from schematic blocks, the loop at its design targets |  |
 | model_ramp_locked: locked at -40 C from the worst landing of the band-search sweep, the junction ramped to 105 C: ready throughout (review R10, L7) | own | >= 1 | 1 | 1 | 1 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
 | model_ramp_errors: the same ramp: PRBS errors counted by the logic (review R10) | own | <= 0 errors | 0 | 0 | 0 |  | model, parameters from schematic blocks and extracted pd_ff4 |  |
@@ -622,14 +622,14 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | la_gain_tt: small-signal gain of the three stages (architecture, Budgets: >= 30 dB) | own | >= 30 dB | 32.47 |  |  |  | schematic |  |
 | la_gain: small-signal gain of the three stages at every corner (architecture, Budgets: >= 27 dB at slow) | own | >= 27 dB | 32.47 | 31.88 | 33.12 |  | schematic |  |
 | la_gain_fast_hot: small-signal gain of the three stages, fast and hot at the low supply (the crossed corners) | own | >= 27 dB |  |  |  | fast temp=105 vdd=1.14: 27.33 | schematic |  |
-| la_bandwidth: bandwidth of the three stages (architecture, Blocks and ports) | own | >= 750 MHz | 875.9 | 917.5 | 800.2 |  | schematic |  |
+| la_bandwidth: bandwidth of the three stages (architecture, Blocks and ports) | own | >= 750 MHz | 873.4 | 914.4 | 798.5 |  | schematic |  |
 | la_saturation: every current-carrying device of la and os_dac saturated at os -63, 0, +63 (review R2) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
-| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.764 | 5.643 | 0.4965 |  | extracted pd_ff4, other blocks schematic |  |
+| cp_steering: worst steering error of a charge-pump cell over the 16 input cases at pd_ff4's output levels (review R6) | own | <= 10 % | 2.754 | 5.633 | 0.5035 |  | extracted pd_ff4, other blocks schematic |  |
 | cp_saturation: every charge-pump cell device saturated in every input case, PP/PN at 0.9 V (review R6) | own | >= 1 | 1 | 1 | 1 |  | extracted pd_ff4, other blocks schematic |  |
 | cp_saturation_08: the same with PP/PN at 0.8 V, the contract's floor (review R6) | own | >= 1 | 1 | 1 | **0** |  | extracted pd_ff4, other blocks schematic | yes |
-| pd_tail_ratio: least mean current over its mirror's current of pd_ff4's twelve tails (clock buffers, masters, slaves) over 127 bits of PRBS7 at lock, from the loads' currents on the extracted netlist (review L2) | own | >= 0.9 | 0.9133 | **0.8263** | 0.9592 |  | extracted pd_ff4, other blocks schematic | yes |
-| pd_tail_margin: least mean Vds - Vdsat of those tails over the same bits, Vdsat = max(VBN - Vth, 0)/n from a reference mirror device (the extracted netlist keeps nets, not devices), the la bench's 20 mV check (review L2) | own | >= 20 mV | 59.46 | **-88.55** | 190.4 |  | extracted pd_ff4, other blocks schematic | yes |
-| pd_aperture: equivalent rectangular width (area over peak) of FF0's sampling function, the drawn detector, the model's parameter: the architecture's latch aperture budget of 0.10 UI (Budgets) | own | <= 94.12 ps | 84.19 | 91.7 | 85 |  | extracted pd_ff4 |  |
+| pd_tail_ratio: least mean current over its mirror's current of pd_ff4's twelve tails (clock buffers, masters, slaves) over 127 bits of PRBS7 at lock, from the loads' currents on the extracted netlist (review L2) | own | >= 0.9 | 1.044 | 0.9366 | 1.174 |  | extracted pd_ff4, other blocks schematic |  |
+| pd_tail_margin: least mean Vds - Vdsat of those tails over the same bits, Vdsat = max(VBN - Vth, 0)/n from a reference mirror device (the extracted netlist keeps nets, not devices), the la bench's 20 mV check (review L2) | own | >= 20 mV | 196.3 | 101.9 | 275 |  | extracted pd_ff4, other blocks schematic |  |
+| pd_aperture: equivalent rectangular width (area over peak) of FF0's sampling function, the drawn detector, the model's parameter: the architecture's latch aperture budget of 0.10 UI (Budgets) | own | <= 94.12 ps | 77.62 | 85.14 | 73.06 |  | extracted pd_ff4 |  |
 | demux_order_c0: order, D/E pairing and polarity of DQ/EQ at shift code 0 (review R1) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
 | demux_order_c8: order, D/E pairing and polarity of DQ/EQ at shift code 8 (review R1) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
 | demux_order_c16: order, D/E pairing and polarity of DQ/EQ at shift code 16 (review R1) | own | >= 1 | 1 | 1 | 1 |  | schematic |  |
@@ -647,9 +647,9 @@ Every row of signoff/thurlo.toml and its locked limits, as judged in the CI run 
 | demux_starts_slow_cold: divider start phases seen, slow and cold: every code and start state at 531.25 MHz simulates there (the long and short runs start from the same operating points as code 8's) | own | >= 4 |  |  |  | slow run_long=0 run_short=0 temp=-40: 4 | schematic |  |
 | c2c_duty: clock converter duty at 531.25 MHz (architecture, Blocks and ports) | own | 45 to 55 % | 49.65 | 48.68 | 50.55 |  | schematic |  |
 | c2c_duty_900: the same at 900 MHz, above the highest band a search can select (second review, case 3) | own | 45 to 55 % | 50.12 | 48.76 | 51.28 |  | schematic |  |
-| vco_start: worst start from the DC point on the kick, every band at integ 0 and 127 (review R9); the lane idles 24 ns | own | <= 20 ns | 2.033 | 2.416 | 1.674 |  | schematic |  |
-| vco_tail_ratio: least mean current over its mirror's current of the ring's and output buffers' tails over 10 cycles, band nearest 531.25 MHz, integ 64 (review L2) | own | >= 0.9 | **0.8679** | **0.7175** | 0.932 |  | schematic | yes |
-| vco_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same cycles, the la bench's 20 mV check (review L2) | own | >= 20 mV | **-17.44** | **-137** | 111.5 |  | schematic | yes |
+| vco_start: worst start from the DC point on the kick, every band at integ 0 and 127 (review R9); the lane idles 24 ns | own | <= 20 ns | 1.906 | 2.257 | 1.589 |  | schematic |  |
+| vco_tail_ratio: least mean current over its mirror's current of the ring's and output buffers' tails over 10 cycles, band nearest 531.25 MHz, integ 64 (review L2) | own | >= 0.9 | 1.087 | 0.9807 | 1.221 |  | schematic |  |
+| vco_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same cycles, the la bench's 20 mV check (review L2) | own | >= 20 mV | 135.6 | 39.41 | 223.8 |  | schematic |  |
 | shifter_tail_ratio: least mean current over its mirror's current of the shifter's five stage tails over a clock period at code 8 (review L2) | own | >= 0.9 | 0.9566 | 0.91 | 0.9963 |  | schematic |  |
 | shifter_tail_margin: least mean Vds - Vdsat (PSP's vdss) of those tails over the same period, the la bench's 20 mV check (review L2) | own | >= 20 mV | 156.1 | 26 | 271.2 |  | schematic |  |
 | channel_loss: differential insertion loss at 531.25 MHz of the fitted ladder in ngspice (specification: 4 dB) | own | 3.9 to 4.1 dB | 4.028 |  |  |  | channel fit (RLGC ladder) |  |
@@ -1080,7 +1080,7 @@ times, mirrored about the centre lines, the data input down the centre to the fo
 equal wire, and the local tail bias in a strip between the upper and lower halves; 72.1 x 131.2 um
 (doc/plots/pd_ff4_layout.png). `signoff run signoff/pd_ff4.toml`
 judges its DRC, LVS, capacitance extraction and the four flip-flops' clock-to-Q spread (<= 2 ps):
-SIGNOFF PASS in the run above (clock-to-Q spread CKQ_SPREAD ps at tt / slow / fast,
+SIGNOFF PASS in the run above (clock-to-Q spread 0.609 / 0.758 / 0.535 ps at tt / slow / fast,
 the clock pins driven by the shifter's own output stage and the data pins by the la's last stage). Every bench that holds pd_ff4 simulates its
 extraction, each joined device with the extraction's pre_layout=0 (the design review, M1). The
 other blocks are schematics with estimated wire loads; the logic is placed and routed by the flow
