@@ -14,18 +14,21 @@ Status: **not signed off.** `signoff run signoff/thurlo.toml` ends SIGNOFF OPEN:
 of the specification is met at every corner where it applies, the logic's OpenROAD flow and its
 Icarus reset test among them, and its four planted faults are each caught. The rows not yet met
 are the project's own (listed at the end, each with its recorded attempts). The drawn detector's
-own sign-off (`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS.
+own sign-off (`signoff run signoff/pd_ff4.toml`) ends SIGNOFF PASS. The first release run
+(`signoff run --release` on commit 9b63334) ended SIGNOFF PASS for pd_ff4 and SIGNOFF FAIL for
+thurlo, on lane_dither and lane_pullin_ratio; the rows out of reach (cp_saturation_08 and
+flow_cells) stand (README, Results).
 
-The run behind this datasheet is the CI run of commit e6ac26c, `make test` (`.ci/run`) on a clean
-clone with an empty HOME on four cores of this project's 8-core machine, 2026-12-21. pd_ff4 ended
-SIGNOFF PASS. thurlo ended SIGNOFF OPEN with 76 of 84 row items met and the other 8 on the pending
-list (the flow's cell count, the lane's dither and pull-in ratio, the charge pump at 0.8 V, the
-oscillator's and the detector's tails at slow), and the four faults caught. It exited 0 after
-895 s. Its values.csv equals that of the CI run of 5b486a7 row by row, except 21 rows that the CPU
-cuts of the design notes' CI time section name (18 lane rows, because the lane's data now lands
-4.5-9 ps later against its clock, and the flow's setup, hold and power). The run of 5b486a7 in turn
-equals that of cdd152e. A section that names an older run (c774b32, 1795a2a, cdd152e) gives
-figures that this run repeats, except those rows.
+The run behind this datasheet is the CI run of commit b5176ca, `make test` (`.ci/run`) on a clean
+clone with an empty HOME on this project's 8-core machine, 2026-12-21. pd_ff4 ended SIGNOFF PASS.
+thurlo ended SIGNOFF OPEN with 80 of 84 row items met and the other 4 on the pending list (the
+flow's cell count and the charge pump at 0.8 V, both out of reach, and the lane's dither and the
+model's pull-in ratio), and the four faults caught. It exited 0 after 422 s. Its values.csv
+differs from that of the CI run of e6ac26c in 80 row values, every one of them moved by the
+oscillator's and the detector's tails on their local biases (design notes, Oscillator and integral
+DAC; Detector and charge pump) or the la's load taken from the redrawn detector (Termination and
+limiting amplifier). A section that names an older run (c774b32, 1795a2a, cdd152e, e6ac26c)
+describes a block or a check that this change did not touch.
 
 ## Using the slice
 
@@ -826,23 +829,23 @@ inside the block, the droop of a held output, the supply current and the input l
 
 ## Power
 
-The whole lane from the 1.2 V supply over the 127 checked bits (the CI run of commit 1795a2a, bench lane): 35.9 mW at
-tt, **33.8 pJ/bit** against the 60 pJ/bit row (31.4 mW and 39.7 mW at slow and fast: 29.6 and
-37.4 pJ/bit). The oscillator, its buffers, the shifter and the clock converters are in it; the
+The whole lane from the 1.2 V supply over the 127 checked bits (the CI run of commit b5176ca, bench lane): 38.5 mW at
+tt, **36.2 pJ/bit** against the 60 pJ/bit row (33.8 mW and 44.1 mW at slow and fast: 31.8 and
+41.5 pJ/bit). The oscillator, its buffers, the shifter and the clock converters are in it; the
 bench's 100 uA reference too. By block at tt, from each block bench's supply current (same run):
 
 | block | mA at tt | bench |
 |---|---|---|
 | term (its common-mode divider) | 0.20 | term |
 | la with os_dac (three stages and the DAC's constant current) | 6.55 | la |
-| pd_ff4 (four flip-flops with their clock buffers) | 9.80 | pdcp |
+| pd_ff4 (four flip-flops with their clock buffers and tail bias) | 11.45 | pdcp |
 | cp | 0.56 | pdcp |
-| vco (ring and output buffers, at the gain band's rest) | 6.09 | vco |
+| vco (ring, output buffers and tail bias, at the gain band's rest) | 6.72 | vco |
 | shifter | 5.81 | shifter |
 | c2c (each of six) | 0.19 | c2c |
 | demux | 0.23 | demux |
 
-The blocks' sum, with six converters, is ~30.4 mA (36.5 mW); the lane's own figure (35.9 mW) is
+The blocks' sum, with six converters, is ~32.7 mA (39.2 mW); the lane's own figure (38.5 mW) is
 the one the row judges (the idac, the bias cell and the reference are in it, the blocks' bench
 loads are not).
 
@@ -962,28 +965,28 @@ dF/dT.
 
 ## Timing budget and bathtub
 
-Bench budget (model/budget.py, CI): sensitivity as 14 times the input-referred noise from .noise
+Bench budget (model/budget.py, the CI run of b5176ca): sensitivity as 14 times the input-referred noise from .noise
 (the reference paper's section III.B estimate; the termination and the la, noiseless source
 resistors, referred to the pads), and the timing margin at the decision point split into its
 jitter terms, each measured at the corner (UI, peak-to-peak unless stated).
 
 | term | tt | slow | fast |
 |---|---|---|---|
-| input-referred noise (uV rms) | 71.4 | 80.8 | 59.9 |
+| input-referred noise (uV rms) | 71.2 | 80.6 | 59.8 |
 | sensitivity, 14 x noise (mVppd; stretch row <= 25) | 1.00 | 1.13 | 0.84 |
 | channel ISI (PRBS7 crossings at the pads) | 0.037 | 0.039 | 0.034 |
-| la ISI (added at its output) | 0.043 | 0.052 | 0.030 |
-| latch aperture | 0.089 | 0.097 | 0.090 |
-| bang-bang dither (from the measured vote step and loop delay) | 0.115 | 0.108 | 0.112 |
-| quadrature at the latches | 0.00005 | 0.0004 | 0.00002 |
+| la ISI (added at its output) | 0.043 | 0.053 | 0.031 |
+| latch aperture | 0.082 | 0.090 | 0.078 |
+| bang-bang dither (from the measured vote step and loop delay) | 0.106 | 0.111 | 0.097 |
+| quadrature at the latches | 0.00007 | 0.0002 | 0.00007 |
 | half a shifter step | 0.016 | 0.017 | 0.014 |
 | random jitter, 14 x 0.01 UI rms (1e-12) | 0.14 | 0.14 | 0.14 |
-| **margin left** | **0.560** | **0.547** | **0.580** |
+| **margin left** | **0.576** | **0.550** | **0.607** |
 
 The bathtub at tt (doc/plots/bathtub_tt.png, dual-Dirac from the deterministic sum with 0.01 UI
-rms Gaussian jitter) opens 0.561 UI at 1e-12. The dither term is the densest pattern's limit
-cycle; the lane measured 0.11-0.15 UIpp (row lane_dither, pending), so the margin left with the
-lane's dither is up to ~0.04 UI smaller. The latch aperture is the drawn detector's sampling
+rms Gaussian jitter) opens 0.578 UI at 1e-12. The dither term is the densest pattern's limit
+cycle; the lane measured 0.12-0.13 UIpp (row lane_dither, pending), so the margin left with the
+lane's dither is up to ~0.03 UI smaller. The latch aperture is the drawn detector's sampling
 function with both tails under 2 % of its peak (the design review, M2). The noise-limited sensitivity (~1 mVppd) is far below
 the 40 mVppd that the slice is specified at: offset, ISI and the latch set it there (bench sens:
 0 errors at 40 and at 25 mVppd at slow).
@@ -995,13 +998,13 @@ review, L9): 40 mVppd settled at the pads (the threshold axis) and 0.4 UIpp of s
 at 151 MHz, far above the loop's tracking (the time axis); 17 shifts x 5 thresholds (os0 + j x 15
 codes, j = -2..2), 32 counted bits a point, the integral loop frozen.
 
-**In the model, every corner (bench model, CI):** error-free points 21 / 21 / 17 and full-scale
-points 36 / 35 / 36 of 85 at tt / slow / fast (rows model_scan_error_free and
+**In the model, every corner (bench model, the CI run of b5176ca):** error-free points 20 / 20 / 15
+and full-scale points 34 / 36 / 35 of 85 at tt / slow / fast (rows model_scan_error_free and
 model_scan_full_scale). At every corner the outer thresholds (j = +-2, ~+-21 mV at the la input)
 read full scale at every shift (the input never crosses them: too few transitions), the centre
-threshold is error-free from shift ~2 to ~14 with a few errors at the ends (the eye's edges under
-the SJ), and the thresholds j = +-1 (~+-11 mV) read 0-9 errors of 32 (one point full scale at
-slow: too few transitions). No point was lost (the clock never slipped). Plots:
+threshold is error-free over most shifts with a few errors at the ends (the eye's edges under the
+SJ), and the thresholds j = +-1 (~+-11 mV) read a few errors of 32, full scale at 0 / 2 / 1 points
+at tt / slow / fast (too few transitions). No point was lost (the clock never slipped). Plots:
 doc/plots/scan_model_tt.png, scan_model_slow.png, scan_model_fast.png.
 
 **On transistors at tt (bench scan, outside CI: `signoff sim signoff/thurlo.toml scan --corner tt`
@@ -1064,11 +1067,11 @@ direct model runs, not the corner's measured parameters) it gave 550 UIpp at 10 
 ## Bring-up, eyes and channel
 
 - doc/plots/training_tt.png: the bring-up in the model at tt (state, band and integ from reset;
-  ready at 35.2 us; the CI run of commit 1795a2a, bench model). Reset to lock 35.2 / 34.1 / 33.0 us at tt / slow / fast
-  against the 40 us stretch row.
+  the CI run of commit b5176ca, bench model). Reset to lock 34.1 / 34.1 / 34.9 us at tt / slow /
+  fast against the 40 us stretch row.
 - doc/plots/eye_la_tt.png, eye_la_slow.png: the la output over the transistor lane's 127 checked
-  bits (same run, bench lane): eye width 0.913 / 0.910 / 0.935 UI at tt / slow / fast (row >= 0.55
-  at slow), height 545 / 567 / 519 mV; the model's eye within 0.95-1.03 of it.
+  bits (same run, bench lane): eye width 0.920 / 0.911 / 0.936 UI at tt / slow / fast (row >= 0.55
+  at slow), height 541 / 562 / 513 mV; the model's eye within 0.96-1.03 of it.
 - doc/plots/channel_loss.png: the channel's loss, 4 dB at 531.25 MHz (channel/plot_loss.py).
 - doc/plots/bathtub_tt.png: the budget's bathtub at tt (above).
 
@@ -1245,12 +1248,10 @@ row, its recorded attempts (doc/design-notes.md):
 
 | item | figure | attempts |
 |---|---|---|
-| flow_cells: the logic's placed cells | 8,189 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632, not adopted), duplicated registers removed (8,190, adopted; 7,589 with mux-D flip-flops, not adopted) |
-| lane_dither: the recovered clock's dither | 0.136 / 0.126 / 0.148 UIpp at tt / slow / fast against 0.08 | one (as built): the proportional step that R5's pull-in needs sets it, with the loop's latency of ~1.5-1.7 UI against the budget's 1 UI |
-| lane_pullin_ratio: the model's pull-in over the lane's | 1.18 / 1.39 / 1.30 (the model 46 / 57 / 48 bits against the lane's 39 / 41 / 37) against 0.8-1.2, met at tt | one: the model's votes end ~0.3 UI earlier than the transistors' |
-| cp_saturation_08: the charge pump at 0.8 V, fast | upper quad 19 mV short (best attempt -4.4 mV) | three, none adopted |
-| vco_tail_ratio, vco_tail_margin: the oscillator's output-buffer tails at slow | 0.718, -137 mV (best attempt 0.938, +23.6 mV) | three; the best costs the integral span (5.9-6.2 % against 8 %), not adopted |
-| pd_tail_ratio, pd_tail_margin: the detector's tails at slow | 0.826 of the mirrors' current, -88.5 mV from Vdsat (slaves) | none beyond the drawing (the detector's aperture took the attempts) |
+| flow_cells: the logic's placed cells | 8,189 against 5,000 | three: the margin map out of flip-flops and shared counts (8,586), ABC_AREA (8,632, not adopted), duplicated registers removed (8,190, adopted; 7,589 with mux-D flip-flops, not adopted); out of reach (doc/attempts/) |
+| lane_dither: the recovered clock's dither | 0.123 / 0.133 / 0.118 UIpp at tt / slow / fast against 0.08 | five: as built, the cp divider's lag removed, the cp at 0.73 and 0.6 of its current with and without the divider's capacitors; the dither follows the proportional step, and the pull-in at slow bounds the step |
+| lane_pullin_ratio: the model's pull-in over the lane's | 1.28 / 1.21 / 1.28 (the model 50 / 47 / 50 bits against the lane's 39 / 39 / 39) against 0.8-1.2 | four: as built, and three models of the transistors' longer votes (1.000 / 1.000 / 1.051 at best), not adopted because the logic's bring-up on them takes 41-42 us against 40 |
+| cp_saturation_08: the charge pump at 0.8 V, fast | upper quad 19 mV short (best attempt -4.4 mV) | three, none adopted; out of reach (doc/attempts/) |
 | ci_cpu_ratio: CI's CPU time over db4c8bf's | 0.631 against 0.6 (3,242 against 5,138 CPU s, side by side) | three: 0.877, 0.669 and 0.631, the cuts of the design notes' CI time section |
 
 Also outside the specification's rows: the transistor margin map at tt runs outside CI (bench

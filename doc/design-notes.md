@@ -1494,3 +1494,14 @@ scan's one held point: Logic, The margin scan):
   thread and needs its CPU time here x 4.1 x 1.5 on a two-core host: the lane 28 of its 90
   minutes, model 12 of 60, sens 16 of 30, budget 7 of 20, logic 5 of 10, trim 2 of 15. No
   time-out changed.
+
+## Release
+- **The first release run stopped on the out_of_reach entries.** `signoff run signoff/thurlo.toml
+  --release` on b5176ca failed cp_saturation_08 and flow_cells with "there is no file": their
+  out_of_reach lists held each attempt's record as text. Fix: each attempt's record is a file in
+  doc/attempts/ (what was tried, its figure, the run, the result) and out_of_reach names the three
+  files. On 9b63334 the run marks both rows "unmet and recorded as out of reach" and lets them
+  stand. It ended SIGNOFF FAIL on lane_dither and lane_pullin_ratio, the two own rows that are
+  neither met nor out of reach; signoff/pd_ff4.toml ended SIGNOFF PASS with --release (README,
+  Results).
+
