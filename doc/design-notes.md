@@ -143,7 +143,9 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
      bits. Row lane_pullin missed at slow while the dither still missed at tt. Not adopted.
   5. Attempt 3 without the capacitors: dither 0.113 / 0.104 UIpp at tt / slow, pull-in 44 / 46
      bits. At slow the logic's replay counted 3 errors in 144 bits, having synchronised a word
-     earlier, inside the pull-in. Not adopted.
+     earlier, inside the pull-in. Not adopted. The replay then still took the words after the
+     transmitted sequence's end (below, "The replay counted bits past the transmitted
+     sequence"), which may explain those errors; attempt 5 was not run again.
   Across these runs the dither followed the step with an exponent of ~0.9-1.1 and the pull-in with
   ~-0.6. The dither at fast needs the step at ~0.56 of today's or less, and the pull-in at slow
   needs ~0.61 or more, so no step meets both rows. Removing the cp's own lag cut the loop latency
