@@ -81,7 +81,8 @@ signoff/thurlo.toml` ended **SIGNOFF OPEN** (80 of 84 row items met, the other 4
 list), exit 0. `.ci/run` on a clean clone of 9b63334, whose changes to b5176ca are the attempts'
 record files in doc/attempts/ that out_of_reach names and documents, passed in 429 s (2,824 CPU s,
 against 2,870 CPU s for 887c58f's run on this machine earlier the same day, one after the other,
-not a side-by-side ratio) with a values.csv equal to b5176ca's row for row.
+not a side-by-side ratio) with a values.csv equal to b5176ca's row for row. The commits after 9b63334
+change README.md and doc/ only.
 
 The first release was run on that clone of 9b63334 after its CI run, outside CI, 2026-12-21:
 
