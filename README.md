@@ -48,7 +48,8 @@ its source.
 | energy, whole lane (pJ/bit) | <= 60 | 36.2 | | | extracted pd_ff4, other blocks schematic |
 | errors at 40 mVppd, a planted 20 mV offset trimmed | 0 at slow | | 0 | | extracted pd_ff4, other blocks schematic |
 | offset after trim, worst of 30 mismatch samples (mV) | <= 8 | 0.76 | 0.71 | 0.82 | schematic |
-| return loss (dB) | >= 14 | 29.0 | 24.2 | 24.3 | schematic |
+| return loss, the termination alone (dB) | >= 14 | 29.0 | 24.2 | 24.3 | schematic |
+| return loss with the la on the pads (dB) | printed, not judged | 19.4 | 16.5 | 19.7 | schematic, CI run of f583ea5 |
 | bands' cover (MHz) | <= 515 to >= 550 | 386.2-733.2 | 329.3-624.9 | 457.9-859.4 | schematic |
 | jitter tolerance at 10 MHz (UIpp) | >= 0.3 | 0.60 | 0.65 | 0.60 | model |
 | reset to lock (us) | <= 40 (stretch) | 34.1 | 34.1 | 34.9 | model |
@@ -61,6 +62,14 @@ its source.
 | logic's placed cells | <= 5,000 (own, out of reach) | **8,189** | | | routed netlist |
 | recovered clock's dither (UIpp) | <= 0.08 (own) | **0.123** | **0.133** | **0.118** | extracted pd_ff4, other blocks schematic |
 | model's pull-in over the lane's | 0.8 to 1.2 (own) | **1.28** | **1.21** | **1.28** | model over the lane |
+
+The judged return loss is the termination bench's: the termination, its ESD diodes and the pad
+on the port. The la's first pair sits on the same pads and adds ~120-390 fF a side, so the pads'
+return loss with the la on them is lower; the term bench prints it (rl_with_la_min_db, the la on
+60 fF loads) but no row judges it. Budget your board's match from that figure. b5176ca's run kept
+only its rows, so those figures come from `.ci/run` on a clean clone of f583ea5 (empty HOME,
+8 cores, 2026-12-22), whose circuits and benches are b5176ca's and whose rows equal b5176ca's at
+the datasheet's precision.
 
 Bold figures miss their limit; each stands on the pending list (signoff/pending) with its
 recorded attempts, as does the charge pump at 0.8 V at fast. The logic's cell count and the charge

@@ -79,6 +79,11 @@ tt, 0.887 V at slow, 0.98 V at fast). A 6 kohm divider (0.2 mA) sets VCM, and 2 
 tap hold it, so common-mode noise sees about 25 ohm to a quiet node above ~80 kHz. You AC-couple
 the link on the board: the pads then sit at VCM and no DC current flows in the 50 ohm resistors.
 Each pad carries 200 fF: the kit's two 2 kV ESD diodes (~52 fF at VCM) and 148 fF for the pad.
+The la's neutralised first pair sits on the same pads and adds ~120-390 fF a side, so with the
+la on them the pads' return loss is 19.4 / 16.5 / 19.7 dB at tt / slow / fast (term bench,
+rl_with_la_min_db, the la on 60 fF loads, `.ci/run` of f583ea5; printed, not judged). The
+return_loss row's 29.0 / 24.2 / 24.3 dB is the termination alone; budget your board's match
+from the lower figures.
 
 The limiting amplifier is three resistor-loaded CML stages whose input pairs are neutralised. It is
 built for at least 30 dB of small-signal gain (27 dB at slow) and 750 MHz of bandwidth, and its
@@ -301,7 +306,7 @@ The analog slice (spice/thurlo_rx.sp, the parent of the leaf blocks):
 
 | pin | direction | what |
 |---|---|---|
-| PADP, PADN | in | the differential line input; 50 ohm a side to an internal common mode (term), 200 fF of pad and ESD a side |
+| PADP, PADN | in | the differential line input; 50 ohm a side to an internal common mode (term), 200 fF of pad and ESD a side, and the la's input on the same pads |
 | IREF | in | 100 uA bias reference |
 | S, M5..M0 | in (CMOS) | offset DAC code: sign S (1 = negative), magnitude M5..M0; acts as c x LSB added to the input (LSB ~0.72 mV at tt, +-46 mV) |
 | BD4..BD0 | in (CMOS) | oscillator band, 0..31 (higher is faster), ~2 % steps |

@@ -31,6 +31,11 @@ Figures name the bench and corner that made them (`signoff sim signoff/thurlo.to
   slow and fast is 8.60 mV (slow, sample 22), so +-46 mV holds it five times over, and the
   trimmed worst is 0.81 mV against 8 (`signoff sim signoff/thurlo.toml offset --corner
   tt,slow,fast --samples 30`).
+- **The quoted return loss was the termination's alone.** The README and the datasheet gave the
+  term bench's rl_min_db (termination, ESD and pad) as the slice's return loss, while the la's
+  first pair on the same pads adds ~120-390 fF a side. Fix: both documents also give the
+  bench's rl_with_la_min_db, 19.4 / 16.5 / 19.7 dB at tt / slow / fast against 29.0 / 24.2 /
+  24.3 dB alone (`.ci/run` of f583ea5); the 14 dB row holds either way.
 - **ngspice control-language names.** `gt` and `eq` are operators in ngspice expressions, and
   vectors vanish when the next analysis starts. Fix: other vector names, numeric loop indices, and
   values kept across analyses with `set`.
